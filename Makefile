@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# Makefile  benches, tests and sign-off of hullclock
+# ----------------------------------------------------------------------------
+
+CONFIG  := signoff/hullclock.toml
+CORNER  ?= tt
+BLOCK   ?=
+PYTHON  ?= python3
+
+CORNERS := tt ss ff
+LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
+           div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator
+BENCHES := $(LEAVES) vco pfd_cp fbchain calchain loop
+
+.PHONY: help test unit signoff pending loop bench model bank datasheet crossings clean
+
+help:
+	@echo "make loop CORNER=tt|ss|ff           settling run and transistor run of the loop"
+	@echo "make bench BLOCK=name CORNER=tt     one block's bench at one corner"
+	@echo "make test                           unit tests, then signoff run of $(CONFIG)"
+	@echo "blocks: $(BENCHES)"
+
+# ----------------------------------------------------------------- checks of the arguments
+
+check-corner:
+	@test -n "$(filter $(CORNER),$(CORNERS))" -a "$(words $(CORNER))" = 1 || \
+	  { echo "unknown corner '$(CORNER)'; valid corners: $(CORNERS)"; exit 2; }
+
+check-block:
+	@test -n "$(BLOCK)" -a -n "$(filter $(BLOCK),$(BENCHES))" -a "$(words $(BLOCK))" = 1 || \
+	  { echo "unknown block '$(BLOCK)'; valid blocks: $(BENCHES)"; exit 2; }
+
+# ----------------------------------------------------------------- benches
+
+loop: check-corner
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+bench: check-block check-corner
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+
+# ----------------------------------------------------------------- tests and sign-off
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+# The pending list is printed whatever the verdict, so a failed run still shows it.
+test: unit
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------- parts not built yet
+
+model bank datasheet crossings:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

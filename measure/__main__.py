@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# __main__.py  command line of the measurements for Tcl benches
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+
+import numpy as np
+
+from .clock import correction, count_cycles, frequency, phase_error, worst
+from .spur import ripple_amplitude, spur_dbc
+from .tuning import read_bands, tuning
+from .waveform import MeasureError, read_wrdata
+
+
+def show(name, value, form="{:.6g}"):
+    print(f"{name} = {form.format(value)}")
+
+
+def run_frequency(args):
+    wave = read_wrdata(args.file)
+    value, cycles = frequency(wave.time, wave.column(args.column), args.after, args.level)
+    show("frequency_hz", value, "{:.9e}")
+    show("cycles", cycles, "{:d}")
+
+
+def run_count(args):
+    wave = read_wrdata(args.file)
+    counts = count_cycles(wave.time, wave.column(args.oscillator), wave.column(args.clock),
+                          args.after)
+    show("count_min", int(counts.min()), "{:d}")
+    show("count_max", int(counts.max()), "{:d}")
+    if args.expect is not None:
+        show("count_worst", int(args.expect + worst(counts - args.expect)), "{:d}")
+    show("intervals", len(counts), "{:d}")
+
+
+def run_phase(args):
+    wave = read_wrdata(args.file)
+    errors = phase_error(wave.time, wave.column(args.ref), wave.column(args.fb),
+                         args.after, args.last)
+    show("error_worst_ps", worst(errors) * 1e12, "{:.3f}")
+    show("error_mean_ps", float(np.mean(errors)) * 1e12, "{:.3f}")
+    show("error_last_ps", errors[-1] * 1e12, "{:.3f}")
+    show("cycles", len(errors), "{:d}")
+
+
+def run_correction(args):
+    step_wave = read_wrdata(args.step_file)
+    base_wave = read_wrdata(args.base_file)
+    step, residual, share = correction(step_wave, base_wave, args.ref, args.fb,
+                                       args.first_edge, args.cycles)
+    show("step_ps", step * 1e12, "{:.3f}")
+    show("residual_ps", residual * 1e12, "{:.3f}")
+    show("correction_pct", share, "{:.2f}")
+
+
+def run_spur(args):
+    wave = read_wrdata(args.file)
+    amplitude = ripple_amplitude(wave.time, wave.column(args.column), args.fref, args.after)
+    show("ripple_mv", amplitude * 1e3, "{:.6g}")
+    show("spur_dbc", spur_dbc(amplitude, args.fref, args.kvco), "{:.2f}")
+
+
+def run_tuning(args):
+    f_low, f_high, overlap, code = tuning(read_bands(args.csv))
+    show("f_low_ghz", f_low * 1e-9, "{:.4f}")
+    show("f_high_ghz", f_high * 1e-9, "{:.4f}")
+    show("overlap", overlap, "{:.3f}")
+    show("worst_code", code, "{:d}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m measure")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    verb = verbs.add_parser("frequency")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--level", type=float)
+    verb.set_defaults(run=run_frequency)
+
+    verb = verbs.add_parser("count")
+    verb.add_argument("file")
+    verb.add_argument("oscillator")
+    verb.add_argument("clock")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--expect", type=int)
+    verb.set_defaults(run=run_count)
+
+    verb = verbs.add_parser("phase")
+    verb.add_argument("file")
+    verb.add_argument("ref")
+    verb.add_argument("fb")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--last", type=int)
+    verb.set_defaults(run=run_phase)
+
+    verb = verbs.add_parser("correction")
+    verb.add_argument("step_file")
+    verb.add_argument("base_file")
+    verb.add_argument("ref")
+    verb.add_argument("fb")
+    verb.add_argument("--first-edge", type=float, required=True)
+    verb.add_argument("--cycles", type=int, default=10)
+    verb.set_defaults(run=run_correction)
+
+    verb = verbs.add_parser("spur")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--fref", type=float, required=True)
+    verb.add_argument("--kvco", type=float, required=True)
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.set_defaults(run=run_spur)
+
+    verb = verbs.add_parser("tuning")
+    verb.add_argument("csv")
+    verb.set_defaults(run=run_tuning)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"measure {args.verb}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------------
+# clock.py  frequency, cycle count and phase error of clocks
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from .waveform import MeasureError, crossings
+
+
+def _after(edges, after):
+    return edges[edges >= after]
+
+
+def frequency(time, value, after=0.0, level=None):
+    edges = _after(crossings(time, value, level, "rise"), after)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising edges after {after:g} s, need 3")
+    cycles = len(edges) - 1
+    return cycles / (edges[-1] - edges[0]), cycles
+
+
+def count_cycles(time, oscillator, clock, after=0.0, level_osc=None, level_clk=None):
+    """Oscillator rising edges in each clock period [edge k, edge k+1)."""
+    osc_edges = crossings(time, oscillator, level_osc, "rise")
+    clk_edges = _after(crossings(time, clock, level_clk, "rise"), after)
+    if len(clk_edges) < 2:
+        raise MeasureError(f"{len(clk_edges)} clock edges after {after:g} s, need 2")
+    if len(osc_edges) == 0 or osc_edges[0] > clk_edges[0]:
+        raise MeasureError("the oscillator has no edge before the first clock edge")
+    counts = []
+    for start, stop in zip(clk_edges[:-1], clk_edges[1:]):
+        counts.append(int(np.count_nonzero((osc_edges >= start) & (osc_edges < stop))))
+    return np.array(counts)
+
+
+def _pair(ref_edges, fb_edges):
+    if len(ref_edges) < 2:
+        raise MeasureError(f"{len(ref_edges)} reference edges, need 2")
+    if len(fb_edges) == 0:
+        raise MeasureError("the feedback has no edge")
+    period = float(np.median(np.diff(ref_edges)))
+    errors = []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        error = nearest - edge
+        if abs(error) > 0.5 * period:
+            raise MeasureError(
+                f"no feedback edge within half a period of the reference edge at {edge:.4e} s")
+        errors.append(error)
+    return np.array(errors)
+
+
+def phase_error(time, ref, fb, after=0.0, last=None, level_ref=None, level_fb=None):
+    """Feedback edge minus nearest reference edge, one value per reference cycle."""
+    ref_edges = _after(crossings(time, ref, level_ref, "rise"), after)
+    fb_edges = crossings(time, fb, level_fb, "rise")
+    errors = _pair(ref_edges, fb_edges)
+    if last is not None:
+        if last > len(errors):
+            raise MeasureError(f"{len(errors)} reference cycles, asked for the last {last}")
+        errors = errors[-last:]
+    return errors
+
+
+def worst(values):
+    """The signed value of largest magnitude."""
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasureError("no values to judge")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def correction(step_wave, base_wave, ref, fb, first_edge, cycles=10):
+    """Share of a reference phase step removed after a number of reference cycles.
+
+    The two runs differ only in the step, so their difference in phase error is the
+    loop's step response, with any common preset error cancelled.
+    """
+    step_errors = phase_error(step_wave.time, step_wave.column(ref),
+                              step_wave.column(fb), after=first_edge)
+    base_errors = phase_error(base_wave.time, base_wave.column(ref),
+                              base_wave.column(fb), after=first_edge)
+    needed = cycles + 1
+    if len(step_errors) < needed or len(base_errors) < needed:
+        raise MeasureError(
+            f"need {needed} reference edges after {first_edge:g} s in both runs, "
+            f"have {len(step_errors)} and {len(base_errors)}")
+    difference = step_errors[:needed] - base_errors[:needed]
+    step = difference[0]
+    if abs(step) < 1e-12:
+        raise MeasureError("the two runs show no phase step at the first edge")
+    residual = difference[cycles]
+    return step, residual, 100.0 * (1.0 - residual / step)

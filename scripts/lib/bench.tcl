@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# bench.tcl  shared procedures of the Tcl bench drivers
+# ----------------------------------------------------------------------------
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable kit  [file join $::env(PDK_ROOT) ihp-sg13g2]
+}
+
+# run folder
+proc bench::dir {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set: run this bench through signoff sim or make bench"
+    }
+    file mkdir $::env(SIGNOFF_DIR)
+    return $::env(SIGNOFF_DIR)
+}
+
+# corner values from the environment
+proc bench::corner {key} {
+    set name SIGNOFF_[string toupper $key]
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# ngspice start-up file
+# Written beside each deck, because a command bench gets no .spiceinit of its own.
+proc bench::spiceinit {dir} {
+    variable kit
+    variable root
+    set fh [open [file join $dir .spiceinit] w]
+    puts $fh "set num_threads=1"
+    puts $fh "set ng_nomodcheck"
+    puts $fh "set norefvalue"
+    puts $fh "set numdgt=10"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $fh "osdi [file join $kit libs.tech ngspice osdi $model.osdi]"
+    }
+    puts $fh "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $fh
+}
+
+# deck preamble: corner models, cells, kit standard cells, upper levels
+proc bench::preamble {fh title {levels {}}} {
+    variable kit
+    variable root
+    puts $fh $title
+    puts $fh ".include $::env(SIGNOFF_HEADER)"
+    puts $fh ".include $::env(SIGNOFF_NETLIST)"
+    puts $fh ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
+    foreach level $levels {
+        puts $fh ".include [file join $root circuits $level.sp]"
+    }
+}
+
+# run one deck
+# ngspice exits 0 on many errors, so the log is searched as well.
+proc bench::ngspice {deck} {
+    set dir [file dirname $deck]
+    set log [file rootname $deck].log
+    bench::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    cd $here
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {$failed} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    foreach pattern {
+        {(?n)^Error[: ].*$}
+        {(?n)^.*[Ff]atal.*$}
+        {(?n)^.*doAnalyses: .*$}
+        {(?n)^.*Timestep too small.*$}
+        {(?n)^.*could not find a valid modelname.*$}
+        {(?n)^.*measure.* failed.*$}
+        {(?n)^.*Unknown subckt.*$}
+    } {
+        if {[regexp $pattern $text line]} {
+            error "ngspice reported a fault in $deck: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+# one measured value from an ngspice log
+proc bench::measure {text name} {
+    set pattern "(?in)^\\s*[string map {. \\.} $name]\\s*=\\s*(\[-+0-9.eE\]+)"
+    if {![regexp $pattern $text -> value]} {
+        error "measure $name not found in the ngspice log"
+    }
+    if {![string is double -strict $value]} {
+        error "measure $name is not a number: $value"
+    }
+    return $value
+}
+
+# numeric work in Python
+proc bench::python {args} {
+    variable root
+    set python python3
+    if {[info exists ::env(HULLCLOCK_PYTHON)]} {
+        set python $::env(HULLCLOCK_PYTHON)
+    }
+    set env_path [expr {[info exists ::env(PYTHONPATH)] ? $::env(PYTHONPATH) : ""}]
+    set ::env(PYTHONPATH) [join [list $root $env_path] :]
+    set result [exec $python -m measure {*}$args 2>@1]
+    set ::env(PYTHONPATH) $env_path
+    return $result
+}
+
+# "name = value" lines into a dict
+proc bench::parse {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "value of $name is not a number: $value"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+# one figure for signoff, naming the run that made it
+proc bench::figure {name value format {run ""}} {
+    set line "$name = [format $format $value]"
+    if {$run ne ""} {
+        append line "  ($run)"
+    }
+    puts $line
+    flush stdout
+}
