@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from .clock import correction, count_cycles, frequency, phase_error, worst
+from .pulse import edge_delay, pulse_widths
 from .spur import ripple_amplitude, spur_dbc
 from .tuning import read_bands, tuning
 from .waveform import MeasureError, read_wrdata
@@ -61,6 +62,26 @@ def run_spur(args):
     show("spur_dbc", spur_dbc(amplitude, args.fref, args.kvco), "{:.2f}")
 
 
+def run_pulses(args):
+    wave = read_wrdata(args.file)
+    highs, lows = pulse_widths(wave.time, wave.column(args.column), args.level, args.after)
+    show("min_high_ps", float(highs.min()) * 1e12, "{:.2f}")
+    show("min_low_ps", float(lows.min()) * 1e12, "{:.2f}")
+    show("duty", float(np.mean(highs) / (np.mean(highs) + np.mean(lows))), "{:.4f}")
+    show("pulses", len(highs) + len(lows), "{:d}")
+
+
+def run_delay(args):
+    wave = read_wrdata(args.file)
+    delays = edge_delay(wave.time, wave.column(args.source), wave.column(args.target),
+                        args.source_edge, args.target_edge, args.after,
+                        args.level_source, args.level_target)
+    show("delay_ps", float(np.median(delays)) * 1e12, "{:.2f}")
+    show("delay_min_ps", float(delays.min()) * 1e12, "{:.2f}")
+    show("delay_max_ps", float(delays.max()) * 1e12, "{:.2f}")
+    show("edges", len(delays), "{:d}")
+
+
 def run_tuning(args):
     f_low, f_high, overlap, code = tuning(read_bands(args.csv))
     show("f_low_ghz", f_low * 1e-9, "{:.4f}")
@@ -112,6 +133,24 @@ def parser():
     verb.add_argument("--kvco", type=float, required=True)
     verb.add_argument("--after", type=float, default=0.0)
     verb.set_defaults(run=run_spur)
+
+    verb = verbs.add_parser("pulses")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--level", type=float)
+    verb.set_defaults(run=run_pulses)
+
+    verb = verbs.add_parser("delay")
+    verb.add_argument("file")
+    verb.add_argument("source")
+    verb.add_argument("target")
+    verb.add_argument("--source-edge", choices=["rise", "fall", "both"], default="both")
+    verb.add_argument("--target-edge", choices=["rise", "fall"], default="rise")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--level-source", type=float)
+    verb.add_argument("--level-target", type=float)
+    verb.set_defaults(run=run_delay)
 
     verb = verbs.add_parser("tuning")
     verb.add_argument("csv")

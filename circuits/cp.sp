@@ -1,0 +1,164 @@
+* ----------------------------------------------------------------------------
+* cp.sp  current-steering charge pump with vtune preset
+* ----------------------------------------------------------------------------
+.subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 hold en vtune
+
+* control inverters
+xmenp    enb    en     vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmenn    enb    en     vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmhdp    holdb  hold   vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmhdn    holdb  hold   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmb3p    bit3b  icp3   vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmb3n    bit3b  icp3   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmb2p    bit2b  icp2   vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmb2n    bit2b  icp2   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmb1p    bit1b  icp1   vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmb1n    bit1b  icp1   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmb0p    bit0b  icp0   vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmb0n    bit0b  icp0   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+
+* amplifier bias, 10 uA
+xmbsw    btop   enb    vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xrbias   btop   nba    vss          rppd          w=1u     l=250u          $ 64 kOhm, 10 uA at tt
+xmnba    nba    nba    vss    vss   sg13_lv_nmos  w=2u     l=1u     ng=1
+xmnbaoff nba    enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmnpba   pba    nba    vss    vss   sg13_lv_nmos  w=2u     l=1u     ng=1
+xmppba   pba    pba    vdd    vdd   sg13_lv_pmos  w=4u     l=1u     ng=1
+xmppoff  pba    en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+
+* reference, 0.4 vdd across twice R1
+xrd1     vdd    div1   vss          rppd          w=1u     l=77.6u         $ divider 3:2, 20 kOhm units
+xrd2     div1   div2   vss          rppd          w=1u     l=77.6u
+xrd3     div2   div    vss          rppd          w=1u     l=77.6u
+xrd4     div    div4   vss          rppd          w=1u     l=77.6u
+xrd5     div4   dbot   vss          rppd          w=1u     l=77.6u
+xmdsw    dbot   en     vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xmnpass  pref   ngref  xref   vss   sg13_lv_nmos  w=10u    l=0.5u   ng=2   $ 0.3 V of gate headroom at ss
+xrr1     xref   rr1    vss          rppd          w=2u     l=23.15u        $ R1 segment
+xrr2     rr1    rr2    vss          rppd          w=2u     l=23.15u
+xrr3     rr2    rr3    vss          rppd          w=2u     l=23.15u
+xrr4     rr3    rr4    vss          rppd          w=2u     l=23.15u
+xrr5     rr4    rr5    vss          rppd          w=2u     l=23.15u
+xrr6     rr5    rr6    vss          rppd          w=2u     l=23.15u
+xrr7     rr6    rr7    vss          rppd          w=2u     l=23.15u
+xrr8     rr7    vss    vss          rppd          w=2u     l=23.15u
+xmppref  pref   pref   vdd    vdd   sg13_lv_pmos  w=12u    l=0.5u   ng=2   $ 20 uA
+xmpproff pref   en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+xmpnref  nref   pref   vdd    vdd   sg13_lv_pmos  w=11.3u  l=0.5u   ng=2   $ 6 % short for its larger Vds
+xmnref   nref   nref   vss    vss   sg13_lv_nmos  w=9u     l=1u     ng=2   $ half a sink unit
+xmnroff  nref   enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+
+* reference amplifier
+xmra     rload  div    rtail  vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmrb     ngref  xref   rtail  vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmrla    rload  rload  vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrlb    ngref  rload  vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrt     rtail  pba    vdd    vdd   sg13_lv_pmos  w=4u     l=1u     ng=1   $ 10 uA tail
+xmroff   ngref  enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xcref    ngref  vss    cap_cmim     w=10u   l=10u                        $ dominant pole
+
+* up sources, 40 uA units
+xmps3    ps3    pbias  vdd    vdd   sg13_lv_pmos  w=384u   l=1u     ng=64
+xmps2    ps2    pbias  vdd    vdd   sg13_lv_pmos  w=192u   l=1u     ng=32
+xmps1    ps1    pbias  vdd    vdd   sg13_lv_pmos  w=96u    l=1u     ng=16
+xmps0    ps0    pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=1u     ng=8    $ long, the window leaves 0.25 V
+xmpw3    psum   bit3b  ps3    vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=16
+xmpw2    psum   bit2b  ps2    vdd   sg13_lv_pmos  w=32u    l=0.13u  ng=8
+xmpw1    psum   bit1b  ps1    vdd   sg13_lv_pmos  w=16u    l=0.13u  ng=4
+xmpw0    psum   bit0b  ps0    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2    $ 10 mV per unit
+
+* down sinks, 40 uA units
+xmns3    ns3    nref   vss    vss   sg13_lv_nmos  w=144u   l=1u     ng=32
+xmns2    ns2    nref   vss    vss   sg13_lv_nmos  w=72u    l=1u     ng=16
+xmns1    ns1    nref   vss    vss   sg13_lv_nmos  w=36u    l=1u     ng=8
+xmns0    ns0    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ 0.15 V overdrive
+xmnw3    nsum   icp3   ns3    vss   sg13_lv_nmos  w=32u    l=0.13u  ng=8
+xmnw2    nsum   icp2   ns2    vss   sg13_lv_nmos  w=16u    l=0.13u  ng=4
+xmnw1    nsum   icp1   ns1    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmnw0    nsum   icp0   ns0    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1    $ 10 mV per unit
+
+* switch drivers, gated by hold
+* Each switch turns on fast and off slowly, so both switches of a pair
+* overlap on every edge. A gap lets psum or nsum run toward a rail and the
+* next turn-on spills that charge into vtune.
+xmgpo1   gupo   up     vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ slow turn-off
+xmgpo2   gupo   holdb  vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
+xmgpo3   gupo   up     gupo1  vss   sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ fast turn-on
+xmgpo4   gupo1  holdb  vss    vss   sg13_lv_nmos  w=6u     l=0.13u  ng=2
+xmgpd1   gupd1  hold   vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ slow turn-off
+xmgpd2   gupd   upb    gupd1  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmgpd3   gupd   upb    vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ fast turn-on
+xmgpd4   gupd   hold   vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1
+xmgno1   gdno1  hold   vdd    vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4   $ fast turn-on
+xmgno2   gdno   dnb    gdno1  vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4
+xmgno3   gdno   dnb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ slow turn-off
+xmgno4   gdno   hold   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+xmgnd1   gdnd   dn     vdd    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2   $ fast turn-on
+xmgnd2   gdnd   holdb  vdd    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
+xmgnd3   gdnd   dn     gdnd1  vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ slow turn-off
+xmgnd4   gdnd1  holdb  vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+
+* steering switches
+xmpo     vtune  gupo   psum   vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=8    $ small drop at code 15
+xmpd     dump   gupd   psum   vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=8
+xmno     vtune  gdno   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6    $ small drop at code 15
+xmnd     dump   gdnd   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
+
+* replica branch, one unit
+xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=1u     ng=8    $ one source unit
+xmprw    prw    vss    prs    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmprd    rep    vss    prw    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=1   $ steering switch over 11
+xmnrs    nrs    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ one sink unit
+xmnrw    nrw    vdd    nrs    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmnrd    rep    vdd    nrw    vss   sg13_lv_nmos  w=2.2u   l=0.13u  ng=1
+
+* replica amplifier, rail to rail input
+* It sets the up sources so that the replica node sits at vtune, which makes
+* up and down currents equal wherever vtune is in the window.
+xmrna    rla    rep    rnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
+xmrnb    pbias  vtune  rnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
+xmrnla   rla    rla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
+xmrnlb   pbias  rla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
+xmrnt    rnt    nba    vss    vss   sg13_lv_nmos  w=2u     l=1u     ng=1   $ 10 uA tail
+xmrpa    rpa    rep    rpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmrpb    pbias  vtune  rpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmrpla   rpa    rpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrplb   pbias  rpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=4u     l=1u     ng=1   $ 10 uA tail
+xmpboff  pbias  en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+xcpbias  pbias  vdd    cap_cmim     w=50u   l=50u                        $ dominant pole, replica node is fast
+
+* dump buffer, rail to rail input
+* Both input pairs sum their currents into dump, so one of them always
+* follows vtune over the whole 0.3 V to vdd - 0.3 V window.
+xmbna    bla    vtune  bnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
+xmbnb    dump   dump   bnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
+xmbnla   bla    bla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
+xmbnlb   dump   bla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
+xmbnt    bnt    nba    vss    vss   sg13_lv_nmos  w=4u     l=1u     ng=1   $ 20 uA tail
+xmbpa    bpa    vtune  bpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmbpb    dump   dump   bpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+xmbpla   bpa    bpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmbplb   dump   bpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmbpt    bpt    pba    vdd    vdd   sg13_lv_pmos  w=8u     l=1u     ng=1   $ 20 uA tail
+xcdump   dump   vss    cap_cmim     w=20u   l=20u                        $ 0.6 pF holds dump through pulses
+
+* vtune preset, vdd/2
+xmhtop   htop   holdb  vdd    vdd   sg13_lv_pmos  w=4u     l=0.13u  ng=1
+xrht     htop   vtune  vss          rppd          w=1u     l=77.6u         $ 20 kOhm, 1 us with C1
+xrhb     vtune  hbot   vss          rppd          w=1u     l=77.6u
+xmhbot   hbot   hold   vss    vss   sg13_lv_nmos  w=2u     l=0.13u  ng=1
+
+* wire loads
+cw1      psum   vss    10f                                               $ wire estimate
+cw2      nsum   vss    10f                                               $ wire estimate
+cw3      dump   vss    5f                                                $ wire estimate
+cw4      pbias  vss    10f                                               $ wire estimate
+cw5      nref   vss    10f                                               $ wire estimate
+cw6      gupo    vss    3f                                                $ wire estimate
+cw7      gupd    vss    3f                                                $ wire estimate
+cw8      gdno    vss    3f                                                $ wire estimate
+cw9      gdnd    vss    3f                                                $ wire estimate
+cw10     xref   vss    2f                                                $ wire estimate
+
+.ends cp

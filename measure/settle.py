@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# settle.py  settling time of a detected level after a step
+# ----------------------------------------------------------------------------
+import argparse
+import sys
+
+import numpy as np
+
+from .waveform import MeasureError, read_wrdata
+
+POINTS_PER_PERIOD = 64
+LEVEL_PERIODS     = 10
+
+
+def smooth(time, value, period, start, stop):
+    """Moving average over one carrier period, on a uniform grid from start to stop."""
+    spacing = period / POINTS_PER_PERIOD
+    grid = np.arange(start, stop, spacing)
+    samples = np.interp(grid, time, value)
+    kernel = np.ones(POINTS_PER_PERIOD) / POINTS_PER_PERIOD
+    averaged = np.convolve(samples, kernel, mode="valid")
+    return grid[POINTS_PER_PERIOD - 1:], averaged
+
+
+def settle(time, value, step_time, period, tolerance=None, fraction=None, end=None):
+    """Levels before and after a step at step_time, and the time to stay within tolerance.
+
+    The level before is the mean over the last LEVEL_PERIODS carrier periods ahead of
+    the step, the level after is the mean over the last LEVEL_PERIODS before end
+    (the end of the run by default). The tolerance is absolute (volts) or a fraction
+    of the step.
+    """
+    if period <= 0:
+        raise MeasureError("the carrier period must be positive")
+    if end is None:
+        end = time[-1]
+    if end > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"end {end:g} s lies beyond the run ({time[-1]:g} s)")
+    span = LEVEL_PERIODS * period
+    if step_time - span < time[0] or step_time + 2 * span > end:
+        raise MeasureError(
+            f"step at {step_time:g} s leaves too little run on either side "
+            f"({time[0]:g} to {time[-1]:g} s, {span:g} s needed)")
+    before = time[(time >= step_time - span) & (time <= step_time)]
+    if len(before) < 2:
+        raise MeasureError("too few samples before the step")
+    grid, averaged = smooth(time, value, period, time[0], time[-1])
+    initial = float(np.mean(averaged[(grid >= step_time - span) & (grid <= step_time)]))
+    final = float(np.mean(averaged[(grid >= end - span) & (grid <= end)]))
+    step = final - initial
+    if tolerance is None:
+        if fraction is None or fraction <= 0:
+            raise MeasureError("give a tolerance or a positive fraction of the step")
+        tolerance = fraction * abs(step)
+    if tolerance <= 0:
+        raise MeasureError("the tolerance must be positive")
+    after = (grid >= step_time) & (grid <= end)
+    outside = np.nonzero(np.abs(averaged[after] - final) > tolerance)[0]
+    if len(outside) == 0:
+        return initial, final, 0.0
+    last = outside[-1]
+    times = grid[after]
+    if times[last] >= end - span:
+        raise MeasureError("the level has not settled before the end of the run")
+    return initial, final, float(times[last + 1] - step_time)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.settle")
+    parser.add_argument("file")
+    parser.add_argument("column")
+    parser.add_argument("--step", type=float, required=True)
+    parser.add_argument("--period", type=float, required=True)
+    parser.add_argument("--tolerance", type=float)
+    parser.add_argument("--fraction", type=float)
+    parser.add_argument("--end", type=float)
+    args = parser.parse_args(argv)
+    try:
+        wave = read_wrdata(args.file)
+        initial, final, duration = settle(wave.time, wave.column(args.column), args.step,
+                                          args.period, args.tolerance, args.fraction,
+                                          args.end)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"initial_v = {initial:.6g}")
+    print(f"final_v = {final:.6g}")
+    print(f"step_mv = {(final - initial) * 1e3:.6g}")
+    print(f"settle_ns = {duration * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
