@@ -89,8 +89,8 @@ xmgpd1   gupd1  hold   vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ slo
 xmgpd2   gupd   upb    gupd1  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
 xmgpd3   gupd   upb    vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ fast turn-on
 xmgpd4   gupd   hold   vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1
-xmgno1   gdno1  hold   vdd    vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4   $ fast turn-on
-xmgno2   gdno   dnb    gdno1  vdd   sg13_lv_pmos  w=12u    l=0.13u  ng=4
+xmgno1   gdno1  hold   vdd    vdd   sg13_lv_pmos  w=10.5u  l=0.13u  ng=3   $ fast turn-on, width centres the static error
+xmgno2   gdno   dnb    gdno1  vdd   sg13_lv_pmos  w=10.5u  l=0.13u  ng=3
 xmgno3   gdno   dnb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ slow turn-off
 xmgno4   gdno   hold   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xmgnd1   gdnd   dn     vdd    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2   $ fast turn-on
@@ -130,17 +130,20 @@ xcpbias  pbias  vdd    cap_cmim     w=50u   l=50u                        $ domin
 
 * dump buffer, rail to rail input
 * Both input pairs sum their currents into dump, so one of them always
-* follows vtune over the whole 0.3 V to vdd - 0.3 V window.
-xmbna    bla    vtune  bnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
-xmbnb    dump   dump   bnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
-xmbnla   bla    bla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
-xmbnlb   dump   bla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
-xmbnt    bnt    nba    vss    vss   sg13_lv_nmos  w=4u     l=1u     ng=1   $ 20 uA tail
-xmbpa    bpa    vtune  bpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
-xmbpb    dump   dump   bpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
-xmbpla   bpa    bpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
-xmbplb   dump   bpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
-xmbpt    bpt    pba    vdd    vdd   sg13_lv_pmos  w=8u     l=1u     ng=1   $ 20 uA tail
+* follows vtune over the whole 0.3 V to vdd - 0.3 V window. Between pulses
+* the buffer takes the up-down mismatch current, and its output resistance
+* turns that into a dump offset that the switches spill into vtune on every
+* edge, so the tails are four times the amplifier's.
+xmbna    bla    vtune  bnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
+xmbnb    dump   dump   bnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
+xmbnla   bla    bla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmbnlb   dump   bla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmbnt    bnt    nba    vss    vss   sg13_lv_nmos  w=16u    l=1u     ng=4   $ 80 uA tail
+xmbpa    bpa    vtune  bpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
+xmbpb    dump   dump   bpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
+xmbpla   bpa    bpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmbplb   dump   bpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmbpt    bpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=4   $ 80 uA tail
 xcdump   dump   vss    cap_cmim     w=20u   l=20u                        $ 0.6 pF holds dump through pulses
 
 * vtune preset, vdd/2

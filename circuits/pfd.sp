@@ -8,10 +8,10 @@ xffup   qup   qupn  ref   vdd   rstb  vdd  vss  sg13g2_dfrbp_1
 xffdn   qdn   qdnn  fb    vdd   rstb  vdd  vss  sg13g2_dfrbp_1
 
 * reset path
-* The delay keeps both outputs high for about 150 ps, so a small phase error
-* still gives full-height pump pulses and the dead zone closes.
-xreset  both  qup   qdn   vdd   vss   sg13g2_nand2_1
-xdelay  rstb  both  vdd   vss         sg13g2_dlygate4sd1_1     $ about 120 ps at tt
+* The NAND drives both resets without a delay cell. The flip-flops' own
+* reset-to-output time keeps both outputs high for about 360 ps at tt, enough
+* for full-height pump pulses, and a longer overlap only adds mismatch charge.
+xreset  rstb  qup   qdn   vdd   vss   sg13g2_nand2_2           $ drives both resets
 
 * output drivers
 xupa    upa   qup   vdd   vss         sg13g2_inv_1
@@ -40,7 +40,6 @@ xlkfb   lkfb  lkfbn fd3   any   vdd   vdd  vss  sg13g2_dfrbp_1
 cw1     qup   vss   2f                                         $ wire estimate
 cw2     qdn   vss   2f                                         $ wire estimate
 cw3     rstb  vss   3f                                         $ wire estimate
-cw4     both  vss   1f                                         $ wire estimate
 cw5     any   vss   3f                                         $ wire estimate
 cw6     rd3   vss   1f                                         $ wire estimate
 cw7     fd3   vss   1f                                         $ wire estimate

@@ -7,10 +7,9 @@ set dir     [bench::dir]
 set vdd     [bench::corner vdd]
 set period  6.4e-9
 set fref    [expr {1.0/$period}]
-set start   0.5e-9
+set start   0.8e-9
 set offsets {-20e-12 20e-12}
 set code    11
-set band    52
 set seed    [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
 
 # logic levels from kit inverters
@@ -33,11 +32,10 @@ proc fb_pulse {offset} {
     global start period
     return "pulse(0 {supply} [expr {$start + 0.2e-9 + $offset}] 100p 100p [expr {$period/2 - 100e-12}] $period)"
 }
-proc clocks {fh tag offset} {
-    global start period
+proc clocks {fh tag fbsource} {
     puts $fh "vref$tag refs$tag 0 [fb_pulse 0.0]"
     puts $fh "rref$tag refs$tag ref$tag 50"
-    puts $fh "vfb$tag  fbs$tag  0 [fb_pulse $offset]"
+    puts $fh "vfb$tag  fbs$tag  0 $fbsource"
     puts $fh "rfb$tag  fbs$tag  fb$tag  50"
 }
 
@@ -52,16 +50,16 @@ proc loop_slice {fh tag} {
 }
 
 # Each instance draws its own mismatch, and an unchanged netlist draws the
-# same values again. The offsets therefore run on one instance, and the spur
-# deck repeats the netlist with only the fb delay changed.
-proc slice_deck {deck title offset} {
+# same values again. Both offsets therefore run on one instance in two
+# cycles, and the spur deck repeats the netlist with only fb changed.
+proc slice_deck {deck title fbsource} {
     global vdd
     set fh [open $deck w]
     bench::preamble $fh $title
     puts $fh ".param supply = {vdd}"
     puts $fh "vdd vdd 0 {supply}"
     drivers $fh
-    clocks $fh s $offset
+    clocks $fh s $fbsource
     loop_slice $fh s
     puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=[expr {$vdd/2}] v(xlfs.zero)=[expr {$vdd/2}]"
     puts $fh ".option method=trap"
@@ -117,19 +115,22 @@ foreach point $points name $names {
 }
 
 # ---------------------------------------------------------------- static error
-# Net charge over the second reference cycle, at two offsets around zero.
-# The flip-flops start cleared, as a held dn from the operating point would
-# rail the dump node for tens of ns.
-set from [expr {$start + 0.2e-9 + $period - 1e-9}]
-set to   [expr {$from + $period}]
+# Net charge over the first two reference cycles, with fb at one offset in
+# each. The flip-flops start cleared, as a held dn from the operating point
+# would rail the dump node for tens of ns.
 lassign $offsets xa xb
-set fh [slice_deck [file join $dir static.cir] "net pump charge against ref-to-fb offset" $xa]
+set edges {}
+foreach offset [list $xa $xb] cycle {0 1} {
+    set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
+    set fall [expr {$rise + $period/2}]
+    lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+}
+set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
+set fh [slice_deck [file join $dir static.cir] "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])"]
 puts $fh ".control"
-puts $fh "tran 20p [expr {$to + 50e-12}]"
-puts $fh "meas tran charge_a integ i(vprobes) from=$from to=$to"
-puts $fh "alter @vfbs\[pulse\] = \[ 0 $vdd [expr {$start + 0.2e-9 + $xb}] 100p 100p [expr {$period/2 - 100e-12}] $period \]"
-puts $fh "tran 20p [expr {$to + 50e-12}]"
-puts $fh "meas tran charge_b integ i(vprobes) from=$from to=$to"
+puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}]"
+puts $fh "meas tran charge_a integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
+puts $fh "meas tran charge_b integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
@@ -140,67 +141,118 @@ if {$qb == $qa} {
     error "net charge does not move with the offset"
 }
 set static [expr {$xa - $qa*($xb - $xa)/($qb - $qa)}]
-set run "transistor pfd, pump, filter and varactor at vtune vdd/2, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps interpolated, sample $seed"
+set run "transistor pfd, pump, filter and varactor at vtune vdd/2, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps in two cycles interpolated, sample $seed"
 bench::figure static_error_ps [expr {$static*1e12}] %.2f $run
 bench::figure charge_slope_ua [expr {1e6*($qb - $qa)/($xb - $xa)}] %.1f "$run, net charge per unit offset"
 
 # ---------------------------------------------------------------- oscillator gain
-set tunes [list 0.3 [expr {$vdd - 0.3}]]
-set deck [file join $dir kvco.cir]
-set fh [open $deck w]
-bench::preamble $fh "oscillator gain at band $band" {vco}
-puts $fh ".param supply = {vdd}"
-puts $fh "vdd vdd 0 {supply}"
-drivers $fh
-set bands [code_pins $band 6]
-set ics {}
-set waves {}
-foreach tune $tunes tag {a b} {
-    puts $fh "vt$tag vt$tag 0 $tune"
-    puts $fh "xvco$tag op$tag on$tag cm$tag vt$tag $bands lo lo lo lo lo lo lo ib$tag vboost$tag vdd 0 vco"
-    puts $fh "iib$tag vdd ib$tag dc 20u"
-    puts $fh "xdiv$tag op$tag on$tag dp$tag dn$tag ibd$tag vdd 0 div_cml"
-    puts $fh "iibd$tag vdd ibd$tag dc 20u"
-    puts $fh "xboost$tag vdd 0 lo hi vboost$tag boost"
-    puts $fh "ikick$tag 0 op$tag pulse(0 2m 20p 20p 20p 200p 1)"
-    lappend ics "v(vboost$tag)=[expr {2*$vdd - 0.2}]" "v(xboost$tag.vpump)=[expr {2*$vdd - 0.15}]"
-    lappend waves "v(op$tag)-v(on$tag)"
+# The band code nearest 5 GHz at mid-window is found by a secant search on
+# short transients, and Kvco from one more run higher in the window.
+# A kick sized near the corner's settled swing saves most of the start-up.
+set target   5.0e9
+set middle   [expr {$vdd/2}]
+set spread   0.2
+set kick     [dict get {tt 25m ss 12m ff 30m} [bench::corner process]]
+set first    [dict get {tt 37 ss 26 ff 38} [bench::corner process]]
+set per_code -15e6
+set lowest   8
+set highest  63
+set tries    5
+set settle   0.6e-9
+set span     1.8e-9
+
+proc oscillator_run {band tune name} {
+    global dir vdd kick settle span
+    set deck [file join $dir $name.cir]
+    set fh [open $deck w]
+    bench::preamble $fh "oscillator frequency at band $band" {vco}
+    puts $fh ".param supply = {vdd}"
+    puts $fh "vdd vdd 0 {supply}"
+    drivers $fh
+    puts $fh "vt vt 0 $tune"
+    puts $fh "xvco op on cm vt [code_pins $band 6] lo lo lo lo lo lo lo ib vboost vdd 0 vco"
+    puts $fh "iib vdd ib dc 20u"
+    puts $fh "xdiv op on dp dn ibd vdd 0 div_cml"
+    puts $fh "iibd vdd ibd dc 20u"
+    puts $fh "xboost vdd 0 lo hi vboost boost"
+    puts $fh "ikick 0 op pulse(0 $kick 20p 20p 20p 20p 1)"
+    puts $fh ".ic v(vboost)=[expr {2*$vdd - 0.2}] v(xboost.vpump)=[expr {2*$vdd - 0.15}]"
+    # The bank level shifters leave nodes that the operating point can't
+    # solve under some mismatch samples without a shunt.
+    puts $fh ".option rshunt=1e12"
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "tran 4p $span 0 4p"
+    puts $fh "let wave = v(op)-v(on)"
+    puts $fh "meas tran early pp wave from=0.2n to=$settle"
+    puts $fh "meas tran late pp wave from=[expr {$span - 0.4e-9}] to=$span"
+    puts $fh "wrdata [file join $dir $name.dat] wave"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    set log [bench::ngspice $deck]
+
+    # A dead tank rings down from the kick within a nanosecond.
+    set early [bench::measure $log early]
+    set late  [bench::measure $log late]
+    if {$late < 0.3 || $late < 0.5*$early} {
+        error "oscillator does not oscillate at band $band: swing [format %.3f $early] V falls to [format %.3f $late] V"
+    }
+    set values [bench::parse [bench::python frequency [file join $dir $name.dat] wave --after $settle --level 0]]
+    if {[dict get $values cycles] < 4} {
+        error "oscillator gives [dict get $values cycles] cycles at band $band"
+    }
+    return [dict get $values frequency_hz]
 }
-puts $fh ".ic [join $ics { }]"
-# The bank level shifters leave nodes that the operating point can't solve
-# under some mismatch samples without a shunt.
-puts $fh ".option rshunt=1e12"
-puts $fh ".control"
-puts $fh "set wr_singlescale"
-puts $fh "set wr_vecnames"
-puts $fh "tran 4p 6n 0 4p"
-puts $fh "let wa = v(opa)-v(ona)"
-puts $fh "let wb = v(opb)-v(onb)"
-puts $fh "wrdata [file join $dir kvco.dat] wa wb"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-bench::ngspice $deck
-set fa [dict get [bench::parse [bench::python frequency [file join $dir kvco.dat] wa --after 3e-9 --level 0]] frequency_hz]
-set fb [dict get [bench::parse [bench::python frequency [file join $dir kvco.dat] wb --after 3e-9 --level 0]] frequency_hz]
-set kvco [expr {($fb - $fa)/([lindex $tunes 1] - [lindex $tunes 0])}]
-set run "oscillator blocks, band $band, vtune [join [lmap t $tunes {format %.2f $t}] { and }] V, 6 ns transients, vboost preset to 2 vdd - 0.2 V"
-bench::figure f_vco_ghz [expr {($fa + $fb)/2e9}] %.4f $run
+
+# band search, mid-window
+# The bank adds capacitance in equal steps, so 1/f^2 is close to linear in
+# the code and the secant lands within a code in two or three runs.
+set band $first
+set found [dict create]
+for {set try 0} {$try < $tries} {incr try} {
+    set frequency [oscillator_run $band $middle band$band]
+    dict set found $band $frequency
+    set slope [expr {-2.0*$per_code/$frequency**3}]
+    if {[dict size $found] > 1} {
+        set slope [expr {($frequency**-2 - [dict get $found $previous]**-2)/($band - $previous)}]
+        if {$slope <= 0} {
+            error "frequency does not fall with the band code ($previous and $band)"
+        }
+    }
+    set next [expr {$band + round(($target**-2 - $frequency**-2)/$slope)}]
+    set next [expr {min($highest, max($lowest, $next))}]
+    if {[dict exists $found $next]} {
+        break
+    }
+    set previous $band
+    set band $next
+}
+set band [lindex [lsort -real -index 1 [lmap {key value} $found {list $key [expr {abs($value - $target)}]}]] 0 0]
+
+# gain over the upper half-window
+set tune [expr {$middle + $spread}]
+set upper [oscillator_run $band $tune kvco]
+set kvco [expr {($upper - [dict get $found $band])/$spread}]
+set run "oscillator blocks, band $band after [dict size $found] search runs, vtune [format %.2f $middle] and [format %.2f $tune] V, [expr {$span*1e9}] ns transients after a $kick kick, sample $seed"
+bench::figure band_code [expr {$band}] %d $run
+bench::figure f_band_ghz [expr {[dict get $found $band]/1e9}] %.4f "$run, vtune [format %.2f $middle] V"
 bench::figure kvco_mhz_per_v [expr {$kvco/1e6}] %.1f $run
 if {$kvco <= 0} {
     error "oscillator gain is not positive: $kvco"
 }
 
 # ---------------------------------------------------------------- spur
-set after [expr {$start + $period + 0.3e-9}]
+set after 0.1e-9
 set stop  [expr {$after + 2*$period + 0.1e-9}]
 set deck [file join $dir spur.cir]
-set fh [slice_deck $deck "net pump charge against ref-to-fb offset" $static]
+set fh [slice_deck $deck "pump ripple at the static-error offset" [fb_pulse $static]]
 puts $fh ".control"
 puts $fh "set wr_singlescale"
 puts $fh "set wr_vecnames"
 puts $fh "tran 20p $stop"
-puts $fh "meas tran charge_s integ i(vprobes) from=$from to=$to"
+puts $fh "meas tran charge_s integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
 puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
 puts $fh ".endc"
 puts $fh ".end"

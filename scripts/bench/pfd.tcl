@@ -15,6 +15,8 @@ set cases {
     lead   -2e-9
     lag20   20e-12
     lead20 -20e-12
+    lag5    5e-12
+    lead5  -5e-12
 }
 
 # deck
@@ -69,10 +71,12 @@ set run "transistor pfd, 50 ohm sources, 100 ps edges"
 bench::figure up_width_ps  [expr {$value(wup,lock)*1e12}] %.1f "$run, in lock"
 bench::figure dn_width_ps  [expr {$value(wdn,lock)*1e12}] %.1f "$run, in lock"
 bench::figure width_skew_ps [expr {($value(wup,lock) - $value(wdn,lock))*1e12}] %.1f "$run, in lock"
-foreach {name label offset} {lag20 lag 20.0 lead20 lead -20.0} {
+# A dead zone shows as a gain at 5 ps well below the gain at 20 ps.
+foreach {name label offset} {lag20 lag 20.0 lead20 lead -20.0 lag5 lag 5.0 lead5 lead -5.0} {
     set net [expr {($value(wup,$name) - $value(wdn,$name))*1e12}]
     set lock [expr {($value(wup,lock) - $value(wdn,lock))*1e12}]
-    bench::figure gain_${label}_20ps [expr {($net - $lock)/$offset}] %.3f "$run, fb [string map {lag lags lead leads} $label] 20 ps, net width over offset"
+    set size [expr {abs(int($offset))}]
+    bench::figure gain_${label}_${size}ps [expr {($net - $lock)/$offset}] %.3f "$run, fb [string map {lag lags lead leads} $label] $size ps, net width over offset"
 }
 foreach {name label} {lock lock lag lag_2ns lead lead_2ns} {
     bench::figure lk_$label   [expr {$value(lk,$name)   > $vdd/2}] %d "$run, ref-timed sampler"

@@ -56,15 +56,29 @@ proc bench::preamble {fh title {levels {}}} {
 }
 
 # run one deck
-# ngspice exits 0 on many errors, so the log is searched as well.
 proc bench::ngspice {deck} {
+    return [bench::ngspice_finish [bench::ngspice_start $deck]]
+}
+
+# start one deck in the background
+# Several single-threaded runs of one bench may go on at once this way.
+proc bench::ngspice_start {deck} {
     set dir [file dirname $deck]
     set log [file rootname $deck].log
     bench::spiceinit $dir
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    # The channel is opened for writing because its output goes to the log.
+    set channel [open "|ngspice -b [file tail $deck] > [file tail $log] 2>@1" w]
     cd $here
+    return [list $channel $deck $log]
+}
+
+# wait for a deck started in the background
+# ngspice exits 0 on many errors, so the log is searched as well.
+proc bench::ngspice_finish {run} {
+    lassign $run channel deck log
+    set failed [catch {close $channel} message]
     set fh [open $log]
     set text [read $fh]
     close $fh
