@@ -81,3 +81,48 @@ in signoff/pending under the key given.
      - medium
      - Phase lock detect needs 1.6 µs and one frequency window. Worst case 122 µs.
      - Model lock_time at ss: pending (model).
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan and the specification raised four cases without simulation. Each was run on the
+shortest bench that shows it. The table gives the outcome and the bench or row that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 14 42
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix, test or run
+   * - R2-1
+     - The bank_ct preset after band search moves the carrier by several band codes, beyond what the
+       window after calibration and the varactor can take, so the loop cannot lock.
+     - not built yet
+     - The vco bench prints ct_step_codes, about 3.8 band codes a bank_ct step at tt, ss and ff, so the
+       case holds in size. The start-up sequence belongs to the logic, which is not built. Its pending
+       row carries the rule: move bCD by the offsetting number of codes with the preset, then correct
+       the whole remaining error in one 1024-cycle window before calibration.
+   * - R2-2
+     - Leftover capacitance of the off bank units keeps the common-mode resonance well below twice the
+       carrier.
+     - held in part
+     - The leftover of bank_cd is mostly common mode, so C_C is 0.48 pF against the 0.42 pF budget
+       (oscillator datasheet, section 3). The differential capacitance of the hv pair is larger than
+       budgeted as well, so the resonance with bCT 0 lies above 10 GHz, not near 8 GHz. The coil
+       coupling was lowered to k = 0.18 and bank_ct adds the rest. The vco bench prints cm_bracket,
+       held at every corner by the project's row cm_bracket.
+   * - R2-3
+     - Feedback that leads the reference by 2 ns is reset before the reference-timed lock sample, so
+       a slipping loop can be declared locked.
+     - fixed
+     - A second kit flip-flop samples up OR dn 1 ns after each feedback edge (lkfb). The pfd bench
+       shows lk for lagging and lkfb for leading feedback, held by the rows lock_sampler_lag,
+       lock_sampler_lead, lock_sampler_clean_ref and lock_sampler_clean_fb.
+   * - R2-4
+     - A change of the output divider while running sends a runt pulse into the fabric.
+     - fixed
+     - outmux switches its inputs through a glitch-free clock switch that retimes sel in each output
+       clock domain on falling edges. The outmux bench switches sel in both directions at 16 phases,
+       held by the rows output_switch_high and output_switch_low (at least 160 ps).

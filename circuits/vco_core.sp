@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* vco_core.sp  hv NMOS cross-coupled pair with mirrored tail
+* ----------------------------------------------------------------------------
+.subckt vco_core outp outn tail ib vss
+
+* cross-coupled pair
+xm1    outp  outn  tail  vss  sg13_hv_nmos  w=150u  l=0.45u  ng=75   $ 2 um fingers, wider adds more channel loss than gm
+xm2    outn  outp  tail  vss  sg13_hv_nmos  w=150u  l=0.45u  ng=75
+
+* tail mirror, 1:200
+xbias  ib    ib    vss   vss  sg13_hv_nmos  w=12u   l=0.45u  ng=1    $ 20 uA near 0.7 V
+xtail  tail  ib    vss   vss  sg13_hv_nmos  w=2400u l=0.45u  ng=600  $ 1:200, wide for 0.2 V of headroom
+
+* wire estimates
+ctail  tail  vss   5f                                            $ wire estimate
+cib    ib    vss   2f                                            $ wire estimate
+
+* The drains swing about 1 V above the tail, so the pair and the tail use the
+* 3.3 V channel length.
+.ends vco_core
