@@ -364,16 +364,20 @@ set settle_run [loop::launch settle $lines]
 
 # A failed transistor run still lets the settling run report, and the bench
 # then exits with the failure.
+set vtune_fit $vtune_lock
 set transistor_failed [catch {
     # whole IP; the reference edges are given, or held low for the pre-run
-    proc whole_ip {name crossings unhold stop start columns measures {guesses {}}} {
+    proc whole_ip {name crossings unhold stop start columns measures} {
         global vdd vtune_lock vboost vpump kick band icp_code bcc_code bct_code dac_code
         set lines [loop::head "loop: $name" {vco hullclock}]
         lappend lines {*}[loop::supplies $vdd]
 
-        # The dynamic nodes of the TSPC stages float in the operating point, which
-        # fails at the cold corner unless every node has a small leak.
-        lappend lines ".options gmin=1e-10 rshunt=1e9"
+        # At the cold corner the operating point fails unless every node has a
+        # small leak (the TSPC stages' dynamic nodes float). The leak stops source
+        # stepping from converging at the other corners, so it is added cold only.
+        if {[bench::corner temp] < 0} {
+            lappend lines ".options gmin=1e-10 rshunt=1e9"
+        }
         if {[llength $crossings]} {
             lappend lines {*}[loop::reference_edges ref $crossings $vdd]
         } else {
@@ -392,10 +396,7 @@ set transistor_failed [catch {
         lappend lines {*}[loop::levels icp 4 $icp_code]
         lappend lines {*}[code_levels {} $band]
         lappend lines {*}[loop::levels code 6 $dac_code]
-        foreach {node voltage} $guesses {
-            lappend lines ".nodeset v($node)=$voltage"
-        }
-        lappend lines ".ic v(xip.vtune)=[format %.5f $vtune_lock] v(xip.vboost)=$vboost v(xip.xboost.vpump)=$vpump v(xip.tankp)=[expr {$vdd + $kick}] v(xip.tankn)=[expr {$vdd - $kick}]"
+        lappend lines ".ic v(xip.vtune)=[format %.5f $vtune_lock] v(xip.xlf.zero)=[format %.5f $vtune_lock] v(xip.xlf.r1a)=[format %.5f $vtune_lock] v(xip.xlf.r1b)=[format %.5f $vtune_lock] v(xip.xlf.r1c)=[format %.5f $vtune_lock] v(xip.vboost)=$vboost v(xip.xboost.vpump)=$vpump v(xip.tankp)=[expr {$vdd + $kick}] v(xip.tankn)=[expr {$vdd - $kick}]"
         lappend lines \
             ".save v(ref) v(xip.fb) v(xip.tankp) v(xip.tankn) v(xip.vtune) i(vsup)" \
             ".control" \
@@ -414,10 +415,29 @@ set transistor_failed [catch {
     # earlier edge half a period before the extra reference edge; a slow start
     # moves it one reference period on.
     set pre_stop [expr {$startup + 2 * $period + 0.6e-9}]
-    set log [loop::simulate transistor_prerun [whole_ip transistor_prerun {} [expr {2 * $pre_stop}] $pre_stop 0 {v(xip.tankp) v(xip.tankn) v(xip.fb)} [list \
-        "meas tran edge_first when v(xip.fb)=$half rise=1" \
-        "meas tran edge_next when v(xip.fb)=$half rise=1 from=[format %.4e $startup]" \
-        "meas tran edge_later when v(xip.fb)=$half rise=2 from=[format %.4e $startup]"]]]
+    set pre_from [expr {$startup - 4e-9}]
+
+    # The whole IP runs a few MHz off the curve fitted to the oscillator's own
+    # bench, so a first pre-run measures that offset and moves the start vtune;
+    # the second gives the feedback edges that the main runs are aligned to.
+    foreach pass {offset edges} {
+        set log [loop::simulate transistor_prerun [whole_ip transistor_prerun {} [expr {2 * $pre_stop}] $pre_stop 0 {v(xip.tankp) v(xip.tankn) v(xip.fb)} [list \
+            "meas tran vtune_pre avg v(xip.vtune) from=[format %.4e $pre_from] to=[format %.4e $pre_stop]" \
+            "meas tran edge_first when v(xip.fb)=$half rise=1" \
+            "meas tran edge_next when v(xip.fb)=$half rise=1 from=[format %.4e $startup]" \
+            "meas tran edge_later when v(xip.fb)=$half rise=2 from=[format %.4e $startup]"]]]
+        set f_prerun [dict get [bench::parse [bench::python frequency [file join $dir transistor_prerun.txt] \
+                          "v(xip.tankp)-v(xip.tankn)" --after $pre_from --level 0]] frequency_hz]
+        set vtune_pre [value $log vtune_pre]
+        if {$pass eq "offset"} {
+            set ip_offset [expr {$f_prerun - [curve_at $curve $vtune_pre]}]
+            set needed [curve_solve $curve [expr {$target - $ip_offset}]]
+            if {$needed eq ""} {
+                error "the whole IP runs [format %.1f [expr {$ip_offset * 1e-6}]] MHz off the fitted curve, beyond the pump window"
+            }
+            set vtune_lock [expr {$vtune_lock + $needed - $vtune_pre}]
+        }
+    }
     set edge_first [value $log edge_first]
     set edge_lock  [value $log edge_next]
     if {$edge_first > $edge_lock - 0.5 * $period - 0.3e-9} {
@@ -426,18 +446,6 @@ set transistor_failed [catch {
     set edge_extra [expr {$edge_lock - 0.5 * $period}]
     if {$edge_first > $edge_extra - 0.3e-9} {
         error "the feedback has no edge before [format %.3e $edge_extra] s, so the detector state is not known"
-    }
-    set f_prerun [dict get [bench::parse [bench::python frequency [file join $dir transistor_prerun.txt] \
-                      "v(xip.tankp)-v(xip.tankn)" --after [expr {$startup - 4e-9}] --level 0]] frequency_hz]
-
-    # The main runs start from the same state as the pre-run, so its operating
-    # point is given to them as node guesses; a cold start needs source stepping.
-    set guesses {}
-    set table [string range $log [string first "Node" $log] end]
-    foreach line [split $table \n] {
-        if {[regexp {^\s*([a-z0-9_.]+)\s+([-+0-9.e]+)\s*$} $line -> node voltage]} {
-            lappend guesses $node $voltage
-        }
     }
 
     # base and step runs
@@ -456,8 +464,7 @@ set transistor_failed [catch {
             {v(ref) v(xip.fb) v(xip.tankp) v(xip.tankn) v(xip.vtune)} [list \
             "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
             "let tank = v(xip.tankp) - v(xip.tankn)" \
-            "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"] \
-            $guesses]]
+            "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"]]]
     }
     set log [lindex [loop::collect {transistor_base transistor_step} $runs] 0]
     set power [expr {-[value $log supply] * $vdd}]
@@ -482,6 +489,8 @@ set transistor_failed [catch {
 
     bench::figure frequency_ghz  [expr {$f_base * 1e-9}]                   %.4f [run_name transistor]
     bench::figure prerun_frequency_ghz [expr {$f_prerun * 1e-9}]           %.4f [run_name transistor]
+    bench::figure ip_offset_mhz  [expr {$ip_offset * 1e-6}]                %.2f [run_name transistor]
+    bench::figure vtune_start_v  $vtune_lock                               %.4f [run_name transistor]
     bench::figure count_min      [dict get $counts count_min]              %d   [run_name transistor]
     bench::figure count_max      [dict get $counts count_max]              %d   [run_name transistor]
     bench::figure count          [dict get $counts count_worst]            %d   [run_name transistor]
@@ -504,7 +513,7 @@ set opening [bench::parse [bench::python phase [file join $dir settle.txt] v(ref
 bench::figure band_code      $band                          %d    [run_name settle]
 bench::figure f0_ghz         [expr {$f_start * 1e-9}]       %.4f  [run_name settle]
 bench::figure kvco_mhz_per_v [expr {$kvco * 1e-6}]          %.1f  [run_name settle]
-bench::figure vtune_lock_v   $vtune_lock                    %.4f  [run_name settle]
+bench::figure vtune_lock_v   $vtune_fit                     %.4f  [run_name settle]
 bench::figure divider_delay_ps [expr {$divider_delay * 1e12}] %.1f [run_name settle]
 bench::figure vtune_preset_v $vtune_preset                  %.4f  [run_name settle]
 bench::figure vtune_final_v  $vtune_final                   %.4f  [run_name settle]

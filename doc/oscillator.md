@@ -13,8 +13,8 @@ The cross-coupled pair, the tail and every bank switch are sg13_hv_nmos at the 0
 because their terminals see the drain swing on top of vdd. The bank switches are driven to vboost (2.25 V to 2.48 V over
 the corners, from the boost block) by an hv level shifter and an hv gate buffer in each bit. The midpoints of a switched
 unit are held through rppd at vss when the bit is on and at vdd when it is off, so the switch junctions stay reverse
-biased under the swing. The varactor pair is sg13_lv_nmos with rfmode=1 (80 um at 0.2 um a side), coupled to the
-tank through 440 fF of cmim, with its gates held at vdd/2 and its channel fed from vtune through rppd. It floats
+biased under the swing. The varactor pair is sg13_lv_nmos with rfmode=1 (120 um at 0.2 um a side), coupled to the
+tank through 670 fF of cmim, with its gates held at vdd/2 and its channel fed from vtune through rppd. It floats
 for the common mode.
 
 The coil is a pi model outside the drawn blocks: 0.75 nH per half, coupling k = 0.18 between the halves, 12 fF of
@@ -61,6 +61,9 @@ block on its own sources, band code 35, bCT 1, bCC 0, vtune 0.6 V), the passive 
 | sense capacitors (cm floats in common mode) | 2 | 20 | netlist |
 | wire estimates on outp and outn | 5 | 0 | netlist |
 | total | 463 | 783 | |
+
+This budget was taken with the earlier 80 um varactor. The 120 um varactor adds about 35 fF of C_D per side
+(budget run of the vco bench at ss: 109 fF of varactor C_D).
 
 The small-signal total of 1.25 pF is about 10 % above the 1.13 pF that 5.0 GHz implies with the coil's 0.894 nH,
 because the pair's capacitance at its balanced operating point exceeds its average under the swing. The ratio
@@ -127,6 +130,13 @@ tt), because the swing is half as large and the window is 0.54 V, while a code s
 the carry from code 31 to 32 by 25.7 MHz. The next worst pairs are the carries at codes 47 (-0.01) and 15 (0.04),
 and every other pair overlaps by 0.09 or more. A pass at ss needs the carry steps closer to the mean unit (the LSB unit still falls about
 1.7 fF short of an MSB unit) and a varactor range near 35 MHz at ss.
+
+The table above was run with an 80 um varactor behind 440 fF. The varactor was then enlarged to 120 um behind
+670 fF to widen its range at ss. On the vco bench (schematic) this gave, at tt: f_low_ghz 4.529, f_high_ghz 5.353,
+overlap 0.584, hv_peak_v 2.414, band code 28, Kvco 117 MHz/V; at ss: f_low_ghz 4.414, f_high_ghz 5.215,
+overlap 0.080 (code 31), hv_peak_v 2.26, band code 20, Kvco 54 MHz/V, start-up margin 1.10. The ff column was not
+rerun by hand. The sign-off run gives the committed design's figures at every corner (README, section 1), and the
+three attempts on the ss overlap are kept in the note on the band overlap at the slow corner.
 
 The tt run used a 0.8 us boost run (vboost settled at 2.371 V). The boost run was then lengthened to 1.4 us,
 because at ss vboost still rose by 23 mV between 0.6 us and 0.8 us, and the ss and ff runs used the longer one.
