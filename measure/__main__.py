@@ -8,6 +8,8 @@ import numpy as np
 
 from .clock import correction, count_cycles, frequency, phase_error, worst
 from .pulse import edge_delay, pulse_widths
+from .ripple import ripple
+from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
 from .tuning import read_bands, tuning
 from .waveform import MeasureError, read_wrdata
@@ -82,6 +84,25 @@ def run_delay(args):
     show("edges", len(delays), "{:d}")
 
 
+def run_ripple(args):
+    wave = read_wrdata(args.file)
+    amplitude, peak_to_peak, slope = ripple(wave.time, wave.column(args.column),
+                                            args.frequency, args.start, args.periods)
+    show("ripple_mv", amplitude * 1e3, "{:.6g}")
+    show("ripple_pp_mv", peak_to_peak * 1e3, "{:.6g}")
+    show("drift_v_per_us", slope * 1e-6, "{:.6g}")
+
+
+def run_settle(args):
+    wave = read_wrdata(args.file)
+    initial, final, duration = settle(wave.time, wave.column(args.column), args.step,
+                                      args.period, args.tolerance, args.fraction, args.end)
+    show("initial_v", initial, "{:.6g}")
+    show("final_v", final, "{:.6g}")
+    show("step_mv", (final - initial) * 1e3, "{:.6g}")
+    show("settle_ns", duration * 1e9, "{:.6g}")
+
+
 def run_tuning(args):
     f_low, f_high, overlap, code = tuning(read_bands(args.csv))
     show("f_low_ghz", f_low * 1e-9, "{:.4f}")
@@ -151,6 +172,24 @@ def parser():
     verb.add_argument("--level-source", type=float)
     verb.add_argument("--level-target", type=float)
     verb.set_defaults(run=run_delay)
+
+    verb = verbs.add_parser("ripple")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--frequency", type=float, required=True)
+    verb.add_argument("--start", type=float, required=True)
+    verb.add_argument("--periods", type=int, default=16)
+    verb.set_defaults(run=run_ripple)
+
+    verb = verbs.add_parser("settle")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--step", type=float, required=True)
+    verb.add_argument("--period", type=float, required=True)
+    verb.add_argument("--tolerance", type=float)
+    verb.add_argument("--fraction", type=float)
+    verb.add_argument("--end", type=float)
+    verb.set_defaults(run=run_settle)
 
     verb = verbs.add_parser("tuning")
     verb.add_argument("csv")

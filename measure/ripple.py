@@ -1,9 +1,7 @@
 # ----------------------------------------------------------------------------
 # ripple.py  supply ripple at the clock rate, drift removed
 # ----------------------------------------------------------------------------
-import argparse
 import math
-import sys
 
 import numpy as np
 
@@ -35,28 +33,3 @@ def ripple(time, value, frequency, start, periods):
     phasor = np.exp(-2j * math.pi * frequency * offset)
     amplitude = 2.0 * abs(np.mean(residual * phasor))
     return amplitude, float(np.ptp(residual)), slope
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.ripple")
-    parser.add_argument("file")
-    parser.add_argument("column")
-    parser.add_argument("--frequency", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--periods", type=int, default=16)
-    args = parser.parse_args(argv)
-    try:
-        wave = read_wrdata(args.file)
-        amplitude, peak_to_peak, slope = ripple(wave.time, wave.column(args.column),
-                                                args.frequency, args.start, args.periods)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"ripple_mv = {amplitude * 1e3:.6g}")
-    print(f"ripple_pp_mv = {peak_to_peak * 1e3:.6g}")
-    print(f"drift_v_per_us = {slope * 1e-6:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # settle.py  settling time of a detected level after a step
 # ----------------------------------------------------------------------------
-import argparse
-import sys
 
 import numpy as np
 
@@ -63,32 +61,3 @@ def settle(time, value, step_time, period, tolerance=None, fraction=None, end=No
     if times[last] >= end - span:
         raise MeasureError("the level has not settled before the end of the run")
     return initial, final, float(times[last + 1] - step_time)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.settle")
-    parser.add_argument("file")
-    parser.add_argument("column")
-    parser.add_argument("--step", type=float, required=True)
-    parser.add_argument("--period", type=float, required=True)
-    parser.add_argument("--tolerance", type=float)
-    parser.add_argument("--fraction", type=float)
-    parser.add_argument("--end", type=float)
-    args = parser.parse_args(argv)
-    try:
-        wave = read_wrdata(args.file)
-        initial, final, duration = settle(wave.time, wave.column(args.column), args.step,
-                                          args.period, args.tolerance, args.fraction,
-                                          args.end)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"initial_v = {initial:.6g}")
-    print(f"final_v = {final:.6g}")
-    print(f"step_mv = {(final - initial) * 1e3:.6g}")
-    print(f"settle_ns = {duration * 1e9:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

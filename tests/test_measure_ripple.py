@@ -7,7 +7,8 @@ import os
 import numpy as np
 import pytest
 
-from measure.ripple import main, ripple
+from measure.__main__ import main
+from measure.ripple import ripple
 from measure.waveform import MeasureError
 
 FREQUENCY = 78.125e6
@@ -55,7 +56,7 @@ def test_command_line(tmp_path, capsys):
     time = np.linspace(0, 20 * PERIOD, 4001)
     path = tmp_path / "boost.txt"
     write(path, time, pumped(time, 1e-3, 0))
-    assert main([str(path), "v(vboost)", "--frequency", str(FREQUENCY),
+    assert main(["ripple", str(path), "v(vboost)", "--frequency", str(FREQUENCY),
                  "--start", "0", "--periods", "16"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["ripple_mv"]) == pytest.approx(1.4142, rel=0.01)
@@ -66,4 +67,4 @@ def test_missing_or_garbled_file_fails(tmp_path, content):
     path = tmp_path / "boost.txt"
     if content is not None:
         path.write_text(content)
-    assert main([str(path), "v(vboost)", "--frequency", str(FREQUENCY), "--start", "0"]) == 1
+    assert main(["ripple", str(path), "v(vboost)", "--frequency", str(FREQUENCY), "--start", "0"]) == 1

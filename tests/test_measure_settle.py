@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.settle import main, settle
+from measure.__main__ import main
+from measure.settle import settle
 from measure.waveform import MeasureError
 
 PERIOD = 100e-12
@@ -91,7 +92,7 @@ def test_command_line(tmp_path, capsys):
     time = np.linspace(0, 80e-9, 80001)
     path = tmp_path / "wave.txt"
     write(path, time, detected(time, 0.3, 0.4))
-    assert main([str(path), "v(out)", "--step", str(STEP), "--period", str(PERIOD),
+    assert main(["settle", str(path), "v(out)", "--step", str(STEP), "--period", str(PERIOD),
                  "--tolerance", "1e-3"]) == 0
     text = capsys.readouterr().out
     assert "step_mv = 100" in text
@@ -101,10 +102,10 @@ def test_command_line(tmp_path, capsys):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(out)\n 0.0 0.1\n 1e-9 abc\n")
-    assert main([str(path), "v(out)", "--step", "1e-9", "--period", "1e-10",
+    assert main(["settle", str(path), "v(out)", "--step", "1e-9", "--period", "1e-10",
                  "--tolerance", "1e-3"]) == 1
 
 
 def test_missing_file_fails(tmp_path):
-    assert main([str(tmp_path / "none.txt"), "v(out)", "--step", "1e-9", "--period", "1e-10",
+    assert main(["settle", str(tmp_path / "none.txt"), "v(out)", "--step", "1e-9", "--period", "1e-10",
                  "--tolerance", "1e-3"]) == 1

@@ -82,7 +82,7 @@ set log [bench::ngspice $deck]
 foreach name {vfinal isupply tstart vdroop trecover voff ioff} {
     set value($name) [bench::measure $log $name]
 }
-set ripple [bench::parse [exec env PYTHONPATH=$bench::root python3 -m measure.ripple \
+set ripple [bench::parse [bench::python ripple \
         [file join $dir boost.txt] v(vboost) --frequency [expr {1/$period}] \
         --start $settled --periods $periods]]
 set worst [ratings::worst $log $pairs]

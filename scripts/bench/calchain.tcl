@@ -94,8 +94,8 @@ set idd [expr {-[bench::measure $log idd]}]
 
 proc settle {wave step end} {
     global lsb
-    return [bench::parse [exec env PYTHONPATH=$bench::root python3 -m measure.settle \
-        $wave v(amp) --step $step --end $end --period 1e-10 --tolerance [expr {$lsb/2}] 2>@1]]
+    return [bench::parse [bench::python settle \
+        $wave v(amp) --step $step --end $end --period 1e-10 --tolerance [expr {$lsb/2}]]]
 }
 set rise [settle $wave [expr {3*$dwell}] [expr {4*$dwell}]]
 set fall [settle $wave [expr {4*$dwell}] [expr {5*$dwell}]]

@@ -77,8 +77,8 @@ foreach name {idd_on idd_off corner level0 level1 level2 level3 level4} {
 
 # settling after the step to 50 mV and after the step back to zero
 proc settle {wave step end} {
-    return [bench::parse [exec env PYTHONPATH=$bench::root python3 -m measure.settle \
-        $wave v(out) --step $step --end $end --period 1e-10 --fraction 0.05 2>@1]]
+    return [bench::parse [bench::python settle \
+        $wave v(out) --step $step --end $end --period 1e-10 --fraction 0.05]]
 }
 set rise [settle $wave [expr {2*$dwell}] [expr {3*$dwell}]]
 set fall [settle $wave [expr {4*$dwell}] [expr {5*$dwell}]]
