@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .clock import correction, count_cycles, frequency, phase_error, worst
+from .clock import correction, count_cycles, frequency, phase_error, settled_frequency, worst
 from .pulse import edge_delay, pulse_widths
 from .ripple import ripple
 from .settle import settle
@@ -24,6 +24,17 @@ def run_frequency(args):
     value, cycles = frequency(wave.time, wave.column(args.column), args.after, args.level)
     show("frequency_hz", value, "{:.9e}")
     show("cycles", cycles, "{:d}")
+
+
+# Every read must settle, so one unsettled column fails the whole call.
+def run_settled(args):
+    wave = read_wrdata(args.file)
+    for index, column in enumerate(args.columns):
+        suffix = "" if len(args.columns) == 1 else f".{index}"
+        value, drift = settled_frequency(wave.time, wave.column(column), args.end, args.span,
+                                         args.tolerance, args.level)
+        show("frequency_hz" + suffix, value, "{:.9e}")
+        show("drift_hz" + suffix, drift, "{:.4e}")
 
 
 def run_count(args):
@@ -121,6 +132,15 @@ def parser():
     verb.add_argument("--after", type=float, default=0.0)
     verb.add_argument("--level", type=float)
     verb.set_defaults(run=run_frequency)
+
+    verb = verbs.add_parser("settled")
+    verb.add_argument("file")
+    verb.add_argument("columns", nargs="+")
+    verb.add_argument("--end", type=float)
+    verb.add_argument("--span", type=float, default=4e-9)
+    verb.add_argument("--tolerance", type=float, default=1e6)
+    verb.add_argument("--level", type=float)
+    verb.set_defaults(run=run_settled)
 
     verb = verbs.add_parser("count")
     verb.add_argument("file")

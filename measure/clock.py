@@ -18,6 +18,32 @@ def frequency(time, value, after=0.0, level=None):
     return cycles / (edges[-1] - edges[0]), cycles
 
 
+def settled_frequency(time, value, end=None, span=4e-9, tolerance=1e6, level=None):
+    """Frequency over the last span before end, and its drift between the two halves.
+
+    A read counts as settled only when the second half's frequency lies within
+    tolerance of the first half's.
+    """
+    if end is None:
+        end = float(time[-1])
+    start = end - span
+    middle = end - 0.5 * span
+    edges = crossings(time, value, level, "rise")
+    edges = edges[(edges >= start) & (edges <= end)]
+    halves = []
+    for low, high in ((start, middle), (middle, end)):
+        part = edges[(edges >= low) & (edges <= high)]
+        if len(part) < 3:
+            raise MeasureError(f"{len(part)} rising edges from {low:g} to {high:g} s, need 3")
+        halves.append((len(part) - 1) / (part[-1] - part[0]))
+    drift = halves[1] - halves[0]
+    whole = (len(edges) - 1) / (edges[-1] - edges[0])
+    if not abs(drift) < tolerance:
+        raise MeasureError(f"not settled: frequency moved {drift * 1e-6:.3f} MHz over the last "
+                           f"{span * 1e9:g} ns read (limit {tolerance * 1e-6:g} MHz)")
+    return whole, drift
+
+
 def count_cycles(time, oscillator, clock, after=0.0, level_osc=None, level_clk=None):
     """Oscillator rising edges in each clock period [edge k, edge k+1)."""
     osc_edges = crossings(time, oscillator, level_osc, "rise")
