@@ -5,3 +5,5 @@ source [file join [file dirname [info script]] .. lib bench.tcl]
 source [file join [file dirname [info script]] .. lib bank.tcl]
 
 bank::run bank_cc c 4
+
+bench::cpu_figure

@@ -95,3 +95,5 @@ bench::figure startup_off    [expr {$value(vstart) < $vdd/2 && $value(vstart_r) 
 bench::figure supply_ua      [expr {-$value(ion)*1e6}] %.2f "$run, four outputs on"
 bench::figure off_supply_na  [expr {-$value(ioff)*1e9}] %.2f "$run, en low"
 bench::figure off_output_na  [expr {[tcl::mathfunc::max {*}$leaks]*1e9}] %.3f "$run, en low, largest output"
+
+bench::cpu_figure

@@ -102,3 +102,5 @@ foreach class {lv hv} {
     lassign [dict get $worst $class] peak device
     bench::figure ${class}_peak_v $peak %.3f "$run, largest terminal pair ($device)"
 }
+
+bench::cpu_figure

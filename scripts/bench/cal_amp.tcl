@@ -69,3 +69,5 @@ bench::figure bandwidth_mhz  [expr {$value(corner)*1e-6}]                       
 bench::figure peaking_db     [expr {$value(gain_max) - $value(gain_low)}]       %.2f "schematic, ac"
 bench::figure idd_ua         [expr {$value(idd_on)*1e6}]                        %.1f "schematic, op, vdd pin, 20 uA ib besides"
 bench::figure idd_off_ua     [expr {$value(idd_off)*1e6}]                       %.3f "schematic, op, en low"
+
+bench::cpu_figure

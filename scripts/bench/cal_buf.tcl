@@ -81,3 +81,5 @@ bench::figure corner_ghz    [expr {$value(corner)*1e-9}]       %.2f "schematic, 
 bench::figure out_dc_v      $value(vout_dc)                    %.3f "schematic, op"
 bench::figure idd_ua        [expr {$value(idd_on)*1e6}]        %.1f "schematic, op, vdd pin, 20 uA ib besides"
 bench::figure idd_off_ua    [expr {$value(idd_off)*1e6}]       %.3f "schematic, op, en low"
+
+bench::cpu_figure

@@ -79,3 +79,5 @@ bench::figure dnl_lsb       [expr {max($step_max/$average - 1, 1 - $step_min/$av
 bench::figure monotonic     [expr {$step_min > 0 ? 1 : 0}]            %d   "$run, every step positive"
 bench::figure idd_ua        [expr {$idd_max*1e6}]                     %.2f "$run, vdd pin, worst code"
 bench::figure idd_off_ua    [expr {$idd_off*1e6}]                     %.3f "schematic, op, en low, code 63"
+
+bench::cpu_figure

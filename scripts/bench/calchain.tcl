@@ -177,3 +177,5 @@ bench::figure above_mv          [expr {$above*1e3}]                  %.2f "$run,
 bench::figure amp_gap_mv        [expr {($amp_above - $amp_below)*1e3}] %.2f "$run, flip run, amplifier outputs of the two amplitudes"
 bench::figure wrong_decisions   $wrong                               %d   "$run, flip run, of $count decisions"
 bench::figure idd_ua            [expr {$idd*1e6}]                    %.1f "$run, whole vdd including bench drivers"
+
+bench::cpu_figure

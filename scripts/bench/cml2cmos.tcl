@@ -100,3 +100,5 @@ bench::figure fmax_ghz    [expr {$fmax/1e9}]                        %.1f "$run, 
 bench::figure margin_pct  [expr {($fmax/$highest - 1)*100}]         %.0f "$run, highest toggling input over 2.85 GHz"
 bench::figure power_mw    [expr {$power*1e3}]                       %.3f "$run, 2.5 GHz at $small V peak per side, vdd pin of the converter"
 bench::figure delay_ps    [dict get $delay delay_ps]                %.1f "$run, 2.5 GHz, falling input crossing to output rise (the converter inverts)"
+
+bench::cpu_figure

@@ -47,3 +47,5 @@ bench::figure l_dm_nh  $ldm {%.3f} $run
 bench::figure l_cm_nh  $lcm {%.3f} $run
 bench::figure q_dm     $qdm {%.2f} $run
 bench::figure coupling [expr {($ldm - $lcm) / ($ldm + $lcm)}] {%.3f} $run
+
+bench::cpu_figure

@@ -105,3 +105,5 @@ bench::figure hysteresis_mv  [expr {($up - $down)*1e3}]             %.2f "$run, 
 bench::figure resolution_mv  0.5                                    %.1f "$run, ramp step resolved on both ramps"
 bench::figure delay_ps       [expr {max($delay_rise, $delay_fall)*1e12}] %.0f "$run, clk to out at the ramp trips, worst"
 bench::figure idd_ua         [expr {-$value(idd_avg)*1e6}]          %.2f "$run, vdd pin, average"
+
+bench::cpu_figure

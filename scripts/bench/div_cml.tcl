@@ -106,3 +106,5 @@ bench::figure margin_pct  [expr {($fmax/$highest - 1)*100}]         %.0f "$run, 
 bench::figure power_mw    [expr {$current*$vdd*1e3}]                %.3f "$run, 5 GHz at $large V peak per side, vdd pin of the divider"
 bench::figure delay_ps    [dict get $delay delay_ps]                %.1f "$run, 5 GHz, input crossing to output crossing"
 bench::figure lv_peak_v   $lv_peak                                  %.3f "$run, largest voltage across a terminal pair of the clock devices"
+
+bench::cpu_figure

@@ -88,3 +88,5 @@ bench::figure fmax_ghz    [expr {$fmax/1e9}]                        %.1f "$run, 
 bench::figure margin_pct  [expr {($fmax/$fastest - 1)*100}]         %.0f "$run, highest divided clock over 2.85 GHz"
 bench::figure power_uw    [expr {$current*$vdd*1e6}]                %.1f "$run, 2.5 GHz, vdd pin of the divider"
 bench::figure delay_ps    [dict get $delay delay_ps]                %.1f "$run, 2.5 GHz, clock rise to q rise"
+
+bench::cpu_figure

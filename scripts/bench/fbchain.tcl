@@ -118,3 +118,5 @@ foreach {group words} $groups {
     bench::figure power_${group}_mw $power                          %.3f "$run, $words"
 }
 bench::figure power_mw      $total                                  %.3f "$run, both chains and the output driver"
+
+bench::cpu_figure

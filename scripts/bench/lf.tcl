@@ -47,3 +47,5 @@ foreach f $frequencies {
     bench::figure z_[expr {$f >= 1e6 ? [format %gmhz [expr {$f/1e6}]] : [format %gkhz [expr {$f/1e3}]]}]_kohm [expr {$mag/1e3}] %.3f "$run, hand value [format %.3f [expr {$hand/1e3}]] kOhm"
 }
 bench::figure z_error_pct $worst %.2f "$run, largest error against the hand values"
+
+bench::cpu_figure

@@ -80,3 +80,5 @@ bench::figure margin_ps    [expr {min([dict get $pulses min_high_ps], [dict get 
 bench::figure rise_ps      [expr {([bench::measure $log rise_end] - [bench::measure $log rise_start])*1e12}] %.1f "$run, 2.5 GHz, 10 to 90 %"
 bench::figure fall_ps      [expr {([bench::measure $log fall_end] - [bench::measure $log fall_start])*1e12}] %.1f "$run, 2.5 GHz, 90 to 10 %"
 bench::figure power_mw     [expr {-[bench::measure $log idd_avg]*$vdd*1e3}] %.3f "$run, 2.5 GHz, vdd pin of the selector and driver"
+
+bench::cpu_figure

@@ -94,3 +94,5 @@ bench::figure release_ns   [dict get $fall settle_ns]                      %.2f 
 bench::figure corner_mhz   [expr {$value(corner)*1e-6}]                    %.0f "schematic, ac, output node -3 dB"
 bench::figure idd_ua       [expr {$value(idd_on)*1e6}]                     %.1f "schematic, op, vdd pin"
 bench::figure idd_off_ua   [expr {$value(idd_off)*1e6}]                    %.3f "schematic, op, en low"
+
+bench::cpu_figure

@@ -82,3 +82,5 @@ foreach {name label} {lock lock lag lag_2ns lead lead_2ns} {
     bench::figure lk_$label   [expr {$value(lk,$name)   > $vdd/2}] %d "$run, ref-timed sampler"
     bench::figure lkfb_$label [expr {$value(lkfb,$name) > $vdd/2}] %d "$run, fb-timed sampler"
 }
+
+bench::cpu_figure

@@ -141,6 +141,21 @@ proc bench::parse {text} {
     return $values
 }
 
+# CPU seconds of the children waited for so far
+# A single-threaded ngspice or a measurement runs as a child of tclsh, so this
+# count at the end of a bench is the bench's CPU time.
+proc bench::cpu_seconds {} {
+    set fh [open /proc/self/stat]
+    set text [read $fh]
+    close $fh
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+proc bench::cpu_figure {} {
+    bench::figure cpu_s [bench::cpu_seconds] %.1f "CPU time of the bench's simulator and measurement runs"
+}
+
 # one figure for signoff, naming the run that made it
 proc bench::figure {name value format {run ""}} {
     set line "$name = [format $format $value]"
