@@ -38,6 +38,11 @@ loop: check-corner
 bench: check-block check-corner
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
+# The logic bench simulates no corner, so it runs once at tt.
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
 # ----------------------------------------------------------------- tests and sign-off
 
 unit:

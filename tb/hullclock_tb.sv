@@ -435,6 +435,12 @@ module hullclock_tb;
     // run
     // ------------------------------------------------------------------------
 
+    // The whole run takes about 1.5 ms of simulated time.
+    initial begin
+        #(3.0e9);
+        $fatal(1, "run bound of 3 ms reached in case %s", case_name);
+    end
+
     // +only=NAME runs one case while debugging
     string only = "";
 

@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# logic.tcl  logic bench around the plant, and reset test
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set dir  [bench::dir]
+set root $bench::root
+
+# CPU seconds of the children waited for so far
+proc child_cpu {} {
+    set fh [open /proc/self/stat]
+    set text [read $fh]
+    close $fh
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+# compile and run one bench; the log must hold every named line
+proc simulate {name sources names} {
+    global dir root
+    set image [file join $dir $name.vvp]
+    set log   [file join $dir $name.log]
+    set paths {}
+    foreach source $sources {
+        lappend paths [file join $root $source]
+    }
+    if {[catch {exec iverilog -g2012 -I [file join $root tb] -o $image {*}$paths 2>@1} message]} {
+        error "iverilog failed on $name: $message"
+    }
+    if {[catch {exec vvp -n $image > $log 2>@1} message]} {
+        error "vvp failed on $name: $message (see $log)"
+    }
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    foreach pattern {{(?n)^.*(ERROR|FATAL|Error|Fatal).*$} {(?n)^.*[Tt]imeout.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "$name reported a fault: [string trim $line] (see $log)"
+        }
+    }
+    set values {}
+    foreach figure $names {
+        if {![regexp -line "^$figure = (\[0-9\]+)$" $text -> value]} {
+            error "$name printed no $figure line (see $log)"
+        }
+        dict set values $figure $value
+    }
+    return [list $values $text]
+}
+
+# ---------------------------------------------------------------- runs
+
+set rtl rtl/hullclock_ctrl.sv
+
+set start [child_cpu]
+lassign [simulate bench [list $rtl tb/hullclock_plant.sv tb/hullclock_tb.sv] {cases failures calfail_flagged}] bench log
+set cpu_bench [expr {[child_cpu] - $start}]
+
+set start [child_cpu]
+lassign [simulate reset [list $rtl tb/hullclock_reset_tb.sv] {checks unknown_outputs}] reset reset_log
+set cpu_reset [expr {[child_cpu] - $start}]
+
+# case lines and failed checks for the log of the run
+foreach line [split $log \n] {
+    if {[string match "case *" $line] || [string match "FAIL *" $line]} {
+        puts $line
+    }
+}
+foreach line [split $reset_log \n] {
+    if {[string match "unknown output bit*" $line]} {
+        puts $line
+    }
+}
+
+# ---------------------------------------------------------------- figures
+
+set version [lindex [split [exec iverilog -V 2>@1] \n] 0]
+set run "$version, tb/hullclock_tb.sv, [dict get $bench cases] cases around the plant at the tt, ss and ff sets"
+bench::figure failures        [dict get $bench failures]        %d $run
+bench::figure calfail_flagged [dict get $bench calfail_flagged] %d "$run, case calibration_fail"
+bench::figure unknown_outputs [dict get $reset unknown_outputs] %d \
+    "$version, tb/hullclock_reset_tb.sv, output bits unknown in [dict get $reset checks] checks from reset on"
+bench::figure cpu_bench_s     $cpu_bench %.1f "CPU time of compiling and running the plant bench"
+bench::figure cpu_reset_s     $cpu_reset %.1f "CPU time of compiling and running the reset test"
