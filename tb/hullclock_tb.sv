@@ -93,6 +93,7 @@ module hullclock_tb;
     real vtune_at_search;
     bit  search_seen;
     int  cal_base;
+    int  cal_first_code;
     int  cal_lowest;
     bit  cal_seen;
     int  freeze_bcd, freeze_bcc, freeze_code;
@@ -115,7 +116,10 @@ module hullclock_tb;
             vtune_at_search = plant.vtune;
         end
         if (dut.state == CAL_STEP) begin
-            if (!cal_seen) cal_base = dut.cal_base;
+            if (!cal_seen) begin
+                cal_base       = dut.cal_base;
+                cal_first_code = code;
+            end
             cal_seen = 1;
             if (bcd < cal_lowest) cal_lowest = bcd;
         end
@@ -261,8 +265,10 @@ module hullclock_tb;
 
         start_case("calibration_fail", "tt");
         plant.flat_h2 = 1;
+        wait_cycles(4);
         register_write(ADDR_DAC, 32'd63);
         wait_lock(200.0, lock_us);
+        check(cal_first_code == 63, $sformatf("sweep starts from DAC code 63 (%0d)", cal_first_code));
         register_read(ADDR_STATUS, status);
         calfail_flagged = status[FAIL_BIT];
         check(status[FAIL_BIT], "failure flag raised");
@@ -284,10 +290,11 @@ module hullclock_tb;
         check(lock, "locked before the stop");
         @(posedge clk);
         clock_on = 0;
-        #50000;
-        check(lock, "lock kept 50 ns into the stop");
-        #250000;
-        check(!lock, "lock cleared 300 ns into the stop");
+        #95000;
+        check(lock, "lock kept 95 ns (7.4 count-clock cycles) into the stop");
+        #65000;
+        check(!lock, "lock cleared 160 ns (12.5 count-clock cycles) into the stop");
+        #140000;
         clock_on = 1;
         wait_cycles(20);
         register_read(ADDR_STATUS, status);
@@ -323,8 +330,10 @@ module hullclock_tb;
     endtask
 
     // After the flip the carrier is set off by a number of counts of the
-    // 1024-cycle window; the sweep itself is made frequency-neutral.
-    task automatic case_window(input string name, input real counts, input int move);
+    // 1024-cycle window; the sweep itself is made frequency-neutral. A count
+    // reads the true error rounded either way, so between one and two counts
+    // the window may or may not move bCD, and both are accepted there.
+    task automatic case_window(input string name, input real counts, input int move, input bit either);
         real lock_us;
 
         start_case(name, "tt");
@@ -334,8 +343,14 @@ module hullclock_tb;
         plant.offset_hz = 5.0e9 + counts * COUNT_HZ - carrier_held();
         wait_lock(200.0, lock_us);
         check(lock, "locks");
-        check(bcd == freeze_bcd + move, $sformatf("bCD %0d after the window, %0d at the flip, move %0d expected", bcd, freeze_bcd, move));
-        check($abs(carrier_held() - 5.0e9) <= 0.5 * plant.band_step, "carrier within half a code at vdd/2");
+        if (either)
+            check(bcd == freeze_bcd || bcd == freeze_bcd + move,
+                  $sformatf("bCD %0d after the window, %0d at the flip, move 0 or %0d expected", bcd, freeze_bcd, move));
+        else
+            check(bcd == freeze_bcd + move,
+                  $sformatf("bCD %0d after the window, %0d at the flip, move %0d expected", bcd, freeze_bcd, move));
+        check($abs(carrier_held() - 5.0e9) <= 0.5 * plant.band_step + COUNT_HZ,
+              $sformatf("carrier %.1f MHz off at vdd/2 after the window", (carrier_held() - 5.0e9) * 1e-6));
         end_case(lock_us);
     endtask
 
@@ -457,8 +472,9 @@ module hullclock_tb;
         if (wanted("watchdog"))         case_watchdog();
         if (wanted("slip_lag"))         case_slip(0);
         if (wanted("slip_lead"))        case_slip(1);
-        if (wanted("window_move"))      case_window("window_move", 2.9, 1);
-        if (wanted("window_keep"))      case_window("window_keep", -1.0, 0);
+        if (wanted("window_move"))      case_window("window_move", 2.9, 1, 0);
+        if (wanted("window_keep"))      case_window("window_keep", -1.0, 0, 0);
+        if (wanted("window_edge"))      case_window("window_edge", -1.5, -1, 1);
         if (wanted("output_divider"))   case_divider();
         if (wanted("reset_midway"))     case_reset_midway();
         if (wanted("hold"))             case_hold();
