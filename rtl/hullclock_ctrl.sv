@@ -281,13 +281,16 @@ module hullclock_ctrl #(
     assign preset_code = 10'(band) < ct_offset + 10'(BAND_LOW) ? 6'(BAND_LOW) : 6'(10'(band) - ct_offset);
 
     // windows
-    logic signed [18:0] window_error;
-    logic               error_high;
-    logic               error_low;
+    logic [14:0] window_offset;
+    logic [18:0] window_error;
+    logic        error_high;
+    logic        error_low;
 
-    assign window_error = 19'(($signed({7'd0, window_count}) - $signed(19'(WINDOW_COUNT))) * 16);
-    assign error_high   = $signed(error) >  $signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_HIGH);
-    assign error_low    = $signed(error) < -$signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_LOW);
+    // errors in sixteenths of a count, two's complement
+    assign window_offset = {3'd0, window_count} - 15'(WINDOW_COUNT);
+    assign window_error  = {window_offset, 4'd0};
+    assign error_high = $signed(error) >  $signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_HIGH);
+    assign error_low  = $signed(error) < -$signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_LOW);
 
     // calibration
     logic [5:0] pairs_in_band;
@@ -331,8 +334,8 @@ module hullclock_ctrl #(
             last_count <= '0;
         end else begin
             // clean cycles since the last late pulse
-            if (state != ACQUIRE && state != LOCKED || late) clean <= '0;
-            else if (clean != 8'(LOCK_CLEAN))                clean <= clean + 8'd1;
+            if ((state != ACQUIRE && state != LOCKED) || late) clean <= '0;
+            else if (clean != 8'(LOCK_CLEAN))                  clean <= clean + 8'd1;
 
             if (!running) begin
                 // A count window that is held is started again on release.
