@@ -41,6 +41,7 @@ module hullclock_plant (
     // ------------------------------------------------------------------------
 
     real offset_hz;       // added to the carrier
+    real count_scale;     // count clock against carrier / 64
     bit  stopped;         // oscillator stopped
     bit  flat_h2;         // no second harmonic reaches the comparator
     real cc_pair_override;
@@ -68,6 +69,7 @@ module hullclock_plant (
     // Cold: vtune at 0 V, no knobs set.
     function automatic void restart();
         offset_hz        = 0.0;
+        count_scale      = 1.0;
         stopped          = 0;
         flat_h2          = 0;
         cc_pair_override = -1.0;
@@ -123,7 +125,7 @@ module hullclock_plant (
             count_clk = 1'b0;
             #1000;
         end else
-            #(32.0 / carrier() * 1e12) count_clk = ~count_clk;
+            #(32.0 / (carrier() * count_scale) * 1e12) count_clk = ~count_clk;
     end
 
     // ------------------------------------------------------------------------

@@ -430,6 +430,27 @@ module hullclock_tb;
         end_case(lock_us);
     endtask
 
+    // The count clock leaves carrier / 64 while the loop stays in lock, so
+    // only the count rule can see it.
+    task automatic case_count_off();
+        real         lock_us;
+        logic [31:0] status;
+
+        start_case("count_off", "tt");
+        wait_lock(200.0, lock_us);
+        plant.count_scale = 1.0 + 1.5 / 512;
+        plant.lk_samples   = 0;
+        plant.lkfb_samples = 0;
+        check_stays_locked(3, "with the count 1.5 high");
+        plant.count_scale = 1.0 + 3.5 / 512;
+        release_time = $realtime;
+        while (lock && since_release_us() < 15.0) @(posedge clk);
+        register_read(ADDR_STATUS, status);
+        check(!lock && status[LOST_BIT], "loss of lock with the count 3.5 high");
+        check(plant.lk_samples == 0 && plant.lkfb_samples == 0, "no late pulse while the count is off");
+        end_case(lock_us);
+    endtask
+
     // The oscillator stops after lock, so the count clock does too.
     task automatic case_zero_count();
         real         lock_us;
@@ -478,6 +499,7 @@ module hullclock_tb;
         if (wanted("output_divider"))   case_divider();
         if (wanted("reset_midway"))     case_reset_midway();
         if (wanted("hold"))             case_hold();
+        if (wanted("count_off"))        case_count_off();
         if (wanted("zero_count"))       case_zero_count();
 
         $display("cases = %0d", cases);

@@ -195,6 +195,7 @@ calibration cannot succeed. The table below lists its cases.
 | output_divider | tt | sel follows the control register both ways, lock held |
 | reset_midway | tt | reset in the calibration sweep: outputs at their reset values, then the same codes as cold_tt |
 | hold | tt | hold in a band-search window and in the sweep: codes and state frozen for 1000 cycles, same codes as cold_tt |
+| count_off | tt | count clock off carrier / 64 in lock: lock held at 1.5 counts a window high, loss of lock with no late pulse at 3.5 |
 | zero_count | tt | oscillator stopped after lock: loss of lock |
 
 Every case also checks on each cycle that bCD stays at 8 or above, that bCC is an even code up to 14 and that lock
