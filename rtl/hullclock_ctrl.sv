@@ -34,7 +34,10 @@ module hullclock_ctrl #(
     // sequence constants
     // ------------------------------------------------------------------------
 
-    // The model reads these lines to time the cold start: keep one a line.
+    // The model reads these lines to time the cold start, so keep them one to a
+    // line. BIAS_WAIT covers the vtune preset (4.3 us to 99 % at tt). Each
+    // logic cycle samples lk and lkfb at two reference edges, so LOCK_CLEAN is
+    // 256 reference cycles.
     localparam int unsigned BIAS_WAIT = 512;
     localparam int unsigned SEARCH_SETTLE = 32;
     localparam int unsigned SEARCH_COUNT = 512;
@@ -359,7 +362,7 @@ module hullclock_ctrl #(
                     BIAS: if (timer_done) begin
                         bit_index <= 3'd5;
                         band      <= '0;
-                        bcd       <= 6'd32;
+                        bcd       <= 6'(BAND_RESET);
                         timer     <= 11'(SEARCH_SETTLE - 1);
                         state     <= SEARCH_WAIT;
                     end
