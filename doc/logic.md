@@ -214,7 +214,7 @@ calfail_flagged and unknown_outputs. `make logic` runs it. The table below gives
 | unknown_outputs | 0 |
 | lock time, cold_tt, cold_ss, cold_ff (us) | 92.8, 89.5, 92.9 |
 | lock time, calibration_fail from DAC code 63 (us) | 136.5 |
-| CPU time, plant bench and reset test (s) | 15.8, 0.6 |
+| CPU time, plant bench and reset test (s) | 21.6, 0.3 |
 
 The planted fault tests/faults/sweep_no_restart.patch leaves the sweep at its last pair after the DAC steps down.
 On a copy of the project the bench then prints failures = 13: the cold cases choose the last pair at a lower DAC
