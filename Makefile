@@ -55,9 +55,25 @@ test: unit
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
+# ----------------------------------------------------------------- model
+
+MODEL_RUN := build/signoff/hullclock.sim.model/spec/model/$(CORNER)
+
+# The plant generator belongs to the logic and may not be in this tree yet.
+model: check-corner
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	cp $(MODEL_RUN)/phase_noise.png doc/phase_noise_$(CORNER).png
+	@if [ -f model/plant.py ]; then \
+	  echo "$(PYTHON) model/plant.py $(MODEL_RUN)/loop_inputs.json tb/plant_$(CORNER).svh"; \
+	  $(PYTHON) model/plant.py $(MODEL_RUN)/loop_inputs.json tb/plant_$(CORNER).svh; \
+	else \
+	  echo "model/plant.py is not in this tree, so tb/plant_$(CORNER).svh is not written"; \
+	fi
+
 # ----------------------------------------------------------------- parts not built yet
 
-model bank datasheet crossings:
+bank datasheet crossings:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# __main__.py  command line of the phase-domain model
+# ----------------------------------------------------------------------------
+import argparse
+import csv
+import os
+import sys
+
+import numpy as np
+
+from .inputs import ModelError, load
+from .loop import bandwidth, peaking, spread, stability
+from .lock import DAC_WORST, read_constants, sequence
+from .noise import SOURCES, contributions, integrated_jitter, jitter_grid
+from .oscillator import free_running
+from .step import correction_share, sampled_step
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RTL = os.path.join(ROOT, "rtl", "hullclock_ctrl.sv")
+SWEEP = {"low": 0.7, "high": 1.3}
+PLOT_LOW = 1e3
+PLOT_HIGH = 1e8
+
+
+def show(name, value, form, run):
+    print(f"{name} = {form.format(value)}  ({run})")
+
+
+def run_text(loop, what):
+    return f"model at {loop.corner}, {what}"
+
+
+def loop_figures(loop):
+    ends = spread(loop)
+    icp = f"Icp {loop.icp * 1e6:.1f} uA measured"
+    show("bandwidth_mhz", ends["bandwidth_least"] * 1e-6, "{:.3f}",
+         run_text(loop, f"least Kvco of the pump window, {loop.kvco_least * 1e-6:.1f} MHz/V, {icp}"))
+    show("bandwidth_mhz", ends["bandwidth_greatest"] * 1e-6, "{:.3f}",
+         run_text(loop, f"greatest Kvco of the pump window, {loop.kvco_greatest * 1e-6:.1f} MHz/V, {icp}"))
+    show("peaking_db", ends["peaking_worst"], "{:.3f}",
+         run_text(loop, f"worst over the Kvco spread, at {ends['peaking_worst_kvco'] * 1e-6:.1f} MHz/V"))
+    lock_text = run_text(loop, f"lock-point Kvco {loop.kvco_lock * 1e-6:.1f} MHz/V")
+    show("bandwidth_lock_mhz", bandwidth(loop) * 1e-6, "{:.3f}", lock_text)
+    show("peaking_lock_db", peaking(loop), "{:.3f}", lock_text)
+    crossover, margin = stability(loop)
+    show("crossover_mhz", crossover * 1e-6, "{:.3f}", lock_text)
+    show("phase_margin_deg", margin, "{:.1f}", lock_text)
+    for name, factor in SWEEP.items():
+        scaled = loop.with_kvco(loop.kvco_lock * factor)
+        text = run_text(loop, f"loop gain x{factor:.2f} of the lock point")
+        show(f"sweep_{name}_bandwidth_mhz", bandwidth(scaled) * 1e-6, "{:.3f}", text)
+        show(f"sweep_{name}_peaking_db", peaking(scaled), "{:.3f}", text)
+    errors = sampled_step(loop, 100e-12, 11)
+    show("model_correction_pct", correction_share(errors), "{:.1f}",
+         run_text(loop, "sampled-data step of 100 ps, share removed in ten reference cycles"))
+
+
+def noise_figures(loop, decks):
+    frequency = jitter_grid()
+    parts = contributions(loop, decks, frequency)
+    total = sum(parts.values())
+    estimate = ("estimate: pump, filter and feed noise from .noise, oscillator from its impulse "
+                "sensitivity and .noise at its bias points, crystal reference -130 dBc/Hz at 10 kHz "
+                "with a -150 dBc/Hz floor, divider and detector edge jitter from kT/C")
+    show("jitter_ps", integrated_jitter(frequency, total, loop.carrier) * 1e12, "{:.4f}",
+         run_text(loop, "10 kHz to 78 MHz at 5 GHz, " + estimate))
+    for name in SOURCES:
+        show(f"jitter_{name}_ps", integrated_jitter(frequency, parts[name], loop.carrier) * 1e12,
+             "{:.4f}", run_text(loop, f"share of the {name} alone, {estimate}"))
+    free = free_running(decks["oscillator_noise"], np.array([1e5, 1e6]))
+    text = run_text(loop, "free-running oscillator, impulse sensitivity and .noise at its bias points, estimate")
+    show("oscillator_noise_100k_dbc", 10 * np.log10(free[0]), "{:.1f}", text)
+    show("oscillator_noise_1m_dbc", 10 * np.log10(free[1]), "{:.1f}", text)
+    pump = decks["pump_noise"]
+    show("pump_on_time_ps", float(pump["on_time_s"]) * 1e12, "{:.1f}", run_text(loop, pump["run"]))
+
+
+def lock_figures(loop, decks, rtl):
+    constants = read_constants(rtl)
+    timing = decks["timing"]
+    on_time = float(decks["pump_noise"]["on_time_s"])
+    text = run_text(loop, f"cold start, DAC start code {DAC_WORST} swept to 0, "
+                          f"cycle counts from {os.path.basename(rtl)}, analog times from the timing decks")
+    phases, waits = sequence(loop, constants, timing, on_time)
+    show("lock_time_us", sum(phases.values()) * 1e6, "{:.2f}", text)
+    for name, duration in phases.items():
+        show(f"lock_{name}_us", duration * 1e6, "{:.3f}", text)
+    for name, (logic, analog) in waits.items():
+        if analog > logic:
+            show(f"{name}_wait_short_us", (analog - logic) * 1e6, "{:.3f}",
+                 run_text(loop, f"the analog need of {analog * 1e6:.3f} us exceeds the logic's "
+                                f"{name} wait of {logic * 1e6:.3f} us, so the sequence is timed "
+                                "with the analog figure"))
+    reset, _ = sequence(loop, constants, timing, on_time, dac_start=constants["DAC_START"])
+    show("lock_time_reset_us", sum(reset.values()) * 1e6, "{:.2f}",
+         run_text(loop, f"cold start from the reset DAC start code {constants['DAC_START']} swept to 0"))
+    entry = constants["PUMP_TABLE"][(loop.band_code >> 3) & 7]
+    show("pump_table_code", entry, "{:d}", run_text(loop, f"pump table entry for band code {loop.band_code}"))
+
+
+def run_figures(args):
+    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise", "timing"))
+    loop_figures(loop)
+    noise_figures(loop, decks)
+    sys.stdout.flush()
+    lock_figures(loop, decks, args.rtl)
+
+
+def run_step(args):
+    loop, _ = load(args.json)
+    if args.cycles < 1:
+        raise ModelError("cycles must be at least 1")
+    errors = sampled_step(loop, args.step_ps * 1e-12, args.cycles)
+    with open(args.out, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "error_ps"])
+        for cycle, error in enumerate(errors):
+            writer.writerow([cycle, f"{error * 1e12:.4f}"])
+
+
+def read_measured(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or [field.strip() for field in rows[0]] != ["cycle", "error_ps"]:
+        raise ModelError(f"{path}: the header must be cycle,error_ps")
+    errors = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row:
+            continue
+        if len(row) != 2:
+            raise ModelError(f"{path}:{number}: {len(row)} fields, expected 2")
+        try:
+            cycle, error = int(row[0]), float(row[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a cycle and a number: {','.join(row)}")
+        if cycle != len(errors):
+            raise ModelError(f"{path}:{number}: cycle {cycle}, expected {len(errors)}")
+        if not np.isfinite(error):
+            raise ModelError(f"{path}:{number}: error is not finite")
+        errors.append(error)
+    if len(errors) < 2:
+        raise ModelError(f"{path}: fewer than two cycles")
+    return np.array(errors)
+
+
+def agreement(predicted, measured, step_ps):
+    """Largest difference between model and transistors over the step, in % of the step."""
+    if step_ps == 0:
+        raise ModelError("the step must not be zero")
+    return float(np.max(np.abs(predicted - measured))) / abs(step_ps) * 100
+
+
+def run_agreement(args):
+    loop, _ = load(args.json)
+    measured = read_measured(args.measured)
+    predicted = sampled_step(loop, args.step_ps * 1e-12, len(measured)) * 1e12
+    text = run_text(loop, f"sampled-data model against the transistor run's per-edge phase error "
+                          f"over {len(measured)} edges, step {args.step_ps:g} ps")
+    show("step_error_pct", agreement(predicted, measured, args.step_ps), "{:.2f}", text)
+    show("model_last_error_ps", predicted[-1], "{:.2f}", text)
+    show("measured_last_error_ps", measured[-1], "{:.2f}", text)
+
+
+def run_plot(args):
+    from .plot import plot
+    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise"))
+    frequency = np.geomspace(PLOT_LOW, PLOT_HIGH, 600)
+    inside = jitter_grid()
+    jitter = integrated_jitter(inside, sum(contributions(loop, decks, inside).values()), loop.carrier)
+    plot(frequency, contributions(loop, decks, frequency), loop, jitter, args.out)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m model")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    verb = verbs.add_parser("figures")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--rtl", default=RTL)
+    verb.set_defaults(run=run_figures)
+
+    verb = verbs.add_parser("step")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--step-ps", type=float, required=True)
+    verb.add_argument("--cycles", type=int, required=True)
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_step)
+
+    verb = verbs.add_parser("agreement")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--measured", required=True)
+    verb.add_argument("--step-ps", type=float, required=True)
+    verb.set_defaults(run=run_agreement)
+
+    verb = verbs.add_parser("plot")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_plot)
+
+    from .reduce import add_verbs
+    add_verbs(verbs)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except ModelError as error:
+        sys.stdout.flush()
+        print(f"model {args.verb}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

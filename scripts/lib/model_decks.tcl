@@ -1,0 +1,657 @@
+# ----------------------------------------------------------------------------
+# model_decks.tcl  decks that measure what the loop model needs
+# ----------------------------------------------------------------------------
+
+namespace eval model {
+    variable root     [file normalize [file join [file dirname [info script]] .. ..]]
+    variable parallel 2
+    variable fref     156.25e6
+    variable ratio    32
+
+    # impulse sensitivity
+    variable kicks        24
+    variable kick_spacing 2
+    variable kick_charge  3e-15
+    variable kick_width   10e-12
+    variable isf_settle   6e-9
+    variable isf_step     4e-12
+    variable bias_points  12
+
+    # oscillator start-up
+    variable startup_seed 1e-3
+    variable startup_stop 36e-9
+    variable startup_step 8e-12
+
+    # timing decks
+    variable preset_stop  8e-6
+    variable preset_hold  5e-3
+    variable boost_stop   1.2e-6
+    variable bias_stop    2e-6
+    variable bias_enable  20e-9
+    variable peak_step_at 20e-9
+    variable peak_stop    45e-9
+    variable peak_carrier 10e9
+}
+
+# ---------------------------------------------------------------- running
+
+# CPU seconds of the children waited for so far
+# A child's time is counted once it has been waited for, so the difference of
+# this count around one deck's wait is that deck's CPU time, even while
+# another deck still runs.
+proc model::child_cpu {} {
+    set fh [open /proc/self/stat]
+    set text [read $fh]
+    close $fh
+    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+proc model::write {name lines} {
+    set deck [file join [bench::dir] $name.cir]
+    set fh [open $deck w]
+    puts $fh [join $lines \n]
+    close $fh
+    return $deck
+}
+
+# run a batch of decks side by side and time each
+proc model::batch {handle decks} {
+    set runs {}
+    foreach {name lines} $decks {
+        lappend runs $name [bench::ngspice_start [write $name $lines]]
+    }
+    foreach {name run} $runs {
+        set start [child_cpu]
+        set log [bench::ngspice_finish $run]
+        dict set handle cpu $name [expr {[child_cpu] - $start}]
+        dict set handle logs $name $log
+    }
+    return $handle
+}
+
+proc model::python {args} {
+    variable root
+    set python python3
+    if {[info exists ::env(HULLCLOCK_PYTHON)]} {
+        set python $::env(HULLCLOCK_PYTHON)
+    }
+    set saved [expr {[info exists ::env(PYTHONPATH)] ? $::env(PYTHONPATH) : ""}]
+    set ::env(PYTHONPATH) [join [list $root $saved] :]
+    set failed [catch {exec $python -m model {*}$args 2>@1} result]
+    set ::env(PYTHONPATH) $saved
+    if {$failed} {
+        error "python3 -m model [lindex $args 0] failed: $result"
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------- netlist pieces
+
+proc model::head {title {levels {}} {options {}}} {
+    set buffer [file join [bench::dir] model_head.tmp]
+    set fh [open $buffer w]
+    bench::preamble $fh $title $levels
+    close $fh
+    set fh [open $buffer]
+    set lines [split [string trimright [read $fh] \n] \n]
+    close $fh
+    file delete $buffer
+    foreach option $options {
+        lappend lines ".options $option"
+    }
+    return $lines
+}
+
+proc model::supplies {vdd} {
+    return [list "vsup   vdd   0   $vdd" "vdrv   drv   0   $vdd"]
+}
+
+# a logic level from a kit inverter
+proc model::level {net value} {
+    set input [expr {$value ? "0" : "drv"}]
+    return "xd_$net  $net  $input  drv  0  sg13g2_inv_1"
+}
+
+proc model::bus {name width} {
+    set nets {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend nets $name$bit
+    }
+    return $nets
+}
+
+proc model::levels {name width value} {
+    set lines {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend lines [level $name$bit [expr {($value >> $bit) & 1}]]
+    }
+    return $lines
+}
+
+# a level that rises at one time, from a kit inverter
+proc model::rise {net time vdd} {
+    set edge [expr {$time + 100e-12}]
+    return [list \
+        "v_${net}_in  ${net}_in  0  pwl(0 $vdd [format %.6e $time] $vdd [format %.6e $edge] 0)" \
+        "xd_$net  $net  ${net}_in  drv  0  sg13g2_inv_1"]
+}
+
+# reference through 50 ohm with 100 ps edges
+proc model::clock {net start vdd} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set width  [expr {0.5 * $period - 100e-12}]
+    return [list \
+        "v${net}  ${net}_source  0  pulse(0 $vdd [format %.6e [expr {$start - 50e-12}]] 100p 100p [format %.6e $width] [format %.6e $period])" \
+        "r${net}  ${net}_source  $net  50"]
+}
+
+# widths of the oscillator's code buses, from its port list
+proc model::code_widths {} {
+    variable root
+    set fh [open [file join $root circuits vco.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line {^\.subckt\s+vco\s+(.*)$} $text -> ports]} {
+        error "circuits/vco.sp has no .subckt vco line"
+    }
+    set widths [dict create bcd 0 bcc 0 bct 0]
+    foreach port $ports {
+        if {[regexp {^(bcd|bcc|bct)\d+$} $port -> bus]} {
+            dict incr widths $bus
+        }
+    }
+    dict for {bus width} $widths {
+        if {$width == 0} {
+            error "circuits/vco.sp has no $bus port"
+        }
+    }
+    return $widths
+}
+
+proc model::code_nets {prefix} {
+    set nets {}
+    dict for {bus width} [code_widths] {
+        lappend nets {*}[bus $prefix$bus $width]
+    }
+    return $nets
+}
+
+proc model::code_levels {prefix inputs} {
+    set lines {}
+    foreach {bus key} {bcd band_code bcc bcc_code bct bct_code} {
+        set width [dict get [code_widths] $bus]
+        set code [dict get $inputs $key]
+        if {$code >= (1 << $width)} {
+            error "$key $code does not fit the $width-bit bus $bus"
+        }
+        lappend lines {*}[levels $prefix$bus $width $code]
+    }
+    return $lines
+}
+
+# oscillator with its loads in the IP
+# The converters after div_cml load the divider, not the tank, and their
+# rail-to-rail edges cost a fifth of the run, so they are left out as in the
+# oscillator's own bench.
+proc model::oscillator {tag vtune} {
+    set t $tag
+    return [list \
+        "* oscillator $tag" \
+        "xvco_$t  tp_$t  tn_$t  cm_$t  vt_$t  [code_nets c_]  ibv_$t  vboost  vdd  0  vco" \
+        "xbias_$t  vdd  0  en  ibv_$t  ibc_$t  ibl_$t  iba_$t  bias" \
+        "xcml_$t  tp_$t  tn_$t  hp_$t  hn_$t  ibc_$t  vdd  0  div_cml" \
+        "xcalbuf_$t  cm_$t  sn_$t  cal_en  ibl_$t  vdd  0  cal_buf" \
+        "xpeak_$t  sn_$t  pk_$t  cal_en  vdd  0  peak_det" \
+        "cwtp_$t  tp_$t  0  2f" \
+        "cwtn_$t  tn_$t  0  2f" \
+        "cwcm_$t  cm_$t  0  1f" \
+        "cwhp_$t  hp_$t  0  3f" \
+        "cwhn_$t  hn_$t  0  3f"]
+}
+
+# gate supply shared by the oscillators: logic clock from the reference, boost
+proc model::gate_supply {vdd} {
+    return [concat [clock ref 1e-9 $vdd] [list \
+        "xlogic  ref  lclk  lclkb  vdd  0  div_tspc" \
+        "xboost  vdd  0  lclk  en  vboost  boost" \
+        "cwlc  lclk  0  4f" \
+        "cwvb  vboost  0  3f"]]
+}
+
+# varactor channel and gate nets, read from its subcircuit
+# The tuning control is the mean of (channel - gate) over the varactor devices.
+proc model::varactor_controls {} {
+    variable root
+    set fh [open [file join $root circuits varactor.sp]]
+    set text [read $fh]
+    close $fh
+    regsub -all {\n\+} $text " " text
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s.*rfmode\s*=\s*1} $line -> drain gate source]} {
+            if {$drain ne $source} {
+                error "varactor device on $line has drain and source apart"
+            }
+            lappend pairs $drain $gate
+        }
+    }
+    if {![llength $pairs]} {
+        error "circuits/varactor.sp has no rfmode=1 device"
+    }
+    return $pairs
+}
+
+# ---------------------------------------------------------------- decks
+
+proc model::inputs {loop_json} {
+    return [bench::parse [python deck-inputs $loop_json]]
+}
+
+# pump noise into a held vtune, filter noise and the varactor's resistor noise
+proc model::pump_noise_deck {inputs} {
+    variable root
+    set vdd   [dict get $inputs vdd_v]
+    set vlock [dict get $inputs vtune_lock_v]
+    set lines [head "model: pump, filter and varactor noise" {} {sparse}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines [level en 1] [level hold 0] \
+        [level up_on 1] [level upb_on 0] [level dn_on 1] [level dnb_on 0] \
+        [level up_off 0] [level upb_off 1] [level dn_off 0] [level dnb_off 1]
+    lappend lines {*}[levels icp 4 [dict get $inputs icp_code]]
+
+    # pump on, both switches into a held vtune
+    lappend lines \
+        "xcpa  vdd  0  up_on  upb_on  dn_on  dnb_on  [bus icp 4]  hold  en  vta  cp" \
+        "vhold  vta  0  dc $vlock  ac 1" \
+        "hsense  sense  0  vhold  1"
+
+    # filter and varactor, pump between pulses
+    # A large inductor sets vtune's DC without a noise source of its own.
+    lappend lines \
+        "xcpb  vdd  0  up_off  upb_off  dn_off  dnb_off  [bus icp 4]  hold  en  vtb  cp" \
+        "xlfb  vtb  0  lf" \
+        "xvarb  vdd  vdd  vtb  vdd  0  varactor" \
+        "lholdb  vtb  vsetb  1e6" \
+        "vsetb  vsetb  0  dc $vlock  ac 1"
+
+    # varactor alone on a held vtune
+    set pairs [varactor_controls]
+    set share [expr {1.0 / ([llength $pairs] / 2)}]
+    lappend lines \
+        "xvarc  vdd  vdd  vtc  vdd  0  varactor" \
+        "vholdc  vtc  0  dc $vlock  ac 1"
+    set node 0
+    set previous 0
+    foreach {channel gate} $pairs {
+        incr node
+        lappend lines "ectl$node  ctl$node  $previous  xvarc.$channel  xvarc.$gate  $share"
+        set previous ctl$node
+    }
+    lappend lines \
+        ".control" \
+        "noise v(sense) vhold dec 10 1k 100meg" \
+        "wrdata model_pump_a.txt noise1.onoise_spectrum" \
+        "noise v(vtb) vsetb dec 10 1k 100meg" \
+        "wrdata model_pump_b.txt noise3.onoise_spectrum" \
+        "noise v($previous) vholdc dec 10 1k 100meg" \
+        "wrdata model_pump_c.txt noise5.onoise_spectrum" \
+        "ac lin 1 1k 1k" \
+        "let feed_gain = mag(v($previous))" \
+        "print feed_gain" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# oscillator start-up from a small seed, cold
+proc model::startup_deck {inputs} {
+    variable startup_seed
+    variable startup_stop
+    variable startup_step
+    set vdd [dict get $inputs vdd_v]
+    # A looser truncation tolerance halves the run; the deck reads only the
+    # envelope and the settling of the frequency, not its value.
+    set lines [head "model: oscillator start-up" {vco} {method=trap trtol=30}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines {*}[gate_supply $vdd]
+    lappend lines [level en 1] [level cal_en 0]
+    lappend lines {*}[code_levels c_ $inputs]
+    lappend lines {*}[oscillator s [dict get $inputs vtune_lock_v]]
+    lappend lines "xlf_s  vt_s  0  lf"
+    lappend lines ".ic v(vt_s)=[dict get $inputs vtune_lock_v] v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}] v(tp_s)=[expr {$vdd + $startup_seed}] v(tn_s)=[expr {$vdd - $startup_seed}]"
+    lappend lines \
+        ".save v(tp_s) v(tn_s)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $startup_step $startup_stop 0 $startup_step" \
+        "wrdata model_startup.txt v(tp_s) v(tn_s)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# two copies started settled, one kicked at spread phases
+proc model::isf_deck {inputs startup} {
+    variable kicks
+    variable kick_spacing
+    variable kick_charge
+    variable kick_width
+    variable isf_settle
+    variable isf_step
+    set vdd     [dict get $inputs vdd_v]
+    set vlock   [dict get $inputs vtune_lock_v]
+    set carrier [dict get $startup frequency_hz]
+    set swing   [dict get $startup amplitude_v]
+    set seed    [expr {$swing / [bench::corner coil_q]}]
+    set period  [expr {1.0 / $carrier}]
+
+    # The kicks alternate in sign, so the swing's response to each one, which
+    # reaches into the next kick's window, cancels over the run instead of
+    # building up.
+    set times {}
+    set points "0 0"
+    for {set k 0} {$k < $kicks} {incr k} {
+        set peak [expr {(1 - 2 * ($k % 2)) * 2 * $kick_charge / $kick_width}]
+        set centre [expr {$isf_settle + $k * ($kick_spacing + 1.0 / $kicks) * $period}]
+        lappend times [format %.6e $centre]
+        foreach {time value} [list [expr {$centre - 0.5 * $kick_width}] 0 $centre $peak \
+                                   [expr {$centre + 0.5 * $kick_width}] 0] {
+            append points " [format %.6e $time] [format %.6e $value]"
+        }
+    }
+    set stop [expr {[lindex $times end] + ($kick_spacing + 1) * $period}]
+
+    set lines [head "model: oscillator impulse sensitivity" {vco} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines {*}[gate_supply $vdd]
+    lappend lines [level en 1] [level cal_en 0]
+    lappend lines {*}[code_levels c_ $inputs]
+    set conditions "v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+    foreach tag {b k} {
+        lappend lines {*}[oscillator $tag $vlock]
+        lappend lines "xlf_$tag  vt_$tag  0  lf"
+        append conditions " v(vt_$tag)=$vlock v(tp_$tag)=[expr {$vdd + $seed}] v(tn_$tag)=[expr {$vdd - $seed}]"
+    }
+    lappend lines "ikick  tn_k  tp_k  pwl($points)"
+    lappend lines ".ic $conditions"
+    lappend lines \
+        ".save v(tp_b) v(tn_b) v(tp_k) v(tn_k) v(vboost)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $isf_step [format %.6e $stop] 0 $isf_step" \
+        "wrdata model_isf.txt v(tp_b) v(tn_b) v(tp_k) v(tn_k) v(vboost)" \
+        ".endc" \
+        ".end"
+    return [list $lines $times]
+}
+
+# differential noise current into the tank held at the cycle's bias points
+proc model::oscillator_noise_deck {inputs points} {
+    set vdd [dict get $inputs vdd_v]
+    set lines [head "model: oscillator noise at its bias points" {vco} {sparse}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines [level en 1] [level cal_en 0]
+    lappend lines {*}[code_levels c_ $inputs]
+    lappend lines {*}[oscillator n [dict get $inputs vtune_lock_v]]
+    lassign [lindex [dict get $points tank] 0] first_p first_n
+    lappend lines \
+        "vvt  vt_n  0  dc [dict get $inputs vtune_lock_v]" \
+        "vvb  vboost  0  dc [dict get $points vboost_v]" \
+        "vhp  tp_n  0  dc $first_p  ac 1" \
+        "vhn  tn_n  0  dc $first_n" \
+        "hsp  sa  0  vhp  0.5" \
+        "hsn  sd  sa  vhn  -0.5" \
+        ".control"
+    set index 0
+    foreach pair [dict get $points tank] {
+        lassign $pair tank_p tank_n
+        lappend lines \
+            "alter vhp dc = $tank_p" \
+            "alter vhn dc = $tank_n" \
+            "noise v(sd) vhp dec 5 1k 10g" \
+            "wrdata model_oscnoise_$index.txt noise[expr {2 * $index + 1}].onoise_spectrum"
+        incr index
+    }
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# slow timing: bias start-up and vtune preset under hold, from cold
+proc model::timing_slow_deck {inputs} {
+    variable bias_enable
+    variable preset_stop
+    set vdd [dict get $inputs vdd_v]
+    set lines [head "model: bias start-up and vtune preset" {} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+
+    # bias block enabled at bias_enable, loaded by the tail mirror and the divider
+    lappend lines {*}[rise bias_en $bias_enable $vdd]
+    lappend lines \
+        "xbias  vdd  0  bias_en  ibv  ibc  ibl  iba  bias" \
+        "xcore  vdd  vdd  tail  ibv  0  vco_core" \
+        "xcml  vdd  vdd  hp  hn  ibc  vdd  0  div_cml" \
+        "cwbv  ibv  0  3f" \
+        "cwbc  ibc  0  3f"
+
+    # pump on hold from power-up, vtune discharged
+    lappend lines [level en 1] [level hold 1] \
+        [level up 0] [level upb 1] [level dn 0] [level dnb 1]
+    lappend lines {*}[levels icp 4 [dict get $inputs icp_code]]
+    lappend lines \
+        "xcp  vdd  0  up  upb  dn  dnb  [bus icp 4]  hold  en  vtune  cp" \
+        "xlf  vtune  0  lf" \
+        "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+        ".ic v(vtune)=0"
+    lappend lines \
+        ".save v(ibv) v(vtune)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2n [format %.4e $preset_stop] 0 10n" \
+        "wrdata model_timing_slow.txt v(ibv) v(vtune)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# boost from power-up, clocked by the logic clock
+proc model::timing_boost_deck {inputs} {
+    variable boost_stop
+    set vdd [dict get $inputs vdd_v]
+    set lines [head "model: boost from power-up" {} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines {*}[gate_supply $vdd]
+    lappend lines [level en 1]
+    lappend lines \
+        ".save v(vboost)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 100p [format %.4e $boost_stop] 0 200p uic" \
+        "wrdata model_timing_boost.txt v(vboost)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# peak detector after a downward step of the second harmonic
+# The detector discharges through its bleed, so a falling step is the slower one.
+proc model::timing_peak_deck {inputs} {
+    variable peak_step_at
+    variable peak_stop
+    variable peak_carrier
+    set vdd [dict get $inputs vdd_v]
+    set carrier [format %.4e $peak_carrier]
+    set lines [head "model: peak detector settling" {} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines [level en 1] [level cal_en 1]
+    lappend lines \
+        "xbias  vdd  0  en  ibv  ibc  ibl  iba  bias" \
+        "vsec1  s1  0  sin($vdd 0.25 $carrier)" \
+        "vsec2  s2  s1  sin(0 -0.05 $carrier [format %.4e $peak_step_at])" \
+        "rsec  s2  drive  50" \
+        "xsp  drive  cm  cap_cmim  w=3.6u  l=3.6u" \
+        "xsn  drive  cm  cap_cmim  w=3.6u  l=3.6u" \
+        "xcalbuf  cm  sensed  cal_en  ibl  vdd  0  cal_buf" \
+        "xpeak  sensed  peak  cal_en  vdd  0  peak_det" \
+        "xcalamp  peak  amplified  cal_en  iba  vdd  0  cal_amp" \
+        "xcmp  amplified  threshold  lclk  dec  vdd  0  comparator" \
+        "xtop  vdd  threshold  0  rppd  w=0.5u  l=20u" \
+        "xbot  threshold  0  0  rppd  w=0.5u  l=20u" \
+        "cwcm  cm  0  1f" \
+        "cwam  amplified  0  1f"
+    lappend lines [level lclk 0]
+    lappend lines \
+        ".save v(amplified)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2p [format %.4e $peak_stop] 0 5p" \
+        "wrdata model_timing_peak.txt v(amplified)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# pump on-time in lock, reference and feedback aligned
+proc model::timing_pfd_deck {inputs} {
+    set vdd [dict get $inputs vdd_v]
+    set lines [head "model: pump on-time in lock" {} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines [level en 1] [level hold 0]
+    lappend lines {*}[clock ref 1e-9 $vdd]
+    lappend lines {*}[clock fb 1e-9 $vdd]
+    lappend lines {*}[levels icp 4 [dict get $inputs icp_code]]
+    lappend lines \
+        "xpfd  vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
+        "xcp  vdd  0  up  upb  dn  dnb  [bus icp 4]  hold  en  vtune  cp" \
+        "xlf  vtune  0  lf" \
+        "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+        "xlk  lk_load  lk  drv  0  sg13g2_inv_1" \
+        "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
+        ".ic v(vtune)=[dict get $inputs vtune_lock_v]"
+    lappend lines \
+        ".save v(up) v(dn)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2p 21n 0 20p" \
+        "wrdata model_timing_pfd.txt v(up) v(dn)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# ---------------------------------------------------------------- interface
+
+# start the decks that need nothing but the loop inputs
+proc model::start {loop_json} {
+    variable parallel
+    if {![file isfile $loop_json]} {
+        error "loop inputs $loop_json do not exist"
+    }
+    set inputs [inputs $loop_json]
+    set handle [dict create json $loop_json inputs $inputs cpu {} logs {}]
+    set queue [list \
+        model_startup      [startup_deck $inputs] \
+        model_pump_noise   [pump_noise_deck $inputs] \
+        model_timing_slow  [timing_slow_deck $inputs] \
+        model_timing_boost [timing_boost_deck $inputs] \
+        model_timing_peak  [timing_peak_deck $inputs] \
+        model_timing_pfd   [timing_pfd_deck $inputs]]
+    set first [lrange $queue 0 [expr {2 * $parallel - 1}]]
+    dict set handle queue [lrange $queue [expr {2 * $parallel}] end]
+    set runs {}
+    foreach {name lines} $first {
+        lappend runs $name [bench::ngspice_start [write $name $lines]]
+    }
+    dict set handle running $runs
+    return $handle
+}
+
+# wait for the decks, run the oscillator decks that depend on the start-up,
+# and reduce every output to JSON
+proc model::finish {handle} {
+    variable parallel
+    variable kick_charge
+    variable bias_points
+    set dir [bench::dir]
+    set inputs [dict get $handle inputs]
+
+    # first batch, started by model::start
+    foreach {name run} [dict get $handle running] {
+        set start [child_cpu]
+        set log [bench::ngspice_finish $run]
+        dict set handle cpu $name [expr {[child_cpu] - $start}]
+        dict set handle logs $name $log
+    }
+
+    # oscillator start-up, settled carrier and swing
+    set startup [bench::parse [python reduce-startup [file join $dir model_startup.txt] \
+                     --seed-time 0 --out [file join $dir model_startup.json]]]
+
+    # impulse sensitivity beside the rest of the queue
+    lassign [isf_deck $inputs $startup] isf_lines kick_times
+    set queue [concat [list model_isf $isf_lines] [dict get $handle queue]]
+    while {[llength $queue]} {
+        set handle [batch $handle [lrange $queue 0 [expr {2 * $parallel - 1}]]]
+        set queue [lrange $queue [expr {2 * $parallel}] end]
+    }
+
+    set isf_json [file join $dir model_isf.json]
+    set points [bench::parse [python reduce-isf [file join $dir model_isf.txt] \
+                    --kicks {*}$kick_times --charge $kick_charge --points $bias_points \
+                    --carrier [dict get $startup frequency_hz] \
+                    --out $isf_json]]
+    set tank {}
+    for {set index 0} {$index < $bias_points} {incr index} {
+        lappend tank [list [dict get $points tank_p.$index] [dict get $points tank_n.$index]]
+    }
+    set handle [batch $handle [list model_oscillator_noise \
+        [oscillator_noise_deck $inputs [dict create tank $tank vboost_v [dict get $points vboost_v]]]]]
+
+    # deck results
+    set noise_files {}
+    for {set index 0} {$index < $bias_points} {incr index} {
+        lappend noise_files [file join $dir model_oscnoise_$index.txt]
+    }
+    set outputs [list \
+        [file join $dir model_oscillator_noise.json] \
+        [file join $dir model_pump_noise.json] \
+        [file join $dir model_timing.json]]
+    python reduce-oscillator $isf_json {*}$noise_files --out [lindex $outputs 0]
+    set timing [bench::parse [python reduce-timing \
+        --slow [file join $dir model_timing_slow.txt] \
+        --boost [file join $dir model_timing_boost.txt] \
+        --peak [file join $dir model_timing_peak.txt] \
+        --pfd [file join $dir model_timing_pfd.txt] \
+        --startup [file join $dir model_startup.json] \
+        --vdd [dict get $inputs vdd_v] --bias-enable $model::bias_enable \
+        --peak-step $model::peak_step_at --peak-carrier $model::peak_carrier \
+        --fref $model::fref --preset-tolerance $model::preset_hold \
+        --out [lindex $outputs 2]]]
+    python reduce-pump \
+        --pump [file join $dir model_pump_a.txt] \
+        --filter [file join $dir model_pump_b.txt] \
+        --feed [file join $dir model_pump_c.txt] \
+        --feed-gain [bench::measure [dict get $handle logs model_pump_noise] feed_gain] \
+        --on-time [dict get $timing on_time_s] \
+        --out [lindex $outputs 1]
+
+    # phase noise by source, for the datasheet
+    python plot [dict get $handle json] {*}$outputs --out [file join $dir phase_noise.png]
+
+    # CPU of each deck
+    set total 0.0
+    dict for {name seconds} [dict get $handle cpu] {
+        bench::figure cpu_${name}_s $seconds %.1f "CPU time of the model's $name deck"
+        set total [expr {$total + $seconds}]
+    }
+    bench::figure cpu_model_decks_s $total %.1f "CPU time of the model's decks together"
+    return $outputs
+}

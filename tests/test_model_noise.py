@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# test_model_noise.py  phase-noise integral and oscillator estimate
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model import ModelError
+from model.noise import edge_jitter, integrated_jitter, interpolate, reference_profile
+from model.oscillator import free_running
+from test_model import plan_loop
+
+CARRIER = 5e9
+
+
+def test_flat_phase_noise():
+    frequency = np.geomspace(1e4, 78e6, 4001)
+    ssb = np.full_like(frequency, 1e-10)
+    expected = math.sqrt(2 * 1e-10 * (78e6 - 1e4)) / (2 * math.pi * CARRIER)
+    assert integrated_jitter(frequency, ssb, CARRIER) == pytest.approx(expected, rel=1e-6)
+
+
+def test_one_over_f_squared():
+    frequency = np.geomspace(1e4, 78e6, 20001)
+    ssb = 1e-2 / frequency ** 2
+    expected = math.sqrt(2 * 1e-2 * (1 / 1e4 - 1 / 78e6)) / (2 * math.pi * CARRIER)
+    assert integrated_jitter(frequency, ssb, CARRIER) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integral_needs_the_whole_band():
+    frequency = np.geomspace(1e5, 78e6, 100)
+    with pytest.raises(ModelError, match="needs"):
+        integrated_jitter(frequency, np.ones_like(frequency), CARRIER)
+
+
+def test_reference_profile():
+    assert 10 * math.log10(reference_profile(1e4)) == pytest.approx(-129.96, abs=0.01)
+    assert 10 * math.log10(reference_profile(1e8)) == pytest.approx(-150.0, abs=0.01)
+    assert 10 * math.log10(reference_profile(1e3)) == pytest.approx(-110.0, abs=0.01)
+
+
+def test_edge_jitter_basis():
+    loop = plan_loop()
+    expected = math.sqrt(16 * 2 * 1.380649e-23 * 300.15 / 5e-15) / (1.2 / 40e-12)
+    assert edge_jitter(loop) == pytest.approx(expected, rel=1e-9)
+
+
+def test_interpolation_refuses_a_short_spectrum():
+    with pytest.raises(ModelError, match="covers"):
+        interpolate([1e3, 1e8], [1e4, 1e7], [1.0, 1.0], "pump")
+    with pytest.raises(ModelError, match="positive"):
+        interpolate([1e5], [1e4, 1e7], [1.0, -1.0], "pump")
+
+
+def deck(sensitivity, white, flicker):
+    phases = list(np.linspace(0, 2 * np.pi, 16, endpoint=False))
+    points = list(np.linspace(0, 2 * np.pi, 8, endpoint=False))
+    grid = [1e3, 1e4, 1e5, 1e6]
+    return {
+        "isf_phase": phases,
+        "isf_rad_per_c": [sensitivity(x) for x in phases],
+        "point_phase": points,
+        "white_a2_per_hz": [white] * 8,
+        "flicker_a2_per_hz": [[flicker * 1e3 / f for f in grid]] * 8,
+        "frequency_hz": grid,
+        "carrier_hz": CARRIER,
+    }
+
+
+def test_white_noise_with_constant_sensitivity():
+    h, white = 2e12, 1e-22
+    value = free_running(deck(lambda x: h, white, 0.0), np.array([1e6]))[0]
+    assert value == pytest.approx(h ** 2 * white / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9)
+
+
+def test_white_noise_with_a_sine_sensitivity():
+    # the mean of sin^2 over the cycle is one half
+    h, white = 2e12, 1e-22
+    value = free_running(deck(lambda x: h * math.sin(x), white, 0.0), np.array([1e6]))[0]
+    assert value == pytest.approx(0.5 * h ** 2 * white / (2 * (2 * math.pi * 1e6) ** 2), rel=0.02)
+
+
+def test_flicker_term_and_its_extension():
+    h, flicker = 2e12, 1e-20
+    values = free_running(deck(lambda x: h, 1e-30, flicker), np.array([1e4, 1e7]))
+    for f, value in zip((1e4, 1e7), values):
+        expected = h ** 2 * flicker * 1e3 / f / (2 * (2 * math.pi * f) ** 2)
+        assert value == pytest.approx(expected, rel=1e-6)
+
+
+def test_garbled_oscillator_deck_fails():
+    broken = deck(lambda x: 1.0, 1e-22, 0.0)
+    broken["white_a2_per_hz"] = broken["white_a2_per_hz"][:-1]
+    with pytest.raises(ModelError, match="white"):
+        free_running(broken, np.array([1e6]))
+    broken = deck(lambda x: 1.0, 1e-22, 0.0)
+    broken["isf_phase"][3] = 7.0
+    with pytest.raises(ModelError, match="phases"):
+        free_running(broken, np.array([1e6]))
