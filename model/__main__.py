@@ -86,6 +86,8 @@ def lock_figures(loop, decks, rtl):
     for name, duration in phases.items():
         show(f"lock_{name}_us", duration * 1e6, "{:.3f}", text)
     for name, (logic, analog) in waits.items():
+        show(f"{name}_need_us", analog * 1e6, "{:.3f}",
+             run_text(loop, f"analog time that the logic's {name} wait of {logic * 1e6:.3f} us covers"))
         if analog > logic:
             show(f"{name}_wait_short_us", (analog - logic) * 1e6, "{:.3f}",
                  run_text(loop, f"the analog need of {analog * 1e6:.3f} us exceeds the logic's "

@@ -373,7 +373,7 @@ def run_timing(args):
     result["oscillator_settle_s"] = oscillator["oscillator_settle_s"]
     result["kind"] = "timing"
     result["run"] = ("short transients from power-up: bias block, boost with the logic clock, vtune preset "
-                     "under hold from 0 V, oscillator from a small seed, peak detector after a 25 % step "
+                     "under hold from 0 V, oscillator from a small seed, peak detector after a 20 % fall "
                      "of the second harmonic")
     write(args.out, result)
     for name in ("bias_startup_s", "boost_settle_s", "preset_settle_s", "peak_settle_s", "on_time_s"):

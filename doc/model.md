@@ -1,0 +1,137 @@
+# hullclock phase-domain model
+
+## 1. Loop
+
+The model (`model/`, NumPy and SciPy) treats the loop as a type-2, third-order charge-pump loop. The detector
+and pump give Icp/(2 pi) amperes per radian of reference phase. The filter's impedance is
+Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))), the oscillator integrates 2 pi Kvco times
+vtune, and the feedback divides by N = 32. The open-loop gain is therefore G(s) = Icp Kvco Z(s) / (N s), and the
+closed loop from reference phase to output phase is N G / (1 + G). The -3 dB bandwidth is the highest frequency
+at which |G / (1 + G)| falls through -3 dB, and peaking is its largest value in dB.
+
+Every value comes from the loop inputs that the model bench measures at its corner (loop_inputs.json): Icp is
+the pump current measured at the lock point's vtune, R1, C1 and C2 come from the filter block, and Kvco is the
+oscillator's settled slope. Because a MOS varactor's slope changes across the pump's window, bandwidth is given
+at the least and at the greatest slope of the window, and peaking at its worst over 41 slopes between them. The
+plan's values (440 uA, 12.1 kOhm, 44 pF, 1.42 pF, 100 MHz/V) give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz
+and 68.5 degrees of phase margin.
+
+## 2. Phase step
+
+The step response is a sampled-data model of the tri-state detector. Each reference edge turns the pump on for
+the time between it and its feedback edge, down while the feedback leads and up while it lags, and the filter
+and oscillator are integrated exactly over each interval of constant current. The filter's state is its charge
+(which integrates the pump current) and the voltage across R1 (which relaxes with the rate (1/C1 + 1/C2)/R1), so
+the solution is closed-form. A feedback edge comes when the oscillator's excess phase has advanced it to its
+lock time, which is found by Newton's method on that solution. A lagging feedback edge is therefore moved by its
+own up pulse, which a linear model misses.
+
+The phase error is the feedback edge minus the reference edge, as the loop bench measures it. A step of P
+delays every reference edge from cycle 0 on, so the error at cycle 0 is -P. The continuous-time loop, read at
+the reference edges, stays within 4 % of the step of the sampled model over 40 cycles at the plan's values (a
+test holds this). The share of a 100 ps step removed in ten reference cycles is 66 % at 100 MHz/V and 54 % at
+the 77.4 MHz/V that the first loop bench measured.
+
+## 3. Phase noise and jitter
+
+Each source's single-sideband phase noise is referred to the 5 GHz output. Sources at the detector's input are
+shaped by the closed loop, and sources at the oscillator's control or inside the oscillator by one minus it.
+The table below gives each source and its basis.
+
+| Source | Basis | Shaping |
+|---|---|---|
+| reference | a stated crystal profile: -130 dBc/Hz at 10 kHz, falling 20 dB a decade onto a -150 dBc/Hz floor | N^2 times the closed loop |
+| dividers and detector | an estimate: kT/C on 16 switching nodes of 5 fF, doubled for the channel's excess noise, read at the slew of a 40 ps full-swing edge, white at the reference rate (0.21 ps rms an edge at ss) | closed loop |
+| pump | .noise of the pump with both switches on into vtune held at the lock point, times the share of each reference period that the pump is on in lock (its on-time is read from the detector and pump with aligned clocks) | closed loop, through 2 pi N / Icp |
+| filter | .noise at vtune of the filter, with the varactor and the pump between pulses | Kvco / f, times one minus the closed loop |
+| varactor feed resistors | .noise of the varactor's control (channel minus gate, averaged over its devices) with vtune held, referred to vtune by its gain | as the filter |
+| oscillator | free-running estimate from the impulse sensitivity and .noise at the cycle's bias points | one minus the closed loop |
+
+The oscillator's estimate follows Hajimiri and Lee ("A general theory of phase noise in electrical
+oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998). In one transient, two copies of the
+oscillator with their loads in the IP start from its settled swing, and one copy gets 24 differential kicks of
+3 fC, alternating in sign, at phases spread over the cycle. The two copies share every time point, so the
+difference of their zero crossings is the phase shift of each kick alone. The phase shift per coulomb, h(x),
+is the impulse sensitivity. At 12 bias points of one settled cycle the tank nodes are then held at their
+instantaneous values, and .noise gives the differential noise current into them. Its value at the carrier is
+the white density, and its excess below 1 MHz over its value at 10 MHz is the low-frequency density. White
+noise then gives L(f) = mean of h(x)^2 S(x), over 2 (2 pi f)^2. Low-frequency noise gives the squared mean of
+h(x) alpha(x) times its density, where the noise modulating function alpha is the root of the white density
+over its largest value. Common-mode noise and the common-mode resonance are not part of the estimate, because
+only differential kicks and differential noise current are taken. ngspice devices are silent in transient, so
+every phase-noise and jitter figure is an estimate and says so.
+
+Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
+2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
+(doc/phase_noise_tt.png and the other corners, written by `make model`).
+
+## 4. Lock time
+
+The cold start is timed through the logic's own sequence, with every cycle count read from the localparams of
+rtl/hullclock_ctrl.sv. The model fails when that file or one of its constants is missing. The logic clock is
+the reference divided by two, 78.125 MHz. The table below gives each phase and what it waits for.
+
+| Phase | Logic cycles | Analog need compared with the logic's wait |
+|---|---|---|
+| bias | BIAS_WAIT | bias start-up plus oscillator start-up, boost settling, vtune preset settling |
+| band search | 6 x (SEARCH_SETTLE + SEARCH_COUNT) | oscillator settling, against SEARCH_SETTLE |
+| bank_ct preset window | WINDOW_COUNT | |
+| calibration | 64 sweeps x CAL_PAIRS x CAL_DWELL | peak detector plus oscillator settling, against CAL_DWELL |
+| window after calibration | WINDOW_COUNT | |
+| settling | CLOSE_WAIT | loop settling from the step model |
+| lock detect | LOCK_CLEAN + LOCK_COUNT | |
+
+The oscillator's settling after its start-up (from 90 % of its final swing until its frequency stays within
+1 MHz) stands in for its settling after a code change. The worst case starts the DAC at code 63 and sweeps it to 0 with no flip (64 sweeps of every pair), at a band
+that has all eight pairs. Each phase takes the longer of the logic's wait and the analog need, and where the
+analog need is longer a figure named after the wait (for example bias_wait_short_us) says by how much. The
+vtune preset counts as settled when it stays within a quarter of one band-search count at the greatest Kvco of
+the window. Loop settling is the longest time, over both signs of a half band step of frequency error, five
+phases and both ends of the Kvco spread, until the phase error stays inside the lock samplers' window (1 ns less
+the pump's on-time). The lock-detect windows are taken one after the other. The time from the reset start code
+(DAC_START) is printed beside the worst case.
+
+## 5. Decks
+
+The model's decks are in scripts/lib/model_decks.tcl and run at the bench's corner from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, at most two side by side. The table below lists them.
+
+| Deck | Circuit | Gives |
+|---|---|---|
+| model_startup | oscillator with its loads, boost clocked from the reference, from a 1 mV seed | swing, carrier, start-up and settling after start-up |
+| model_isf | two copies of the oscillator, one kicked | impulse sensitivity, bias points |
+| model_oscillator_noise | oscillator with the tank held at each bias point, .noise | differential noise current at each point |
+| model_pump_noise | pump into a held vtune; filter and varactor; varactor alone, .noise | pump, filter and feed noise |
+| model_timing_slow | bias block from its enable, pump on hold from a discharged filter | bias start-up, vtune preset trace |
+| model_timing_boost | boost from power-up with the logic clock | boost settling |
+| model_timing_peak | calibration buffer, peak detector, amplifier and comparator after a 20 % fall of the second harmonic | peak detector settling |
+| model_timing_pfd | detector and pump with aligned reference and feedback | pump on-time in lock |
+
+The oscillator decks load the tank with div_cml, the calibration buffer and the peak detector, as in the IP.
+The converters after div_cml are left out, as in the oscillator's own bench, because they load the divider and
+not the tank. The start-up deck runs with a looser truncation tolerance (trtol 30), because it reads only the
+envelope and the settling of the frequency. The .noise decks use the Sparse solver, because KLU breaks .noise.
+Each deck's CPU time is printed as cpu_NAME_s, and their sum as cpu_model_decks_s.
+
+## 6. Figures
+
+The table below lists the figures of `python3 -m model figures`. Every line names the run behind it.
+
+| Figure | Meaning |
+|---|---|
+| bandwidth_mhz | printed twice, at the least and at the greatest Kvco of the pump window |
+| peaking_db | worst over the Kvco spread |
+| bandwidth_lock_mhz, peaking_lock_db, crossover_mhz, phase_margin_deg | at the lock-point Kvco |
+| sweep_low_*, sweep_high_* | bandwidth and peaking at x0.7 and x1.3 of the lock point's loop gain |
+| model_correction_pct | share of a 100 ps step removed in ten reference cycles |
+| jitter_ps, jitter_SOURCE_ps | integrated jitter and each source's share, an estimate |
+| oscillator_noise_100k_dbc, oscillator_noise_1m_dbc | free-running oscillator, an estimate |
+| pump_on_time_ps | the pump's on-time in lock |
+| lock_time_us, lock_PHASE_us, lock_time_reset_us | cold start to lock and its phases |
+| WAIT_need_us | the analog time that each of the logic's waits (bias, search, dwell, close) covers |
+| WAIT_wait_short_us | printed only where an analog need exceeds the logic's wait |
+| pump_table_code | the logic's pump table entry for the band found |
+
+`python3 -m model step` writes the predicted phase error at each reference edge after a step, and
+`python3 -m model agreement` prints step_error_pct, the largest difference from the transistor run's per-edge
+error over the step, in % of the step.
