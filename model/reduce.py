@@ -20,7 +20,7 @@ WHITE_REFERENCE   = 10e6
 BIAS_TOLERANCE    = 2e-3
 BOOST_SHARE       = 0.01
 PEAK_SHARE        = 0.1
-AGREE_BEFORE_KICK = 1e-15
+AGREE_BEFORE_KICK = 0.05
 CARRIER_AGREEMENT = 5e-3
 
 
@@ -159,9 +159,12 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
     before = base_edges < kicks[0]
     if np.count_nonzero(before) < 4:
         raise ModelError("fewer than four cycles before the first kick")
-    if np.max(np.abs(lead[before])) > AGREE_BEFORE_KICK:
+    # The copies drift apart by a few fs from rounding alone; that must stay
+    # small against the shift that one kick gives.
+    kick_shift = np.percentile(np.abs(np.diff(lead[~before])), 90) if np.count_nonzero(~before) > 1 else 0.0
+    if np.max(np.abs(lead[before])) > AGREE_BEFORE_KICK * max(kick_shift, 1e-15):
         raise ModelError(f"the copies differ by {np.max(np.abs(lead[before])):.3e} s before the "
-                         "first kick, so they did not start alike")
+                         f"first kick, against {kick_shift:.3e} s a kick, so they did not start alike")
     local = (np.count_nonzero(before) - 1) / (base_edges[before][-1] - base_edges[before][0])
     if abs(local / carrier - 1) > CARRIER_AGREEMENT:
         raise ModelError(f"the copies run at {local:.6e} Hz before the kicks, the settled read "
@@ -302,9 +305,13 @@ def run_startup(args):
     value = data.column("v(tp_s)") - data.column("v(tn_s)")
     result = startup(data.time, value, args.seed_time)
     result["kind"] = "startup"
+    late = data.time >= data.time[-1] - FREQUENCY_WINDOW
+    result["hold"] = {column: float(np.mean(data.column(column)[late])) for column in args.hold}
     write(args.out, result)
     for name in ("frequency_hz", "amplitude_v", "oscillator_startup_s", "oscillator_settle_s"):
         show(name, result[name])
+    for index, column in enumerate(args.hold):
+        show(f"hold.{index}", result["hold"][column], "{:.6f}")
 
 
 def run_isf(args):
@@ -411,6 +418,7 @@ def add_verbs(verbs):
     verb = verbs.add_parser("reduce-startup")
     verb.add_argument("file")
     verb.add_argument("--seed-time", type=float, default=0.0)
+    verb.add_argument("--hold", nargs="*", default=[])
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_startup)
 

@@ -6,7 +6,6 @@ namespace eval model {
     variable root     [file normalize [file join [file dirname [info script]] .. ..]]
     variable parallel 2
     variable fref     156.25e6
-    variable ratio    32
 
     # impulse sensitivity
     variable kicks        24
@@ -26,7 +25,6 @@ namespace eval model {
     variable preset_stop  8e-6
     variable preset_hold  5e-3
     variable boost_stop   1.2e-6
-    variable bias_stop    2e-6
     variable bias_enable  20e-9
     variable peak_step_at 20e-9
     variable peak_stop    45e-9
@@ -244,6 +242,37 @@ proc model::varactor_controls {} {
     return $pairs
 }
 
+# coil Q of the corner, from its environment or the corner header
+proc model::coil_q {} {
+    foreach name {SIGNOFF_COIL_Q SIGNOFF_coil_q} {
+        if {[info exists ::env($name)] && [string is double -strict $::env($name)]} {
+            return $::env($name)
+        }
+    }
+    set fh [open $::env(SIGNOFF_HEADER)]
+    set text [read $fh]
+    close $fh
+    if {![regexp -nocase -line {^\s*\.param\s+coil_q\s*=\s*([-+0-9.eE]+)} $text -> value]} {
+        error "coil_q is neither in the environment nor in $::env(SIGNOFF_HEADER)"
+    }
+    return $value
+}
+
+# slow nodes of the oscillator of one tag: the tail mirror's gate and the
+# varactor's gates
+# The tail mirror's gate carries the wide tail device and moves with the mean of
+# the tail node under the swing, with a time constant of about 30 ns, so the
+# start-up deck hands these levels to the kicked copies.
+proc model::gate_nodes {tag} {
+    set nodes [list ibv_$tag]
+    foreach {channel gate} [varactor_controls] {
+        if {"xvco_$tag.xvar.$gate" ni $nodes} {
+            lappend nodes xvco_$tag.xvar.$gate
+        }
+    }
+    return $nodes
+}
+
 # ---------------------------------------------------------------- decks
 
 proc model::inputs {loop_json} {
@@ -322,13 +351,17 @@ proc model::startup_deck {inputs} {
     lappend lines {*}[oscillator s [dict get $inputs vtune_lock_v]]
     lappend lines "xlf_s  vt_s  0  lf"
     lappend lines ".ic v(vt_s)=[dict get $inputs vtune_lock_v] v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}] v(tp_s)=[expr {$vdd + $startup_seed}] v(tn_s)=[expr {$vdd - $startup_seed}]"
+    set gates {}
+    foreach node [gate_nodes s] {
+        lappend gates v($node)
+    }
     lappend lines \
-        ".save v(tp_s) v(tn_s)" \
+        ".save v(tp_s) v(tn_s) [join $gates]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran $startup_step $startup_stop 0 $startup_step" \
-        "wrdata model_startup.txt v(tp_s) v(tn_s)" \
+        "wrdata model_startup.txt v(tp_s) v(tn_s) [join $gates]" \
         ".endc" \
         ".end"
     return $lines
@@ -346,7 +379,7 @@ proc model::isf_deck {inputs startup} {
     set vlock   [dict get $inputs vtune_lock_v]
     set carrier [dict get $startup frequency_hz]
     set swing   [dict get $startup amplitude_v]
-    set seed    [expr {$swing / [bench::corner coil_q]}]
+    set seed    [expr {$swing / [coil_q]}]
     set period  [expr {1.0 / $carrier}]
 
     # The kicks alternate in sign, so the swing's response to each one, which
@@ -375,6 +408,11 @@ proc model::isf_deck {inputs startup} {
         lappend lines {*}[oscillator $tag $vlock]
         lappend lines "xlf_$tag  vt_$tag  0  lf"
         append conditions " v(vt_$tag)=$vlock v(tp_$tag)=[expr {$vdd + $seed}] v(tn_$tag)=[expr {$vdd - $seed}]"
+        set index 0
+        foreach node [gate_nodes $tag] {
+            append conditions " v($node)=[dict get $startup hold.$index]"
+            incr index
+        }
     }
     lappend lines "ikick  tn_k  tp_k  pwl($points)"
     lappend lines ".ic $conditions"
@@ -592,8 +630,12 @@ proc model::finish {handle} {
     }
 
     # oscillator start-up, settled carrier and swing
+    set gates {}
+    foreach node [gate_nodes s] {
+        lappend gates v($node)
+    }
     set startup [bench::parse [python reduce-startup [file join $dir model_startup.txt] \
-                     --seed-time 0 --out [file join $dir model_startup.json]]]
+                     --seed-time 0 --hold {*}$gates --out [file join $dir model_startup.json]]]
 
     # impulse sensitivity beside the rest of the queue
     lassign [isf_deck $inputs $startup] isf_lines kick_times
