@@ -50,7 +50,9 @@ The table below gives each source and its basis.
 The oscillator's estimate follows Hajimiri and Lee ("A general theory of phase noise in electrical
 oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998). In one transient, two copies of the
 oscillator with their loads in the IP start from its settled swing, and one copy gets 24 differential kicks of
-3 fC, alternating in sign, at phases spread over the cycle. The two copies share every time point, so the
+3 fC, alternating in sign, at phases spread over the cycle. The start-up deck hands them the settled level of
+the tail mirror's gate and of the varactor's gates, which recover slowly, and the deck stops unless the copies
+run within 0.5 % of the start-up's settled carrier. The two copies share every time point, so the
 difference of their zero crossings is the phase shift of each kick alone. The phase shift per coulomb, h(x),
 is the impulse sensitivity. At 12 bias points of one settled cycle the tank nodes are then held at their
 instantaneous values, and .noise gives the differential noise current into them. Its value at the carrier is
