@@ -64,17 +64,14 @@ test: unit
 
 MODEL_RUN := build/signoff/hullclock.sim.model/spec/model/$(CORNER)
 
-# The plant generator belongs to the logic and may not be in this tree yet.
+# The corner's loop inputs are kept in tests/cases, so the committed plant of the
+# logic bench can be regenerated and checked against them.
 model: check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	cp $(MODEL_RUN)/phase_noise.png doc/phase_noise_$(CORNER).png
-	@if [ -f model/plant.py ]; then \
-	  echo "$(PYTHON) model/plant.py $(MODEL_RUN)/loop_inputs.json tb/plant_$(CORNER).svh"; \
-	  $(PYTHON) model/plant.py $(MODEL_RUN)/loop_inputs.json tb/plant_$(CORNER).svh; \
-	else \
-	  echo "model/plant.py is not in this tree, so tb/plant_$(CORNER).svh is not written"; \
-	fi
+	cp $(MODEL_RUN)/loop_inputs.json tests/cases/loop_inputs_$(CORNER).json
+	$(PYTHON) model/plant.py tests/cases/loop_inputs_$(CORNER).json tb/plant_$(CORNER).svh
 
 # ----------------------------------------------------------------- parts not built yet
 
