@@ -58,10 +58,13 @@ xmroff   ngref  enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xcref    ngref  vss    cap_cmim     w=10u   l=10u                        $ dominant pole
 
 * up sources, 40 uA units
-xmps3    ps3    pbias  vdd    vdd   sg13_lv_pmos  w=384u   l=1u     ng=64
-xmps2    ps2    pbias  vdd    vdd   sg13_lv_pmos  w=192u   l=1u     ng=32
-xmps1    ps1    pbias  vdd    vdd   sg13_lv_pmos  w=96u    l=1u     ng=16
-xmps0    ps0    pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=1u     ng=8    $ long, the window leaves 0.25 V
+* Short so that the gate node stays light, which keeps the pbias pole well
+* above the replica loop's crossover. The replica loop trims out the lower
+* output resistance.
+xmps3    ps3    pbias  vdd    vdd   sg13_lv_pmos  w=192u   l=0.5u   ng=64
+xmps2    ps2    pbias  vdd    vdd   sg13_lv_pmos  w=96u    l=0.5u   ng=32
+xmps1    ps1    pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=0.5u   ng=16
+xmps0    ps0    pbias  vdd    vdd   sg13_lv_pmos  w=24u    l=0.5u   ng=8
 xmpw3    psum   bit3b  ps3    vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=16
 xmpw2    psum   bit2b  ps2    vdd   sg13_lv_pmos  w=32u    l=0.13u  ng=8
 xmpw1    psum   bit1b  ps1    vdd   sg13_lv_pmos  w=16u    l=0.13u  ng=4
@@ -105,28 +108,48 @@ xmno     vtune  gdno   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6    $ sm
 xmnd     dump   gdnd   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
 
 * replica branch, one unit
-xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=1u     ng=8    $ one source unit
+xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=24u    l=0.5u   ng=8    $ one source unit
 xmprw    prw    vss    prs    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
 xmprd    rep    vss    prw    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=1   $ steering switch over 11
 xmnrs    nrs    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ one sink unit
 xmnrw    nrw    vdd    nrs    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
 xmnrd    rep    vdd    nrw    vss   sg13_lv_nmos  w=2.2u   l=0.13u  ng=1
 
-* replica amplifier, rail to rail input
-* It sets the up sources so that the replica node sits at vtune, which makes
-* up and down currents equal wherever vtune is in the window.
-xmrna    rla    rep    rnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
-xmrnb    pbias  vtune  rnt    vss   sg13_lv_nmos  w=4u     l=0.5u   ng=1
-xmrnla   rla    rla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
-xmrnlb   pbias  rla    vdd    vdd   sg13_lv_pmos  w=4u     l=0.5u   ng=1
-xmrnt    rnt    nba    vss    vss   sg13_lv_nmos  w=2u     l=1u     ng=1   $ 10 uA tail
-xmrpa    rpa    rep    rpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
-xmrpb    pbias  vtune  rpt    vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
-xmrpla   rpa    rpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
-xmrplb   pbias  rpa    vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
-xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=4u     l=1u     ng=1   $ 10 uA tail
+* up source bias
+* The diode carries two sink units, so pbias is a low-impedance node and the
+* amplifier only trims its current.
+xmpbd    pbias  pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=0.5u   ng=16   $ two source units
+xmpbw    pbias  vdd    pbs    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmpbs    pbs    nref   vss    vss   sg13_lv_nmos  w=36u    l=1u     ng=8    $ two sink units
 xmpboff  pbias  en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-xcpbias  pbias  vdd    cap_cmim     w=50u   l=50u                        $ dominant pole, replica node is fast
+
+* replica amplifier, rail to rail input
+* It trims pbias until the replica node sits at vtune, which makes up and
+* down currents equal wherever vtune is in the window. The dominant pole is
+* the capacitor at rep, with a series resistor for phase margin, because
+* pbias drives the gates of every up source and can't be slowed without a
+* second slow pole.
+xmrna    rla    rep    rnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
+xmrnb    pbias  vtune  rnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
+xmrnla   rla    rla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmrnlb   pbias  rla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmrnt    rnt    nba    vss    vss   sg13_lv_nmos  w=16u    l=1u     ng=4    $ 80 uA tail
+
+* The p pair works near the bottom of the window, where pbias would leave
+* its drains no headroom, so both drains sit on diodes and are mirrored.
+xmrpa    rpa    rep    rpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
+xmrpb    rpb    vtune  rpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
+xmrpla   rpa    rpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmrplb   rpb    rpb    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmrpsa   pbias  rpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmrpmb   rpm    rpb    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmrpmd   rpm    rpm    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmrpso   pbias  rpm    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=8    $ 80 uA tail
+
+* replica loop compensation
+xrrep    rep    repc   vss          rppd          w=1u     l=7.76u         $ 2 kOhm
+xcrep    repc   vss    cap_cmim     w=25u   l=25u                        $ 0.94 pF, dominant pole
 
 * dump buffer, rail to rail input
 * Both input pairs sum their currents into dump, so one of them always
@@ -158,6 +181,7 @@ cw2      nsum   vss    10f                                               $ wire 
 cw3      dump   vss    5f                                                $ wire estimate
 cw4      pbias  vss    10f                                               $ wire estimate
 cw5      nref   vss    10f                                               $ wire estimate
+cw11     rep    vss    5f                                                $ wire estimate
 cw6      gupo    vss    3f                                                $ wire estimate
 cw7      gupd    vss    3f                                                $ wire estimate
 cw8      gdno    vss    3f                                                $ wire estimate

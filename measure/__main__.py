@@ -11,6 +11,7 @@ from .pulse import edge_delay, pulse_widths
 from .ripple import ripple
 from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
+from .step import step_response
 from .tuning import read_bands, tuning
 from .waveform import MeasureError, read_wrdata
 
@@ -114,6 +115,28 @@ def run_settle(args):
     show("settle_ns", duration * 1e9, "{:.6g}")
 
 
+# Each step is judged on its own window, so one bad step fails the call.
+def run_step(args):
+    wave = read_wrdata(args.file)
+    value = wave.column(args.column)
+    if len(args.steps) % 2:
+        raise MeasureError("give each step as a pair: step time and end")
+    pairs = list(zip(args.steps[0::2], args.steps[1::2]))
+    worst_overshoot, worst_settle = None, None
+    for index, (step_time, end) in enumerate(pairs):
+        initial, final, overshoot, duration = step_response(
+            wave.time, value, step_time, end, args.span, args.fraction, args.least)
+        show(f"step_mv.{index}", (final - initial) * 1e3, "{:.6g}")
+        show(f"overshoot_pct.{index}", overshoot, "{:.4g}")
+        show(f"settle_ns.{index}", duration * 1e9, "{:.4g}")
+        worst_overshoot = overshoot if worst_overshoot is None else max(worst_overshoot, overshoot)
+        worst_settle = duration if worst_settle is None else max(worst_settle, duration)
+    if worst_overshoot is None:
+        raise MeasureError("no step given")
+    show("overshoot_pct", worst_overshoot, "{:.4g}")
+    show("settle_ns", worst_settle * 1e9, "{:.4g}")
+
+
 def run_tuning(args):
     f_low, f_high, overlap, code = tuning(read_bands(args.csv))
     show("f_low_ghz", f_low * 1e-9, "{:.4f}")
@@ -210,6 +233,15 @@ def parser():
     verb.add_argument("--fraction", type=float)
     verb.add_argument("--end", type=float)
     verb.set_defaults(run=run_settle)
+
+    verb = verbs.add_parser("step")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("steps", nargs="+", type=float)
+    verb.add_argument("--span", type=float, required=True)
+    verb.add_argument("--fraction", type=float, default=0.05)
+    verb.add_argument("--least", type=float)
+    verb.set_defaults(run=run_step)
 
     verb = verbs.add_parser("tuning")
     verb.add_argument("csv")
