@@ -148,8 +148,8 @@ xmrpso   pbias  rpm    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
 xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=8    $ 80 uA tail
 
 * replica loop compensation
-xrrep    rep    repc   vss          rppd          w=1u     l=7.76u         $ 2 kOhm
-xcrep    repc   vss    cap_cmim     w=25u   l=25u                        $ 0.94 pF, dominant pole
+xrrep    rep    repc   vss          rppd          w=1u     l=9.7u          $ 2.5 kOhm
+xcrep    repc   vss    cap_cmim     w=22u   l=22u                        $ 0.73 pF, dominant pole
 
 * dump buffer, rail to rail input
 * Both input pairs sum their currents into dump, so one of them always
