@@ -170,10 +170,10 @@ set window_high [expr {$vdd - 0.3}]
 set kick       [dict get {tt 19m ss 9m ff 23m} [bench::corner process]]
 set guess      [dict get {tt 18 ss 10 ff 22} [bench::corner process]]
 set code_slope 2.2e-22
-set attempts   3
+set attempts   4
 set lowest     8
 set highest    63
-set first_run  16e-9
+set first_run  24e-9
 set next_run   6e-9
 set low_run    12e-9
 set read_span  4e-9
@@ -373,6 +373,12 @@ proc middle_of {curve} {
     error "vdd/2 lies outside the curve: $curve"
 }
 
+# 5.0 GHz inside the window of a code's curve
+proc reaches {curve} {
+    global target
+    return [expr {[lindex $curve 1] <= $target && $target <= [lindex $curve end]}]
+}
+
 set band [expr {min($highest, max($lowest, $guess))}]
 set curves [dict create]
 for {set attempt 0} {$attempt < $attempts} {incr attempt} {
@@ -380,14 +386,22 @@ for {set attempt 0} {$attempt < $attempts} {incr attempt} {
     dict set curves $band $curve
     set f_mid [middle_of $curve]
     set next [expr {$band + round(($target**-2 - $f_mid**-2)/$code_slope)}]
+    # a code that misses the target inside the window moves by at least one
+    if {$next == $band && ![reaches $curve]} {
+        set next [expr {$f_mid > $target ? $band + 1 : $band - 1}]
+    }
     set next [expr {min($highest, max($lowest, $next))}]
     if {$next == $band || [dict exists $curves $next]} {
         break
     }
     set band $next
 }
-# the code nearest 5.0 GHz at vdd/2 among those run
-set band [lindex [lsort -real -index 1 [lmap {key value} $curves {list $key [expr {abs([middle_of $value] - $target)}]}]] 0 0]
+# the code nearest 5.0 GHz at vdd/2 among those that reach it inside the window
+set reaching [dict filter $curves script {key value} {reaches $value}]
+if {[dict size $reaching] == 0} {
+    error "no band code run reaches [expr {$target*1e-9}] GHz inside the pump window: $curves"
+}
+set band [lindex [lsort -real -index 1 [lmap {key value} $reaching {list $key [expr {abs([middle_of $value] - $target)}]}]] 0 0]
 set curve [dict get $curves $band]
 
 # slope between neighbouring points, lock point by interpolation
