@@ -17,3 +17,10 @@ At tt the bench found band 18 (4.9999 GHz at vdd/2), a lock point of 0.602 V, sl
 over the window and 61.6 MHz/V at the lock point, a spur of -53.6 dBc and a static error of 3.24 ps at vdd/2
 and 3.08 ps at the lock point (nominal run). The oscillator decks take most of the bench's 334 CPU seconds,
 about half of which went to a second band code because the first guess was two codes off.
+
+The slow and fast corners are still open. At ss the first run ended with a band whose curve did not reach
+5.0 GHz inside the window, so the bench now moves the band by one code in that case and keeps only codes whose
+curve reaches the target. At ff the tank starts above its settled swing (1.13 V against about 1.0 V) and the
+frequency climbs by 60 to 80 MHz over the first 24 ns, so the read at 24 ns still moved 2.7 MHz. The first
+segment was lengthened to 24 ns for that run. The bench has not been rerun at tt or ss since those two changes.
+The next step is to seed each group's swing from a settled read of the bench's own instead of a fixed kick.
