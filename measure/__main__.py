@@ -26,15 +26,25 @@ def run_frequency(args):
     show("cycles", cycles, "{:d}")
 
 
-# Every read must settle, so one unsettled column fails the whole call.
+# Every read must settle, so one unsettled column or read end fails the whole call.
+# Names take a suffix for the column (with several columns) and then one for the
+# read end (with several ends).
 def run_settled(args):
     wave = read_wrdata(args.file)
+    ends = args.end if args.end else [None]
     for index, column in enumerate(args.columns):
-        suffix = "" if len(args.columns) == 1 else f".{index}"
-        value, drift = settled_frequency(wave.time, wave.column(column), args.end, args.span,
-                                         args.tolerance, args.level)
-        show("frequency_hz" + suffix, value, "{:.9e}")
-        show("drift_hz" + suffix, drift, "{:.4e}")
+        values = wave.column(column)
+        for number, end in enumerate(ends):
+            suffix = "" if len(args.columns) == 1 else f".{index}"
+            suffix += "" if len(ends) == 1 else f".{number}"
+            try:
+                value, drift = settled_frequency(wave.time, values, end, args.span,
+                                                 args.tolerance, args.level)
+            except MeasureError as error:
+                where = "" if end is None else f" (read ending at {end:g} s)"
+                raise MeasureError(f"{column}{where}: {error}")
+            show("frequency_hz" + suffix, value, "{:.9e}")
+            show("drift_hz" + suffix, drift, "{:.4e}")
 
 
 def run_count(args):
@@ -136,7 +146,7 @@ def parser():
     verb = verbs.add_parser("settled")
     verb.add_argument("file")
     verb.add_argument("columns", nargs="+")
-    verb.add_argument("--end", type=float)
+    verb.add_argument("--end", type=float, nargs="+")
     verb.add_argument("--span", type=float, default=4e-9)
     verb.add_argument("--tolerance", type=float, default=1e6)
     verb.add_argument("--level", type=float)

@@ -17,15 +17,21 @@ set tune_high     [expr {$vdd - 0.3}]
 set tune_mid      [expr {($tune_low + $tune_high) / 2.0}]
 set step          4e-12
 set clock_period  12.8e-9
+set kick          10e-3
 set kick_width    50e-12
-set kick_run      5e-9
-set kick_look     0.4e-9
-set sweep_settle  0.3e-9
-set sweep_cycles  2
-set sweep_run     1.0e-9
+set edge          100e-12
 
-# hv stress codes: every bank bit both on and off, both band ends
-set hv_codes      {8 31 32 63}
+# settled reads
+# Every read is the last 4 ns of a slot and must pass the settle check. A deck
+# starts cold with a kick and holds its first slot long, because the tail mirror's
+# gate node recovers in about 10 ns. Later slots are seeded by the slot before, and
+# their hold before the read is set by the largest change: the bank bit that
+# toggled (Gray order, one bit a step) or a step of vtune.
+set read_span     4e-9
+set first_slot    30e-9
+set hold_bit      {1.5e-9 2e-9 2.5e-9 3e-9 5e-9 8e-9}
+set hold_tune     6.5e-9
+set grid_segments 6
 
 # common-mode trim preset by band, bCD[5:3]
 set trim_table    {1 1 1 1 1 1 1 1}
@@ -71,8 +77,8 @@ proc boost_instance {fh} {
     puts $fh "xboost vdd 0 clk en vboost boost"
 }
 
-# subcircuit ports and hv devices, read from the circuit files
-proc read_subckt {name} {
+# subcircuit ports and the devices of one kind, read from the circuit files
+proc read_subckt {name {pattern sg13_hv_*}} {
     set fh [open [file join $::root circuits $name.sp]]
     set text [read $fh]
     close $fh
@@ -94,7 +100,7 @@ proc read_subckt {name} {
             }
             set model [lindex $nodes end]
             set nodes [lrange $nodes 0 end-1]
-            if {[string match sg13_hv_* $model]} {
+            if {[string match $pattern $model]} {
                 lappend devices [list [lindex $tokens 0] $nodes]
             } else {
                 lappend instances [list [lindex $tokens 0] $model $nodes]
@@ -104,15 +110,15 @@ proc read_subckt {name} {
     return [list $ports $devices $instances]
 }
 
-# flat node names of every hv device terminal below one instance
+# flat node names of every device terminal of one kind below one instance
 proc flat_net {net ports mapping prefix} {
     set index [lsearch -exact $ports $net]
     if {$index >= 0} { return [lindex $mapping $index] }
     return "$prefix.$net"
 }
 
-proc hv_terminals {name prefix mapping} {
-    lassign [read_subckt $name] ports devices instances
+proc hv_terminals {name prefix mapping {pattern sg13_hv_*}} {
+    lassign [read_subckt $name $pattern] ports devices instances
     set result {}
     foreach device $devices {
         lassign $device device_name nodes
@@ -123,7 +129,7 @@ proc hv_terminals {name prefix mapping} {
         lassign $instance instance_name model nodes
         if {![file exists [file join $::root circuits $model.sp]]} continue
         set flat [lmap net $nodes {flat_net $net $ports $mapping $prefix}]
-        lappend result {*}[hv_terminals $model "$prefix.$instance_name" $flat]
+        lappend result {*}[hv_terminals $model "$prefix.$instance_name" $flat $pattern]
     }
     return $result
 }
@@ -138,6 +144,42 @@ proc check_figure {values name} {
         error "figure $name missing"
     }
     return [dict get $values $name]
+}
+
+# ---------------------------------------------------------------- decks side by side
+
+# Each ngspice runs under the shell's time keyword, so every deck's own CPU time
+# is known even when several run at once.
+set cpu_used [dict create]
+
+proc deck_start {deck} {
+    set dir [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    bench::spiceinit $dir
+    set here [pwd]
+    cd $dir
+    set script "TIMEFORMAT='%3U %3S'; { time ngspice -b $name.cir > $name.log 2>&1 ; } 2> $name.cpu"
+    set channel [open [list | bash -c $script] w]
+    cd $here
+    return [list $channel $deck [file join $dir $name.log] [file join $dir $name.cpu] $name]
+}
+
+proc deck_finish {run} {
+    global cpu_used
+    lassign $run channel deck log cpu name
+    set text [bench::ngspice_finish [list $channel $deck $log]]
+    set fh [open $cpu]
+    set times [string trim [read $fh]]
+    close $fh
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $times -> user system]} {
+        error "no CPU time for $deck: '$times'"
+    }
+    dict set cpu_used $name [expr {$user + $system}]
+    return $text
+}
+
+proc deck_run {deck} {
+    return [deck_finish [deck_start $deck]]
 }
 
 # ---------------------------------------------------------------- boost settling
@@ -161,7 +203,7 @@ puts $fh "meas tran vpump_end    avg v(xboost.vpump) from=[expr {1.4e-6 - 4 * $c
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-set log [bench::ngspice $deck]
+set log [deck_run $deck]
 set vboost [bench::measure $log vboost_end]
 set vpump  [bench::measure $log vpump_end]
 if {abs($vboost - [bench::measure $log vboost_early]) > 0.02} {
@@ -170,16 +212,161 @@ if {abs($vboost - [bench::measure $log vboost_early]) > 0.02} {
 set run_boost "boost block alone, 1.4 us transient, clock 78.125 MHz through 50 ohm"
 bench::figure vboost_v $vboost {%.3f} $run_boost
 
-# ---------------------------------------------------------------- band sweep
+# ---------------------------------------------------------------- seeded decks
 
-# Each code runs its own transient from a fresh operating point, so the bank
-# drivers and midpoints start settled and only the tank amplitude moves. The deck
-# is reset for every code, because an operating point started from the previous
-# code leaves a level shifter latch in its old state. Two copies sit at the two
-# window ends, because a step of vtune takes 4 ns to leave the varactor gates.
-# vboost is held at the boost block's settled output, because the boost has no
-# operating point at the cold corner.
-set copies [list _low $tune_low _high $tune_high]
+# code inputs stepping through the slots, each bit from a kit inverter
+proc code_steps {fh codes ends bank width} {
+    global vdd edge
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [expr {$vdd - $vdd * (([lindex $codes 0] >> $bit) & 1)}]
+        set points [list 0 $level]
+        for {set k 1} {$k < [llength $codes]} {incr k} {
+            set next [expr {$vdd - $vdd * (([lindex $codes $k] >> $bit) & 1)}]
+            if {$next != $level} {
+                set at [lindex $ends [expr {$k - 1}]]
+                lappend points [format %.5e $at] $level [format %.5e [expr {$at + $edge}]] $next
+                set level $next
+            }
+        }
+        puts $fh "xb$bank$bit  b$bank$bit  b${bank}${bit}_n  vdd  0  sg13g2_inv_1"
+        puts $fh "vb$bank$bit  b${bank}${bit}_n  0  pwl([join $points { }])"
+    }
+}
+
+# level shifter latches of one bank, set for its first code
+proc latch_state {instance code width} {
+    global vboost
+    set nodes {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set on [expr {($code >> $bit) & 1}]
+        lappend nodes "v(xvco.$instance.xa$bit)=[expr {$on ? 0 : $vboost}]"
+        lappend nodes "v(xvco.$instance.xb$bit)=[expr {$on ? $vboost : 0}]"
+    }
+    return $nodes
+}
+
+# One oscillator copy whose band code and vtune step from slot to slot, bCC 0 and
+# bCT 0. The slot ends are the read ends. The run is saved from 5 ns before the
+# first read, so the kick stays out of the peak voltages.
+proc seeded_deck {deck title codes tunes ends pairs} {
+    global vdd vboost step kick kick_width read_span edge
+    set fh [open $deck w]
+    bench::preamble $fh $title {vco}
+    puts $fh "vdd    vdd    0  dc $vdd"
+    puts $fh "vbst   vboost 0  dc $vboost"
+    code_steps $fh $codes $ends cd 6
+    foreach {bank width} {cc 4 ct 3} {
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            puts $fh "xb$bank$bit  b$bank$bit  b${bank}${bit}_n  vdd  0  sg13g2_inv_1"
+            puts $fh "vb$bank$bit  b${bank}${bit}_n  0  dc $vdd"
+        }
+    }
+    set points [list 0 [lindex $tunes 0]]
+    for {set k 1} {$k < [llength $tunes]} {incr k} {
+        set before [lindex $tunes [expr {$k - 1}]]
+        if {[lindex $tunes $k] != $before} {
+            set at [lindex $ends [expr {$k - 1}]]
+            lappend points [format %.5e $at] $before [format %.5e [expr {$at + $edge}]] [lindex $tunes $k]
+        }
+    }
+    puts $fh "vtune  vtune  0  pwl([join $points { }])"
+    vco_instance $fh
+    puts $fh "ikick  outn outp pulse(0 $kick 0 $kick_width $kick_width 0 1)"
+    set latches [latch_state xcd [lindex $codes 0] 6]
+    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3]
+    puts $fh ".ic [join $latches { }]"
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    set save_from [expr {[lindex $ends 0] - $read_span - 1e-9}]
+    puts $fh "tran $step [format %.5e [lindex $ends end]] [format %.5e $save_from] $step"
+    puts $fh "wrdata [file rootname [file tail $deck]].txt v(outp) v(outn)"
+    set index 0
+    foreach end $ends {
+        puts $fh "meas tran swing$index max v(outp) from=[format %.5e [expr {$end - $read_span}]] to=[format %.5e $end]"
+        incr index
+    }
+    foreach pair $pairs {
+        lassign $pair name na nb
+        puts $fh "let p = vecmax(abs($na-$nb))"
+        puts $fh "echo \"peak $name \$&p\""
+    }
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+}
+
+# read ends of a slot sequence: the first slot, then a hold and a read a change
+proc slot_ends {holds} {
+    global first_slot read_span
+    set ends [list $first_slot]
+    foreach hold $holds {
+        lappend ends [expr {[lindex $ends end] + $hold + $read_span}]
+    }
+    return $ends
+}
+
+# settled frequency and swing of every read of one deck
+proc settled_reads {deck log ends} {
+    global vdd
+    set wave [file rootname $deck].txt
+    set values [bench::parse [bench::python settled $wave "v(outp)-v(outn)" --level 0 --end {*}$ends]]
+    set reads {}
+    set swings {}
+    set drift 0.0
+    for {set k 0} {$k < [llength $ends]} {incr k} {
+        set suffix ""
+        if {[llength $ends] > 1} { set suffix ".$k" }
+        if {![dict exists $values frequency_hz$suffix]} {
+            error "settle check gave no frequency for read $k of $deck"
+        }
+        lappend reads [dict get $values frequency_hz$suffix]
+        lappend swings [expr {[bench::measure $log swing$k] - $vdd}]
+        set drift [expr {max($drift, abs([dict get $values drift_hz$suffix]))}]
+    }
+    return [list $reads $swings $drift]
+}
+
+# terminal pairs of the devices of one kind in the copy xvco
+proc device_pairs {pattern} {
+    set ports [list outp outn cm vtune {*}[code_nets] ib vboost vdd 0]
+    set pairs {}
+    set seen [dict create]
+    foreach device [hv_terminals vco xvco $ports $pattern] {
+        lassign $device name nets
+        for {set a 0} {$a < 4} {incr a} {
+            for {set b [expr {$a + 1}]} {$b < 4} {incr b} {
+                set na [lindex $nets $a]
+                set nb [lindex $nets $b]
+                set key [lsort [list $na $nb]]
+                if {$na eq $nb || [dict exists $seen $key]} continue
+                dict set seen $key 1
+                lappend pairs [list "$name $a$b" [node $na] [node $nb]]
+            }
+        }
+    }
+    return $pairs
+}
+
+# largest voltage over a set of terminal pairs, from the peak lines of a log
+proc pair_peak {log pairs} {
+    set peak 0.0
+    set where ""
+    foreach pair $pairs {
+        set name [lindex $pair 0]
+        if {![regexp -line "^peak [string map {. \\.} $name] (\\S+)$" $log -> value]
+            || ![string is double -strict $value]} {
+            error "no peak voltage for $name"
+        }
+        if {$value > $peak} {
+            set peak $value
+            set where $name
+        }
+    }
+    return [list $peak $where]
+}
+
+# parameter-driven code inputs of the AC decks
 set drive [dict create]
 foreach net [code_nets] {
     regexp {^b(c[dct])(\d)$} $net -> bank bit
@@ -187,173 +374,40 @@ foreach net [code_nets] {
     dict set drive $net "dc {$vdd - $vdd * ($value)}"
 }
 
-proc sweep_deck {deck title code} {
-    global vdd vboost copies drive
-    set fh [open $deck w]
-    bench::preamble $fh $title {vco}
-    puts $fh ".param code_cd=$code code_cc=0 code_ct=0 kick=2m"
-    puts $fh "vdd    vdd    0  dc $vdd"
-    puts $fh "vbst   vboost 0  dc $vboost"
-    code_drivers $fh $drive
-    foreach {suffix tune} $copies {
-        puts $fh "vtune$suffix vtune$suffix 0 dc $tune"
-        vco_instance $fh $suffix vtune$suffix
-        puts $fh "ikick$suffix outn$suffix outp$suffix pulse(0 {kick} 0 $::kick_width $::kick_width 0 1)"
-    }
-    return $fh
+# ---------------------------------------------------------------- band sweep
+
+# Two decks, one at each window end, step the band code through codes 8 to 63 in
+# Gray order, so each step toggles one bit and each code starts from the settled
+# state of its neighbour. vboost is held at the boost block's settled output,
+# because the boost has no operating point at the cold corner.
+set sweep_codes {}
+for {set i $code_first} {$i <= $code_last} {incr i} {
+    lappend sweep_codes [expr {$i ^ ($i >> 1)}]
+}
+set sweep_holds {}
+foreach before [lrange $sweep_codes 0 end-1] after [lrange $sweep_codes 1 end] {
+    set bit [expr {int(log($before ^ $after) / log(2) + 0.5)}]
+    lappend sweep_holds [lindex $hold_bit $bit]
+}
+set sweep_ends [slot_ends $sweep_holds]
+
+set hv_pairs  [device_pairs sg13_hv_*]
+set lv_pairs  [device_pairs sg13_lv_*]
+set var_pairs {}
+foreach pair $lv_pairs {
+    if {[string match xvco.xvar.* [lindex $pair 0]]} { lappend var_pairs $pair }
+}
+if {[llength $var_pairs] == 0} {
+    error "no varactor device found below the oscillator"
 }
 
-# kick: a 5 ns run at mid band sets the charge that starts the tank at its
-# settled swing
-set kick_trial 2e-3
-set deck [file join $dir kick.cir]
-set fh [sweep_deck $deck "vco bench: start-up kick" 36]
-puts $fh ".control"
-puts $fh "alterparam kick=$kick_trial"
-puts $fh "reset"
-puts $fh "tran $step $kick_run 0 $step"
-puts $fh "meas tran swing_start max v(outp_low) from=0 to=$kick_look"
-puts $fh "meas tran swing_end   max v(outp_low) from=[expr {$kick_run - 1e-9}] to=$kick_run"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-set log [bench::ngspice $deck]
-set swing_start [expr {[bench::measure $log swing_start] - $vdd}]
-set swing_end   [expr {[bench::measure $log swing_end] - $vdd}]
-if {$swing_end < 0.05} {
-    error "no oscillation at mid band ([format %.3f $swing_end] V)"
+set sweep_runs {}
+foreach end {low high} tune [list $tune_low $tune_high] {
+    set deck [file join $dir sweep_$end.cir]
+    seeded_deck $deck "vco bench: band sweep at vtune $end end" $sweep_codes \
+        [lrepeat [llength $sweep_codes] $tune] $sweep_ends [concat $hv_pairs $var_pairs]
+    lappend sweep_runs [deck_start $deck]
 }
-set kick [expr {$kick_trial * $swing_end / $swing_start}]
-
-# hv terminals of both copies
-set hv_devices {}
-foreach {suffix tune} $copies {
-    set ports [list outp$suffix outn$suffix cm$suffix vtune$suffix {*}[code_nets] ib$suffix vboost vdd 0]
-    lappend hv_devices {*}[hv_terminals vco xvco$suffix $ports]
-}
-set hv_pairs {}
-foreach device $hv_devices {
-    lassign $device name nets
-    for {set a 0} {$a < 4} {incr a} {
-        for {set b [expr {$a + 1}]} {$b < 4} {incr b} {
-            set na [lindex $nets $a]
-            set nb [lindex $nets $b]
-            if {$na eq $nb || ($na eq "0" && $nb eq "0")} continue
-            lappend hv_pairs [list "$name $a$b" [node $na] [node $nb]]
-        }
-    }
-}
-
-# codes
-set deck [file join $dir sweep.cir]
-set fh [sweep_deck $deck "vco bench: band sweep at both window ends" $code_first]
-puts $fh ".control"
-puts $fh "alterparam kick=$kick"
-puts $fh "reset"
-set index 0
-foreach {pair} $hv_pairs {
-    puts $fh "let hv$index = 0"
-    incr index
-}
-for {set code $code_first} {$code <= $code_last} {incr code} {
-    puts $fh "alterparam code_cd=$code"
-    puts $fh "reset"
-    puts $fh "tran $step $sweep_run 0 $step"
-    foreach {suffix tune} $copies {
-        set x "v(outp$suffix)=v(outn$suffix)"
-        puts $fh "meas tran first$suffix  when $x rise=1 td=$sweep_settle"
-        puts $fh "meas tran last$suffix   when $x rise=[expr {$sweep_cycles + 1}] td=$sweep_settle"
-        puts $fh "meas tran peak$suffix   max v(outp$suffix) from=$sweep_settle to=$sweep_run"
-        puts $fh "let frequency = $sweep_cycles/(last$suffix-first$suffix)"
-        puts $fh "let swing = peak$suffix-$vdd"
-        puts $fh "echo \"code $code$suffix \$&frequency \$&swing\""
-    }
-    if {$code in $hv_codes} {
-        set index 0
-        foreach pair $hv_pairs {
-            lassign $pair name na nb
-            puts $fh "let hv$index = max(hv$index, vecmax(abs($na-$nb)))"
-            incr index
-        }
-    }
-}
-set index 0
-foreach pair $hv_pairs {
-    puts $fh "echo \"hv_pair [lindex $pair 0] \$&hv$index\""
-    incr index
-}
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-set log [bench::ngspice $deck]
-
-# hv peak over the whole sweep
-set hv_peak 0.0
-set hv_where ""
-foreach {-> name pair value} [regexp -all -inline -line {^hv_pair (\S+) (\d+) (\S+)$} $log] {
-    if {$value > $hv_peak} {
-        set hv_peak $value
-        set hv_where "$name $pair"
-    }
-}
-if {$hv_where eq ""} {
-    error "no hv terminal pair was measured"
-}
-
-# frequency of each copy at each code
-set results [dict create]
-set swing 0.0
-for {set code $code_first} {$code <= $code_last} {incr code} {
-    foreach {suffix tune} $copies {
-        if {![regexp -line "^code $code$suffix (\\S+) (\\S+)$" $log -> frequency peak]
-            || ![string is double -strict $frequency]} {
-            error "no frequency for code $code at vtune $tune"
-        }
-        dict set results $code $tune $frequency
-        set swing [expr {max($swing, $peak)}]
-    }
-}
-
-set table [file join $dir tuning.csv]
-set fh [open $table w]
-puts $fh "code,f_min_hz,f_max_hz"
-foreach code [lsort -integer [dict keys $results]] {
-    set low  [dict get $results $code $tune_low]
-    set high [dict get $results $code $tune_high]
-    if {$high <= $low} {
-        error "code $code: frequency does not rise with vtune ([expr {$low * 1e-9}] to [expr {$high * 1e-9}] GHz)"
-    }
-    puts $fh "$code,$low,$high"
-}
-close $fh
-set tuning [bench::parse [bench::python tuning $table]]
-
-set run_sweep "transient per code from its operating point, kick [format %.2f [expr {$kick * 1e3}]] mA peak, 0.1 ns triangle, $sweep_cycles cycles after [format %.1f [expr {$sweep_settle * 1e9}]] ns, two copies at vtune $tune_low and [format %.2f $tune_high], bCC 0, bCT 0, vboost held at [format %.3f $vboost] V, each copy loaded by its div_cml"
-bench::figure kick_ma    [expr {$kick * 1e3}] {%.2f} "[format %.0f [expr {$kick_run * 1e9}]] ns run at code 36, start-up kick for the settled swing"
-bench::figure f_low_ghz  [check_figure $tuning f_low_ghz]  {%.4f} $run_sweep
-bench::figure f_high_ghz [check_figure $tuning f_high_ghz] {%.4f} $run_sweep
-bench::figure overlap    [check_figure $tuning overlap]    {%.3f} "$run_sweep, worst at code [expr {int([dict get $tuning worst_code])}]"
-bench::figure hv_peak_v  $hv_peak {%.3f} "$run_sweep, largest at codes [join $hv_codes {, }], at $hv_where"
-bench::figure swing_v    $swing   {%.3f} "$run_sweep, largest drain swing above vdd in the measured cycles"
-
-# band code of the carrier and the varactor range there
-set band ""
-set best 1e99
-dict for {code ends} $results {
-    set middle [expr {([dict get $ends $tune_low] + [dict get $ends $tune_high]) / 2.0}]
-    if {abs($middle - $carrier) < $best} {
-        set best [expr {abs($middle - $carrier)}]
-        set band $code
-    }
-}
-set band_low  [dict get $results $band $tune_low]
-set band_high [dict get $results $band $tune_high]
-bench::figure band_code  $band {%d} $run_sweep
-bench::figure kvco_mhz_per_v [expr {($band_high - $band_low) / ($tune_high - $tune_low) * 1e-6}] {%.1f} "$run_sweep, at band code $band"
-set above [expr {min($band + 1, $code_last)}]
-set below [expr {max($band - 1, $code_first)}]
-set lsb [expr {([dict get $results $below $tune_low] - [dict get $results $above $tune_low]) / ($above - $below)}]
-bench::figure code_step_mhz [expr {$lsb * 1e-6}] {%.2f} "$run_sweep, at band code $band"
 
 # ---------------------------------------------------------------- bank units
 
@@ -408,7 +462,7 @@ foreach {bank width source} {cd 6 vpd cc 4 vpc ct 3 vpt} {
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-set log [bench::ngspice $deck]
+set log [deck_run $deck]
 
 proc unit_values {log key} {
     if {![regexp -line "^$key (\\S+) (\\S+)$" $log -> c q]} {
@@ -435,6 +489,162 @@ bench::figure cd_unit_cm_ff [expr {$cd_cm_on / 63.0}] {%.3f} "$run_units, common
 set ct_step_codes [expr {[dict get $steps ct] / [dict get $steps cd]}]
 bench::figure ct_step_codes $ct_step_codes {%.2f} "$run_units, one bCT step against one bCD step"
 bench::figure cc_per_cd_step [expr {2 * [dict get $steps cc] / [dict get $steps cd]}] {%.3f} "$run_units, two bCC steps against one bCD step"
+
+# ---------------------------------------------------------------- start-up margin
+
+# The core and the rest of the tank sit on separate sources, and the margin is
+# the core's negative conductance over the tank's loss where the two resonate.
+set deck [file join $dir margin.cir]
+set fh [open $deck w]
+bench::preamble $fh "vco bench: small-signal start-up margin"
+puts $fh ".param sign=-1 code_cd=8 code_cc=0 code_ct=0 tune=$tune_low"
+puts $fh "vdd    vdd    0  dc $vdd"
+puts $fh "vbst   vboost 0  dc $vboost"
+puts $fh "vtune  vtune  0  dc {tune}"
+puts $fh "vp     p      0  dc $vdd ac 1"
+puts $fh "vn     n      0  dc $vdd ac {sign}"
+puts $fh "iib    vdd    ib  dc 20u"
+puts $fh "iibd   vdd    ibd dc 20u"
+code_drivers $fh $drive
+puts $fh "vpc    p  pc  0"
+puts $fh "vnc    n  nc  0"
+puts $fh "xcore  pc nc tail ib 0 vco_core"
+puts $fh "vpr    p  pr  0"
+puts $fh "vnr    n  nr  0"
+puts $fh "xcoil  pr nr vdd coil"
+puts $fh "xvar   pr nr vtune vdd 0 varactor"
+puts $fh "xcd    pr nr bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 vboost vdd 0 bank_cd"
+puts $fh "xcc    pr nr bcc3 bcc2 bcc1 bcc0 vboost vdd 0 bank_cc"
+puts $fh "xct    pr nr bct2 bct1 bct0 vboost vdd 0 bank_ct"
+puts $fh "xdiv   pr nr divp divn ibd vdd 0 div_cml"
+puts $fh "xsp    pr cm  cap_cmim  w=3.6u  l=3.6u"
+puts $fh "xsn    nr cm  cap_cmim  w=3.6u  l=3.6u"
+puts $fh "rcm    cm 0   20k"
+puts $fh "ccm    cm 0   5f"
+puts $fh "cwp    pr 0   5f"
+puts $fh "cwn    nr 0   5f"
+puts $fh ".control"
+foreach code [list $code_first $code_last] {
+    foreach {end tune} [list low $tune_low high $tune_high] {
+        puts $fh "alterparam code_cd=$code"
+        puts $fh "alterparam tune=$tune"
+        puts $fh "reset"
+        puts $fh "ac lin 251 3.5e9 6.5e9"
+        puts $fh "let x = imag(vpc#branch+vpr#branch)"
+        puts $fh "let gc = -real(vpc#branch)"
+        puts $fh "let gr = -real(vpr#branch)"
+        puts $fh "meas ac f_${code}_$end when x=0 cross=1"
+        puts $fh "meas ac gc_${code}_$end find gc at=f_${code}_$end"
+        puts $fh "meas ac gr_${code}_$end find gr at=f_${code}_$end"
+    }
+}
+puts $fh ".endc"
+puts $fh ".end"
+close $fh
+set log [deck_run $deck]
+set margin_worst 1e99
+set margin_where ""
+foreach code [list $code_first $code_last] {
+    foreach end {low high} {
+        set g_core [bench::measure $log gc_${code}_$end]
+        set g_tank [bench::measure $log gr_${code}_$end]
+        set margin [expr {-$g_core / $g_tank}]
+        if {$margin < $margin_worst} {
+            set margin_worst $margin
+            set margin_where "code $code, vtune $end end, core [format %.2f [expr {-$g_core * 1e3}]] mS against [format %.2f [expr {-$g_tank * 1e3}]] mS of tank loss"
+        }
+    }
+}
+bench::figure startup_margin $margin_worst {%.2f} "ac, core and tank on separate sources, codes $code_first and $code_last at both window ends, worst at $margin_where"
+
+# ---------------------------------------------------------------- band sweep figures
+
+set results  [dict create]
+set swings   [dict create]
+set drift    0.0
+set hv_peak  0.0
+set var_peak 0.0
+foreach end {low high} tune [list $tune_low $tune_high] run $sweep_runs {
+    set deck [lindex $run 1]
+    set log [deck_finish $run]
+    lassign [settled_reads $deck $log $sweep_ends] reads deck_swings deck_drift
+    foreach code $sweep_codes frequency $reads swing $deck_swings {
+        dict set results $code $tune $frequency
+        dict set swings $code $tune $swing
+    }
+    set drift [expr {max($drift, $deck_drift)}]
+    lassign [pair_peak $log $hv_pairs] peak where
+    if {$peak > $hv_peak} {
+        set hv_peak $peak
+        set hv_where "$where, vtune $end end"
+    }
+    lassign [pair_peak $log $var_pairs] peak where
+    if {$peak > $var_peak} {
+        set var_peak $peak
+        set var_where "$where, vtune $end end"
+    }
+}
+
+set table [file join $dir tuning.csv]
+set fh [open $table w]
+puts $fh "code,f_min_hz,f_max_hz,swing_min_v,swing_max_v"
+set swing 0.0
+foreach code [lsort -integer [dict keys $results]] {
+    set low  [dict get $results $code $tune_low]
+    set high [dict get $results $code $tune_high]
+    if {$high <= $low} {
+        error "code $code: frequency does not rise with vtune ([expr {$low * 1e-9}] to [expr {$high * 1e-9}] GHz)"
+    }
+    set swing_low  [dict get $swings $code $tune_low]
+    set swing_high [dict get $swings $code $tune_high]
+    set swing [expr {max($swing, $swing_low, $swing_high)}]
+    puts $fh "$code,$low,$high,[format %.4f $swing_low],[format %.4f $swing_high]"
+}
+close $fh
+set tuning [bench::parse [bench::python tuning $table]]
+
+set run_sweep "seeded transient a window end, codes $code_first to $code_last in Gray order, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$drift * 1e-6}]] MHz), vtune $tune_low and [format %.2f $tune_high], bCC 0, bCT 0, vboost held at [format %.3f $vboost] V, loaded by div_cml"
+bench::figure f_low_ghz  [check_figure $tuning f_low_ghz]  {%.4f} $run_sweep
+bench::figure f_high_ghz [check_figure $tuning f_high_ghz] {%.4f} $run_sweep
+bench::figure overlap    [check_figure $tuning overlap]    {%.3f} "$run_sweep, worst at code [expr {int([dict get $tuning worst_code])}]"
+bench::figure hv_peak_v  $hv_peak  {%.3f} "$run_sweep, every code after the first read, at $hv_where"
+bench::figure varactor_peak_v $var_peak {%.3f} "$run_sweep, largest over the varactor's lv terminal pairs, at $var_where"
+bench::figure swing_v    $swing    {%.3f} "$run_sweep, largest settled drain swing above vdd"
+bench::figure settle_drift_mhz [expr {$drift * 1e-6}] {%.3f} "$run_sweep, largest frequency move between the halves of a read"
+
+# band code of the carrier and the varactor range there
+set band ""
+set best 1e99
+dict for {code ends} $results {
+    set middle [expr {([dict get $ends $tune_low] + [dict get $ends $tune_high]) / 2.0}]
+    if {abs($middle - $carrier) < $best} {
+        set best [expr {abs($middle - $carrier)}]
+        set band $code
+    }
+}
+set band_low  [dict get $results $band $tune_low]
+set band_high [dict get $results $band $tune_high]
+bench::figure band_code  $band {%d} $run_sweep
+bench::figure kvco_mhz_per_v [expr {($band_high - $band_low) / ($tune_high - $tune_low) * 1e-6}] {%.1f} "$run_sweep, mean over the window at band code $band"
+set above [expr {min($band + 1, $code_last)}]
+set below [expr {max($band - 1, $code_first)}]
+set lsb [expr {([dict get $results $below $tune_low] - [dict get $results $above $tune_low]) / ($above - $below)}]
+bench::figure code_step_mhz [expr {$lsb * 1e-6}] {%.2f} "$run_sweep, at band code $band"
+bench::figure swing_band_v [expr {min([dict get $swings $band $tune_low], [dict get $swings $band $tune_high])}] {%.3f} "$run_sweep, least settled drain swing above vdd at band code $band"
+
+# ---------------------------------------------------------------- tuning slope
+
+# One deck at the band code steps vtune up the window in equal segments, so the
+# slope of every segment is read settled in one run.
+set grid_tunes {}
+for {set k 0} {$k <= $grid_segments} {incr k} {
+    lappend grid_tunes [expr {$tune_low + ($tune_high - $tune_low) * $k / $grid_segments}]
+}
+set grid_ends [slot_ends [lrepeat $grid_segments $hold_tune]]
+set grid_deck [file join $dir slope.cir]
+seeded_deck $grid_deck "vco bench: tuning slope at band code $band" \
+    [lrepeat [llength $grid_tunes] $band] $grid_tunes $grid_ends {}
+set grid_run [deck_start $grid_deck]
 
 # ---------------------------------------------------------------- common-mode resonance
 
@@ -476,7 +686,7 @@ foreach scan $scans {
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-set common_log [bench::ngspice $deck]
+set common_log [deck_run $deck]
 
 proc resonance {log name} {
     if {![regexp -line "^cm_$name (\\S+)$" $log -> value] || ![string is double -strict $value]} {
@@ -539,7 +749,7 @@ foreach {mode sign} {dm -1 cm 1} {
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-set log [bench::ngspice $deck]
+set log [deck_run $deck]
 set run_budget "ac at 5 GHz, each block on its own sources, band code $band, bCT $trim, bCC 0, vtune [format %.2f $tune_mid]"
 foreach {block rest_ports} $blocks {
     set dm [bench::measure $log budget_${block}_dm]
@@ -548,72 +758,32 @@ foreach {block rest_ports} $blocks {
     bench::figure budget_${block}_cd_ff [expr {$dm - $cm}] {%.1f} "$run_budget, differential share per side"
 }
 
-# ---------------------------------------------------------------- start-up margin
+# ---------------------------------------------------------------- tuning slope figures
 
-# The core and the rest of the tank sit on separate sources, and the margin is
-# the core's negative conductance over the tank's loss where the two resonate.
-set deck [file join $dir margin.cir]
-set fh [open $deck w]
-bench::preamble $fh "vco bench: small-signal start-up margin"
-puts $fh ".param sign=-1 code_cd=8 code_cc=0 code_ct=0 tune=$tune_low"
-puts $fh "vdd    vdd    0  dc $vdd"
-puts $fh "vbst   vboost 0  dc $vboost"
-puts $fh "vtune  vtune  0  dc {tune}"
-puts $fh "vp     p      0  dc $vdd ac 1"
-puts $fh "vn     n      0  dc $vdd ac {sign}"
-puts $fh "iib    vdd    ib  dc 20u"
-puts $fh "iibd   vdd    ibd dc 20u"
-code_drivers $fh $drive
-puts $fh "vpc    p  pc  0"
-puts $fh "vnc    n  nc  0"
-puts $fh "xcore  pc nc tail ib 0 vco_core"
-puts $fh "vpr    p  pr  0"
-puts $fh "vnr    n  nr  0"
-puts $fh "xcoil  pr nr vdd coil"
-puts $fh "xvar   pr nr vtune vdd 0 varactor"
-puts $fh "xcd    pr nr bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 vboost vdd 0 bank_cd"
-puts $fh "xcc    pr nr bcc3 bcc2 bcc1 bcc0 vboost vdd 0 bank_cc"
-puts $fh "xct    pr nr bct2 bct1 bct0 vboost vdd 0 bank_ct"
-puts $fh "xdiv   pr nr divp divn ibd vdd 0 div_cml"
-puts $fh "xsp    pr cm  cap_cmim  w=3.6u  l=3.6u"
-puts $fh "xsn    nr cm  cap_cmim  w=3.6u  l=3.6u"
-puts $fh "rcm    cm 0   20k"
-puts $fh "ccm    cm 0   5f"
-puts $fh "cwp    pr 0   5f"
-puts $fh "cwn    nr 0   5f"
-puts $fh ".control"
-foreach code [list $code_first $code_last] {
-    foreach {end tune} [list low $tune_low high $tune_high] {
-        puts $fh "alterparam code_cd=$code"
-        puts $fh "alterparam tune=$tune"
-        puts $fh "reset"
-        puts $fh "ac lin 251 3.5e9 6.5e9"
-        puts $fh "let x = imag(vpc#branch+vpr#branch)"
-        puts $fh "let gc = -real(vpc#branch)"
-        puts $fh "let gr = -real(vpr#branch)"
-        puts $fh "meas ac f_${code}_$end when x=0 cross=1"
-        puts $fh "meas ac gc_${code}_$end find gc at=f_${code}_$end"
-        puts $fh "meas ac gr_${code}_$end find gr at=f_${code}_$end"
-    }
+set log [deck_finish $grid_run]
+lassign [settled_reads $grid_deck $log $grid_ends] grid_reads grid_swings grid_drift
+set curve [file join $dir slope.csv]
+set fh [open $curve w]
+puts $fh "vtune_v,frequency_hz,swing_v"
+foreach tune $grid_tunes frequency $grid_reads swing $grid_swings {
+    puts $fh "[format %.4f $tune],$frequency,[format %.4f $swing]"
 }
-puts $fh ".endc"
-puts $fh ".end"
 close $fh
-set log [bench::ngspice $deck]
-set margin_worst 1e99
-set margin_where ""
-foreach code [list $code_first $code_last] {
-    foreach end {low high} {
-        set g_core [bench::measure $log gc_${code}_$end]
-        set g_tank [bench::measure $log gr_${code}_$end]
-        set margin [expr {-$g_core / $g_tank}]
-        if {$margin < $margin_worst} {
-            set margin_worst $margin
-            set margin_where "code $code, vtune $end end, core [format %.2f [expr {-$g_core * 1e3}]] mS against [format %.2f [expr {-$g_tank * 1e3}]] mS of tank loss"
-        }
-    }
+set slopes {}
+foreach a [lrange $grid_tunes 0 end-1] b [lrange $grid_tunes 1 end] fa [lrange $grid_reads 0 end-1] fb [lrange $grid_reads 1 end] {
+    lappend slopes [expr {($fb - $fa) / ($b - $a)}]
 }
-bench::figure startup_margin $margin_worst {%.2f} "ac, core and tank on separate sources, codes $code_first and $code_last at both window ends, worst at $margin_where"
+set least    [tcl::mathfunc::min {*}$slopes]
+set greatest [tcl::mathfunc::max {*}$slopes]
+if {$least <= 0} {
+    error "frequency does not rise with vtune over the whole window at band code $band"
+}
+set middle [expr {([lindex $grid_reads [expr {$grid_segments / 2 + 1}]] - [lindex $grid_reads [expr {$grid_segments / 2 - 1}]]) / ([lindex $grid_tunes [expr {$grid_segments / 2 + 1}]] - [lindex $grid_tunes [expr {$grid_segments / 2 - 1}]])}]
+set run_grid "seeded transient at band code $band, vtune $tune_low to [format %.2f $tune_high] V in $grid_segments equal segments, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$grid_drift * 1e-6}]] MHz), bCC 0, bCT 0"
+bench::figure kvco_mid_mhz_per_v      [expr {$middle * 1e-6}]   {%.1f} "$run_grid, over the two middle segments"
+bench::figure kvco_least_mhz_per_v    [expr {$least * 1e-6}]    {%.1f} "$run_grid, least segment"
+bench::figure kvco_greatest_mhz_per_v [expr {$greatest * 1e-6}] {%.1f} "$run_grid, greatest segment"
+bench::figure slope_spread            [expr {$greatest / $least}] {%.3f} "$run_grid, greatest over least segment slope"
 
 # best trim at this corner: pairs 0 and 7 centred on twice the carrier, with
 # the span from pair 0 to pair 7 taken at the table's trim
@@ -629,3 +799,12 @@ for {set t 0} {$t < 8} {incr t} {
     }
 }
 bench::figure ct_best $trim_best {%d} "ac at vtune [format %.2f $tune_mid], bCT 0 to 7 at pair 0 of band code $band, span to pair 7 from the table's trim"
+
+# ---------------------------------------------------------------- CPU time
+
+set cpu_total 0.0
+dict for {name seconds} $cpu_used {
+    bench::figure cpu_${name}_s $seconds {%.1f} "CPU time of the $name deck"
+    set cpu_total [expr {$cpu_total + $seconds}]
+}
+bench::figure cpu_s $cpu_total {%.1f} "CPU time of every deck of the bench"

@@ -71,3 +71,25 @@ def test_command_line(tmp_path, capsys):
     write_wrdata(path, TIME, {"a": chirp(TIME, 5.0e9, 0.0), "b": chirp(TIME, 4.9e9, 2e15)})
     assert main(["settled", path, "a", "b"]) == 1
     assert main(["settled", os.path.join(tmp_path, "missing.txt"), "a"]) == 1
+
+
+def test_several_ends(tmp_path, capsys):
+    # a tone that steps from 5.0 to 4.9 GHz at 5 ns: settled at 4.5 ns and at 10 ns,
+    # not across the step
+    frequency = np.where(TIME < 5e-9, 5.0e9, 4.9e9)
+    phase = 2 * math.pi * np.cumsum(frequency) * 2e-12
+    path = os.path.join(tmp_path, "wave.txt")
+    write_wrdata(path, TIME, {"a": np.sin(phase)})
+    assert main(["settled", path, "a", "--end", "4.5e-9", "10e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "frequency_hz.0 = 5.0000" in out
+    assert "frequency_hz.1 = 4.9000" in out
+    assert main(["settled", path, "a", "--end", "10e-9", "4.5e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "frequency_hz.0 = 4.9000" in out
+    assert "frequency_hz.1 = 5.0000" in out
+    assert main(["settled", path, "a", "--end", "4.5e-9", "7e-9"]) == 1
+    assert "7e-09" in capsys.readouterr().err
+    assert main(["settled", path, "a", "--end", "4.5e-9", "12e-9"]) == 1
+    with pytest.raises(SystemExit):
+        main(["settled", path, "a", "--end", "later"])
