@@ -1,35 +1,65 @@
 # ----------------------------------------------------------------------------
-# varactor.tcl  large-signal capacitance and terminal voltages
+# varactor.tcl  large-signal C-V curve and terminal voltages
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib bench.tcl]
 
-set dir   [bench::dir]
-set vdd   [bench::corner vdd]
-set swing 0.5
-set ends  [list 0.3 [expr {$vdd - 0.3}]]
+set dir    [bench::dir]
+set vdd    [bench::corner vdd]
+set corner [bench::corner corner]
 
-# deck
-# The drains are driven with a 5 GHz sine of the tank's largest swing, and the
-# fundamental of the drive current gives the capacitance per side.
+# ---------------------------------------------------------------- settings
+
+# Drain swing per side: the settled swing of the oscillator near the carrier at
+# each corner, and a rating swing above the largest the tank reaches at ff.
+set swings {tt 0.45 ss 0.30 ff 0.60}
+set swing        [dict get $swings $corner]
+set rating_swing 0.70
+set tune_low     0.3
+set tune_high    [expr {$vdd - 0.3}]
+set tune_step    0.05
+set carrier      5e9
+
+set tunes {}
+set count [expr {int(round(($tune_high - $tune_low) / $tune_step))}]
+for {set i 0} {$i <= $count} {incr i} {
+    lappend tunes [expr {$tune_low + ($tune_high - $tune_low) * $i / $count}]
+}
+
+# ---------------------------------------------------------------- deck
+
+# The drains are driven with a 5 GHz sine, and the quadrature part of the drive
+# current's fundamental gives the capacitance per side. Each point runs 12 ns and
+# reads the last 2 ns, because the gates recover through their feed in about 2.5 ns.
 set deck [file join $dir varactor.cir]
 set fh [open $deck w]
 bench::preamble $fh "varactor under tank swing"
-puts $fh ".param tune=0.3"
+puts $fh ".param tune=0.3 amplitude=$swing"
 puts $fh "vdd    vdd    0  dc $vdd"
 puts $fh "vtune  vtune  0  dc {tune}"
-puts $fh "vp     p      0  sin($vdd $swing 5e9)"
-puts $fh "vn     n      0  sin($vdd -$swing 5e9)"
+puts $fh "vp     p      0  sin($vdd {amplitude} $carrier)"
+puts $fh "vn     n      0  sin($vdd {-amplitude} $carrier)"
 puts $fh "xvar   p n vtune vdd 0 varactor"
 puts $fh ".control"
-foreach tune $ends name {low high} {
-    puts $fh "alterparam tune=$tune"
-    puts $fh "reset"
-    puts $fh "tran 2p 4n 2n 2p"
-    puts $fh "fourier 5e9 vp#branch"
-    set pairs {}
-    foreach device {xvp xvn} gate {gp gn} {
-        lappend pairs "v(xvar.$gate)-v(xvar.vt)" "v(xvar.$gate)"
+set pairs {}
+foreach gate {gp gn} {
+    foreach section {s1 s2 s3} {
+        lappend pairs "v(xvar.$gate)-v(xvar.$section)"
     }
+}
+set points {}
+foreach tune $tunes {
+    lappend points [list cv $tune $swing]
+}
+foreach tune [list $tune_low $tune_high] {
+    lappend points [list rating $tune $rating_swing]
+}
+foreach point $points {
+    lassign $point kind tune amplitude
+    puts $fh "alterparam tune=$tune"
+    puts $fh "alterparam amplitude=$amplitude"
+    puts $fh "reset"
+    puts $fh "tran 2p 12n 10n 2p"
+    puts $fh "fourier $carrier vp#branch"
     puts $fh "let peak = 0"
     foreach pair $pairs {
         puts $fh "let t = vecmax(abs($pair))"
@@ -37,31 +67,70 @@ foreach tune $ends name {low high} {
         puts $fh "let peak = t"
         puts $fh "end"
     }
-    puts $fh "echo \"terminal_$name = \$&peak\""
+    puts $fh "echo \"point $kind [format %.4f $tune] \$&peak\""
 }
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
 
-# run
+# ---------------------------------------------------------------- run
+
 set log [bench::ngspice $deck]
 
-# figures
+# ---------------------------------------------------------------- figures
+
 set harmonics [regexp -all -inline -line {^\s*1\s+(?:5e\+09|5000000000)\s+(\S+)\s+(\S+)} $log]
-if {[llength $harmonics] != 6} {
-    error "fundamental of the drive current missing"
+set echoes    [regexp -all -inline -line {^point (\S+) (\S+) (\S+)$} $log]
+if {[llength $harmonics] != 3 * [llength $points] || [llength $echoes] != 4 * [llength $points]} {
+    error "fundamental of the drive current missing for some vtune point"
 }
-set run "transient, 5 GHz drive of $swing V per side, vtune at each window end"
-set c {}
-foreach {-> amplitude phase} $harmonics name {low high} {
-    set cap [expr {$amplitude / (2 * acos(-1) * 5e9 * $swing) * 1e15}]
-    lappend c $cap
-    bench::figure c_${name}_ff $cap {%.2f} $run
-    bench::figure q_$name [expr {abs(tan(($phase + 90) * acos(-1) / 180)) > 0 ? 1 / abs(tan(($phase + 90) * acos(-1) / 180)) : 1e6}] {%.1f} $run
+set pi [expr {acos(-1)}]
+set curve {}
+set rating_peak 0.0
+set operating_peak 0.0
+foreach {-> magnitude phase} $harmonics {-> kind tune peak} $echoes point $points {
+    set amplitude [lindex $point 2]
+    set capacitance [expr {$magnitude * sin(-$phase * $pi / 180) / (2 * $pi * $carrier * $amplitude)}]
+    set conductance [expr {-$magnitude * cos($phase * $pi / 180) / $amplitude}]
+    if {$kind eq "cv"} {
+        lappend curve [list $tune $capacitance $conductance]
+        set operating_peak [expr {max($operating_peak, $peak)}]
+    } else {
+        set rating_peak [expr {max($rating_peak, $peak)}]
+    }
 }
-bench::figure delta_c_ff [expr {[lindex $c 0] - [lindex $c 1]}] {%.2f} $run
-set peak 0.0
-foreach name {low high} {
-    set peak [expr {max($peak, [bench::measure $log terminal_$name])}]
+
+set table [file join $dir cv.csv]
+set fh [open $table w]
+puts $fh "vtune_v,c_ff,g_ms"
+foreach row $curve {
+    lassign $row tune capacitance conductance
+    puts $fh "[format %.4f $tune],[format %.3f [expr {$capacitance * 1e15}]],[format %.5f [expr {$conductance * 1e3}]]"
 }
-bench::figure terminal_peak_v $peak {%.3f} "$run, gate to channel and gate to bulk"
+close $fh
+
+set run "transient, 5 GHz drive of $swing V per side, vtune $tune_low to [format %.2f $tune_high] V in [llength $tunes] points, last 2 ns of 12 ns"
+lassign [lindex $curve 0]   tune c_low  g_low
+lassign [lindex $curve end] tune c_high g_high
+set w [expr {2 * $pi * $carrier}]
+bench::figure c_low_ff   [expr {$c_low * 1e15}]  {%.2f} $run
+bench::figure c_high_ff  [expr {$c_high * 1e15}] {%.2f} $run
+bench::figure delta_c_ff [expr {($c_low - $c_high) * 1e15}] {%.2f} $run
+bench::figure q_low      [expr {$w * $c_low / $g_low}]   {%.1f} $run
+bench::figure q_high     [expr {$w * $c_high / $g_high}] {%.1f} $run
+
+# slope of each segment between adjacent points
+set slopes {}
+foreach a [lrange $curve 0 end-1] b [lrange $curve 1 end] {
+    lappend slopes [expr {-([lindex $b 1] - [lindex $a 1]) / ([lindex $b 0] - [lindex $a 0])}]
+}
+set least    [tcl::mathfunc::min {*}$slopes]
+set greatest [tcl::mathfunc::max {*}$slopes]
+if {$least <= 0} {
+    error "capacitance does not fall with vtune over the whole window"
+}
+bench::figure dcdv_least_ff_per_v    [expr {$least * 1e15}]    {%.2f} "$run, [llength $slopes] segments"
+bench::figure dcdv_greatest_ff_per_v [expr {$greatest * 1e15}] {%.2f} "$run, [llength $slopes] segments"
+bench::figure dcdv_spread            [expr {$greatest / $least}] {%.3f} "$run, greatest over least segment slope"
+bench::figure terminal_peak_v        $operating_peak {%.3f} "$run, largest gate to channel and well of any section"
+bench::figure terminal_rating_peak_v $rating_peak    {%.3f} "transient, 5 GHz drive of $rating_swing V per side at both window ends, gate to channel and well"
