@@ -28,9 +28,9 @@ set edge          100e-12
 # their hold before the read is set by the largest change: the bank bit that
 # toggled (Gray order, one bit a step) or a step of vtune.
 set read_span     4e-9
-set first_slot    30e-9
-set hold_bit      {1.5e-9 2e-9 2.5e-9 3e-9 5e-9 8e-9}
-set hold_tune     6.5e-9
+set first_slot    40e-9
+set hold_bit      {3e-9 4e-9 5.5e-9 6e-9 9e-9 11e-9}
+set hold_tune     8e-9
 set grid_segments 6
 
 # common-mode trim preset by band, bCD[5:3]
@@ -248,6 +248,8 @@ proc latch_state {instance code width} {
 # One oscillator copy whose band code and vtune step from slot to slot, bCC 0 and
 # bCT 0. The slot ends are the read ends. The run is saved from 5 ns before the
 # first read, so the kick stays out of the peak voltages.
+# The time points are written with 15 digits, because ngspice takes steps far
+# below 0.1 fs at a code step, which 10 digits print as equal times.
 proc seeded_deck {deck title codes tunes ends pairs} {
     global vdd vboost step kick kick_width read_span edge
     set fh [open $deck w]
@@ -278,6 +280,7 @@ proc seeded_deck {deck title codes tunes ends pairs} {
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
+    puts $fh "set numdgt=15"
     set save_from [expr {[lindex $ends 0] - $read_span - 1e-9}]
     puts $fh "tran $step [format %.5e [lindex $ends end]] [format %.5e $save_from] $step"
     puts $fh "wrdata [file rootname [file tail $deck]].txt v(outp) v(outn)"

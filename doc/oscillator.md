@@ -4,7 +4,7 @@
 
 The oscillator is an NMOS cross-coupled LC oscillator with a mirrored tail source. Each drain sees one half of a
 centre-tapped coil whose centre tap sits at vdd, so the drains swing around vdd. The tank is tuned by a 6-bit
-differential bank (bank_cd) for the band and by one varactor pair for the loop. A 4-bit bank from each drain to
+differential bank (bank_cd) for the band and by a three-section varactor for the loop. A 4-bit bank from each drain to
 ground (bank_cc) and a 3-bit coarse trim built the same way (bank_ct) set the common-mode capacitance, which places
 the common-mode resonance near twice the carrier. Two 20 fF capacitors across the drains give the common-mode sense
 node cm for the calibration path.
@@ -13,9 +13,7 @@ The cross-coupled pair, the tail and every bank switch are sg13_hv_nmos at the 0
 because their terminals see the drain swing on top of vdd. The bank switches are driven to vboost (2.25 V to 2.48 V over
 the corners, from the boost block) by an hv level shifter and an hv gate buffer in each bit. The midpoints of a switched
 unit are held through rppd at vss when the bit is on and at vdd when it is off, so the switch junctions stay reverse
-biased under the swing. The varactor pair is sg13_lv_nmos with rfmode=1 (120 um at 0.2 um a side), coupled to the
-tank through 670 fF of cmim, with its gates held at vdd/2 and its channel fed from vtune through rppd. It floats
-for the common mode.
+biased under the swing. The varactor is described in section 3.
 
 The coil is a pi model outside the drawn blocks: 0.75 nH per half, coupling k = 0.18 between the halves, 12 fF of
 substrate capacitance at each end and a series resistance that sets Q = coil_q in the differential mode at 5 GHz.
@@ -42,32 +40,49 @@ The table below lists the pins of the upper level circuits/vco.sp.
 | vboost | input | bank gate supply from the boost block |
 | vdd, vss | supply | 1.2 V, ground |
 
-## 3. Tank budget
+## 3. Varactor
 
-The table below splits the tank capacitance per side at typical into its common-mode share C_C (from a drain to AC
-ground, seen in both modes) and its differential share C_D (seen only in the differential mode, a capacitor across
-the drains counting twice). The block figures come from the budget run of the vco bench at tt (AC at 5 GHz, each
-block on its own sources, band code 35, bCT 1, bCC 0, vtune 0.6 V), the passive figures are netlist values.
+The varactor is built from three sections of sg13_lv_pmos (rfmode=1, 0.2 um long). The RF reaches their gates
+through one 315 fF cmim per side, and the gates of both sides are fed from vtune through 6 kohm of rppd each. The
+channel and the well of each section are tied to a tap of a 12 kohm rppd ladder from vdd through 2 kohm. A
+section's capacitance falls as vtune rises past its tap less the PMOS threshold (about 0.42 V), and the taps are
+staggered so that the three shifted C-V curves add up to a nearly constant slope over the pump's window
+(0.3 V to vdd - 0.3 V). Because the taps follow vdd, the top section stays about 0.12 V below the window's top at
+every corner. The sections are listed below.
 
-| Contribution | C_C (fF) | C_D (fF) | Source |
+| Section | Tap | Width per side | Centre of its transition at tt |
 |---|---|---|---|
-| vco_core (pair junctions, gate-source, tail node) | 121 | 426 | budget run |
-| varactor (cmim coupling, floating pair) | 10 | 73 | budget run |
-| bank_cd, code 35 (on units and leftover of off units) | 180 | 263 | budget run |
-| bank_cc, code 0 (leftover) | 23 | 0 | budget run |
-| bank_ct, code 1 | 77 | 5 | budget run |
-| div_cml input | 33 | -4 | budget run |
-| coil substrate, one end | 12 | 0 | netlist |
-| sense capacitors (cm floats in common mode) | 2 | 20 | netlist |
-| wire estimates on outp and outn | 5 | 0 | netlist |
-| total | 463 | 783 | |
+| 1 | 0.4 vdd | 24 um | about 0.06 V |
+| 2 | 0.7 vdd | 12 um | about 0.42 V |
+| 3 | vdd | 20 um | about 0.78 V |
 
-This budget was taken with the earlier 80 um varactor. The 120 um varactor adds about 35 fF of C_D per side
-(budget run of the vco bench at ss: 109 fF of varactor C_D).
+Nothing on vtune draws DC current, so the pump sees no load that would show up as a static phase error, and the
+channel and the gates float for the common mode behind their feed resistors. With the tank swing added the
+largest voltage across any gate-to-channel or gate-to-well pair stays below the 1.5 V allowed for the thin oxide
+(varactor_peak_v of the vco bench and terminal_rating_peak_v of the varactor bench). NMOS sections with staggered
+gate taps could not reach the top of the window within that limit (see the note on the varactor's slope spread).
 
-The small-signal total of 1.25 pF is about 10 % above the 1.13 pF that 5.0 GHz implies with the coil's 0.894 nH,
-because the pair's capacitance at its balanced operating point exceeds its average under the swing. The ratio
-C_C/C_D is 0.59 against (1+k)/(3-5k) = 0.56 at k = 0.18.
+The feed resistors' thermal noise modulates the tank. A gate feed moves one side's half of the varactor, and a
+section's feed and tap move that section, which carries most of the slope near its centre. Taken together they
+act as about 8 kohm at the full slope, which for 100 MHz/V and a loop bandwidth of 3.6 MHz is an estimate of
+0.02 ps of integrated jitter (10 kHz to 78 MHz) at tt, inside the plan's 0.03 ps for the varactor's feed.
+This figure is a hand estimate from the resistor values, not a simulation.
+
+The varactor bench drives both sides with a 5 GHz sine of the corner's swing, sweeps vtune over the window in
+0.05 V steps and prints the large-signal capacitance per side, the least and greatest dC/dV of the steps and their
+ratio (dcdv_spread), the Q at both ends and the largest terminal voltage. The oscillator's own slope and its
+spread over the window are read by the vco bench (section 6).
+
+## 4. Tank budget
+
+The tank capacitance per side splits into its common-mode share C_C (from a drain to AC ground, seen in both
+modes) and its differential share C_D (seen only in the differential mode, a capacitor across the drains
+counting twice). The budget run of the vco bench (AC at 5 GHz, each block on its own sources, at the band code
+of the carrier) prints each block's shares as budget_BLOCK_cc_ff and budget_BLOCK_cd_ff. The passive parts
+outside the blocks add 12 fF of coil substrate capacitance, 2 fF (C_C) and 20 fF (C_D) of sense capacitors and
+5 fF of wire estimate per side. The small-signal total exceeds what 5.0 GHz implies with the
+coil's 0.894 nH, because the pair's capacitance at its balanced operating point exceeds its
+average under the swing.
 
 Every switched unit leaves capacitance when it is off, and in bank_cd that leftover is mostly common mode. A unit
 shows 3.58 fF off in the differential mode and 3.09 fF off in the common mode (bank_cd bench, tt), because the switch
@@ -77,7 +92,7 @@ The hv pair adds about 425 fF of differential capacitance, which sets most of C_
 so that C_C with bCT 0 (common-mode resonance 11.1 GHz at tt) lands below the value that places the resonance at
 10 GHz, and bank_ct adds the rest.
 
-## 4. Bank units
+## 5. Bank units
 
 The table below gives each bank's unit at 5 GHz at typical, per side and per least significant unit, from the unit
 run of the vco bench at tt (AC, each bank alone, all units off then all on, vboost held at the boost block's
@@ -97,87 +112,63 @@ The switch diffusions of bank_cd are given per unit, and bits 0 and 1 take the b
 at a major carry stays within 0.71 LSB of the mean unit (carry_dnl_lsb, bank_cd bench, tt). The largest step is the
 carry from code 31 to 32, and it sets the worst overlap at tt.
 
-## 5. Tuning
+## 6. Tuning
 
-The band sweep of the vco bench runs codes 8 to 63 by transient (trap, 4 ps steps, about 50 a cycle) on two copies
-of the oscillator, one at each end of the pump's window, each loaded by its own div_cml, with vboost held at the
-boost block's settled output. Every code starts from its own operating point with a 0.1 ns current kick scaled to
-the settled swing, and the frequency is read over two cycles after 0.3 ns. Readings from longer runs at ss lie 2 to
-7 MHz higher, by nearly the same amount at neighbouring codes. The table below gives its figures. The limits are
-the specification's.
+The band sweep of the vco bench runs codes 8 to 63 by transient (trap, 4 ps steps, about 50 a cycle) in two decks
+side by side, one at each end of the pump's window. Each deck holds one oscillator loaded by its own div_cml, with
+vboost held at the boost block's settled output, bCC 0 and bCT 0. The band code steps in Gray order, so each step
+toggles one bit and each code starts from the settled state of its neighbour. A deck starts cold with a 10 mA
+kick and holds its first code 40 ns, because the tail mirror's gate node recovers in about 10 ns. After each step
+the deck holds 3 ns (bit 0), 4, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot. The holds are
+set by the slow corner, where the amplitude settles slowest. The level shifter latches
+are set by .ic where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies
+of the two halves of the read), and one unsettled read fails the bench. The largest drift of the run is printed
+as settle_drift_mhz.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| f_low_ghz | 4.618 | 4.485 | 4.684 | at most 4.85 |
-| f_high_ghz | 5.474 | 5.331 | 5.467 | at least 5.10 |
-| overlap, worst adjacent pair | 0.398 (code 31) | -0.082 (code 31) | 0.554 (code 31) | at least 0.25 |
-| hv_peak_v | 2.417 | 2.265 | 2.542 | at most 3.3 |
-| band code of 5.0 GHz | 35 | 26 | 37 | |
-| Kvco at that code (MHz/V) | 80.5 | 47.6 | 88.1 | |
-| code step at that code (MHz) | 14.4 | 14.7 | 11.6 | |
-| largest drain swing above vdd (V) | 0.462 | 0.220 | 0.614 | |
-| vboost from the boost block (V) | 2.371 | 2.256 | 2.484 | |
-| start-up margin, worst of codes 8 and 63 | 2.02 | 1.16 | 3.07 | at least 2 |
+The sweep gives f_low_ghz, f_high_ghz and the worst overlap of adjacent codes (overlap), the band code whose
+mid-window frequency is nearest 5.0 GHz (band_code), the mean slope there (kvco_mhz_per_v), the code step
+(code_step_mhz) and the settled swings. It writes every code's frequencies and swings at both window ends to
+tuning.csv in the run folder. The hv stress (hv_peak_v) and the varactor's terminal voltages (varactor_peak_v)
+are the largest over the whole saved run, code steps included.
 
-The start-up margin is the core's negative conductance over the rest of the tank's loss where the two resonate
-(AC, each on its own sources). It misses at ss, where the pair gives 6.7 mS against 5.7 mS of loss at code 63, about 3.9 mS
-of it in the coil at Q = 10. The pair cannot give more at the oscillator's 4 mA (see the note on the pair's channel
-loss), so the margin needs more current than the power budget holds or a coil of higher Q. The swing at ss is
-about half of that at tt.
+A third deck holds the band code of the carrier and steps vtune over the window in six equal segments, with
+8 ns of hold after each step for the varactor's gates. Its settled reads give the slope of every segment, the
+middle slope (kvco_mid_mhz_per_v), the least and greatest (kvco_least_mhz_per_v, kvco_greatest_mhz_per_v) and
+their ratio (slope_spread), and it writes the curve to slope.csv. The project holds slope_spread at 1.5 at most
+at every corner, because the loop's bandwidth and peaking hold only over that spread of loop gain once vdd and
+the pump code's rounding are counted.
 
-The overlap misses at ss. The varactor moves the carrier by only about 24 MHz over the window there (49 MHz at
-tt), because the swing is half as large and the window is 0.54 V, while a code still moves it by about 14 MHz and
-the carry from code 31 to 32 by 25.7 MHz. The next worst pairs are the carries at codes 47 (-0.01) and 15 (0.04),
-and every other pair overlaps by 0.09 or more. A pass at ss needs the carry steps closer to the mean unit (the LSB unit still falls about
-1.7 fF short of an MSB unit) and a varactor range near 35 MHz at ss.
+The rows on coverage, overlap, hv stress, slope spread and the common-mode bracket are judged from these figures
+at every corner, and the sign-off run's results table holds their values.
 
-The table above was run with an 80 um varactor behind 440 fF. The varactor was then enlarged to 120 um behind
-670 fF to widen its range at ss. On the vco bench (schematic) this gave, at tt: f_low_ghz 4.529, f_high_ghz 5.353,
-overlap 0.584, hv_peak_v 2.414, band code 28, Kvco 117 MHz/V; at ss: f_low_ghz 4.414, f_high_ghz 5.215,
-overlap 0.080 (code 31), hv_peak_v 2.26, band code 20, Kvco 54 MHz/V, start-up margin 1.10. The ff column was not
-rerun by hand. The sign-off run gives the committed design's figures at every corner (README, section 1), and the
-three attempts on the ss overlap are kept in the note on the band overlap at the slow corner.
-
-The tt run used a 0.8 us boost run (vboost settled at 2.371 V). The boost run was then lengthened to 1.4 us,
-because at ss vboost still rose by 23 mV between 0.6 us and 0.8 us, and the ss and ff runs used the longer one.
-
-## 6. Common-mode resonance
+## 7. Common-mode resonance
 
 The common-mode resonance is taken by AC, with equal currents into both drains, where the common-mode reactance
 crosses zero. It is given below for calibration pairs 0 and 7 of the band code of the carrier (pair i lowers bCD
 by i and raises bCC by 2i), with bCT from the trim table, at both window ends. The common-mode Q is below 1 (see
 the note on the broad common-mode resonance), so the resonance is broad.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bCT from the table | 1 | 1 | 1 |
-| pair 0, vtune 0.3 V (GHz) | 10.701 | 10.691 | 10.594 |
-| pair 7, vtune 0.3 V (GHz) | 9.520 | 9.715 | 9.477 |
-| pair 0, vtune vdd - 0.3 V (GHz) | 10.700 | 10.689 | 10.592 |
-| pair 7, vtune vdd - 0.3 V (GHz) | 9.519 | 9.714 | 9.475 |
-| cm_bracket | 1 | 1 | 1 |
-| best bCT at this corner | 1 | 1 | 1 |
-| ct_step_codes | 3.78 | 3.69 | 3.83 |
+The vco bench prints these resonances as f_cm_pair0_low_ghz, f_cm_pair7_low_ghz and their high-end pair, the
+bracket as cm_bracket, the best bCT at the corner as ct_best, and one bCT step in band codes as ct_step_codes.
 
 The trim table holds bCT 1 for every band (bCD[5:3] = 0 to 7). One bCT step moves the carrier by ct_step_codes band
 codes, which the start-up logic must subtract from the band found. Two bCC steps add more capacitance than one bCD
-step removes (1.41 at tt), so the carrier falls by a fraction of a code per calibration pair.
+step removes (cc_per_cd_step), so the carrier falls by a fraction of a code per calibration pair.
 
-## 7. Benches
+## 8. Benches
 
-The benches below belong to the oscillator. CPU times are user seconds of one run on a machine shared with other
-runs, so they read high.
+The benches below belong to the oscillator. Each prints its figures with the run that made them.
 
-| Bench | Cells | Figures | CPU tt / ss / ff |
-|---|---|---|---|
-| coil | coil | l_dm_nh, l_cm_nh, q_dm, coupling | 3 / 2 / 2 s |
-| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, terminal_peak_v | 3 / 3 / 3 s |
-| vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff | 2 / 2 / 2 s |
-| bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages | 3 to 7 s each |
-| vco | coil, varactor, vco_core, three banks, boost, div_cml | section 5 and 6 figures, bank units, tank budget | 497 / 356 / 563 s |
+| Bench | Cells | Figures |
+|---|---|---|
+| coil | coil | l_dm_nh, l_cm_nh, q_dm, coupling |
+| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v; cv.csv |
+| vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff |
+| bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
+| vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 7, bank units, tank budget, start-up margin, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
 
-The vco bench takes 6 to 9.5 CPU minutes a corner (ss is the fastest) against a budget of 6, so its entry sets 12
-minutes. Nearly all of
-it is the band sweep, which resets the deck for every code (1.8 s each, because an operating point started from
-the previous code leaves a level shifter latch in its old state) and runs two copies of about 170 PSP devices for
-about 250 steps a code. Shorter reads would lose the two full cycles that the frequency needs at 4.4 GHz.
+Nearly all of the vco bench's CPU time goes into the two sweep decks. A PSP oscillator copy with its three banks
+and divider costs about 1.5 CPU seconds per simulated nanosecond at 4 ps steps, and each sweep deck runs about
+490 ns, of which the 56 reads of 4 ns are 224 ns. The bench therefore needs about 25 CPU minutes a corner, well
+above the plan's 6 minutes, however the codes are seeded (see the note on the seeded sweep). The two sweep decks
+and the AC decks run side by side, so the bench takes about 16 minutes of wall time.

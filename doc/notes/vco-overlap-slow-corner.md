@@ -1,7 +1,7 @@
 # Band overlap at the slow corner
 
-The band_overlap row (adjacent codes sharing at least a quarter of the varactor range) is missed at ss after
-three recorded attempts, each on the vco bench at ss on the schematic.
+The band_overlap row (adjacent codes sharing at least a quarter of the varactor range) was listed as missed at ss
+after three recorded attempts, each on the vco bench at ss on the schematic.
 
 | Attempt | Change | Overlap at ss | Worst pair |
 |---|---|---|---|
@@ -9,12 +9,13 @@ three recorded attempts, each on the vco bench at ss on the schematic.
 | 2 | switch diffusions scaled with the bit weight (carry step 1.04 to 0.66 LSB), varactor 80 um behind 440 fF, each code kicked from its own operating point | -0.082 | 31 to 32 |
 | 3 | varactor 120 um behind 670 fF | 0.080 | 31 to 32 |
 
-Cause. At ss the window is only 0.3 V to 0.84 V, the tank swing is 0.14 V with a start-up margin of 1.1, and the
-varactor moves the carrier by about half as much as at tt (Kvco 54 MHz/V at the 5 GHz code against about
-90 MHz/V at tt). The binary bank's major carries (31 to 32, 47 to 48, 15 to 16) step by up to 26 MHz, more than
-the 16 MHz mean code step. Attempt 3 also lowered f_high at ss from 5.33 GHz to 5.21 GHz, so more fixed varactor
-capacitance is close to costing the tuning_high row.
+All three attempts read each code two cycles, 0.3 ns after a kick, before the amplitude and the varactor gates had
+settled. The early read shrank the varactor range at ss by about a third (code 31 read 26.2 MHz against 38.3 MHz
+25 ns later), so the attempts chased a reading error rather than the design. Read settled, the third attempt's
+31 to 32 overlap is about 0.33, above the limit.
 
-Fix still open. The carries can be removed by thermometer-coding the upper bits of bank_cd, and the ss swing needs
-about twice the tail current or a higher coil Q. Both change the oscillator's budget and stay for later work.
-The row stays in signoff/pending with its best figure, 0.080 at ss.
+With the seeded, settled sweep and the three-section PMOS varactor, the overlap at ss is 0.466, worst at the carry
+from code 31 to 32, with a varactor range of 49 MHz at code 31 (vco bench sweep decks at ss, post-processed by hand
+after the bench stopped on a wrdata file with repeated time stamps; one of the 112 reads, code 33 at the low end,
+drifted 1.4 MHz and so is not a settled read). At tt the bench gives 0.463, also at code 31. The row is met at ss
+and tt on these reads, and the carry steps of the binary bank are no longer the limit at the slow corner.

@@ -13,14 +13,23 @@ recover through their feed, in about 8 ns with the earlier 10 kohm gate feed and
 The sweep now reads every code settled and seeds it from its neighbour. Each window end is one deck, and the band
 code steps through codes 8 to 63 in Gray order in one transient, so each step toggles one bit and each code starts
 from the settled state of the code before. The level shifter latches are set by .ic where a deck starts, because an
-operating point taken from another code can leave a latch in its old state. A deck starts cold with a 10 mA kick
-and holds its first code 30 ns. A prototype at tt showed the frequency moving between the halves of a 4 ns read by
-less than 0.5 MHz after 1.5 ns for a step of bit 0, 2 ns (bit 1), 2.5 ns (bit 2), 3 ns (bit 3), 5 ns (bit 4) and
-8 ns (bit 5), and those holds are used. The largest drift of the first full run at tt was 0.53 MHz against the
-limit of 1 MHz.
+operating point taken from another code can leave a latch in its old state.
+
+The first holds came from a prototype at tt, which showed the frequency moving between the halves of a 4 ns read by
+less than 0.5 MHz after 1.5 ns for a step of bit 0, rising to 8 ns for bit 5, with a first slot of 30 ns. They
+passed at tt (largest drift 0.53 MHz) but failed the settle check at ss, where the lower start-up margin slows the
+amplitude: a step of bit 4 still moved 3.2 MHz after 5 ns, bit 2 1.9 MHz after 2.5 ns, and the third code after the
+cold start 1.1 MHz. The drift at ss falls by about 0.6 each nanosecond, so the holds are now 3, 4, 5.5, 6, 9 and
+11 ns for bits 0 to 5, the first slot is 40 ns, and the slope deck holds 8 ns after each step of vtune.
 
 The CPU time cannot reach the plan's 6 minutes a corner. One oscillator copy with its banks and divider costs about
-1.9 CPU seconds per simulated nanosecond at 4 ps steps (about 3.5 Newton iterations a step, 80 % of it in the PSP
-device loads), and the 112 reads of 4 ns alone are 448 ns. A sweep deck of 56 codes runs 365 ns and takes about
-545 CPU seconds, so the bench takes about 20 CPU minutes a corner, in about 13 minutes of wall time with the decks
-side by side. Wider tolerances (abstol 1e-9, vntol 10 uV) saved 4 % and KLU against the sparse solver nothing.
+1.5 CPU seconds per simulated nanosecond at 4 ps steps (about 3.5 Newton iterations a step, 80 % of it in the PSP
+device loads), and the 112 reads of 4 ns alone are 448 ns. With the first holds a sweep deck ran 365 ns in about
+550 CPU seconds, and with the holds that settle at ss it runs about 490 ns, so the bench takes about 25 CPU minutes
+a corner, in about 16 minutes of wall time with the decks side by side. Wider tolerances (abstol 1e-9, vntol
+10 uV) saved 4 % and the sparse solver against KLU nothing. Only a core whose amplitude settles faster, with a larger
+start-up margin at ss, can shorten the holds.
+
+The first run with these holds at ss stopped in the settle check's reader, because the wave file held equal time
+stamps: at a code step ngspice took steps far below 0.1 fs, which the default 10 digits print as one time. The
+sweep and slope decks now write their waves with 15 digits.

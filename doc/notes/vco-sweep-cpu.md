@@ -19,3 +19,6 @@ oscillator document) rather than a settling artefact.
 
 An operating point started from the previous code, without the reset, left a level shifter latch in its old state
 and read code 9 at 5.75 GHz with a fifth of the swing, so the reset stays.
+
+These reads were not settled either, and the sweep has since been rebuilt on seeded, settled reads (see the note on
+the seeded sweep).

@@ -13,3 +13,6 @@ included.
 The sweep now runs in Gray order, so each step toggles one bit, and the hold before each window is set by the bit
 that toggled (0.9 ns for bit 0 up to 2.4 ns for bit 5). The start-up hold is 4.5 ns, because the amplitude, and
 with it the frequency, is still rising after 2.5 ns.
+
+The Gray order is kept in the seeded sweep, whose holds are now checked by the settle check on every read (see the
+note on the seeded sweep).
