@@ -171,4 +171,4 @@ Nearly all of the vco bench's CPU time goes into the two sweep decks. A PSP osci
 and divider costs about 1.5 CPU seconds per simulated nanosecond at 4 ps steps, and each sweep deck runs about
 490 ns, of which the 56 reads of 4 ns are 224 ns. The bench therefore needs about 25 CPU minutes a corner, well
 above the plan's 6 minutes, however the codes are seeded (see the note on the seeded sweep). The two sweep decks
-and the AC decks run side by side, so the bench takes about 16 minutes of wall time.
+and the AC decks run side by side, so the bench takes about 16 to 22 minutes of wall time.
