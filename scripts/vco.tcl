@@ -28,7 +28,7 @@ set edge          100e-12
 # their hold before the read is set by the largest change: the bank bit that
 # toggled (Gray order, one bit a step) or a step of vtune.
 set read_span     4e-9
-set first_slot    40e-9
+set first_slot    60e-9
 set hold_bit      {3e-9 4e-9 5.5e-9 6e-9 9e-9 11e-9}
 set hold_tune     8e-9
 set grid_segments 6

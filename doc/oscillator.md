@@ -118,7 +118,7 @@ The band sweep of the vco bench runs codes 8 to 63 by transient (trap, 4 ps step
 side by side, one at each end of the pump's window. Each deck holds one oscillator loaded by its own div_cml, with
 vboost held at the boost block's settled output, bCC 0 and bCT 0. The band code steps in Gray order, so each step
 toggles one bit and each code starts from the settled state of its neighbour. A deck starts cold with a 10 mA
-kick and holds its first code 40 ns, because the tail mirror's gate node recovers in about 10 ns. After each step
+kick and holds its first code 60 ns, because the tail mirror's gate node recovers slowly, slowest at ff. After each step
 the deck holds 3 ns (bit 0), 4, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot. The holds are
 set by the slow corner, where the amplitude settles slowest. The level shifter latches
 are set by .ic where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies

@@ -33,3 +33,6 @@ start-up margin at ss, can shorten the holds.
 The first run with these holds at ss stopped in the settle check's reader, because the wave file held equal time
 stamps: at a code step ngspice took steps far below 0.1 fs, which the default 10 digits print as one time. The
 sweep and slope decks now write their waves with 15 digits.
+
+At ff (-40 C) the first read after the cold start still drifted 1.3 MHz after 40 ns, while every later read of the
+run settled, so the first slot is now 60 ns.
