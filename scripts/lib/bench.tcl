@@ -27,10 +27,13 @@ proc bench::corner {key} {
 
 # ngspice start-up file
 # Written beside each deck, because a command bench gets no .spiceinit of its own.
+# A deck started a moment before may still be reading it, so the file is
+# written aside and renamed into place whole.
 proc bench::spiceinit {dir} {
     variable kit
     variable root
-    set fh [open [file join $dir .spiceinit] w]
+    set path [file join $dir .spiceinit]
+    set fh [open $path.[pid] w]
     puts $fh "set num_threads=1"
     puts $fh "set ng_nomodcheck"
     puts $fh "set norefvalue"
@@ -40,6 +43,7 @@ proc bench::spiceinit {dir} {
     }
     puts $fh "setcs sourcepath = ( \$sourcepath '$root' )"
     close $fh
+    file rename -force $path.[pid] $path
 }
 
 # deck preamble: corner models, cells, kit standard cells, upper levels
