@@ -156,7 +156,9 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
         raise ModelError("the kicked copy lost its cycle pairing with the base copy")
     lead = base_edges - kick_edges
 
-    before = base_edges < kicks[0]
+    # A crossing inside the first kick's window already carries part of its
+    # shift, so only crossings a quarter cycle or more ahead of it count.
+    before = base_edges < kicks[0] - 0.25 / carrier
     if np.count_nonzero(before) < 4:
         raise ModelError("fewer than four cycles before the first kick")
     # The copies drift apart by a few fs from rounding alone; that must stay
@@ -172,11 +174,13 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
 
     # The carrier still drifts a little while the kicks run, so each kick's
     # phase and shift are read with the period of the cycle that holds it.
+    # Each shift ends a quarter cycle ahead of the next kick, for the reason
+    # given above.
     phases, sensitivity = [], []
-    bounds = np.append(kicks, base_edges[-1] + 1e-15)
+    bounds = np.append(kicks[1:] - 0.25 / carrier, base_edges[-1] + 1e-15)
     for k, kick in enumerate(kicks):
         earlier = np.nonzero(base_edges < kick - 0.25 / carrier)[0]
-        later = np.nonzero(base_edges < bounds[k + 1])[0]
+        later = np.nonzero(base_edges < bounds[k])[0]
         if len(earlier) == 0 or len(later) == 0 or later[-1] <= earlier[-1]:
             raise ModelError(f"kick {k} has no zero crossing after it before the next kick")
         holding = np.nonzero(base_edges <= kick)[0][-1]

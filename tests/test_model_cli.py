@@ -141,6 +141,23 @@ def test_impulse_sensitivity_known_answer():
     assert np.allclose(result["isf_rad_per_c"], expected, atol=2e-3 * 1e-3 / charge)
 
 
+def test_impulse_sensitivity_kick_at_a_crossing():
+    # each jump ramps over a 10 ps kick; kick 0, then kick 8, lands 2 ps after a rising crossing
+    carrier, charge, width = 5e9, 3e-15, 10e-12
+    time = np.arange(0, 12e-9, 0.5e-12)
+    for offset in (0.01, 0.51):
+        kicks = 3e-9 + (offset + np.arange(16) * (2 + 1 / 16)) / carrier
+        phase = np.zeros_like(time)
+        for k, kick in enumerate(kicks):
+            jump = (1 if k % 2 == 0 else -1) * 1e-3 * math.cos(2 * np.pi * (kick * carrier % 1))
+            phase += jump * np.clip((time - kick + 0.5 * width) / width, 0.0, 1.0)
+        base = np.sin(2 * np.pi * carrier * time)
+        kicked = np.sin(2 * np.pi * carrier * time + phase)
+        result = isf(time, base, kicked, kicks, charge, 8, carrier)
+        expected = [1e-3 * math.cos(x) / charge for x in result["isf_phase"]]
+        assert np.allclose(result["isf_rad_per_c"], expected, atol=2e-3 * 1e-3 / charge)
+
+
 def test_spectrum_that_fails(tmp_path):
     garbled = tmp_path / "noise.txt"
     garbled.write_text("1e3 1e-9\n1e4 oops\n")
