@@ -135,6 +135,50 @@ def startup(time, value, seed_time=0.0):
     }
 
 
+def cycle_mean(time, value, start, stop):
+    """Mean of value over [start, stop], interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
+         window=FREQUENCY_WINDOW):
+    """Held-tank seed of a copy of the oscillator, from its settled run.
+
+    The tank is held at vdd plus each coil half's series drop at the falling
+    zero crossings of the last window, so at the operating point the coil
+    carries the crossing's currents, the tail current's share included. Slow
+    nodes take their mean over those whole cycles, and a node coupled to one
+    side of the tank keeps its mean voltage across the coupling.
+    """
+    difference = tank_p - tank_n
+    falls = crossings(time, difference, 0.0, "fall")
+    falls = falls[falls >= time[-1] - window]
+    if len(falls) < 3:
+        raise ModelError("fewer than three falling zero crossings in the last window")
+    start, stop = falls[0], falls[-1]
+    result = {
+        "seed_p_v": vdd + float(np.mean(np.interp(falls, time, drop_p))),
+        "seed_n_v": vdd + float(np.mean(np.interp(falls, time, drop_n))),
+        "hold": {},
+        "coupled": {},
+    }
+    # The coil discharges the positive side into the negative one at a falling crossing.
+    if result["seed_p_v"] <= result["seed_n_v"]:
+        raise ModelError("the coil's drops at the falling crossings do not discharge the positive "
+                         "side, so a drop column is swapped or of the wrong sign")
+    for name, value in (slow or {}).items():
+        result["hold"][name] = cycle_mean(time, value, start, stop)
+    for name, (side, value) in (coupled or {}).items():
+        if side not in ("p", "n"):
+            raise ModelError(f"{name}: side {side!r} is neither p nor n")
+        tank, held = (tank_p, result["seed_p_v"]) if side == "p" else (tank_n, result["seed_n_v"])
+        result["coupled"][name] = held - cycle_mean(time, tank - value, start, stop)
+    return result
+
+
 def isf(time, base, kicked, kicks, charge, points, carrier):
     """Impulse sensitivity (rad/C) of a differential kick at each kick's phase, and bias points.
 
@@ -309,13 +353,20 @@ def run_startup(args):
     value = data.column("v(tp_s)") - data.column("v(tn_s)")
     result = startup(data.time, value, args.seed_time)
     result["kind"] = "startup"
-    late = data.time >= data.time[-1] - FREQUENCY_WINDOW
-    result["hold"] = {column: float(np.mean(data.column(column)[late])) for column in args.hold}
+    slow = {column: data.column(column) for column in args.hold}
+    coupled = {column: (side, data.column(column)) for column, side in args.coupled}
+    result.update(seed(data.time, data.column("v(tp_s)"), data.column("v(tn_s)"),
+                       data.column(args.drop[0]), data.column(args.drop[1]), args.vdd,
+                       slow, coupled))
     write(args.out, result)
     for name in ("frequency_hz", "amplitude_v", "oscillator_startup_s", "oscillator_settle_s"):
         show(name, result[name])
+    show("seed_p", result["seed_p_v"], "{:.6f}")
+    show("seed_n", result["seed_n_v"], "{:.6f}")
     for index, column in enumerate(args.hold):
         show(f"hold.{index}", result["hold"][column], "{:.6f}")
+    for index, (column, _) in enumerate(args.coupled):
+        show(f"coupled.{index}", result["coupled"][column], "{:.6f}")
 
 
 def run_isf(args):
@@ -422,7 +473,10 @@ def add_verbs(verbs):
     verb = verbs.add_parser("reduce-startup")
     verb.add_argument("file")
     verb.add_argument("--seed-time", type=float, default=0.0)
+    verb.add_argument("--vdd", type=float, required=True)
+    verb.add_argument("--drop", nargs=2, required=True, metavar=("COLUMN_P", "COLUMN_N"))
     verb.add_argument("--hold", nargs="*", default=[])
+    verb.add_argument("--coupled", nargs=2, action="append", default=[], metavar=("COLUMN", "SIDE"))
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_startup)
 

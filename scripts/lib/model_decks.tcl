@@ -12,14 +12,14 @@ namespace eval model {
     variable kick_spacing 2
     variable kick_charge  3e-15
     variable kick_width   10e-12
-    variable isf_settle   6e-9
+    variable isf_settle   3e-9
     variable isf_step     4e-12
     variable bias_points  12
 
     # oscillator start-up
     variable startup_seed 1e-3
-    variable startup_stop 36e-9
-    variable startup_step 8e-12
+    variable startup_stop 42e-9
+    variable startup_step 6e-12
 
     # timing decks
     variable preset_stop  8e-6
@@ -242,32 +242,74 @@ proc model::varactor_controls {} {
     return $pairs
 }
 
-# coil Q of the corner, from its environment or the corner header
-proc model::coil_q {} {
-    foreach name {SIGNOFF_COIL_Q SIGNOFF_coil_q} {
-        if {[info exists ::env($name)] && [string is double -strict $::env($name)]} {
-            return $::env($name)
-        }
-    }
-    set fh [open $::env(SIGNOFF_HEADER)]
+# ports and text of one of the project's subcircuits
+proc model::subckt {name} {
+    variable root
+    set fh [open [file join $root circuits $name.sp]]
     set text [read $fh]
     close $fh
-    if {![regexp -nocase -line {^\s*\.param\s+coil_q\s*=\s*([-+0-9.eE]+)} $text -> value]} {
-        error "coil_q is neither in the environment nor in $::env(SIGNOFF_HEADER)"
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
+        error "circuits/$name.sp has no .subckt $name line"
     }
-    return $value
+    return [list [regexp -all -inline {\S+} $ports] $text]
 }
 
-# slow nodes of the oscillator of one tag: the tail mirror's gate and the
-# varactor's gates
-# The tail mirror's gate carries the wide tail device and moves with the mean of
-# the tail node under the swing, with a time constant of about 30 ns, so the
-# start-up deck hands these levels to the kicked copies.
-proc model::gate_nodes {tag} {
-    set nodes [list ibv_$tag]
+# coil nodes between each end's series resistor and its inductor
+# At the operating point the inductors are shorts, so the drop from each tank
+# node to its tap is that half's series resistance times its current.
+proc model::coil_taps {tag} {
+    lassign [subckt coil] ports text
+    set taps {}
+    foreach end [lrange $ports 0 1] {
+        set found {}
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*(r\S*)\s+(\S+)\s+(\S+)\s} $line -> name first second]} {
+                if {$first eq $end} {
+                    lappend found $second
+                } elseif {$second eq $end} {
+                    lappend found $first
+                }
+            }
+        }
+        if {[llength $found] != 1} {
+            error "circuits/coil.sp has [llength $found] series resistors at its end $end, expected 1"
+        }
+        lappend taps xvco_$tag.xcoil.[lindex $found 0]
+    }
+    return $taps
+}
+
+# slow nodes of the oscillator of one tag: the tail mirror's gate and the tail
+# The tail mirror's gate carries the wide tail device and relaxes over about
+# 30 ns. The tail's mean under the swing is held with it, because a tail that
+# starts from its level without swing kicks that gate through the tail device's
+# drain capacitance.
+proc model::slow_nodes {tag} {
+    return [list ibv_$tag xvco_$tag.tail]
+}
+
+# varactor gates with the tank side each one is coupled to (p or n)
+proc model::coupled_nodes {tag} {
+    lassign [subckt varactor] ports text
+    set sides [dict create [lindex $ports 0] p [lindex $ports 1] n]
+    set coupling {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> first second]} {
+            if {[dict exists $sides $first]} {
+                dict set coupling $second [dict get $sides $first]
+            } elseif {[dict exists $sides $second]} {
+                dict set coupling $first [dict get $sides $second]
+            }
+        }
+    }
+    set nodes {}
     foreach {channel gate} [varactor_controls] {
+        if {![dict exists $coupling $gate]} {
+            error "varactor gate $gate has no cap_cmim to the tank"
+        }
         if {"xvco_$tag.xvar.$gate" ni $nodes} {
-            lappend nodes xvco_$tag.xvar.$gate
+            lappend nodes xvco_$tag.xvar.$gate [dict get $coupling $gate]
         }
     }
     return $nodes
@@ -341,8 +383,10 @@ proc model::startup_deck {inputs} {
     variable startup_stop
     variable startup_step
     set vdd [dict get $inputs vdd_v]
-    # A looser truncation tolerance halves the run; the deck reads only the
-    # envelope and the settling of the frequency, not its value.
+    # A looser truncation tolerance halves the run, so the step sits at its
+    # ceiling. Trapezoidal steps slow an oscillation by (2 pi f h)^2 / 12, and the
+    # carrier read here must agree with the kicked copies within 0.5 %, so the
+    # ceiling is 6 ps (0.3 % slow, the copies 0.1 %) and not 8 ps (0.6 %).
     set lines [head "model: oscillator start-up" {vco} {method=trap trtol=30}]
     lappend lines {*}[supplies $vdd]
     lappend lines {*}[gate_supply $vdd]
@@ -351,20 +395,44 @@ proc model::startup_deck {inputs} {
     lappend lines {*}[oscillator s [dict get $inputs vtune_lock_v]]
     lappend lines "xlf_s  vt_s  0  lf"
     lappend lines ".ic v(vt_s)=[dict get $inputs vtune_lock_v] v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}] v(tp_s)=[expr {$vdd + $startup_seed}] v(tn_s)=[expr {$vdd - $startup_seed}]"
-    set gates {}
-    foreach node [gate_nodes s] {
-        lappend gates v($node)
+
+    # seed state of the kicked copies: coil drops, slow and coupled nodes
+    lassign [coil_taps s] tap_p tap_n
+    set nodes {}
+    foreach node [slow_nodes s] {
+        lappend nodes v($node)
+    }
+    foreach {node side} [coupled_nodes s] {
+        lappend nodes v($node)
     }
     lappend lines \
-        ".save v(tp_s) v(tn_s) [join $gates]" \
+        ".save v(tp_s) v(tn_s) v($tap_p) v($tap_n) [join $nodes]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran $startup_step $startup_stop 0 $startup_step" \
-        "wrdata model_startup.txt v(tp_s) v(tn_s) [join $gates]" \
+        "let drop_p = v(tp_s) - v($tap_p)" \
+        "let drop_n = v(tn_s) - v($tap_n)" \
+        "wrdata model_startup.txt v(tp_s) v(tn_s) drop_p drop_n [join $nodes]" \
         ".endc" \
         ".end"
     return $lines
+}
+
+# start-up run reduced to its carrier, swing, timing and the copies' seed
+proc model::reduce_startup {inputs} {
+    set dir [bench::dir]
+    set slow {}
+    foreach node [slow_nodes s] {
+        lappend slow v($node)
+    }
+    set coupled {}
+    foreach {node side} [coupled_nodes s] {
+        lappend coupled --coupled v($node) $side
+    }
+    return [bench::parse [python reduce-startup [file join $dir model_startup.txt] \
+        --seed-time 0 --vdd [dict get $inputs vdd_v] --drop drop_p drop_n \
+        --hold {*}$slow {*}$coupled --out [file join $dir model_startup.json]]]
 }
 
 # two copies started settled, one kicked at spread phases
@@ -378,8 +446,6 @@ proc model::isf_deck {inputs startup} {
     set vdd     [dict get $inputs vdd_v]
     set vlock   [dict get $inputs vtune_lock_v]
     set carrier [dict get $startup frequency_hz]
-    set swing   [dict get $startup amplitude_v]
-    set seed    [expr {$swing / [coil_q]}]
     set period  [expr {1.0 / $carrier}]
 
     # The kicks alternate in sign, so the swing's response to each one, which
@@ -407,10 +473,15 @@ proc model::isf_deck {inputs startup} {
     foreach tag {b k} {
         lappend lines {*}[oscillator $tag $vlock]
         lappend lines "xlf_$tag  vt_$tag  0  lf"
-        append conditions " v(vt_$tag)=$vlock v(tp_$tag)=[expr {$vdd + $seed}] v(tn_$tag)=[expr {$vdd - $seed}]"
+        append conditions " v(vt_$tag)=$vlock v(tp_$tag)=[dict get $startup seed_p] v(tn_$tag)=[dict get $startup seed_n]"
         set index 0
-        foreach node [gate_nodes $tag] {
+        foreach node [slow_nodes $tag] {
             append conditions " v($node)=[dict get $startup hold.$index]"
+            incr index
+        }
+        set index 0
+        foreach {node side} [coupled_nodes $tag] {
+            append conditions " v($node)=[dict get $startup coupled.$index]"
             incr index
         }
     }
@@ -629,13 +700,8 @@ proc model::finish {handle} {
         dict set handle logs $name $log
     }
 
-    # oscillator start-up, settled carrier and swing
-    set gates {}
-    foreach node [gate_nodes s] {
-        lappend gates v($node)
-    }
-    set startup [bench::parse [python reduce-startup [file join $dir model_startup.txt] \
-                     --seed-time 0 --hold {*}$gates --out [file join $dir model_startup.json]]]
+    # oscillator start-up, settled carrier and swing, seed of the kicked copies
+    set startup [reduce_startup $inputs]
 
     # impulse sensitivity beside the rest of the queue
     lassign [isf_deck $inputs $startup] isf_lines kick_times

@@ -47,21 +47,27 @@ The table below gives each source and its basis.
 | varactor feed resistors | .noise of the varactor's control (channel minus gate, averaged over its devices) with vtune held, referred to vtune by its gain | as the filter |
 | oscillator | free-running estimate from the impulse sensitivity and .noise at the cycle's bias points | one minus the closed loop |
 
-The oscillator's estimate follows Hajimiri and Lee ("A general theory of phase noise in electrical
-oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998). In one transient, two copies of the
-oscillator with their loads in the IP start from its settled swing, and one copy gets 24 differential kicks of
-3 fC, alternating in sign, at phases spread over the cycle. The start-up deck hands them the settled level of
-the tail mirror's gate and of the varactor's gates, which recover slowly, and the deck stops unless the copies
-run within 0.5 % of the start-up's settled carrier. The two copies share every time point, so the
-difference of their zero crossings is the phase shift of each kick alone. The phase shift per coulomb, h(x),
-is the impulse sensitivity. At 12 bias points of one settled cycle the tank nodes are then held at their
-instantaneous values, and .noise gives the differential noise current into them. Its value at the carrier is
-the white density, and its excess below 1 MHz over its value at 10 MHz is the low-frequency density. White
-noise then gives L(f) = mean of h(x)^2 S(x), over 2 (2 pi f)^2. Low-frequency noise gives the squared mean of
-h(x) alpha(x) times its density, where the noise modulating function alpha is the root of the white density
-over its largest value. Common-mode noise and the common-mode resonance are not part of the estimate, because
-only differential kicks and differential noise current are taken. ngspice devices are silent in transient, so
-every phase-noise and jitter figure is an estimate and says so.
+The oscillator's estimate follows Hajimiri and Lee ("A general theory of phase noise in electrical oscillators",
+IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998). In one transient, two copies of the oscillator with
+their loads in the IP start from the start-up deck's settled state, and after 3 ns one copy gets 24 differential
+kicks of 3 fC, alternating in sign, at phases spread over the cycle. The copies are seeded just ahead of a falling
+zero crossing. Each tank node is held at vdd plus its coil half's series drop, read at the falling crossings of
+the start-up's last 4 ns, so at the operating point the coil carries the crossing's currents with the tail
+current's share. The tail node and the tail mirror's gate are held at their means over those whole cycles, and
+each varactor gate keeps the mean voltage across its coupling capacitor. The tail must be held because a tail that
+starts at its level without swing lifts the mirror's gate through the tail device's drain capacitance, and the
+swing then relaxes over about 12 ns. The deck stops unless the copies run within 0.5 % of the start-up's settled
+carrier. The two copies share every time point, so the difference of their zero crossings is the phase shift of
+each kick alone. A shift is read between crossings at least a quarter cycle clear of the kicks, because a crossing
+inside a kick's 10 ps already carries part of its shift. The phase shift per coulomb, h(x), is the impulse
+sensitivity. At 12 bias points of one settled cycle the tank nodes are then held at their instantaneous values,
+and .noise gives the differential noise current into them. Its value at the carrier is the white density, and its
+excess below 1 MHz over its value at 10 MHz is the low-frequency density. White noise then gives L(f) = mean of
+h(x)^2 S(x), over 2 (2 pi f)^2. Low-frequency noise gives the squared mean of h(x) alpha(x) times its density,
+where the noise modulating function alpha is the root of the white density over its largest value. Common-mode
+noise and the common-mode resonance are not part of the estimate, because only differential kicks and differential
+noise current are taken. ngspice devices are silent in transient, so every phase-noise and jitter figure is an
+estimate and says so.
 
 Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
@@ -100,7 +106,7 @@ $SIGNOFF_NETLIST, at most two side by side. The table below lists them.
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| model_startup | oscillator with its loads, boost clocked from the reference, from a 1 mV seed | swing, carrier, start-up and settling after start-up |
+| model_startup | oscillator with its loads, boost clocked from the reference, from a 1 mV seed | swing, carrier, start-up and settling after start-up, seed of the kicked copies |
 | model_isf | two copies of the oscillator, one kicked | impulse sensitivity, bias points |
 | model_oscillator_noise | oscillator with the tank held at each bias point, .noise | differential noise current at each point |
 | model_pump_noise | pump into a held vtune; filter and varactor; varactor alone, .noise | pump, filter and feed noise |
@@ -109,11 +115,13 @@ $SIGNOFF_NETLIST, at most two side by side. The table below lists them.
 | model_timing_peak | calibration buffer, peak detector, amplifier and comparator after a 20 % fall of the second harmonic | peak detector settling |
 | model_timing_pfd | detector and pump with aligned reference and feedback | pump on-time in lock |
 
-The oscillator decks load the tank with div_cml, the calibration buffer and the peak detector, as in the IP.
-The converters after div_cml are left out, as in the oscillator's own bench, because they load the divider and
-not the tank. The start-up deck runs with a looser truncation tolerance (trtol 30), because it reads only the
-envelope and the settling of the frequency. The .noise decks use the Sparse solver, because KLU breaks .noise.
-Each deck's CPU time is printed as cpu_NAME_s, and their sum as cpu_model_decks_s.
+The oscillator decks load the tank with div_cml, the calibration buffer and the peak detector, as in the IP. The
+converters after div_cml are left out, as in the oscillator's own bench, because they load the divider and not the
+tank. The start-up deck runs for 42 ns with a looser truncation tolerance (trtol 30), so its step sits at a 6 ps
+ceiling. Trapezoidal steps slow an oscillation by (2 pi f h)^2 / 12, which is 0.3 % at 6 ps against 0.1 % in the
+kicked copies, and the carrier read there must agree with the copies within 0.5 %. The .noise decks use the Sparse
+solver, because KLU breaks .noise. Each deck's CPU time is printed as cpu_NAME_s, and their sum as
+cpu_model_decks_s.
 
 ## 6. Figures
 
