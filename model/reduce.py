@@ -179,6 +179,28 @@ def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
     return result
 
 
+def shift_windows(edges, kicks, carrier):
+    """First and last crossing (indices into edges) over which each kick's shift is read.
+
+    Each window ends a quarter cycle ahead of the next kick, because a crossing
+    inside a kick's window already carries part of its shift. The swing that a
+    kick moves keeps turning into phase for some cycles, so the last window
+    ends where a next kick would come and spans as many cycles as the others.
+    """
+    kicks = np.asarray(kicks, float)
+    spacing = kicks[-1] - kicks[-2] if len(kicks) > 1 else np.inf
+    ends = np.append(kicks[1:], kicks[-1] + spacing) - 0.25 / carrier
+    ends = np.minimum(ends, edges[-1] + 1e-15)
+    windows = []
+    for k, (kick, end) in enumerate(zip(kicks, ends)):
+        earlier = np.nonzero(edges < kick - 0.25 / carrier)[0]
+        later = np.nonzero(edges < end)[0]
+        if len(earlier) == 0 or len(later) == 0 or later[-1] <= earlier[-1]:
+            raise ModelError(f"kick {k} has no zero crossing after it before the next kick")
+        windows.append((int(earlier[-1]), int(later[-1])))
+    return windows
+
+
 def isf(time, base, kicked, kicks, charge, points, carrier):
     """Impulse sensitivity (rad/C) of a differential kick at each kick's phase, and bias points.
 
@@ -218,20 +240,13 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
 
     # The carrier still drifts a little while the kicks run, so each kick's
     # phase and shift are read with the period of the cycle that holds it.
-    # Each shift ends a quarter cycle ahead of the next kick, for the reason
-    # given above.
     phases, sensitivity = [], []
-    bounds = np.append(kicks[1:] - 0.25 / carrier, base_edges[-1] + 1e-15)
-    for k, kick in enumerate(kicks):
-        earlier = np.nonzero(base_edges < kick - 0.25 / carrier)[0]
-        later = np.nonzero(base_edges < bounds[k])[0]
-        if len(earlier) == 0 or len(later) == 0 or later[-1] <= earlier[-1]:
-            raise ModelError(f"kick {k} has no zero crossing after it before the next kick")
+    for k, (kick, (earlier, later)) in enumerate(zip(kicks, shift_windows(base_edges, kicks, carrier))):
         holding = np.nonzero(base_edges <= kick)[0][-1]
         if holding + 1 >= len(base_edges):
             raise ModelError(f"kick {k} comes after the last whole cycle")
         period = base_edges[holding + 1] - base_edges[holding]
-        shift = 2 * np.pi * (lead[later[-1]] - lead[earlier[-1]]) / period
+        shift = 2 * np.pi * (lead[later] - lead[earlier]) / period
         phases.append(float(np.mod(2 * np.pi * (kick - base_edges[holding]) / period, 2 * np.pi)))
         sensitivity.append(shift / (charge if k % 2 == 0 else -charge))
     order = np.argsort(phases)

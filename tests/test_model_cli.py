@@ -11,7 +11,7 @@ import pytest
 
 from model import ModelError
 from model.__main__ import agreement, main, read_measured
-from model.reduce import isf, spectrum
+from model.reduce import isf, shift_windows, spectrum
 from test_model import CASES, PLAN
 
 RTL = os.path.join(CASES, "model_ctrl.sv")
@@ -156,6 +156,18 @@ def test_impulse_sensitivity_kick_at_a_crossing():
         result = isf(time, base, kicked, kicks, charge, 8, carrier)
         expected = [1e-3 * math.cos(x) / charge for x in result["isf_phase"]]
         assert np.allclose(result["isf_rad_per_c"], expected, atol=2e-3 * 1e-3 / charge)
+
+
+def test_shift_windows_equal():
+    # the last kick sits 0.1 cycle after a crossing, and crossings go on 3 cycles past it
+    carrier = 5e9
+    kicks = 3e-9 + (0.1625 + np.arange(16) * (2 + 1 / 16)) / carrier
+    edges = np.arange(0, kicks[-1] + 3.2 / carrier, 1 / carrier)
+    spans = [later - earlier for earlier, later in shift_windows(edges, kicks, carrier)]
+    assert set(spans) <= {2, 3}
+    assert spans[-1] == 2
+    with pytest.raises(ModelError, match="no zero crossing"):
+        shift_windows(edges[edges < kicks[-1] - 0.5 / carrier], kicks, carrier)
 
 
 def test_spectrum_that_fails(tmp_path):

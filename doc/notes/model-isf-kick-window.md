@@ -11,3 +11,8 @@ oscillator's estimate by 10.7 dB at 100 kHz and 7.1 dB at 1 MHz through the mean
 Only crossings at least a quarter cycle ahead of a kick now count as before it, both for the check of the copies
 and for the end of the previous kick's shift. A test with ramped phase jumps that land 2 ps after a crossing, once
 on the first kick and once on a later one, holds both.
+
+The last kick's shift was read up to the end of the run, about one cycle later than the others. The swing that a
+kick moves keeps turning into phase for some cycles (about 20 fs a cycle at ss), so at ss the last kick read
+137 fs, against 153 fs over the span of the others. Its shift now ends where a next kick would come, and a test
+holds every window to the same span.
