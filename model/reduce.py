@@ -143,7 +143,7 @@ def cycle_mean(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
+def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None, latched=None,
          window=FREQUENCY_WINDOW):
     """Held-tank seed of a copy of the oscillator, from its settled run.
 
@@ -151,7 +151,9 @@ def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
     zero crossings of the last window, so at the operating point the coil
     carries the crossing's currents, the tail current's share included. Slow
     nodes take their mean over those whole cycles, and a node coupled to one
-    side of the tank keeps its mean voltage across the coupling.
+    side of the tank keeps its mean voltage across the coupling. Latch nodes
+    take their values at the last falling crossing, because a divider's state
+    alternates from one crossing to the next.
     """
     difference = tank_p - tank_n
     falls = crossings(time, difference, 0.0, "fall")
@@ -164,6 +166,7 @@ def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
         "seed_n_v": vdd + float(np.mean(np.interp(falls, time, drop_n))),
         "hold": {},
         "coupled": {},
+        "latched": {},
     }
     # The coil discharges the positive side into the negative one at a falling crossing.
     if result["seed_p_v"] <= result["seed_n_v"]:
@@ -176,6 +179,8 @@ def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None,
             raise ModelError(f"{name}: side {side!r} is neither p nor n")
         tank, held = (tank_p, result["seed_p_v"]) if side == "p" else (tank_n, result["seed_n_v"])
         result["coupled"][name] = held - cycle_mean(time, tank - value, start, stop)
+    for name, value in (latched or {}).items():
+        result["latched"][name] = float(np.interp(stop, time, value))
     return result
 
 
@@ -370,9 +375,10 @@ def run_startup(args):
     result["kind"] = "startup"
     slow = {column: data.column(column) for column in args.hold}
     coupled = {column: (side, data.column(column)) for column, side in args.coupled}
+    latched = {column: data.column(column) for column in args.latched}
     result.update(seed(data.time, data.column("v(tp_s)"), data.column("v(tn_s)"),
                        data.column(args.drop[0]), data.column(args.drop[1]), args.vdd,
-                       slow, coupled))
+                       slow, coupled, latched))
     write(args.out, result)
     for name in ("frequency_hz", "amplitude_v", "oscillator_startup_s", "oscillator_settle_s"):
         show(name, result[name])
@@ -382,6 +388,8 @@ def run_startup(args):
         show(f"hold.{index}", result["hold"][column], "{:.6f}")
     for index, (column, _) in enumerate(args.coupled):
         show(f"coupled.{index}", result["coupled"][column], "{:.6f}")
+    for index, column in enumerate(args.latched):
+        show(f"latched.{index}", result["latched"][column], "{:.6f}")
 
 
 def run_isf(args):
@@ -492,6 +500,7 @@ def add_verbs(verbs):
     verb.add_argument("--drop", nargs=2, required=True, metavar=("COLUMN_P", "COLUMN_N"))
     verb.add_argument("--hold", nargs="*", default=[])
     verb.add_argument("--coupled", nargs=2, action="append", default=[], metavar=("COLUMN", "SIDE"))
+    verb.add_argument("--latched", nargs="*", default=[])
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_startup)
 

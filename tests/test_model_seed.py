@@ -31,7 +31,9 @@ def test_seed_known_answer():
     slow = {"bias": 0.66 + 0.3 * np.sin(angle + 0.5)}
     coupled = {"gate_p": ("p", 0.63 + 0.95 * SWING * np.sin(angle)),
                "gate_n": ("n", 0.64 - 0.95 * SWING * np.sin(angle))}
-    result = seed(time, tank_p, tank_n, drop_p, drop_n, VDD, slow, coupled)
+    # divide-by-two output, high over every other tank cycle
+    divided = np.where(np.mod(angle, 4 * np.pi) < 2 * np.pi, 0.6, -0.6)
+    result = seed(time, tank_p, tank_n, drop_p, drop_n, VDD, slow, coupled, {"divided": divided})
 
     # falling crossing: cos = -1, so the p side carries the differential current out
     assert result["seed_p_v"] == pytest.approx(VDD + RESISTANCE * (DIFFERENTIAL - TAIL_HALF), abs=1e-5)
@@ -41,6 +43,11 @@ def test_seed_known_answer():
     assert result["hold"]["bias"] == pytest.approx(0.66, abs=2e-4)
     assert result["coupled"]["gate_p"] == pytest.approx(result["seed_p_v"] - (TANK_MEAN - 0.63), abs=2e-4)
     assert result["coupled"]["gate_n"] == pytest.approx(result["seed_n_v"] - (TANK_MEAN - 0.64), abs=2e-4)
+
+    # one crossing's state, not a mean over crossings that alternate
+    last = np.max(np.nonzero(np.diff(np.sign(tank_p - tank_n)) < 0)[0])
+    assert result["latched"]["divided"] == pytest.approx(divided[last], abs=1e-9)
+    assert abs(result["latched"]["divided"]) == pytest.approx(0.6)
 
 
 def test_seed_that_fails():

@@ -289,28 +289,51 @@ proc model::slow_nodes {tag} {
     return [list ibv_$tag xvco_$tag.tail]
 }
 
-# varactor gates with the tank side each one is coupled to (p or n)
+# nodes coupled to the tank through a cap_cmim, with the side of each (p or n)
+# The varactor's gates and the divider's inputs take the tank through such a
+# capacitor and sit on a resistor, so each keeps the mean voltage across it.
 proc model::coupled_nodes {tag} {
-    lassign [subckt varactor] ports text
-    set sides [dict create [lindex $ports 0] p [lindex $ports 1] n]
-    set coupling {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> first second]} {
+    set nodes {}
+    foreach {name prefix} [list varactor xvco_$tag.xvar div_cml xcml_$tag] {
+        lassign [subckt $name] ports text
+        set sides [dict create [lindex $ports 0] p [lindex $ports 1] n]
+        set count [llength $nodes]
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+cap_cmim\s} $line -> first second]} {
+                continue
+            }
             if {[dict exists $sides $first]} {
-                dict set coupling $second [dict get $sides $first]
+                lappend nodes $prefix.$second [dict get $sides $first]
             } elseif {[dict exists $sides $second]} {
-                dict set coupling $first [dict get $sides $second]
+                lappend nodes $prefix.$first [dict get $sides $second]
+            }
+        }
+        if {[llength $nodes] == $count} {
+            error "circuits/$name.sp has no cap_cmim to the tank"
+        }
+    }
+    return $nodes
+}
+
+# latch outputs of the divider, the nodes loaded by an rppd from vdd
+# Held at one crossing's values, so both copies start with the divider in the
+# same state. Left to the operating point, each divider sits balanced and
+# resolves at its own moment, which set the copies 34 fs apart at tt.
+proc model::latch_nodes {tag} {
+    lassign [subckt div_cml] ports text
+    set nets [dict create [lindex $ports 2] hp_$tag [lindex $ports 3] hn_$tag]
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*x\S+\s+vdd\s+(\S+)\s+\S+\s+rppd\s} $line -> node]} {
+            if {[dict exists $nets $node]} {
+                lappend nodes [dict get $nets $node]
+            } else {
+                lappend nodes xcml_$tag.$node
             }
         }
     }
-    set nodes {}
-    foreach {channel gate} [varactor_controls] {
-        if {![dict exists $coupling $gate]} {
-            error "varactor gate $gate has no cap_cmim to the tank"
-        }
-        if {"xvco_$tag.xvar.$gate" ni $nodes} {
-            lappend nodes xvco_$tag.xvar.$gate [dict get $coupling $gate]
-        }
+    if {[llength $nodes] != 4} {
+        error "circuits/div_cml.sp has [llength $nodes] latch loads from vdd, expected 4"
     }
     return $nodes
 }
@@ -405,6 +428,9 @@ proc model::startup_deck {inputs} {
     foreach {node side} [coupled_nodes s] {
         lappend nodes v($node)
     }
+    foreach node [latch_nodes s] {
+        lappend nodes v($node)
+    }
     lappend lines \
         ".save v(tp_s) v(tn_s) v($tap_p) v($tap_n) [join $nodes]" \
         ".control" \
@@ -430,9 +456,13 @@ proc model::reduce_startup {inputs} {
     foreach {node side} [coupled_nodes s] {
         lappend coupled --coupled v($node) $side
     }
+    set latched {}
+    foreach node [latch_nodes s] {
+        lappend latched v($node)
+    }
     return [bench::parse [python reduce-startup [file join $dir model_startup.txt] \
         --seed-time 0 --vdd [dict get $inputs vdd_v] --drop drop_p drop_n \
-        --hold {*}$slow {*}$coupled --out [file join $dir model_startup.json]]]
+        --hold {*}$slow {*}$coupled --latched {*}$latched --out [file join $dir model_startup.json]]]
 }
 
 # two copies started settled, one kicked at spread phases
@@ -482,6 +512,11 @@ proc model::isf_deck {inputs startup} {
         set index 0
         foreach {node side} [coupled_nodes $tag] {
             append conditions " v($node)=[dict get $startup coupled.$index]"
+            incr index
+        }
+        set index 0
+        foreach node [latch_nodes $tag] {
+            append conditions " v($node)=[dict get $startup latched.$index]"
             incr index
         }
     }

@@ -54,20 +54,22 @@ kicks of 3 fC, alternating in sign, at phases spread over the cycle. The copies 
 zero crossing. Each tank node is held at vdd plus its coil half's series drop, read at the falling crossings of
 the start-up's last 4 ns, so at the operating point the coil carries the crossing's currents with the tail
 current's share. The tail node and the tail mirror's gate are held at their means over those whole cycles, and
-each varactor gate keeps the mean voltage across its coupling capacitor. The tail must be held because a tail that
-starts at its level without swing lifts the mirror's gate through the tail device's drain capacitance, and the
-swing then relaxes over about 12 ns. The deck stops unless the copies run within 0.5 % of the start-up's settled
-carrier. The two copies share every time point, so the difference of their zero crossings is the phase shift of
-each kick alone. A shift is read between crossings at least a quarter cycle clear of the kicks, because a crossing
-inside a kick's 10 ps already carries part of its shift, and the last kick's shift spans as many cycles as the
-others. The phase shift per coulomb, h(x), is the impulse sensitivity. At 12 bias points of one settled cycle the
-tank nodes are then held at their instantaneous values, and .noise gives the differential noise current into them.
-Its value at the carrier is the white density, and its excess below 1 MHz over its value at 10 MHz is the
-low-frequency density. White noise then gives L(f) = mean of h(x)^2 S(x), over 2 (2 pi f)^2. Low-frequency noise
-gives the squared mean of h(x) alpha(x) times its density, where the noise modulating function alpha is the root
-of the white density over its largest value. Common-mode noise and the common-mode resonance are not part of the
-estimate, because only differential kicks and differential noise current are taken. ngspice devices are silent in
-transient, so every phase-noise and jitter figure is an estimate and says so.
+each varactor gate and divider input keeps the mean voltage across its coupling capacitor. The divider's latch
+outputs take their values at the last of those crossings, so both copies start with the divider in one definite
+state. The tail must be held because a tail that starts at its level without swing lifts the mirror's gate through
+the tail device's drain capacitance, and the swing then relaxes over about 12 ns. The deck stops unless the copies
+run within 0.5 % of the start-up's settled carrier. The two copies share every time point, so the difference of
+their zero crossings is the phase shift of each kick alone. A shift is read between crossings at least a quarter
+cycle clear of the kicks, because a crossing inside a kick's 10 ps already carries part of its shift, and the last
+kick's shift spans as many cycles as the others. The phase shift per coulomb, h(x), is the impulse sensitivity. At
+12 bias points of one settled cycle the tank nodes are then held at their instantaneous values, and .noise gives
+the differential noise current into them. Its value at the carrier is the white density, and its excess below 1
+MHz over its value at 10 MHz is the low-frequency density. White noise then gives L(f) = mean of h(x)^2 S(x), over
+2 (2 pi f)^2. Low-frequency noise gives the squared mean of h(x) alpha(x) times its density, where the noise
+modulating function alpha is the root of the white density over its largest value. Common-mode noise and the
+common-mode resonance are not part of the estimate, because only differential kicks and differential noise current
+are taken. ngspice devices are silent in transient, so every phase-noise and jitter figure is an estimate and says
+so.
 
 Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
