@@ -18,11 +18,11 @@ waveform, up to 10 mV off.
 The start-up deck now writes each coil half's series drop, and the copies are seeded just ahead of a falling zero
 crossing. Each tank node is held at vdd plus its half's drop at the crossing, so the coil carries the crossing's
 currents. The tail node and the tail mirror's gate are held at their means over whole cycles, and each varactor
-gate keeps the mean voltage across its coupling capacitor. At ff the copies now start at 0.492 V a side (0.488 V
+gate keeps the mean voltage across its coupling capacitor. At ff the copies now start at 0.491 V a side (0.488 V
 in the start-up) and keep their carrier within 1 MHz over the first 3 ns, so the kicks start after 3 ns instead of
 6 ns.
 
 The check then showed a second offset. The start-up ran with an 8 ps step ceiling, and trapezoidal steps slow an
 oscillation by (2 pi f h)^2 / 12, so its carrier read 0.4 % below the copies' finer steps. The ceiling is now
 6 ps, and the run is 42 ns long, because at 4 ps the ff read still moved 1.1 MHz over the last 4 ns of a 36 ns run.
-The copies run 0.19 % above the start-up's read at ff, and the check is unchanged.
+The copies run 0.18 % above the start-up's read at tt and ss and 0.19 % at ff, and the check is unchanged.
