@@ -135,6 +135,77 @@ def startup(time, value, seed_time=0.0):
     }
 
 
+def cycle_mean(time, value, start, stop):
+    """Mean of value over [start, stop], interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def seed(time, tank_p, tank_n, drop_p, drop_n, vdd, slow=None, coupled=None, latched=None,
+         window=FREQUENCY_WINDOW):
+    """Held-tank seed of a copy of the oscillator, from its settled run.
+
+    The tank is held at vdd plus each coil half's series drop at the falling
+    zero crossings of the last window, so at the operating point the coil
+    carries the crossing's currents, the tail current's share included. Slow
+    nodes take their mean over those whole cycles, and a node coupled to one
+    side of the tank keeps its mean voltage across the coupling. Latch nodes
+    take their values at the last falling crossing, because a divider's state
+    alternates from one crossing to the next.
+    """
+    difference = tank_p - tank_n
+    falls = crossings(time, difference, 0.0, "fall")
+    falls = falls[falls >= time[-1] - window]
+    if len(falls) < 3:
+        raise ModelError("fewer than three falling zero crossings in the last window")
+    start, stop = falls[0], falls[-1]
+    result = {
+        "seed_p_v": vdd + float(np.mean(np.interp(falls, time, drop_p))),
+        "seed_n_v": vdd + float(np.mean(np.interp(falls, time, drop_n))),
+        "hold": {},
+        "coupled": {},
+        "latched": {},
+    }
+    # The coil discharges the positive side into the negative one at a falling crossing.
+    if result["seed_p_v"] <= result["seed_n_v"]:
+        raise ModelError("the coil's drops at the falling crossings do not discharge the positive "
+                         "side, so a drop column is swapped or of the wrong sign")
+    for name, value in (slow or {}).items():
+        result["hold"][name] = cycle_mean(time, value, start, stop)
+    for name, (side, value) in (coupled or {}).items():
+        if side not in ("p", "n"):
+            raise ModelError(f"{name}: side {side!r} is neither p nor n")
+        tank, held = (tank_p, result["seed_p_v"]) if side == "p" else (tank_n, result["seed_n_v"])
+        result["coupled"][name] = held - cycle_mean(time, tank - value, start, stop)
+    for name, value in (latched or {}).items():
+        result["latched"][name] = float(np.interp(stop, time, value))
+    return result
+
+
+def shift_windows(edges, kicks, carrier):
+    """First and last crossing (indices into edges) over which each kick's shift is read.
+
+    Each window ends a quarter cycle ahead of the next kick, because a crossing
+    inside a kick's window already carries part of its shift. The swing that a
+    kick moves keeps turning into phase for some cycles, so the last window
+    ends where a next kick would come and spans as many cycles as the others.
+    """
+    kicks = np.asarray(kicks, float)
+    spacing = kicks[-1] - kicks[-2] if len(kicks) > 1 else np.inf
+    ends = np.append(kicks[1:], kicks[-1] + spacing) - 0.25 / carrier
+    ends = np.minimum(ends, edges[-1] + 1e-15)
+    windows = []
+    for k, (kick, end) in enumerate(zip(kicks, ends)):
+        earlier = np.nonzero(edges < kick - 0.25 / carrier)[0]
+        later = np.nonzero(edges < end)[0]
+        if len(earlier) == 0 or len(later) == 0 or later[-1] <= earlier[-1]:
+            raise ModelError(f"kick {k} has no zero crossing after it before the next kick")
+        windows.append((int(earlier[-1]), int(later[-1])))
+    return windows
+
+
 def isf(time, base, kicked, kicks, charge, points, carrier):
     """Impulse sensitivity (rad/C) of a differential kick at each kick's phase, and bias points.
 
@@ -156,7 +227,9 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
         raise ModelError("the kicked copy lost its cycle pairing with the base copy")
     lead = base_edges - kick_edges
 
-    before = base_edges < kicks[0]
+    # A crossing inside the first kick's window already carries part of its
+    # shift, so only crossings a quarter cycle or more ahead of it count.
+    before = base_edges < kicks[0] - 0.25 / carrier
     if np.count_nonzero(before) < 4:
         raise ModelError("fewer than four cycles before the first kick")
     # The copies drift apart by a few fs from rounding alone; that must stay
@@ -173,17 +246,12 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
     # The carrier still drifts a little while the kicks run, so each kick's
     # phase and shift are read with the period of the cycle that holds it.
     phases, sensitivity = [], []
-    bounds = np.append(kicks, base_edges[-1] + 1e-15)
-    for k, kick in enumerate(kicks):
-        earlier = np.nonzero(base_edges < kick - 0.25 / carrier)[0]
-        later = np.nonzero(base_edges < bounds[k + 1])[0]
-        if len(earlier) == 0 or len(later) == 0 or later[-1] <= earlier[-1]:
-            raise ModelError(f"kick {k} has no zero crossing after it before the next kick")
+    for k, (kick, (earlier, later)) in enumerate(zip(kicks, shift_windows(base_edges, kicks, carrier))):
         holding = np.nonzero(base_edges <= kick)[0][-1]
         if holding + 1 >= len(base_edges):
             raise ModelError(f"kick {k} comes after the last whole cycle")
         period = base_edges[holding + 1] - base_edges[holding]
-        shift = 2 * np.pi * (lead[later[-1]] - lead[earlier[-1]]) / period
+        shift = 2 * np.pi * (lead[later] - lead[earlier]) / period
         phases.append(float(np.mod(2 * np.pi * (kick - base_edges[holding]) / period, 2 * np.pi)))
         sensitivity.append(shift / (charge if k % 2 == 0 else -charge))
     order = np.argsort(phases)
@@ -305,13 +373,23 @@ def run_startup(args):
     value = data.column("v(tp_s)") - data.column("v(tn_s)")
     result = startup(data.time, value, args.seed_time)
     result["kind"] = "startup"
-    late = data.time >= data.time[-1] - FREQUENCY_WINDOW
-    result["hold"] = {column: float(np.mean(data.column(column)[late])) for column in args.hold}
+    slow = {column: data.column(column) for column in args.hold}
+    coupled = {column: (side, data.column(column)) for column, side in args.coupled}
+    latched = {column: data.column(column) for column in args.latched}
+    result.update(seed(data.time, data.column("v(tp_s)"), data.column("v(tn_s)"),
+                       data.column(args.drop[0]), data.column(args.drop[1]), args.vdd,
+                       slow, coupled, latched))
     write(args.out, result)
     for name in ("frequency_hz", "amplitude_v", "oscillator_startup_s", "oscillator_settle_s"):
         show(name, result[name])
+    show("seed_p", result["seed_p_v"], "{:.6f}")
+    show("seed_n", result["seed_n_v"], "{:.6f}")
     for index, column in enumerate(args.hold):
         show(f"hold.{index}", result["hold"][column], "{:.6f}")
+    for index, (column, _) in enumerate(args.coupled):
+        show(f"coupled.{index}", result["coupled"][column], "{:.6f}")
+    for index, column in enumerate(args.latched):
+        show(f"latched.{index}", result["latched"][column], "{:.6f}")
 
 
 def run_isf(args):
@@ -418,7 +496,11 @@ def add_verbs(verbs):
     verb = verbs.add_parser("reduce-startup")
     verb.add_argument("file")
     verb.add_argument("--seed-time", type=float, default=0.0)
+    verb.add_argument("--vdd", type=float, required=True)
+    verb.add_argument("--drop", nargs=2, required=True, metavar=("COLUMN_P", "COLUMN_N"))
     verb.add_argument("--hold", nargs="*", default=[])
+    verb.add_argument("--coupled", nargs=2, action="append", default=[], metavar=("COLUMN", "SIDE"))
+    verb.add_argument("--latched", nargs="*", default=[])
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_startup)
 

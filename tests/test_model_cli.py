@@ -11,7 +11,7 @@ import pytest
 
 from model import ModelError
 from model.__main__ import agreement, main, read_measured
-from model.reduce import isf, spectrum
+from model.reduce import isf, shift_windows, spectrum
 from test_model import CASES, PLAN
 
 RTL = os.path.join(CASES, "model_ctrl.sv")
@@ -139,6 +139,35 @@ def test_impulse_sensitivity_known_answer():
     result = isf(time, base, kicked, kicks, charge, 8, carrier)
     expected = [1e-3 * math.cos(x) / charge for x in result["isf_phase"]]
     assert np.allclose(result["isf_rad_per_c"], expected, atol=2e-3 * 1e-3 / charge)
+
+
+def test_impulse_sensitivity_kick_at_a_crossing():
+    # each jump ramps over a 10 ps kick; kick 0, then kick 8, lands 2 ps after a rising crossing
+    carrier, charge, width = 5e9, 3e-15, 10e-12
+    time = np.arange(0, 12e-9, 0.5e-12)
+    for offset in (0.01, 0.51):
+        kicks = 3e-9 + (offset + np.arange(16) * (2 + 1 / 16)) / carrier
+        phase = np.zeros_like(time)
+        for k, kick in enumerate(kicks):
+            jump = (1 if k % 2 == 0 else -1) * 1e-3 * math.cos(2 * np.pi * (kick * carrier % 1))
+            phase += jump * np.clip((time - kick + 0.5 * width) / width, 0.0, 1.0)
+        base = np.sin(2 * np.pi * carrier * time)
+        kicked = np.sin(2 * np.pi * carrier * time + phase)
+        result = isf(time, base, kicked, kicks, charge, 8, carrier)
+        expected = [1e-3 * math.cos(x) / charge for x in result["isf_phase"]]
+        assert np.allclose(result["isf_rad_per_c"], expected, atol=2e-3 * 1e-3 / charge)
+
+
+def test_shift_windows_equal():
+    # the last kick sits 0.1 cycle after a crossing, and crossings go on 3 cycles past it
+    carrier = 5e9
+    kicks = 3e-9 + (0.1625 + np.arange(16) * (2 + 1 / 16)) / carrier
+    edges = np.arange(0, kicks[-1] + 3.2 / carrier, 1 / carrier)
+    spans = [later - earlier for earlier, later in shift_windows(edges, kicks, carrier)]
+    assert set(spans) <= {2, 3}
+    assert spans[-1] == 2
+    with pytest.raises(ModelError, match="no zero crossing"):
+        shift_windows(edges[edges < kicks[-1] - 0.5 / carrier], kicks, carrier)
 
 
 def test_spectrum_that_fails(tmp_path):
