@@ -7,13 +7,14 @@
 
 .subckt oscillator_model vtune fb vdd vss
 + vdd=1.2 fref=156.25e6 ratio=32 delay=0 theta=0 gate=0 sharpness=15
-+ v1=0.3  v2=0.5  v3=0.7  v4=0.9
-+ f1=5e9  f2=5e9  f3=5e9  f4=5e9
++ v1=0.3  v2=0.42 v3=0.54 v4=0.66 v5=0.78 v6=0.9
++ f1=5e9  f2=5e9  f3=5e9  f4=5e9  f5=5e9  f6=5e9
 
 * excess phase
 * The node holds oscillator cycles beyond ratio times the reference, so it stays
 * small over microseconds and keeps full precision.
-bexcess  vss     excess  i = 1e-9 * (pwl(v(vtune), v1, f1, v2, f2, v3, f3, v4, f4) - ratio * fref)
+bexcess  vss     excess  i = 1e-9 * (pwl(v(vtune), v1, f1, v2, f2, v3, f3, v4, f4, v5, f5, v6, f6)
++        - ratio * fref)
 cexcess  excess  vss     1n
 rexcess  excess  vss     1g
 

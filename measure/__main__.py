@@ -6,13 +6,16 @@ import sys
 
 import numpy as np
 
-from .clock import correction, count_cycles, frequency, phase_error, settled_frequency, worst
+from .clock import (correction, count_cycles, frequency, phase_error, settled_frequency,
+                    step_response, worst)
 from .pulse import edge_delay, pulse_widths
 from .ripple import ripple
 from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
+from .state import snapshot
+from .filter import fit_filter, read_impedance
 from .tuning import read_bands, tuning
-from .waveform import MeasureError, read_wrdata
+from .waveform import MeasureError, crossings, read_wrdata
 
 
 def show(name, value, form="{:.6g}"):
@@ -35,6 +38,17 @@ def run_settled(args):
                                          args.tolerance, args.level)
         show("frequency_hz" + suffix, value, "{:.9e}")
         show("drift_hz" + suffix, drift, "{:.4e}")
+
+
+def run_edges(args):
+    wave = read_wrdata(args.file)
+    edges = crossings(wave.time, wave.column(args.column), args.level, "rise")
+    edges = edges[edges >= args.after]
+    if len(edges) == 0:
+        raise MeasureError(f"{args.column} has no rising edge after {args.after:g} s")
+    for index, edge in enumerate(edges):
+        show(f"edge_{index}", edge, "{:.9e}")
+    show("edges", len(edges), "{:d}")
 
 
 def run_count(args):
@@ -66,6 +80,20 @@ def run_correction(args):
     show("step_ps", step * 1e12, "{:.3f}")
     show("residual_ps", residual * 1e12, "{:.3f}")
     show("correction_pct", share, "{:.2f}")
+
+
+def run_response(args):
+    difference, drift = step_response(read_wrdata(args.step_file), read_wrdata(args.base_file),
+                                      args.ref, args.fb, args.first_edge, args.cycles)
+    step, residual = difference[0], difference[args.cycles]
+    with open(args.out, "w") as handle:
+        handle.write("cycle,error_ps\n")
+        for cycle, error in enumerate(difference):
+            handle.write(f"{cycle},{error * 1e12:.4f}\n")
+    show("step_ps", step * 1e12, "{:.3f}")
+    show("residual_ps", residual * 1e12, "{:.3f}")
+    show("correction_pct", 100.0 * (1.0 - residual / step), "{:.2f}")
+    show("base_drift_ps", drift * 1e12, "{:.3f}")
 
 
 def run_spur(args):
@@ -114,6 +142,20 @@ def run_settle(args):
     show("settle_ns", duration * 1e9, "{:.6g}")
 
 
+def run_state(args):
+    instant, values = snapshot(read_wrdata(args.file), args.reference, args.end)
+    show("instant_s", instant, "{:.9e}")
+    for name, value in values.items():
+        show(name, value, "{:.9g}")
+
+
+def run_filter(args):
+    r1, c1, c2 = fit_filter(*read_impedance(args.file))
+    show("r1_ohm", r1, "{:.6e}")
+    show("c1_f", c1, "{:.6e}")
+    show("c2_f", c2, "{:.6e}")
+
+
 def run_tuning(args):
     f_low, f_high, overlap, code = tuning(read_bands(args.csv))
     show("f_low_ghz", f_low * 1e-9, "{:.4f}")
@@ -142,6 +184,13 @@ def parser():
     verb.add_argument("--level", type=float)
     verb.set_defaults(run=run_settled)
 
+    verb = verbs.add_parser("edges")
+    verb.add_argument("file")
+    verb.add_argument("column")
+    verb.add_argument("--after", type=float, default=0.0)
+    verb.add_argument("--level", type=float)
+    verb.set_defaults(run=run_edges)
+
     verb = verbs.add_parser("count")
     verb.add_argument("file")
     verb.add_argument("oscillator")
@@ -166,6 +215,16 @@ def parser():
     verb.add_argument("--first-edge", type=float, required=True)
     verb.add_argument("--cycles", type=int, default=10)
     verb.set_defaults(run=run_correction)
+
+    verb = verbs.add_parser("response")
+    verb.add_argument("step_file")
+    verb.add_argument("base_file")
+    verb.add_argument("ref")
+    verb.add_argument("fb")
+    verb.add_argument("--first-edge", type=float, required=True)
+    verb.add_argument("--cycles", type=int, default=10)
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_response)
 
     verb = verbs.add_parser("spur")
     verb.add_argument("file")
@@ -210,6 +269,16 @@ def parser():
     verb.add_argument("--fraction", type=float)
     verb.add_argument("--end", type=float)
     verb.set_defaults(run=run_settle)
+
+    verb = verbs.add_parser("state")
+    verb.add_argument("file")
+    verb.add_argument("reference")
+    verb.add_argument("--end", type=float)
+    verb.set_defaults(run=run_state)
+
+    verb = verbs.add_parser("filter")
+    verb.add_argument("file")
+    verb.set_defaults(run=run_filter)
 
     verb = verbs.add_parser("tuning")
     verb.add_argument("csv")

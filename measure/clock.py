@@ -116,3 +116,27 @@ def correction(step_wave, base_wave, ref, fb, first_edge, cycles=10):
         raise MeasureError("the two runs show no phase step at the first edge")
     residual = difference[cycles]
     return step, residual, 100.0 * (1.0 - residual / step)
+
+
+def step_response(step_wave, base_wave, ref, fb, first_edge, cycles=10):
+    """Phase error of the step run minus the base run at each reference edge, and the
+    base run's own drift.
+
+    The error is taken as reference minus feedback, so a reference delayed by a step
+    shows as a positive error at the first edge, and the base run's drift is its
+    error at the last edge minus its error at the first.
+    """
+    step_errors = -phase_error(step_wave.time, step_wave.column(ref), step_wave.column(fb),
+                               after=first_edge)
+    base_errors = -phase_error(base_wave.time, base_wave.column(ref), base_wave.column(fb),
+                               after=first_edge)
+    needed = cycles + 1
+    if len(step_errors) < needed or len(base_errors) < needed:
+        raise MeasureError(
+            f"need {needed} reference edges after {first_edge:g} s in both runs, "
+            f"have {len(step_errors)} and {len(base_errors)}")
+    difference = step_errors[:needed] - base_errors[:needed]
+    if abs(difference[0]) < 1e-12:
+        raise MeasureError("the two runs show no phase step at the first edge")
+    drift = base_errors[cycles] - base_errors[0]
+    return difference, drift

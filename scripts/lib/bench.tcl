@@ -27,10 +27,13 @@ proc bench::corner {key} {
 
 # ngspice start-up file
 # Written beside each deck, because a command bench gets no .spiceinit of its own.
+# It is written under another name and renamed, so a deck started just before
+# never reads it half written and loses its device models.
 proc bench::spiceinit {dir} {
     variable kit
     variable root
-    set fh [open [file join $dir .spiceinit] w]
+    set buffer [file join $dir .spiceinit.[pid]]
+    set fh [open $buffer w]
     puts $fh "set num_threads=1"
     puts $fh "set ng_nomodcheck"
     puts $fh "set norefvalue"
@@ -40,6 +43,7 @@ proc bench::spiceinit {dir} {
     }
     puts $fh "setcs sourcepath = ( \$sourcepath '$root' )"
     close $fh
+    file rename -force $buffer [file join $dir .spiceinit]
 }
 
 # deck preamble: corner models, cells, kit standard cells, upper levels

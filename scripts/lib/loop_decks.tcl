@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# loop_decks.tcl  decks of the closed-loop bench
+# loop_decks.tcl  decks and seeding of the loop and model benches
 # ----------------------------------------------------------------------------
 
 namespace eval loop {
@@ -7,6 +7,7 @@ namespace eval loop {
     variable ratio    32
     variable step     4e-12
     variable cpu_used [dict create]
+    variable subckts  [dict create]
 }
 
 # ---------------------------------------------------------------- running
@@ -22,7 +23,6 @@ proc loop::child_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
-# write one deck
 proc loop::write {name lines} {
     set deck [file join [bench::dir] $name.cir]
     set fh [open $deck w]
@@ -31,33 +31,52 @@ proc loop::write {name lines} {
     return $deck
 }
 
-# write, run and time one deck
-proc loop::simulate {name lines} {
+# analysis time that ngspice reports for one deck
+proc loop::deck_cpu {name log} {
     variable cpu_used
-    set start [child_cpu]
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "deck $name reports no analysis time"
+    }
+    dict set cpu_used $name $seconds
+}
+
+proc loop::simulate {name lines} {
     set log [bench::ngspice [write $name $lines]]
-    dict set cpu_used $name [expr {[child_cpu] - $start}]
+    deck_cpu $name $log
     return $log
 }
 
 # decks run side by side
-# Their CPU time is counted together, under the first deck's name.
 proc loop::launch {name lines} {
-    return [bench::ngspice_start [write $name $lines]]
+    return [list $name [bench::ngspice_start [write $name $lines]]]
 }
 
-proc loop::collect {names runs} {
-    variable cpu_used
-    set start [child_cpu]
+proc loop::collect {runs} {
     set logs {}
     foreach run $runs {
-        lappend logs [bench::ngspice_finish $run]
+        lassign $run name handle
+        set log [bench::ngspice_finish $handle]
+        deck_cpu $name $log
+        lappend logs $log
     }
-    dict set cpu_used [join $names +] [expr {[child_cpu] - $start}]
     return $logs
 }
 
-# deck head: corner, cells, kit cells, upper levels
+# at most three decks at once, in the order given
+proc loop::batch {decks} {
+    set logs {}
+    for {set first 0} {$first < [llength $decks]} {incr first 6} {
+        set runs {}
+        foreach {name lines} [lrange $decks $first [expr {$first + 5}]] {
+            lappend runs [launch $name $lines]
+        }
+        lappend logs {*}[collect $runs]
+    }
+    return $logs
+}
+
+# deck head: corner, cells, kit cells, upper levels, and the one option set
+# of every deck
 proc loop::head {title levels {extra {}}} {
     set buffer [file join [bench::dir] head.tmp]
     set fh [open $buffer w]
@@ -74,6 +93,24 @@ proc loop::head {title levels {extra {}}} {
     return $lines
 }
 
+# transient with the settled read and the state written out
+# Only the saved nets are kept, and only from start on, so wrdata of all
+# vectors writes just those.
+proc loop::transient {name stop start saved {measures {}}} {
+    set lines [list ".control" "set wr_singlescale" "set wr_vecnames"]
+    for {set first 0} {$first < [llength $saved]} {incr first 16} {
+        lappend lines "save [join [lrange $saved $first [expr {$first + 15}]]]"
+    }
+    lappend lines \
+        "tran 4p [format %.6e $stop] [format %.6e $start] 4p" \
+        {*}$measures \
+        "wrdata $name.txt all" \
+        "rusage time" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
 # ---------------------------------------------------------------- stimulus
 
 # supplies: vsup feeds the circuit, vdrv the bench's logic drivers
@@ -83,7 +120,6 @@ proc loop::supplies {vdd} {
         "vdrv   drv   0   $vdd"]
 }
 
-# a logic level from a kit inverter
 proc loop::level {net value} {
     set input [expr {$value ? "0" : "drv"}]
     return "xd_$net  $net  $input  drv  0  sg13g2_inv_1"
@@ -98,7 +134,6 @@ proc loop::bus {name width} {
     return $nets
 }
 
-# a bus value from kit inverters
 proc loop::levels {name width value} {
     set lines {}
     for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
@@ -113,6 +148,20 @@ proc loop::release {net time vdd} {
     return [list \
         "v_${net}_in  ${net}_in  0  pwl(0 0 [format %.9e $time] 0 [format %.9e $edge] $vdd)" \
         "xd_$net  $net  ${net}_in  drv  0  sg13g2_inv_1"]
+}
+
+# a bus that moves from one value to another at one time
+proc loop::levels_at {name width before after time vdd} {
+    set lines {}
+    set edge [expr {$time + 100e-12}]
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        set old [expr {($before >> $bit) & 1 ? 0 : $vdd}]
+        set new [expr {($after >> $bit) & 1 ? 0 : $vdd}]
+        lappend lines \
+            "v_$name${bit}_in  $name${bit}_in  0  pwl(0 $old [format %.9e $time] $old [format %.9e $edge] $new)" \
+            "xd_$name$bit  $name$bit  $name${bit}_in  drv  0  sg13g2_inv_1"
+    }
+    return $lines
 }
 
 # reference through 50 ohm with 100 ps edges, crossings at the given times
@@ -136,6 +185,16 @@ proc loop::reference_edges {net crossings vdd} {
     return [list \
         "vref  ${net}_source  0  pwl($points)" \
         "rref  ${net}_source  $net  50"]
+}
+
+# crossings of a periodic reference from first up to stop
+proc loop::clock_crossings {first stop} {
+    variable fref
+    set times {}
+    for {set k 0} {$first + $k / $fref < $stop} {incr k} {
+        lappend times [expr {$first + $k / $fref}]
+    }
+    return $times
 }
 
 # periodic reference through 50 ohm, first crossing at start
@@ -185,4 +244,150 @@ proc loop::gate_supply {vdd} {
             "xboost  vdd  0  lclk  en  vboost  boost" \
             "cwlc  lclk  0  4f" \
             "cwvb  vboost  0  3f"]]
+}
+
+# ---------------------------------------------------------------- nets of the project's circuits
+
+# subcircuit definitions of circuits/: name -> {ports instances}
+proc loop::read_subckts {} {
+    variable subckts
+    if {[dict size $subckts]} {
+        return $subckts
+    }
+    foreach file [glob [file join $bench::root circuits *.sp]] {
+        set fh [open $file]
+        set text [read $fh]
+        close $fh
+        set text [regsub -all {\n\+} $text " "]
+        set name ""
+        foreach line [split $text \n] {
+            set line [string trim [lindex [split $line \$] 0]]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            set tokens [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $tokens 0]]
+            if {$first eq ".subckt"} {
+                set name [lindex $tokens 1]
+                set ports {}
+                foreach token [lrange $tokens 2 end] {
+                    if {[string first = $token] >= 0} break
+                    lappend ports $token
+                }
+                dict set subckts $name [list $ports {}]
+            } elseif {$first eq ".ends"} {
+                set name ""
+            } elseif {$name ne "" && [string index $first 0] in {x c r l}} {
+                set nodes {}
+                foreach token [lrange $tokens 1 end] {
+                    if {[string first = $token] >= 0} break
+                    lappend nodes $token
+                }
+                lassign [dict get $subckts $name] ports instances
+                lappend instances [list [lindex $tokens 0] $nodes]
+                dict set subckts $name [list $ports $instances]
+            }
+        }
+    }
+    return $subckts
+}
+
+# every net of one instance of a project subcircuit, named as ngspice names
+# them, the instance's own port nets excluded
+proc loop::internal_nets {subckt path} {
+    set definitions [read_subckts]
+    if {![dict exists $definitions $subckt]} {
+        error "subcircuit $subckt is not among the project's circuits"
+    }
+    lassign [dict get $definitions $subckt] ports instances
+    set nets {}
+    foreach instance $instances {
+        lassign $instance element nodes
+        set model ""
+        if {[string match -nocase x* $element]} {
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+        } else {
+            set nodes [lrange $nodes 0 1]
+        }
+        foreach node $nodes {
+            if {$node ni $ports && $node ni {0 vss gnd}} {
+                lappend nets $path.$node
+            }
+        }
+        if {$model ne "" && [dict exists $definitions $model]} {
+            lappend nets {*}[internal_nets $model $path.$element]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# ---------------------------------------------------------------- seeding
+
+# node voltages at the last rising tank crossing of a written deck
+proc loop::state {file reference {end ""}} {
+    set options {}
+    if {$end ne ""} {
+        lappend options --end $end
+    }
+    return [bench::parse [bench::python state $file $reference {*}$options]]
+}
+
+# .ic lines that start a deck from a state
+# rename maps a node of the state to the new deck ("" leaves it free) and
+# values sets nodes of the new deck outright. The coil's own nodes are left
+# free: the operating point then shorts each coil half, and each tank node is
+# placed at vdd plus the snapshot's drop across the coil's series resistor, so
+# the coil starts with the snapshot's current and the tank near its settled
+# swing.
+proc loop::seed {state rename coils vdd {values {}}} {
+    set seeded [dict create]
+    foreach coil $coils {
+        lassign $coil prefix positive negative
+        foreach node [list $positive $negative $prefix.xcoil.pa $prefix.xcoil.na] {
+            if {![dict exists $state $node]} {
+                error "the state holds no $node"
+            }
+        }
+        dict set state $positive [expr {$vdd + [dict get $state $positive] - [dict get $state $prefix.xcoil.pa]}]
+        dict set state $negative [expr {$vdd - [dict get $state $prefix.xcoil.na] + [dict get $state $negative]}]
+    }
+    dict for {node value} $state {
+        if {$node eq "instant_s" || [string match *.xcoil.* $node]} continue
+        set target [{*}$rename $node]
+        if {$target ne ""} {
+            dict set seeded $target $value
+        }
+    }
+    dict for {node value} $values {
+        dict set seeded $node $value
+    }
+    set lines {}
+    set line ".ic"
+    dict for {node value} $seeded {
+        append line " v($node)=[format %.6g $value]"
+        if {[string length $line] > 200} {
+            lappend lines $line
+            set line ".ic"
+        }
+    }
+    if {$line ne ".ic"} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# node values of a TSPC divide-by-two with its clock at rest
+# With the clock low the first stage holds the inverse of the state and the
+# second is precharged; with the clock high the first stage is discharged and
+# the second holds the inverse of the state.
+proc loop::tspc_state {path clock state vdd} {
+    set high [expr {$state ? $vdd : 0}]
+    set low  [expr {$state ? 0 : $vdd}]
+    if {$clock} {
+        set s1 0
+        set s2 $low
+    } else {
+        set s1 $low
+        set s2 $vdd
+    }
+    return [dict create $path.s1 $s1 $path.s2 $s2 $path.state $high]
 }

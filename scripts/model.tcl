@@ -1,0 +1,526 @@
+# ----------------------------------------------------------------------------
+# model.tcl  loop inputs, phase-domain model and transistor loop
+# ----------------------------------------------------------------------------
+source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib loop_decks.tcl]
+
+set mode [lindex $argv 0]
+if {$mode ni {"" loop} || [llength $argv] > 1} {
+    puts stderr "usage: tclsh scripts/model.tcl \[loop\]"
+    exit 2
+}
+
+set root    $bench::root
+set dir     [bench::dir]
+set vdd     [bench::corner vdd]
+set corner  [bench::corner corner]
+set temp    [bench::corner temp]
+set fref    $loop::fref
+set ratio   $loop::ratio
+set period  [expr {1.0 / $fref}]
+set carrier [expr {$ratio * $fref}]
+set half    [expr {0.5 * $vdd}]
+set cpu_start [loop::child_cpu]
+
+# ---------------------------------------------------------------- settings
+
+# codes and preset
+set bcc_code     6
+set bct_code     3
+set dac_code     48
+set probe_codes  {12 32 52}
+set band_least   8
+set band_most    63
+
+# pump window and tuning curve
+set window_low   0.3
+set window_high  [expr {$vdd - 0.3}]
+set curve_points 6
+
+# oscillator reads
+set kick         0.01
+set read_span    4.2e-9
+set cold_stop    15e-9
+set band_stop    8e-9
+set curve_stop   6e-9
+
+# whole IP: start vtune by secant
+set secant_stop      9.2e-9
+set secant_store     0.2e-9
+set secant_goal      0.2e6
+set secant_limit     1e6
+set secant_decks     5
+set close_after      4.5e-9
+
+# transistor runs
+set phase_step   100e-12
+set cycles       10
+
+# settling run
+set settle_stop  3e-6
+set settle_step  50e-12
+set settle_error 200e-12
+
+
+proc run_name {key} {
+    return [dict get {
+        inputs      "oscillator group, pump and filter at the corner, settled reads"
+        model       "phase-domain model fed by this bench's loop inputs"
+        settle      "settling run: transistor pfd, cp, lf; fitted oscillator and dividers"
+        transistor  "transistor run: whole IP on transistors, started in lock"
+    } $key]
+}
+
+proc value {log name} {
+    return [bench::measure $log $name]
+}
+
+# ---------------------------------------------------------------- logic constants
+
+# pump code that the logic's reset table gives a band, entry bCD[5:3]
+proc pump_code {band} {
+    global root
+    set file [file join $root rtl hullclock_ctrl.sv]
+    if {![file exists $file]} {
+        error "$file is missing: the pump code of each band is PUMP_TABLE_RESET of the control logic"
+    }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    if {![regexp {localparam\s+logic\s*\[31:0\]\s*PUMP_TABLE_RESET\s*=\s*32'h([0-9A-Fa-f_]+)\s*;} $text -> digits]} {
+        error "$file declares no PUMP_TABLE_RESET as localparam logic \[31:0\] = 32'h..."
+    }
+    set digits [string map {_ ""} $digits]
+    if {[string length $digits] != 8} {
+        error "PUMP_TABLE_RESET in $file has [string length $digits] hex digits, not 8"
+    }
+    set table [expr {"0x$digits"}]
+    return [expr {($table >> (4 * ($band >> 3))) & 15}]
+}
+
+# ---------------------------------------------------------------- circuit ports
+
+proc ports {subckt} {
+    return [lindex [dict get [loop::read_subckts] $subckt] 0]
+}
+
+proc bus_width {subckt prefix} {
+    set width 0
+    foreach port [ports $subckt] {
+        if {[regexp "^${prefix}(\\d+)\$" $port -> bit]} {
+            set width [expr {max($width, $bit + 1)}]
+        }
+    }
+    if {$width == 0} {
+        error "$subckt has no $prefix bus"
+    }
+    return $width
+}
+
+set width_cd  [bus_width vco bcd]
+set width_cc  [bus_width vco bcc]
+set width_ct  [bus_width vco bct]
+set width_icp [bus_width hullclock icp]
+set width_dac [bus_width hullclock code]
+
+proc code_nets {prefix} {
+    global width_cd width_cc width_ct
+    return [concat [loop::bus ${prefix}bcd $width_cd] [loop::bus ${prefix}bcc $width_cc] \
+                   [loop::bus ${prefix}bct $width_ct]]
+}
+
+proc code_levels {prefix band} {
+    global width_cd width_cc width_ct bcc_code bct_code
+    return [concat [loop::levels ${prefix}bcd $width_cd $band] \
+                   [loop::levels ${prefix}bcc $width_cc $bcc_code] \
+                   [loop::levels ${prefix}bct $width_ct $bct_code]]
+}
+
+# ---------------------------------------------------------------- gate supply
+
+set lines [loop::head "loop inputs: gate supply" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines {*}[loop::gate_supply $vdd]
+lappend lines [loop::level en 1]
+lappend lines ".ic v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+lappend lines \
+    ".control" \
+    "tran 100p 0.5u 0 100p" \
+    "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u" \
+    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u" \
+    "meas tran vpump_late avg v(xboost.vpump) from=0.4u to=0.5u" \
+    "rusage time" \
+    ".endc" \
+    ".end"
+set log [loop::simulate gate_supply $lines]
+set vboost [value $log vboost_late]
+set vpump  [value $log vpump_late]
+if {abs($vboost - [value $log vboost_early]) > 0.01} {
+    error "the gate supply has not settled: [value $log vboost_early] V then $vboost V"
+}
+
+# ---------------------------------------------------------------- oscillator group
+
+# One oscillator a deck, with the loads it has in the IP. Each deck keeps its
+# last read span, so that the settled read and the state that seeds the next
+# deck come from the same run.
+set group_parts {
+    xvco_a vco  xbias_a bias  xcml_a div_cml  xfbconv_a cml2cmos  xoutconv_a cml2cmos
+    xfb1_a div_tspc  xoutdiv_a div_tspc  xcalbuf_a cal_buf  xpeak_a peak_det
+    xboost boost  xlogic div_tspc
+}
+set group_nets {tp_a tn_a cm_a ibv_a ibc_a ibl_a iba_a hp_a hn_a f2_a o2_a f1_a f1b_a o1_a o1b_a
+                sn_a pk_a vboost lclk lclkb}
+foreach {element subckt} $group_parts {
+    lappend group_nets {*}[loop::internal_nets $subckt $element]
+}
+
+proc group_deck {name band vtune stop ic} {
+    global vdd group_nets read_span
+    set lines [loop::head "loop inputs: $name" {vco}]
+    lappend lines {*}[loop::supplies $vdd]
+    lappend lines {*}[loop::gate_supply $vdd]
+    lappend lines [loop::level en 1] [loop::level cal_en 0]
+    lappend lines {*}[code_levels b_ $band]
+    lappend lines {*}[loop::tank_group a [format %.5f $vtune] [code_nets b_]]
+    lappend lines {*}$ic
+    lappend lines {*}[loop::transient $name $stop [expr {$stop - $read_span}] $group_nets]
+    return $lines
+}
+
+# settled frequency and end state of one group deck
+proc group_read {name} {
+    set file [file join [bench::dir] $name.txt]
+    set read [bench::parse [bench::python settled $file tp_a-tn_a]]
+    return [list [dict get $read frequency_hz] [loop::state $file tp_a-tn_a]]
+}
+
+# nodes of a group state that a group deck may take
+# The bench's own sources and code drivers are left out, and the banks are left
+# to the operating point when the code changes.
+proc group_rename {same_code node} {
+    if {$node in {vdd drv ref ref_source en cal_en vt_a} || [string match b_* $node] ||
+        [string match xd_* $node] || [string match *.dt $node]} {
+        return ""
+    }
+    if {!$same_code && [regexp {^xvco_a\.xc[dct]\.} $node]} {
+        return ""
+    }
+    return $node
+}
+
+proc group_seed {state vtune same_code} {
+    global vdd
+    return [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $vdd \
+                [dict create xvco_a.xvar.vt $vtune]]
+}
+
+# ---------------------------------------------------------------- band search
+
+# Probes start cold from a small kick; every later deck starts from the
+# settled state of a probe or of an earlier deck.
+set cold [list ".ic v(vboost)=$vboost v(xboost.vpump)=$vpump v(tp_a)=[expr {$vdd + $kick}] v(tn_a)=[expr {$vdd - $kick}]"]
+set decks {}
+foreach code $probe_codes {
+    lappend decks probe_$code [group_deck probe_$code $code $half $cold_stop $cold]
+}
+loop::batch $decks
+set band_freq  [dict create]
+set band_state [dict create]
+foreach code $probe_codes {
+    lassign [group_read probe_$code] frequency state
+    dict set band_freq $code $frequency
+    dict set band_state $code $state
+}
+
+# One over f squared is close to linear in the bank capacitance, so the band
+# is placed between the two probes that bracket the carrier.
+proc band_estimate {} {
+    global band_freq carrier band_least band_most
+    set pairs [lsort -real -index 0 [lmap {code frequency} $band_freq {list $code $frequency}]]
+    lassign [lindex $pairs 0] code_a f_a
+    lassign [lindex $pairs end] code_b f_b
+    foreach low [lrange $pairs 0 end-1] high [lrange $pairs 1 end] {
+        if {([lindex $low 1] - $carrier) * ([lindex $high 1] - $carrier) <= 0} {
+            lassign $low code_a f_a
+            lassign $high code_b f_b
+        }
+    }
+    set x [expr {(1.0 / $carrier ** 2 - 1.0 / $f_a ** 2) / (1.0 / $f_b ** 2 - 1.0 / $f_a ** 2)}]
+    return [expr {max($band_least, min($band_most, round($code_a + ($code_b - $code_a) * $x)))}]
+}
+
+# nearest measured code for seeding
+proc nearest_code {codes code} {
+    set best [lindex $codes 0]
+    foreach other $codes {
+        if {abs($other - $code) < abs($best - $code)} {
+            set best $other
+        }
+    }
+    return $best
+}
+
+# The codes next to the best one are read as well, which gives the step of one
+# code there and shows whether a neighbour lies nearer the carrier.
+set band [band_estimate]
+for {set round 0} {$round < 4} {incr round} {
+    set wanted {}
+    foreach code [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+        if {$code >= $band_least && $code <= $band_most && ![dict exists $band_freq $code]} {
+            lappend wanted $code
+        }
+    }
+    if {![llength $wanted]} {
+        break
+    }
+    set decks {}
+    foreach code $wanted {
+        set source [nearest_code [dict keys $band_state] $code]
+        lappend decks band_$code [group_deck band_$code $code $half $band_stop \
+                                      [group_seed [dict get $band_state $source] $half 0]]
+    }
+    loop::batch $decks
+    foreach code $wanted {
+        lassign [group_read band_$code] frequency state
+        dict set band_freq $code $frequency
+        dict set band_state $code $state
+    }
+    set best $band
+    foreach code [list [expr {$band - 1}] [expr {$band + 1}]] {
+        if {[dict exists $band_freq $code] &&
+            abs([dict get $band_freq $code] - $carrier) < abs([dict get $band_freq $best] - $carrier)} {
+            set best $code
+        }
+    }
+    if {$best == $band} {
+        break
+    }
+    set band $best
+}
+foreach code [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+    if {![dict exists $band_freq $code]} {
+        error "band search ended at code $band without its neighbours read"
+    }
+}
+set f_band [dict get $band_freq $band]
+set band_step [expr {abs([dict get $band_freq [expr {$band - 1}]] - [dict get $band_freq [expr {$band + 1}]]) / 2.0}]
+if {abs($f_band - $carrier) > 0.5 * $band_step} {
+    error "no band code lies within half a step of [expr {$carrier * 1e-9}] GHz: code $band reads [format %.4f [expr {$f_band * 1e-9}]] GHz"
+}
+
+# ---------------------------------------------------------------- tuning curve
+
+set decks {}
+set tunes {}
+for {set index 0} {$index < $curve_points} {incr index} {
+    set vtune [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
+    lappend tunes $vtune
+    lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
+                                    [group_seed [dict get $band_state $band] $vtune 1]]
+}
+loop::batch $decks
+set curve {}
+set curve_state {}
+for {set index 0} {$index < $curve_points} {incr index} {
+    lassign [group_read curve_$index] frequency state
+    lappend curve [lindex $tunes $index] $frequency
+    lappend curve_state $state
+}
+
+# slopes between neighbouring points
+set slopes {}
+foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+    lappend slopes [expr {($f1 - $f0) / ($v1 - $v0)}]
+}
+foreach slope $slopes {
+    if {$slope <= 0} {
+        error "the tuning curve at band $band is not monotonic: [lmap {v f} $curve {format %.4f/%.5e $v $f}]"
+    }
+}
+set kvco_least    [tcl::mathfunc::min {*}$slopes]
+set kvco_greatest [tcl::mathfunc::max {*}$slopes]
+
+# lock point: straight between points, slope from the parabola through the
+# three points around it
+proc curve_solve {curve frequency} {
+    set index 0
+    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+        if {($f0 - $frequency) * ($f1 - $frequency) <= 0} {
+            return [list $index [expr {$v0 + ($v1 - $v0) * ($frequency - $f0) / ($f1 - $f0)}]]
+        }
+        incr index
+    }
+    return ""
+}
+
+proc curve_slope {curve segment vtune} {
+    set count [expr {[llength $curve] / 2}]
+    set first [expr {max(0, min($count - 3, $segment))}]
+    lassign [lrange $curve [expr {2 * $first}] [expr {2 * $first + 5}]] x0 y0 x1 y1 x2 y2
+    # derivative of the Lagrange parabola
+    return [expr {$y0 * (2 * $vtune - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)) +
+                  $y1 * (2 * $vtune - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)) +
+                  $y2 * (2 * $vtune - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+set solved [curve_solve $curve $carrier]
+if {$solved eq ""} {
+    error "band $band does not reach [expr {$carrier * 1e-9}] GHz inside the pump window: [lmap {v f} $curve {format %.3f/%.5e $v $f}]"
+}
+lassign $solved segment vtune_curve
+set kvco_lock [curve_slope $curve $segment $vtune_curve]
+if {$kvco_lock <= 0} {
+    error "the tuning curve's slope at [format %.4f $vtune_curve] V is not positive"
+}
+
+# ---------------------------------------------------------------- pump and filter
+
+set icp_code [pump_code $band]
+
+# one pump pushing up and one pulling down, vtune held at the lock point of the curve
+set lines [loop::head "loop inputs: pump current" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines \
+    "xcpu  vdd  0  hi  lo  lo  hi  [loop::bus icp $width_icp]  lo  hi  vtu  cp" \
+    "xcpd  vdd  0  lo  hi  hi  lo  [loop::bus icp $width_icp]  lo  hi  vtd  cp" \
+    "vtu   vtu  0  [format %.5f $vtune_curve]" \
+    "vtd   vtd  0  [format %.5f $vtune_curve]" \
+    "xd_hi  hi  0    drv  0  sg13g2_inv_1" \
+    "xd_lo  lo  drv  drv  0  sg13g2_inv_1"
+lappend lines {*}[loop::levels icp $width_icp $icp_code]
+lappend lines \
+    ".control" \
+    "op" \
+    "let pump_up = -vtu#branch" \
+    "let pump_down = vtd#branch" \
+    "print pump_up pump_down" \
+    "rusage time" \
+    ".endc" \
+    ".end"
+set log [loop::simulate pump_current $lines]
+set pump_up   [value $log pump_up]
+set pump_down [value $log pump_down]
+if {$pump_up <= 0 || $pump_down <= 0} {
+    error "the pump at code $icp_code gives up [format %.3e $pump_up] A and down [format %.3e $pump_down] A"
+}
+set icp_a [expr {0.5 * ($pump_up + $pump_down)}]
+
+# filter impedance, fitted with R1 + C1 and C2 across
+set lines [loop::head "loop inputs: filter impedance" {}]
+lappend lines \
+    "xlf  vtune  0  lf" \
+    "iac  0  vtune  dc 0 ac 1" \
+    ".control" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "ac dec 20 10k 1g" \
+    "let zre = real(v(vtune))" \
+    "let zim = imag(v(vtune))" \
+    "wrdata filter.txt zre zim" \
+    "rusage time" \
+    ".endc" \
+    ".end"
+loop::simulate filter $lines
+set filter [bench::parse [bench::python filter [file join $dir filter.txt]]]
+set r1 [dict get $filter r1_ohm]
+set c1 [dict get $filter c1_f]
+set c2 [dict get $filter c2_f]
+
+# ---------------------------------------------------------------- loop inputs
+
+proc json_list {values} {
+    return "\[[join $values {, }]\]"
+}
+
+set runs [dict create \
+    band_code    "settled oscillator group at vtune [format %.3f $half] V, codes [join [lsort -integer [dict keys $band_freq]] {, }]" \
+    band_step_hz "settled oscillator group, codes [expr {$band - 1}] and [expr {$band + 1}] at vtune [format %.3f $half] V" \
+    icp_a        "operating point of two pumps at code $icp_code, vtune held at [format %.4f $vtune_curve] V" \
+    r1_ohm       "AC run of lf, 10 kHz to 1 GHz, least-squares fit" \
+    curve        "settled oscillator group at band $band, $curve_points points over the window" \
+    vtune_lock_v "tuning curve of the oscillator group, 5.0 GHz crossing" \
+    kvco_lock_hz_per_v "parabola through the three curve points around the lock point" \
+    kvco_least_hz_per_v "slopes between neighbouring curve points"]
+
+proc write_inputs {vtune_lock vtune_run} {
+    global dir corner vdd temp fref ratio band band_step bcc_code bct_code icp_code icp_a
+    global r1 c1 c2 window_low window_high kvco_lock kvco_least kvco_greatest curve runs
+    set pairs [lmap {v f} $curve {json_list [list [format %.5f $v] [format %.6e $f]]}]
+    set run_items [lmap {key text} $runs {format {"%s": "%s"} $key $text}]
+    set fields [list \
+        "\"corner\": \"$corner\"" \
+        "\"vdd_v\": $vdd" \
+        "\"temp_c\": $temp" \
+        "\"fref_hz\": [format %.6e $fref]" \
+        "\"ratio\": $ratio" \
+        "\"band_code\": $band" \
+        "\"band_step_hz\": [format %.6e $band_step]" \
+        "\"bcc_code\": $bcc_code" \
+        "\"bct_code\": $bct_code" \
+        "\"icp_code\": $icp_code" \
+        "\"icp_a\": [format %.6e $icp_a]" \
+        "\"r1_ohm\": [format %.6e $r1]" \
+        "\"c1_f\": [format %.6e $c1]" \
+        "\"c2_f\": [format %.6e $c2]" \
+        "\"vtune_lock_v\": [format %.5f $vtune_lock]" \
+        "\"window_v\": [json_list [list $window_low [format %.4f $window_high]]]" \
+        "\"kvco_lock_hz_per_v\": [format %.6e $kvco_lock]" \
+        "\"kvco_least_hz_per_v\": [format %.6e $kvco_least]" \
+        "\"kvco_greatest_hz_per_v\": [format %.6e $kvco_greatest]" \
+        "\"curve\": [json_list $pairs]" \
+        "\"runs\": {[join $run_items {, }]}"]
+    set fh [open [file join $dir loop_inputs.json] w]
+    puts $fh "{\n  [join $fields ",\n  "]\n}"
+    close $fh
+    return [file join $dir loop_inputs.json]
+}
+
+set inputs [write_inputs $vtune_curve $vtune_curve]
+
+bench::figure band_code             $band                              %d    [run_name inputs]
+bench::figure band_frequency_ghz    [expr {$f_band * 1e-9}]            %.4f  [run_name inputs]
+bench::figure band_step_mhz         [expr {$band_step * 1e-6}]         %.2f  [run_name inputs]
+bench::figure vtune_lock_v          $vtune_curve                       %.4f  [run_name inputs]
+bench::figure kvco_lock_mhz_per_v   [expr {$kvco_lock * 1e-6}]         %.1f  [run_name inputs]
+bench::figure kvco_least_mhz_per_v  [expr {$kvco_least * 1e-6}]        %.1f  [run_name inputs]
+bench::figure kvco_greatest_mhz_per_v [expr {$kvco_greatest * 1e-6}]   %.1f  [run_name inputs]
+bench::figure icp_code              $icp_code                          %d    [run_name inputs]
+bench::figure icp_ua                [expr {$icp_a * 1e6}]              %.1f  [run_name inputs]
+bench::figure pump_mismatch_pct     [expr {100.0 * ($pump_up - $pump_down) / $icp_a}] %.2f [run_name inputs]
+bench::figure r1_kohm               [expr {$r1 * 1e-3}]                %.3f  [run_name inputs]
+bench::figure c1_pf                 [expr {$c1 * 1e12}]                %.3f  [run_name inputs]
+bench::figure c2_pf                 [expr {$c2 * 1e12}]                %.4f  [run_name inputs]
+
+# ---------------------------------------------------------------- model
+
+set model_library [file join $root scripts lib model_decks.tcl]
+if {![file exists $model_library]} {
+    error "$model_library is missing: the model's decks and figures come with the phase-domain model"
+}
+source $model_library
+
+proc model_figures {jsons} {
+    foreach line [split [model::python figures {*}$jsons] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name number] ||
+            ![string is double -strict $number]} {
+            error "the model printed a line that is not a figure: $line"
+        }
+        bench::figure $name $number %s [run_name model]
+    }
+}
+
+set model_run [model::start $inputs]
+
+if {$mode eq ""} {
+    set model_jsons [model::finish $model_run]
+    model_figures [concat [list $inputs] $model_jsons]
+    dict for {name seconds} $loop::cpu_used {
+        bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
+    }
+    bench::figure cpu_s [expr {[loop::child_cpu] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
+    exit 0
+}
+
+source [file join $root scripts loop.tcl]
