@@ -143,7 +143,7 @@ def run_settle(args):
 
 
 def run_state(args):
-    instant, values = snapshot(read_wrdata(args.file), args.reference, args.end)
+    instant, values = snapshot(read_wrdata(args.file), args.reference, args.end, args.at)
     show("instant_s", instant, "{:.9e}")
     for name, value in values.items():
         show(name, value, "{:.9g}")
@@ -272,8 +272,9 @@ def parser():
 
     verb = verbs.add_parser("state")
     verb.add_argument("file")
-    verb.add_argument("reference")
+    verb.add_argument("reference", nargs="?")
     verb.add_argument("--end", type=float)
+    verb.add_argument("--at", type=float)
     verb.set_defaults(run=run_state)
 
     verb = verbs.add_parser("filter")

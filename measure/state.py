@@ -19,21 +19,28 @@ def plain_nodes(names):
     return nodes
 
 
-def snapshot(wave, reference, end=None):
-    """Time of the last rising zero crossing of reference at or before end, and every
-    plain node interpolated there.
+def snapshot(wave, reference=None, end=None, at=None):
+    """Every plain node at one instant: the last rising zero crossing of reference at
+    or before end, or the given time.
 
     Taking the state at one phase of the carrier keeps the tank, dividers and
     AC-coupled nodes of one deck consistent with each other.
     """
     time = wave.time
-    if end is None:
-        end = float(time[-1])
-    edges = crossings(time, wave.column(reference), 0.0, "rise")
-    edges = edges[edges <= end]
-    if len(edges) == 0:
-        raise MeasureError(f"{reference} has no rising zero crossing before {end:g} s")
-    instant = float(edges[-1])
+    if at is not None:
+        if reference is not None or not time[0] <= at <= time[-1]:
+            raise MeasureError(f"give a reference or a time inside the run, not both ({at:g} s)")
+        instant = float(at)
+    else:
+        if reference is None:
+            raise MeasureError("give a reference column or a time")
+        if end is None:
+            end = float(time[-1])
+        edges = crossings(time, wave.column(reference), 0.0, "rise")
+        edges = edges[edges <= end]
+        if len(edges) == 0:
+            raise MeasureError(f"{reference} has no rising zero crossing before {end:g} s")
+        instant = float(edges[-1])
     values = {}
     for node, name in plain_nodes(wave.columns).items():
         values[node] = float(np.interp(instant, time, wave.columns[name]))

@@ -98,12 +98,16 @@ proc ip_seed_from_group {state vtune} {
         dict set values xip.$inverse 0
         set clock 1
     }
-    return [loop::seed $state ip_from_group {{xvco_a tp_a tn_a}} $vdd $values]
+    global group_couplings
+    return [loop::seed $state ip_from_group {{xvco_a tp_a tn_a}} $group_couplings $vdd $values]
 }
 
+set ip_couplings [loop::couplings [list [ip_instance]]]
+
 proc ip_seed {state vtune} {
-    global vdd
-    return [loop::seed $state ip_same {{xip.xvco xip.tankp xip.tankn}} $vdd [tune_values $vtune]]
+    global vdd ip_couplings
+    return [loop::seed $state ip_same {{xip.xvco xip.tankp xip.tankn}} $ip_couplings $vdd \
+                [tune_values $vtune]]
 }
 
 # ---------------------------------------------------------------- start vtune
@@ -130,47 +134,58 @@ set divider_measures [list \
     "let divider_delay = edge_fb - edge_tank" \
     "print divider_delay"]
 
-set reference_first 1e-9
-set reference_open  [loop::reference_clock ref $reference_first $vdd]
-set pump_open       [loop::levels icp $width_icp 0]
-
-set vtune_run  $vtune_curve
+# Each deck after the first has its reference edges on the feedback edges
+# that the deck before it predicts, so the last deck runs as in lock with the
+# pump off, and the transistor runs repeat it up to the loop closing.
+set pump_open  [loop::levels icp $width_icp 0]
 set nearest 0
 for {set index 1} {$index < $curve_points} {incr index} {
     if {abs([lindex $tunes $index] - $vtune_curve) < abs([lindex $tunes $nearest] - $vtune_curve)} {
         set nearest $index
     }
 }
-set seed_lines [ip_seed_from_group [lindex $curve_state $nearest] $vtune_run]
+set seed_state [dict get $curve_state $nearest]
+set vtune_run  $vtune_curve
+set first      [dict get $seed_state reference_next]
+set seed_lines [ip_seed_from_group $seed_state $vtune_run]
 set history {}
 for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set name start_$deck
-    set log [loop::simulate $name [ip_deck $name $pump_open $reference_open $secant_stop $secant_store \
-                                       $seed_lines $ip_nets $divider_measures]]
+    set log [loop::simulate $name [ip_deck $name $pump_open [loop::reference_clock ref $first $vdd] \
+                                       $secant_stop $secant_store $seed_lines $ip_nets $divider_measures]]
     set file [file join $dir $name.txt]
     set f_run [dict get [bench::parse [bench::python settled $file $tank]] frequency_hz]
+    set edges [bench::parse [bench::python edges $file xip.fb --after $secant_store]]
     lappend history $vtune_run $f_run
-    set final [list $name $seed_lines $vtune_run $f_run $log]
-    if {abs($f_run - $carrier) <= $secant_goal} {
+    set final [list $name $seed_lines $vtune_run $first $f_run $log $edges]
+    set error [expr {$f_run - $carrier}]
+    if {$deck > 1 && abs($error) <= $secant_goal} {
         break
     }
-    if {[llength $history] >= 4} {
-        lassign [lrange $history end-3 end] v_a f_a v_b f_b
-        set slope [expr {($f_b - $f_a) / ($v_b - $v_a)}]
-        if {$slope <= 0.2 * $kvco_least} {
-            set slope $kvco_lock
-        }
-    } else {
+    set vtune_next $vtune_run
+    if {abs($error) > $secant_goal} {
         set slope $kvco_lock
+        if {[llength $history] >= 4} {
+            lassign [lrange $history end-3 end] v_a f_a v_b f_b
+            if {$v_b != $v_a && ($f_b - $f_a) / ($v_b - $v_a) > 0.2 * $kvco_least} {
+                set slope [expr {($f_b - $f_a) / ($v_b - $v_a)}]
+            }
+        }
+        set vtune_next [expr {$vtune_run - $error / $slope}]
     }
-    set vtune_next [expr {$vtune_run + ($carrier - $f_run) / $slope}]
     if {$vtune_next < $window_low || $vtune_next > $window_high} {
         error "the whole IP reads [format %.5f [expr {$f_run * 1e-9}]] GHz at [format %.4f $vtune_run] V and would need [format %.4f $vtune_next] V, outside the pump window"
     }
-    set seed_lines [ip_seed [loop::state $file $tank] $vtune_next]
+
+    # next deck: state taken half a nanosecond ahead of the next feedback edge
+    set last_edge [dict get $edges edge_[expr {[dict get $edges edges] - 1}]]
+    set next_edge [expr {$last_edge + $ratio / $f_run}]
+    set state [loop::state $file $tank [expr {min($secant_stop, $next_edge - 0.5e-9)}]]
+    set first [expr {$next_edge - [dict get $state instant_s]}]
+    set seed_lines [ip_seed $state $vtune_next]
     set vtune_run $vtune_next
 }
-lassign $final start_name start_seed vtune_start f_start_ip start_log
+lassign $final start_name start_seed vtune_start start_first f_start_ip start_log start_edges
 if {abs($f_start_ip - $carrier) > $secant_limit} {
     error "after [expr {[llength $history] / 2}] decks the whole IP still reads [format %.5f [expr {$f_start_ip * 1e-9}]] GHz"
 }
@@ -178,16 +193,24 @@ set divider_delay [value $start_log divider_delay]
 
 # ---------------------------------------------------------------- transistor runs
 
-# Both runs repeat the last start deck until the loop closes, so their
-# feedback edges up to then are that deck's. The reference's first edge meets
-# the first feedback edge, which leaves the detector in its rest state
-# whatever its operating point held, and the pump is switched on after it.
-set start_file [file join $dir $start_name.txt]
-set edges [bench::parse [bench::python edges $start_file xip.fb --after $secant_store]]
-set edge_first [dict get $edges edge_0]
-set fb_period  [expr {$ratio / $f_start_ip}]
-set close      [expr {$edge_first + 0.8e-9}]
-set edge_lock  [expr {$edge_first + $fb_period}]
+# The reference of both runs is that of the last start deck, whose first edge
+# meets a feedback edge and leaves the detector at rest whatever its operating
+# point held. The pump is switched on after that edge, and the runs part at
+# the next reference edge, cycle 0, which the step run moves by the step.
+set edge_first -1
+for {set index 0} {$index < [dict get $start_edges edges]} {incr index} {
+    set edge [dict get $start_edges edge_$index]
+    if {abs($edge - $start_first) < 0.25 * $period} {
+        set edge_first $edge
+        break
+    }
+}
+if {$edge_first < 0} {
+    error "no feedback edge of $start_name lies near its first reference edge at [format %.4e $start_first] s"
+}
+set alignment  [expr {$edge_first - $start_first}]
+set close      [expr {max($edge_first, $start_first) + 0.8e-9}]
+set edge_lock  [expr {$start_first + $period}]
 set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
 set window     [expr {$edge_lock - 0.5e-9}]
 set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
@@ -195,12 +218,12 @@ set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
 
 set decks {}
 foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
-    set crossings [list $edge_first]
-    for {set k 0} {$k <= $cycles + 1} {incr k} {
-        lappend crossings [expr {$edge_lock + $k * $period + $shift}]
+    set crossings [list $start_first]
+    for {set k 1} {$k <= $cycles + 2} {incr k} {
+        lappend crossings [expr {$start_first + $k * $period + $shift}]
     }
     lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \
-        $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
+        $run_stop [expr {max(0.0, $start_first - 0.5e-9)}] $start_seed $run_nets [list \
         "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
         "let tank = v(xip.tankp) - v(xip.tankn)" \
         "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"]]
@@ -355,6 +378,7 @@ bench::figure start_decks          [expr {[llength $history] / 2}]          %d  
 bench::figure vtune_start_v        $vtune_start                             %.4f $run
 bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_start_ip) * 1e-6}] %.2f $run
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
+bench::figure start_alignment_ps   [expr {$alignment * 1e12}]               %.1f $run
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
 bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f $run
 bench::figure count_ref_min        [dict get $by_reference count_min]       %d   $run

@@ -28,7 +28,7 @@ set cpu_start [loop::child_cpu]
 set bcc_code     6
 set bct_code     3
 set dac_code     48
-set probe_codes  {12 32 52}
+set probe_codes  {12 52}
 set band_least   8
 set band_most    63
 
@@ -138,26 +138,25 @@ proc code_levels {prefix band} {
 
 # ---------------------------------------------------------------- gate supply
 
+# The gate supply's state at a whole number of reference periods seeds the
+# first oscillator decks, which start 1 ns ahead of a reference edge.
+set gate_nets [concat {vboost lclk lclkb} [loop::internal_nets boost xboost] [loop::internal_nets div_tspc xlogic]]
+set gate_at   [expr {1e-9 + $period * floor((0.5e-6 - 1e-9) / $period) - 1e-9}]
 set lines [loop::head "loop inputs: gate supply" {}]
 lappend lines {*}[loop::supplies $vdd]
 lappend lines {*}[loop::gate_supply $vdd]
 lappend lines [loop::level en 1]
 lappend lines ".ic v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
-lappend lines \
-    ".control" \
-    "tran 100p 0.5u 0 100p" \
+lappend lines {*}[loop::transient gate_supply 0.5e-6 0.3e-6 $gate_nets [list \
     "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u" \
-    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u" \
-    "meas tran vpump_late avg v(xboost.vpump) from=0.4u to=0.5u" \
-    "rusage time" \
-    ".endc" \
-    ".end"
+    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"]]
 set log [loop::simulate gate_supply $lines]
 set vboost [value $log vboost_late]
-set vpump  [value $log vpump_late]
 if {abs($vboost - [value $log vboost_early]) > 0.01} {
     error "the gate supply has not settled: [value $log vboost_early] V then $vboost V"
 }
+set gate_state [bench::parse [bench::python state [file join $dir gate_supply.txt] --at $gate_at]]
+dict set gate_state reference_next 1e-9
 
 # ---------------------------------------------------------------- oscillator group
 
@@ -175,11 +174,13 @@ foreach {element subckt} $group_parts {
     lappend group_nets {*}[loop::internal_nets $subckt $element]
 }
 
-proc group_deck {name band vtune stop ic} {
-    global vdd group_nets read_span
+proc group_deck {name band vtune stop seed} {
+    global vdd group_nets read_span group_first
+    lassign $seed first ic
+    dict set group_first $name $first
     set lines [loop::head "loop inputs: $name" {vco}]
     lappend lines {*}[loop::supplies $vdd]
-    lappend lines {*}[loop::gate_supply $vdd]
+    lappend lines {*}[loop::gate_supply $vdd $first]
     lappend lines [loop::level en 1] [loop::level cal_en 0]
     lappend lines {*}[code_levels b_ $band]
     lappend lines {*}[loop::tank_group a [format %.5f $vtune] [code_nets b_]]
@@ -190,9 +191,11 @@ proc group_deck {name band vtune stop ic} {
 
 # settled frequency and end state of one group deck
 proc group_read {name} {
+    global group_first
     set file [file join [bench::dir] $name.txt]
     set read [bench::parse [bench::python settled $file tp_a-tn_a]]
-    return [list [dict get $read frequency_hz] [loop::state $file tp_a-tn_a]]
+    return [list [dict get $read frequency_hz] \
+                 [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
 }
 
 # nodes of a group state that a group deck may take
@@ -209,17 +212,23 @@ proc group_rename {same_code node} {
     return $node
 }
 
+set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
+
+# reference phase and .ic lines of a deck started from a group state
 proc group_seed {state vtune same_code} {
-    global vdd
-    return [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $vdd \
-                [dict create xvco_a.xvar.vt $vtune]]
+    global vdd group_couplings
+    return [list [dict get $state reference_next] \
+                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings \
+                      $vdd [dict create xvco_a.xvar.vt $vtune]]]
 }
 
 # ---------------------------------------------------------------- band search
 
 # Probes start cold from a small kick; every later deck starts from the
 # settled state of a probe or of an earlier deck.
-set cold [list ".ic v(vboost)=$vboost v(xboost.vpump)=$vpump v(tp_a)=[expr {$vdd + $kick}] v(tn_a)=[expr {$vdd - $kick}]"]
+set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
+                         [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
+set group_first [dict create]
 set decks {}
 foreach code $probe_codes {
     lappend decks probe_$code [group_deck probe_$code $code $half $cold_stop $cold]
@@ -311,21 +320,47 @@ if {abs($f_band - $carrier) > 0.5 * $band_step} {
 
 # ---------------------------------------------------------------- tuning curve
 
-set decks {}
+# Points are read outward from the band's own read at the preset vtune, each
+# seeded from the nearest point already read, because a long step of vtune
+# leaves the steep end of the curve still moving after the deck's start.
 set tunes {}
 for {set index 0} {$index < $curve_points} {incr index} {
-    set vtune [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
-    lappend tunes $vtune
-    lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
-                                    [group_seed [dict get $band_state $band] $vtune 1]]
+    lappend tunes [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
 }
-loop::batch $decks
+set read_tunes  [list $half]
+set read_states [list [dict get $band_state $band]]
+set curve_freq  [dict create]
+set curve_state [dict create]
+set order [lsort -real -index 1 [lmap vtune $tunes {list [lsearch -exact $tunes $vtune] [expr {abs($vtune - $half)}]}]]
+while {[dict size $curve_freq] < $curve_points} {
+    set decks {}
+    set wave {}
+    foreach item $order {
+        set index [lindex $item 0]
+        if {[dict exists $curve_freq $index] || [llength $wave] == 2} continue
+        set vtune [lindex $tunes $index]
+        set source 0
+        foreach other $read_tunes {
+            if {abs($other - $vtune) < abs([lindex $read_tunes $source] - $vtune)} {
+                set source [lsearch -exact $read_tunes $other]
+            }
+        }
+        lappend wave $index
+        lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
+                                        [group_seed [lindex $read_states $source] $vtune 1]]
+    }
+    loop::batch $decks
+    foreach index $wave {
+        lassign [group_read curve_$index] frequency state
+        dict set curve_freq $index $frequency
+        dict set curve_state $index $state
+        lappend read_tunes [lindex $tunes $index]
+        lappend read_states $state
+    }
+}
 set curve {}
-set curve_state {}
 for {set index 0} {$index < $curve_points} {incr index} {
-    lassign [group_read curve_$index] frequency state
-    lappend curve [lindex $tunes $index] $frequency
-    lappend curve_state $state
+    lappend curve [lindex $tunes $index] [dict get $curve_freq $index]
 }
 
 # slopes between neighbouring points

@@ -51,6 +51,16 @@ def test_state_end_and_phase(tmp_path):
     assert instant == pytest.approx(1.75e-9, abs=0.5e-12)
 
 
+def test_state_at_a_time(tmp_path):
+    instant, values = snapshot(tank_wave(tmp_path), at=1.0e-9)
+    assert instant == 1.0e-9
+    assert values["xip.vtune"] == pytest.approx(0.6, abs=1e-6)
+    with pytest.raises(MeasureError):
+        snapshot(tank_wave(tmp_path), at=3e-9)
+    with pytest.raises(MeasureError):
+        snapshot(tank_wave(tmp_path), "xip.tankp-xip.tankn", at=1e-9)
+
+
 def test_state_fails_without_crossing(tmp_path):
     with pytest.raises(MeasureError):
         snapshot(tank_wave(tmp_path), "xip.tankp-xip.tankn", end=0.1e-9)

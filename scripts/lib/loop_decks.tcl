@@ -236,9 +236,9 @@ proc loop::tank_group {tag vtune code_nets} {
 }
 
 # gate supply and logic clock of the oscillator decks
-proc loop::gate_supply {vdd} {
+proc loop::gate_supply {vdd {first 1e-9}} {
     return [concat \
-        [reference_clock ref 1e-9 $vdd] \
+        [reference_clock ref $first $vdd] \
         [list \
             "xlogic  ref  lclk  lclkb  vdd  0  div_tspc" \
             "xboost  vdd  0  lclk  en  vboost  boost" \
@@ -320,6 +320,53 @@ proc loop::internal_nets {subckt path} {
     return [lsort -unique $nets]
 }
 
+# capacitors of the project's circuits below the instance lines of a deck,
+# as pairs of full net names
+proc loop::couplings {lines} {
+    set pairs {}
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        if {![string match -nocase x* [lindex $tokens 0]]} continue
+        set nodes {}
+        foreach token [lrange $tokens 1 end] {
+            if {[string first = $token] >= 0} break
+            lappend nodes $token
+        }
+        set model [lindex $nodes end]
+        if {[dict exists [read_subckts] $model]} {
+            set ports [lindex [dict get [read_subckts] $model] 0]
+            lappend pairs {*}[couplings_below $model [lindex $tokens 0] \
+                                  [concat {*}[lmap port $ports node [lrange $nodes 0 end-1] {list $port $node}]]]
+        }
+    }
+    return $pairs
+}
+
+proc loop::couplings_below {subckt path mapping} {
+    lassign [dict get [read_subckts] $subckt] ports instances
+    set pairs {}
+    foreach instance $instances {
+        lassign $instance element nodes
+        set model ""
+        if {[string match -nocase x* $element]} {
+            set model [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+        }
+        set full [lmap node $nodes {
+            expr {[dict exists $mapping $node] ? [dict get $mapping $node] :
+                  ($node in {0 gnd} ? "0" : "$path.$node")}
+        }]
+        if {$model eq "cap_cmim" || [string match -nocase c* $element]} {
+            lappend pairs [lrange $full 0 1]
+        } elseif {$model ne "" && [dict exists [read_subckts] $model]} {
+            set child_ports [lindex [dict get [read_subckts] $model] 0]
+            lappend pairs {*}[couplings_below $model $path.$element \
+                                  [concat {*}[lmap port $child_ports node $full {list $port $node}]]]
+        }
+    }
+    return $pairs
+}
+
 # ---------------------------------------------------------------- seeding
 
 # node voltages at the last rising tank crossing of a written deck
@@ -331,6 +378,27 @@ proc loop::state {file reference {end ""}} {
     return [bench::parse [bench::python state $file $reference {*}$options]]
 }
 
+# The state also gives the first reference crossing of a deck started from it,
+# so that the reference, the logic clock and the gate supply's pump go on in
+# the phase they had. A crossing too near the start moves the state to an
+# earlier tank crossing, because the source's first edge needs 50 ps before it.
+proc loop::state_in_phase {file reference first} {
+    variable fref
+    set period [expr {1.0 / $fref}]
+    set state [state $file $reference]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set instant [dict get $state instant_s]
+        set next [expr {$first - $instant}]
+        set next [expr {$next - $period * floor($next / $period)}]
+        if {$next >= 0.3e-9} {
+            dict set state reference_next $next
+            return $state
+        }
+        set state [state $file $reference [expr {$instant - 0.35e-9 + $next}]]
+    }
+    error "no tank crossing of $file leaves the next reference edge 0.3 ns ahead"
+}
+
 # .ic lines that start a deck from a state
 # rename maps a node of the state to the new deck ("" leaves it free) and
 # values sets nodes of the new deck outright. The coil's own nodes are left
@@ -338,8 +406,12 @@ proc loop::state {file reference {end ""}} {
 # placed at vdd plus the snapshot's drop across the coil's series resistor, so
 # the coil starts with the snapshot's current and the tank near its settled
 # swing.
-proc loop::seed {state rename coils vdd {values {}}} {
+# Every net that a capacitor ties to a tank node moves with it, so that the
+# capacitor keeps its charge and the varactor and divider gates start at
+# their settled bias.
+proc loop::seed {state rename coils couplings vdd {values {}}} {
     set seeded [dict create]
+    set moves [dict create]
     foreach coil $coils {
         lassign $coil prefix positive negative
         foreach node [list $positive $negative $prefix.xcoil.pa $prefix.xcoil.na] {
@@ -347,11 +419,25 @@ proc loop::seed {state rename coils vdd {values {}}} {
                 error "the state holds no $node"
             }
         }
-        dict set state $positive [expr {$vdd + [dict get $state $positive] - [dict get $state $prefix.xcoil.pa]}]
-        dict set state $negative [expr {$vdd - [dict get $state $prefix.xcoil.na] + [dict get $state $negative]}]
+        dict set moves $positive [expr {$vdd - [dict get $state $prefix.xcoil.pa]}]
+        dict set moves $negative [expr {$vdd - [dict get $state $prefix.xcoil.na]}]
+    }
+    set shifts [dict create]
+    foreach pair $couplings {
+        foreach {tank other} [list {*}$pair [lindex $pair 1] [lindex $pair 0]] {
+            if {[dict exists $moves $tank] && ![dict exists $moves $other] && [dict exists $state $other]} {
+                dict lappend shifts $other [dict get $moves $tank]
+            }
+        }
+    }
+    dict for {node list} $shifts {
+        dict set state $node [expr {[dict get $state $node] + [tcl::mathop::+ {*}$list] / [llength $list]}]
+    }
+    dict for {node move} $moves {
+        dict set state $node [expr {[dict get $state $node] + $move}]
     }
     dict for {node value} $state {
-        if {$node eq "instant_s" || [string match *.xcoil.* $node]} continue
+        if {$node in {instant_s reference_next} || [string match *.xcoil.* $node]} continue
         set target [{*}$rename $node]
         if {$target ne ""} {
             dict set seeded $target $value
