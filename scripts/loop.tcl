@@ -134,31 +134,35 @@ set divider_measures [list \
     "let divider_delay = edge_fb - edge_tank" \
     "print divider_delay"]
 
-# Each deck after the first has its reference edges on the feedback edges
-# that the deck before it predicts, so the last deck runs as in lock with the
-# pump off, and the transistor runs repeat it up to the loop closing.
-set pump_open  [loop::levels icp $width_icp 0]
+# The start decks run open with the reference held low and the pump at code
+# 0 (hold off, so the preset's divider does not pull vtune). The detector then
+# holds dn high from the first feedback edge, so the pump's switches rest and
+# vtune floats on the filter, as it does between the pulses in lock. With the
+# reference running and the pump at code 0, every pulse pair left about 13 mV
+# of switch charge on C2 that no pump current balanced.
+set pump_open      [loop::levels icp $width_icp 0]
+set reference_open [list "vref  ref_source  0  0" "rref  ref_source  ref  50"]
 set nearest 0
 for {set index 1} {$index < $curve_points} {incr index} {
     if {abs([lindex $tunes $index] - $vtune_curve) < abs([lindex $tunes $nearest] - $vtune_curve)} {
         set nearest $index
     }
 }
-set seed_state [dict get $curve_state $nearest]
 set vtune_run  $vtune_curve
-set first      [dict get $seed_state reference_next]
-set seed_lines [ip_seed_from_group $seed_state $vtune_run]
+set seed_lines [ip_seed_from_group [dict get $curve_state $nearest] $vtune_run]
 set history {}
 for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set name start_$deck
-    set log [loop::simulate $name [ip_deck $name $pump_open [loop::reference_clock ref $first $vdd] \
+    set log [loop::simulate $name [ip_deck $name $pump_open $reference_open \
                                        $secant_stop $secant_store $seed_lines $ip_nets $divider_measures]]
     set file [file join $dir $name.txt]
     set f_run [dict get [bench::parse [bench::python settled $file $tank]] frequency_hz]
-    set edges [bench::parse [bench::python edges $file xip.fb --after $secant_store]]
     lappend history $vtune_run $f_run
-    set final [list $name $seed_lines $vtune_run $first $f_run $log $edges]
+    set final [list $name $seed_lines $vtune_run $f_run $log]
     set error [expr {$f_run - $carrier}]
+
+    # The deck that the runs repeat must start from a start deck's own state,
+    # which holds the detector's rest state of the open loop.
     if {$deck > 1 && abs($error) <= $secant_goal} {
         break
     }
@@ -176,16 +180,10 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     if {$vtune_next < $window_low || $vtune_next > $window_high} {
         error "the whole IP reads [format %.5f [expr {$f_run * 1e-9}]] GHz at [format %.4f $vtune_run] V and would need [format %.4f $vtune_next] V, outside the pump window"
     }
-
-    # next deck: state taken half a nanosecond ahead of the next feedback edge
-    set last_edge [dict get $edges edge_[expr {[dict get $edges edges] - 1}]]
-    set next_edge [expr {$last_edge + $ratio / $f_run}]
-    set state [loop::state $file $tank [expr {min($secant_stop, $next_edge - 0.5e-9)}]]
-    set first [expr {$next_edge - [dict get $state instant_s]}]
-    set seed_lines [ip_seed $state $vtune_next]
+    set seed_lines [ip_seed [loop::state $file $tank] $vtune_next]
     set vtune_run $vtune_next
 }
-lassign $final start_name start_seed vtune_start start_first f_start_ip start_log start_edges
+lassign $final start_name start_seed vtune_start f_start_ip start_log
 if {abs($f_start_ip - $carrier) > $secant_limit} {
     error "after [expr {[llength $history] / 2}] decks the whole IP still reads [format %.5f [expr {$f_start_ip * 1e-9}]] GHz"
 }
@@ -193,24 +191,26 @@ set divider_delay [value $start_log divider_delay]
 
 # ---------------------------------------------------------------- transistor runs
 
-# The reference of both runs is that of the last start deck, whose first edge
-# meets a feedback edge and leaves the detector at rest whatever its operating
-# point held. The pump is switched on after that edge, and the runs part at
-# the next reference edge, cycle 0, which the step run moves by the step.
+# Both runs repeat the last start deck up to its first feedback edge after
+# 1 ns, where the first reference edge meets it and clears the detector's
+# held dn. The pump is switched on after that edge, and the runs part at the
+# next reference edge, cycle 0, which the step run moves by the step.
+set start_file [file join $dir $start_name.txt]
+set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
 set edge_first -1
-for {set index 0} {$index < [dict get $start_edges edges]} {incr index} {
-    set edge [dict get $start_edges edge_$index]
-    if {abs($edge - $start_first) < 0.25 * $period} {
+for {set index 0} {$index < [dict get $edges edges]} {incr index} {
+    set edge [dict get $edges edge_$index]
+    set rest [bench::parse [bench::python state $start_file --at [expr {$edge - 0.1e-9}]]]
+    if {[dict get $rest xip.dn] > $half && [dict get $rest xip.up] < $half} {
         set edge_first $edge
         break
     }
 }
 if {$edge_first < 0} {
-    error "no feedback edge of $start_name lies near its first reference edge at [format %.4e $start_first] s"
+    error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
 }
-set alignment  [expr {$edge_first - $start_first}]
-set close      [expr {max($edge_first, $start_first) + 0.8e-9}]
-set edge_lock  [expr {$start_first + $period}]
+set close      [expr {$edge_first + 0.8e-9}]
+set edge_lock  [expr {$edge_first + $period}]
 set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
 set window     [expr {$edge_lock - 0.5e-9}]
 set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
@@ -218,12 +218,12 @@ set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
 
 set decks {}
 foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
-    set crossings [list $start_first]
+    set crossings [list $edge_first]
     for {set k 1} {$k <= $cycles + 2} {incr k} {
-        lappend crossings [expr {$start_first + $k * $period + $shift}]
+        lappend crossings [expr {$edge_first + $k * $period + $shift}]
     }
     lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \
-        $run_stop [expr {max(0.0, $start_first - 0.5e-9)}] $start_seed $run_nets [list \
+        $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
         "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
         "let tank = v(xip.tankp) - v(xip.tankn)" \
         "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"]]
@@ -378,7 +378,6 @@ bench::figure start_decks          [expr {[llength $history] / 2}]          %d  
 bench::figure vtune_start_v        $vtune_start                             %.4f $run
 bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_start_ip) * 1e-6}] %.2f $run
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
-bench::figure start_alignment_ps   [expr {$alignment * 1e12}]               %.1f $run
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
 bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f $run
 bench::figure count_ref_min        [dict get $by_reference count_min]       %d   $run

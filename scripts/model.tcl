@@ -42,7 +42,7 @@ set kick         0.01
 set read_span    4.2e-9
 set cold_stop    15e-9
 set band_stop    8e-9
-set curve_stop   6e-9
+set curve_stop   8e-9
 
 # whole IP: start vtune by secant
 set secant_stop      9.2e-9
@@ -427,8 +427,8 @@ lappend lines {*}[loop::levels icp $width_icp $icp_code]
 lappend lines \
     ".control" \
     "op" \
-    "let pump_up = -vtu#branch" \
-    "let pump_down = vtd#branch" \
+    "let pump_up = vtu#branch" \
+    "let pump_down = -vtd#branch" \
     "print pump_up pump_down" \
     "rusage time" \
     ".endc" \

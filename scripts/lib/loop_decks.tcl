@@ -95,7 +95,7 @@ proc loop::head {title levels {extra {}}} {
 
 # transient with the settled read and the state written out
 # Only the saved nets are kept, and only from start on, so wrdata of all
-# vectors writes just those.
+# vectors ahead of the measures writes just those.
 proc loop::transient {name stop start saved {measures {}}} {
     set lines [list ".control" "set wr_singlescale" "set wr_vecnames"]
     for {set first 0} {$first < [llength $saved]} {incr first 16} {
@@ -103,8 +103,8 @@ proc loop::transient {name stop start saved {measures {}}} {
     }
     lappend lines \
         "tran 4p [format %.6e $stop] [format %.6e $start] 4p" \
-        {*}$measures \
         "wrdata $name.txt all" \
+        {*}$measures \
         "rusage time" \
         ".endc" \
         ".end"
