@@ -122,14 +122,14 @@ def step_response(step_wave, base_wave, ref, fb, first_edge, cycles=10):
     """Phase error of the step run minus the base run at each reference edge, and the
     base run's own drift.
 
-    The error is taken as reference minus feedback, so a reference delayed by a step
-    shows as a positive error at the first edge, and the base run's drift is its
-    error at the last edge minus its error at the first.
+    The error is feedback minus reference edge, as the phase-domain model gives it,
+    so a reference delayed by a step shows as a negative error at the first edge.
+    The base run's drift is its error at the last edge minus its error at the first.
     """
-    step_errors = -phase_error(step_wave.time, step_wave.column(ref), step_wave.column(fb),
-                               after=first_edge)
-    base_errors = -phase_error(base_wave.time, base_wave.column(ref), base_wave.column(fb),
-                               after=first_edge)
+    step_errors = phase_error(step_wave.time, step_wave.column(ref), step_wave.column(fb),
+                              after=first_edge)
+    base_errors = phase_error(base_wave.time, base_wave.column(ref), base_wave.column(fb),
+                              after=first_edge)
     needed = cycles + 1
     if len(step_errors) < needed or len(base_errors) < needed:
         raise MeasureError(

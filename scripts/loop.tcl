@@ -365,9 +365,10 @@ set opening [bench::parse [bench::python phase [file join $dir settle.txt] ref f
 # ---------------------------------------------------------------- model agreement
 
 model_figures [concat [list $inputs] $model_jsons]
-set agreement [bench::parse [model::python agreement $inputs {*}$model_jsons \
+set agreement [model_lines [model::python agreement $inputs {*}$model_jsons \
                    --measured $response_csv --step-ps [expr {$phase_step * 1e12}]]]
-if {![dict exists $agreement step_error_pct]} {
+set agreement_figure [lsearch -inline -index 0 $agreement step_error_pct]
+if {$agreement_figure eq ""} {
     error "the model's agreement printed no step_error_pct"
 }
 
@@ -390,7 +391,10 @@ bench::figure base_drift_ps        [dict get $response base_drift_ps]       %.2f
 bench::figure step_ps              [dict get $response step_ps]             %.1f $run
 bench::figure residual_ps          [dict get $response residual_ps]         %.1f $run
 bench::figure correction_pct       [dict get $response correction_pct]      %.1f $run
-bench::figure step_error_pct       [dict get $agreement step_error_pct]     %.1f "$run, against the [run_name model]"
+foreach figure $agreement {
+    lassign $figure name number text
+    bench::figure $name $number %s "$run, against the $text"
+}
 bench::figure power_mw             [expr {$power * 1e3}]                    %.2f $run
 
 set run [run_name settle]

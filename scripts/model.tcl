@@ -535,14 +535,26 @@ if {![file exists $model_library]} {
 }
 source $model_library
 
-proc model_figures {jsons} {
-    foreach line [split [model::python figures {*}$jsons] \n] {
+# figures of the model, each with the run that the model names for it
+proc model_lines {text} {
+    set figures {}
+    foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)} $line -> name number] ||
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*(?:\((.*)\))?\s*$} $line -> name number run] ||
             ![string is double -strict $number]} {
             error "the model printed a line that is not a figure: $line"
         }
-        bench::figure $name $number %s [run_name model]
+        if {$run eq ""} {
+            set run [run_name model]
+        }
+        lappend figures [list $name $number $run]
+    }
+    return $figures
+}
+
+proc model_figures {jsons} {
+    foreach figure [model_lines [model::python figures {*}$jsons]] {
+        bench::figure {*}[lrange $figure 0 1] %s [lindex $figure 2]
     }
 }
 

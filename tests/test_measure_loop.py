@@ -139,9 +139,9 @@ def test_step_response_sign_and_share(tmp_path, step):
     base, stepped = loop_runs(tmp_path, step, 4e-12)
     difference, drift = step_response(read_wrdata(stepped), read_wrdata(base), "ref", "xip.fb",
                                       0.1e-9)
-    assert difference[0] * 1e12 == pytest.approx(step * 1e12, abs=0.5)
+    assert difference[0] * 1e12 == pytest.approx(-step * 1e12, abs=0.5)
     assert difference[10] / difference[0] == pytest.approx(0.5, abs=0.02)
-    assert drift * 1e12 == pytest.approx(-4.0, abs=0.5)
+    assert drift * 1e12 == pytest.approx(4.0, abs=0.5)
 
 
 def test_response_command_writes_csv(tmp_path, capsys):
@@ -153,7 +153,7 @@ def test_response_command_writes_csv(tmp_path, capsys):
     assert "correction_pct = 75" in printed
     rows = out.read_text().split("\n")
     assert rows[0] == "cycle,error_ps"
-    assert rows[1].startswith("0,100.")
+    assert rows[1].startswith("0,-100.") or rows[1].startswith("0,-99.9")
     assert len([row for row in rows if row]) == 12
 
 
