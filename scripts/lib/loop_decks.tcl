@@ -248,15 +248,18 @@ proc loop::gate_supply {vdd {first 1e-9}} {
 
 # ---------------------------------------------------------------- nets of the project's circuits
 
-# subcircuit definitions of circuits/: name -> {ports instances}
+# subcircuit definitions of circuits/ and of the kit's standard cells:
+# name -> {ports instances}, in lower case as ngspice names them
 proc loop::read_subckts {} {
     variable subckts
     if {[dict size $subckts]} {
         return $subckts
     }
-    foreach file [glob [file join $bench::root circuits *.sp]] {
+    set files [glob [file join $bench::root circuits *.sp]]
+    lappend files [file join $bench::kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    foreach file $files {
         set fh [open $file]
-        set text [read $fh]
+        set text [string tolower [read $fh]]
         close $fh
         set text [regsub -all {\n\+} $text " "]
         set name ""
@@ -290,8 +293,8 @@ proc loop::read_subckts {} {
     return $subckts
 }
 
-# every net of one instance of a project subcircuit, named as ngspice names
-# them, the instance's own port nets excluded
+# every net below one instance of a project subcircuit or kit cell, named as
+# ngspice names them, the instance's own port nets excluded
 proc loop::internal_nets {subckt path} {
     set definitions [read_subckts]
     if {![dict exists $definitions $subckt]} {
