@@ -33,7 +33,7 @@ xrd3     div2   div    vss          rppd          w=1u     l=77.6u
 xrd4     div    div4   vss          rppd          w=1u     l=77.6u
 xrd5     div4   dbot   vss          rppd          w=1u     l=77.6u
 xmdsw    dbot   en     vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
-xmnpass  pref   ngref  xref   vss   sg13_lv_nmos  w=10u    l=0.5u   ng=2   $ 0.3 V of gate headroom at ss
+xmnpass  pref   ngref  xref   vss   sg13_lv_nmos  w=40u    l=0.5u   ng=8
 xrr1     xref   rr1    vss          rppd          w=2u     l=23.15u        $ R1 segment
 xrr2     rr1    rr2    vss          rppd          w=2u     l=23.15u
 xrr3     rr2    rr3    vss          rppd          w=2u     l=23.15u
@@ -42,17 +42,38 @@ xrr5     rr4    rr5    vss          rppd          w=2u     l=23.15u
 xrr6     rr5    rr6    vss          rppd          w=2u     l=23.15u
 xrr7     rr6    rr7    vss          rppd          w=2u     l=23.15u
 xrr8     rr7    vss    vss          rppd          w=2u     l=23.15u
-xmppref  pref   pref   vdd    vdd   sg13_lv_pmos  w=12u    l=0.5u   ng=2   $ 20 uA
+
+* reference mirror, cascoded on both sides
+* Both cascodes take their gate from div, so the drains of the two mirror
+* devices sit at one voltage at every corner and the ratio holds without a
+* width trim.
+xmppref  pmd    pref   vdd    vdd   sg13_lv_pmos  w=12u    l=0.5u   ng=2   $ 20 uA
+xmppc    pref   div    pmd    vdd   sg13_lv_pmos  w=24u    l=0.25u  ng=4
 xmpproff pref   en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
-xmpnref  nref   pref   vdd    vdd   sg13_lv_pmos  w=11.3u  l=0.5u   ng=2   $ 6 % short for its larger Vds
-xmnref   nref   nref   vss    vss   sg13_lv_nmos  w=9u     l=1u     ng=2   $ half a sink unit
+xmpnref  pmo    pref   vdd    vdd   sg13_lv_pmos  w=12u    l=0.5u   ng=2
+xmpnc    nref   div    pmo    vdd   sg13_lv_pmos  w=24u    l=0.25u  ng=4
+xmnref   nref   nref   vss    vss   sg13_lv_nmos  w=8.935u l=1u     ng=2   $ half a sink unit, 0.7 % short for 0.4 vdd against 0.44 mA x 12.1 kOhm
 xmnroff  nref   enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 
+* sink cascode bias
+* The sinks' cascodes hold every sink drain at the level of the nref diode,
+* so the sinks copy nref exactly wherever vtune is.
+xmpnb    pmb    pref   vdd    vdd   sg13_lv_pmos  w=6u     l=0.5u   ng=1   $ 10 uA
+xmpnbc   ncb    div    pmb    vdd   sg13_lv_pmos  w=12u    l=0.25u  ng=2
+xmncb    ncb    ncb    nrb    vss   sg13_lv_nmos  w=4.5u   l=0.5u   ng=1   $ a quarter cascode unit
+xmnrb    nrb    nrb    vss    vss   sg13_lv_nmos  w=4.5u   l=1u     ng=1   $ a quarter sink unit
+xmncboff ncb    enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+
 * reference amplifier
-xmra     rload  div    rtail  vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
-xmrb     ngref  xref   rtail  vdd   sg13_lv_pmos  w=8u     l=0.5u   ng=2
+* The cascoded load holds both load drains at one voltage, which leaves the
+* amplifier an offset of 2 to 3 mV. The narrow pair and the wide pass device
+* keep the pair's output device out of triode.
+xmra     rcas   div    rtail  vdd   sg13_lv_pmos  w=2u     l=0.5u   ng=1
+xmrb     ngref  xref   rtail  vdd   sg13_lv_pmos  w=2u     l=0.5u   ng=1
+xmrca    rcas   rcas   rload  vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrcb    ngref  rcas   rlo    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
 xmrla    rload  rload  vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
-xmrlb    ngref  rload  vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
+xmrlb    rlo    rload  vss    vss   sg13_lv_nmos  w=2u     l=0.5u   ng=1
 xmrt     rtail  pba    vdd    vdd   sg13_lv_pmos  w=4u     l=1u     ng=1   $ 10 uA tail
 xmroff   ngref  enb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 xcref    ngref  vss    cap_cmim     w=10u   l=10u                        $ dominant pole
@@ -75,10 +96,14 @@ xmns3    ns3    nref   vss    vss   sg13_lv_nmos  w=144u   l=1u     ng=32
 xmns2    ns2    nref   vss    vss   sg13_lv_nmos  w=72u    l=1u     ng=16
 xmns1    ns1    nref   vss    vss   sg13_lv_nmos  w=36u    l=1u     ng=8
 xmns0    ns0    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ 0.15 V overdrive
-xmnw3    nsum   icp3   ns3    vss   sg13_lv_nmos  w=32u    l=0.13u  ng=8
-xmnw2    nsum   icp2   ns2    vss   sg13_lv_nmos  w=16u    l=0.13u  ng=4
-xmnw1    nsum   icp1   ns1    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
-xmnw0    nsum   icp0   ns0    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1    $ 10 mV per unit
+xmnc3    nc3    ncb    ns3    vss   sg13_lv_nmos  w=144u   l=0.5u   ng=32
+xmnc2    nc2    ncb    ns2    vss   sg13_lv_nmos  w=72u    l=0.5u   ng=16
+xmnc1    nc1    ncb    ns1    vss   sg13_lv_nmos  w=36u    l=0.5u   ng=8
+xmnc0    nc0    ncb    ns0    vss   sg13_lv_nmos  w=18u    l=0.5u   ng=4
+xmnw3    nsum   icp3   nc3    vss   sg13_lv_nmos  w=32u    l=0.13u  ng=8
+xmnw2    nsum   icp2   nc2    vss   sg13_lv_nmos  w=16u    l=0.13u  ng=4
+xmnw1    nsum   icp1   nc1    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmnw0    nsum   icp0   nc0    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1    $ 10 mV per unit
 
 * switch drivers, gated by hold
 * Each switch turns on fast and off slowly, so both switches of a pair
@@ -112,14 +137,15 @@ xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=24u    l=0.5u   ng=8    $ on
 xmprw    prw    vss    prs    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
 xmprd    rep    vss    prw    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=1   $ steering switch over 11
 xmnrs    nrs    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ one sink unit
-xmnrw    nrw    vdd    nrs    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmnrc    nrc    ncb    nrs    vss   sg13_lv_nmos  w=18u    l=0.5u   ng=4
+xmnrw    nrw    vdd    nrc    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
 xmnrd    rep    vdd    nrw    vss   sg13_lv_nmos  w=2.2u   l=0.13u  ng=1
 
 * up source bias
 * The diode carries two sink units, so pbias is a low-impedance node and the
 * amplifier only trims its current.
 xmpbd    pbias  pbias  vdd    vdd   sg13_lv_pmos  w=48u    l=0.5u   ng=16   $ two source units
-xmpbw    pbias  vdd    pbs    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmpbw    pbias  ncb    pbs    vss   sg13_lv_nmos  w=36u    l=0.5u   ng=8    $ two cascode units
 xmpbs    pbs    nref   vss    vss   sg13_lv_nmos  w=36u    l=1u     ng=8    $ two sink units
 xmpboff  pbias  en     vdd    vdd   sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 
