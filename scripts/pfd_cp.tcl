@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib cpu.tcl]
+source [file join [file dirname [info script]] lib loop_decks.tcl]
 
 set dir     [bench::dir]
 set vdd     [bench::corner vdd]
@@ -11,7 +12,12 @@ set fref    [expr {1.0/$period}]
 set start   0.8e-9
 set offsets {-20e-12 20e-12}
 set code    11
-set seed    [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
+set seed    [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : ""}]
+set sample  [expr {$seed eq "" ? "nominal" : "sample $seed"}]
+set middle  [expr {$vdd/2}]
+set window_low  0.3
+set window_high [expr {$vdd - 0.3}]
+set cpu_start [cpu::children]
 
 # logic levels from kit inverters
 proc drivers {fh} {
@@ -51,10 +57,12 @@ proc loop_slice {fh tag} {
 }
 
 # Each instance draws its own mismatch, and an unchanged netlist draws the
-# same values again. Both offsets therefore run on one instance in two
-# cycles, and the spur deck repeats the netlist with only fb changed.
+# same values again. Every static point and the spur deck therefore repeat one
+# netlist with only vtune's start and fb changed.
+# The pump's charge moves by several fC between a 20 ps and a 10 ps step, so
+# the step is held at 50 ps and reltol tightened, which agrees with a 5 ps
+# step within 0.1 ps of static error.
 proc slice_deck {deck title fbsource tune} {
-    global vdd
     set fh [open $deck w]
     bench::preamble $fh $title
     puts $fh ".param supply = {vdd}"
@@ -63,12 +71,124 @@ proc slice_deck {deck title fbsource tune} {
     clocks $fh s $fbsource
     loop_slice $fh s
     puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=$tune v(xlfs.zero)=$tune"
-    puts $fh ".option method=trap"
+    puts $fh ".option method=trap reltol=1e-4"
     return $fh
 }
 
+# Values go to files of their own, because ngspice's notes on stderr can
+# split a line of the log.
+proc results {path} {
+    if {![file exists $path]} {
+        error "no results in $path"
+    }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# ---------------------------------------------------------------- static error
+# Net charge over the first two reference cycles, with fb at one offset in
+# each. The flip-flops start cleared, as a held dn from the operating point
+# would rail the dump node for tens of ns.
+lassign $offsets xa xb
+set edges {}
+foreach offset [list $xa $xb] cycle {0 1} {
+    set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
+    set fall [expr {$rise + $period/2}]
+    lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+}
+set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
+
+# at most two ngspice runs at once, the oldest waited for first
+namespace eval pool {
+    variable running [dict create]
+    variable logs    [dict create]
+}
+proc pool::start {key deck} {
+    variable running
+    variable logs
+    while {[dict size $running] >= 2} {
+        wait [lindex [dict keys $running] 0]
+    }
+    dict unset logs $key
+    dict set running $key [bench::ngspice_start $deck]
+}
+proc pool::wait {key} {
+    variable running
+    variable logs
+    if {![dict exists $logs $key]} {
+        set run [dict get $running $key]
+        dict unset running $key
+        dict set logs $key [bench::ngspice_finish $run]
+    }
+    return [dict get $logs $key]
+}
+
+proc static_deck {name tune} {
+    global dir edges windows
+    set deck [file join $dir $name.cir]
+    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" $tune]
+    puts $fh ".control"
+    puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
+    puts $fh "meas tran charge_a integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
+    puts $fh "meas tran charge_b integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
+    puts $fh "print charge_a charge_b > [file join $dir $name.txt]"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file delete [file join $dir $name.txt]
+    pool::start $name $deck
+}
+
+# offset where the net charge crosses zero, interpolated between the two,
+# and the net charge per unit offset
+proc static_error {name} {
+    global dir xa xb
+    pool::wait $name
+    set text [results [file join $dir $name.txt]]
+    set qa [bench::measure $text charge_a]
+    set qb [bench::measure $text charge_b]
+    if {$qb <= $qa} {
+        error "net charge does not rise with the offset ($name: [format %.3e $qa] C then [format %.3e $qb] C)"
+    }
+    return [list [expr {$xa - $qa*($xb - $xa)/($qb - $qa)}] [expr {($qb - $qa)/($xb - $xa)}]]
+}
+
+# The window's ends and middle bound the static error at any lock point
+# inside it, so every run reads them.
+set static_tunes [dict create low $window_low mid $middle high $window_high]
+dict for {name tune} $static_tunes {
+    static_deck static_$name [format %.4f $tune]
+}
+
+proc static_figures {} {
+    global static_tunes code xa xb sample
+    set run "transistor pfd, pump, filter and varactor, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps in two cycles interpolated, $sample"
+    set worst 0.0
+    set where ""
+    dict for {name tune} $static_tunes {
+        lassign [static_error static_$name] error slope
+        bench::figure static_error_${name}_ps [expr {$error*1e12}] %.2f "$run, vtune [format %.4f $tune] V"
+        bench::figure charge_slope_${name}_ua [expr {$slope*1e6}] %.1f "$run, vtune [format %.4f $tune] V, net charge per unit offset"
+        if {abs($error) >= abs($worst)} {
+            set worst $error
+            set where "$name, [format %.4f $tune] V"
+        }
+    }
+    bench::figure static_error_ps [expr {$worst*1e12}] %.2f "$run, largest magnitude over [join [dict keys $static_tunes] {, }] (at $where)"
+}
+
+# A sample run holds the pump's own spread. The oscillator and the spur are
+# judged on the nominal run alone.
+if {$seed ne ""} {
+    static_figures
+    bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"
+    exit 0
+}
+
 # ---------------------------------------------------------------- pump match
-set points [list 0.3 [expr {$vdd/2}] [expr {$vdd - 0.3}]]
+set points [list 0.3 $middle $window_high]
 set names  {low mid high}
 set deck [file join $dir match.cir]
 set fh [open $deck w]
@@ -102,336 +222,277 @@ foreach point $points name $names {
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-
-# ---------------------------------------------------------------- static error
-# Net charge over the first two reference cycles, with fb at one offset in
-# each. The flip-flops start cleared, as a held dn from the operating point
-# would rail the dump node for tens of ns.
-lassign $offsets xa xb
-set edges {}
-foreach offset [list $xa $xb] cycle {0 1} {
-    set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
-    set fall [expr {$rise + $period/2}]
-    lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
-}
-set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
-
-proc static_deck {name tune} {
-    global dir edges windows
-    set deck [file join $dir $name.cir]
-    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" $tune]
-    puts $fh ".control"
-    puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}]"
-    puts $fh "meas tran charge_a integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
-    puts $fh "meas tran charge_b integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
-    puts $fh "print charge_a charge_b > [file join $dir $name.txt]"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    file delete [file join $dir $name.txt]
-    return [bench::ngspice_start $deck]
-}
-
-# offset where the net charge crosses zero, interpolated between the two
-proc static_error {name} {
-    global dir xa xb
-    set text [results [file join $dir $name.txt]]
-    set qa [bench::measure $text charge_a]
-    set qb [bench::measure $text charge_b]
-    if {$qb == $qa} {
-        error "net charge does not move with the offset ($name)"
-    }
-    return [list [expr {$xa - $qa*($xb - $xa)/($qb - $qa)}] [expr {($qb - $qa)/($xb - $xa)}]]
-}
-
-# Values go to files of their own, because ngspice's notes on stderr can
-# split a line of the log.
-proc results {path} {
-    if {![file exists $path]} {
-        error "no results in $path"
-    }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+file delete [file join $dir match.txt]
+pool::start match $deck
 
 # ---------------------------------------------------------------- oscillator
-# The oscillator runs with its loads and gate supply as in the IP: bias block,
-# div_cml and cal_buf on the tank, and the boost clocked by the logic clock,
-# the reference divided by a div_tspc. Every read is settled. Each group starts
-# from a 20 ps current kick sized near the corner's settled swing and a boost
-# seeded from its own settled run, and later points of a group step vtune from
-# the settled state before.
-set target     5.0e9
-set middle     [expr {$vdd/2}]
-set window_low  0.3
-set window_high [expr {$vdd - 0.3}]
-set kick       [dict get {tt 19m ss 9m ff 23m} [bench::corner process]]
-set guess      [dict get {tt 18 ss 10 ff 22} [bench::corner process]]
-set code_slope 2.2e-22
-set attempts   4
-set lowest     8
-set highest    63
-set first_run  24e-9
-set next_run   6e-9
-set low_run    12e-9
-set read_span  4e-9
-set step       4e-12
-set cc_code    6
+# The oscillator runs as in the IP: its bias and loads (loop::tank_group) and
+# the boost clocked from the reference through a div_tspc. Every read is
+# settled. One cold deck at the corner's guessed band starts from a small
+# kick; every other deck starts from the settled state of an earlier one
+# (loop::seed), taken at a tank zero crossing with the reference in phase.
+set target       5.0e9
+set guess        [dict get {tt 26 ss 18 ff 30} [bench::corner process]]
+set code_slope   2.2e-22
+set lowest       8
+set highest      63
+set band_moves   4
+set bcc_code     6
+set bct_code     3
+set curve_points 5
+set kick         0.01
+set read_span    4.2e-9
+set cold_stop    15e-9
+set seeded_stop  8e-9
+set cold_extra   3
 
-# vco ports, read from the circuit so that a wider bank keeps working
-proc vco_ports {} {
-    set fh [open [file join $::bench::root circuits vco.sp]]
-    set text [regsub -all {\n\+} [read $fh] " "]
-    close $fh
-    if {![regexp -line {^\.subckt\s+vco\s+(.*)$} $text -> ports]} {
-        error "no .subckt vco in circuits/vco.sp"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
-set ports [vco_ports]
-set banks [dict create bcd 0 bcc 0 bct 0]
-foreach port $ports {
-    if {[regexp {^(bc[dct])(\d+)$} $port -> bank bit]} {
-        dict set banks $bank [expr {max([dict get $banks $bank], $bit + 1)}]
-    }
-}
-set ct_code [expr {(1 << [dict get $banks bct]) / 2 - 1}]
-
-# a level that steps at the given times, with 100 ps edges
-proc steps {levels times} {
-    set points [list 0 [lindex $levels 0]]
-    foreach previous [lrange $levels 0 end-1] level [lrange $levels 1 end] moment [lrange $times 1 end] {
-        lappend points [format %.4e $moment] $previous [format %.4e [expr {$moment + 100e-12}]] $level
-    }
-    lappend points 1 [lindex $levels end]
-    return "pwl([join $points { }])"
-}
-
-# one oscillator group, its codes and vtune stepping at the given times
-proc group {fh tag codes times tunes} {
-    global ports vdd
-    set map [dict create outp tp_$tag outn tn_$tag cm cm_$tag vtune vt_$tag ib ibv_$tag \
-                 vboost vboost vdd vdd vss 0]
-    set nets {}
-    foreach port $ports {
-        if {[regexp {^(bc[dct])(\d+)$} $port -> bank bit]} {
-            lappend nets ${bank}${bit}_$tag
-            # each bit from a kit inverter whose input follows the code
-            set levels [lmap code [dict get $codes $bank] {expr {(($code >> $bit) & 1) ? 0 : $vdd}}]
-            puts $fh "v${bank}${bit}_$tag ${bank}${bit}_${tag}_in 0 [steps $levels $times]"
-            puts $fh "x${bank}${bit}_$tag ${bank}${bit}_$tag ${bank}${bit}_${tag}_in vdd 0 sg13g2_inv_1"
-        } elseif {[dict exists $map $port]} {
-            lappend nets [dict get $map $port]
-        } else {
-            error "vco port $port has no connection in the bench"
+proc bus_width {subckt prefix} {
+    set width 0
+    foreach port [lindex [dict get [loop::read_subckts] $subckt] 0] {
+        if {[regexp "^${prefix}(\\d+)\$" $port -> bit]} {
+            set width [expr {max($width, $bit + 1)}]
         }
     }
-    puts $fh "vvt_$tag vt_$tag 0 [steps $tunes $times]"
-    puts $fh "xvco_$tag [join $nets { }] vco"
-    puts $fh "xbias_$tag vdd 0 hi ibv_$tag ibc_$tag ibl_$tag iba_$tag bias"
-    puts $fh "xcml_$tag tp_$tag tn_$tag hp_$tag hn_$tag ibc_$tag vdd 0 div_cml"
-    puts $fh "xcal_$tag cm_$tag sn_$tag lo ibl_$tag vdd 0 cal_buf"
-    foreach net [list hp_$tag hn_$tag] {
-        puts $fh "cw$net $net 0 3f"
+    if {$width == 0} {
+        error "$subckt has no $prefix bus"
     }
-    puts $fh "cwsn_$tag sn_$tag 0 2f"
-    puts $fh "cwia_$tag iba_$tag 0 3f"
+    return $width
+}
+set widths [dict create]
+foreach bank {bcd bcc bct} {
+    dict set widths $bank [bus_width vco $bank]
 }
 
-# gate supply: reference through 50 ohm and 100 ps edges, div_tspc, boost
-proc gate_supply {fh} {
-    global period
-    puts $fh "vrefg refgs 0 pulse(0 {supply} 1n 100p 100p [expr {$period/2 - 100e-12}] $period)"
-    puts $fh "rrefg refgs refg 50"
-    puts $fh "xlogic refg lclk lclkb vdd 0 div_tspc"
-    puts $fh "xboost vdd 0 lclk hi vboost boost"
-    puts $fh "cwlc lclk 0 4f"
-    puts $fh "cwvb vboost 0 3f"
+proc code_nets {prefix} {
+    global widths
+    return [concat {*}[lmap bank {bcd bcc bct} {loop::bus $prefix$bank [dict get $widths $bank]}]]
 }
 
-proc oscillator_deck {name groups stop} {
-    global dir vdd kick step boost_seed
-    set deck [file join $dir $name.cir]
-    set fh [open $deck w]
-    bench::preamble $fh "oscillator reads: $name" {vco}
-    puts $fh ".param supply = {vdd}"
-    puts $fh "vdd vdd 0 {supply}"
-    drivers $fh
-    gate_supply $fh
-    set conditions $boost_seed
-    set columns {}
-    foreach {tag codes times tunes} $groups {
-        group $fh $tag $codes $times $tunes
-        puts $fh "ikick_$tag 0 tp_$tag pulse(0 $kick 20p 20p 20p 20p 1)"
-        lappend columns v(tp_$tag) v(tn_$tag)
+proc code_levels {prefix band} {
+    global widths bcc_code bct_code
+    set values [dict create bcd $band bcc $bcc_code bct $bct_code]
+    return [concat {*}[lmap bank {bcd bcc bct} {
+        loop::levels $prefix$bank [dict get $widths $bank] [dict get $values $bank]
+    }]]
+}
+
+# gate supply alone, its whole state kept at a whole number of reference
+# periods; the first oscillator deck starts 1 ns ahead of a reference edge
+set gate_nets [concat {vboost lclk lclkb} [loop::internal_nets boost xboost] [loop::internal_nets div_tspc xlogic]]
+set gate_stop 0.5e-6
+set gate_at   [expr {$period * floor(($gate_stop - 1e-9) / $period)}]
+set lines [loop::head "pfd_cp: gate supply" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines {*}[loop::gate_supply $vdd]
+lappend lines [loop::level en 1]
+lappend lines ".ic v(vboost)=[expr {2*$vdd - 0.02}] v(xboost.vpump)=[expr {2*$vdd - 0.01}]"
+lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "save [join $gate_nets]" \
+    "tran 100p [format %.4e $gate_stop] 0.3u 100p" \
+    "wrdata gate_supply.txt all" \
+    "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u" \
+    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u" \
+    ".endc" ".end"
+pool::start gate_supply [loop::write gate_supply $lines]
+set log [pool::wait gate_supply]
+set vboost [bench::measure $log vboost_late]
+if {abs($vboost - [bench::measure $log vboost_early]) > 0.01} {
+    error "the gate supply has not settled: [bench::measure $log vboost_early] V then $vboost V"
+}
+set gate_state [bench::parse [bench::python state [file join $dir gate_supply.txt] --at $gate_at]]
+dict set gate_state reference_next 1e-9
+
+# one oscillator a deck, its last read span written for the read and the state
+set group_parts {
+    xvco_a vco  xbias_a bias  xcml_a div_cml  xfbconv_a cml2cmos  xoutconv_a cml2cmos
+    xfb1_a div_tspc  xoutdiv_a div_tspc  xcalbuf_a cal_buf  xpeak_a peak_det
+    xboost boost  xlogic div_tspc
+}
+set group_nets {tp_a tn_a cm_a ibv_a ibc_a ibl_a iba_a hp_a hn_a f2_a o2_a f1_a f1b_a o1_a o1b_a
+                sn_a pk_a vboost lclk lclkb}
+foreach {element subckt} $group_parts {
+    lappend group_nets {*}[loop::internal_nets $subckt $element]
+}
+set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
+set group_first [dict create]
+
+proc group_deck {name band vtune stop seed} {
+    global vdd group_nets read_span group_first
+    lassign $seed first ic
+    dict set group_first $name $first
+    set lines [loop::head "pfd_cp oscillator: $name" {vco}]
+    lappend lines {*}[loop::supplies $vdd]
+    lappend lines {*}[loop::gate_supply $vdd $first]
+    lappend lines [loop::level en 1] [loop::level cal_en 0]
+    lappend lines {*}[code_levels b_ $band]
+    lappend lines {*}[loop::tank_group a [format %.5f $vtune] [code_nets b_]]
+    lappend lines {*}$ic
+    lappend lines {*}[loop::transient $name $stop [expr {$stop - $read_span}] $group_nets]
+    pool::start $name [loop::write $name $lines]
+}
+
+# settled frequency and end state of one group deck
+proc group_read {name} {
+    global group_first dir
+    pool::wait $name
+    set file [file join $dir $name.txt]
+    set read [bench::parse [bench::python settled $file tp_a-tn_a]]
+    return [list [dict get $read frequency_hz] \
+                 [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+}
+
+# The cold deck's swing overshoots and relaxes with a time constant of about
+# 10 ns at ff, so a cold read that fails the settle check is carried on from
+# its own end state, deck by deck, and the last deck is read.
+proc cold_read {name band} {
+    global group_first dir middle seeded_stop cold_extra
+    set last $name
+    for {set extra 0} {1} {incr extra} {
+        pool::wait $last
+        set file [file join $dir $last.txt]
+        if {![catch {bench::python settled $file tp_a-tn_a} text]} {
+            return [group_read $last]
+        }
+        if {![string match "*not settled*" $text]} {
+            error "settled read of $last failed: $text"
+        }
+        if {$extra == $cold_extra} {
+            error "the cold oscillator deck $name is not settled after $cold_extra more decks: $text"
+        }
+        set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $last]]
+        set last ${name}_on$extra
+        group_deck $last $band $middle $seeded_stop [group_seed $state $middle $middle 1]
     }
-    puts $fh ".ic $conditions"
-    # The bank level shifters leave nodes that the operating point can't
-    # solve under some mismatch samples without a shunt.
-    puts $fh ".option rshunt=1e12 method=trap"
-    puts $fh ".control"
-    puts $fh "set wr_singlescale"
-    puts $fh "set wr_vecnames"
-    puts $fh "tran $step [format %.4e $stop] 0 $step"
-    puts $fh "wrdata [file join $dir $name.dat] $columns"
-    puts $fh ".endc"
-    puts $fh ".end"
-    close $fh
-    return [bench::ngspice_start $deck]
 }
 
-# settled frequency at the end of one segment
-proc settled_read {name tag end} {
-    global dir read_span
-    set values [bench::parse [bench::python settled [file join $dir $name.dat] "v(tp_$tag)-v(tn_$tag)" \
-                                  --end $end --span $read_span --level 0]]
-    if {![dict exists $values frequency_hz]} {
-        error "no settled frequency for $tag at [format %.3g $end] s"
+# The bench's own sources and code drivers are left out of a seed, and so are
+# the banks when the code changes, for the operating point to set.
+proc group_rename {same_code node} {
+    if {$node in {vdd drv ref ref_source en cal_en vt_a} || [string match b_* $node] ||
+        [string match xd_* $node] || [string match *.dt $node]} {
+        return ""
     }
-    return [dict get $values frequency_hz]
+    if {!$same_code && [regexp {^xvco_a\.xc[dct]\.} $node]} {
+        return ""
+    }
+    return $node
 }
 
-# ---------------------------------------------------------------- run: boost and static error at vdd/2
-set cpu_start [cpu::children]
-set deck [file join $dir boost.cir]
-set fh [open $deck w]
-bench::preamble $fh "gate supply settling"
-puts $fh ".param supply = {vdd}"
-puts $fh "vdd vdd 0 {supply}"
-drivers $fh
-gate_supply $fh
-puts $fh ".ic v(vboost)=[expr {2*$vdd - 0.02}] v(xboost.vpump)=[expr {2*$vdd - 0.01}]"
-puts $fh ".option method=trap"
-puts $fh ".control"
-puts $fh "tran 100p 0.5u 0 100p"
-puts $fh "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u"
-puts $fh "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"
-puts $fh "meas tran vpump_late avg v(xboost.vpump) from=0.4u to=0.5u"
-puts $fh "print vboost_late vboost_early vpump_late > [file join $dir boost.txt]"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-file delete [file join $dir boost.txt]
-set boost_run [bench::ngspice_start $deck]
-set mid_run [static_deck static_mid $middle]
-bench::ngspice_finish $boost_run
-set text [results [file join $dir boost.txt]]
-set vboost [bench::measure $text vboost_late]
-set vpump  [bench::measure $text vpump_late]
-if {abs($vboost - [bench::measure $text vboost_early]) > 0.01} {
-    error "the gate supply has not settled: [bench::measure $text vboost_early] V then $vboost V"
+# The varactor's gates are fed from vtune through resistors, so a seed at
+# another vtune moves them by the step; left alone they would take about
+# 10 ns to follow it.
+proc group_seed {state from vtune same_code} {
+    global vdd group_couplings
+    set values [dict create]
+    foreach node {xvco_a.xvar.gp xvco_a.xvar.gn} {
+        if {![dict exists $state $node]} {
+            error "the oscillator state holds no $node"
+        }
+        dict set values $node [expr {[dict get $state $node] + $vtune - $from}]
+    }
+    return [list [dict get $state reference_next] \
+                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings \
+                      $vdd $values]]
 }
-set boost_seed "v(vboost)=$vboost v(xboost.vpump)=$vpump"
-file delete [file join $dir match.txt]
-set match_run [bench::ngspice_start [file join $dir match.cir]]
-bench::ngspice_finish $mid_run
-bench::ngspice_finish $match_run
 
-# ---------------------------------------------------------------- run: band and tuning curve
-# Two groups at one band code walk the window outward from the middle: one
-# from just below vdd/2 to the bottom, one from just above to the top. The
-# middle of the window, interpolated, tells whether the code is nearest
-# 5.0 GHz; 1/f^2 is close to linear in the code, so a wrong guess is moved in
-# one step and the pair is run again.
-set curve_points 4
+# ---------------------------------------------------------------- run: band
+# 1/f^2 is close to linear in the band code, so each move is a secant step,
+# on the slope between the two reads nearest the target once there are two.
+set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
+                         [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
+set band [expr {min($highest, max($lowest, $guess))}]
+group_deck band_$band $band $middle $cold_stop $cold
+set band_reads [dict create $band [cold_read band_$band $band]]
+
+proc nearest_reads {} {
+    global band_reads target
+    return [lsort -real -index 1 [lmap {key value} $band_reads {
+        list $key [expr {abs([lindex $value 0] - $target)}]
+    }]]
+}
+
+for {set move 0} {$move < $band_moves} {incr move} {
+    set order [nearest_reads]
+    set best [lindex $order 0 0]
+    set f_best [lindex [dict get $band_reads $best] 0]
+    set slope $code_slope
+    if {[llength $order] > 1} {
+        set other [lindex $order 1 0]
+        set f_other [lindex [dict get $band_reads $other] 0]
+        set slope [expr {($f_other**-2 - $f_best**-2)/($other - $best)}]
+    }
+    if {$slope <= 0} {
+        error "the carrier does not fall with the band code: [dict map {key value} $band_reads {lindex $value 0}]"
+    }
+    set next [expr {min($highest, max($lowest, $best + round(($target**-2 - $f_best**-2)/$slope)))}]
+    if {[dict exists $band_reads $next]} {
+        break
+    }
+    group_deck band_$next $next $middle $seeded_stop [group_seed [lindex [dict get $band_reads $best] 1] $middle $middle 0]
+    dict set band_reads $next [group_read band_$next]
+}
+set band [lindex [nearest_reads] 0 0]
+lassign [dict get $band_reads $band] f_band band_state
+
+# ---------------------------------------------------------------- run: tuning curve
+# Points are read outward from the band's own read at vdd/2, each seeded from
+# the nearest point already read, because a long step of vtune leaves the
+# steep end of the curve still moving after the deck's start.
 set tunes {}
 for {set k 0} {$k < $curve_points} {incr k} {
     lappend tunes [expr {$window_low + ($window_high - $window_low)*$k/($curve_points - 1)}]
 }
-set low_tunes  [list [lindex $tunes 1] [lindex $tunes 0]]
-set high_tunes [list [lindex $tunes 2] [lindex $tunes 3]]
-set low_ends   [list $first_run [expr {$first_run + $low_run}]]
-set high_ends  [list $first_run [expr {$first_run + $next_run}]]
-
-proc curve_at {band} {
-    global cc_code ct_code low_tunes high_tunes low_ends high_ends first_run
-    set codes [dict create bcd [list $band $band] bcc [list $cc_code $cc_code] bct [list $ct_code $ct_code]]
-    set times [list 0 $first_run]
-    set run_low  [oscillator_deck curve_low_$band  [list lo $codes $times $low_tunes]  [lindex $low_ends end]]
-    set run_high [oscillator_deck curve_high_$band [list hi $codes $times $high_tunes] [lindex $high_ends end]]
-    bench::ngspice_finish $run_low
-    bench::ngspice_finish $run_high
-    set curve {}
-    foreach tune $low_tunes end $low_ends {
-        lappend curve $tune [settled_read curve_low_$band lo $end]
+set centre [expr {($curve_points - 1)/2}]
+set curve_reads [dict create $centre [list $f_band $band_state]]
+for {set reach 1} {$reach <= $centre} {incr reach} {
+    set wave {}
+    foreach k [list [expr {$centre - $reach}] [expr {$centre + $reach}]] {
+        set source [expr {$k < $centre ? $k + 1 : $k - 1}]
+        set tune [lindex $tunes $k]
+        group_deck curve_$k $band $tune $seeded_stop \
+            [group_seed [lindex [dict get $curve_reads $source] 1] [lindex $tunes $source] $tune 1]
+        lappend wave $k
     }
-    foreach tune $high_tunes end $high_ends {
-        lappend curve $tune [settled_read curve_high_$band hi $end]
+    foreach k $wave {
+        dict set curve_reads $k [group_read curve_$k]
     }
-    return [concat {*}[lsort -real -index 0 [lmap {v f} $curve {list $v $f}]]]
+}
+set curve {}
+for {set k 0} {$k < $curve_points} {incr k} {
+    lappend curve [lindex $tunes $k] [lindex [dict get $curve_reads $k] 0]
 }
 
-proc middle_of {curve} {
-    global middle
-    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
-        if {$v0 <= $middle && $middle <= $v1} {
-            return [expr {$f0 + ($f1 - $f0)*($middle - $v0)/($v1 - $v0)}]
-        }
-    }
-    error "vdd/2 lies outside the curve: $curve"
-}
-
-# 5.0 GHz inside the window of a code's curve
-proc reaches {curve} {
-    global target
-    return [expr {[lindex $curve 1] <= $target && $target <= [lindex $curve end]}]
-}
-
-set band [expr {min($highest, max($lowest, $guess))}]
-set curves [dict create]
-for {set attempt 0} {$attempt < $attempts} {incr attempt} {
-    set curve [curve_at $band]
-    dict set curves $band $curve
-    set f_mid [middle_of $curve]
-    set next [expr {$band + round(($target**-2 - $f_mid**-2)/$code_slope)}]
-    # a code that misses the target inside the window moves by at least one
-    if {$next == $band && ![reaches $curve]} {
-        set next [expr {$f_mid > $target ? $band + 1 : $band - 1}]
-    }
-    set next [expr {min($highest, max($lowest, $next))}]
-    if {$next == $band || [dict exists $curves $next]} {
-        break
-    }
-    set band $next
-}
-# the code nearest 5.0 GHz at vdd/2 among those that reach it inside the window
-set reaching [dict filter $curves script {key value} {reaches $value}]
-if {[dict size $reaching] == 0} {
-    error "no band code run reaches [expr {$target*1e-9}] GHz inside the pump window: $curves"
-}
-set band [lindex [lsort -real -index 1 [lmap {key value} $reaching {list $key [expr {abs([middle_of $value] - $target)}]}]] 0 0]
-set curve [dict get $curves $band]
-
-# slope between neighbouring points, lock point by interpolation
-set kvco_greatest 0
-set kvco_least Inf
-set vtune_lock ""
+# slopes between neighbouring points; lock point on the straight line between
+# points, its slope from the parabola through the three points around it
+set slopes {}
+set segment ""
+set index 0
 foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
-    set slope_here [expr {($f1 - $f0)/($v1 - $v0)}]
-    set kvco_greatest [expr {max($kvco_greatest, $slope_here)}]
-    set kvco_least [expr {min($kvco_least, $slope_here)}]
-    if {$vtune_lock eq "" && ($f0 - $target)*($f1 - $target) <= 0 && $f1 != $f0} {
+    lappend slopes [expr {($f1 - $f0)/($v1 - $v0)}]
+    if {$segment eq "" && ($f0 - $target)*($f1 - $target) <= 0 && $f1 != $f0} {
+        set segment $index
         set vtune_lock [expr {$v0 + ($v1 - $v0)*($target - $f0)/($f1 - $f0)}]
-        set kvco_lock $slope_here
     }
+    incr index
 }
-if {$kvco_least <= 0} {
-    error "the tuning curve does not rise over the window: $curve"
+if {[tcl::mathfunc::min {*}$slopes] <= 0} {
+    error "the tuning curve at band $band does not rise over the window: $curve"
 }
-if {$vtune_lock eq ""} {
+if {$segment eq ""} {
     error "band $band does not reach [expr {$target*1e-9}] GHz inside the pump window: $curve"
 }
+set kvco_least    [tcl::mathfunc::min {*}$slopes]
+set kvco_greatest [tcl::mathfunc::max {*}$slopes]
+set first [expr {max(0, min($curve_points - 3, $segment))}]
+lassign [lrange $curve [expr {2*$first}] [expr {2*$first + 5}]] x0 y0 x1 y1 x2 y2
+set kvco_lock [expr {$y0*(2*$vtune_lock - $x1 - $x2)/(($x0 - $x1)*($x0 - $x2)) +
+                     $y1*(2*$vtune_lock - $x0 - $x2)/(($x1 - $x0)*($x1 - $x2)) +
+                     $y2*(2*$vtune_lock - $x0 - $x1)/(($x2 - $x0)*($x2 - $x1))}]
 
-# ---------------------------------------------------------------- run: static error at the lock point
-set lock_run [static_deck static_lock [format %.4f $vtune_lock]]
-bench::ngspice_finish $lock_run
-lassign [static_error static_mid]  static_mid  slope_mid
+# ---------------------------------------------------------------- run: static error and spur at the lock point
+dict set static_tunes lock $vtune_lock
+static_deck static_lock [format %.4f $vtune_lock]
 lassign [static_error static_lock] static_lock slope_lock
-set static [expr {abs($static_lock) >= abs($static_mid) ? $static_lock : $static_mid}]
 
-# ---------------------------------------------------------------- run: spur at the lock point
 set after 0.1e-9
 set stop  [expr {$after + 2*$period + 0.1e-9}]
 set deck [file join $dir spur.cir]
@@ -447,14 +508,15 @@ puts $fh ".endc"
 puts $fh ".end"
 close $fh
 file delete [file join $dir spur.txt]
-bench::ngspice $deck
+pool::start spur $deck
+pool::wait spur
+pool::wait match
 set residual [bench::measure [results [file join $dir spur.txt]] charge_s]
 set spur [bench::parse [bench::python spur [file join $dir spur.dat] v(vtunes) --fref $fref --kvco $kvco_greatest --after $after]]
-set cpu_used [expr {[cpu::children] - $cpu_start}]
 
 # ---------------------------------------------------------------- figures
 set log [results [file join $dir match.txt]]
-set run "transistor pump, code $code, vtune held, sample $seed"
+set run "transistor pump, code $code, vtune held, $sample"
 foreach point $points name $names {
     set up [expr {abs([bench::measure $log iup_$name])}]
     set dn [expr {abs([bench::measure $log idn_$name])}]
@@ -466,28 +528,24 @@ foreach point $points name $names {
     bench::figure match_${name}_pct $match($name) %.3f "$run, vtune [format %.2f $point] V, up minus down"
 }
 
-set run "oscillator blocks with bias, div_cml and cal_buf loads, boost clocked from the reference through div_tspc, settled reads, sample $seed"
-bench::figure vboost_v $vboost %.3f "gate supply alone, 0.5 us seeded near 2 vdd, sample $seed"
-foreach {tried other} $curves {
-    bench::figure f_mid_code${tried}_ghz [expr {[middle_of $other]*1e-9}] %.4f "$run, vtune [format %.2f $middle] V between two settled reads"
+set run "oscillator with bias, div_cml, cml2cmos, div_tspc, cal_buf and peak_det loads, boost clocked from the reference through div_tspc, settled reads, decks seeded from the bench's own settled states, $sample"
+bench::figure vboost_v $vboost %.3f "gate supply alone, 0.5 us from near 2 vdd, $sample"
+dict for {tried value} $band_reads {
+    bench::figure f_mid_code${tried}_ghz [expr {[lindex $value 0]*1e-9}] %.4f "$run, vtune [format %.3f $middle] V"
 }
-bench::figure band_code $band %d "$run, nearest 5.0 GHz at vtune [format %.2f $middle] V of the [dict size $curves] codes run"
+bench::figure band_code $band %d "$run, nearest 5.0 GHz at vtune [format %.3f $middle] V of the [dict size $band_reads] codes read"
 foreach {tune frequency} $curve {
-    bench::figure f_curve_[format %.0f [expr {$tune*1e3}]]mv_ghz [expr {$frequency*1e-9}] %.4f "$run, band $band, vtune [format %.3f $tune] V"
+    bench::figure f_curve_[format %.0f [expr {$tune*1e3}]]mv_ghz [expr {$frequency*1e-9}] %.4f "$run, band $band, vtune [format %.4f $tune] V"
 }
 bench::figure vtune_lock_v $vtune_lock %.4f "$run, band $band, where the curve crosses 5.0 GHz"
-bench::figure kvco_lock_mhz_per_v [expr {$kvco_lock*1e-6}] %.1f "$run, band $band, segment holding the lock point"
+bench::figure kvco_lock_mhz_per_v [expr {$kvco_lock*1e-6}] %.1f "$run, band $band, parabola through the three points around the lock point"
 bench::figure kvco_least_mhz_per_v [expr {$kvco_least*1e-6}] %.1f "$run, band $band, flattest segment of the window"
 bench::figure kvco_greatest_mhz_per_v [expr {$kvco_greatest*1e-6}] %.1f "$run, band $band, steepest segment of the window"
 
-set run "transistor pfd, pump, filter and varactor, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps in two cycles interpolated, sample $seed"
-bench::figure static_error_mid_ps [expr {$static_mid*1e12}] %.2f "$run, vtune [format %.3f $middle] V"
-bench::figure static_error_lock_ps [expr {$static_lock*1e12}] %.2f "$run, vtune [format %.4f $vtune_lock] V (lock point)"
-bench::figure static_error_ps [expr {$static*1e12}] %.2f "$run, the larger of the lock point and vdd/2"
-bench::figure charge_slope_ua [expr {1e6*$slope_lock}] %.1f "$run, vtune at the lock point, net charge per unit offset"
+static_figures
 
-set run "transistor pfd, pump, filter and varactor at the lock point and its static-error offset, Kvco the steepest segment of the window, sample $seed"
+set run "transistor pfd, pump, filter and varactor at the lock point and its static-error offset, Kvco the steepest segment of the window, $sample"
 bench::figure residual_charge_fc [expr {$residual*1e15}] %.3f $run
 bench::figure ripple_mv [dict get $spur ripple_mv] %.3f $run
 bench::figure spur_dbc [dict get $spur spur_dbc] %.2f $run
-bench::figure cpu_s $cpu_used %.1f "every deck of the bench, at most two side by side, sample $seed"
+bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"
