@@ -232,7 +232,7 @@ pool::start match $deck
 # kick; every other deck starts from the settled state of an earlier one
 # (loop::seed), taken at a tank zero crossing with the reference in phase.
 set target       5.0e9
-set guess        [dict get {tt 26 ss 18 ff 30} [bench::corner process]]
+set guess        [dict get {tt 26 ss 13 ff 30} [bench::corner process]]
 set code_slope   2.2e-22
 set lowest       8
 set highest      63
@@ -244,7 +244,7 @@ set kick         0.01
 set read_span    4.2e-9
 set cold_stop    15e-9
 set seeded_stop  8e-9
-set cold_extra   3
+set cold_extra   5
 
 proc bus_width {subckt prefix} {
     set width 0

@@ -1,26 +1,31 @@
 # pfd_cp: settled oscillator reads over the window
 
-The pump bench first took Kvco from two reads 0.2 V apart above vdd/2, 1.8 ns after a kick and with the boost
-unclocked. That placed the spur at one of the flattest parts of the curve (40.5 MHz/V at tt). The bench now
-finds the band code nearest 5.0 GHz and reads the curve over the pump's window at four points, each settled,
-with the oscillator loaded as in the IP (bias block, div_cml, cal_buf) and the boost clocked by the reference
-through a div_tspc. The spur uses the steepest segment of the window, and the static phase error is read both
-at the lock point and at vdd/2.
+The pump bench reads the oscillator as the IP runs it: the loop bench's oscillator group (bias block, div_cml,
+both cml2cmos, both div_tspc, cal_buf and peak_det on the tank) and the boost clocked by the reference through a
+div_tspc. It finds the band code nearest 5.0 GHz at vdd/2, reads the tuning curve at five points over the pump's
+window, takes the lock point and its slope from the curve, and uses the steepest segment for the spur. Every read
+passes the settle check.
 
-Three faults of the first version were found on the way. A kick set with .ic across the tank forced a large
-current into the coils and started the tank at 3.5 V. The steps of vtune were written as bare PWL points, so
-vtune ramped over the whole first segment instead of stepping, and the settle check failed at every length
-tried. With a 20 ps current kick, stepped levels and a first segment of 16 ns, every read passes the settle
-check at tt. The point at 0.3 V needs 12 ns after its step, because the swing changes with vtune.
+The first version kicked each group with a 20 ps current pulse sized per corner and ran it for 16 to 24 ns. At tt
+it gave the figures, but at ff the tank started above its settled swing (1.13 V against about 1.0 V) and the
+frequency climbed by 60 to 80 MHz over the first 24 ns, so the read still moved 2.7 MHz. The bench took
+334 CPU seconds at tt, half of it on a second band code.
 
-At tt the bench found band 18 (4.9999 GHz at vdd/2), a lock point of 0.602 V, slopes of 33.8 to 254.4 MHz/V
-over the window and 61.6 MHz/V at the lock point, a spur of -53.6 dBc and a static error of 3.24 ps at vdd/2
-and 3.08 ps at the lock point (nominal run). The oscillator decks take most of the bench's 334 CPU seconds,
-about half of which went to a second band code because the first guess was two codes off.
+The decks are now seeded as in the loop bench. A gate supply deck runs alone for 0.5 us and its state at a whole
+number of reference periods starts the first oscillator deck, which is the only cold one (a 10 mV kick, 15 ns).
+Every other deck starts from the settled state of an earlier deck, taken at a tank zero crossing with the
+reference in phase. A band step changes the code and leaves the banks to the operating point. A curve point is
+seeded from its neighbour already read, outward from vdd/2, two decks side by side, 8 ns each.
 
-The slow and fast corners are still open. At ss the first run ended with a band whose curve did not reach
-5.0 GHz inside the window, so the bench now moves the band by one code in that case and keeps only codes whose
-curve reaches the target. At ff the tank starts above its settled swing (1.13 V against about 1.0 V) and the
-frequency climbs by 60 to 80 MHz over the first 24 ns, so the read at 24 ns still moved 2.7 MHz. The first
-segment was lengthened to 24 ns for that run. The bench has not been rerun at tt or ss since those two changes.
-The next step is to seed each group's swing from a settled read of the bench's own instead of a fixed kick.
+Two faults were met on the way.
+
+- At ff the cold deck relaxes with a time constant of about 16 ns, most likely the tail mirror's gate node (a
+  7 pF gate behind a 20 uA diode), so after 15 ns the read still moved 5.4 MHz, and 3.0, 1.9 and 1.2 MHz after
+  each further 8 ns. A cold read that fails the settle check is now carried on from its own end state in 8 ns
+  decks, up to five of them, and the last is read. At tt with the new varactor one such deck was needed.
+- The new varactor feeds its gates from vtune through 6 kohm. A seed at another vtune kept the gates at the old
+  level, and the read 0.15 V away still moved 1.6 MHz after 8 ns. The seed now moves both gates by the step.
+
+With the new varactor the band nearest 5.0 GHz at tt is code 26, eight codes above the old varactor's 18, and the
+guesses at ss and ff were moved by the same eight codes. 1/f^2 is close to linear in the code with a slope set
+by the bank alone, so a wrong guess is corrected in one step.
