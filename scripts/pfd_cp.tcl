@@ -232,7 +232,7 @@ pool::start match $deck
 # kick; every other deck starts from the settled state of an earlier one
 # (loop::seed), taken at a tank zero crossing with the reference in phase.
 set target       5.0e9
-set guess        [dict get {tt 26 ss 13 ff 30} [bench::corner process]]
+set guess        [dict get {tt 26 ss 13 ff 33} [bench::corner process]]
 set code_slope   2.2e-22
 set lowest       8
 set highest      63

@@ -13,8 +13,10 @@ the window it is far larger, and the net charge per picosecond of offset is much
 | cascoded sinks | 0.6 | -1.1 | 376 | 440 |
 | cascoded sinks | 0.9 | +43.5 | 90 | 441 |
 
-All figures are from the nominal run at tt. In the ten mismatch samples of the earlier pump the point at 0.9 V
-read from -30 ps to 3805 ps, where one sample's charge barely moved with the offset (3 uA).
+All figures are from the nominal run at tt. At ss the cascoded pump reads -45.8 ps at 0.3 V and +124.0 ps at
+0.84 V, and at ff -41.4 ps at 0.3 V and +31.3 ps at 0.96 V (nominal runs). In the ten mismatch samples at tt the
+cascoded pump reads -51.8 to +16.6 ps at 0.3 V, -4.5 to +28.3 ps at vdd/2 and +1.3 to +626 ps at 0.9 V, where the
+charge per offset falls to 24.5 uA in one sample. The earlier pump's samples read up to 3805 ps at 0.9 V.
 
 A trace of one cycle at 0.9 V (earlier pump, tt) shows the cause. The up output switch is a PMOS whose source,
 psum, sits about 5 mV above vtune, so it conducts only once its gate falls below about 0.5 V, 60 to 80 ps after the

@@ -29,3 +29,16 @@ Two faults were met on the way.
 With the new varactor the band nearest 5.0 GHz at tt is code 26, eight codes above the old varactor's 18, and the
 guesses at ss and ff were moved by the same eight codes. 1/f^2 is close to linear in the code with a slope set
 by the bank alone, so a wrong guess is corrected in one step.
+
+The nominal runs gave the figures below (one run a corner, the cascoded pump and the new varactor). The CPU time
+covers every deck of the bench. At ff the cold read took five decks in all, which puts the bench well above the
+others.
+
+| Corner | Band | Lock point (V) | Kvco at lock, least, greatest (MHz/V) | Spur (dBc) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 26 | 0.606 | 123.7, 76.9, 114.1 | -60.4 | 333 |
+| ss | 13 | 0.588 | 102.3, 84.4, 100.3 | -59.3 | 247 |
+| ff | 33 | 0.620 | 97.8, 80.4, 111.1 | -62.5 | 432 |
+
+The slope at the lock point comes from the parabola through the three points around it, so it can exceed the
+steepest straight segment, which is the one the spur uses.
