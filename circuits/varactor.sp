@@ -4,7 +4,7 @@
 .subckt varactor outp outn vtune vdd vss
 
 * coupling
-xcp    outp  gp    cap_cmim  w=14.4u l=14.4u                 $ 315 fF, about 4x the sections
+xcp    outp  gp    cap_cmim  w=14.4u l=14.4u                 $ 315 fF, about 3x the sections
 xcn    outn  gn    cap_cmim  w=14.4u l=14.4u
 
 * gate feed from vtune
@@ -12,10 +12,10 @@ xrgp   gp    vtune vss   rppd  w=0.5u  l=12u                 $ 6 kohm, 2.5 ns re
 xrgn   gn    vtune vss   rppd  w=0.5u  l=12u
 
 * sections, channel and well at 0.4, 0.7 and 1.0 of vdd
-xv1p   s1    gp    s1    s1    sg13_lv_pmos  w=24u  l=0.2u  ng=24  rfmode=1
-xv1n   s1    gn    s1    s1    sg13_lv_pmos  w=24u  l=0.2u  ng=24  rfmode=1
-xv2p   s2    gp    s2    s2    sg13_lv_pmos  w=12u  l=0.2u  ng=12  rfmode=1
-xv2n   s2    gn    s2    s2    sg13_lv_pmos  w=12u  l=0.2u  ng=12  rfmode=1
+xv1p   s1    gp    s1    s1    sg13_lv_pmos  w=28u  l=0.2u  ng=28  rfmode=1
+xv1n   s1    gn    s1    s1    sg13_lv_pmos  w=28u  l=0.2u  ng=28  rfmode=1
+xv2p   s2    gp    s2    s2    sg13_lv_pmos  w=16u  l=0.2u  ng=16  rfmode=1
+xv2n   s2    gn    s2    s2    sg13_lv_pmos  w=16u  l=0.2u  ng=16  rfmode=1
 xv3p   s3    gp    s3    s3    sg13_lv_pmos  w=20u  l=0.2u  ng=20  rfmode=1
 xv3n   s3    gn    s3    s3    sg13_lv_pmos  w=20u  l=0.2u  ng=20  rfmode=1
 
