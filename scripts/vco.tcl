@@ -22,16 +22,24 @@ set kick_width    50e-12
 set edge          100e-12
 
 # settled reads
-# Every read is the last 4 ns of a slot and must pass the settle check. A deck
-# starts cold with a kick and holds its first slot long, because the tail mirror's
-# gate node recovers in about 10 ns. Later slots are seeded by the slot before, and
-# their hold before the read is set by the largest change: the bank bit that
-# toggled (Gray order, one bit a step) or a step of vtune.
+# Every read is the last 4 ns of a slot and must pass the settle check. A sweep
+# deck starts cold with a kick and holds its first slot long, because the tail
+# node's rise under the growing swing couples into the tail mirror's gate, which
+# recovers in about 17 ns. The slope deck starts with the tail node set to the
+# sweep's settled average at its code, so that disturbance is gone and its first
+# slot is short. Later slots are seeded by the slot before, and their hold before
+# the read is set by the largest change: the bank bit that toggled (Gray order,
+# one bit a step) or a step of vtune.
 set read_span     4e-9
 set first_slot    60e-9
-set hold_bit      {3e-9 4e-9 5.5e-9 6e-9 9e-9 11e-9}
+set seeded_slot   16e-9
+set hold_bit      {2.5e-9 3.5e-9 4.5e-9 6e-9 9e-9 11e-9}
 set hold_tune     8e-9
 set grid_segments 6
+
+# Only the tank and the stressed terminals are saved. A reltol of 3e-3 moves a
+# settled read by about 5 kHz and saves about 6 % of the Newton iterations.
+set reltol        3e-3
 
 # common-mode trim preset by band, bCD[5:3]
 set trim_table    {1 1 1 1 1 1 1 1}
@@ -63,9 +71,10 @@ proc code_drivers {fh sources} {
 }
 
 # cm carries the calibration buffer's input, a 20 kohm feed and a few fF of gate
-proc vco_instance {fh {suffix ""} {tune vtune}} {
+proc vco_instance {fh {suffix ""} {tune vtune} {codes ""}} {
     set s $suffix
-    puts $fh "xvco$s  outp$s outn$s cm$s $tune [join [code_nets] { }] ib$s vboost vdd 0 vco"
+    if {$codes eq ""} { set codes [code_nets] }
+    puts $fh "xvco$s  outp$s outn$s cm$s $tune [join $codes { }] ib$s vboost vdd 0 vco"
     puts $fh "iib$s   vdd  ib$s  dc 20u"
     puts $fh "xdiv$s  outp$s outn$s divp$s divn$s ibd$s vdd 0 div_cml"
     puts $fh "iibd$s  vdd  ibd$s dc 20u"
@@ -245,24 +254,24 @@ proc latch_state {instance code width} {
     return $nodes
 }
 
+# code inputs of the seeded decks
+# bCC and bCT stay 0 there, so one kit inverter drives all seven of their inputs.
+set seeded_codes [concat bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 [lrepeat 7 bzero]]
+
 # One oscillator copy whose band code and vtune step from slot to slot, bCC 0 and
 # bCT 0. The slot ends are the read ends. The run is saved from 5 ns before the
 # first read, so the kick stays out of the peak voltages.
 # The time points are written with 15 digits, because ngspice takes steps far
 # below 0.1 fs at a code step, which 10 digits print as equal times.
-proc seeded_deck {deck title codes tunes ends pairs} {
+proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
     global vdd vboost step kick kick_width read_span edge
     set fh [open $deck w]
     bench::preamble $fh $title {vco}
     puts $fh "vdd    vdd    0  dc $vdd"
     puts $fh "vbst   vboost 0  dc $vboost"
     code_steps $fh $codes $ends cd 6
-    foreach {bank width} {cc 4 ct 3} {
-        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            puts $fh "xb$bank$bit  b$bank$bit  b${bank}${bit}_n  vdd  0  sg13g2_inv_1"
-            puts $fh "vb$bank$bit  b${bank}${bit}_n  0  dc $vdd"
-        }
-    }
+    puts $fh "xbzero  bzero  bzero_n  vdd  0  sg13g2_inv_1"
+    puts $fh "vbzero  bzero_n  0  dc $vdd"
     set points [list 0 [lindex $tunes 0]]
     for {set k 1} {$k < [llength $tunes]} {incr k} {
         set before [lindex $tunes [expr {$k - 1}]]
@@ -272,11 +281,21 @@ proc seeded_deck {deck title codes tunes ends pairs} {
         }
     }
     puts $fh "vtune  vtune  0  pwl([join $points { }])"
-    vco_instance $fh
+    vco_instance $fh "" vtune $::seeded_codes
     puts $fh "ikick  outn outp pulse(0 $kick 0 $kick_width $kick_width 0 1)"
     set latches [latch_state xcd [lindex $codes 0] 6]
-    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3]
+    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3] {*}$seeds
     puts $fh ".ic [join $latches { }]"
+    set saved [dict create v(outp) 1 v(outn) 1 v(xvco.tail) 1]
+    foreach pair $pairs {
+        foreach net [lrange $pair 1 2] {
+            if {$net ne "0"} { dict set saved $net 1 }
+        }
+    }
+    foreach {net one} $saved {
+        puts $fh ".save $net"
+    }
+    puts $fh ".option reltol=$::reltol"
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
@@ -286,7 +305,9 @@ proc seeded_deck {deck title codes tunes ends pairs} {
     puts $fh "wrdata [file rootname [file tail $deck]].txt v(outp) v(outn)"
     set index 0
     foreach end $ends {
-        puts $fh "meas tran swing$index max v(outp) from=[format %.5e [expr {$end - $read_span}]] to=[format %.5e $end]"
+        set from [format %.5e [expr {$end - $read_span}]]
+        puts $fh "meas tran swing$index max v(outp) from=$from to=[format %.5e $end]"
+        puts $fh "meas tran tail$index avg v(xvco.tail) from=$from to=[format %.5e $end]"
         incr index
     }
     foreach pair $pairs {
@@ -300,9 +321,10 @@ proc seeded_deck {deck title codes tunes ends pairs} {
 }
 
 # read ends of a slot sequence: the first slot, then a hold and a read a change
-proc slot_ends {holds} {
+proc slot_ends {holds {first ""}} {
     global first_slot read_span
-    set ends [list $first_slot]
+    if {$first eq ""} { set first $first_slot }
+    set ends [list $first]
     foreach hold $holds {
         lappend ends [expr {[lindex $ends end] + $hold + $read_span}]
     }
@@ -316,6 +338,7 @@ proc settled_reads {deck log ends} {
     set values [bench::parse [bench::python settled $wave "v(outp)-v(outn)" --level 0 --end {*}$ends]]
     set reads {}
     set swings {}
+    set tails {}
     set drift 0.0
     for {set k 0} {$k < [llength $ends]} {incr k} {
         set suffix ""
@@ -325,14 +348,15 @@ proc settled_reads {deck log ends} {
         }
         lappend reads [dict get $values frequency_hz$suffix]
         lappend swings [expr {[bench::measure $log swing$k] - $vdd}]
+        lappend tails [bench::measure $log tail$k]
         set drift [expr {max($drift, abs([dict get $values drift_hz$suffix]))}]
     }
-    return [list $reads $swings $drift]
+    return [list $reads $swings $drift $tails]
 }
 
 # terminal pairs of the devices of one kind in the copy xvco
 proc device_pairs {pattern} {
-    set ports [list outp outn cm vtune {*}[code_nets] ib vboost vdd 0]
+    set ports [list outp outn cm vtune {*}$::seeded_codes ib vboost vdd 0]
     set pairs {}
     set seen [dict create]
     foreach device [hv_terminals vco xvco $ports $pattern] {
@@ -564,16 +588,18 @@ bench::figure startup_margin $margin_worst {%.2f} "ac, core and tank on separate
 
 set results  [dict create]
 set swings   [dict create]
+set tails    [dict create]
 set drift    0.0
 set hv_peak  0.0
 set var_peak 0.0
 foreach end {low high} tune [list $tune_low $tune_high] run $sweep_runs {
     set deck [lindex $run 1]
     set log [deck_finish $run]
-    lassign [settled_reads $deck $log $sweep_ends] reads deck_swings deck_drift
-    foreach code $sweep_codes frequency $reads swing $deck_swings {
+    lassign [settled_reads $deck $log $sweep_ends] reads deck_swings deck_drift deck_tails
+    foreach code $sweep_codes frequency $reads swing $deck_swings tail $deck_tails {
         dict set results $code $tune $frequency
         dict set swings $code $tune $swing
+        dict set tails $code $tune $tail
     }
     set drift [expr {max($drift, $deck_drift)}]
     lassign [pair_peak $log $hv_pairs] peak where
@@ -643,10 +669,11 @@ set grid_tunes {}
 for {set k 0} {$k <= $grid_segments} {incr k} {
     lappend grid_tunes [expr {$tune_low + ($tune_high - $tune_low) * $k / $grid_segments}]
 }
-set grid_ends [slot_ends [lrepeat $grid_segments $hold_tune]]
+set grid_ends [slot_ends [lrepeat $grid_segments $hold_tune] $seeded_slot]
 set grid_deck [file join $dir slope.cir]
 seeded_deck $grid_deck "vco bench: tuning slope at band code $band" \
-    [lrepeat [llength $grid_tunes] $band] $grid_tunes $grid_ends {}
+    [lrepeat [llength $grid_tunes] $band] $grid_tunes $grid_ends {} \
+    [list "v(xvco.tail)=[dict get $tails $band $tune_low]"]
 set grid_run [deck_start $grid_deck]
 
 # ---------------------------------------------------------------- common-mode resonance
