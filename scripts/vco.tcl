@@ -26,14 +26,15 @@ set edge          100e-12
 # deck starts cold with a kick and holds its first slot long, because the tail
 # node's rise under the growing swing couples into the tail mirror's gate, which
 # recovers in about 17 ns. The slope deck starts with the tail node set to the
-# sweep's settled average at its code, so that disturbance is gone and its first
-# slot is short. Later slots are seeded by the slot before, and their hold before
+# sweep's settled average at its code, so that disturbance is gone. Its first slot
+# still covers the divider's start, which leaves its balanced operating point about
+# 12 ns after the kick at ss and moves the carrier by about 1.5 MHz. Later slots are seeded by the slot before, and their hold before
 # the read is set by the largest change: the bank bit that toggled (Gray order,
 # one bit a step) or a step of vtune.
 set read_span     4e-9
 set first_slot    60e-9
-set seeded_slot   16e-9
-set hold_bit      {2.5e-9 3.5e-9 4.5e-9 6e-9 9e-9 11e-9}
+set seeded_slot   24e-9
+set hold_bit      {2.5e-9 3.5e-9 5.5e-9 6e-9 9e-9 11e-9}
 set hold_tune     8e-9
 set grid_segments 6
 

@@ -52,9 +52,13 @@ every corner. The sections are listed below.
 
 | Section | Tap | Width per side | Centre of its transition at tt |
 |---|---|---|---|
-| 1 | 0.4 vdd | 24 um | about 0.06 V |
-| 2 | 0.7 vdd | 12 um | about 0.42 V |
+| 1 | 0.4 vdd | 28 um | about 0.06 V |
+| 2 | 0.7 vdd | 16 um | about 0.42 V |
 | 3 | vdd | 20 um | about 0.78 V |
+
+The widths balance the two ends of the window across the corners. At ss the slope is least at the bottom of
+the window, and at tt it is least at the top, so sections 1 and 2 were widened until both corners reach about the
+same spread (see the note on the varactor's slope spread).
 
 Nothing on vtune draws DC current, so the pump sees no load that would show up as a static phase error, and the
 channel and the gates float for the common mode behind their feed resistors. With the tank swing added the
@@ -116,14 +120,16 @@ carry from code 31 to 32, and it sets the worst overlap at tt.
 
 The band sweep of the vco bench runs codes 8 to 63 by transient (trap, 4 ps steps, about 50 a cycle) in two decks
 side by side, one at each end of the pump's window. Each deck holds one oscillator loaded by its own div_cml, with
-vboost held at the boost block's settled output, bCC 0 and bCT 0. The band code steps in Gray order, so each step
-toggles one bit and each code starts from the settled state of its neighbour. A deck starts cold with a 10 mA
-kick and holds its first code 60 ns, because the tail mirror's gate node recovers slowly, slowest at ff. After each step
-the deck holds 3 ns (bit 0), 4, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot. The holds are
-set by the slow corner, where the amplitude settles slowest. The level shifter latches
-are set by .ic where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies
-of the two halves of the read), and one unsettled read fails the bench. The largest drift of the run is printed
-as settle_drift_mhz.
+vboost held at the boost block's settled output, bCC 0 and bCT 0 (one kit inverter drives all seven of those
+inputs). The band code steps in Gray order, so each step toggles one bit and each code starts from the settled
+state of its neighbour. A deck starts cold with a 10 mA kick and holds its first code 60 ns. As the swing grows,
+the tail node rises by about 35 mV (ff) and couples through the tail device's gate-drain capacitance into the
+mirror's gate node, which then recovers with a time constant of about 17 ns, slowest to settle at ff. After each
+step the deck holds 2.5 ns (bit 0), 3.5, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot.
+The holds are set by the slow corner, where the amplitude settles slowest. The level shifter latches are set by
+.ic where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies of the two
+halves of the read), and one unsettled read fails the bench. The largest drift of the run is printed as
+settle_drift_mhz.
 
 The sweep gives f_low_ghz, f_high_ghz and the worst overlap of adjacent codes (overlap), the band code whose
 mid-window frequency is nearest 5.0 GHz (band_code), the mean slope there (kvco_mhz_per_v), the code step
@@ -132,7 +138,10 @@ tuning.csv in the run folder. The hv stress (hv_peak_v) and the varactor's termi
 are the largest over the whole saved run, code steps included.
 
 A third deck holds the band code of the carrier and steps vtune over the window in six equal segments, with
-8 ns of hold after each step for the varactor's gates. Its settled reads give the slope of every segment, the
+8 ns of hold after each step for the varactor's gates. It starts with the tail node set by .ic to the average
+that the low-end sweep read at that code, so the mirror's gate node is not disturbed. The first read ends 24 ns
+after the kick, past the start of the divider, which leaves its balanced operating point about 12 ns after the kick at
+ss and moves the carrier by about 1.5 MHz. Its settled reads give the slope of every segment, the
 middle slope (kvco_mid_mhz_per_v), the least and greatest (kvco_least_mhz_per_v, kvco_greatest_mhz_per_v) and
 their ratio (slope_spread), and it writes the curve to slope.csv. The project holds slope_spread at 1.5 at most
 at every corner, because the loop's bandwidth and peaking hold only over that spread of loop gain once vdd and
@@ -167,8 +176,9 @@ The benches below belong to the oscillator. Each prints its figures with the run
 | bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
 | vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 7, bank units, tank budget, start-up margin, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
 
-Nearly all of the vco bench's CPU time goes into the two sweep decks. A PSP oscillator copy with its three banks
-and divider costs about 1.5 CPU seconds per simulated nanosecond at 4 ps steps, and each sweep deck runs about
-490 ns, of which the 56 reads of 4 ns are 224 ns. The bench therefore needs about 25 CPU minutes a corner, well
-above the plan's 6 minutes, however the codes are seeded (see the note on the seeded sweep). The two sweep decks
-and the AC decks run side by side, so the bench takes about 16 to 22 minutes of wall time.
+Nearly all of the vco bench's CPU time goes into the two sweep decks of 484.5 ns each and the slope deck of 96 ns.
+A PSP oscillator copy with its three banks and divider costs 1.5 to 2.2 CPU seconds per simulated nanosecond at
+4 ps steps, depending on the machine's load, and about half of that goes into bank_cc and bank_ct, which hold code 0 through the sweep.
+The 119 settled reads of 4 ns alone take about 13 CPU minutes, so the bench stays above the 12 CPU minutes a
+corner that CI can give it (see the note on the bench's CPU time). The two sweep decks and the AC decks run side by
+side, and the slope deck follows the sweeps, because it needs their band code and tail node.

@@ -24,3 +24,29 @@ vtune. Three sections on taps at 0.4, 0.7 and 1.0 of vdd (24, 12 and 20 um a sid
 program on C-V curves of one section taken at each corner's swing. The varactor bench gives a dC/dV spread of
 1.28 at tt, 1.36 at ss and 1.22 at ff, and the gates are fed from vtune through 6 kohm, so nothing draws DC
 current from vtune.
+
+## Trim for margin at the slow corner
+
+With those widths the oscillator's slope spread read 1.24 at tt and 1.49998 at ss on the vco bench, with no
+margin against the project's 1.5. Slope decks like the bench's (vtune stepped over the window in six segments,
+each read settled) were run at one band code near the carrier at each corner to find which end of the window was
+short. At ss (band code 28) the slope rose from 74 MHz/V in the bottom segment to 113 MHz/V at 0.66 to 0.75 V, so
+the two lower sections gave too little against the top one. At tt (band code 38) the top segment was the least
+(87 MHz/V), so the top section could not be made smaller.
+
+The table below lists the trims, each read on such slope decks (first slot 30 ns at tt and ss and 60 ns at ff,
+holds of 6 or 8 ns after each step).
+
+| Sections 1, 2, 3 (um a side) | Spread tt | Spread ss | Spread ff |
+|---|---|---|---|
+| 24, 12, 20 | 1.234 | 1.523 | 1.169 |
+| 24, 15, 20 | | 1.428 | |
+| 24, 16, 20 | 1.295 | 1.381 | 1.173 |
+| 28, 16, 20 | | 1.285 | |
+| 30, 16, 20 | 1.304 | 1.268 | 1.168 |
+
+Section 2 raises the lower half of the window at every corner, and section 1 the bottom segment, which is least
+at ss and greatest at tt. Sections of 28, 16 and 20 um a side put tt and ss near the same spread. On the varactor
+bench they give a dC/dV spread of 1.34 at tt, 1.21 at ss and 1.27 at ff, and the largest gate to channel or well
+voltage is 1.40 V at ff under the rating swing, inside the 1.5 V of the thin oxide. The oscillator's figures with
+these widths are those of the vco bench in the sign-off run.

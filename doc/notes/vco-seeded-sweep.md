@@ -19,8 +19,8 @@ The first holds came from a prototype at tt, which showed the frequency moving b
 less than 0.5 MHz after 1.5 ns for a step of bit 0, rising to 8 ns for bit 5, with a first slot of 30 ns. They
 passed at tt (largest drift 0.53 MHz) but failed the settle check at ss, where the lower start-up margin slows the
 amplitude: a step of bit 4 still moved 3.2 MHz after 5 ns, bit 2 1.9 MHz after 2.5 ns, and the third code after the
-cold start 1.1 MHz. The drift at ss falls by about 0.6 each nanosecond, so the holds are now 3, 4, 5.5, 6, 9 and
-11 ns for bits 0 to 5, the first slot is 40 ns, and the slope deck holds 8 ns after each step of vtune.
+cold start 1.1 MHz. The drift at ss falls by about 0.6 each nanosecond, so the holds were set to 3, 4, 5.5, 6, 9 and
+11 ns for bits 0 to 5, the first slot to 40 ns, and the slope deck holds 8 ns after each step of vtune.
 
 The CPU time cannot reach the plan's 6 minutes a corner. One oscillator copy with its banks and divider costs about
 1.5 CPU seconds per simulated nanosecond at 4 ps steps (about 3.5 Newton iterations a step, 80 % of it in the PSP
@@ -36,3 +36,6 @@ sweep and slope decks now write their waves with 15 digits.
 
 At ff (-40 C) the first read after the cold start still drifted 1.3 MHz after 40 ns, while every later read of the
 run settled, so the first slot is now 60 ns.
+
+With the three-section PMOS varactor and its 6 kohm gate feed the low bits settle faster, and the holds of bits 0
+to 2 are now 2.5, 3.5 and 4.5 ns (see the note on the bench's CPU time).
