@@ -27,10 +27,11 @@ set edge          100e-12
 # node's rise under the growing swing couples into the tail mirror's gate, which
 # recovers in about 17 ns. The slope deck starts with the tail node set to the
 # sweep's settled average at its code, so that disturbance is gone. Its first slot
-# still covers the divider's start, which leaves its balanced operating point about
-# 12 ns after the kick at ss and moves the carrier by about 1.5 MHz. Later slots are seeded by the slot before, and their hold before
-# the read is set by the largest change: the bank bit that toggled (Gray order,
-# one bit a step) or a step of vtune.
+# still covers the divider's start, which leaves its balanced operating point
+# about 12 ns after the kick at ss and moves the carrier by about 1.5 MHz. Later
+# slots are seeded by the slot before, and their hold before the read is set by
+# the largest change: the bank bit that toggled (Gray order, one bit a step) or a
+# step of vtune.
 set read_span     4e-9
 set first_slot    60e-9
 set seeded_slot   24e-9
