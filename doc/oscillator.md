@@ -125,9 +125,9 @@ inputs). The band code steps in Gray order, so each step toggles one bit and eac
 state of its neighbour. A deck starts cold with a 10 mA kick and holds its first code 60 ns. As the swing grows,
 the tail node rises by about 35 mV (ff) and couples through the tail device's gate-drain capacitance into the
 mirror's gate node, which then recovers with a time constant of about 17 ns, slowest to settle at ff. After each
-step the deck holds 2.5 ns (bit 0), 3.5, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot.
-The holds are set by the slow corner, where the amplitude settles slowest. The level shifter latches are set by
-.ic where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies of the two
+step the deck holds 2.5 ns (bit 0), 3.5, 5.5, 6, 9 or 11 ns (bit 5) and then reads the last 4 ns of the slot. The
+holds are set by the slow corner, where the amplitude settles slowest. The level shifter latches are set by .ic
+where a deck starts. Every read must pass the settle check (less than 1 MHz between the frequencies of the two
 halves of the read), and one unsettled read fails the bench. The largest drift of the run is printed as
 settle_drift_mhz.
 
@@ -137,15 +137,15 @@ mid-window frequency is nearest 5.0 GHz (band_code), the mean slope there (kvco_
 tuning.csv in the run folder. The hv stress (hv_peak_v) and the varactor's terminal voltages (varactor_peak_v)
 are the largest over the whole saved run, code steps included.
 
-A third deck holds the band code of the carrier and steps vtune over the window in six equal segments, with
-8 ns of hold after each step for the varactor's gates. It starts with the tail node set by .ic to the average
-that the low-end sweep read at that code, so the mirror's gate node is not disturbed. The first read ends 24 ns
-after the kick, past the start of the divider, which leaves its balanced operating point about 12 ns after the kick at
-ss and moves the carrier by about 1.5 MHz. Its settled reads give the slope of every segment, the
-middle slope (kvco_mid_mhz_per_v), the least and greatest (kvco_least_mhz_per_v, kvco_greatest_mhz_per_v) and
-their ratio (slope_spread), and it writes the curve to slope.csv. The project holds slope_spread at 1.5 at most
-at every corner, because the loop's bandwidth and peaking hold only over that spread of loop gain once vdd and
-the pump code's rounding are counted.
+A third deck holds the band code of the carrier and steps vtune over the window in six equal segments, with 8 ns of
+hold after each step for the varactor's gates. It starts with the tail node set by .ic to the average that the
+low-end sweep read at that code, so the mirror's gate node is not disturbed. The first read ends 24 ns after the
+kick, past the start of the divider, which leaves its balanced operating point about 12 ns after the kick at ss and
+moves the carrier by about 1.5 MHz. Its settled reads give the slope of every segment, the middle slope
+(kvco_mid_mhz_per_v), the least and greatest (kvco_least_mhz_per_v, kvco_greatest_mhz_per_v) and their ratio
+(slope_spread), and it writes the curve to slope.csv. The project holds slope_spread at 1.5 at most at every
+corner, because the loop's bandwidth and peaking hold only over that spread of loop gain once vdd and the pump
+code's rounding are counted.
 
 The rows on coverage, overlap, hv stress, slope spread and the common-mode bracket are judged from these figures
 at every corner, and the sign-off run's results table holds their values.

@@ -59,11 +59,11 @@ The changes below were considered and not taken.
 
 The 119 settled reads of 4 ns (56 codes at both window ends and 7 slope points) alone take 476 ns, about 13 CPU
 minutes at 1.6 CPU seconds per nanosecond, so the bench cannot reach 12 CPU minutes a corner with this oscillator
-copy, however the holds are cut. The runs of the bench after these changes are listed below.
-
-| Corner | Sweep decks (CPU s each) | Slope deck (CPU s) | Bench (CPU min) | Wall (min) |
-|---|---|---|---|---|
-| tt | 770, 773 | 129 | 28.6 | 15.7 |
+copy, however the holds are cut. With every change above, whole runs of the bench on a fully loaded machine took
+33 CPU minutes at tt (sweep decks 884 and 895 s, slope deck 167 s, 18.0 minutes of wall time), 29 CPU minutes at ss
+(761 and 782 s, 152 s, 15.9 minutes) and 32 CPU minutes at ff (859 and 832 s, 173 s, 17.7 minutes). An earlier tt
+run with attempts 1, 2, 3 and 5 took 29 CPU minutes in 15.7 minutes, on a machine less loaded, so these figures
+vary by about 15 % with the load. The bench entry allows 30 minutes of wall time a run.
 
 The next step is a lighter oscillator copy. The seven static bits of bank_cc and bank_ct cost about half of each
 step, so bank drivers with fewer PSP103 instances a bit would lower every oscillator bench, the pump and loop

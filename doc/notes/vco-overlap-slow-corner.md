@@ -19,3 +19,7 @@ from code 31 to 32, with a varactor range of 49 MHz at code 31 (vco bench sweep 
 after the bench stopped on a wrdata file with repeated time stamps; one of the 112 reads, code 33 at the low end,
 drifted 1.4 MHz and so is not a settled read). At tt the bench gives 0.463, also at code 31. The row is met at ss
 and tt on these reads, and the carry steps of the binary bank are no longer the limit at the slow corner.
+
+Since then the bench runs to completion at every corner with its committed settings and judges the row from its
+own settled reads, with the varactor's sections widened for the slope spread (see the note on the varactor's slope
+spread). The widening adds varactor range, so the overlap at ss rises rather than falls.
