@@ -33,10 +33,11 @@ Each change was checked against the settle check and timed against the committed
 | 5 | slope deck starts with the tail node set to the sweep's settled average at its code, first slot 60 to 16 ns | slope deck 132 to 88 ns, first read unsettled at ss (1.49 MHz) |
 | 6 | first slot of the seeded slope deck 24 ns | slope deck 96 ns |
 
-The holds of attempt 3 came from the first 110 ns of the ss sweep, where the settle check's drift after a hold of
-2.5 ns was at most 0.36 MHz for bit 0, 0.37 MHz after 3.5 ns for bit 1 and 0.11 MHz after 4 ns for bit 2. The whole
-ss sweep with these holds passed, but one step of bit 2 (code 26 to 30) left 0.79 MHz, so bit 2 is back at 5.5 ns.
-Over that run the largest drift was 0.38 MHz for bit 0 and 0.45 MHz for bit 1. Bits 3 to 5 keep their holds.
+The holds of attempt 3 came from the first 110 ns of an ss sweep with the earlier varactor widths, where the settle
+check's drift after a hold of 2.5 ns was at most 0.36 MHz for bit 0, 0.37 MHz after 3.5 ns for bit 1 and 0.11 MHz
+after 4 ns for bit 2. The whole ss sweep with these holds and the present varactor passed, but one step of bit 2
+(code 26 to 30) left 0.79 MHz, so bit 2 is back at 5.5 ns. Over that run the largest drift was 0.38 MHz for bit 0
+and 0.45 MHz for bit 1. Bits 3 to 5 keep their holds.
 
 Attempt 5 removes the slow start. As the swing grows, the tail node rises by about 35 mV at ff and couples into the
 tail mirror's gate node, which recovers in about 17 ns, and the frequency drifts by 95 MHz over the first 55 ns.
