@@ -44,7 +44,8 @@ tail mirror's gate node, which recovers in about 17 ns, and the frequency drifts
 With the tail node set by .ic to its oscillating average the gate node stays at its operating point, and the
 frequency is within 1.5 MHz of its final value 3.5 ns after the kick. At ss the first read of that deck still
 failed, because the divider leaves its balanced operating point about 12 ns after the kick and moves the carrier by
-about 1.5 MHz. From 19 ns on the seeded ss deck moves less than 0.02 MHz a read, so the first slot is 24 ns.
+about 1.5 MHz. In the seeded ss deck every read ending 21 ns or more after the kick moves less than 0.02 MHz, so the first slot
+is 24 ns.
 
 The changes below were considered and not taken.
 
