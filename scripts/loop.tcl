@@ -321,7 +321,8 @@ lappend decks settle $lines
 
 # ---------------------------------------------------------------- runs side by side
 
-set model_jsons [model::finish $model_run]
+# A failure of the model's decks is kept until the transistor figures are out.
+set model_failed [catch {model::finish $model_run} model_jsons model_options]
 lassign [loop::batch $decks] base_log step_log settle_log
 
 # ---------------------------------------------------------------- transistor figures
@@ -364,12 +365,14 @@ set opening [bench::parse [bench::python phase [file join $dir settle.txt] ref f
 
 # ---------------------------------------------------------------- model agreement
 
-model_figures [concat [list $inputs] $model_jsons]
-set agreement [model_lines [model::python agreement $inputs {*}$model_jsons \
-                   --measured $response_csv --step-ps [expr {$phase_step * 1e12}]]]
-set agreement_figure [lsearch -inline -index 0 $agreement step_error_pct]
-if {$agreement_figure eq ""} {
-    error "the model's agreement printed no step_error_pct"
+set agreement {}
+if {!$model_failed} {
+    model_figures [concat [list $inputs] $model_jsons]
+    set agreement [model_lines [model::python agreement $inputs {*}$model_jsons \
+                       --measured $response_csv --step-ps [expr {$phase_step * 1e12}]]]
+    if {[lsearch -index 0 $agreement step_error_pct] < 0} {
+        error "the model's agreement printed no step_error_pct"
+    }
 }
 
 # ---------------------------------------------------------------- figures
@@ -408,3 +411,8 @@ dict for {name seconds} $loop::cpu_used {
     bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
 }
 bench::figure cpu_s [expr {[loop::child_cpu] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
+
+if {$model_failed} {
+    puts stderr [dict get $model_options -errorinfo]
+    error "the model's decks failed, so the bench has no model figure and no step_error_pct"
+}

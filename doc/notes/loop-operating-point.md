@@ -1,17 +1,19 @@
 # Loop transistor run: operating point of the whole IP
 
 The first operating point of the whole IP (loop bench, transistor run, tt) failed dynamic and true gmin
-stepping and was found only by source stepping, which took about 90 s of CPU time in each of three runs.
+stepping and was found only by source stepping, which took about 90 s of CPU time in each of three runs. At ff
+(-40 C) it failed outright ("trouble with node ref"), because the dynamic nodes of the TSPC stages float while
+their clocks rest and no junction leaks enough to tie them. A leak on every node (gmin 1e-10, rshunt 1e9) mended
+ff but stopped source stepping at tt and ss, so the leak was chosen by corner, and the divider deck at ss found no
+operating point at all.
 
-The pre-run and the two main runs start from the same state (reference low, hold on, the same initial
-conditions), so the operating point of the pre-run is now handed to the main runs as node guesses. Their
-operating points then converge without stepping.
+Every deck of the loop and model benches now runs with the same options (trap integration and nothing else).
+Each deck of the whole IP starts from a state: the first start deck from the settled oscillator group of the same
+bench, mapped onto the IP's nets, with the four feedback TSPC stages and the count stage that the group lacks set
+at rest (state 0, their first and second stages at the levels that their clock level gives), and every later deck
+from the state of the deck before, the kit cells' internal nets included. The operating point then only solves
+the nets that the state leaves free.
 
-At ff (-40 C) the operating point of the pre-run failed outright: gmin and source stepping both gave up and the
-transient stopped at its first point ("trouble with node ref"). The dynamic nodes of the TSPC stages float while
-their clocks rest, and at -40 C no junction leaks enough to tie them. With gmin at 1e-10 and rshunt at 1e9 ohm on
-every node the operating point converges after dynamic gmin stepping. At 1 nA/V the shunt moves vtune by far less
-than the pump's ripple.
-
-At ss (125 C) the first feedback edge came only at 10.18 ns, after the end of start-up, so no earlier edge had set
-the detector's state and the bench stopped. The loop now closes one reference period later in that case.
+The first start deck at tt still falls back to source stepping (about 200 s of its 296 s), because the pump, the
+detector, the output selector and the calibration path start without a state. Every later deck finds its
+operating point directly.
