@@ -149,7 +149,7 @@ lappend lines [loop::level en 1]
 lappend lines ".ic v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
 lappend lines {*}[loop::transient gate_supply 0.5e-6 0.3e-6 $gate_nets [list \
     "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u" \
-    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"]]
+    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"] 100p]
 set log [loop::simulate gate_supply $lines]
 set vboost [value $log vboost_late]
 if {abs($vboost - [value $log vboost_early]) > 0.01} {

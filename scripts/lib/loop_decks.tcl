@@ -96,13 +96,13 @@ proc loop::head {title levels {extra {}}} {
 # transient with the settled read and the state written out
 # Only the saved nets are kept, and only from start on, so wrdata of all
 # vectors ahead of the measures writes just those.
-proc loop::transient {name stop start saved {measures {}}} {
+proc loop::transient {name stop start saved {measures {}} {step 4p}} {
     set lines [list ".control" "set wr_singlescale" "set wr_vecnames"]
     for {set first 0} {$first < [llength $saved]} {incr first 16} {
         lappend lines "save [join [lrange $saved $first [expr {$first + 15}]]]"
     }
     lappend lines \
-        "tran 4p [format %.6e $stop] [format %.6e $start] 4p" \
+        "tran $step [format %.6e $stop] [format %.6e $start] $step" \
         "wrdata $name.txt all" \
         {*}$measures \
         "rusage time" \
