@@ -25,8 +25,10 @@ set cpu_start [loop::child_cpu]
 # ---------------------------------------------------------------- settings
 
 # codes and preset
-set bcc_code     6
-set bct_code     3
+# The band search runs with bank_cc at 0 and bank_ct at the logic's reset trim
+# entry, so the band code and the runs use calibration pair 0 with that trim.
+set bcc_code     0
+set bct_code     1
 set dac_code     48
 set probe_codes  {12 52}
 set band_least   8
@@ -307,16 +309,21 @@ for {set round 0} {$round < 4} {incr round} {
     }
     set band $best
 }
-foreach code [list [expr {$band - 1}] $band [expr {$band + 1}]] {
-    if {![dict exists $band_freq $code]} {
-        error "band search ended at code $band without its neighbours read"
+# The step is taken across both neighbours, or to the one neighbour at the end
+# of the range. Whether the carrier is reached is judged on the tuning curve.
+set neighbours {}
+foreach code [list [expr {$band - 1}] [expr {$band + 1}]] {
+    if {[dict exists $band_freq $code]} {
+        lappend neighbours $code
     }
 }
-set f_band [dict get $band_freq $band]
-set band_step [expr {abs([dict get $band_freq [expr {$band - 1}]] - [dict get $band_freq [expr {$band + 1}]]) / 2.0}]
-if {abs($f_band - $carrier) > 0.5 * $band_step} {
-    error "no band code lies within half a step of [expr {$carrier * 1e-9}] GHz: code $band reads [format %.4f [expr {$f_band * 1e-9}]] GHz"
+if {![llength $neighbours]} {
+    error "band search ended at code $band without a neighbour read"
 }
+set f_band [dict get $band_freq $band]
+set code_high [lindex [lsort -integer [concat $neighbours $band]] end]
+set code_low  [lindex [lsort -integer [concat $neighbours $band]] 0]
+set band_step [expr {abs([dict get $band_freq $code_low] - [dict get $band_freq $code_high]) / ($code_high - $code_low)}]
 
 # ---------------------------------------------------------------- tuning curve
 
@@ -470,7 +477,7 @@ proc json_list {values} {
 
 set runs [dict create \
     band_code    "settled oscillator group at vtune [format %.3f $half] V, codes [join [lsort -integer [dict keys $band_freq]] {, }]" \
-    band_step_hz "settled oscillator group, codes [expr {$band - 1}] and [expr {$band + 1}] at vtune [format %.3f $half] V" \
+    band_step_hz "settled oscillator group, codes $code_low and $code_high at vtune [format %.3f $half] V" \
     icp_a        "operating point of two pumps at code $icp_code, vtune held at [format %.4f $vtune_curve] V" \
     r1_ohm       "AC run of lf, 10 kHz to 1 GHz, least-squares fit" \
     curve        "settled oscillator group at band $band, $curve_points points over the window" \

@@ -1,13 +1,22 @@
-# Transistor run starts off lock at the fast corner
+# Transistor run started off lock at the fast corner
 
-Seen in the sign-off run at ff: the loop bench's transistor run counted 33 oscillator cycles in one of its ten
-reference cycles, with the whole IP at 5.0202 GHz and a phase error that drifted to -258 ps.
+Seen in the sign-off run of the first loop at ff: the transistor run counted 33 oscillator cycles in one of its ten
+reference cycles, the whole IP ran at 5.0202 GHz and its phase error drifted by 258 ps, and the correction of
+105.1 % was listed as met.
 
-Cause. The start vtune comes from a tuning curve fitted to the oscillator's own bench, and the whole IP runs
-24.6 MHz above that curve at ff (2.1 MHz at tt), with its other loads on the tank and the pump's hold divider
-pulling vtune. A first pre-run now measures that offset and moves the start vtune, which brings tt to 5.0011 GHz,
-but at ff it still leaves 20 MHz. The fitted curve is flat near the start point at ff, so the straight-line
-correction moves vtune too little.
+Cause. The start vtune came from a tuning curve read 0.3 ns after a kick, and the whole IP ran 24.6 MHz above that
+curve (2.1 MHz at tt). A pre-run that moved vtune by the offset, along the same unsettled curve, still left 20 MHz
+at ff, where the curve is flat near the start point. The pre-run also held the hold preset's divider on vtune, so
+the runs started from a vtune that the divider had pulled.
 
-Fix still open. Repeat the offset pre-run until the frequency is within a few MHz, or fit the start vtune on the
-whole IP itself. The row lock_count stays in signoff/pending until then.
+Fix. The start vtune is now found on the whole IP itself. Start decks of 9.2 ns run the loop open (reference held
+low, pump at code 0, hold off), each from the settled state of the deck before, and read the tank settled over
+their last 4 ns. A secant moves vtune until the IP is within 0.2 MHz of 5.0 GHz, and the bench fails beyond 1 MHz.
+The transistor runs repeat the last start deck and close the loop at one of its feedback edges, and the base run's
+drift over its ten cycles is printed as base_drift_ps and held to 10 ps by a project row.
+
+The rebuilt run gives the figures below (loop bench, transistor run).
+
+| Corner | Start decks | IP at start vtune (GHz) | base_drift_ps | count | correction_pct |
+|---|---|---|---|---|---|
+| tt | 2 | 5.00000 | -4.97 | 32 | 19.6 |

@@ -1,15 +1,21 @@
 # Loop bench stops at the slow corner
 
-Seen in the sign-off run at ss: the loop bench stopped in its divider-delay deck (div_cml, cml2cmos and the
-feedback div_tspc stages driven by a tank-like source), because ngspice found no operating point ("Transient op
-failed, timestep too small"). The settling run and the transistor run were therefore not made at ss, and the rows
-lock_settle, lock_count and lock_correction have no ss figure.
+Seen in the sign-off run of the first loop at ss: the loop bench stopped in its divider-delay deck (div_cml,
+cml2cmos and the feedback div_tspc stages driven by a tank-like source), because ngspice found no operating point
+at 125 C ("Transient op failed, timestep too small"), so the ss lock rows had no figure. The whole-IP decks of the
+same bench needed a leak on every node at ff and failed with it at tt and ss, so the options differed by corner.
 
-Cause. The dynamic nodes of the TSPC stages float in the operating point, and at 125 C their leakage leaves the
-solver no well-posed starting point. The whole-IP decks of the same bench show the opposite at the other corners:
-with a small leak on every node (gmin 1e-10, rshunt 1e9) source stepping fails at tt and ss, and without it the
-operating point fails at ff.
+Cause. The dynamic nodes of the TSPC stages float in the operating point, and with the clocks at rest nothing
+defines them.
 
-Fix, tried by hand and not yet in the bench. The same divider-delay deck at ss with the leak options converges and
-gives a divider delay of 661 ps. The bench must choose the leak per deck from what converges, and the ss loop must
-then be run again. The three rows stay in signoff/pending until it has been.
+Fix. There is no separate divider deck any more: the divider delay (tank crossing to feedback edge, traced stage by
+stage) is read in the last start deck of the whole IP, at the real tank swing. Every deck of a corner runs with
+the same options (trap integration only). The first whole-IP deck starts from the settled state of the bench's own
+oscillator group, with the four feedback TSPC stages and the count stage that the group lacks set at rest from
+explicit .ic values, and every later deck from the state of the deck before. The settling run sets its count
+stage at rest the same way.
+
+The rebuilt bench at ss gives the figures below.
+
+| Figure | ss |
+|---|---|
