@@ -47,12 +47,11 @@ set band_stop    8e-9
 set curve_stop   8e-9
 
 # whole IP: start vtune by secant
-set secant_stop      9.2e-9
-set secant_store     0.2e-9
-set secant_goal      0.2e6
-set secant_limit     1e6
-set secant_decks     5
-set close_after      4.5e-9
+set secant_stop  9.2e-9
+set secant_store 0.2e-9
+set secant_goal  0.2e6
+set secant_limit 1e6
+set secant_decks 5
 
 # transistor runs
 set phase_step   100e-12

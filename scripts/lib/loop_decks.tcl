@@ -187,16 +187,6 @@ proc loop::reference_edges {net crossings vdd} {
         "rref  ${net}_source  $net  50"]
 }
 
-# crossings of a periodic reference from first up to stop
-proc loop::clock_crossings {first stop} {
-    variable fref
-    set times {}
-    for {set k 0} {$first + $k / $fref < $stop} {incr k} {
-        lappend times [expr {$first + $k / $fref}]
-    }
-    return $times
-}
-
 # periodic reference through 50 ohm, first crossing at start
 proc loop::reference_clock {net start vdd} {
     variable fref
