@@ -176,9 +176,10 @@ foreach {element subckt} $group_parts {
 }
 
 proc group_deck {name band vtune stop seed} {
-    global vdd group_nets read_span group_first
+    global vdd group_nets read_span group_first group_setup
     lassign $seed first ic
     dict set group_first $name $first
+    dict set group_setup $name [list $band $vtune]
     set lines [loop::head "loop inputs: $name" {vco}]
     lappend lines {*}[loop::supplies $vdd]
     lappend lines {*}[loop::gate_supply $vdd $first]
@@ -192,11 +193,46 @@ proc group_deck {name band vtune stop seed} {
 
 # settled frequency and end state of one group deck
 proc group_read {name} {
-    global group_first
+    global group_first group_last
+    set name [dict get $group_last $name]
     set file [file join [bench::dir] $name.txt]
     set read [bench::parse [bench::python settled $file tp_a-tn_a]]
     return [list [dict get $read frequency_hz] \
                  [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+}
+
+# run group decks side by side; a deck whose read has not settled goes on in
+# a deck of its own from its last state, at most three times
+proc group_batch {decks} {
+    global group_last group_setup band_stop
+    loop::batch $decks
+    set waiting {}
+    foreach {name lines} $decks {
+        dict set group_last $name $name
+        lappend waiting $name
+    }
+    for {set round 1} {$round <= 3 && [llength $waiting]} {incr round} {
+        set more {}
+        set next {}
+        foreach name $waiting {
+            set last [dict get $group_last $name]
+            set file [file join [bench::dir] $last.txt]
+            if {![catch {bench::python settled $file tp_a-tn_a} message]} continue
+            if {![string match "*not settled*" $message]} {
+                error $message
+            }
+            lassign [dict get $group_setup $last] band vtune
+            set state [loop::state_in_phase $file tp_a-tn_a [dict get $::group_first $last]]
+            lappend more ${name}_more$round [group_deck ${name}_more$round $band $vtune $band_stop \
+                                                 [group_seed $state $vtune 1]]
+            dict set group_last $name ${name}_more$round
+            lappend next $name
+        }
+        if {[llength $more]} {
+            loop::batch $more
+        }
+        set waiting $next
+    }
 }
 
 # nodes of a group state that a group deck may take
@@ -230,11 +266,13 @@ proc group_seed {state vtune same_code} {
 set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
                          [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
 set group_first [dict create]
+set group_setup [dict create]
+set group_last  [dict create]
 set decks {}
 foreach code $probe_codes {
     lappend decks probe_$code [group_deck probe_$code $code $half $cold_stop $cold]
 }
-loop::batch $decks
+group_batch $decks
 set band_freq  [dict create]
 set band_state [dict create]
 foreach code $probe_codes {
@@ -290,7 +328,7 @@ for {set round 0} {$round < 4} {incr round} {
         lappend decks band_$code [group_deck band_$code $code $half $band_stop \
                                       [group_seed [dict get $band_state $source] $half 0]]
     }
-    loop::batch $decks
+    group_batch $decks
     foreach code $wanted {
         lassign [group_read band_$code] frequency state
         dict set band_freq $code $frequency
@@ -355,7 +393,7 @@ while {[dict size $curve_freq] < $curve_points} {
         lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
                                         [group_seed [lindex $read_states $source] $vtune 1]]
     }
-    loop::batch $decks
+    group_batch $decks
     foreach index $wave {
         lassign [group_read curve_$index] frequency state
         dict set curve_freq $index $frequency

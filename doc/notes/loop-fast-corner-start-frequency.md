@@ -20,3 +20,4 @@ The rebuilt run gives the figures below (loop bench, transistor run).
 | Corner | Start decks | IP at start vtune (GHz) | base_drift_ps | count | correction_pct |
 |---|---|---|---|---|---|
 | tt | 2 | 5.00000 | -4.97 | 32 | 19.6 |
+| ss | 3 | 4.99996 | -17.61 | 32 | 12.0 |

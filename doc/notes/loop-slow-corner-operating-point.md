@@ -15,7 +15,20 @@ oscillator group, with the four feedback TSPC stages and the count stage that th
 explicit .ic values, and every later deck from the state of the deck before. The settling run sets its count
 stage at rest the same way.
 
-The rebuilt bench at ss gives the figures below.
+The rebuilt bench runs through at ss: the first start deck finds its operating point (207 s of analysis
+time, most of it in the operating point), and the table below gives its loop figures (loop bench, ss).
 
-| Figure | ss |
-|---|---|
+| Figure | Value | Run |
+|---|---|---|
+| settle_error_ps | 10.61 | settling run |
+| count, per reference and per feedback period | 32 in each | transistor run |
+| correction_pct | 12.0 | transistor run |
+| base_drift_ps | -17.61 | transistor run |
+| power_mw | 9.07 | transistor run |
+| divider delay (ps) | 663 | last start deck |
+
+The base run at ss drifts by -17.6 ps, beyond the project row's 10 ps. It starts with its reference edge on the
+feedback edge, and the loop then moves toward its static phase error (near -20 ps at ss), which takes the ten
+cycles: the base run averages 5.0014 GHz against the 4.99996 GHz of its start deck. Placing the first reference
+edge at the static phase error, read from an open-loop deck of the pump and detector at the start vtune, is the
+fix still open.
