@@ -156,7 +156,16 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set log [loop::simulate $name [ip_deck $name $pump_open $reference_open \
                                        $secant_stop $secant_store $seed_lines $ip_nets $divider_measures]]
     set file [file join $dir $name.txt]
-    set f_run [dict get [bench::parse [bench::python settled $file $tank]] frequency_hz]
+
+    # a read that has not settled goes on from its own state at the same vtune
+    if {[catch {bench::python settled $file $tank} read]} {
+        if {![string match "*not settled*" $read]} {
+            error $read
+        }
+        set seed_lines [ip_seed [loop::state $file $tank] $vtune_run]
+        continue
+    }
+    set f_run [dict get [bench::parse $read] frequency_hz]
     lappend history $vtune_run $f_run
     set final [list $name $seed_lines $vtune_run $f_run $log]
     set error [expr {$f_run - $carrier}]
@@ -182,6 +191,9 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     }
     set seed_lines [ip_seed [loop::state $file $tank] $vtune_next]
     set vtune_run $vtune_next
+}
+if {![info exists final]} {
+    error "no start deck of the whole IP read settled"
 }
 lassign $final start_name start_seed vtune_start f_start_ip start_log
 if {abs($f_start_ip - $carrier) > $secant_limit} {

@@ -51,7 +51,7 @@ set secant_stop  9.2e-9
 set secant_store 0.2e-9
 set secant_goal  0.2e6
 set secant_limit 1e6
-set secant_decks 5
+set secant_decks 8
 
 # transistor runs
 set phase_step   100e-12
@@ -202,7 +202,9 @@ proc group_read {name} {
 }
 
 # run group decks side by side; a deck whose read has not settled goes on in
-# a deck of its own from its last state, at most three times
+# a deck of its own from its last state, at most six times
+# At ff the tank's swing and frequency still creep after 40 ns from a cold
+# start, so the number of continuations, not a longer first deck, pays for it.
 proc group_batch {decks} {
     global group_last group_setup band_stop
     loop::batch $decks
@@ -211,7 +213,7 @@ proc group_batch {decks} {
         dict set group_last $name $name
         lappend waiting $name
     }
-    for {set round 1} {$round <= 3 && [llength $waiting]} {incr round} {
+    for {set round 1} {$round <= 6 && [llength $waiting]} {incr round} {
         set more {}
         set next {}
         foreach name $waiting {
