@@ -21,3 +21,9 @@ its reference in the phase that the state had, so the boost pump and the logic c
 The steep end of the tuning curve (vtune 0.3 V, about 380 MHz/V) still moved 1.3 MHz over the read after a step of
 0.27 V from the band's read at vdd/2, settling with a time constant of about 2 ns. The curve is now read outward from
 vdd/2, each point seeded from the nearest point already read (steps of 0.12 V), in decks of 8 ns.
+
+At ff the cold probes still crept after 15 ns (5.324 to 5.332 GHz from 11 to 15 ns at code 12, with the swing
+falling from 1.045 V to 1.027 V), and after three continuations of 8 ns they were still moving by 1.3 MHz over the
+read, with the tank's common mode drifting with them. A read that has not settled now goes on in a deck of its own
+from its last state, up to six times; at ff the probes settle after five continuations (about 55 ns in all), and
+the band and curve decks, seeded from them, settle in their first deck. At tt and ss no continuation is needed.
