@@ -19,5 +19,16 @@ The rebuilt run gives the figures below (loop bench, transistor run).
 
 | Corner | Start decks | IP at start vtune (GHz) | base_drift_ps | count | correction_pct |
 |---|---|---|---|---|---|
-| tt | 2 | 5.00000 | -4.97 | 32 | 19.6 |
+| tt | 2 | 5.00004 | -21.25 | 32 | 9.9 |
 | ss | 3 | 4.99996 | -17.61 | 32 | 12.0 |
+| ff | 3 | 5.00019 | -34.99 | 32 | 71.8 |
+
+The count of 32 now holds in every reference and every feedback period at all three corners, and the correction
+has the right sign. The base run still drifts beyond the project row's 10 ps at every corner, for two different
+reasons. At tt and ss the start deck holds its frequency (5.00002 to 5.00007 GHz and 4.99995 GHz over its last
+5 ns), and the drift is the loop moving from zero phase error toward its static phase error once the pump is on
+(the base runs average 5.0017 and 5.0014 GHz). At ff the whole IP still
+creeps at fixed vtune by about 0.25 MHz/ns after three start decks (4.9990 to 5.0005 GHz over the last deck), as the
+oscillator group did before its continuations, and the base run averages 5.0028 GHz. Both fixes are open: start the
+reference at the static phase error read from an open-loop deck of the pump and detector, and run the last start
+deck until its frequency holds within about 0.1 MHz over the read rather than the settle check's 1 MHz.
