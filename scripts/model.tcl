@@ -25,8 +25,10 @@ set cpu_start [loop::child_cpu]
 # ---------------------------------------------------------------- settings
 
 # codes and preset
-set bcc_code     6
-set bct_code     3
+# The band search runs with bank_cc at 0 and bank_ct at the logic's reset trim
+# entry, so the band code and the runs use calibration pair 0 with that trim.
+set bcc_code     0
+set bct_code     1
 set dac_code     48
 set probe_codes  {12 52}
 set band_least   8
@@ -45,12 +47,11 @@ set band_stop    8e-9
 set curve_stop   8e-9
 
 # whole IP: start vtune by secant
-set secant_stop      9.2e-9
-set secant_store     0.2e-9
-set secant_goal      0.2e6
-set secant_limit     1e6
-set secant_decks     5
-set close_after      4.5e-9
+set secant_stop  9.2e-9
+set secant_store 0.2e-9
+set secant_goal  0.2e6
+set secant_limit 1e6
+set secant_decks 8
 
 # transistor runs
 set phase_step   100e-12
@@ -149,7 +150,7 @@ lappend lines [loop::level en 1]
 lappend lines ".ic v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
 lappend lines {*}[loop::transient gate_supply 0.5e-6 0.3e-6 $gate_nets [list \
     "meas tran vboost_late avg v(vboost) from=0.4u to=0.5u" \
-    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"]]
+    "meas tran vboost_early avg v(vboost) from=0.3u to=0.4u"] 100p]
 set log [loop::simulate gate_supply $lines]
 set vboost [value $log vboost_late]
 if {abs($vboost - [value $log vboost_early]) > 0.01} {
@@ -175,9 +176,10 @@ foreach {element subckt} $group_parts {
 }
 
 proc group_deck {name band vtune stop seed} {
-    global vdd group_nets read_span group_first
+    global vdd group_nets read_span group_first group_setup
     lassign $seed first ic
     dict set group_first $name $first
+    dict set group_setup $name [list $band $vtune]
     set lines [loop::head "loop inputs: $name" {vco}]
     lappend lines {*}[loop::supplies $vdd]
     lappend lines {*}[loop::gate_supply $vdd $first]
@@ -191,11 +193,48 @@ proc group_deck {name band vtune stop seed} {
 
 # settled frequency and end state of one group deck
 proc group_read {name} {
-    global group_first
+    global group_first group_last
+    set name [dict get $group_last $name]
     set file [file join [bench::dir] $name.txt]
     set read [bench::parse [bench::python settled $file tp_a-tn_a]]
     return [list [dict get $read frequency_hz] \
                  [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+}
+
+# run group decks side by side; a deck whose read has not settled goes on in
+# a deck of its own from its last state, at most six times
+# At ff the tank's swing and frequency still creep after 40 ns from a cold
+# start, so the number of continuations, not a longer first deck, pays for it.
+proc group_batch {decks} {
+    global group_last group_setup band_stop
+    loop::batch $decks
+    set waiting {}
+    foreach {name lines} $decks {
+        dict set group_last $name $name
+        lappend waiting $name
+    }
+    for {set round 1} {$round <= 6 && [llength $waiting]} {incr round} {
+        set more {}
+        set next {}
+        foreach name $waiting {
+            set last [dict get $group_last $name]
+            set file [file join [bench::dir] $last.txt]
+            if {![catch {bench::python settled $file tp_a-tn_a} message]} continue
+            if {![string match "*not settled*" $message]} {
+                error $message
+            }
+            lassign [dict get $group_setup $last] band vtune
+            set state [loop::state_in_phase $file tp_a-tn_a [dict get $::group_first $last]]
+            lappend more ${name}_more$round [group_deck ${name}_more$round $band $vtune $band_stop \
+                                                 [group_seed $state $vtune 1]]
+            dict set group_last $name ${name}_more$round
+            lappend next $name
+        }
+        if {[llength $more]} {
+            loop::batch $more
+        }
+        set waiting $next
+    }
 }
 
 # nodes of a group state that a group deck may take
@@ -229,11 +268,13 @@ proc group_seed {state vtune same_code} {
 set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
                          [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
 set group_first [dict create]
+set group_setup [dict create]
+set group_last  [dict create]
 set decks {}
 foreach code $probe_codes {
     lappend decks probe_$code [group_deck probe_$code $code $half $cold_stop $cold]
 }
-loop::batch $decks
+group_batch $decks
 set band_freq  [dict create]
 set band_state [dict create]
 foreach code $probe_codes {
@@ -289,7 +330,7 @@ for {set round 0} {$round < 4} {incr round} {
         lappend decks band_$code [group_deck band_$code $code $half $band_stop \
                                       [group_seed [dict get $band_state $source] $half 0]]
     }
-    loop::batch $decks
+    group_batch $decks
     foreach code $wanted {
         lassign [group_read band_$code] frequency state
         dict set band_freq $code $frequency
@@ -307,16 +348,21 @@ for {set round 0} {$round < 4} {incr round} {
     }
     set band $best
 }
-foreach code [list [expr {$band - 1}] $band [expr {$band + 1}]] {
-    if {![dict exists $band_freq $code]} {
-        error "band search ended at code $band without its neighbours read"
+# The step is taken across both neighbours, or to the one neighbour at the end
+# of the range. Whether the carrier is reached is judged on the tuning curve.
+set neighbours {}
+foreach code [list [expr {$band - 1}] [expr {$band + 1}]] {
+    if {[dict exists $band_freq $code]} {
+        lappend neighbours $code
     }
 }
-set f_band [dict get $band_freq $band]
-set band_step [expr {abs([dict get $band_freq [expr {$band - 1}]] - [dict get $band_freq [expr {$band + 1}]]) / 2.0}]
-if {abs($f_band - $carrier) > 0.5 * $band_step} {
-    error "no band code lies within half a step of [expr {$carrier * 1e-9}] GHz: code $band reads [format %.4f [expr {$f_band * 1e-9}]] GHz"
+if {![llength $neighbours]} {
+    error "band search ended at code $band without a neighbour read"
 }
+set f_band [dict get $band_freq $band]
+set code_high [lindex [lsort -integer [concat $neighbours $band]] end]
+set code_low  [lindex [lsort -integer [concat $neighbours $band]] 0]
+set band_step [expr {abs([dict get $band_freq $code_low] - [dict get $band_freq $code_high]) / ($code_high - $code_low)}]
 
 # ---------------------------------------------------------------- tuning curve
 
@@ -349,7 +395,7 @@ while {[dict size $curve_freq] < $curve_points} {
         lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
                                         [group_seed [lindex $read_states $source] $vtune 1]]
     }
-    loop::batch $decks
+    group_batch $decks
     foreach index $wave {
         lassign [group_read curve_$index] frequency state
         dict set curve_freq $index $frequency
@@ -470,7 +516,7 @@ proc json_list {values} {
 
 set runs [dict create \
     band_code    "settled oscillator group at vtune [format %.3f $half] V, codes [join [lsort -integer [dict keys $band_freq]] {, }]" \
-    band_step_hz "settled oscillator group, codes [expr {$band - 1}] and [expr {$band + 1}] at vtune [format %.3f $half] V" \
+    band_step_hz "settled oscillator group, codes $code_low and $code_high at vtune [format %.3f $half] V" \
     icp_a        "operating point of two pumps at code $icp_code, vtune held at [format %.4f $vtune_curve] V" \
     r1_ohm       "AC run of lf, 10 kHz to 1 GHz, least-squares fit" \
     curve        "settled oscillator group at band $band, $curve_points points over the window" \

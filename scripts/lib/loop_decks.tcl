@@ -96,13 +96,13 @@ proc loop::head {title levels {extra {}}} {
 # transient with the settled read and the state written out
 # Only the saved nets are kept, and only from start on, so wrdata of all
 # vectors ahead of the measures writes just those.
-proc loop::transient {name stop start saved {measures {}}} {
+proc loop::transient {name stop start saved {measures {}} {step 4p}} {
     set lines [list ".control" "set wr_singlescale" "set wr_vecnames"]
     for {set first 0} {$first < [llength $saved]} {incr first 16} {
         lappend lines "save [join [lrange $saved $first [expr {$first + 15}]]]"
     }
     lappend lines \
-        "tran 4p [format %.6e $stop] [format %.6e $start] 4p" \
+        "tran $step [format %.6e $stop] [format %.6e $start] $step" \
         "wrdata $name.txt all" \
         {*}$measures \
         "rusage time" \
@@ -185,16 +185,6 @@ proc loop::reference_edges {net crossings vdd} {
     return [list \
         "vref  ${net}_source  0  pwl($points)" \
         "rref  ${net}_source  $net  50"]
-}
-
-# crossings of a periodic reference from first up to stop
-proc loop::clock_crossings {first stop} {
-    variable fref
-    set times {}
-    for {set k 0} {$first + $k / $fref < $stop} {incr k} {
-        lappend times [expr {$first + $k / $fref}]
-    }
-    return $times
 }
 
 # periodic reference through 50 ohm, first crossing at start
