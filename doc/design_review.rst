@@ -126,3 +126,119 @@ shortest bench that shows it. The table gives the outcome and the bench or row t
      - outmux switches its inputs through a glitch-free clock switch that retimes sel in each output
        clock domain on falling edges. The outmux bench switches sel in both directions at 16 phases,
        held by the rows output_switch_high and output_switch_low (at least 160 ps).
+
+3. Cases from the first loop's review
+=====================================
+
+The first closed loop was read again against its netlists, and short decks of the landed design were rerun. The
+findings (DR-10 to DR-22 of the review's second round) and the faults met while fixing them are listed below with
+the fix and the row or run that now covers each. A row named here is judged by the sign-off run, whose figures are
+in the README (section 1). A case that is not fixed yet stands in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Row or run that covers it
+   * - DR-10
+     - The vco bench read each code two cycles, 0.3 ns after a kick. At ss code 31 that read gave a varactor range
+       of 26.2 MHz against 38.3 MHz settled, so band_overlap read 0.080 where a settled read passes. Kvco, band
+       codes and ct_step_codes came from the same reads.
+     - Every frequency, Kvco, band code and swing is read through the settle check (the frequency must move less
+       than 1 MHz between the halves of the last 4 ns read, or the bench fails). The vco bench steps the codes in
+       Gray order in one transient per window end, so each code starts from its neighbour's settled state. The
+       pfd_cp, model and loop benches seed each deck from the node voltages of their own settled deck at a tank
+       zero crossing.
+     - The settle check in the vco, pfd_cp, model and loop benches. band_overlap, read settled, is met at every
+       corner, so the case was right: the three earlier attempts on the ss overlap chased the early read, and the
+       row no longer stands in signoff/pending.
+   * - DR-11
+     - The transistor loop run was not shown in lock. At ff it started from an unsettled curve and a preset
+       divider still on, ran 24.6 MHz fast and drifted 258 ps, and a correction of 105 % was listed as met. The
+       ss run stopped in a separate divider-delay deck.
+     - The start vtune is found on the whole IP by a secant until it runs within 0.2 MHz of 5.0 GHz (the bench
+       fails beyond 1 MHz), with the loop open: the reference held low and the pump at code 0, so neither pump
+       pulses nor the hold divider move vtune. One option set serves every deck of a corner, TSPC stages start
+       from explicit states, the divider delay comes from the last start deck, and the ten cycles are counted per
+       reference and per feedback period.
+     - lock_count and lock_settle at every corner; loop_base_drift (project row, within ±10 ps) judges the base
+       run before the correction and model_agreement are read from step minus base.
+   * - DR-11
+     - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
+     - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed
+       varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size.
+     - model_agreement (the model's sampled-data step against step minus base, every corner).
+   * - DR-12
+     - The pump's replica loop overshot 64 to 88 % and rang 14 to 28 ns after a 50 mV vtune step, because the
+       replica node was a second slow pole.
+     - The dominant pole sits at the replica node (cmim in series with rppd), and pbias is held at low impedance
+       by a diode of two source units, so the amplifier only trims it.
+     - replica_overshoot (at most 20 %) and replica_settle (within 5 % in 12.8 ns) at every corner from the cp
+       bench's vtune steps; the planted fault cp_replica_pole.
+   * - DR-17
+     - The varactor's slope varied about 8:1 over the pump window, against the 1.5:1 that keeps bandwidth and
+       peaking over the loop-gain window.
+     - Three sg13_lv_pmos sections whose channels and wells sit on taps at 0.4, 0.7 and 1.0 of vdd, with the RF
+       and vtune on the gates. Dividers from vtune were rejected, because their DC current would load the pump
+       (about 1 ns of static phase error), and NMOS sections with staggered gate taps could not reach the top
+       of the window inside the thin oxide's 1.5 V.
+     - vco_slope_spread (project row, at most 1.5) at every corner; bandwidth and peaking judged at both ends of
+       the measured Kvco spread; varactor_peak_v of the vco bench.
+   * - DR-18
+     - The spur took Kvco where the slope was among the flattest, with the boost unclocked.
+     - The pfd_cp bench reads the settled tuning curve over the window with the boost clocked from the
+       reference through a div_tspc, takes the spur at the steepest segment, and takes the static phase error
+       at the lock point, at vdd/2 and at both window ends.
+     - reference_spur and static_phase_error (pfd_cp).
+   * - R3-1
+     - Reading the static phase error at the window's ends showed the pump's switches turning on at a time that
+       depends on vtune: +43.5 ps at 0.9 V at tt and up to +626 ps in a mismatch sample, where the net charge per
+       picosecond of offset fell to a tenth of the pump current.
+     - See the note on the static phase error at the window's ends.
+     - static_phase_error (pfd_cp, ten mismatch samples at each corner, window ends and middle).
+   * - DR-19
+     - DR-3 and DR-5 were cited against benches that no CI row ran, and some document tables did not match the
+       run they cited.
+     - The cp bench carries rows at every corner: the vtune preset with hold on, the step at the release of hold,
+       and Icp·R1 against 440 µA × 12.1 kΩ. The results tables of the README and the datasheets are generated
+       from the named run by scripts/tables.py.
+     - vtune_preset (±10 mV), vtune_release (±0.5 mV) and pump_gain_product (±7.5 %) at every corner.
+   * - R3-2
+     - Icp·R1 read −8.3 % at ss and +10.3 % at ff, beyond vdd's ±5 %, because both mirror stages of the pump
+       ran their matched sides at different drain voltages and the reference amplifier sat 30 mV low.
+     - Cascoded amplifier load, reference mirror and sinks, so each matched pair runs at one drain voltage.
+     - pump_gain_product at every corner.
+   * - DR-20
+     - Settled reads without seeding would have put the vco and loop benches alone near 450 CPU-minutes.
+     - Seeded decks run side by side, and every bench prints its CPU time.
+     - README, section 1 (CI time and CPU of each bench).
+   * - R3-3
+     - Decks started side by side sometimes lost their device models, because one deck wrote the ngspice start-up
+       file while another read it.
+     - The start-up file is written under another name and renamed into place.
+     - Every bench that runs decks side by side; a deck without its models fails the log scan.
+   * - R3-4
+     - The model's kicked oscillator copies ran 1.2 % slow at ff and failed their settle check, because the
+       release of the tail node from its no-swing level lifted the tail mirror's gate.
+     - The copies start from the start-up deck's own state at a falling zero crossing, with the tail nodes at
+       their cycle means and the dividers' latches at their values there.
+     - The model bench's carrier check against the settled start-up read, every corner.
+   * - DR-13, DR-21, DR-22
+     - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
+     - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.
+     - signoff/pending: cm_contrast.
+   * - DR-14
+     - The start-up margin is 1.03 to 1.10 at ss in the operating states.
+     - Not built in this work.
+     - signoff/pending: startup_margin_states.
+   * - DR-15
+     - Calibration pairs are not frequency-neutral (two bCC steps move the carrier 1.35 to 1.44 bCD steps).
+     - Not built in this work.
+     - signoff/pending: neutral_pairs.
+   * - DR-16
+     - bank_cd bits 0 to 2 weigh 0.79 to 0.96 of an MSB unit, so every major carry is oversized.
+     - Not built in this work.
+     - signoff/pending: bank_cd_unit_cells.
