@@ -106,31 +106,64 @@ xmnw1    nsum   icp1   nc1    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
 xmnw0    nsum   icp0   nc0    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1    $ 10 mV per unit
 
 * switch drivers, gated by hold
-* Each switch turns on fast and off slowly, so both switches of a pair
-* overlap on every edge. A gap lets psum or nsum run toward a rail and the
-* next turn-on spills that charge into vtune.
-xmgpo1   gupo   up     vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ slow turn-off
-xmgpo2   gupo   holdb  vdd    vdd   sg13_lv_pmos  w=1u     l=0.13u  ng=1
-xmgpo3   gupo   up     gupo1  vss   sg13_lv_nmos  w=6u     l=0.13u  ng=2   $ fast turn-on
-xmgpo4   gupo1  holdb  vss    vss   sg13_lv_nmos  w=6u     l=0.13u  ng=2
-xmgpd1   gupd1  hold   vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ slow turn-off
-xmgpd2   gupd   upb    gupd1  vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
-xmgpd3   gupd   upb    vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1   $ fast turn-on
-xmgpd4   gupd   hold   vss    vss   sg13_lv_nmos  w=3u     l=0.13u  ng=1
-xmgno1   gdno1  hold   vdd    vdd   sg13_lv_pmos  w=10.5u  l=0.13u  ng=3   $ fast turn-on, width centres the static error
-xmgno2   gdno   dnb    gdno1  vdd   sg13_lv_pmos  w=10.5u  l=0.13u  ng=3
-xmgno3   gdno   dnb    vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ slow turn-off
-xmgno4   gdno   hold   vss    vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
-xmgnd1   gdnd   dn     vdd    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2   $ fast turn-on
-xmgnd2   gdnd   holdb  vdd    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=2
-xmgnd3   gdnd   dn     gdnd1  vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ slow turn-off
-xmgnd4   gdnd1  holdb  vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+* Both gates of a pair come from one detector output through chains of equal
+* depth, the complement through a transmission gate where the other has an
+* inverter, and cross-coupled inverters hold the two complementary nodes
+* together. The pair then crosses at one instant with fast edges, so the
+* handover from dump to vtune does not depend on where psum or nsum sits.
+* upb and dnb are left unused.
+xmux1a   upx    up     vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmux1b   upx    holdb  vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmux1c   upx    up     upx1   vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmux1d   upx1   holdb  vss    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmut2p   upt    upx    vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmut2n   upt    upx    vss    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmuc2p   upc    vss    upx    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmuc2n   upc    vdd    upx    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmuk1p   upc    upt    vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmuk1n   upc    upt    vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xmuk2p   upt    upc    vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmuk2n   upt    upc    vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xmut3p   uptb   upt    vdd    vdd   sg13_lv_pmos  w=20u    l=0.13u  ng=5
+xmut3n   uptb   upt    vss    vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
+xmuc3p   upcb   upc    vdd    vdd   sg13_lv_pmos  w=20u    l=0.13u  ng=5
+xmuc3n   upcb   upc    vss    vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
+xmgpd1   gupd   uptb   vdd    vdd   sg13_lv_pmos  w=40u    l=0.13u  ng=10
+xmgpd2   gupd   uptb   vss    vss   sg13_lv_nmos  w=20u    l=0.13u  ng=5
+xmgpo1   gupo   upcb   vdd    vdd   sg13_lv_pmos  w=40u    l=0.13u  ng=10
+xmgpo2   gupo   upcb   vss    vss   sg13_lv_nmos  w=20u    l=0.13u  ng=5
+xmdx1a   dnx    dn     vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmdx1b   dnx    holdb  vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmdx1c   dnx    dn     dnx1   vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmdx1d   dnx1   holdb  vss    vss   sg13_lv_nmos  w=8u     l=0.13u  ng=2
+xmdt2p   dnt    dnx    vdd    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmdt2n   dnt    dnx    vss    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmdc2p   dnc    vss    dnx    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
+xmdc2n   dnc    vdd    dnx    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
+xmdk1p   dnc    dnt    vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmdk1n   dnc    dnt    vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xmdk2p   dnt    dnc    vdd    vdd   sg13_lv_pmos  w=2u     l=0.13u  ng=1
+xmdk2n   dnt    dnc    vss    vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
+xmdt3p   dntb   dnt    vdd    vdd   sg13_lv_pmos  w=20u    l=0.13u  ng=5
+xmdt3n   dntb   dnt    vss    vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
+xmdc3p   dncb   dnc    vdd    vdd   sg13_lv_pmos  w=20u    l=0.13u  ng=5
+xmdc3n   dncb   dnc    vss    vss   sg13_lv_nmos  w=10u    l=0.13u  ng=2
+xmgno1   gdno   dntb   vdd    vdd   sg13_lv_pmos  w=40u    l=0.13u  ng=10
+xmgno2   gdno   dntb   vss    vss   sg13_lv_nmos  w=20u    l=0.13u  ng=5
+xmgnd1   gdnd   dncb   vdd    vdd   sg13_lv_pmos  w=40u    l=0.13u  ng=10
+xmgnd2   gdnd   dncb   vss    vss   sg13_lv_nmos  w=20u    l=0.13u  ng=5
 
 * steering switches
 xmpo     vtune  gupo   psum   vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=8    $ small drop at code 15
 xmpd     dump   gupd   psum   vdd   sg13_lv_pmos  w=64u    l=0.13u  ng=8
 xmno     vtune  gdno   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6    $ small drop at code 15
 xmnd     dump   gdnd   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
+
+* vtune dummy
+* Shorted on vtune and driven from the up dump gate, it takes back the charge
+* that the up output switch puts on vtune at each edge, which grows toward the
+* top of the window as that switch goes deeper into triode.
+xmpy     vtune  gupd   vtune  vdd   sg13_lv_pmos  w=24u    l=0.13u  ng=3
 
 * replica branch, one unit
 xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=24u    l=0.5u   ng=8    $ one source unit
@@ -182,16 +215,19 @@ xcrep    repc   vss    cap_cmim     w=22u   l=22u                        $ 0.73 
 * follows vtune over the whole 0.3 V to vdd - 0.3 V window. Between pulses
 * the buffer takes the up-down mismatch current, and its output resistance
 * turns that into a dump offset that the switches spill into vtune on every
-* edge, so the tails are four times the amplifier's.
+* edge, so the tails are four times the amplifier's. The load mirrors are
+* wide and run at a small overdrive, because near the window's ends their
+* output devices sit only 0.3 V from the rail and would otherwise leave
+* saturation and pull dump 15 mV off vtune.
 xmbna    bla    vtune  bnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
 xmbnb    dump   dump   bnt    vss   sg13_lv_nmos  w=16u    l=0.5u   ng=4
-xmbnla   bla    bla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
-xmbnlb   dump   bla    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
+xmbnla   bla    bla    vdd    vdd   sg13_lv_pmos  w=64u    l=0.5u   ng=16
+xmbnlb   dump   bla    vdd    vdd   sg13_lv_pmos  w=64u    l=0.5u   ng=16
 xmbnt    bnt    nba    vss    vss   sg13_lv_nmos  w=16u    l=1u     ng=4   $ 80 uA tail
 xmbpa    bpa    vtune  bpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
 xmbpb    dump   dump   bpt    vdd   sg13_lv_pmos  w=32u    l=0.5u   ng=8
-xmbpla   bpa    bpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
-xmbplb   dump   bpa    vss    vss   sg13_lv_nmos  w=8u     l=0.5u   ng=2
+xmbpla   bpa    bpa    vss    vss   sg13_lv_nmos  w=32u    l=0.5u   ng=8
+xmbplb   dump   bpa    vss    vss   sg13_lv_nmos  w=32u    l=0.5u   ng=8
 xmbpt    bpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=4   $ 80 uA tail
 xcdump   dump   vss    cap_cmim     w=20u   l=20u                        $ 0.6 pF holds dump through pulses
 
