@@ -62,6 +62,11 @@ proc loop_slice {fh tag} {
 # The pump's charge moves by several fC between a 20 ps and a 10 ps step, so
 # the step is held at 50 ps and reltol tightened, which agrees with a 5 ps
 # step within 0.1 ps of static error.
+# With tune "held", C1's node is driven by the source vzero in place of an
+# initial condition, so one session can move vtune between transients.
+# The operating point always falls back to gmin stepping, so the plain Newton
+# attempt ahead of it is skipped (noopiter); the charges agree to every digit
+# printed and each point saves about 2 CPU-s.
 proc slice_deck {deck title fbsource tune} {
     set fh [open $deck w]
     bench::preamble $fh $title
@@ -70,8 +75,13 @@ proc slice_deck {deck title fbsource tune} {
     drivers $fh
     clocks $fh s $fbsource
     loop_slice $fh s
-    puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=$tune v(xlfs.zero)=$tune"
-    puts $fh ".option method=trap reltol=1e-4"
+    if {$tune eq "held"} {
+        puts $fh "vzero xlfs.zero 0 0"
+        puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0"
+    } else {
+        puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=$tune v(xlfs.zero)=$tune"
+    }
+    puts $fh ".option method=trap reltol=1e-4 noopiter"
     return $fh
 }
 
@@ -125,15 +135,22 @@ proc pool::wait {key} {
     return [dict get $logs $key]
 }
 
-proc static_deck {name tune} {
+# Several points are read in one session, one transient each after vzero
+# moves. C1 barely moves in two cycles (20 fC on 44 pF), and the reads agree
+# with one deck a point started from an initial condition within 0.01 ps,
+# while the netlist is expanded once.
+proc static_deck {name tunes} {
     global dir edges windows
     set deck [file join $dir $name.cir]
-    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" $tune]
+    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" held]
     puts $fh ".control"
-    puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
-    puts $fh "meas tran charge_a integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
-    puts $fh "meas tran charge_b integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
-    puts $fh "print charge_a charge_b > [file join $dir $name.txt]"
+    dict for {point tune} $tunes {
+        puts $fh "alter vzero dc = [format %.4f $tune]"
+        puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
+        puts $fh "meas tran charge_a_$point integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
+        puts $fh "meas tran charge_b_$point integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
+        puts $fh "print charge_a_$point charge_b_$point >> [file join $dir $name.txt]"
+    }
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
@@ -143,14 +160,14 @@ proc static_deck {name tune} {
 
 # offset where the net charge crosses zero, interpolated between the two,
 # and the net charge per unit offset
-proc static_error {name} {
+proc static_error {name point} {
     global dir xa xb
     pool::wait $name
     set text [results [file join $dir $name.txt]]
-    set qa [bench::measure $text charge_a]
-    set qb [bench::measure $text charge_b]
+    set qa [bench::measure $text charge_a_$point]
+    set qb [bench::measure $text charge_b_$point]
     if {$qb <= $qa} {
-        error "net charge does not rise with the offset ($name: [format %.3e $qa] C then [format %.3e $qb] C)"
+        error "net charge does not rise with the offset ($name, $point: [format %.3e $qa] C then [format %.3e $qb] C)"
     }
     return [list [expr {$xa - $qa*($xb - $xa)/($qb - $qa)}] [expr {($qb - $qa)/($xb - $xa)}]]
 }
@@ -158,17 +175,16 @@ proc static_error {name} {
 # The window's ends and middle bound the static error at any lock point
 # inside it, so every run reads them.
 set static_tunes [dict create low $window_low mid $middle high $window_high]
-dict for {name tune} $static_tunes {
-    static_deck static_$name [format %.4f $tune]
-}
+set static_decks [dict create low static_window mid static_window high static_window]
+static_deck static_window $static_tunes
 
 proc static_figures {} {
-    global static_tunes code xa xb sample
+    global static_tunes static_decks code xa xb sample
     set run "transistor pfd, pump, filter and varactor, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps in two cycles interpolated, $sample"
     set worst 0.0
     set where ""
     dict for {name tune} $static_tunes {
-        lassign [static_error static_$name] error slope
+        lassign [static_error [dict get $static_decks $name] $name] error slope
         bench::figure static_error_${name}_ps [expr {$error*1e12}] %.2f "$run, vtune [format %.4f $tune] V"
         bench::figure charge_slope_${name}_ua [expr {$slope*1e6}] %.1f "$run, vtune [format %.4f $tune] V, net charge per unit offset"
         if {abs($error) >= abs($worst)} {
@@ -183,7 +199,7 @@ proc static_figures {} {
 # judged on the nominal run alone.
 if {$seed ne ""} {
     static_figures
-    bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"
+    bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "one ngspice session for the three points, $sample"
     exit 0
 }
 
@@ -490,8 +506,9 @@ set kvco_lock [expr {$y0*(2*$vtune_lock - $x1 - $x2)/(($x0 - $x1)*($x0 - $x2)) +
 
 # ---------------------------------------------------------------- run: static error and spur at the lock point
 dict set static_tunes lock $vtune_lock
-static_deck static_lock [format %.4f $vtune_lock]
-lassign [static_error static_lock] static_lock slope_lock
+dict set static_decks lock static_lock
+static_deck static_lock [dict create lock $vtune_lock]
+lassign [static_error static_lock lock] static_lock slope_lock
 
 set after 0.1e-9
 set stop  [expr {$after + 2*$period + 0.1e-9}]
