@@ -25,27 +25,27 @@ vtune (nsum stays near 0.55 V), and the dump buffer holds dump 17 to 20 mV below
 psum and nsum move at every edge. The up pulse delivers its charge late and partly, and extending it adds little.
 At 0.3 V the same happens to the PMOS switches' source-to-gate voltage from the other side.
 
-A later trace of the cascoded pump at 0.9 V added a second cause. The up dump switch was turned off through two
-2 um PMOS in series, the slow edge that made the pair overlap, and its gate rose for about 350 ps and reached only
-0.65 V before the pulse ended. With psum at 0.91 V that switch stops conducting near 0.5 V of gate, so it kept part
-of the up current for most of the pulse. Every slow edge turns the switch at the point of its ramp where the gate
-passes psum or nsum by a threshold, and that point moves with vtune.
+A later trace of the cascoded pump at 0.9 V added a second cause. The up dump switch was turned off through two 2 um
+PMOS in series, the slow edge that made the pair overlap, and its gate rose for about 350 ps and reached only 0.65 V
+before the pulse ended. With psum at 0.91 V that switch stops conducting near 0.5 V of gate, so it kept part of the
+up current for most of the pulse. Every slow edge turns the switch at the point of its ramp where the gate passes
+psum or nsum by a threshold, and that point moves with vtune.
 
 ## Attempt 1: one detector output a pair, fast edges
 
 Both gates of each pair now come from one detector output (up for the up pair, dn for the down pair) through four
-stages: a NAND with hold, then an inverter for one gate and a transmission gate for its complement, a pair of
-cross-coupled inverters that holds the two complementary nodes together, and two inverters to each gate. The
-final stages are 40/20 um, so every gate edge lasts about 30 ps, and each pair crosses within 4 ps at about 0.53 V
-of gate. The up and down chains have equal stages and their delays agree within 3 ps at tt. upb and dnb are no
-longer used. With fast edges the handover happens where the two gates cross, whatever psum or nsum is, and a
-short gap at the crossing only delays both edges of a pulse alike. The dump buffer's load mirrors were widened
-at the same time, because their output devices left saturation 0.3 V from the rail. Dump against vtune at idle
-(tt, 0.3 V, vdd/2 and 0.9 V) moved from +9.7, -2.8 and -15.9 mV to +5.3, -3.7 and -8.0 mV with loads of 1 um length
-used in this attempt, and to +7.6, -3.9 and -9.3 mV with the 0.5 um loads kept in the end.
+stages: a NAND with hold, then an inverter for one gate and a transmission gate for its complement, a pair of cross-
+coupled inverters that holds the two complementary nodes together, and two inverters to each gate. The final stages
+are 40/20 um, so every gate edge takes 20 to 30 ps from 10 to 90 % (tt), and each pair crosses within 4 ps at about
+0.53 V of gate. The up and down chains have equal stages and their delays agree within 3 ps at tt. upb and dnb are
+no longer used. With fast edges the handover happens where the two gates cross, whatever psum or nsum is, and a
+short gap at the crossing only delays both edges of a pulse alike. The dump buffer's load mirrors were widened at
+the same time, because their output devices left saturation 0.3 V from the rail. Dump against vtune at idle (tt, 0.3
+V, vdd/2 and 0.9 V) moved from +9.7, -2.8 and -15.9 mV to +5.3, -3.7 and -8.0 mV with loads of 1 um length used in
+this attempt, and to +7.6, -3.9 and -9.3 mV with the 0.5 um loads kept in the end.
 
-The figures below come from copies of the bench's static decks run by hand (nominal at each corner, window ends
-and middle), and from the same decks for samples 1 to 10 at tt.
+The figures below come from copies of the bench's static decks run by hand (nominal at each corner, window ends and
+middle), and from the same decks for samples 1 to 10 at tt.
 
 | Corner | 0.3 V (ps) | vdd/2 (ps) | vdd - 0.3 V (ps) | Charge per offset (uA) |
 |---|---|---|---|---|
@@ -55,21 +55,21 @@ and middle), and from the same decks for samples 1 to 10 at tt.
 | tt, ten samples | -33.0 to +22.8 | -13.4 to +15.0 | -21.9 to +28.8 | 311 to 492 |
 
 Two variants, run with an earlier sizing of these drivers, were dropped. A deliberate overlap of about 30 ps (both
-switches of a pair on together at every edge) gave -65.6, -16.1 and +62.7 ps at tt, because with both switches on, the few mV between dump and vtune
-drive current from one to the other. With the dump buffer replaced by an ideal follower, which is an experiment
-and no part of the pump, the overlap gave -22.0, -12.6 and -14.2 ps and the crossing design -33.6, -20.5 and
--32.5 ps, so the remaining bowl does not come from the dump.
+switches of a pair on together at every edge) gave -65.6, -16.1 and +62.7 ps at tt, because with both switches on,
+the few mV between dump and vtune drive current from one to the other. With the dump buffer replaced by an ideal
+follower, which is an experiment and no part of the pump, the overlap gave -22.0, -12.6 and -14.2 ps and the
+crossing design -33.6, -20.5 and -32.5 ps, so the remaining bowl does not come from the dump.
 
-The remaining error is largest at the ends because the output switch's channel charge goes to vtune when the
-switch is in triode (the PMOS near the top of the window, the NMOS near the bottom) and mostly to psum or nsum
-when it runs as a cascode.
+The remaining error is largest at the ends because the output switch's channel charge goes to vtune when the switch
+is in triode (the PMOS near the top of the window, the NMOS near the bottom) and mostly to psum or nsum when it runs
+as a cascode.
 
 ## Attempt 2: dummy on vtune
 
 A PMOS of 24 um with drain and source on vtune takes its gate from the up dump switch's gate, so it forms its
-channel from vtune as the up output switch gives its channel back, and the reverse. It moved every point up, most
-at the top of the window. At tt a 20 um dummy gave -10.1, +0.8 and +3.6 ps and the 24 um one -7.5, +2.0 and +6.1
-ps. An NMOS dummy driven from the down dump gate moved all three points down and was left out.
+channel from vtune as the up output switch gives its channel back, and the reverse. It moved every point up, most at
+the top of the window. At tt a 20 um dummy gave -10.1, +0.8 and +3.6 ps and the 24 um one -7.5, +2.0 and +6.1 ps. An
+NMOS dummy driven from the down dump gate moved all three points down and was left out.
 
 The pfd_cp bench gave the figures below with this pump (nominal runs, and the ten samples at tt).
 
@@ -80,7 +80,7 @@ The pfd_cp bench gave the figures below with this pump (nominal runs, and the te
 | ff | -5.44 | +2.06 | +2.59 | +0.29 | 439 to 563 | 518 |
 | tt, ten samples | -35.15 to +12.26 | -15.61 to +15.80 | -21.60 to +21.46 | | 311 to 459 | |
 
-The row holds at tt with 15 ps to spare, at sample 9 and 0.3 V. The spread over the samples is about 14 ps
-(sigma) at the ends of the window. Read at zero offset in the same decks for seven samples, the up switch pulse
-was -14 to +13 ps longer than the down one, the detector's own up pulse -11 to +8 ps longer than its down pulse,
-and the driver chains added about 5 ps on average.
+The row holds at tt with 15 ps to spare, at sample 9 and 0.3 V. The spread over the samples is about 14 ps (sigma)
+at the ends of the window. Read at zero offset in the same decks for seven samples, the up switch pulse was -14 to
++13 ps longer than the down one, the detector's own up pulse -11 to +8 ps longer than its down pulse, and the driver
+chains added about 5 ps on average.
