@@ -27,7 +27,7 @@ CPU figures of one deck vary by about 20 % with the load on the machine. The sam
 bench run beside other work and 40.6 CPU-s by hand later.
 
 With the current pump the bench gave the CPU figures below. The two tt runs used the same decks, and the
-oscillator decks alone took 175 CPU-s in the first and 231 CPU-s in the second.
+oscillator decks alone reported 175 s of analysis time in the first and 231 s in the second.
 
 | Run | CPU (s) |
 |---|---|
@@ -38,6 +38,6 @@ oscillator decks alone took 175 CPU-s in the first and 231 CPU-s in the second.
 | nominal ff | 433.2 |
 
 A nominal run stays above the others because of the oscillator decks (cold band deck, its continuations at ff, and
-four curve decks of 8 ns). Of the pump's own decks at tt, measured by hand on a quiet machine, the three window
+four curve decks of 8 ns). Of the pump's own decks at tt, rerun by hand two at a time, the three window
 points took 45.9 CPU-s, the lock point 13.1, the spur deck 25.8, the gate supply 8.2 and the match deck 4.2. A
 spur deck held to a 50 ps step read the same spur within 0.2 dB and was not cheaper.
