@@ -84,3 +84,12 @@ The row holds at tt with 15 ps to spare, at sample 9 and 0.3 V. The spread over 
 at the ends of the window. Read at zero offset in the same decks for seven samples, the up switch pulse was -14 to
 +13 ps longer than the down one, the detector's own up pulse -11 to +8 ps longer than its down pulse, and the driver
 chains added about 5 ps on average.
+
+## Open: mismatch samples at ss
+
+The ten samples were read by hand at ss as well, in copies of the bench's static decks with the kit's ss mismatch
+models (per-point decks, which agree with the bench's session within 0.01 ps). They span -36.4 to +59.8 ps, and
+sample 1 misses the row at vdd - 0.3 V (+34.4, +44.6 and +59.8 ps at 0.3 V, vdd/2 and 0.84 V, with 199 to 272 uA of
+charge per offset against 373 uA of pump current). At ss the charge per offset of the high-error samples falls to
+about half the pump current, so the same timing mismatch gives about twice the error it gives at tt. The ff samples
+were not run.
