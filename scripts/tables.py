@@ -7,6 +7,7 @@ A generated table sits between a start marker and an end marker:
 
     <!-- tables: rows ROW ROW ... -->        rows of spec/values.csv, one column a corner
     <!-- tables: figures BENCH NAME ... -->  figures printed by one bench, one column a corner
+    <!-- tables: cpu BENCH ... -->           cpu_s of each bench, summed over its runs at a corner
     <!-- tables: signoff -->                  spec/table.md of the run, whole
     <!-- tables: end -->
 
@@ -19,7 +20,7 @@ import re
 import sys
 
 CORNERS = ("tt", "ss", "ff")
-START = re.compile(r"^<!-- tables: (rows|figures|signoff)((?: [A-Za-z0-9_.]+)*) -->$")
+START = re.compile(r"^<!-- tables: (rows|figures|cpu|signoff)((?: [A-Za-z0-9_.]+)*) -->$")
 END = "<!-- tables: end -->"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)")
 
@@ -69,6 +70,39 @@ def read_figures(run, bench, corner):
     return figures
 
 
+def read_cpu(run, bench):
+    """cpu_s of every run of one bench, summed by corner, with the number of runs.
+
+    Mismatch samples run in folders of their own beside the nominal run, each
+    named first by its corner.
+    """
+    top = os.path.join(run, "spec", bench)
+    if not os.path.isdir(top):
+        raise TableError(f"bench {bench} has no run under {run}")
+    totals = {}
+    for folder, _, files in os.walk(top):
+        if "command.log" not in files:
+            continue
+        first = os.path.relpath(folder, top).split(os.sep)[0]
+        corner = re.match(r"[a-z]*", first).group(0)
+        if corner not in CORNERS:
+            raise TableError(f"{folder}: no corner in the folder's name")
+        figures = {}
+        with open(os.path.join(folder, "command.log")) as handle:
+            for line in handle:
+                match = FIGURE.match(line.strip())
+                if match and match.group(1) == "cpu_s":
+                    try:
+                        figures["cpu_s"] = float(match.group(2))
+                    except ValueError:
+                        raise TableError(f"{folder}: cpu_s is not a number: {match.group(2)}")
+        if "cpu_s" not in figures:
+            raise TableError(f"{folder}: the bench printed no cpu_s")
+        seconds, runs = totals.get(corner, (0.0, 0))
+        totals[corner] = (seconds + figures["cpu_s"], runs + 1)
+    return totals
+
+
 def read_signoff_table(run):
     path = os.path.join(run, "spec", "table.md")
     if not os.path.isfile(path):
@@ -110,7 +144,18 @@ def rows_table(values, names):
     return lines
 
 
+def bench_run(run, bench):
+    """The sign-off run where it ran the bench, else the bench's own run by make bench."""
+    if os.path.isdir(os.path.join(run, "spec", bench)):
+        return run, "the sign-off run"
+    own = os.path.join(os.path.dirname(os.path.normpath(run)), f"hullclock.sim.{bench}")
+    if os.path.isdir(os.path.join(own, "spec", bench)):
+        return own, f"make bench BLOCK={bench} at each corner"
+    raise TableError(f"bench {bench} has no run under {run} or {own}")
+
+
 def figures_table(run, bench, names):
+    run, source = bench_run(run, bench)
     logs = {corner: read_figures(run, bench, corner) for corner in CORNERS}
     if all(log is None for log in logs.values()):
         raise TableError(f"bench {bench} has no run under {run}")
@@ -127,6 +172,25 @@ def figures_table(run, bench, names):
             else:
                 cells.append(number(log[name]))
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return [f"From {source}.", ""] + lines
+
+
+def cpu_table(run, benches):
+    lines = ["| Bench | " + " | ".join(CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for bench in benches:
+        totals = read_cpu(run, bench)
+        cells = []
+        for corner in CORNERS:
+            if corner not in totals:
+                cells.append("no run")
+                continue
+            seconds, runs = totals[corner]
+            cell = f"{seconds / 60:.1f}"
+            if runs > 1:
+                cell += f" ({runs} runs)"
+            cells.append(cell)
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -165,6 +229,10 @@ def rewrite(text, run, label):
             if len(arguments) < 2:
                 raise TableError(f"line {index + 1}: figures table needs a bench and a figure")
             table = figures_table(run, arguments[0], arguments[1:])
+        elif kind == "cpu":
+            if not arguments:
+                raise TableError(f"line {index + 1}: cpu table names no bench")
+            table = cpu_table(run, arguments)
         else:
             if arguments:
                 raise TableError(f"line {index + 1}: signoff table takes no names")

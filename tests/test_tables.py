@@ -51,6 +51,16 @@ def test_figures_keep_corner_order(tmp_path):
     run = make_run(str(tmp_path), VALUES, logs)
     new = tables.rewrite("<!-- tables: figures vco kvco -->\n<!-- tables: end -->", run, "run X")
     assert "| kvco | 100 | no run | 120.5 |" in new
+    assert "From the sign-off run." in new
+
+
+def test_figures_from_own_bench_run(tmp_path):
+    run = make_run(os.path.join(str(tmp_path), "hullclock"), VALUES)
+    make_run(os.path.join(str(tmp_path), "hullclock.sim.bias"), None,
+             {("bias", "tt"): "out_ua = 20.03\n", ("bias", "ss"): "out_ua = 24.49\n"}, table=False)
+    new = tables.rewrite("<!-- tables: figures bias out_ua -->\n<!-- tables: end -->", run, "r")
+    assert "From make bench BLOCK=bias at each corner." in new
+    assert "| out_ua | 20.03 | 24.49 | no run |" in new
 
 
 def test_rewrite_is_stable(tmp_path):
@@ -111,3 +121,23 @@ def test_range_in_both_orders(tmp_path, first, second):
     run = make_run(str(tmp_path), values)
     new = tables.rewrite("<!-- tables: rows static -->\n<!-- tables: end -->", run, "r")
     assert "| not measured | -23.1 to 12.5 (2 runs) | not measured |" in new
+
+
+def test_cpu_sums_samples_by_corner(tmp_path):
+    logs = {("pfd_cp", "tt"): "cpu_s = 120\n", ("pfd_cp", "tt-s1"): "cpu_s = 30\n",
+            ("pfd_cp", "tt-s2"): "cpu_s = 30\n", ("pfd_cp", "ss"): "cpu_s = 90\n"}
+    run = make_run(str(tmp_path), VALUES, logs)
+    new = tables.rewrite("<!-- tables: cpu pfd_cp -->\n<!-- tables: end -->", run, "r")
+    assert "| pfd_cp | 3.0 (3 runs) | 1.5 | no run |" in new
+
+
+def test_cpu_missing_figure_fails(tmp_path):
+    run = make_run(str(tmp_path), VALUES, {("vco", "tt"): "kvco = 100\n"})
+    with pytest.raises(tables.TableError, match="no cpu_s"):
+        tables.rewrite("<!-- tables: cpu vco -->\n<!-- tables: end -->", run, "r")
+
+
+def test_cpu_unknown_folder_fails(tmp_path):
+    run = make_run(str(tmp_path), VALUES, {("vco", "hot"): "cpu_s = 1\n"})
+    with pytest.raises(tables.TableError, match="no corner"):
+        tables.rewrite("<!-- tables: cpu vco -->\n<!-- tables: end -->", run, "r")
