@@ -80,5 +80,9 @@ bench::figure failures        [dict get $bench failures]        %d $run
 bench::figure calfail_flagged [dict get $bench calfail_flagged] %d "$run, case calibration_fail"
 bench::figure unknown_outputs [dict get $reset unknown_outputs] %d \
     "$version, tb/hullclock_reset_tb.sv, output bits unknown in [dict get $reset checks] checks from reset on"
+foreach {-> name corner lock} [regexp -all -inline -line {^case (\S+)\s+corner (\S+)\s+lock\s+(\S+) us} $log] {
+    bench::figure lock_${name}_us $lock %.2f "$run, case $name on the $corner set, logic sequence from reset to lock"
+}
 bench::figure cpu_bench_s     $cpu_bench %.1f "CPU time of compiling and running the plant bench"
 bench::figure cpu_reset_s     $cpu_reset %.1f "CPU time of compiling and running the reset test"
+bench::cpu_figure

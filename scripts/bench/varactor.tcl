@@ -134,3 +134,5 @@ bench::figure dcdv_greatest_ff_per_v [expr {$greatest * 1e15}] {%.2f} "$run, [ll
 bench::figure dcdv_spread            [expr {$greatest / $least}] {%.3f} "$run, greatest over least segment slope"
 bench::figure terminal_peak_v        $operating_peak {%.3f} "$run, largest gate to channel and well of any section"
 bench::figure terminal_rating_peak_v $rating_peak    {%.3f} "transient, 5 GHz drive of $rating_swing V per side at both window ends, gate to channel and well"
+
+bench::cpu_figure

@@ -49,3 +49,5 @@ foreach mode {dm cm} {
     bench::figure g_${mode}_ms [bench::measure $log g_${mode}_ms] {%.2f} "$run, $mode drive, per side"
     bench::figure c_${mode}_ff [bench::measure $log c_${mode}_ff] {%.1f} "$run, $mode drive, per side"
 }
+
+bench::cpu_figure

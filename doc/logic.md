@@ -204,17 +204,11 @@ edge with every other input unknown, releases it with the count clock stopped, t
 every address, and counts the output bits that were ever unknown in 3105 checks.
 
 The bench `logic` of the sign-off configuration compiles both with Icarus (-g2012) and prints failures,
-calfail_flagged and unknown_outputs. `make logic` runs it. The table below gives its figures from
-`signoff sim signoff/hullclock.toml logic --corner tt`.
+calfail_flagged and unknown_outputs. `make logic` runs it. The bench simulates no process corner, so the sign-off
+run takes it once, in the tt column. The table below gives its figures.
 
-| Figure | Value |
-|---|---|
-| failures | 0 |
-| calfail_flagged | 1 |
-| unknown_outputs | 0 |
-| lock time, cold_tt, cold_ss, cold_ff (us) | 92.8, 89.5, 92.9 |
-| lock time, calibration_fail from DAC code 63 (us) | 136.5 |
-| CPU time, plant bench and reset test (s) | 21.6, 0.3 |
+<!-- tables: figures logic failures calfail_flagged unknown_outputs lock_cold_tt_us lock_cold_ss_us lock_cold_ff_us lock_calibration_fail_us cpu_s -->
+<!-- tables: end -->
 
 The planted fault tests/faults/sweep_no_restart.patch leaves the sweep at its last pair after the DAC steps down.
 On a copy of the project the bench then prints failures = 13: the cold cases choose the last pair at a lower DAC

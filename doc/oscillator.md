@@ -98,15 +98,12 @@ so that C_C with bCT 0 (common-mode resonance 11.1 GHz at tt) lands below the va
 
 ## 5. Bank units
 
-The table below gives each bank's unit at 5 GHz at typical, per side and per least significant unit, from the unit
-run of the vco bench at tt (AC, each bank alone, all units off then all on, vboost held at the boost block's
-settled 2.37 V). The differential bank is driven differentially, the other two single-ended.
+The table below gives each bank's unit at 5 GHz, per side and per least significant unit, from the unit run of the
+vco bench (AC, each bank alone, all units off then all on, vboost held at the boost block's settled output). The
+differential bank is driven differentially, the other two single-ended.
 
-| Bank | Unit on (fF) | Unit off (fF) | On/off | Q on | Q off |
-|---|---|---|---|---|---|
-| bank_cd | 9.77 | 3.58 | 2.73 | 52.7 | 12.1 |
-| bank_cc | 5.92 | 1.56 | 3.80 | 10.8 | 4.9 |
-| bank_ct | 32.2 | 8.78 | 3.66 | 14.5 | 12.9 |
+<!-- tables: figures vco cd_unit_on_ff cd_unit_off_ff cd_unit_ratio cd_unit_q_on cd_unit_q_off cc_unit_on_ff cc_unit_off_ff cc_unit_q_on ct_unit_on_ff ct_unit_off_ff ct_unit_q_on -->
+<!-- tables: end -->
 
 The low Q of an off unit comes from its midpoint bias resistor in parallel with the small junction capacitance. The
 off units store little energy, so their loss stays well below that of the coil. Two bank_cc units match one bank_cd
@@ -148,7 +145,13 @@ corner, because the loop's bandwidth and peaking hold only over that spread of l
 code's rounding are counted.
 
 The rows on coverage, overlap, hv stress, slope spread and the common-mode bracket are judged from these figures
-at every corner, and the sign-off run's results table holds their values.
+at every corner. The first table below gives the rows, the second the sweep's other figures.
+
+<!-- tables: rows tuning_low tuning_high band_overlap hv_rating vco_slope_spread cm_bracket -->
+<!-- tables: end -->
+
+<!-- tables: figures vco band_code kvco_mid_mhz_per_v kvco_least_mhz_per_v kvco_greatest_mhz_per_v code_step_mhz swing_v varactor_peak_v startup_margin settle_drift_mhz -->
+<!-- tables: end -->
 
 ## 7. Common-mode resonance
 
@@ -157,8 +160,11 @@ crosses zero. It is given below for calibration pairs 0 and 7 of the band code o
 by i and raises bCC by 2i), with bCT from the trim table, at both window ends. The common-mode Q is below 1 (see
 the note on the broad common-mode resonance), so the resonance is broad.
 
-The vco bench prints these resonances as f_cm_pair0_low_ghz, f_cm_pair7_low_ghz and their high-end pair, the
-bracket as cm_bracket, the best bCT at the corner as ct_best, and one bCT step in band codes as ct_step_codes.
+The table below gives these resonances (pairs 0 and 7 at the low and high window ends), the bracket, the best bCT at
+the corner and one bCT step in band codes.
+
+<!-- tables: figures vco f_cm_pair0_low_ghz f_cm_pair7_low_ghz f_cm_pair0_high_ghz f_cm_pair7_high_ghz cm_bracket ct_best ct_step_codes cc_per_cd_step -->
+<!-- tables: end -->
 
 The trim table holds bCT 1 for every band (bCD[5:3] = 0 to 7). One bCT step moves the carrier by ct_step_codes band
 codes, which the start-up logic must subtract from the band found. Two bCC steps add more capacitance than one bCD
