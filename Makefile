@@ -10,13 +10,16 @@ PYTHON  ?= python3
 CORNERS := tt ss ff
 LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
            div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator
-BENCHES := $(LEAVES) vco pfd_cp fbchain calchain loop
+BENCHES := $(LEAVES) vco pfd_cp fbchain calchain model loop
 
-.PHONY: help test unit signoff pending loop bench model bank datasheet crossings clean
+.PHONY: help test unit signoff pending loop bench model tables bank datasheet crossings clean
 
 help:
 	@echo "make loop CORNER=tt|ss|ff           settling run and transistor run of the loop"
 	@echo "make bench BLOCK=name CORNER=tt     one block's bench at one corner"
+	@echo "make model CORNER=tt|ss|ff          model bench, then loop bench; plot and plant"
+	@echo "make logic                          logic bench in Icarus"
+	@echo "make tables RUN=\"name\"              generated tables of README.md and doc/ from build/signoff/hullclock"
 	@echo "make test                           unit tests, then signoff run of $(CONFIG)"
 	@echo "blocks: $(BENCHES)"
 
@@ -72,6 +75,13 @@ model: check-corner
 	cp $(MODEL_RUN)/phase_noise.png doc/phase_noise_$(CORNER).png
 	cp $(MODEL_RUN)/loop_inputs.json tests/cases/loop_inputs_$(CORNER).json
 	$(PYTHON) model/plant.py tests/cases/loop_inputs_$(CORNER).json tb/plant_$(CORNER).svh
+
+# ----------------------------------------------------------------- documents
+
+# The tables name the run they come from, so RUN must say which run that is.
+tables:
+	@test -n "$(RUN)" || { echo "make tables needs RUN=\"name of the sign-off run\""; exit 2; }
+	$(PYTHON) scripts/tables.py README.md doc/*.md --label "$(RUN)"
 
 # ----------------------------------------------------------------- parts not built yet
 
