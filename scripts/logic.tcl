@@ -6,15 +6,6 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set dir  [bench::dir]
 set root $bench::root
 
-# CPU seconds of the children waited for so far
-proc child_cpu {} {
-    set fh [open /proc/self/stat]
-    set text [read $fh]
-    close $fh
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
 # compile and run one bench; the log must hold every named line
 proc simulate {name sources names} {
     global dir root
@@ -52,13 +43,13 @@ proc simulate {name sources names} {
 
 set rtl rtl/hullclock_ctrl.sv
 
-set start [child_cpu]
+set start [bench::cpu_seconds]
 lassign [simulate bench [list $rtl tb/hullclock_plant.sv tb/hullclock_tb.sv] {cases failures calfail_flagged}] bench log
-set cpu_bench [expr {[child_cpu] - $start}]
+set cpu_bench [expr {[bench::cpu_seconds] - $start}]
 
-set start [child_cpu]
+set start [bench::cpu_seconds]
 lassign [simulate reset [list $rtl tb/hullclock_reset_tb.sv] {checks unknown_outputs}] reset reset_log
-set cpu_reset [expr {[child_cpu] - $start}]
+set cpu_reset [expr {[bench::cpu_seconds] - $start}]
 
 # case lines and failed checks for the log of the run
 foreach line [split $log \n] {
