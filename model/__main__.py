@@ -174,6 +174,22 @@ def run_plot(args):
     plot(frequency, contributions(loop, decks, frequency), loop, jitter, args.out)
 
 
+def run_pump_table(args):
+    from .pump_table import reset_line, table
+    if len(args.codes) != len(args.kvco_mhz):
+        raise ModelError("give one slope for each band code")
+    rows = table(args.codes, [kvco * 1e6 for kvco in args.kvco_mhz], args.target_mhz * 1e6,
+                 args.unit_ua * 1e-6, args.r1_ohm, args.c1_pf * 1e-12, args.c2_pf * 1e-12)
+    print("entry  codes   kvco_mhz_per_v  ideal_ua  code  bandwidth_mhz  codes_low_mhz  codes_high_mhz  peaking_db")
+    for row in rows:
+        first = 8 * row["entry"]
+        print(f"{row['entry']:5d}  {first:2d}-{first + 7:<2d}  {row['kvco'] * 1e-6:14.1f}  "
+              f"{row['ideal_a'] * 1e6:8.1f}  {row['code']:4d}  {row['bandwidth'] * 1e-6:13.3f}  "
+              f"{row['bandwidth_low'] * 1e-6:13.3f}  {row['bandwidth_high'] * 1e-6:14.3f}  "
+              f"{row['peaking']:10.3f}")
+    print(reset_line(rows))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m model")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -200,6 +216,16 @@ def parser():
     verb.add_argument("json", nargs="+")
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_plot)
+
+    verb = verbs.add_parser("pump-table")
+    verb.add_argument("--codes", type=int, nargs="+", required=True)
+    verb.add_argument("--kvco-mhz", type=float, nargs="+", required=True)
+    verb.add_argument("--target-mhz", type=float, required=True)
+    verb.add_argument("--unit-ua", type=float, required=True)
+    verb.add_argument("--r1-ohm", type=float, required=True)
+    verb.add_argument("--c1-pf", type=float, required=True)
+    verb.add_argument("--c2-pf", type=float, required=True)
+    verb.set_defaults(run=run_pump_table)
 
     from .reduce import add_verbs
     add_verbs(verbs)

@@ -244,7 +244,8 @@ module hullclock_tb;
               $sformatf("carrier %.1f MHz off at vdd/2 after the window", (carrier_held() - 5.0e9) * 1e-6));
         check(plant.vtune >= plant.window_low && plant.vtune <= plant.window_high, $sformatf("vtune %.3f V in the window", plant.vtune));
         check($abs(plant.carrier() - 5.0e9) < 1.0e6, "carrier at 5.0 GHz in lock");
-        check(icp == 4'd11 && en && !hold && !cal_en, "pump code, enables and hold in lock");
+        check(icp == dut.PUMP_TABLE_RESET[4 * cal_base[5:3] +: 4] && en && !hold && !cal_en,
+              $sformatf("pump code %0d of the reset table at the calibration's base bCD %0d, enables and hold in lock", icp, cal_base));
         check_stays_locked(3, "for three windows");
         register_read(ADDR_STATUS, status);
         check(!status[FAIL_BIT], "no calibration failure");
@@ -380,7 +381,7 @@ module hullclock_tb;
         #3000;
         rst_n = 1'b0;
         #1000;
-        check(!en && hold && !cal_en && !lock && bcd == 6'd32 && bcc == 0 && bct == 0 && code == 6'd48 && icp == 4'd11 && !sel,
+        check(!en && hold && !cal_en && !lock && bcd == 6'd32 && bcc == 0 && bct == 0 && code == 6'd48 && icp == dut.PUMP_TABLE_RESET[4 * (32 / 8) +: 4] && !sel,
               "outputs at their reset values during reset");
         wait_cycles(8);
         @(negedge clk);

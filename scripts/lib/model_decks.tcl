@@ -229,7 +229,7 @@ proc model::varactor_controls {} {
     regsub -all {\n\+} $text " " text
     set pairs {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s.*rfmode\s*=\s*1} $line -> drain gate source]} {
+        if {[regexp -nocase {^\s*x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s.*rfmode\s*=\s*1} $line -> drain gate source]} {
             if {$drain ne $source} {
                 error "varactor device on $line has drain and source apart"
             }

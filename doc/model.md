@@ -16,7 +16,43 @@ at the least and at the greatest slope of the window, and peaking at its worst o
 plan's values (440 uA, 12.1 kOhm, 44 pF, 1.42 pF, 100 MHz/V) give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz
 and 68.5 degrees of phase margin.
 
-## 2. Phase step
+## 2. Pump table
+
+The oscillator's slope falls as the band code rises, so the logic's pump table (PUMP_TABLE_RESET of
+rtl/hullclock_ctrl.sv, entry k for bCD[5:3] = k) sets the pump current of each band in proportion to the inverse
+of its slope, which keeps the loop gain and the bandwidth flat over the bands. The slopes are the mean slopes over
+the pump window at typical, read by the vco bench at band codes 8, 16, 24, 32, 40, 48, 56 and 63 (133.3, 122.7,
+113.7, 104.9, 97.7, 91.0, 85.3 and 81.1 MHz/V). Each entry takes the geometric mean of the slope over its eight
+codes, interpolated straight between those reads, and the code whose bandwidth lies nearest 3.75 MHz, the middle
+of the specification's range, on a log scale. The filter takes the plan's values (12.1 kOhm, 44 pF, 1.42 pF) and
+the pump 40 uA a code. The command below gives the table.
+
+```
+python3 -m model pump-table --codes 8 16 24 32 40 48 56 63 \
+    --kvco-mhz 133.3 122.7 113.7 104.9 97.7 91.0 85.3 81.1 \
+    --target-mhz 3.75 --unit-ua 40 --r1-ohm 12.1e3 --c1-pf 44 --c2-pf 1.42
+```
+
+The table below lists its result. The last two bandwidth columns are at the slopes of the entry's first and last
+code, and the peaking is the larger of the two. Entry 0 is extrapolated, because the band search never goes
+below code 8.
+
+| Entry | Band codes | Slope (MHz/V) | Ideal current (uA) | Code | Bandwidth (MHz) | First and last code (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 to 7   | 139.2 | 323.4 | 8  | 3.707 | 3.575, 3.842 | 0.810 |
+| 1 | 8 to 15  | 128.6 | 350.1 | 9  | 3.865 | 3.716, 4.017 | 0.789 |
+| 2 | 16 to 23 | 118.7 | 379.2 | 9  | 3.545 | 3.419, 3.673 | 0.834 |
+| 3 | 24 to 31 | 109.8 | 410.0 | 10 | 3.651 | 3.514, 3.791 | 0.819 |
+| 4 | 32 to 39 | 101.7 | 442.6 | 11 | 3.726 | 3.602, 3.852 | 0.806 |
+| 5 | 40 to 47 | 94.7  | 475.2 | 12 | 3.791 | 3.665, 3.919 | 0.796 |
+| 6 | 48 to 55 | 88.5  | 508.8 | 13 | 3.839 | 3.723, 3.957 | 0.788 |
+| 7 | 56 to 63 | 83.2  | 541.3 | 14 | 3.890 | 3.785, 3.997 | 0.780 |
+
+The reset value is therefore 32'hEDCB_A998. The slope also varies over the pump window of one band (a ratio of
+1.16 to 1.28 at the carrier's band), and the model bench judges bandwidth and peaking at both ends of that spread
+with the pump current and filter measured at its corner.
+
+## 3. Phase step
 
 The step response is a sampled-data model of the tri-state detector. Each reference edge turns the pump on for
 the time between it and its feedback edge, down while the feedback leads and up while it lags, and the filter
@@ -32,7 +68,7 @@ the reference edges, stays within 4 % of the step of the sampled model over 40 c
 test holds this). The share of a 100 ps step removed in ten reference cycles is 66 % at 100 MHz/V and 54 % at
 the 77.4 MHz/V that the first loop bench measured.
 
-## 3. Phase noise and jitter
+## 4. Phase noise and jitter
 
 Each source's single-sideband phase noise is referred to the 5 GHz output. Sources at the detector's input are
 shaped by the closed loop, and sources at the oscillator's control or inside the oscillator by one minus it.
@@ -75,7 +111,7 @@ Jitter is the root of twice the integral of the summed single-sideband noise fro
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
 (doc/phase_noise_tt.png and the other corners, written by `make model`).
 
-## 4. Lock time
+## 5. Lock time
 
 The cold start is timed through the logic's own sequence, with every cycle count read from the localparams of
 rtl/hullclock_ctrl.sv. The model fails when that file or one of its constants is missing. The logic clock is
@@ -101,7 +137,7 @@ phases and both ends of the Kvco spread, until the phase error stays inside the 
 the pump's on-time). The lock-detect windows are taken one after the other. The time from the reset start code
 (DAC_START) is printed beside the worst case.
 
-## 5. Decks
+## 6. Decks
 
 The model's decks are in scripts/lib/model_decks.tcl and run at the bench's corner from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, at most two side by side. The table below lists them.
@@ -125,7 +161,7 @@ kicked copies, and the carrier read there must agree with the copies within 0.5 
 solver, because KLU breaks .noise. Each deck's CPU time is printed as cpu_NAME_s, and their sum as
 cpu_model_decks_s.
 
-## 6. Figures
+## 7. Figures
 
 The table below lists the figures of `python3 -m model figures`. Every line names the run behind it.
 
