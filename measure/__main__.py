@@ -79,6 +79,7 @@ def run_phase(args):
                          args.after, args.last)
     show("error_worst_ps", worst(errors) * 1e12, "{:.3f}")
     show("error_mean_ps", float(np.mean(errors)) * 1e12, "{:.3f}")
+    show("error_spread_ps", float(np.ptp(errors)) * 1e12, "{:.3f}")
     show("error_last_ps", errors[-1] * 1e12, "{:.3f}")
     show("cycles", len(errors), "{:d}")
 

@@ -13,7 +13,7 @@ from .loop import bandwidth, peaking, spread, stability
 from .lock import DAC_WORST, read_constants, sequence
 from .noise import SOURCES, contributions, integrated_jitter, jitter_grid
 from .oscillator import free_running
-from .step import correction_share, sampled_step
+from .step import correction_share, sampled_step, settle_cycles
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "hullclock_ctrl.sv")
@@ -120,6 +120,21 @@ def run_step(args):
             writer.writerow([cycle, f"{error * 1e12:.4f}"])
 
 
+def run_settle(args):
+    loop, _ = load(args.json)
+    if args.window_ps <= 0 or args.cycles < 8:
+        raise ModelError("the window must be positive and the cycles at least 8")
+    worst = 0
+    for kvco in (loop.kvco_least, loop.kvco_lock, loop.kvco_greatest):
+        cycles, _ = settle_cycles(loop.with_kvco(kvco), args.offset_hz, -args.phase_ps * 1e-12,
+                                  args.window_ps * 1e-12, args.cycles)
+        worst = max(worst, cycles)
+    show("settle_cycles", worst, "{:d}",
+         run_text(loop, f"sampled-data loop from {args.offset_hz * 1e-6:.2f} MHz and {args.phase_ps:g} ps "
+                        f"of feedback lag into +-{args.window_ps:g} ps, worst of the least, lock-point "
+                        "and greatest Kvco"))
+
+
 def read_measured(path):
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such file")
@@ -216,6 +231,14 @@ def parser():
     verb.add_argument("json", nargs="+")
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_plot)
+
+    verb = verbs.add_parser("settle")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--offset-hz", type=float, required=True)
+    verb.add_argument("--phase-ps", type=float, required=True)
+    verb.add_argument("--window-ps", type=float, required=True)
+    verb.add_argument("--cycles", type=int, default=2000)
+    verb.set_defaults(run=run_settle)
 
     verb = verbs.add_parser("pump-table")
     verb.add_argument("--codes", type=int, nargs="+", required=True)

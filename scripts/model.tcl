@@ -30,7 +30,8 @@ set cpu_start [loop::child_cpu]
 set bcc_code     0
 set bct_code     1
 set dac_code     48
-set probe_codes  {12 52}
+set probe_code   32
+set step_guess   15e6
 set band_least   8
 set band_most    63
 
@@ -42,25 +43,27 @@ set curve_points 6
 # oscillator reads
 set kick         0.01
 set read_span    4.2e-9
-set cold_stop    15e-9
+set cold_stop    20e-9
 set band_stop    8e-9
-set curve_stop   8e-9
+set curve_stop   6.5e-9
 
 # whole IP: start vtune by secant
 set secant_stop  9.2e-9
 set secant_store 0.2e-9
 set secant_goal  0.2e6
-set secant_limit 1e6
-set secant_decks 8
+set secant_hold  0.25e6
+set secant_decks 10
 
 # transistor runs
 set phase_step   100e-12
 set cycles       10
 
 # settling run
-set settle_stop  3e-6
-set settle_step  50e-12
-set settle_error 200e-12
+set settle_step    50e-12
+set settle_error   200e-12
+set settle_window  3e-12
+set settle_spread  5e-12
+set settle_tries   3
 
 
 proc run_name {key} {
@@ -197,8 +200,9 @@ proc group_read {name} {
     set name [dict get $group_last $name]
     set file [file join [bench::dir] $name.txt]
     set read [bench::parse [bench::python settled $file tp_a-tn_a]]
-    return [list [dict get $read frequency_hz] \
-                 [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+    set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]
+    dict set state vtune_v [lindex [dict get $::group_setup $name] 1]
+    return [list [dict get $read frequency_hz] $state]
 }
 
 # run group decks side by side; a deck whose read has not settled goes on in
@@ -225,6 +229,7 @@ proc group_batch {decks} {
             }
             lassign [dict get $group_setup $last] band vtune
             set state [loop::state_in_phase $file tp_a-tn_a [dict get $::group_first $last]]
+            dict set state vtune_v $vtune
             lappend more ${name}_more$round [group_deck ${name}_more$round $band $vtune $band_stop \
                                                  [group_seed $state $vtune 1]]
             dict set group_last $name ${name}_more$round
@@ -256,38 +261,40 @@ set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
 # reference phase and .ic lines of a deck started from a group state
 proc group_seed {state vtune same_code} {
     global vdd group_couplings
+    if {[dict exists $state vtune_v]} {
+        set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
+    }
     return [list [dict get $state reference_next] \
-                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings \
-                      $vdd [dict create xvco_a.xvar.vt $vtune]]]
+                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings $vdd]]
 }
 
 # ---------------------------------------------------------------- band search
 
-# Probes start cold from a small kick; every later deck starts from the
-# settled state of a probe or of an earlier deck.
+# One probe at the logic's reset band starts cold from a small kick; every
+# later deck starts from the settled state of the probe or of an earlier deck.
 set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
                          [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
 set group_first [dict create]
 set group_setup [dict create]
 set group_last  [dict create]
-set decks {}
-foreach code $probe_codes {
-    lappend decks probe_$code [group_deck probe_$code $code $half $cold_stop $cold]
-}
-group_batch $decks
+group_batch [list probe_$probe_code [group_deck probe_$probe_code $probe_code $half $cold_stop $cold]]
 set band_freq  [dict create]
 set band_state [dict create]
-foreach code $probe_codes {
-    lassign [group_read probe_$code] frequency state
-    dict set band_freq $code $frequency
-    dict set band_state $code $state
-}
+lassign [group_read probe_$probe_code] frequency state
+dict set band_freq $probe_code $frequency
+dict set band_state $probe_code $state
 
 # One over f squared is close to linear in the bank capacitance, so the band
-# is placed between the two probes that bracket the carrier.
+# is placed between the two reads that bracket the carrier, or beyond the
+# reads nearest it. The first estimate from the probe alone takes a guessed
+# step, and the reads of its neighbours then correct it.
 proc band_estimate {} {
-    global band_freq carrier band_least band_most
+    global band_freq carrier band_least band_most step_guess
     set pairs [lsort -real -index 0 [lmap {code frequency} $band_freq {list $code $frequency}]]
+    if {[llength $pairs] == 1} {
+        lassign [lindex $pairs 0] code frequency
+        return [expr {max($band_least, min($band_most, round($code + ($frequency - $carrier) / $step_guess)))}]
+    }
     lassign [lindex $pairs 0] code_a f_a
     lassign [lindex $pairs end] code_b f_b
     foreach low [lrange $pairs 0 end-1] high [lrange $pairs 1 end] {
@@ -314,7 +321,7 @@ proc nearest_code {codes code} {
 # The codes next to the best one are read as well, which gives the step of one
 # code there and shows whether a neighbour lies nearer the carrier.
 set band [band_estimate]
-for {set round 0} {$round < 4} {incr round} {
+for {set round 0} {$round < 5} {incr round} {
     set wanted {}
     foreach code [list [expr {$band - 1}] $band [expr {$band + 1}]] {
         if {$code >= $band_least && $code <= $band_most && ![dict exists $band_freq $code]} {
@@ -337,16 +344,16 @@ for {set round 0} {$round < 4} {incr round} {
         dict set band_state $code $state
     }
     set best $band
-    foreach code [list [expr {$band - 1}] [expr {$band + 1}]] {
-        if {[dict exists $band_freq $code] &&
-            abs([dict get $band_freq $code] - $carrier) < abs([dict get $band_freq $best] - $carrier)} {
+    foreach code [dict keys $band_freq] {
+        if {abs([dict get $band_freq $code] - $carrier) < abs([dict get $band_freq $best] - $carrier)} {
             set best $code
         }
     }
-    if {$best == $band} {
-        break
-    }
-    set band $best
+    set estimate [band_estimate]
+    set band [expr {abs($estimate - $best) > 1 ? $estimate : $best}]
+}
+if {![dict exists $band_freq $band]} {
+    error "the band search ended at code $band without reading it (codes read: [lsort -integer [dict keys $band_freq]])"
 }
 # The step is taken across both neighbours, or to the one neighbour at the end
 # of the range. Whether the carrier is reached is judged on the tuning curve.

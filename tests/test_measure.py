@@ -134,6 +134,26 @@ def test_worst_keeps_sign_in_both_orders(values, expected):
     assert worst(values) == expected
 
 
+def test_phase_spread_of_a_drifting_feedback(tmp_path, capsys):
+    # feedback 20 ps late, moving 1 ps a cycle later: 16 cycles span 15 ps
+    time = np.arange(0, 110e-9, 1e-12)
+    period = 1 / 156.25e6
+    ref = square(time, 156.25e6, delay=1e-9)
+    fb = np.zeros_like(time)
+    for k in range(18):
+        edge = 1e-9 + k * period + 20e-12 + k * 1e-12
+        fb += 1.2 * np.clip((time - edge) / 5e-12 + 0.5, 0, 1)
+        fb -= 1.2 * np.clip((time - edge - period / 2) / 5e-12 + 0.5, 0, 1)
+    path = tmp_path / "phase.txt"
+    write_wrdata(path, time, {"ref": ref, "fb": fb})
+    assert main(["phase", str(path), "ref", "fb", "--after", "0.5e-9", "--last", "16"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["error_spread_ps"]) == pytest.approx(15.0, abs=0.2)
+    # the square reference crosses half way up its 5 ps edge, 2.5 ps after its delay
+    assert float(values["error_mean_ps"]) == pytest.approx(29.5 - 2.5, abs=0.2)
+    assert main(["phase", str(path), "ref", "fb", "--last", "40"]) == 1
+
+
 def test_phase_error_far_edge_fails():
     time = np.arange(0, 30e-9, 1e-12)
     ref = square(time, 156.25e6, delay=1e-9)

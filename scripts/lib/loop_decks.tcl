@@ -430,7 +430,7 @@ proc loop::seed {state rename coils couplings vdd {values {}}} {
         dict set state $node [expr {[dict get $state $node] + $move}]
     }
     dict for {node value} $state {
-        if {$node in {instant_s reference_next} || [string match *.xcoil.* $node]} continue
+        if {$node in {instant_s reference_next vtune_v} || [string match *.xcoil.* $node]} continue
         set target [{*}$rename $node]
         if {$target ne ""} {
             dict set seeded $target $value
@@ -452,6 +452,47 @@ proc loop::seed {state rename coils couplings vdd {values {}}} {
         lappend lines $line
     }
     return $lines
+}
+
+# A state taken at one vtune moved to another: the varactor's gates follow vtune
+# through their feed resistors (about 2.5 ns), so they are moved with it. Left
+# behind, they pulled the carrier by 13 MHz over the first 8 ns of a deck after
+# a step of 0.12 V.
+proc loop::retune {state gates vtune} {
+    if {![dict exists $state vtune_v]} {
+        error "the state holds no vtune_v"
+    }
+    set shift [expr {$vtune - [dict get $state vtune_v]}]
+    foreach gate $gates {
+        if {![dict exists $state $gate]} {
+            error "the state holds no $gate"
+        }
+        dict set state $gate [expr {[dict get $state $gate] + $shift}]
+    }
+    dict set state vtune_v $vtune
+    return $state
+}
+
+# varactor gates below an instance path: the nets that its coupling capacitors
+# tie to the tank ports
+proc loop::varactor_gates {path} {
+    lassign [dict get [read_subckts] varactor] ports instances
+    set tank [lrange $ports 0 1]
+    set gates {}
+    foreach instance $instances {
+        lassign $instance element nodes
+        if {[lindex $nodes end] ne "cap_cmim"} continue
+        lassign $nodes first second
+        if {$first in $tank && $second ni $tank} {
+            lappend gates $path.$second
+        } elseif {$second in $tank && $first ni $tank} {
+            lappend gates $path.$first
+        }
+    }
+    if {[llength $gates] != 2} {
+        error "the varactor has [llength $gates] gates behind cap_cmim to its tank ports, expected 2"
+    }
+    return $gates
 }
 
 # node values of a TSPC divide-by-two with its clock at rest
