@@ -73,18 +73,20 @@ proc ip_same {node} {
 # vtune and the nets that sit at it
 proc tune_values {vtune} {
     set values [dict create]
-    foreach node {xip.vtune xip.xlf.r1a xip.xlf.r1b xip.xlf.r1c xip.xlf.zero xip.xvco.xvar.vt xip.xcp.dump} {
+    foreach node {xip.vtune xip.xlf.r1a xip.xlf.r1b xip.xlf.r1c xip.xlf.zero xip.xcp.dump} {
         dict set values $node $vtune
     }
     return $values
 }
 
-# First deck: the group's settled state, and the feedback stages that the group
-# does not hold started at rest with their state 0, so the operating point has
-# no floating dynamic node.
-proc ip_seed_from_group {state vtune} {
+# First deck: the group's settled state, the rest of the IP from the rest
+# deck's operating point, and the feedback stages that the group does not hold
+# started at rest with their state 0, so the operating point has no floating
+# dynamic node and nothing left to search for.
+proc ip_seed_from_group {state vtune rest} {
     global vdd half
-    set values [tune_values $vtune]
+    set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
+    set values [dict merge $rest [tune_values $vtune]]
     set clock [expr {[dict get $state f1_a] > $half}]
     foreach {element input output inverse} {
         xfb2 feed1g25 feed625m feed625m_b
@@ -104,10 +106,72 @@ proc ip_seed_from_group {state vtune} {
 
 set ip_couplings [loop::couplings [list [ip_instance]]]
 
+# a state of a whole-IP deck run at vtune_v, moved to vtune
 proc ip_seed {state vtune} {
     global vdd ip_couplings
+    set state [loop::retune $state [loop::varactor_gates xip.xvco.xvar] $vtune]
     return [loop::seed $state ip_same {{xip.xvco xip.tankp xip.tankn}} $ip_couplings $vdd \
                 [tune_values $vtune]]
+}
+
+# ---------------------------------------------------------------- rest of the IP
+
+# The pump, detector, output selector and calibration amplifier, DAC and
+# comparator are not in the oscillator group. Their operating point is solved
+# here on its own, with the group's levels held where they meet the group, and
+# seeds the first whole-IP deck. Left free there, they sent its operating point
+# into source stepping (about 200 s of CPU time).
+set rest_parts {xpfd pfd xcp cp xoutmux outmux xcalamp cal_amp xcaldac cal_dac xcompare comparator}
+
+proc rest_deck {state vtune} {
+    global vdd width_icp width_dac dac_code
+    set lines [loop::head "loop: rest of the IP" {}]
+    lappend lines {*}[loop::supplies $vdd]
+    lappend lines \
+        "vref     ref_source  0  0" \
+        "rref     ref_source  ref  50" \
+        "vfb      fb       0  $vdd" \
+        "vvtune   vtune    0  [format %.5f $vtune]" \
+        "vin2g5   in2g5    0  [format %.5f [dict get $state o2_a]]" \
+        "vin1g25  in1g25   0  [format %.5f [dict get $state o1_a]]" \
+        "vpeak    peak     0  [format %.5f [dict get $state pk_a]]" \
+        "vibamp   ib_amp   0  [format %.5f [dict get $state iba_a]]" \
+        "vlclk    lclk     0  [format %.5f [dict get $state lclk]]" \
+        "xpfd     vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
+        "xcp      vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
+        "xoutmux  in2g5  in1g25  sel  out  vdd  0  outmux" \
+        "xcalamp  peak  amplified  cal_en  ib_amp  vdd  0  cal_amp" \
+        "xcaldac  [loop::bus code $width_dac]  threshold  cal_en  vdd  0  cal_dac" \
+        "xcompare amplified  threshold  lclk  dec  vdd  0  comparator" \
+        "cload    out  0  200f" \
+        [loop::level en 1] [loop::level cal_en 0] [loop::level sel 0] [loop::level hold 0]
+    lappend lines {*}[loop::levels icp $width_icp 0]
+    lappend lines {*}[loop::levels code $width_dac $dac_code]
+    lappend lines ".control" "op" "print all" "rusage time" ".endc" ".end"
+    return $lines
+}
+
+# rest nodes named as in the whole-IP deck
+proc rest_values {log} {
+    global rest_parts
+    set values [dict create]
+    set nets {up upb dn dnb lk lkfb out amplified threshold dec}
+    dict for {node value} [bench::parse $log] {
+        set element [lindex [split $node .] 0]
+        if {[string first . $node] > 0 && $element in [dict keys $rest_parts]} {
+            dict set values xip.$node $value
+        } elseif {$node in {out lk lkfb dec}} {
+            dict set values $node $value
+        } elseif {$node in $nets} {
+            dict set values xip.$node $value
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $values xip.$net] && ![dict exists $values $net]} {
+            error "the rest deck gives no value for $net"
+        }
+    }
+    return $values
 }
 
 # ---------------------------------------------------------------- start vtune
@@ -149,30 +213,44 @@ for {set index 1} {$index < $curve_points} {incr index} {
     }
 }
 set vtune_run  $vtune_curve
-set seed_lines [ip_seed_from_group [dict get $curve_state $nearest] $vtune_run]
+set group_state [dict get $curve_state $nearest]
+set log [loop::simulate rest [rest_deck $group_state $vtune_run]]
+set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
+
+# The last deck must also hold its frequency within secant_hold between the
+# halves of its read, because the runs repeat it and then judge the base run's
+# drift; the settle check's 1 MHz let the fast corner creep by 0.25 MHz/ns. A
+# deck within the goal that has not yet held goes on at the same vtune. Every
+# seeded deck starts with its varactor gates some mV off their mean, which
+# then recharge through the feed resistors and share charge with C2, so a
+# continuation cannot hold much better than about 0.2 MHz at tt.
 set history {}
+set reads   {}
 for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set name start_$deck
     set log [loop::simulate $name [ip_deck $name $pump_open $reference_open \
                                        $secant_stop $secant_store $seed_lines $ip_nets $divider_measures]]
     set file [file join $dir $name.txt]
+    set state [loop::state $file $tank]
+    dict set state vtune_v $vtune_run
 
     # a read that has not settled goes on from its own state at the same vtune
     if {[catch {bench::python settled $file $tank} read]} {
         if {![string match "*not settled*" $read]} {
             error $read
         }
-        set seed_lines [ip_seed [loop::state $file $tank] $vtune_run]
+        lappend reads $name unsettled
+        set seed_lines [ip_seed $state $vtune_run]
         continue
     }
-    set f_run [dict get [bench::parse $read] frequency_hz]
+    set read [bench::parse $read]
+    set f_run [dict get $read frequency_hz]
+    set drift [dict get $read drift_hz]
+    lappend reads $name [format "%.6f GHz at %.4f V, drift %.3f MHz" [expr {$f_run * 1e-9}] $vtune_run [expr {$drift * 1e-6}]]
     lappend history $vtune_run $f_run
-    set final [list $name $seed_lines $vtune_run $f_run $log]
     set error [expr {$f_run - $carrier}]
-
-    # The deck that the runs repeat must start from a start deck's own state,
-    # which holds the detector's rest state of the open loop.
-    if {$deck > 1 && abs($error) <= $secant_goal} {
+    if {$deck > 1 && abs($error) <= $secant_goal && abs($drift) < $secant_hold} {
+        set final [list $name $seed_lines $vtune_run $f_run $log $drift]
         break
     }
     set vtune_next $vtune_run
@@ -189,57 +267,14 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     if {$vtune_next < $window_low || $vtune_next > $window_high} {
         error "the whole IP reads [format %.5f [expr {$f_run * 1e-9}]] GHz at [format %.4f $vtune_run] V and would need [format %.4f $vtune_next] V, outside the pump window"
     }
-    set seed_lines [ip_seed [loop::state $file $tank] $vtune_next]
+    set seed_lines [ip_seed $state $vtune_next]
     set vtune_run $vtune_next
 }
 if {![info exists final]} {
-    error "no start deck of the whole IP read settled"
+    error "no start deck of the whole IP came within [expr {$secant_goal * 1e-6}] MHz of the carrier and held it within [expr {$secant_hold * 1e-6}] MHz over its read: [join $reads {; }]"
 }
-lassign $final start_name start_seed vtune_start f_start_ip start_log
-if {abs($f_start_ip - $carrier) > $secant_limit} {
-    error "after [expr {[llength $history] / 2}] decks the whole IP still reads [format %.5f [expr {$f_start_ip * 1e-9}]] GHz"
-}
+lassign $final start_name start_seed vtune_start f_start_ip start_log start_drift
 set divider_delay [value $start_log divider_delay]
-
-# ---------------------------------------------------------------- transistor runs
-
-# Both runs repeat the last start deck up to its first feedback edge after
-# 1 ns, where the first reference edge meets it and clears the detector's
-# held dn. The pump is switched on after that edge, and the runs part at the
-# next reference edge, cycle 0, which the step run moves by the step.
-set start_file [file join $dir $start_name.txt]
-set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
-set edge_first -1
-for {set index 0} {$index < [dict get $edges edges]} {incr index} {
-    set edge [dict get $edges edge_$index]
-    set rest [bench::parse [bench::python state $start_file --at [expr {$edge - 0.1e-9}]]]
-    if {[dict get $rest xip.dn] > $half && [dict get $rest xip.up] < $half} {
-        set edge_first $edge
-        break
-    }
-}
-if {$edge_first < 0} {
-    error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
-}
-set close      [expr {$edge_first + 0.8e-9}]
-set edge_lock  [expr {$edge_first + $period}]
-set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
-set window     [expr {$edge_lock - 0.5e-9}]
-set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
-set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
-
-set decks {}
-foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
-    set crossings [list $edge_first]
-    for {set k 1} {$k <= $cycles + 2} {incr k} {
-        lappend crossings [expr {$edge_first + $k * $period + $shift}]
-    }
-    lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \
-        $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
-        "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
-        "let tank = v(xip.tankp) - v(xip.tankn)" \
-        "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"]]
-}
 
 # ---------------------------------------------------------------- settling run
 
@@ -301,41 +336,123 @@ foreach {v f} $curve {
     append model_parameters " v$index=[format %.5f $v] f$index=[format %.6e $f]"
 }
 
-set lines [loop::head "loop: settling" {} [list [file join $root benches behavioural.sp]]]
-lappend lines {*}[loop::supplies $vdd]
-lappend lines {*}[loop::reference_clock ref $first_ref $vdd]
-lappend lines \
-    "xpfd  vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
-    "xcp   vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
-    "xlf   vtune  0  lf" \
-    "xvar  vdd  vdd  vtune  vdd  0  varactor" \
-    "xosc  vtune  fb  vdd  0  oscillator_model  $model_parameters" \
-    "xcount  fb  cnt  cntb  vdd  0  div_tspc" \
-    "xlk    lk_load    lk    drv  0  sg13g2_inv_1" \
-    "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
-    [loop::level en 1]
-lappend lines {*}[loop::release hold $unhold $vdd]
-lappend lines {*}[loop::levels icp $width_icp $icp_code]
-set count_rest [loop::tspc_state xcount 0 0 $vdd]
-lappend lines ".ic v(xosc.excess)=0 [join [lmap {node level} $count_rest {format v(%s)=%s $node $level}]] v(cnt)=$vdd v(cntb)=0"
-lappend lines \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "save ref fb vtune" \
-    "tran [format %.3e $settle_step] [format %.4e $settle_stop] 0 [format %.3e $settle_step]" \
-    "meas tran vtune_final avg v(vtune) from=[format %.6e [expr {$settle_stop - $period}]] to=[format %.6e $settle_stop]" \
-    "wrdata settle.txt all" \
-    "rusage time" \
-    ".endc" \
-    ".end"
-lappend decks settle $lines
+proc settle_deck {stop} {
+    global root vdd first_ref width_icp unhold icp_code model_parameters settle_step period
+    set lines [loop::head "loop: settling" {} [list [file join $root benches behavioural.sp]]]
+    lappend lines {*}[loop::supplies $vdd]
+    lappend lines {*}[loop::reference_clock ref $first_ref $vdd]
+    lappend lines \
+        "xpfd  vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
+        "xcp   vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
+        "xlf   vtune  0  lf" \
+        "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+        "xosc  vtune  fb  vdd  0  oscillator_model  $model_parameters" \
+        "xcount  fb  cnt  cntb  vdd  0  div_tspc" \
+        "xlk    lk_load    lk    drv  0  sg13g2_inv_1" \
+        "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
+        [loop::level en 1]
+    lappend lines {*}[loop::release hold $unhold $vdd]
+    lappend lines {*}[loop::levels icp $width_icp $icp_code]
+    set count_rest [loop::tspc_state xcount 0 0 $vdd]
+    lappend lines ".ic v(xosc.excess)=0 [join [lmap {node level} $count_rest {format v(%s)=%s $node $level}]] v(cnt)=$vdd v(cntb)=0"
+    lappend lines \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save ref fb vtune" \
+        "tran [format %.3e $settle_step] [format %.4e $stop] 0 [format %.3e $settle_step]" \
+        "meas tran vtune_final avg v(vtune) from=[format %.6e [expr {$stop - $period}]] to=[format %.6e $stop]" \
+        "wrdata settle.txt all" \
+        "rusage time" \
+        ".endc" \
+        ".end"
+    return $lines
+}
 
-# ---------------------------------------------------------------- runs side by side
+# The run lasts as long as the model needs to bring the phase error within
+# settle_window from the preset's frequency and the landing's lag, plus the
+# 32 cycles that are judged. It counts as settled only when the error moves
+# by less than settle_spread over those 32 cycles; otherwise it is run again,
+# half as long again, so a loop slower than the model is followed rather than
+# cut off.
+set predicted [bench::parse [model::python settle $inputs --offset-hz=[format %.6e [expr {$f_preset - $carrier}]] \
+                   --phase-ps [expr {$settle_error * 1e12}] \
+                   --window-ps [expr {$settle_window * 1e12}]]]
+set settle_cycles [expr {int([dict get $predicted settle_cycles]) + 40}]
+set settle_stop   [expr {$counted + $settle_cycles * $period}]
+set settle_run    [loop::launch settle_1 [settle_deck $settle_stop]]
+
+# ---------------------------------------------------------------- model decks
 
 # A failure of the model's decks is kept until the transistor figures are out.
 set model_failed [catch {model::finish $model_run} model_jsons model_options]
-lassign [loop::batch $decks] base_log step_log settle_log
+
+# ---------------------------------------------------------------- settled loop
+
+set settle_file [file join $dir settle.txt]
+for {set try 1} {1} {incr try} {
+    lassign [loop::collect [list $settle_run]] settle_log
+    set settled [bench::parse [bench::python phase $settle_file ref fb \
+                     --after [expr {$counted - 1e-9}] --last 32]]
+    if {[dict get $settled error_spread_ps] < $settle_spread * 1e12} {
+        break
+    }
+    if {$try == $settle_tries} {
+        error "the settling run has not settled after [format %.2f [expr {$settle_stop * 1e6}]] us: its phase error moves by [dict get $settled error_spread_ps] ps over the last 32 reference cycles"
+    }
+    set settle_cycles [expr {int(1.5 * $settle_cycles)}]
+    set settle_stop   [expr {$counted + $settle_cycles * $period}]
+    set settle_run    [loop::launch settle_[expr {$try + 1}] [settle_deck $settle_stop]]
+}
+set settle_tried $try
+
+# The loop's static phase error, read where the settling run holds it, places
+# the transistor runs' reference: they start where the loop already sits in
+# lock, not at zero error, which it would leave toward its static error.
+set static_error [expr {[dict get $settled error_mean_ps] * 1e-12}]
+
+# ---------------------------------------------------------------- transistor runs
+
+# Both runs repeat the last start deck up to its first feedback edge after
+# 1 ns, where the first reference edge meets it and clears the detector's
+# held dn. The pump is switched on after that edge, and the runs part at the
+# next reference edge, cycle 0, which the step run moves by the step. Every
+# later reference edge comes the static error ahead of the feedback edge due
+# at the carrier.
+set start_file [file join $dir $start_name.txt]
+set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
+set edge_first -1
+for {set index 0} {$index < [dict get $edges edges]} {incr index} {
+    set edge [dict get $edges edge_$index]
+    set rest [bench::parse [bench::python state $start_file --at [expr {$edge - 0.1e-9}]]]
+    if {[dict get $rest xip.dn] > $half && [dict get $rest xip.up] < $half} {
+        set edge_first $edge
+        break
+    }
+}
+if {$edge_first < 0} {
+    error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
+}
+set close      [expr {$edge_first + 0.8e-9}]
+set edge_lock  [expr {$edge_first + $period - $static_error}]
+set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
+set window     [expr {$edge_lock - 0.5e-9}]
+set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
+set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
+
+set decks {}
+foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
+    set crossings [list $edge_first]
+    for {set k 1} {$k <= $cycles + 2} {incr k} {
+        lappend crossings [expr {$edge_first + $k * $period - $static_error + $shift}]
+    }
+    lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \
+        $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
+        "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
+        "let tank = v(xip.tankp) - v(xip.tankn)" \
+        "meas tran tank_edge when tank=0 rise=1 from=[format %.6e $edge_lock]"]]
+}
+lassign [loop::batch $decks] base_log step_log
 
 # ---------------------------------------------------------------- transistor figures
 
@@ -370,8 +487,6 @@ set f_base [dict get [bench::parse [bench::python frequency $base $tank --after 
 
 # ---------------------------------------------------------------- settling figures
 
-set settled [bench::parse [bench::python phase [file join $dir settle.txt] ref fb \
-                 --after [expr {$counted - 1e-9}] --last 32]]
 set opening [bench::parse [bench::python phase [file join $dir settle.txt] ref fb \
                  --after [expr {$counted - 1e-9}]]]
 
@@ -394,6 +509,8 @@ bench::figure start_decks          [expr {[llength $history] / 2}]          %d  
 bench::figure vtune_start_v        $vtune_start                             %.4f $run
 bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_start_ip) * 1e-6}] %.2f $run
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
+bench::figure start_drift_mhz      [expr {$start_drift * 1e-6}]             %.3f "$run, $start_name, second half of the read minus the first"
+bench::figure start_decks_run      [expr {[llength $reads] / 2}]            %d   "$run, [join $reads {; }]"
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
 bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f $run
 bench::figure count_ref_min        [dict get $by_reference count_min]       %d   $run
@@ -418,6 +535,9 @@ bench::figure vtune_preset_v       $vtune_preset                            %.4f
 bench::figure vtune_final_v        [value $settle_log vtune_final]          %.4f $run
 bench::figure peak_error_ps        [dict get $opening error_worst_ps]       %.1f $run
 bench::figure settle_error_ps      [expr {abs([dict get $settled error_worst_ps])}] %.2f $run
+bench::figure settle_spread_ps     [dict get $settled error_spread_ps]      %.2f $run
+bench::figure static_error_ps      [expr {$static_error * 1e12}]            %.2f "$run, mean over the last 32 reference cycles"
+bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f "$run, run $settle_tried, [dict get $predicted settle_cycles] cycles from the model plus 40"
 
 dict for {name seconds} $loop::cpu_used {
     bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
