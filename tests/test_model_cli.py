@@ -177,3 +177,22 @@ def test_spectrum_that_fails(tmp_path):
         spectrum(str(garbled))
     with pytest.raises(ModelError, match="no such"):
         spectrum(str(tmp_path / "absent.txt"))
+
+
+def settle_count(capsys, *options):
+    assert main(["settle", PLAN, *options]) == 0
+    return int(figures(capsys.readouterr().out)["settle_cycles"][0])
+
+
+def test_settle_cycles_grow_with_the_offset(capsys):
+    assert settle_count(capsys, "--offset-hz=0", "--phase-ps", "0", "--window-ps", "3") == 0
+    small = settle_count(capsys, "--offset-hz=2e6", "--phase-ps", "200", "--window-ps", "3")
+    large = settle_count(capsys, "--offset-hz=-20e6", "--phase-ps", "200", "--window-ps", "3")
+    assert 0 < small < large < 2000
+    assert settle_count(capsys, "--offset-hz=2e6", "--phase-ps", "200", "--window-ps", "30") < small
+
+
+def test_settle_rejects_a_bad_window(capsys):
+    assert main(["settle", PLAN, "--offset-hz=1e6", "--phase-ps", "0", "--window-ps", "0"]) == 1
+    assert main(["settle", PLAN, "--offset-hz=1e6", "--phase-ps", "0", "--window-ps", "3",
+                 "--cycles", "4"]) == 1
