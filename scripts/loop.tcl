@@ -542,7 +542,7 @@ bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f
 dict for {name seconds} $loop::cpu_used {
     bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
 }
-bench::figure cpu_s [expr {[loop::child_cpu] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
+bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
 
 if {$model_failed} {
     puts stderr [dict get $model_options -errorinfo]

@@ -20,7 +20,7 @@ set ratio   $loop::ratio
 set period  [expr {1.0 / $fref}]
 set carrier [expr {$ratio * $fref}]
 set half    [expr {0.5 * $vdd}]
-set cpu_start [loop::child_cpu]
+set cpu_start [bench::cpu_seconds]
 
 # ---------------------------------------------------------------- settings
 
@@ -619,7 +619,7 @@ if {$mode eq ""} {
     dict for {name seconds} $loop::cpu_used {
         bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
     }
-    bench::figure cpu_s [expr {[loop::child_cpu] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
+    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
     exit 0
 }
 

@@ -2,7 +2,6 @@
 # pfd_cp.tcl  static phase error, reference spur and pump match
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
-source [file join [file dirname [info script]] lib cpu.tcl]
 source [file join [file dirname [info script]] lib loop_decks.tcl]
 
 set dir     [bench::dir]
@@ -17,7 +16,7 @@ set sample  [expr {$seed eq "" ? "nominal" : "sample $seed"}]
 set middle  [expr {$vdd/2}]
 set window_low  0.3
 set window_high [expr {$vdd - 0.3}]
-set cpu_start [cpu::children]
+set cpu_start [bench::cpu_seconds]
 
 # logic levels from kit inverters
 proc drivers {fh} {
@@ -199,7 +198,7 @@ proc static_figures {} {
 # judged on the nominal run alone.
 if {$seed ne ""} {
     static_figures
-    bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "one ngspice session for the three points, $sample"
+    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "one ngspice session for the three points, $sample"
     exit 0
 }
 
@@ -565,4 +564,4 @@ set run "transistor pfd, pump, filter and varactor at the lock point and its sta
 bench::figure residual_charge_fc [expr {$residual*1e15}] %.3f $run
 bench::figure ripple_mv [dict get $spur ripple_mv] %.3f $run
 bench::figure spur_dbc [dict get $spur spur_dbc] %.2f $run
-bench::figure cpu_s [expr {[cpu::children] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"
+bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"

@@ -2,7 +2,6 @@
 # cp.tcl  pump currents, replica loop, vtune preset and Icp*R1
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib bench.tcl]
-source [file join [file dirname [info script]] .. lib cpu.tcl]
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
@@ -73,7 +72,7 @@ puts $fh "wrdata [file join $dir cp_step.dat] $columns"
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
-set cpu_start [cpu::children]
+set cpu_start [bench::cpu_seconds]
 set step_run [bench::ngspice_start $deck]
 
 # ---------------------------------------------------------------- vtune preset
@@ -159,7 +158,7 @@ close $fh
 file delete [file join $dir cp_dc.txt]
 bench::ngspice $deck
 set log [results [file join $dir cp_dc.txt]]
-set cpu_used [expr {[cpu::children] - $cpu_start}]
+set cpu_used [expr {[bench::cpu_seconds] - $cpu_start}]
 
 # ---------------------------------------------------------------- figures
 

@@ -147,7 +147,9 @@ proc bench::parse {text} {
 
 # CPU seconds of the children waited for so far
 # A single-threaded ngspice or a measurement runs as a child of tclsh, so this
-# count at the end of a bench is the bench's CPU time.
+# count at the end of a bench is the bench's CPU time. A child is counted once it
+# has been waited for, so the difference of this count around one deck's wait is
+# that deck's CPU time, even while another deck still runs.
 proc bench::cpu_seconds {} {
     set fh [open /proc/self/stat]
     set text [read $fh]

@@ -12,17 +12,6 @@ namespace eval loop {
 
 # ---------------------------------------------------------------- running
 
-# CPU seconds of the children waited for so far
-# A single-threaded ngspice spends its time as a child of tclsh, so the
-# difference of this count around a run is that run's CPU time.
-proc loop::child_cpu {} {
-    set fh [open /proc/self/stat]
-    set text [read $fh]
-    close $fh
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
 proc loop::write {name lines} {
     set deck [file join [bench::dir] $name.cir]
     set fh [open $deck w]

@@ -33,18 +33,6 @@ namespace eval model {
 
 # ---------------------------------------------------------------- running
 
-# CPU seconds of the children waited for so far
-# A child's time is counted once it has been waited for, so the difference of
-# this count around one deck's wait is that deck's CPU time, even while
-# another deck still runs.
-proc model::child_cpu {} {
-    set fh [open /proc/self/stat]
-    set text [read $fh]
-    close $fh
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
-}
-
 proc model::write {name lines} {
     set deck [file join [bench::dir] $name.cir]
     set fh [open $deck w]
@@ -60,9 +48,9 @@ proc model::batch {handle decks} {
         lappend runs $name [bench::ngspice_start [write $name $lines]]
     }
     foreach {name run} $runs {
-        set start [child_cpu]
+        set start [bench::cpu_seconds]
         set log [bench::ngspice_finish $run]
-        dict set handle cpu $name [expr {[child_cpu] - $start}]
+        dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
         dict set handle logs $name $log
     }
     return $handle
@@ -729,9 +717,9 @@ proc model::finish {handle} {
 
     # first batch, started by model::start
     foreach {name run} [dict get $handle running] {
-        set start [child_cpu]
+        set start [bench::cpu_seconds]
         set log [bench::ngspice_finish $run]
-        dict set handle cpu $name [expr {[child_cpu] - $start}]
+        dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
         dict set handle logs $name $log
     }
 
