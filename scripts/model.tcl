@@ -206,9 +206,10 @@ proc group_read {name} {
 }
 
 # run group decks side by side; a deck whose read has not settled goes on in
-# a deck of its own from its last state, at most six times
-# At ff the tank's swing and frequency still creep after 40 ns from a cold
-# start, so the number of continuations, not a longer first deck, pays for it.
+# a deck of its own from its last state, at most twelve times
+# At ff the bank gates ride on vboost, which the tank's swing pumps up with a
+# time constant near 60 ns, so a cold deck creeps for about 100 ns; the number
+# of continuations, not a longer first deck, pays for it.
 proc group_batch {decks} {
     global group_last group_setup band_stop
     loop::batch $decks
@@ -217,7 +218,7 @@ proc group_batch {decks} {
         dict set group_last $name $name
         lappend waiting $name
     }
-    for {set round 1} {$round <= 6 && [llength $waiting]} {incr round} {
+    for {set round 1} {$round <= 12 && [llength $waiting]} {incr round} {
         set more {}
         set next {}
         foreach name $waiting {
