@@ -34,9 +34,9 @@ def loop_figures(loop):
     ends = spread(loop)
     icp = f"Icp {loop.icp * 1e6:.1f} uA measured"
     show("bandwidth_mhz", ends["bandwidth_least"] * 1e-6, "{:.3f}",
-         run_text(loop, f"least Kvco of the pump window, {loop.kvco_least * 1e-6:.1f} MHz/V, {icp}"))
+         run_text(loop, f"least Kvco of the pump window and lock point, {ends['kvco_least'] * 1e-6:.1f} MHz/V, {icp}"))
     show("bandwidth_mhz", ends["bandwidth_greatest"] * 1e-6, "{:.3f}",
-         run_text(loop, f"greatest Kvco of the pump window, {loop.kvco_greatest * 1e-6:.1f} MHz/V, {icp}"))
+         run_text(loop, f"greatest Kvco of the pump window and lock point, {ends['kvco_greatest'] * 1e-6:.1f} MHz/V, {icp}"))
     show("peaking_db", ends["peaking_worst"], "{:.3f}",
          run_text(loop, f"worst over the Kvco spread, at {ends['peaking_worst_kvco'] * 1e-6:.1f} MHz/V"))
     lock_text = run_text(loop, f"lock-point Kvco {loop.kvco_lock * 1e-6:.1f} MHz/V")

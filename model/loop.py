@@ -86,12 +86,19 @@ def stability(loop):
 
 
 def spread(loop, points=41):
-    """Bandwidth at both ends of the Kvco spread and the worst peaking over it."""
-    ends = sorted([loop.kvco_least, loop.kvco_greatest])
+    """Bandwidth at both ends of the Kvco spread and the worst peaking over it.
+
+    The window's least and greatest slopes are chords between curve points and
+    the lock point's is a tangent, so the spread takes in all three.
+    """
+    slopes_read = [loop.kvco_least, loop.kvco_greatest, loop.kvco_lock]
+    ends = [min(slopes_read), max(slopes_read)]
     slopes = np.geomspace(ends[0], ends[1], points)
     peaks = [peaking(loop.with_kvco(kvco)) for kvco in slopes]
     worst = int(np.argmax(peaks))
     return {
+        "kvco_least": ends[0],
+        "kvco_greatest": ends[1],
         "bandwidth_least": bandwidth(loop.with_kvco(ends[0])),
         "bandwidth_greatest": bandwidth(loop.with_kvco(ends[1])),
         "peaking_worst": peaks[worst],

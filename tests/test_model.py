@@ -83,6 +83,16 @@ def test_spread_in_either_order():
     assert forward["peaking_worst"] == pytest.approx(peaking(loop.with_kvco(70e6)), abs=1e-9)
 
 
+def test_spread_takes_in_a_lock_slope_beyond_the_window():
+    loop = plan_loop()
+    steep = Loop(**{**loop.__dict__, "kvco_lock": 1.2 * loop.kvco_greatest})
+    flat = Loop(**{**loop.__dict__, "kvco_lock": 0.8 * loop.kvco_least})
+    assert spread(steep)["kvco_greatest"] == pytest.approx(1.2 * loop.kvco_greatest)
+    assert spread(steep)["bandwidth_greatest"] == pytest.approx(bandwidth(steep.with_kvco(steep.kvco_lock)), rel=1e-9)
+    assert spread(flat)["kvco_least"] == pytest.approx(0.8 * loop.kvco_least)
+    assert spread(flat)["bandwidth_least"] == pytest.approx(bandwidth(flat.with_kvco(flat.kvco_lock)), rel=1e-9)
+
+
 def test_step_starts_at_the_step_and_decays():
     errors = sampled_step(plan_loop(), 100e-12, 30)
     assert errors[0] == pytest.approx(-100e-12, abs=1e-18)
