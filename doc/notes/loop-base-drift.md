@@ -1,0 +1,31 @@
+# Loop: the base run's drift after the pump is switched on
+
+The note on the fast corner's start frequency left the base run drifting by -21.25, -17.61 and -34.99 ps over its
+ten cycles at tt, ss and ff, against the project row's 10 ps, and named two fixes. Both are now in the loop bench:
+the transistor runs start at the static phase error read from the settling run (21.47 ps at tt, 16.29 ps at ss),
+and the last start deck must hold its frequency within secant_hold between the halves of its read (0.197 MHz at
+tt, -0.009 MHz at ss). The loop bench then gives the figures below (loop bench, transistor run).
+
+| Corner | Start decks | IP at start vtune (GHz) | Base run mean (GHz) | base_drift_ps | lock_error_ps |
+|---|---|---|---|---|---|
+| tt | 3 | 4.999905 | 5.001660 | -20.61 | 19.4 |
+| ss | 2 | 4.999896 | 4.998754 | +17.48 | 48.1 |
+
+The drift now has opposite signs at tt and ss, so it is not the loop moving toward its static error. Copies of
+both base decks, cut at 9 ns and saving the detector's outputs and the pump code, show the cause. The runs repeat
+the last start deck with the pump at code 0 and switch the code on about 0.8 ns after the first reference edge has
+cleared the detector. With up and dn both low, the switch-on alone pulls C2 down: by 14 mV in 0.3 ns at tt
+(0.638 V to 0.624 V) and by 90 mV at ss (0.598 V to 0.508 V), which then recovers through R1 with a time constant
+near 20 ns. At ss the dip slows the oscillator by about 9 MHz at first, which delays the feedback edge by roughly
+40 ps over the first three cycles; the loop then corrects it, and the later cycles of the base run climb back,
+which gives the positive drift. At tt the dip is smaller, and the base run's frequency at a given vtune reads about
+1 MHz above the start deck's (5.0006 to 5.0011 GHz at 0.640 V against 4.9999 GHz at 0.6402 V): with the reference
+running, the logic clock runs the boost and the detector, which the open start decks, with the reference held
+low, do not.
+
+The step run and the base run share both effects, so the correction (56.1 % at tt, 53.9 % at ss) and the model's
+agreement (15.13 % at tt, 6.52 % at ss), read from step minus base, are not moved by them. The row stays missed.
+What is left to try: switch the pump code on inside the start decks while the switches rest (the IP has no
+control that does that without the hold preset's divider, so the code's switch-on charge into vtune must first be
+found in the pump, where the replica amplifier's input on vtune is the likely path), and read the start frequency
+with the reference running.
