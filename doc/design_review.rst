@@ -159,18 +159,25 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - The transistor loop run was not shown in lock. At ff it started from an unsettled curve and a preset
        divider still on, ran 24.6 MHz fast and drifted 258 ps, and a correction of 105 % was listed as met. The
        ss run stopped in a separate divider-delay deck.
-     - The start vtune is found on the whole IP by a secant until it runs within 0.2 MHz of 5.0 GHz (the bench
-       fails beyond 1 MHz), with the loop open: the reference held low and the pump at code 0, so neither pump
-       pulses nor the hold divider move vtune. One option set serves every deck of a corner, TSPC stages start
-       from explicit states, the divider delay comes from the last start deck, and the ten cycles are counted per
-       reference and per feedback period.
-     - lock_count and lock_settle at every corner; loop_base_drift (project row, within ±10 ps) judges the base
-       run before the correction and model_agreement are read from step minus base.
+     - The start vtune is found on the whole IP by a secant, with the loop open (the reference held low and the
+       pump at code 0, so neither pump pulses nor the hold divider move vtune), on settled reads; the bench fails
+       unless a start deck comes within 0.2 MHz of 5.0 GHz and holds within 0.25 MHz over its read. One option set
+       serves every deck of a corner, TSPC stages start from explicit states, the divider delay comes from the
+       last start deck, the runs start at the settling run's static phase error, and the ten cycles are counted
+       per reference and per feedback period. The ss deck has its operating point.
+     - lock_count, lock_settle and lock_correction at every corner; loop_base_drift (project row, within ±10 ps)
+       judges the base run. It is missed at tt (−20.61 ps) and ss (+17.48 ps) in the loop bench's own runs: the
+       runs switch the pump code on after their first edge, and the switch-on pulls C2 down by 14 mV at tt and
+       90 mV at ss (note on the base run's drift); signoff/pending lists it. The correction and model_agreement
+       are read from step minus base, which share that transient.
    * - DR-11
      - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
      - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed
-       varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size.
-     - model_agreement (the model's sampled-data step against step minus base, every corner).
+       varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size. With
+       the linearised varactor (110 MHz/V at lock, tt) the loop bench reads a correction of 56.1 % at tt and
+       53.9 % at ss on transistors, against 71.2 % and 58.3 % from the model's sampled-data step.
+     - model_agreement (the model's sampled-data step against step minus base, every corner): 15.13 % at tt and
+       6.52 % at ss in the loop bench's own runs.
    * - DR-12
      - The pump's replica loop overshot 64 to 88 % and rang 14 to 28 ns after a 50 mV vtune step, because the
        replica node was a second slow pole.
@@ -226,6 +233,18 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - The copies start from the start-up deck's own state at a falling zero crossing, with the tail nodes at
        their cycle means and the dividers' latches at their values there.
      - The model bench's carrier check against the settled start-up read, every corner.
+   * - R3-5
+     - The model bench's cold probe at ff had not settled after six continuations: the tank's swing pumps vboost
+       up with a time constant near 60 ns (2.484 V to 2.509 V over the decks), and the bank gates and the
+       carrier follow it.
+     - The oscillator group's decks may go on up to twelve times (note on the cold probe at the fast corner).
+     - The settle check of the model and loop benches at ff.
+   * - R3-6
+     - The model took the Kvco spread from chords between curve points, while the lock point's slope is a
+       tangent; at ff the lock point read 111.6 MHz/V against a greatest chord of 110.8 MHz/V, so bandwidth was
+       judged below its worst value.
+     - The spread takes in the lock point's slope as well.
+     - bandwidth and peaking at every corner; a unit test of the model with a lock slope outside the chords.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.
