@@ -38,8 +38,14 @@ check-block:
 loop: check-corner
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# Each signoff sim empties the bench's folder, so every corner's run is kept
+# under build/blocks for the documents' tables, whatever its verdict.
 bench: check-block check-corner
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	@status=0; signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; \
+	  rm -rf build/blocks/spec/$(BLOCK)/$(CORNER); mkdir -p build/blocks/spec/$(BLOCK); \
+	  if [ -d build/signoff/hullclock.sim.$(BLOCK)/spec/$(BLOCK)/$(CORNER) ]; then \
+	    cp -r build/signoff/hullclock.sim.$(BLOCK)/spec/$(BLOCK)/$(CORNER) build/blocks/spec/$(BLOCK)/; fi; \
+	  exit $$status
 
 # The logic bench simulates no corner, so it runs once at tt.
 .PHONY: logic

@@ -145,10 +145,14 @@ def rows_table(values, names):
 
 
 def bench_run(run, bench):
-    """The sign-off run where it ran the bench, else the bench's own run by make bench."""
+    """The sign-off run where it ran the bench, else the bench's own runs by make bench.
+
+    make bench keeps each corner's run under build/blocks, beside build/signoff,
+    since every signoff sim of a bench empties the bench's folder.
+    """
     if os.path.isdir(os.path.join(run, "spec", bench)):
         return run, "the sign-off run"
-    own = os.path.join(os.path.dirname(os.path.normpath(run)), f"hullclock.sim.{bench}")
+    own = os.path.join(os.path.dirname(os.path.dirname(os.path.normpath(run))), "blocks")
     if os.path.isdir(os.path.join(own, "spec", bench)):
         return own, f"make bench BLOCK={bench} at each corner"
     raise TableError(f"bench {bench} has no run under {run} or {own}")

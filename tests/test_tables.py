@@ -55,8 +55,8 @@ def test_figures_keep_corner_order(tmp_path):
 
 
 def test_figures_from_own_bench_run(tmp_path):
-    run = make_run(os.path.join(str(tmp_path), "hullclock"), VALUES)
-    make_run(os.path.join(str(tmp_path), "hullclock.sim.bias"), None,
+    run = make_run(os.path.join(str(tmp_path), "signoff", "hullclock"), VALUES)
+    make_run(os.path.join(str(tmp_path), "blocks"), None,
              {("bias", "tt"): "out_ua = 20.03\n", ("bias", "ss"): "out_ua = 24.49\n"}, table=False)
     new = tables.rewrite("<!-- tables: figures bias out_ua -->\n<!-- tables: end -->", run, "r")
     assert "From make bench BLOCK=bias at each corner." in new
