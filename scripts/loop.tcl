@@ -415,10 +415,14 @@ set static_error [expr {[dict get $settled error_mean_ps] * 1e-12}]
 
 # Both runs repeat the last start deck up to its first feedback edge after
 # 1 ns, where the first reference edge meets it and clears the detector's
-# held dn. The pump is switched on after that edge, and the runs part at the
-# next reference edge, cycle 0, which the step run moves by the step. Every
-# later reference edge comes the static error ahead of the feedback edge due
-# at the carrier.
+# held dn. The pump is switched on 2.5 ns after that edge, once the detector
+# has reset and the switch drivers have followed it (about 1.3 ns at ss):
+# switched on 0.8 ns after the edge, the sinks met a dn switch still half on
+# and pulled C2 down by 90 mV at ss. One cycle in lock then lets the dump node
+# recover from the sinks' switch-on, and the runs part at the reference edge
+# after it, cycle 0, which the step run moves by the step. Every later
+# reference edge comes the static error ahead of the feedback edge due at the
+# carrier.
 set start_file [file join $dir $start_name.txt]
 set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
 set edge_first -1
@@ -433,8 +437,8 @@ for {set index 0} {$index < [dict get $edges edges]} {incr index} {
 if {$edge_first < 0} {
     error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
 }
-set close      [expr {$edge_first + 0.8e-9}]
-set edge_lock  [expr {$edge_first + $period - $static_error}]
+set close      [expr {$edge_first + 2.5e-9}]
+set edge_lock  [expr {$edge_first + 2 * $period - $static_error}]
 set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
 set window     [expr {$edge_lock - 0.5e-9}]
 set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
@@ -442,8 +446,8 @@ set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
 
 set decks {}
 foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
-    set crossings [list $edge_first]
-    for {set k 1} {$k <= $cycles + 2} {incr k} {
+    set crossings [list $edge_first [expr {$edge_first + $period - $static_error}]]
+    for {set k 2} {$k <= $cycles + 3} {incr k} {
         lappend crossings [expr {$edge_first + $k * $period - $static_error + $shift}]
     }
     lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \

@@ -167,7 +167,7 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 
 | Figure | Meaning |
 |---|---|
-| bandwidth_mhz | printed twice, at the least and at the greatest Kvco of the pump window |
+| bandwidth_mhz | printed twice, at the least and at the greatest Kvco of the pump window and the lock point |
 | peaking_db | worst over the Kvco spread |
 | bandwidth_lock_mhz, peaking_lock_db, crossover_mhz, phase_margin_deg | at the lock-point Kvco |
 | sweep_low_*, sweep_high_* | bandwidth and peaking at x0.7 and x1.3 of the lock point's loop gain |
@@ -183,3 +183,23 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 `python3 -m model step` writes the predicted phase error at each reference edge after a step, and
 `python3 -m model agreement` prints step_error_pct, the largest difference from the transistor run's per-edge
 error over the step, in % of the step.
+
+## 8. Results
+
+The rows below are the model bench's in the sign-off run named in the table's first line, and the figures under
+them are the same run's. The plots doc/phase_noise_tt.png, doc/phase_noise_ss.png and doc/phase_noise_ff.png come
+from the loop bench's run at tt and the model bench's runs at ss and ff made by `make bench` before that sign-off
+run, on the same circuits.
+
+<!-- tables: rows bandwidth peaking lock_time jitter -->
+<!-- tables: end -->
+
+<!-- tables: figures model kvco_lock_mhz_per_v kvco_least_mhz_per_v kvco_greatest_mhz_per_v icp_code icp_ua bandwidth_lock_mhz peaking_lock_db phase_margin_deg sweep_low_bandwidth_mhz sweep_low_peaking_db sweep_high_bandwidth_mhz sweep_high_peaking_db model_correction_pct jitter_ps jitter_pump_ps jitter_oscillator_ps jitter_reference_ps lock_time_us cpu_s -->
+<!-- tables: end -->
+
+The rows are judged over the measured Kvco spread at each corner. The loop-gain sweep of ±30 % about the lock
+point shows the margin left for what the model does not measure: where sweep_low_bandwidth_mhz reads below
+2.5 MHz, a loop gain 30 % below the one measured would leave the specification's bandwidth, since the measured
+loop gain there already sits below the plan's centre (the pump table's entry for the band found at ss gives a
+lower Icp·R1 than at tt).
+
