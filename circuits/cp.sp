@@ -207,8 +207,13 @@ xmrpso   pbias  rpm    vdd    vdd   sg13_lv_pmos  w=16u    l=0.5u   ng=4
 xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=8    $ 80 uA tail
 
 * replica loop compensation
+* The capacitor returns to vtune, so a step of vtune carries rep along and
+* the amplifier only trims the change in the sources' output conductance.
+* Returned to vss, each net charge on vtune left pbias off for tens of ns,
+* and the next cycle's charge carried it. Returned to dump, the main pump's
+* idle current closed a second path around the loop, which then rang.
 xrrep    rep    repc   vss          rppd          w=1u     l=9.7u          $ 2.5 kOhm
-xcrep    repc   vss    cap_cmim     w=22u   l=22u                        $ 0.73 pF, dominant pole
+xcrep    repc   vtune  cap_cmim     w=22u   l=22u                        $ 0.73 pF, dominant pole
 
 * dump buffer, rail to rail input
 * Both input pairs sum their currents into dump, so one of them always
