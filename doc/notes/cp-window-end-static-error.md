@@ -85,7 +85,7 @@ at the ends of the window. Read at zero offset in the same decks for seven sampl
 +13 ps longer than the down one, the detector's own up pulse -11 to +8 ps longer than its down pulse, and the driver
 chains added about 5 ps on average.
 
-## Open: mismatch samples at ss
+## Mismatch samples at ss
 
 The ten samples were read by hand at ss as well, in copies of the bench's static decks with the kit's ss mismatch
 models (per-point decks, which agree with the bench's session within 0.01 ps). They span -36.4 to +59.8 ps, and
@@ -93,3 +93,90 @@ sample 1 misses the row at vdd - 0.3 V (+34.4, +44.6 and +59.8 ps at 0.3 V, vdd/
 charge per offset against 373 uA of pump current). At ss the charge per offset of the high-error samples falls to
 about half the pump current, so the same timing mismatch gives about twice the error it gives at tt. The ff samples
 were not run.
+
+## Attempt 3: replica compensation returned to vtune
+
+Sample 1 at ss and 0.84 V was traced in a copy of the bench's static deck, with 0 V sources in series with the
+four steering switches. Two separate effects add up in it.
+
+The first is timing. In this sample the detector's down output falls 15 to 16 ps after its up output at the end of
+every pulse, so at zero offset the down switch pulse is about 20 ps longer than the up one (18 ps of it from the
+detector). At 391 uA that alone is worth about 20 ps of static error.
+
+The second is the bench's pair of cycles. The first cycle, at -20 ps, leaves -16 fC on vtune, which steps vtune
+down by 9 mV on C2 and recovers through R1 over about 17 ns. With the replica capacitor returned to vss, the
+amplifier had to slew rep after the step and moved pbias by up to 2 mV for tens of ns. At ss near the top of the
+window the up sources have only about 0.27 V across them and an output resistance near 1.2 kOhm, so pbias matters
+a great deal there. In the second cycle the idle up current had fallen from 396 to 391 uA and dump sat 13.8 mV
+below vtune, against 4.6 mV in the first. The up switch pulse was 25 ps longer in the second cycle, but the up
+charge into vtune was the same to 0.2 fC, so the charge per offset fell to 200 uA. A locked loop puts no net
+charge on vtune, and eight cycles run at fixed offsets of +20 and +30 ps settle to -3.30 and +0.74 fC a cycle, a
+static error of +28.2 ps with 404 uA of charge per offset. The pump's memory of the previous cycle's charge
+doubled the error that the bench reads. With the capacitor returned to vtune (below), the same runs settle to
+-2.67 and +1.10 fC a cycle, +27.1 ps with 377 uA, and the bench reads +32.04 ps.
+
+The capacitor of the replica loop now returns to vtune instead of vss. A step of vtune then carries rep along, and
+the amplifier only trims the change in the sources' output conductance. The loop itself is unchanged, because the
+amplifier senses rep against vtune and the pump puts no current on vtune between pulses. After a 50 mV step in the
+cp bench's step deck (tt), pbias moves by 3.5 to 8.2 mV at its peak and returns without ringing, where it used to
+move by 15 to 22 mV. The change adds no device, so every mismatch sample draws the same values as before.
+
+The variants below were run by hand in copies of the bench's static deck (ss, vtune 0.84 V). The ideal follower
+is an experiment and no part of the pump.
+
+| Variant | Sample 1 (ps) | Charge per offset (uA) | Nominal (ps) | Charge per offset (uA) |
+|---|---|---|---|---|
+| as before | +59.73 | 200 | +16.53 | 246 |
+| dump held at vtune by an ideal follower | +30.15 | 276 | -4.64 | 299 |
+| dump buffer at twice the current and width | +56.51 | 222 | +14.97 | 260 |
+| replica capacitor returned to dump | +21.28 | 391 | +5.49 | 360 |
+| replica capacitor returned to vtune | +32.04 | 295 | +9.29 | 297 |
+
+Returning the capacitor to dump gave the best static figures (-39.4 to +25.2 ps over the ten samples at ss), but
+the main pump's idle current into the dump buffer then closes a second path from pbias to rep, through about 2
+kOhm at dump, and the loop rings. The cp bench at tt gave 58.13 % of overshoot and 21.48 ns of settling, so that
+variant was dropped.
+
+The pfd_cp bench at ss gave the figures below with the capacitor returned to vtune. The sample figures agree with
+the hand runs to every digit printed.
+
+| Sample | 0.3 V (ps) | vdd/2 (ps) | 0.84 V (ps) |
+|---|---|---|---|
+| 1 | +15.90 | +27.08 | +32.04 |
+| 2 | -1.14 | +12.64 | +20.05 |
+| 3 | -18.49 | -3.26 | -4.94 |
+| 4 | -8.68 | +5.63 | +11.69 |
+| 5 | -11.47 | +2.88 | +2.68 |
+| 6 | +3.96 | +16.92 | +23.95 |
+| 7 | -18.95 | +4.84 | +1.35 |
+| 8 | -13.13 | +7.02 | +10.69 |
+| 9 | -38.93 | -15.34 | -20.55 |
+| 10 | -4.02 | +8.60 | +17.79 |
+
+The ten samples span -38.93 to +32.04 ps (sample 9 at 0.3 V, -36.41 ps before), against -36.41 to +59.73 ps
+before. The nominal run read -11.67, +3.96 and +9.29 ps at the three points and +5.81 ps at the lock point, with
+287 to 363 uA of charge per offset and a reference spur of -78.69 dBc. Its pump currents at code 11 were 373.14 uA
+up and 373.38 uA down, as before.
+
+The cp bench gave the figures below. The pump's DC figures are unchanged to every digit printed (440.3 uA up and
+440.4 uA down at code 11 and vdd/2, Icp*R1 0.13 % high at tt), because the capacitor carries no DC current.
+
+| Corner | Overshoot (%) | Settling (ns) | Preset (mV) | Release (mV) | Icp*R1 (%) |
+|---|---|---|---|---|---|
+| tt, before | 5.66 | 9.19 | -2.63 | 0.049 | 0.13 |
+| tt | 4.18 | 4.11 | -2.63 | 0.049 | 0.13 |
+| ss | 1.43 | 6.16 | -3.11 | -0.163 | -4.93 |
+| ff | 6.88 | 3.59 | -1.31 | 0.134 | 5.22 |
+
+The fault patch that hangs the compensation on pbias still fails the overshoot row (35.56 % at tt).
+
+Above the replica loop's bandwidth the replica unit's noise current now flows into vtune through the capacitor.
+The model's pump noise deck, rebuilt by hand at tt with vtune held at vdd/2, shows the figures below.
+
+| Case | 1 kHz | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|---|
+| pump on into a held vtune | +0.0 % | +0.0 % | +0.0 % | +0.2 % | +4.4 % |
+| pump off, filter and vtune | +1.6 % | +0.1 % | +0.3 % | +14.5 % | +133 % |
+
+In the second case the filter's own noise falls above the C2 pole, so the 4.8 nV/sqrt(Hz) that the capacitor adds
+at 10 MHz shows. Inside the loop bandwidth both cases are unchanged within 2 %.
