@@ -168,6 +168,26 @@ The cp bench gave the figures below. The pump's DC figures are unchanged to ever
 | ss | 1.43 | 6.16 | -3.11 | -0.163 | -4.93 |
 | ff | 6.88 | 3.59 | -1.31 | 0.134 | 5.22 |
 
+The ff mismatch samples were read for the first time with this pump. The pfd_cp bench at ff gave the figures
+below. The nominal run read -4.94, +3.23 and +2.54 ps at the three points and +2.56 ps at the lock point, with a
+reference spur of -78.25 dBc.
+
+| Sample | 0.3 V (ps) | vdd/2 (ps) | 0.96 V (ps) |
+|---|---|---|---|
+| 1 | +2.88 | +10.64 | +9.88 |
+| 2 | -2.23 | +9.38 | +9.90 |
+| 3 | -7.51 | -0.49 | -4.84 |
+| 4 | -4.56 | +3.83 | +10.71 |
+| 5 | -14.94 | -4.13 | -9.45 |
+| 6 | -1.47 | +8.62 | +1.26 |
+| 7 | -10.98 | +1.66 | -11.12 |
+| 8 | -16.27 | -0.75 | -1.87 |
+| 9 | -31.16 | -12.24 | -21.17 |
+| 10 | +2.77 | +6.22 | +9.43 |
+
+The ten samples span -31.16 to +10.71 ps, the worst at sample 9 and 0.3 V. The charge per offset still falls to 306
+uA at 0.96 V in sample 1, against 518 uA of pump current.
+
 The fault patch that hangs the compensation on pbias still fails the overshoot row (35.56 % at tt).
 
 Above the replica loop's bandwidth the replica unit's noise current now flows into vtune through the capacitor.
