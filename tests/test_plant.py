@@ -29,9 +29,11 @@ def write(tmp_path, data):
 
 # ---------------------------------------------------------------- known answers
 
-def test_crossover_of_tt():
+def test_crossover_of_the_plan(tmp_path):
     # 440 uA x 12.1 kOhm x 100 MHz/V / (2 pi 32) = 2.648 MHz
-    inputs = plant.load(CASES / "loop_inputs_tt.json")
+    data = inputs_of("tt")
+    data.update(icp_a=440e-6, r1_ohm=12.1e3, kvco_lock_hz_per_v=100e6, ratio=32)
+    inputs = plant.load(write(tmp_path, data))
     assert plant.crossover_hz(inputs) == pytest.approx(2.648e6, rel=2e-3)
 
 
@@ -58,7 +60,7 @@ def test_committed_files_are_current(corner):
 
 def test_missing_optional_key_is_named(tmp_path):
     data = inputs_of("tt")
-    del data["ct_step_codes"]
+    data.pop("ct_step_codes", None)
     inputs = plant.load(write(tmp_path, data))
     assert inputs["ct_step_codes"] == 3.8
     assert inputs["sources"]["ct_step_codes"].startswith("not in the loop inputs")
