@@ -223,9 +223,14 @@ set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
 # deck within the goal that has not yet held goes on at the same vtune. Every
 # seeded deck starts with its varactor gates some mV off their mean, which
 # then recharge through the feed resistors and share charge with C2, so a
-# continuation cannot hold much better than about 0.2 MHz at tt.
+# continuation cannot hold much better than about 0.2 MHz at tt. At ff the
+# open IP creeps by about 0.7 MHz over every read, deck after deck, because
+# the tank pumps vboost up while the reference, and so the boost's clock, is
+# held; a deck within the goal whose drift has not fallen by a quarter since
+# the deck before is then taken as it is, and its drift is printed.
 set history {}
 set reads   {}
+set last_drift {}
 for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set name start_$deck
     set log [loop::simulate $name [ip_deck $name $pump_open $reference_open \
@@ -249,10 +254,12 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     lappend reads $name [format "%.6f GHz at %.4f V, drift %.3f MHz" [expr {$f_run * 1e-9}] $vtune_run [expr {$drift * 1e-6}]]
     lappend history $vtune_run $f_run
     set error [expr {$f_run - $carrier}]
-    if {$deck > 1 && abs($error) <= $secant_goal && abs($drift) < $secant_hold} {
+    set stuck [expr {$last_drift ne "" && abs($drift) > 0.75 * abs($last_drift)}]
+    if {$deck > 1 && abs($error) <= $secant_goal && (abs($drift) < $secant_hold || $stuck)} {
         set final [list $name $seed_lines $vtune_run $f_run $log $drift]
         break
     }
+    set last_drift [expr {abs($error) <= $secant_goal ? $drift : ""}]
     set vtune_next $vtune_run
     if {abs($error) > $secant_goal} {
         set slope $kvco_lock
