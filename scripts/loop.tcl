@@ -224,10 +224,10 @@ set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
 # seeded deck starts with its varactor gates some mV off their mean, which
 # then recharge through the feed resistors and share charge with C2, so a
 # continuation cannot hold much better than about 0.2 MHz at tt. At ff the
-# open IP creeps by about 0.7 MHz over every read, deck after deck, because
-# the tank pumps vboost up while the reference, and so the boost's clock, is
-# held; a deck within the goal whose drift has not fallen by a quarter since
-# the deck before is then taken as it is, and its drift is printed.
+# open IP creeps by about 0.7 MHz over every read, deck after deck, while
+# vboost, unclocked with the reference held, rises by about 7 mV a deck; a
+# deck within the goal whose drift has not fallen by a quarter since the deck
+# before is then taken as it is, and its drift is printed.
 set history {}
 set reads   {}
 set last_drift {}
