@@ -47,11 +47,11 @@ The commands below run the benches, the model and the tests.
 | Command | What it runs |
 |---|---|
 | `make test` | the unit tests of the measurements and the model, then `signoff run signoff/hullclock.toml`, then prints signoff/pending |
-| `make bench BLOCK=name CORNER=tt` | one bench at one corner (any leaf block, or vco, pfd_cp, fbchain, calchain, model, loop) |
+| `make bench BLOCK=name CORNER=tt` | one bench at one corner (any leaf block, or vco, pfd_cp, fbchain, calchain, model, loop); each corner's run is kept under build/blocks |
 | `make loop CORNER=tt` | the loop bench at one corner: the model's inputs and the model, the settling run, then the transistor run |
 | `make model CORNER=tt` | the model bench, then the loop bench, at one corner; copies the phase-noise plot to doc/ and regenerates the logic bench's plant for that corner |
 | `make logic` | the logic bench (Icarus): the self-checking bench around the plant and the reset test |
-| `make tables RUN="name"` | rewrites the generated results tables of the README and doc/ from build/signoff/hullclock, naming the run |
+| `make tables RUN="name"` | rewrites the generated results tables of the README and doc/ from build/signoff/hullclock, naming the run, and from build/blocks for benches that the sign-off run does not run |
 
 An unknown block or corner is refused with the list of valid names. `make bank`, `make datasheet` and
 `make crossings` are not built yet and fail with that message.
