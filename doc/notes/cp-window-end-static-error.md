@@ -188,6 +188,11 @@ reference spur of -78.25 dBc.
 The ten samples span -31.16 to +10.71 ps, the worst at sample 9 and 0.3 V. The charge per offset still falls to 306
 uA at 0.96 V in sample 1, against 518 uA of pump current.
 
+At tt the pfd_cp bench gave -8.72, +1.97 and +3.90 ps at the three points and +1.60 ps at the lock point (nominal,
+-7.47, +1.95, +6.06 and +2.09 ps before), a reference spur of -79.0 dBc, and -36.39 to +15.76 ps over the ten
+samples (-35.15 to +21.46 ps before). The worst sample at every corner is sample 9 at 0.3 V, which the change
+leaves about where it was.
+
 The fault patch that hangs the compensation on pbias still fails the overshoot row (35.56 % at tt).
 
 Above the replica loop's bandwidth the replica unit's noise current now flows into vtune through the capacitor.
