@@ -204,8 +204,13 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - Reading the static phase error at the window's ends showed the pump's switches turning on at a time that
        depends on vtune: +43.5 ps at 0.9 V at tt and up to +626 ps in a mismatch sample, where the net charge per
        picosecond of offset fell to a tenth of the pump current.
-     - See the note on the static phase error at the window's ends.
-     - static_phase_error (pfd_cp, ten mismatch samples at each corner, window ends and middle).
+     - See the note on the static phase error at the window's ends: switch pairs driven from one detector output
+       with fast edges, a dummy on vtune, and the replica loop's capacitor returned to vtune, so that a net charge
+       on vtune no longer moves pbias for tens of ns (at ss sample 1 that memory halved the charge per offset in
+       the bench's second cycle and gave +59.73 ps).
+     - static_phase_error (pfd_cp, ten mismatch samples at each corner, window ends and middle): −38.93 to
+       +32.04 ps at ss, −36.39 to +15.76 ps at tt and −31.16 to +10.71 ps at ff in the pfd_cp bench's own runs;
+       replica_overshoot and replica_settle of the cp bench.
    * - DR-19
      - DR-3 and DR-5 were cited against benches that no CI row ran, and some document tables did not match the
        run they cited.
