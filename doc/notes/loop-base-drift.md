@@ -29,3 +29,16 @@ What is left to try: switch the pump code on inside the start decks while the sw
 control that does that without the hold preset's divider, so the code's switch-on charge into vtune must first be
 found in the pump, where the replica amplifier's input on vtune is the likely path), and read the start frequency
 with the reference running.
+
+## Attempt 3: pump switched on after the detector's reset, one cycle in lock
+
+The runs now switch the pump code on 2.5 ns after the clearing edge instead of 0.8 ns, so the detector has reset
+and the switch drivers have followed it at every corner (about 1.3 ns at ss), and one cycle in lock lets the dump
+node recover from the sinks' switch-on before cycle 0. The same copies of the base deck had shown that at ss the
+code rose 0.85 ns after the edge, while dn was still at half swing, and the dump node sagged by 230 mV for some ns
+after the sinks turned on. The pump's replica capacitor, returned to vtune by the third attempt on the static
+phase error, gave the same switch-on dip in those copies (0.599 V to 0.510 V against 0.508 V).
+
+The loop bench at ss, with both changes, gives a base drift of -1.14 ps, a worst locked error of 3.4 ps and a base
+run at 5.000104 GHz against 4.999918 GHz in its last start deck; the correction is 47.0 % and the model's agreement
+11.71 %. The figures at tt and ff are those of the sign-off run.
