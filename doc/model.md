@@ -188,8 +188,8 @@ error over the step, in % of the step.
 
 The rows below are the model bench's in the sign-off run named in the table's first line, and the figures under
 them are the same run's. The plots doc/phase_noise_tt.png, doc/phase_noise_ss.png and doc/phase_noise_ff.png come
-from the loop bench's run at tt and the model bench's runs at ss and ff made by `make bench` before that sign-off
-run, on the same circuits.
+from the model bench's run at tt and the loop bench's runs at ss and ff (which run the model as well), made by
+`make bench` before that sign-off run, on the same circuits.
 
 <!-- tables: rows bandwidth peaking lock_time jitter -->
 <!-- tables: end -->

@@ -41,4 +41,10 @@ phase error, gave the same switch-on dip in those copies (0.599 V to 0.510 V aga
 
 The loop bench at ss, with both changes, gives a base drift of -1.14 ps, a worst locked error of 3.4 ps and a base
 run at 5.000104 GHz against 4.999918 GHz in its last start deck; the correction is 47.0 % and the model's agreement
-11.71 %. The figures at tt and ff are those of the sign-off run.
+11.71 %. At ff the same bench gives -49.99 ps: both start decks read 0.73 and 0.76 MHz of drift over their reads
+at one vtune, and the base run averages 5.003908 GHz. With the reference held low in the open start decks, the
+boost is not clocked, and vboost rose from 2.525 V to 2.566 V over seven start decks of an earlier run at ff, about
+7 mV a deck; once the reference runs, the clocked boost sets vboost again, and the carrier moves with it. The
+model's agreement at ff reads 25.04 % in the same run (model 81.0 % against 56.4 % of correction). Holding the
+boost's clock in the start decks needs a reference that runs without pump pulses, which the IP's pins do not
+give, so the fast corner's start is still open. The tt figures are those of the sign-off run.
