@@ -166,18 +166,20 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        last start deck, the runs start at the settling run's static phase error, and the ten cycles are counted
        per reference and per feedback period. The ss deck has its operating point.
      - lock_count, lock_settle and lock_correction at every corner; loop_base_drift (project row, within ±10 ps)
-       judges the base run. It is missed at tt (−20.61 ps) and ss (+17.48 ps) in the loop bench's own runs: the
-       runs switch the pump code on after their first edge, and the switch-on pulls C2 down by 14 mV at tt and
-       90 mV at ss (note on the base run's drift); signoff/pending lists it. The correction and model_agreement
-       are read from step minus base, which share that transient.
+       judges the base run. Switched on 0.8 ns after the clearing edge, the pump met a dn switch still half on
+       and pulled C2 down by 14 mV at tt and 90 mV at ss (−20.61 and +17.48 ps of drift); switched on after the
+       detector's reset, with one cycle in lock before cycle 0, the loop bench reads −1.14 ps at ss. At ff the
+       open start decks creep with vboost, unclocked while the reference is held, and the base run drifts by
+       −49.99 ps, so loop_base_drift and model_agreement (25.04 % at ff) stand in signoff/pending (note on the
+       base run's drift).
    * - DR-11
      - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
      - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed
        varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size. With
-       the linearised varactor (110 MHz/V at lock, tt) the loop bench reads a correction of 56.1 % at tt and
-       53.9 % at ss on transistors, against 71.2 % and 58.3 % from the model's sampled-data step.
-     - model_agreement (the model's sampled-data step against step minus base, every corner): 15.13 % at tt and
-       6.52 % at ss in the loop bench's own runs.
+       the linearised varactor (110 MHz/V at lock, tt) the loop bench reads a correction of 47.0 % at ss and
+       56.4 % at ff on transistors, against 58.3 % and 81.0 % from the model's sampled-data step.
+     - model_agreement (the model's sampled-data step against step minus base, every corner): 11.71 % at ss and
+       25.04 % at ff in the loop bench's own runs, with the ff miss in signoff/pending.
    * - DR-12
      - The pump's replica loop overshot 64 to 88 % and rang 14 to 28 ns after a 50 mV vtune step, because the
        replica node was a second slow pole.
