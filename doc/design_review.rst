@@ -168,10 +168,10 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - lock_count, lock_settle and lock_correction at every corner; loop_base_drift (project row, within ±10 ps)
        judges the base run. Switched on 0.8 ns after the clearing edge, the pump met a dn switch still half on
        and pulled C2 down by 14 mV at tt and 90 mV at ss (−20.61 and +17.48 ps of drift); switched on after the
-       detector's reset, with one cycle in lock before cycle 0, the loop bench reads −1.14 ps at ss. At ff the
-       open start decks creep with vboost, unclocked while the reference is held, and the base run drifts by
-       −49.99 ps, so loop_base_drift and model_agreement (25.04 % at ff) stand in signoff/pending (note on the
-       base run's drift).
+       detector's reset, with one cycle in lock before cycle 0, the loop bench reads −1.14 ps at ss. At tt and ff
+       the closed run runs faster than the open start decks, whose boost is unclocked while the reference is
+       held (−29.40 ps at tt, −49.99 ps at ff, where the open decks also creep with vboost), so loop_base_drift
+       and model_agreement (25.04 % at ff) stand in signoff/pending (note on the base run's drift).
    * - DR-11
      - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
      - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed

@@ -47,4 +47,10 @@ boost is not clocked, and vboost rose from 2.525 V to 2.566 V over seven start d
 7 mV a deck; once the reference runs, the clocked boost sets vboost again, and the carrier moves with it. The
 model's agreement at ff reads 25.04 % in the same run (model 81.0 % against 56.4 % of correction). Holding the
 boost's clock in the start decks needs a reference that runs without pump pulses, which the IP's pins do not
-give, so the fast corner's start is still open. The tt figures are those of the sign-off run.
+give, so the fast corner's start is still open.
+
+The sign-off run reads -29.40 ps at tt with the same bench: the base run averages 5.002315 GHz against the last
+start deck's 5.0000 GHz, so at tt too the closed IP runs faster than the open start decks at one vtune, as the
+first table of this note already showed (about 1 MHz). The kick of the pump's switch-on is gone; the difference
+between the open start, with the boost unclocked, and the closed run, with the boost clocked, is what is left at
+tt and ff.
