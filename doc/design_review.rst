@@ -176,10 +176,11 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
      - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed
        varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size. With
-       the linearised varactor (110 MHz/V at lock, tt) the loop bench reads a correction of 47.0 % at ss and
-       56.4 % at ff on transistors, against 58.3 % and 81.0 % from the model's sampled-data step.
-     - model_agreement (the model's sampled-data step against step minus base, every corner): 11.71 % at ss and
-       25.04 % at ff in the loop bench's own runs, with the ff miss in signoff/pending.
+       the linearised varactor (110 MHz/V at lock, tt) the sign-off run reads a correction of 57.5 %, 47.0 % and
+       56.4 % at tt, ss and ff on transistors, against 71.2 %, 58.3 % and 81.0 % from the model's sampled-data
+       step.
+     - model_agreement (the model's sampled-data step against step minus base, every corner): 14.84 % at tt,
+       11.71 % at ss and 25.04 % at ff in the sign-off run of commit 87259b2, with the ff miss in signoff/pending.
    * - DR-12
      - The pump's replica loop overshot 64 to 88 % and rang 14 to 28 ns after a 50 mV vtune step, because the
        replica node was a second slow pole.
