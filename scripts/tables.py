@@ -53,21 +53,26 @@ def read_values(run):
     return rows
 
 
-def read_figures(run, bench, corner):
-    """Figures printed by one bench at one corner, or None where it did not run."""
-    path = os.path.join(run, "spec", bench, corner, "command.log")
-    if not os.path.isfile(path):
-        return None
+def log_figures(path, names=None):
+    """Figures of one command.log, all of them or only those named."""
     figures = {}
     with open(path) as handle:
         for line in handle:
             match = FIGURE.match(line.strip())
-            if match:
+            if match and (names is None or match.group(1) in names):
                 try:
                     figures[match.group(1)] = float(match.group(2))
                 except ValueError:
                     raise TableError(f"{path}: {match.group(1)} is not a number: {match.group(2)}")
     return figures
+
+
+def read_figures(run, bench, corner):
+    """Figures printed by one bench at one corner, or None where it did not run."""
+    path = os.path.join(run, "spec", bench, corner, "command.log")
+    if not os.path.isfile(path):
+        return None
+    return log_figures(path)
 
 
 def read_cpu(run, bench):
@@ -87,15 +92,7 @@ def read_cpu(run, bench):
         corner = re.match(r"[a-z]*", first).group(0)
         if corner not in CORNERS:
             raise TableError(f"{folder}: no corner in the folder's name")
-        figures = {}
-        with open(os.path.join(folder, "command.log")) as handle:
-            for line in handle:
-                match = FIGURE.match(line.strip())
-                if match and match.group(1) == "cpu_s":
-                    try:
-                        figures["cpu_s"] = float(match.group(2))
-                    except ValueError:
-                        raise TableError(f"{folder}: cpu_s is not a number: {match.group(2)}")
+        figures = log_figures(os.path.join(folder, "command.log"), {"cpu_s"})
         if "cpu_s" not in figures:
             raise TableError(f"{folder}: the bench printed no cpu_s")
         seconds, runs = totals.get(corner, (0.0, 0))
