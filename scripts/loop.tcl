@@ -174,6 +174,122 @@ proc rest_values {log} {
     return $values
 }
 
+# ---------------------------------------------------------------- settling run
+
+# pump preset under hold
+set lines [loop::head "loop: pump preset" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines \
+    "xcp  vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
+    "xlf  vtune  0  lf" \
+    "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+    [loop::level up 0] [loop::level upb 1] [loop::level dn 0] [loop::level dnb 1] \
+    [loop::level hold 1] [loop::level en 1]
+lappend lines {*}[loop::levels icp $width_icp $icp_code]
+lappend lines \
+    ".control" \
+    "op" \
+    "let vtune_preset = v(vtune)" \
+    "print vtune_preset" \
+    "rusage time" \
+    ".endc" \
+    ".end"
+set log [loop::simulate pump_preset $lines]
+set vtune_preset [value $log vtune_preset]
+
+# frequency on the curve, straight between points as in the fitted model
+proc curve_at {curve vtune} {
+    set previous {}
+    foreach {v f} $curve {
+        if {$previous ne "" && $vtune <= $v} {
+            lassign $previous v0 f0
+            return [expr {$f0 + ($f - $f0) * ($vtune - $v0) / ($v - $v0)}]
+        }
+        set previous [list $v $f]
+    }
+    error "vtune $vtune lies beyond the tuning curve"
+}
+set f_preset [curve_at $curve $vtune_preset]
+if {[llength $curve] != 2 * 6} {
+    error "the fitted oscillator takes six tuning points, the curve has [expr {[llength $curve] / 2}]"
+}
+
+# reference crossings; two reference edges come before the first feedback
+# edge, so the detector leaves any start-up state before hold is released
+set first_ref [expr {1e-9 + 50e-12}]
+set counted   [expr {$first_ref + 2 * $period}]
+set unhold    [expr {$first_ref + $period + 1e-9}]
+
+proc settle_deck {stop} {
+    global root vdd first_ref width_icp unhold icp_code model_parameters settle_step period
+    set lines [loop::head "loop: settling" {} [list [file join $root benches behavioural.sp]]]
+    lappend lines {*}[loop::supplies $vdd]
+    lappend lines {*}[loop::reference_clock ref $first_ref $vdd]
+    lappend lines \
+        "xpfd  vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
+        "xcp   vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
+        "xlf   vtune  0  lf" \
+        "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+        "xosc  vtune  fb  vdd  0  oscillator_model  $model_parameters" \
+        "xcount  fb  cnt  cntb  vdd  0  div_tspc" \
+        "xlk    lk_load    lk    drv  0  sg13g2_inv_1" \
+        "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
+        [loop::level en 1]
+    lappend lines {*}[loop::release hold $unhold $vdd]
+    lappend lines {*}[loop::levels icp $width_icp $icp_code]
+    set count_rest [loop::tspc_state xcount 0 0 $vdd]
+    lappend lines ".ic v(xosc.excess)=0 [join [lmap {node level} $count_rest {format v(%s)=%s $node $level}]] v(cnt)=$vdd v(cntb)=0"
+    lappend lines \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "save ref fb vtune" \
+        "tran [format %.3e $settle_step] [format %.4e $stop] 0 [format %.3e $settle_step]" \
+        "meas tran vtune_final avg v(vtune) from=[format %.6e [expr {$stop - $period}]] to=[format %.6e $stop]" \
+        "wrdata settle.txt all" \
+        "rusage time" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# The run lasts as long as the model needs to bring the phase error within
+# settle_window from the preset's frequency and the landing's lag, plus the
+# 32 cycles that are judged. It counts as settled only when the error moves
+# by less than settle_spread over those 32 cycles; otherwise it is run again,
+# half as long again, so a loop slower than the model is followed rather than
+# cut off.
+set predicted [bench::parse [model::python settle $inputs --offset-hz=[format %.6e [expr {$f_preset - $carrier}]] \
+                   --phase-ps [expr {$settle_error * 1e12}] \
+                   --window-ps [expr {$settle_window * 1e12}]]]
+set settle_cycles [expr {int([dict get $predicted settle_cycles]) + 40}]
+set settle_stop   [expr {$counted + $settle_cycles * $period}]
+
+# The fitted oscillator takes its divider delay from the first start deck
+# whose read has settled, and the run starts at once, beside the later start
+# decks and the transistor runs. The delay places the first feedback edge
+# only, and the loop settles from any landing error alike.
+# The model's output stage delays its edges by about 100 ps, taken off here.
+proc settle_launch {name delay} {
+    global settle_delay settle_from model_parameters settle_run settle_stop
+    global vdd fref ratio first_ref counted settle_error f_preset period curve
+    set settle_delay $delay
+    set settle_from  $name
+    set landing [expr {$counted + $settle_error - 100e-12}]
+    set drift   [expr {$f_preset / $ratio - $fref}]
+    set phase   [expr {$fref * ($landing - $delay) + $drift * $landing}]
+    set theta   [expr {ceil($phase) - $phase}]
+    set gate    [expr {$landing - 1.25 * $period}]
+    set model_parameters "vdd=$vdd fref=$fref ratio=$ratio delay=[format %.4e $delay]"
+    append model_parameters " theta=[format %.9f $theta] gate=[format %.4e $gate]"
+    set index 0
+    foreach {v f} $curve {
+        incr index
+        append model_parameters " v$index=[format %.5f $v] f$index=[format %.6e $f]"
+    }
+    set settle_run [loop::launch settle_1 [settle_deck $settle_stop]]
+}
+
 # ---------------------------------------------------------------- start vtune
 
 # Each deck runs open (pump code 0, hold off), starts from the settled state
@@ -249,6 +365,9 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
         continue
     }
     set read [bench::parse $read]
+    if {![info exists settle_run]} {
+        settle_launch $name [value $log divider_delay]
+    }
     set f_run [dict get $read frequency_hz]
     set drift [dict get $read drift_hz]
     lappend reads $name [format "%.6f GHz at %.4f V, drift %.3f MHz" [expr {$f_run * 1e-9}] $vtune_run [expr {$drift * 1e-6}]]
@@ -282,117 +401,6 @@ if {![info exists final]} {
 }
 lassign $final start_name start_seed vtune_start f_start_ip start_log start_drift
 set divider_delay [value $start_log divider_delay]
-
-# ---------------------------------------------------------------- settling run
-
-# pump preset under hold
-set lines [loop::head "loop: pump preset" {}]
-lappend lines {*}[loop::supplies $vdd]
-lappend lines \
-    "xcp  vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
-    "xlf  vtune  0  lf" \
-    "xvar  vdd  vdd  vtune  vdd  0  varactor" \
-    [loop::level up 0] [loop::level upb 1] [loop::level dn 0] [loop::level dnb 1] \
-    [loop::level hold 1] [loop::level en 1]
-lappend lines {*}[loop::levels icp $width_icp $icp_code]
-lappend lines \
-    ".control" \
-    "op" \
-    "let vtune_preset = v(vtune)" \
-    "print vtune_preset" \
-    "rusage time" \
-    ".endc" \
-    ".end"
-set log [loop::simulate pump_preset $lines]
-set vtune_preset [value $log vtune_preset]
-
-# frequency on the curve, straight between points as in the fitted model
-proc curve_at {curve vtune} {
-    set previous {}
-    foreach {v f} $curve {
-        if {$previous ne "" && $vtune <= $v} {
-            lassign $previous v0 f0
-            return [expr {$f0 + ($f - $f0) * ($vtune - $v0) / ($v - $v0)}]
-        }
-        set previous [list $v $f]
-    }
-    error "vtune $vtune lies beyond the tuning curve"
-}
-set f_preset [curve_at $curve $vtune_preset]
-
-# reference crossings; two reference edges come before the first feedback
-# edge, so the detector leaves any start-up state before hold is released
-# The model's output stage delays its edges by about 100 ps, taken off here.
-set first_ref [expr {1e-9 + 50e-12}]
-set counted   [expr {$first_ref + 2 * $period}]
-set landing   [expr {$counted + $settle_error - 100e-12}]
-set drift     [expr {$f_preset / $ratio - $fref}]
-set phase     [expr {$fref * ($landing - $divider_delay) + $drift * $landing}]
-set theta     [expr {ceil($phase) - $phase}]
-set gate      [expr {$landing - 1.25 * $period}]
-set unhold    [expr {$first_ref + $period + 1e-9}]
-
-if {[llength $curve] != 2 * 6} {
-    error "the fitted oscillator takes six tuning points, the curve has [expr {[llength $curve] / 2}]"
-}
-set model_parameters "vdd=$vdd fref=$fref ratio=$ratio delay=[format %.4e $divider_delay]"
-append model_parameters " theta=[format %.9f $theta] gate=[format %.4e $gate]"
-set index 0
-foreach {v f} $curve {
-    incr index
-    append model_parameters " v$index=[format %.5f $v] f$index=[format %.6e $f]"
-}
-
-proc settle_deck {stop} {
-    global root vdd first_ref width_icp unhold icp_code model_parameters settle_step period
-    set lines [loop::head "loop: settling" {} [list [file join $root benches behavioural.sp]]]
-    lappend lines {*}[loop::supplies $vdd]
-    lappend lines {*}[loop::reference_clock ref $first_ref $vdd]
-    lappend lines \
-        "xpfd  vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
-        "xcp   vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
-        "xlf   vtune  0  lf" \
-        "xvar  vdd  vdd  vtune  vdd  0  varactor" \
-        "xosc  vtune  fb  vdd  0  oscillator_model  $model_parameters" \
-        "xcount  fb  cnt  cntb  vdd  0  div_tspc" \
-        "xlk    lk_load    lk    drv  0  sg13g2_inv_1" \
-        "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
-        [loop::level en 1]
-    lappend lines {*}[loop::release hold $unhold $vdd]
-    lappend lines {*}[loop::levels icp $width_icp $icp_code]
-    set count_rest [loop::tspc_state xcount 0 0 $vdd]
-    lappend lines ".ic v(xosc.excess)=0 [join [lmap {node level} $count_rest {format v(%s)=%s $node $level}]] v(cnt)=$vdd v(cntb)=0"
-    lappend lines \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "save ref fb vtune" \
-        "tran [format %.3e $settle_step] [format %.4e $stop] 0 [format %.3e $settle_step]" \
-        "meas tran vtune_final avg v(vtune) from=[format %.6e [expr {$stop - $period}]] to=[format %.6e $stop]" \
-        "wrdata settle.txt all" \
-        "rusage time" \
-        ".endc" \
-        ".end"
-    return $lines
-}
-
-# The run lasts as long as the model needs to bring the phase error within
-# settle_window from the preset's frequency and the landing's lag, plus the
-# 32 cycles that are judged. It counts as settled only when the error moves
-# by less than settle_spread over those 32 cycles; otherwise it is run again,
-# half as long again, so a loop slower than the model is followed rather than
-# cut off.
-set predicted [bench::parse [model::python settle $inputs --offset-hz=[format %.6e [expr {$f_preset - $carrier}]] \
-                   --phase-ps [expr {$settle_error * 1e12}] \
-                   --window-ps [expr {$settle_window * 1e12}]]]
-set settle_cycles [expr {int([dict get $predicted settle_cycles]) + 40}]
-set settle_stop   [expr {$counted + $settle_cycles * $period}]
-set settle_run    [loop::launch settle_1 [settle_deck $settle_stop]]
-
-# ---------------------------------------------------------------- model decks
-
-# A failure of the model's decks is kept until the transistor figures are out.
-set model_failed [catch {model::finish $model_run} model_jsons model_options]
 
 # ---------------------------------------------------------------- settled loop
 
@@ -503,14 +511,16 @@ set opening [bench::parse [bench::python phase [file join $dir settle.txt] ref f
 
 # ---------------------------------------------------------------- model agreement
 
-set agreement {}
-if {!$model_failed} {
-    model_figures [concat [list $inputs] $model_jsons]
-    set agreement [model_lines [model::python agreement $inputs {*}$model_jsons \
-                       --measured $response_csv --step-ps [expr {$phase_step * 1e12}]]]
-    if {[lsearch -index 0 $agreement step_error_pct] < 0} {
-        error "the model's agreement printed no step_error_pct"
-    }
+# The step response is the step run minus the base run, so it means something
+# only when the base run is shown in lock: its drift over the ten cycles within
+# the base drift row's limit. Otherwise the correction and the model's
+# agreement are printed under names that no row reads, and their rows fail for
+# want of a figure.
+set base_locked [expr {abs([dict get $response base_drift_ps]) <= $base_drift_limit * 1e12}]
+set agreement [model_lines [model::python agreement $inputs \
+                   --measured $response_csv --step-ps [expr {$phase_step * 1e12}]]]
+if {[lsearch -index 0 $agreement step_error_pct] < 0} {
+    error "the model's agreement printed no step_error_pct"
 }
 
 # ---------------------------------------------------------------- figures
@@ -523,7 +533,7 @@ bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f
 bench::figure start_drift_mhz      [expr {$start_drift * 1e-6}]             %.3f "$run, $start_name, second half of the read minus the first"
 bench::figure start_decks_run      [expr {[llength $reads] / 2}]            %d   "$run, [join $reads {; }]"
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
-bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f $run
+bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f "$run, $start_name"
 bench::figure count_ref_min        [dict get $by_reference count_min]       %d   $run
 bench::figure count_ref_max        [dict get $by_reference count_max]       %d   $run
 bench::figure count_fb_min         [dict get $by_feedback count_min]        %d   $run
@@ -533,10 +543,15 @@ bench::figure lock_error_ps        [dict get $locked error_worst_ps]        %.1f
 bench::figure base_drift_ps        [dict get $response base_drift_ps]       %.2f $run
 bench::figure step_ps              [dict get $response step_ps]             %.1f $run
 bench::figure residual_ps          [dict get $response residual_ps]         %.1f $run
-bench::figure correction_pct       [dict get $response correction_pct]      %.1f $run
+set unlocked [expr {$base_locked ? "" : "_base_unlocked"}]
+set because  [expr {$base_locked ? "" : ", not judged: the base run drifts [format %.2f [dict get $response base_drift_ps]] ps, beyond [format %g [expr {$base_drift_limit * 1e12}]] ps"}]
+bench::figure correction${unlocked}_pct [dict get $response correction_pct] %.1f "$run$because"
 foreach figure $agreement {
     lassign $figure name number text
-    bench::figure $name $number %s "$run, against the $text"
+    if {$name eq "step_error_pct"} {
+        set name step_error${unlocked}_pct
+    }
+    bench::figure $name $number %s "$run, against the $text$because"
 }
 bench::figure power_mw             [expr {$power * 1e3}]                    %.2f $run
 
@@ -548,6 +563,7 @@ bench::figure peak_error_ps        [dict get $opening error_worst_ps]       %.1f
 bench::figure settle_error_ps      [expr {abs([dict get $settled error_worst_ps])}] %.2f $run
 bench::figure settle_spread_ps     [dict get $settled error_spread_ps]      %.2f $run
 bench::figure static_error_ps      [expr {$static_error * 1e12}]            %.2f "$run, mean over the last 32 reference cycles"
+bench::figure settle_delay_ps      [expr {$settle_delay * 1e12}]            %.1f "$run, the fitted oscillator's divider delay, from $settle_from"
 bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f "$run, run $settle_tried, [dict get $predicted settle_cycles] cycles from the model plus 40"
 
 dict for {name seconds} $loop::cpu_used {
@@ -555,7 +571,3 @@ dict for {name seconds} $loop::cpu_used {
 }
 bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
 
-if {$model_failed} {
-    puts stderr [dict get $model_options -errorinfo]
-    error "the model's decks failed, so the bench has no model figure and no step_error_pct"
-}

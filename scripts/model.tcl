@@ -57,6 +57,9 @@ set secant_decks 10
 # transistor runs
 set phase_step   100e-12
 set cycles       10
+# A difference of the two runs is judged only on a base run that drifts less
+# than this over its ten cycles, the limit of the base drift row.
+set base_drift_limit 10e-12
 
 # settling run
 set settle_step    50e-12
@@ -612,10 +615,11 @@ proc model_figures {jsons} {
     }
 }
 
-set model_run [model::start $inputs]
-
+# The loop bench compares the transistors with the model's step response,
+# which takes the loop inputs alone, so only the model bench runs the noise
+# and timing decks.
 if {$mode eq ""} {
-    set model_jsons [model::finish $model_run]
+    set model_jsons [model::finish [model::start $inputs]]
     model_figures [concat [list $inputs] $model_jsons]
     dict for {name seconds} $loop::cpu_used {
         bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
