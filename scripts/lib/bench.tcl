@@ -7,6 +7,12 @@ namespace eval bench {
     variable kit  [file join $::env(PDK_ROOT) ihp-sg13g2]
 }
 
+# one thread for every process a bench starts, as for ngspice
+# NumPy's BLAS otherwise starts a thread a core in each measurement call.
+foreach name {OPENBLAS_NUM_THREADS OMP_NUM_THREADS MKL_NUM_THREADS} {
+    set ::env($name) 1
+}
+
 # run folder
 proc bench::dir {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {

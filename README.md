@@ -114,7 +114,7 @@ The commands below run the benches, the model and the tests.
 |---|---|
 | `make test` | the unit tests of the measurements and the model, then `signoff run signoff/hullclock.toml`, then prints signoff/pending |
 | `make bench BLOCK=name CORNER=tt` | one bench at one corner (any leaf block, or vco, pfd_cp, fbchain, calchain, model, loop); each corner's run is kept under build/blocks |
-| `make loop CORNER=tt` | the loop bench at one corner: the model's inputs and the model, the settling run, then the transistor run |
+| `make loop CORNER=tt` | the loop bench at one corner: the model's inputs, the start decks with the settling run beside them, then the two transistor runs and the model's step response |
 | `make model CORNER=tt` | the model bench, then the loop bench, at one corner; copies the phase-noise plot to doc/ and regenerates the logic bench's plant for that corner |
 | `make logic` | the logic bench (Icarus): the self-checking bench around the plant and the reset test |
 | `make tables RUN="name"` | rewrites the generated results tables of the README and doc/ from build/signoff/hullclock, naming the run, and from build/blocks for benches that the sign-off run does not run |
