@@ -13,7 +13,7 @@ from .ripple import ripple
 from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
 from .filter import fit_filter, read_impedance
-from .state import snapshot
+from .state import shares, snapshot
 from .step import step_response as node_step
 from .tuning import read_bands, tuning
 from .waveform import MeasureError, crossings, read_wrdata
@@ -183,6 +183,13 @@ def run_state(args):
         show(name, value, "{:.9g}")
 
 
+def run_shares(args):
+    wave = read_wrdata(args.file)
+    for net, (share_p, share_n) in shares(wave, args.positive, args.negative, args.nets).items():
+        show(f"p.{net}", share_p, "{:.6g}")
+        show(f"n.{net}", share_n, "{:.6g}")
+
+
 def run_filter(args):
     r1, c1, c2 = fit_filter(*read_impedance(args.file))
     show("r1_ohm", r1, "{:.6e}")
@@ -319,6 +326,13 @@ def parser():
     verb.add_argument("--end", type=float)
     verb.add_argument("--at", type=float)
     verb.set_defaults(run=run_state)
+
+    verb = verbs.add_parser("shares")
+    verb.add_argument("file")
+    verb.add_argument("positive")
+    verb.add_argument("negative")
+    verb.add_argument("nets", nargs="+")
+    verb.set_defaults(run=run_shares)
 
     verb = verbs.add_parser("filter")
     verb.add_argument("file")

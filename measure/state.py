@@ -47,3 +47,34 @@ def snapshot(wave, reference=None, end=None, at=None):
     if not values:
         raise MeasureError(f"{wave.source}: no node columns to take a state from")
     return instant, values
+
+
+def shares(wave, positive, negative, nets):
+    """Each net's share of the two tank nodes' swing: the least-squares fit of
+    net = c0 + c1 t + share_p p + share_n n over the whole run.
+
+    A net that capacitors tie to the tank follows a step of the tank nodes by
+    these shares, so a seed that moves the tank nodes moves the net by them.
+    The time term keeps a net's own slow drift out of the shares.
+    """
+    time = wave.time
+    if len(time) < 8:
+        raise MeasureError(f"{wave.source}: {len(time)} samples, too few to fit shares")
+    p = wave.column(positive)
+    n = wave.column(negative)
+    centre = time - 0.5 * (time[0] + time[-1])
+    basis = np.column_stack([np.ones_like(time), centre / max(abs(centre[0]), 1e-30),
+                             p - p.mean(), n - n.mean()])
+    swing = min(np.ptp(p), np.ptp(n))
+    if not swing > 0:
+        raise MeasureError(f"{positive} and {negative} do not swing")
+    if np.linalg.matrix_rank(basis) < 4:
+        raise MeasureError(f"{positive} and {negative} do not swing independently of each other")
+    result = {}
+    for net in nets:
+        values = wave.column(net)
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{net} holds a value that is not finite")
+        solution = np.linalg.lstsq(basis, values, rcond=None)[0]
+        result[net] = (float(solution[2]), float(solution[3]))
+    return result

@@ -10,7 +10,7 @@ from measure import MeasureError, read_wrdata
 from measure.__main__ import main
 from measure.clock import step_response
 from measure.filter import fit_filter, read_impedance
-from measure.state import snapshot
+from measure.state import shares, snapshot
 from test_measure import square, write_wrdata
 
 # ---------------------------------------------------------------- state
@@ -66,6 +66,51 @@ def test_state_fails_without_crossing(tmp_path):
         snapshot(tank_wave(tmp_path), "xip.tankp-xip.tankn", end=0.1e-9)
     with pytest.raises(MeasureError):
         snapshot(tank_wave(tmp_path), "xip.cm")
+
+
+# ---------------------------------------------------------------- shares
+
+def follower_wave(tmp_path, share_p, share_n, common=0.05):
+    carrier = 5e9
+    differential = 0.4 * np.sin(2 * math.pi * carrier * TIME)
+    mode = common * np.sin(4 * math.pi * carrier * TIME + 0.3)
+    tankp = 1.25 + differential + mode
+    tankn = 1.25 - differential + mode
+    columns = {
+        "tp": tankp,
+        "tn": tankn,
+        "gate": 0.6 + 2e6 * TIME + share_p * (tankp - 1.25) + share_n * (tankn - 1.25),
+        "bias": 0.7 - 3e6 * TIME,
+    }
+    path = tmp_path / "follow.txt"
+    write_wrdata(path, TIME, columns)
+    return path
+
+
+@pytest.mark.parametrize("share_p, share_n", [(0.8, 0.12), (0.12, 0.8)])
+def test_shares_of_a_coupled_net(tmp_path, share_p, share_n):
+    result = shares(read_wrdata(str(follower_wave(tmp_path, share_p, share_n))), "tp", "tn", ["gate", "bias"])
+    assert result["gate"] == pytest.approx((share_p, share_n), abs=1e-3)
+    # a net that only drifts takes no share
+    assert result["bias"] == pytest.approx((0.0, 0.0), abs=1e-3)
+
+
+def test_shares_command(tmp_path, capsys):
+    path = follower_wave(tmp_path, 0.8, 0.12)
+    assert main(["shares", str(path), "tp", "tn", "gate"]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[0].startswith("p.gate = 0.8")
+    assert lines[1].startswith("n.gate = 0.12")
+    assert main(["shares", str(path), "tp", "tn", "nosuch"]) == 1
+
+
+def test_shares_need_two_independent_tank_nodes(tmp_path):
+    # without a common mode the two tank nodes are one regressor
+    wave = read_wrdata(str(follower_wave(tmp_path, 0.8, 0.12, common=0.0)))
+    with pytest.raises(MeasureError):
+        shares(wave, "tp", "tn", ["gate"])
+    with pytest.raises(MeasureError):
+        shares(wave, "bias", "bias", ["gate"])
 
 
 # ---------------------------------------------------------------- filter
