@@ -197,22 +197,26 @@ proc group_deck {name band vtune stop seed} {
     return $lines
 }
 
+# end state of one group deck, with each follower's shares of the tank swing
+proc group_state {name} {
+    global group_first group_setup group_followers
+    set file [file join [bench::dir] $name.txt]
+    set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]
+    dict set state vtune_v [lindex [dict get $group_setup $name] 1]
+    dict set state shares [bench::parse [bench::python shares $file tp_a tn_a {*}$group_followers]]
+    return $state
+}
+
 # settled frequency and end state of one group deck
 proc group_read {name} {
-    global group_first group_last
+    global group_last
     set name [dict get $group_last $name]
-    set file [file join [bench::dir] $name.txt]
-    set read [bench::parse [bench::python settled $file tp_a-tn_a]]
-    set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]
-    dict set state vtune_v [lindex [dict get $::group_setup $name] 1]
-    return [list [dict get $read frequency_hz] $state]
+    set read [bench::parse [bench::python settled [file join [bench::dir] $name.txt] tp_a-tn_a]]
+    return [list [dict get $read frequency_hz] [group_state $name]]
 }
 
 # run group decks side by side; a deck whose read has not settled goes on in
 # a deck of its own from its last state, at most twelve times
-# At ff the bank gates ride on vboost, which the tank's swing pumps up with a
-# time constant near 60 ns, so a cold deck creeps for about 100 ns; the number
-# of continuations, not a longer first deck, pays for it.
 proc group_batch {decks} {
     global group_last group_setup band_stop
     loop::batch $decks
@@ -232,8 +236,7 @@ proc group_batch {decks} {
                 error $message
             }
             lassign [dict get $group_setup $last] band vtune
-            set state [loop::state_in_phase $file tp_a-tn_a [dict get $::group_first $last]]
-            dict set state vtune_v $vtune
+            set state [group_state $last]
             lappend more ${name}_more$round [group_deck ${name}_more$round $band $vtune $band_stop \
                                                  [group_seed $state $vtune 1]]
             dict set group_last $name ${name}_more$round
@@ -250,7 +253,7 @@ proc group_batch {decks} {
 # The bench's own sources and code drivers are left out, and the banks are left
 # to the operating point when the code changes.
 proc group_rename {same_code node} {
-    if {$node in {vdd drv ref ref_source en cal_en vt_a} || [string match b_* $node] ||
+    if {$node in {vdd drv ref ref_source en cal_en vt_a shares} || [string match b_* $node] ||
         [string match xd_* $node] || [string match *.dt $node]} {
         return ""
     }
@@ -262,14 +265,46 @@ proc group_rename {same_code node} {
 
 set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
 
+# nets that follow a move of the tank nodes: the oscillator's own nets and
+# every net that a capacitor ties to the tank
+set group_followers {}
+foreach net $group_nets {
+    if {[string match xvco_a.* $net] && ![string match *.xcoil.* $net]} {
+        lappend group_followers $net
+    }
+}
+foreach pair $group_couplings {
+    foreach {tank other} [list {*}$pair {*}[lreverse $pair]] {
+        if {$tank in {tp_a tn_a} && $other ni {tp_a tn_a} && $other in $group_nets && $other ni $group_followers} {
+            lappend group_followers $other
+        }
+    }
+}
+
 # reference phase and .ic lines of a deck started from a group state
+# The seed moves each tank node by the drop across its coil half (see
+# loop::seed). Each follower is moved by its own shares of those two moves,
+# fitted on the last read, because the tank returns within a cycle and takes
+# the followers back only by those shares. A full move of the coupled nets
+# left the varactor gates and bank nodes 10 to 30 mV low and kicked vboost up
+# by about 4 mV through the bank switches' gates, and every continuation at ff
+# then dipped by 5 MHz and crept back over its read.
 proc group_seed {state vtune same_code} {
-    global vdd group_couplings
+    global vdd
     if {[dict exists $state vtune_v]} {
         set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
     }
+    set moves [dict create \
+        p [expr {$vdd - [dict get $state xvco_a.xcoil.pa]}] \
+        n [expr {$vdd - [dict get $state xvco_a.xcoil.na]}]]
+    dict for {key share} [dict get $state shares] {
+        if {![regexp {^([pn])\.(.+)$} $key -> side net] || ![dict exists $state $net]} {
+            error "the state's share $key names no net of the state"
+        }
+        dict set state $net [expr {[dict get $state $net] + $share * [dict get $moves $side]}]
+    }
     return [list [dict get $state reference_next] \
-                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings $vdd]]
+                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} {} $vdd]]
 }
 
 # ---------------------------------------------------------------- band search
