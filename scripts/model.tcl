@@ -197,14 +197,25 @@ proc group_deck {name band vtune stop seed} {
     return $lines
 }
 
-# end state of one group deck, with each follower's shares of the tank swing
+# end state of one group deck
 proc group_state {name} {
-    global group_first group_setup group_followers
+    global group_first group_setup
     set file [file join [bench::dir] $name.txt]
     set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]
     dict set state vtune_v [lindex [dict get $group_setup $name] 1]
-    dict set state shares [bench::parse [bench::python shares $file tp_a tn_a {*}$group_followers]]
+    dict set state deck $name
     return $state
+}
+
+# each follower's shares of the tank swing over one deck's read, fitted once
+# and only for a deck whose state seeds another
+proc group_shares {name} {
+    global group_followers group_fits
+    if {![dict exists $group_fits $name]} {
+        set file [file join [bench::dir] $name.txt]
+        dict set group_fits $name [bench::parse [bench::python shares $file tp_a tn_a {*}$group_followers]]
+    }
+    return [dict get $group_fits $name]
 }
 
 # settled frequency and end state of one group deck
@@ -253,7 +264,7 @@ proc group_batch {decks} {
 # The bench's own sources and code drivers are left out, and the banks are left
 # to the operating point when the code changes.
 proc group_rename {same_code node} {
-    if {$node in {vdd drv ref ref_source en cal_en vt_a shares} || [string match b_* $node] ||
+    if {$node in {vdd drv ref ref_source en cal_en vt_a deck} || [string match b_* $node] ||
         [string match xd_* $node] || [string match *.dt $node]} {
         return ""
     }
@@ -297,7 +308,7 @@ proc group_seed {state vtune same_code} {
     set moves [dict create \
         p [expr {$vdd - [dict get $state xvco_a.xcoil.pa]}] \
         n [expr {$vdd - [dict get $state xvco_a.xcoil.na]}]]
-    dict for {key share} [dict get $state shares] {
+    dict for {key share} [group_shares [dict get $state deck]] {
         if {![regexp {^([pn])\.(.+)$} $key -> side net] || ![dict exists $state $net]} {
             error "the state's share $key names no net of the state"
         }
@@ -316,6 +327,7 @@ set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
 set group_first [dict create]
 set group_setup [dict create]
 set group_last  [dict create]
+set group_fits  [dict create]
 group_batch [list probe_$probe_code [group_deck probe_$probe_code $probe_code $half $cold_stop $cold]]
 set band_freq  [dict create]
 set band_state [dict create]
