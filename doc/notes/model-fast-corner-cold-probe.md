@@ -72,7 +72,7 @@ about 2.7 s of CPU time, and it is made only for a deck whose state seeds anothe
 The reads came out lower than before, by 1.7 to 2.6 MHz at ff and by 0.3 to 1.5 MHz at tt. At ff the band and
 curve decks start from a probe state taken 52 ns after the cold start instead of 84 ns, with the tail mirror's gate
 less far along, and the lock point moves 19 mV higher with the band read. At tt every deck is still a first deck,
-and its read, taken 2.5 to 4 ns after the seed's start, still holds part of the seed's disturbance, which differs
+and its read, which starts 2.3 ns (curve) or 3.8 ns (band) after the seed, still holds part of the seed's disturbance, which differs
 between the two seeds. The tt curve points moved by 0.7 to 1.5 MHz, which changes the slopes between points 0.12 V
 apart by up to 2.3 MHz/V.
 
