@@ -59,13 +59,18 @@ proc loop_slice {fh tag} {
 # same values again. Every static point and the spur deck therefore repeat one
 # netlist with only vtune's start and fb changed.
 # The pump's charge moves by several fC between a 20 ps and a 10 ps step, so
-# the step is held at 50 ps and reltol tightened, which agrees with a 5 ps
-# step within 0.1 ps of static error.
+# the step is held at 50 ps and the truncation error bound tightened tenfold,
+# which agrees with a 5 ps step within 0.1 ps of static error. The bound goes
+# with the product of reltol and trtol, so reltol 1e-3 with trtol 0.7 takes
+# the same steps as reltol 1e-4 with the default trtol while Newton stops
+# earlier at each step.
 # With tune "held", C1's node is driven by the source vzero in place of an
 # initial condition, so one session can move vtune between transients.
 # The operating point always falls back to gmin stepping, so the plain Newton
 # attempt ahead of it is skipped (noopiter); the charges agree to every digit
-# printed and each point saves about 2 CPU-s.
+# printed and each point saves about 2 CPU-s. A gmin step that has not
+# converged in 15 iterations is retried with a smaller gmin change (itl2=15
+# in place of 50), which about halves the iterations of the operating point.
 proc slice_deck {deck title fbsource tune} {
     set fh [open $deck w]
     bench::preamble $fh $title
@@ -80,7 +85,7 @@ proc slice_deck {deck title fbsource tune} {
     } else {
         puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=$tune v(xlfs.zero)=$tune"
     }
-    puts $fh ".option method=trap reltol=1e-4 noopiter"
+    puts $fh ".option method=trap reltol=1e-3 trtol=0.7 noopiter itl2=15"
     return $fh
 }
 
@@ -233,6 +238,8 @@ puts $fh "xda dn  da vdd 0 sg13g2_inv_1"
 puts $fh "xdb dnb dn vdd 0 sg13g2_inv_1"
 puts $fh "xpump vdd 0 up upb dn dnb [code_pins $code 4] lo hi vt cp"
 puts $fh "vt vt 0 0.6"
+# Each op here also ends in gmin stepping, so it gets the slice decks' options.
+puts $fh ".option noopiter itl2=15"
 puts $fh ".control"
 foreach point $points name $names {
     puts $fh "alter vt dc = $point"
