@@ -20,7 +20,9 @@ points).
 | 200 ps | trapezoidal | -8.616, 1.859, 3.836 |
 
 The decks now take the running integral from `integ()`, which is trapezoidal, and read it at both ends of each
-window with `meas ... find ... at`. The spur deck's residual charge is read the same way. Part of the movement with
+window with `meas ... find ... at`. The spur deck's residual charge is read the same way. Its deck runs with a
+20 ps step, and at nominal tt the residual charge went from -0.096 fC to -0.203 fC. Rerun with a 5 ps step, the
+trapezoidal read gave -0.187 fC and Simpson's rule -0.132 fC. Part of the movement with
 the step that the earlier notes on the time step and on the static session report probably came from this rule,
 since those reads used `meas integ`.
 
