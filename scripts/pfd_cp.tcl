@@ -89,6 +89,19 @@ proc slice_deck {deck title fbsource tune} {
     return $fh
 }
 
+# Net pump charge over a window, trapezoidal like the integrator itself.
+# After each pump pulse the current into vtune rings from step to step (the
+# trapezoidal rule's own ringing), and meas integ takes Simpson's rule
+# wherever neighbouring steps are equal in width, so its charge moved by up
+# to 1 fC with the largest step. The running integral from integ() is read
+# at both ends of the window.
+proc charge_lines {name from to} {
+    return [list "let running = integ(i(vprobes))" \
+                 "meas tran ${name}_from find running at=$from" \
+                 "meas tran ${name}_to find running at=$to" \
+                 "let $name = ${name}_to - ${name}_from"]
+}
+
 # Values go to files of their own, because ngspice's notes on stderr can
 # split a line of the log.
 proc results {path} {
@@ -143,9 +156,6 @@ proc pool::wait {key} {
 # moves. C1 barely moves in two cycles (20 fC on 44 pF), and the reads agree
 # with one deck a point started from an initial condition within 0.01 ps,
 # while the netlist is expanded once.
-# Hazard: meas integ takes Simpson's rule wherever neighbouring steps are equal
-# in width, and the pump current rings from step to step after each pulse, so
-# any change of the step pattern can move these charges by up to about 1 fC.
 proc static_deck {name tunes} {
     global dir edges windows
     set deck [file join $dir $name.cir]
@@ -154,8 +164,8 @@ proc static_deck {name tunes} {
     dict for {point tune} $tunes {
         puts $fh "alter vzero dc = [format %.4f $tune]"
         puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
-        puts $fh "meas tran charge_a_$point integ i(vprobes) from=[lindex $windows 0] to=[lindex $windows 1]"
-        puts $fh "meas tran charge_b_$point integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
+        puts $fh [join [charge_lines charge_a_$point [lindex $windows 0] [lindex $windows 1]] \n]
+        puts $fh [join [charge_lines charge_b_$point [lindex $windows 1] [lindex $windows 2]] \n]
         puts $fh "print charge_a_$point charge_b_$point >> [file join $dir $name.txt]"
     }
     puts $fh ".endc"
@@ -527,7 +537,7 @@ puts $fh ".control"
 puts $fh "set wr_singlescale"
 puts $fh "set wr_vecnames"
 puts $fh "tran 20p $stop"
-puts $fh "meas tran charge_s integ i(vprobes) from=[lindex $windows 1] to=[lindex $windows 2]"
+puts $fh [join [charge_lines charge_s [lindex $windows 1] [lindex $windows 2]] \n]
 puts $fh "print charge_s > [file join $dir spur.txt]"
 puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
 puts $fh ".endc"
