@@ -19,6 +19,9 @@ points).
 | 200 ps | meas integ | -1.512, -5.816, 1.199 |
 | 200 ps | trapezoidal | -8.616, 1.859, 3.836 |
 
+At nominal ss the 50 ps step already meets equal steps: the Simpson read gave -11.67, 3.96 and 9.29 ps at the
+low, middle and high points and 5.81 ps at the lock point, the trapezoidal read -10.05, 3.96, 8.64 and 5.33 ps.
+
 The decks now take the running integral from `integ()`, which is trapezoidal, and read it at both ends of each
 window with `meas ... find ... at`. The spur deck's residual charge is read the same way. Its deck runs with a
 20 ps step, and at nominal tt the residual charge went from -0.096 fC to -0.203 fC. Rerun with a 5 ps step, the
