@@ -22,19 +22,20 @@ set kick_width    50e-12
 set edge          100e-12
 
 # settled reads
-# Every read is the last 4 ns of a slot and must pass the settle check. A sweep
-# deck starts cold with a kick and holds its first slot long, because the tail
-# node's rise under the growing swing couples into the tail mirror's gate, which
-# recovers in about 17 ns. The slope deck starts with the tail node set to the
-# sweep's settled average at its code, so that disturbance is gone. Its first slot
-# still covers the divider's start, which leaves its balanced operating point
-# about 12 ns after the kick at ss and moves the carrier by about 1.5 MHz. Later
+# Every read is the last 4 ns of a slot and must pass the settle check. A cold
+# start disturbs the tail mirror's gate, which recovers in about 17 ns, because
+# the tail node's rise under the growing swing couples into it. Every deck that
+# reads therefore starts with the tail node set to an oscillating average of its
+# own code: short seed decks give it for the sweeps, and the sweep gives it for
+# the slope deck. The divider's latches are set apart by .ic as well, because
+# from its balanced operating point the divider starts only 10 to 20 ns after
+# the kick at ss and moves the carrier by about 1.5 MHz when it does. Later
 # slots are seeded by the slot before, and their hold before the read is set by
-# the largest change: the bank bit that toggled (Gray order, one bit a step) or a
-# step of vtune.
+# the largest change: the bank bit that toggled (Gray order, one bit a step) or
+# a step of vtune.
 set read_span     4e-9
-set first_slot    60e-9
-set seeded_slot   24e-9
+set seed_slot     12e-9
+set seeded_slot   12e-9
 set hold_bit      {2.5e-9 3.5e-9 5.5e-9 6e-9 9e-9 11e-9}
 set hold_tune     8e-9
 set grid_segments 6
@@ -256,6 +257,13 @@ proc latch_state {instance code width} {
     return $nodes
 }
 
+# divider latches of the copy, set to one state
+proc divider_state {} {
+    global vdd
+    set low [expr {$vdd - 0.5}]
+    return [list "v(divp)=$vdd" "v(divn)=$low" "v(xdiv.mp)=$vdd" "v(xdiv.mn)=$low"]
+}
+
 # code inputs of the seeded decks
 # bCC and bCT stay 0 there, so one kit inverter drives all seven of their inputs.
 set seeded_codes [concat bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 [lrepeat 7 bzero]]
@@ -286,7 +294,7 @@ proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
     vco_instance $fh "" vtune $::seeded_codes
     puts $fh "ikick  outn outp pulse(0 $kick 0 $kick_width $kick_width 0 1)"
     set latches [latch_state xcd [lindex $codes 0] 6]
-    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3] {*}$seeds
+    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3] {*}[divider_state] {*}$seeds
     puts $fh ".ic [join $latches { }]"
     set saved [dict create v(outp) 1 v(outn) 1 v(xvco.tail) 1]
     foreach pair $pairs {
@@ -323,9 +331,8 @@ proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
 }
 
 # read ends of a slot sequence: the first slot, then a hold and a read a change
-proc slot_ends {holds {first ""}} {
-    global first_slot read_span
-    if {$first eq ""} { set first $first_slot }
+proc slot_ends {first holds} {
+    global read_span
     set ends [list $first]
     foreach hold $holds {
         lappend ends [expr {[lindex $ends end] + $hold + $read_span}]
@@ -401,41 +408,6 @@ foreach net [code_nets] {
     regexp {^b(c[dct])(\d)$} $net -> bank bit
     set value "floor(code_$bank / [expr {1 << $bit}]) - 2 * floor(code_$bank / [expr {2 << $bit}])"
     dict set drive $net "dc {$vdd - $vdd * ($value)}"
-}
-
-# ---------------------------------------------------------------- band sweep
-
-# Two decks, one at each window end, step the band code through codes 8 to 63 in
-# Gray order, so each step toggles one bit and each code starts from the settled
-# state of its neighbour. vboost is held at the boost block's settled output,
-# because the boost has no operating point at the cold corner.
-set sweep_codes {}
-for {set i $code_first} {$i <= $code_last} {incr i} {
-    lappend sweep_codes [expr {$i ^ ($i >> 1)}]
-}
-set sweep_holds {}
-foreach before [lrange $sweep_codes 0 end-1] after [lrange $sweep_codes 1 end] {
-    set bit [expr {int(log($before ^ $after) / log(2) + 0.5)}]
-    lappend sweep_holds [lindex $hold_bit $bit]
-}
-set sweep_ends [slot_ends $sweep_holds]
-
-set hv_pairs  [device_pairs sg13_hv_*]
-set lv_pairs  [device_pairs sg13_lv_*]
-set var_pairs {}
-foreach pair $lv_pairs {
-    if {[string match xvco.xvar.* [lindex $pair 0]]} { lappend var_pairs $pair }
-}
-if {[llength $var_pairs] == 0} {
-    error "no varactor device found below the oscillator"
-}
-
-set sweep_runs {}
-foreach end {low high} tune [list $tune_low $tune_high] {
-    set deck [file join $dir sweep_$end.cir]
-    seeded_deck $deck "vco bench: band sweep at vtune $end end" $sweep_codes \
-        [lrepeat [llength $sweep_codes] $tune] $sweep_ends [concat $hv_pairs $var_pairs]
-    lappend sweep_runs [deck_start $deck]
 }
 
 # ---------------------------------------------------------------- bank units
@@ -586,6 +558,63 @@ foreach code [list $code_first $code_last] {
 }
 bench::figure startup_margin $margin_worst {%.2f} "ac, core and tank on separate sources, codes $code_first and $code_last at both window ends, worst at $margin_where"
 
+# ---------------------------------------------------------------- band sweep
+
+# Two decks, one at each window end, step the band code through codes 8 to 63 in
+# Gray order, so each step toggles one bit and each code starts from the settled
+# state of its neighbour. vboost is held at the boost block's settled output,
+# because the boost has no operating point at the cold corner.
+set sweep_codes {}
+for {set i $code_first} {$i <= $code_last} {incr i} {
+    lappend sweep_codes [expr {$i ^ ($i >> 1)}]
+}
+set sweep_holds {}
+foreach before [lrange $sweep_codes 0 end-1] after [lrange $sweep_codes 1 end] {
+    set bit [expr {int(log($before ^ $after) / log(2) + 0.5)}]
+    lappend sweep_holds [lindex $hold_bit $bit]
+}
+set sweep_ends [slot_ends $seeded_slot $sweep_holds]
+
+set hv_pairs  [device_pairs sg13_hv_*]
+set lv_pairs  [device_pairs sg13_lv_*]
+set var_pairs {}
+foreach pair $lv_pairs {
+    if {[string match xvco.xvar.* [lindex $pair 0]]} { lappend var_pairs $pair }
+}
+if {[llength $var_pairs] == 0} {
+    error "no varactor device found below the oscillator"
+}
+
+# tail node seeds
+# One cold start leaves the tail node's average 18 mV short of its settled value
+# after 12 ns at ff, so the seed takes two short decks at the first code: one at
+# mid-window started cold, then one at each window end started from its average.
+set deck [file join $dir seed_mid.cir]
+seeded_deck $deck "vco bench: cold start at mid-window" [lrange $sweep_codes 0 0] \
+    [list $tune_mid] [list $seed_slot] {}
+set seed_mid [bench::measure [deck_run $deck] tail0]
+
+set seed_runs {}
+foreach end {low high} tune [list $tune_low $tune_high] {
+    set deck [file join $dir seed_$end.cir]
+    seeded_deck $deck "vco bench: seeded start at vtune $end end" [lrange $sweep_codes 0 0] \
+        [list $tune] [list $seed_slot] {} [list "v(xvco.tail)=$seed_mid"]
+    lappend seed_runs [deck_start $deck]
+}
+set sweep_seeds {}
+foreach run $seed_runs {
+    lappend sweep_seeds [bench::measure [deck_finish $run] tail0]
+}
+
+set sweep_runs {}
+foreach end {low high} tune [list $tune_low $tune_high] seed $sweep_seeds {
+    set deck [file join $dir sweep_$end.cir]
+    seeded_deck $deck "vco bench: band sweep at vtune $end end" $sweep_codes \
+        [lrepeat [llength $sweep_codes] $tune] $sweep_ends [concat $hv_pairs $var_pairs] \
+        [list "v(xvco.tail)=$seed"]
+    lappend sweep_runs [deck_start $deck]
+}
+
 # ---------------------------------------------------------------- band sweep figures
 
 set results  [dict create]
@@ -634,7 +663,7 @@ foreach code [lsort -integer [dict keys $results]] {
 close $fh
 set tuning [bench::parse [bench::python tuning $table]]
 
-set run_sweep "seeded transient a window end, codes $code_first to $code_last in Gray order, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$drift * 1e-6}]] MHz), vtune $tune_low and [format %.2f $tune_high], bCC 0, bCT 0, vboost held at [format %.3f $vboost] V, loaded by div_cml"
+set run_sweep "seeded transient a window end, tail node set from two seed decks of [format %.0f [expr {$seed_slot * 1e9}]] ns, codes $code_first to $code_last in Gray order, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$drift * 1e-6}]] MHz), vtune $tune_low and [format %.2f $tune_high], bCC 0, bCT 0, vboost held at [format %.3f $vboost] V, loaded by div_cml"
 bench::figure f_low_ghz  [check_figure $tuning f_low_ghz]  {%.4f} $run_sweep
 bench::figure f_high_ghz [check_figure $tuning f_high_ghz] {%.4f} $run_sweep
 bench::figure overlap    [check_figure $tuning overlap]    {%.3f} "$run_sweep, worst at code [expr {int([dict get $tuning worst_code])}]"
@@ -671,7 +700,7 @@ set grid_tunes {}
 for {set k 0} {$k <= $grid_segments} {incr k} {
     lappend grid_tunes [expr {$tune_low + ($tune_high - $tune_low) * $k / $grid_segments}]
 }
-set grid_ends [slot_ends [lrepeat $grid_segments $hold_tune] $seeded_slot]
+set grid_ends [slot_ends $seeded_slot [lrepeat $grid_segments $hold_tune]]
 set grid_deck [file join $dir slope.cir]
 seeded_deck $grid_deck "vco bench: tuning slope at band code $band" \
     [lrepeat [llength $grid_tunes] $band] $grid_tunes $grid_ends {} \
