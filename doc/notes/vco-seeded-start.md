@@ -44,19 +44,20 @@ earlier, so its hold stays too.
 ## Result
 
 The sweep decks are 436.5 ns instead of 484.5 ns and the slope deck 84 ns instead of 96 ns, and the three seed decks
-take about 15 CPU seconds each. The first 110 ns of the earlier tt low-end sweep deck and the matching first 62 ns
+take 14 to 27 CPU seconds each. The first 110 ns of the earlier tt low-end sweep deck and the matching first 62 ns
 of the seeded one (the same reads), run side by side, took 179.9 and 108.4 CPU seconds. Whole runs vary by about
 15 % with the machine's load, which hides most of that gain in single runs.
 
 The following table gives the CPU seconds of each deck.
 
-| Deck | tt, earlier bench | tt | ff |
-|---|---|---|---|
-| seed_mid, seed_low, seed_high | | 15.3, 15.0, 16.7 | 17.6, 27.0, 16.9 |
-| sweep_low, sweep_high | 623.5, 623.1 | 656.2, 619.0 | 695.6, 677.9 |
-| slope | 115.7 | 121.1 | 135.0 |
-| whole bench | 1399.4 | 1480.3 | 1616.2 |
+| Deck | tt, earlier bench | tt | ss | ff |
+|---|---|---|---|---|
+| seed_mid, seed_low, seed_high | | 15.3, 15.0, 16.7 | 21.0, 14.4, 19.6 | 17.6, 27.0, 16.9 |
+| sweep_low, sweep_high | 623.5, 623.1 | 656.2, 619.0 | 612.8, 574.7 | 695.6, 677.9 |
+| slope | 115.7 | 121.1 | 117.2 | 135.0 |
+| whole bench | 1399.4 | 1480.3 | 1396.8 | 1616.2 |
 
 At tt every sweep read agrees with the earlier bench within 0.051 MHz and every slope read within 0.17 MHz. The
 largest drift of a read is 0.094 MHz in the sweep and 0.286 MHz in the slope deck at tt, and 0.303 and 0.287 MHz
-at ff, where the first read of the sweep drifts by 0.30 MHz.
+at ff, where the first read of the sweep drifts by 0.30 MHz. At ss the first read drifts by 0.01 MHz and the largest
+drift is 0.539 MHz, after a hold of bit 3.
