@@ -114,8 +114,8 @@ foreach net $ip_nets {
     }
 }
 foreach pair $ip_couplings {
-    foreach {side other} [list {*}$pair {*}[lreverse $pair]] {
-        if {$side in {xip.tankp xip.tankn} && $other ni {xip.tankp xip.tankn} &&
+    foreach {tank other} [list {*}$pair {*}[lreverse $pair]] {
+        if {$tank in {xip.tankp xip.tankn} && $other ni {xip.tankp xip.tankn} &&
             $other in $ip_nets && $other ni $ip_followers} {
             lappend ip_followers $other
         }
