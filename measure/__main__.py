@@ -185,8 +185,7 @@ def run_state(args):
 
 def run_shares(args):
     wave = read_wrdata(args.file)
-    for net, (share_p, share_n) in shares(wave, args.positive, args.negative, args.nets,
-                                          args.after).items():
+    for net, (share_p, share_n) in shares(wave, args.positive, args.negative, args.nets).items():
         show(f"p.{net}", share_p, "{:.6g}")
         show(f"n.{net}", share_n, "{:.6g}")
 
@@ -333,7 +332,6 @@ def parser():
     verb.add_argument("positive")
     verb.add_argument("negative")
     verb.add_argument("nets", nargs="+")
-    verb.add_argument("--after", type=float)
     verb.set_defaults(run=run_shares)
 
     verb = verbs.add_parser("filter")

@@ -49,21 +49,19 @@ def snapshot(wave, reference=None, end=None, at=None):
     return instant, values
 
 
-def shares(wave, positive, negative, nets, after=None):
+def shares(wave, positive, negative, nets):
     """Each net's share of the two tank nodes' swing: the least-squares fit of
-    net = c0 + c1 t + share_p p + share_n n over the run, or over its part
-    from after on.
+    net = c0 + c1 t + share_p p + share_n n over the whole run.
 
     A net that capacitors tie to the tank follows a step of the tank nodes by
     these shares, so a seed that moves the tank nodes moves the net by them.
     The time term keeps a net's own slow drift out of the shares.
     """
-    keep = np.ones(len(wave.time), dtype=bool) if after is None else wave.time >= after
-    time = wave.time[keep]
+    time = wave.time
     if len(time) < 8:
         raise MeasureError(f"{wave.source}: {len(time)} samples, too few to fit shares")
-    p = wave.column(positive)[keep]
-    n = wave.column(negative)[keep]
+    p = wave.column(positive)
+    n = wave.column(negative)
     centre = time - 0.5 * (time[0] + time[-1])
     basis = np.column_stack([np.ones_like(time), centre / max(abs(centre[0]), 1e-30),
                              p - p.mean(), n - n.mean()])
@@ -74,7 +72,7 @@ def shares(wave, positive, negative, nets, after=None):
         raise MeasureError(f"{positive} and {negative} do not swing independently of each other")
     result = {}
     for net in nets:
-        values = wave.column(net)[keep]
+        values = wave.column(net)
         if not np.all(np.isfinite(values)):
             raise MeasureError(f"{net} holds a value that is not finite")
         solution = np.linalg.lstsq(basis, values, rcond=None)[0]

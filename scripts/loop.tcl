@@ -86,7 +86,6 @@ proc tune_values {vtune} {
 proc ip_seed_from_group {state vtune rest} {
     global vdd half
     set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
-    set state [follow_tank $state xvco_a [group_shares [dict get $state deck]]]
     set values [dict merge $rest [tune_values $vtune]]
     set clock [expr {[dict get $state f1_a] > $half}]
     foreach {element input output inverse} {
@@ -101,39 +100,18 @@ proc ip_seed_from_group {state vtune rest} {
         dict set values xip.$inverse 0
         set clock 1
     }
-    return [loop::seed $state ip_from_group {{xvco_a tp_a tn_a}} {} $vdd $values]
+    global group_couplings
+    return [loop::seed $state ip_from_group {{xvco_a tp_a tn_a}} $group_couplings $vdd $values]
 }
 
-# nets that follow a move of the IP's tank nodes: the oscillator's own nets and
-# every net that a capacitor ties to the tank
 set ip_couplings [loop::couplings [list [ip_instance]]]
-set ip_followers {}
-foreach net $ip_nets {
-    if {[string match xip.xvco.* $net] && ![string match *.xcoil.* $net]} {
-        lappend ip_followers $net
-    }
-}
-foreach pair $ip_couplings {
-    foreach {tank other} [list {*}$pair {*}[lreverse $pair]] {
-        if {$tank in {xip.tankp xip.tankn} && $other ni {xip.tankp xip.tankn} &&
-            $other in $ip_nets && $other ni $ip_followers} {
-            lappend ip_followers $other
-        }
-    }
-}
 
 # a state of a whole-IP deck run at vtune_v, moved to vtune
-# The followers move by their shares of the tank move, fitted over the deck's
-# read, as in the oscillator group's seeds. Moved by the whole tank move, they
-# kicked the carrier down at the start of every start deck, and it crept back
-# over the deck's read and on through the transistor runs.
-proc ip_seed {state vtune file} {
-    global vdd ip_followers secant_stop read_span
+proc ip_seed {state vtune} {
+    global vdd ip_couplings
     set state [loop::retune $state [loop::varactor_gates xip.xvco.xvar] $vtune]
-    set shares [bench::parse [bench::python shares $file xip.tankp xip.tankn {*}$ip_followers \
-                                  --after [expr {$secant_stop - $read_span}]]]
-    set state [follow_tank $state xip.xvco $shares]
-    return [loop::seed $state ip_same {{xip.xvco xip.tankp xip.tankn}} {} $vdd [tune_values $vtune]]
+    return [loop::seed $state ip_same {{xip.xvco xip.tankp xip.tankn}} $ip_couplings $vdd \
+                [tune_values $vtune]]
 }
 
 # ---------------------------------------------------------------- rest of the IP
@@ -383,7 +361,7 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
             error $read
         }
         lappend reads $name unsettled
-        set seed_lines [ip_seed $state $vtune_run $file]
+        set seed_lines [ip_seed $state $vtune_run]
         continue
     }
     set read [bench::parse $read]
@@ -415,7 +393,7 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     if {$vtune_next < $window_low || $vtune_next > $window_high} {
         error "the whole IP reads [format %.5f [expr {$f_run * 1e-9}]] GHz at [format %.4f $vtune_run] V and would need [format %.4f $vtune_next] V, outside the pump window"
     }
-    set seed_lines [ip_seed $state $vtune_next $file]
+    set seed_lines [ip_seed $state $vtune_next]
     set vtune_run $vtune_next
 }
 if {![info exists final]} {

@@ -305,24 +305,17 @@ proc group_seed {state vtune same_code} {
     if {[dict exists $state vtune_v]} {
         set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
     }
-    set state [follow_tank $state xvco_a [group_shares [dict get $state deck]]]
-    return [list [dict get $state reference_next] \
-                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} {} $vdd]]
-}
-
-# a state's followers moved by their shares of the seed's two tank moves
-proc follow_tank {state oscillator shares} {
-    global vdd
     set moves [dict create \
-        p [expr {$vdd - [dict get $state $oscillator.xcoil.pa]}] \
-        n [expr {$vdd - [dict get $state $oscillator.xcoil.na]}]]
-    dict for {key share} $shares {
+        p [expr {$vdd - [dict get $state xvco_a.xcoil.pa]}] \
+        n [expr {$vdd - [dict get $state xvco_a.xcoil.na]}]]
+    dict for {key share} [group_shares [dict get $state deck]] {
         if {![regexp {^([pn])\.(.+)$} $key -> side net] || ![dict exists $state $net]} {
             error "the state's share $key names no net of the state"
         }
         dict set state $net [expr {[dict get $state $net] + $share * [dict get $moves $side]}]
     }
-    return $state
+    return [list [dict get $state reference_next] \
+                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} {} $vdd]]
 }
 
 # ---------------------------------------------------------------- band search

@@ -104,22 +104,6 @@ def test_shares_command(tmp_path, capsys):
     assert main(["shares", str(path), "tp", "tn", "nosuch"]) == 1
 
 
-def test_shares_after_a_start_transient(tmp_path):
-    # a larger share in the first half of the run is left out of the fit from after on
-    path = follower_wave(tmp_path, 0.8, 0.12)
-    wave = read_wrdata(str(path))
-    half = 0.5 * (wave.time[0] + wave.time[-1])
-    kicked = {name: wave.column(name).copy() for name in ("tp", "tn", "gate", "bias")}
-    early = wave.time < half
-    kicked["gate"][early] += 0.3 * (kicked["tp"][early] - 1.25)
-    write_wrdata(path, wave.time, kicked)
-    wave = read_wrdata(str(path))
-    assert shares(wave, "tp", "tn", ["gate"], after=half)["gate"] == pytest.approx((0.8, 0.12), abs=1e-3)
-    assert shares(wave, "tp", "tn", ["gate"])["gate"] != pytest.approx((0.8, 0.12), abs=1e-3)
-    with pytest.raises(MeasureError):
-        shares(wave, "tp", "tn", ["gate"], after=wave.time[-1] + 1e-9)
-
-
 def test_shares_need_two_independent_tank_nodes(tmp_path):
     # without a common mode the two tank nodes are one regressor
     wave = read_wrdata(str(follower_wave(tmp_path, 0.8, 0.12, common=0.0)))
