@@ -285,8 +285,8 @@ foreach net $group_nets {
     }
 }
 foreach pair $group_couplings {
-    foreach {tank other} [list {*}$pair {*}[lreverse $pair]] {
-        if {$tank in {tp_a tn_a} && $other ni {tp_a tn_a} && $other in $group_nets && $other ni $group_followers} {
+    foreach {side other} [list {*}$pair {*}[lreverse $pair]] {
+        if {$side in {tp_a tn_a} && $other ni {tp_a tn_a} && $other in $group_nets && $other ni $group_followers} {
             lappend group_followers $other
         }
     }
