@@ -54,3 +54,16 @@ start deck's 5.0000 GHz, so at tt too the closed IP runs faster than the open st
 first table of this note already showed (about 1 MHz). The kick of the pump's switch-on is gone; the difference
 between the open start, with the boost unclocked, and the closed run, with the boost clocked, is what is left at
 tt and ff.
+
+## A check of the seeds, not an attempt on the row
+
+The oscillator group's seeds moved every net tied to the tank by the whole tank move, which kicked the carrier
+down at the start of each continuation (note on the cold probe at the fast corner). The start decks of the whole
+IP are seeded the same way, so a kick that recovers over the start deck's read and on through the transistor runs
+could also explain why the base run runs faster than its last start deck. The loop bench was run once at tt and
+once at ff with the start decks seeded as the group decks now are, each follower moved by its fitted shares of the
+tank move. The base run still drifts: -30.93 ps at tt and -56.84 ps at ff (base runs at 5.002449 and 5.004445
+GHz, against 5.000107 and 5.000185 GHz in the last start decks), and the start decks still read 0.25 to 0.35 MHz
+(tt) and 0.80 to 0.83 MHz (ff) of drift over each read, with five and four start decks against two. The kick of
+the seeds is not what makes the closed run faster, so the start decks keep their earlier seeds, and the unclocked
+boost in the open start decks remains the cause in view. The row stays pending with its three attempts.
