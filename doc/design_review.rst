@@ -161,26 +161,28 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        ss run stopped in a separate divider-delay deck.
      - The start vtune is found on the whole IP by a secant, with the loop open (the reference held low and the
        pump at code 0, so neither pump pulses nor the hold divider move vtune), on settled reads; the bench fails
-       unless a start deck comes within 0.2 MHz of 5.0 GHz and holds within 0.25 MHz over its read. One option set
-       serves every deck of a corner, TSPC stages start from explicit states, the divider delay comes from the
-       last start deck, the runs start at the settling run's static phase error, and the ten cycles are counted
-       per reference and per feedback period. The ss deck has its operating point.
+       unless a start deck comes within 0.2 MHz of 5.0 GHz and holds within 0.25 MHz over its read (or, within
+       0.2 MHz, no longer lowers its drift). One option set serves every deck of a corner, TSPC stages start from
+       explicit states, the settling run takes its divider delay from the first start deck whose read settled and
+       goes on beside the later ones, the runs start at the settling run's static phase error, and the ten cycles
+       are counted per reference and per feedback period. The ss deck has its operating point.
      - lock_count, lock_settle and lock_correction at every corner; loop_base_drift (project row, within ±10 ps)
        judges the base run. Switched on 0.8 ns after the clearing edge, the pump met a dn switch still half on
        and pulled C2 down by 14 mV at tt and 90 mV at ss (−20.61 and +17.48 ps of drift); switched on after the
-       detector's reset, with one cycle in lock before cycle 0, the loop bench reads −1.14 ps at ss. At tt and ff
-       the closed run runs faster than the open start decks, whose boost is unclocked while the reference is
-       held (−29.40 ps at tt, −49.99 ps at ff, where the open decks also creep with vboost), so loop_base_drift
-       and model_agreement (25.04 % at ff) stand in signoff/pending (note on the base run's drift).
+       detector's reset, with one cycle in lock before cycle 0, the sign-off run of commit 4d40cdc reads 0.01 ps
+       at ss. At tt and ff the closed run runs faster than the open start decks, whose boost is unclocked while
+       the reference is held (−25.97 ps at tt, −48.08 ps at ff, where the open decks creep by about 0.8 MHz a
+       read), so loop_base_drift stands in signoff/pending (note on the base run's drift, which also records
+       that seeding the start decks by the tank followers' shares left the drift as it was).
    * - DR-11
      - The correction of 18.3 % at tt was about a third of the 50 % that a hand calculation gave.
      - The hand calculation used the unsettled curve's slope near lock (306 MHz/V). Settled, the landed
        varactor's slope at lock was 40 MHz/V, and the model gave 31 % at tt, so the case was wrong in size. With
-       the linearised varactor (110 MHz/V at lock, tt) the sign-off run reads a correction of 57.5 %, 47.0 % and
-       56.4 % at tt, ss and ff on transistors, against 71.2 %, 58.3 % and 81.0 % from the model's sampled-data
-       step.
-     - model_agreement (the model's sampled-data step against step minus base, every corner): 14.84 % at tt,
-       11.71 % at ss and 25.04 % at ff in the sign-off run of commit 87259b2, with the ff miss in signoff/pending.
+       the linearised varactor (about 110 MHz/V at lock, tt) the sign-off run of commit 4d40cdc reads a
+       correction of 46.9 % at ss on transistors, judged on a base run in lock; at tt and ff, over base runs that
+       drift, it reads 57.1 % and 55.8 % (not judged, case R3-7).
+     - model_agreement (the model's sampled-data step against step minus base, every corner): 11.74 % at ss in
+       the sign-off run of commit 4d40cdc; at tt and ff, not judged, 14.41 % and 25.05 %, in signoff/pending.
    * - DR-12
      - The pump's replica loop overshot 64 to 88 % and rang 14 to 28 ns after a 50 mV vtune step, because the
        replica node was a second slow pole.
@@ -211,9 +213,9 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        with fast edges, a dummy on vtune, and the replica loop's capacitor returned to vtune, so that a net charge
        on vtune no longer moves pbias for tens of ns (at ss sample 1 that memory halved the charge per offset in
        the bench's second cycle and gave +59.73 ps).
-     - static_phase_error (pfd_cp, ten mismatch samples at each corner, window ends and middle): −38.93 to
-       +32.04 ps at ss, −36.39 to +15.76 ps at tt and −31.16 to +10.71 ps at ff in the pfd_cp bench's own runs;
-       replica_overshoot and replica_settle of the cp bench.
+     - static_phase_error (pfd_cp, ten mismatch samples at each corner, window ends and middle): −38.95 to
+       +32.04 ps at ss, −36.39 to +15.76 ps at tt and −30.48 to +10.92 ps at ff in the sign-off run of commit
+       4d40cdc; replica_overshoot and replica_settle of the cp bench.
    * - DR-19
      - DR-3 and DR-5 were cited against benches that no CI row ran, and some document tables did not match the
        run they cited.
@@ -227,9 +229,15 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - Cascoded amplifier load, reference mirror and sinks, so each matched pair runs at one drain voltage.
      - pump_gain_product at every corner.
    * - DR-20
-     - Settled reads without seeding would have put the vco and loop benches alone near 450 CPU-minutes.
-     - Seeded decks run side by side, and every bench prints its CPU time.
-     - README, section 1 (CI time and CPU of each bench).
+     - Settled reads without seeding would have put the vco and loop benches alone near 450 CPU-minutes. With
+       seeding, the whole CI of commit 87259b2 still took 5420 s, with the loop bench's decks one after another.
+     - Seeded decks run side by side, and every bench prints its CPU time. The loop bench runs its settling run
+       beside the start decks and no noise or timing deck of the model; the vco sweeps start from a seeded tail
+       node and a set divider (first slot 12 ns, not 60 ns); the oscillator group's seeds no longer kick the
+       tank's followers (R3-5); the pfd_cp decks take looser Newton tolerances at the same step control; and
+       every process that a bench starts runs one thread.
+     - README, section 1: the whole CI of commit 4d40cdc took 3822 s, still over the 60 minutes, so ci_time
+       stands in signoff/pending.
    * - R3-3
      - Decks started side by side sometimes lost their device models, because one deck wrote the ngspice start-up
        file while another read it.
@@ -242,17 +250,42 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        their cycle means and the dividers' latches at their values there.
      - The model bench's carrier check against the settled start-up read, every corner.
    * - R3-5
-     - The model bench's cold probe at ff had not settled after six continuations: the tank's swing pumps vboost
-       up with a time constant near 60 ns (2.484 V to 2.509 V over the decks), and the bank gates and the
-       carrier follow it.
-     - The oscillator group's decks may go on up to twelve times (note on the cold probe at the fast corner).
-     - The settle check of the model and loop benches at ff.
+     - The model bench's cold probe at ff had not settled after six continuations. The case first blamed vboost,
+       pumped up by the tank's swing; that was wrong. A cold probe run on for 100 ns without a break holds vboost
+       within 0.2 mV, and its carrier follows the tail mirror's gate with a time constant near 15 ns. Each
+       continuation's seed moved every net that a capacitor ties to the tank by the whole tank move, which the
+       tank takes back within a cycle: the varactor gates and bank nodes started 10 to 31 mV low, vboost jumped
+       4 mV through the bank switches' gates, and the carrier dipped 5 MHz and crept back over the read.
+     - Seeds move each such net by its own least-squares shares of the two tank nodes' moves, fitted over the
+       last read of the deck that gave the state (note on the cold probe at the fast corner). The group decks
+       may still go on up to twelve times.
+     - The settle check of the model and loop benches at ff: the model bench at ff ran 16 group decks against
+       30, and every band and curve deck settled in its first deck.
    * - R3-6
      - The model took the Kvco spread from chords between curve points, while the lock point's slope is a
        tangent; at ff the lock point read 111.6 MHz/V against a greatest chord of 110.8 MHz/V, so bandwidth was
        judged below its worst value.
      - The spread takes in the lock point's slope as well.
      - bandwidth and peaking at every corner; a unit test of the model with a lock slope outside the chords.
+   * - R3-7
+     - The correction and the model's agreement are read from the step run minus the base run, and were judged
+       at tt and ff on base runs that drift by −29.40 and −49.99 ps over their ten cycles (sign-off run of commit
+       87259b2), so lock_correction read as met there on a base run that was not shown in lock.
+     - The loop bench prints the correction and the step error under names that no row reads
+       (correction_base_unlocked_pct, step_error_base_unlocked_pct) wherever the base run drifts beyond the
+       base drift row's 10 ps, so those rows are open at that corner, with the figures still printed.
+     - lock_correction, lock_correction_typical and model_agreement: judged at ss in the sign-off run of commit
+       4d40cdc (base drift 0.01 ps, correction 46.9 %, agreement 11.74 %); open at tt and ff in signoff/pending
+       while loop_base_drift misses there (−25.97 and −48.08 ps).
+   * - R3-8
+     - The pfd_cp bench read the pump's net charge with ngspice's meas integ, which takes Simpson's rule wherever
+       neighbouring time steps are equal and so leaves charge from the current's step-to-step ringing after each
+       pulse. At nominal ss that moved the static error at the window's low end by 1.6 ps (−11.67 against
+       −10.05 ps with the trapezoidal read, which converges with the step).
+     - The charge is read from the running trapezoidal integral at both ends of each window (note on the pfd_cp
+       charge read). The sample runs also take looser Newton tolerances at the same step control, which moved
+       the static error by at most 0.02 ps.
+     - static_phase_error (pfd_cp, ten mismatch samples at each corner) and reference_spur.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.

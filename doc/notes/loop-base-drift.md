@@ -67,3 +67,11 @@ GHz, against 5.000107 and 5.000185 GHz in the last start decks), and the start d
 (tt) and 0.80 to 0.83 MHz (ff) of drift over each read, with five and four start decks against two. The kick of
 the seeds is not what makes the closed run faster, so the start decks keep their earlier seeds, and the unclocked
 boost in the open start decks remains the cause in view. The row stays pending with its three attempts.
+
+## Sign-off run of commit 4d40cdc
+
+With the oscillator group's seeds mended (note on the cold probe at the fast corner) and the settling run started
+beside the start decks, the sign-off run reads 0.01 ps at ss, -25.97 ps at tt and -48.08 ps at ff. The base runs
+average 5.002054 GHz at tt and 5.003754 GHz at ff, against 5.000128 and 5.000085 GHz in their last start decks; at
+ff the secant took eight start decks, each creeping by about 0.8 MHz over its read. The correction and the model's
+agreement are judged at ss only (46.9 % and 11.74 %), and the row stays pending.
