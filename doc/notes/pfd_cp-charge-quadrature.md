@@ -35,7 +35,7 @@ the first-order step that each falling clock edge forces into the ringing. The s
 
 ## CPU time of a sample run
 
-A sample run is one ngspice session with three transients. At tt, by hand, one session spent about 3 s reading
+A sample run is one ngspice session with three transients. At tt, run on its own, one session spent about 3 s reading
 and expanding the netlist (48 500 lines, most of them the corner libraries), 6 s on the three operating points and
 31 s on the three transients, with 85 % of the analysis in device evaluation. Each transient takes about 590
 accepted and 150 rejected steps at about 3.3 Newton iterations each.

@@ -23,8 +23,8 @@ bit 0 reads after it drifted by up to 0.84 MHz. Started from the cold deck's ave
 0.507 V, 2.6 mV short.
 
 With the tail seeded and the divider still balanced, a first slot of 24 ns passed at ss but the first read at the
-high end drifted by 0.64 MHz, where the divider started during the read. A hand deck at ss (code 12, low end, tail
-from the seed deck) showed the effect of the divider's .ic.
+high end drifted by 0.64 MHz, where the divider started during the read. A deck run on its own at ss (code 12, low end,
+tail from the seed deck) showed the effect of the divider's .ic.
 
 | Read end after the kick | Tail seeded | Tail seeded, divider set |
 |---|---|---|
@@ -48,7 +48,8 @@ take 14 to 27 CPU seconds each. The first 110 ns of the earlier tt low-end sweep
 of the seeded one (the same reads), run side by side, took 179.9 and 108.4 CPU seconds. Whole runs vary by about
 15 % with the machine's load, which hides most of that gain in single runs.
 
-The following table gives the CPU seconds of each deck.
+The following table gives the CPU seconds of each deck, from vco bench runs at each corner made on their own
+before the sign-off run of commit 4d40cdc, the earlier bench's at tt on the commit before the change.
 
 | Deck | tt, earlier bench | tt | ss | ff |
 |---|---|---|---|---|
