@@ -342,8 +342,11 @@ set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
 # continuation cannot hold much better than about 0.2 MHz at tt. At ff the
 # open IP creeps by about 0.7 MHz over every read, deck after deck, while
 # vboost, unclocked with the reference held, rises by about 7 mV a deck; a
-# deck within the goal whose drift has not fallen by a quarter since the deck
-# before is then taken as it is, and its drift is printed.
+# deck within the goal whose drift has not fallen by a quarter since the
+# settled deck before, at whatever frequency that one read, is then taken as
+# it is, and its drift is printed. The creep does not follow the vtune step,
+# and waiting for a deck before it that was also within the goal cost the fast
+# corner five more decks.
 set history {}
 set reads   {}
 set last_drift {}
@@ -378,7 +381,7 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
         set final [list $name $seed_lines $vtune_run $f_run $log $drift]
         break
     }
-    set last_drift [expr {abs($error) <= $secant_goal ? $drift : ""}]
+    set last_drift $drift
     set vtune_next $vtune_run
     if {abs($error) > $secant_goal} {
         set slope $kvco_lock
