@@ -84,6 +84,22 @@ proc bench::ngspice_start {deck} {
     return [list $channel $deck $log]
 }
 
+# whether a deck started in the background has exited
+# An exited ngspice stays a zombie until its channel is closed, so the deck's
+# CPU time is counted only by bench::ngspice_finish, as before.
+proc bench::ngspice_done {run} {
+    foreach process [pid [lindex $run 0]] {
+        set stat /proc/$process/stat
+        if {[catch {open $stat} fh]} continue
+        set text [read $fh]
+        close $fh
+        if {[lindex [string range $text [expr {[string last ")" $text] + 2}] end] 0] ne "Z"} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # wait for a deck started in the background
 # ngspice exits 0 on many errors, so the log is searched as well.
 proc bench::ngspice_finish {run} {

@@ -4,7 +4,10 @@
 
 namespace eval model {
     variable root     [file normalize [file join [file dirname [info script]] .. ..]]
-    variable parallel 2
+
+    # The five short decks need about half the start-up deck's time on three
+    # slots, so a fifth and sixth slot would not end the run sooner.
+    variable parallel 4
     variable fref     156.25e6
 
     # impulse sensitivity
@@ -39,21 +42,6 @@ proc model::write {name lines} {
     puts $fh [join $lines \n]
     close $fh
     return $deck
-}
-
-# run a batch of decks side by side and time each
-proc model::batch {handle decks} {
-    set runs {}
-    foreach {name lines} $decks {
-        lappend runs $name [bench::ngspice_start [write $name $lines]]
-    }
-    foreach {name run} $runs {
-        set start [bench::cpu_seconds]
-        set log [bench::ngspice_finish $run]
-        dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
-        dict set handle logs $name $log
-    }
-    return $handle
 }
 
 proc model::python {args} {
@@ -681,98 +669,140 @@ proc model::timing_pfd_deck {inputs} {
 
 # ---------------------------------------------------------------- interface
 
-# start the decks that need nothing but the loop inputs
+# Decks run in a pool of model::parallel slots, each started as soon as a slot
+# is free. The start-up deck goes first, because the impulse-sensitivity deck
+# waits for its reduced run, and those two are the longest decks.
 proc model::start {loop_json} {
-    variable parallel
     if {![file isfile $loop_json]} {
         error "loop inputs $loop_json do not exist"
     }
     set inputs [inputs $loop_json]
-    set handle [dict create json $loop_json inputs $inputs cpu {} logs {}]
-    set queue [list \
+    set handle [dict create json $loop_json inputs $inputs cpu {} logs {} running {} queue [list \
         model_startup      [startup_deck $inputs] \
         model_pump_noise   [pump_noise_deck $inputs] \
         model_timing_slow  [timing_slow_deck $inputs] \
         model_timing_boost [timing_boost_deck $inputs] \
         model_timing_peak  [timing_peak_deck $inputs] \
-        model_timing_pfd   [timing_pfd_deck $inputs]]
-    set first [lrange $queue 0 [expr {2 * $parallel - 1}]]
-    dict set handle queue [lrange $queue [expr {2 * $parallel}] end]
-    set runs {}
-    foreach {name lines} $first {
-        lappend runs $name [bench::ngspice_start [write $name $lines]]
+        model_timing_pfd   [timing_pfd_deck $inputs]]]
+    return [fill $handle]
+}
+
+# start queued decks while a slot is free
+proc model::fill {handle} {
+    variable parallel
+    while {[dict size [dict get $handle running]] < $parallel && [llength [dict get $handle queue]]} {
+        set queue [dict get $handle queue]
+        set name [lindex $queue 0]
+        dict set handle queue [lrange $queue 2 end]
+        dict set handle running $name [bench::ngspice_start [write $name [lindex $queue 1]]]
     }
-    dict set handle running $runs
     return $handle
 }
 
-# wait for the decks, run the oscillator decks that depend on the start-up,
-# and reduce every output to JSON
+# wait for the first running deck to exit, and collect it
+proc model::next {handle} {
+    if {![dict size [dict get $handle running]]} {
+        error "no model deck is running"
+    }
+    while {1} {
+        dict for {name run} [dict get $handle running] {
+            if {![bench::ngspice_done $run]} continue
+            set start [bench::cpu_seconds]
+            set log [bench::ngspice_finish $run]
+            dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
+            dict set handle logs $name $log
+            dict unset handle running $name
+            return [list $handle $name]
+        }
+        after 100
+    }
+}
+
+# run the decks, each oscillator deck that depends on the start-up as soon as
+# its input is reduced, and reduce every output to JSON
+# Each reduction runs as soon as its decks are done, beside the decks still
+# running.
 proc model::finish {handle} {
-    variable parallel
     variable kick_charge
     variable bias_points
     set dir [bench::dir]
     set inputs [dict get $handle inputs]
-
-    # first batch, started by model::start
-    foreach {name run} [dict get $handle running] {
-        set start [bench::cpu_seconds]
-        set log [bench::ngspice_finish $run]
-        dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
-        dict set handle logs $name $log
-    }
-
-    # oscillator start-up, settled carrier and swing, seed of the kicked copies
-    set startup [reduce_startup $inputs]
-
-    # impulse sensitivity beside the rest of the queue
-    lassign [isf_deck $inputs $startup] isf_lines kick_times
-    set queue [concat [list model_isf $isf_lines] [dict get $handle queue]]
-    while {[llength $queue]} {
-        set handle [batch $handle [lrange $queue 0 [expr {2 * $parallel - 1}]]]
-        set queue [lrange $queue [expr {2 * $parallel}] end]
-    }
-
-    set isf_json [file join $dir model_isf.json]
-    set points [bench::parse [python reduce-isf [file join $dir model_isf.txt] \
-                    --kicks {*}$kick_times --charge $kick_charge --points $bias_points \
-                    --carrier [dict get $startup frequency_hz] \
-                    --out $isf_json]]
-    set tank {}
-    for {set index 0} {$index < $bias_points} {incr index} {
-        lappend tank [list [dict get $points tank_p.$index] [dict get $points tank_n.$index]]
-    }
-    set handle [batch $handle [list model_oscillator_noise \
-        [oscillator_noise_deck $inputs [dict create tank $tank vboost_v [dict get $points vboost_v]]]]]
-
-    # deck results
-    set noise_files {}
-    for {set index 0} {$index < $bias_points} {incr index} {
-        lappend noise_files [file join $dir model_oscnoise_$index.txt]
-    }
     set outputs [list \
         [file join $dir model_oscillator_noise.json] \
         [file join $dir model_pump_noise.json] \
         [file join $dir model_timing.json]]
+    set timing_decks {model_timing_slow model_timing_boost model_timing_peak model_timing_pfd}
+    set done {}
+    set timing {}
+    set pump_reduced 0
+
+    while {[dict size [dict get $handle running]] || [llength [dict get $handle queue]]} {
+        lassign [next $handle] handle name
+        lappend done $name
+        switch -- $name {
+            model_startup {
+                # settled carrier and swing, seed of the kicked copies
+                set startup [reduce_startup $inputs]
+                lassign [isf_deck $inputs $startup] isf_lines kick_times
+                dict set handle queue [concat [list model_isf $isf_lines] [dict get $handle queue]]
+            }
+            model_isf {
+                set isf_json [file join $dir model_isf.json]
+                set points [bench::parse [python reduce-isf [file join $dir model_isf.txt] \
+                                --kicks {*}$kick_times --charge $kick_charge --points $bias_points \
+                                --carrier [dict get $startup frequency_hz] \
+                                --out $isf_json]]
+                set tank {}
+                for {set index 0} {$index < $bias_points} {incr index} {
+                    lappend tank [list [dict get $points tank_p.$index] [dict get $points tank_n.$index]]
+                }
+                dict set handle queue [concat [list model_oscillator_noise \
+                    [oscillator_noise_deck $inputs [dict create tank $tank vboost_v [dict get $points vboost_v]]]] \
+                    [dict get $handle queue]]
+            }
+        }
+        set handle [fill $handle]
+
+        # timing and pump reductions
+        set timing_ready [expr {![dict size $timing] && "model_startup" in $done}]
+        foreach deck $timing_decks {
+            if {$deck ni $done} {
+                set timing_ready 0
+            }
+        }
+        if {$timing_ready} {
+            set timing [bench::parse [python reduce-timing \
+                --slow [file join $dir model_timing_slow.txt] \
+                --boost [file join $dir model_timing_boost.txt] \
+                --peak [file join $dir model_timing_peak.txt] \
+                --pfd [file join $dir model_timing_pfd.txt] \
+                --startup [file join $dir model_startup.json] \
+                --vdd [dict get $inputs vdd_v] --bias-enable $model::bias_enable \
+                --peak-step $model::peak_step_at --peak-carrier $model::peak_carrier \
+                --fref $model::fref --preset-tolerance $model::preset_hold \
+                --out [lindex $outputs 2]]]
+        }
+        if {!$pump_reduced && [dict size $timing] && "model_pump_noise" in $done} {
+            python reduce-pump \
+                --pump [file join $dir model_pump_a.txt] \
+                --filter [file join $dir model_pump_b.txt] \
+                --feed [file join $dir model_pump_c.txt] \
+                --feed-gain [bench::measure [dict get $handle logs model_pump_noise] feed_gain] \
+                --on-time [dict get $timing on_time_s] \
+                --out [lindex $outputs 1]
+            set pump_reduced 1
+        }
+    }
+    if {!$pump_reduced || "model_oscillator_noise" ni $done} {
+        error "the model's decks ended without the timing, pump or oscillator noise runs"
+    }
+
+    # oscillator noise at its bias points
+    set noise_files {}
+    for {set index 0} {$index < $bias_points} {incr index} {
+        lappend noise_files [file join $dir model_oscnoise_$index.txt]
+    }
     python reduce-oscillator $isf_json {*}$noise_files --out [lindex $outputs 0]
-    set timing [bench::parse [python reduce-timing \
-        --slow [file join $dir model_timing_slow.txt] \
-        --boost [file join $dir model_timing_boost.txt] \
-        --peak [file join $dir model_timing_peak.txt] \
-        --pfd [file join $dir model_timing_pfd.txt] \
-        --startup [file join $dir model_startup.json] \
-        --vdd [dict get $inputs vdd_v] --bias-enable $model::bias_enable \
-        --peak-step $model::peak_step_at --peak-carrier $model::peak_carrier \
-        --fref $model::fref --preset-tolerance $model::preset_hold \
-        --out [lindex $outputs 2]]]
-    python reduce-pump \
-        --pump [file join $dir model_pump_a.txt] \
-        --filter [file join $dir model_pump_b.txt] \
-        --feed [file join $dir model_pump_c.txt] \
-        --feed-gain [bench::measure [dict get $handle logs model_pump_noise] feed_gain] \
-        --on-time [dict get $timing on_time_s] \
-        --out [lindex $outputs 1]
 
     # phase noise by source, for the datasheet
     python plot [dict get $handle json] {*}$outputs --out [file join $dir phase_noise.png]
