@@ -218,18 +218,27 @@ proc group_shares {name} {
     return [dict get $group_fits $name]
 }
 
-# settled frequency and end state of one group deck
-proc group_read {name} {
-    global group_last
-    set name [dict get $group_last $name]
-    set read [bench::parse [bench::python settled [file join [bench::dir] $name.txt] tp_a-tn_a]]
-    return [list [dict get $read frequency_hz] [group_state $name]]
+# settled frequency of a group deck, from the last deck of its chain
+proc group_frequency {name} {
+    global group_last group_reads
+    return [dict get $group_reads [dict get $group_last $name]]
+}
+
+# end state of a group deck, from the last deck of its chain, read once and
+# only for a deck that seeds another
+proc group_end {name} {
+    global group_last group_states
+    set last [dict get $group_last $name]
+    if {![dict exists $group_states $last]} {
+        dict set group_states $last [group_state $last]
+    }
+    return [dict get $group_states $last]
 }
 
 # run group decks side by side; a deck whose read has not settled goes on in
 # a deck of its own from its last state, at most twelve times
 proc group_batch {decks} {
-    global group_last group_setup band_stop
+    global group_last group_setup group_reads band_stop
     loop::batch $decks
     set waiting {}
     foreach {name lines} $decks {
@@ -242,7 +251,10 @@ proc group_batch {decks} {
         foreach name $waiting {
             set last [dict get $group_last $name]
             set file [file join [bench::dir] $last.txt]
-            if {![catch {bench::python settled $file tp_a-tn_a} message]} continue
+            if {![catch {bench::python settled $file tp_a-tn_a} message]} {
+                dict set group_reads $last [dict get [bench::parse $message] frequency_hz]
+                continue
+            }
             if {![string match "*not settled*" $message]} {
                 error $message
             }
@@ -324,16 +336,17 @@ proc group_seed {state vtune same_code} {
 # later deck starts from the settled state of the probe or of an earlier deck.
 set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
                          [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
-set group_first [dict create]
-set group_setup [dict create]
-set group_last  [dict create]
-set group_fits  [dict create]
+set group_first  [dict create]
+set group_setup  [dict create]
+set group_last   [dict create]
+set group_fits   [dict create]
+set group_reads  [dict create]
+set group_states [dict create]
 group_batch [list probe_$probe_code [group_deck probe_$probe_code $probe_code $half $cold_stop $cold]]
-set band_freq  [dict create]
-set band_state [dict create]
-lassign [group_read probe_$probe_code] frequency state
-dict set band_freq $probe_code $frequency
-dict set band_state $probe_code $state
+set band_freq [dict create]
+set band_deck [dict create]
+dict set band_freq $probe_code [group_frequency probe_$probe_code]
+dict set band_deck $probe_code probe_$probe_code
 
 # One over f squared is close to linear in the bank capacitance, so the band
 # is placed between the two reads that bracket the carrier, or beyond the
@@ -384,15 +397,14 @@ for {set round 0} {$round < 5} {incr round} {
     }
     set decks {}
     foreach code $wanted {
-        set source [nearest_code [dict keys $band_state] $code]
+        set source [nearest_code [dict keys $band_deck] $code]
         lappend decks band_$code [group_deck band_$code $code $half $band_stop \
-                                      [group_seed [dict get $band_state $source] $half 0]]
+                                      [group_seed [group_end [dict get $band_deck $source]] $half 0]]
     }
     group_batch $decks
     foreach code $wanted {
-        lassign [group_read band_$code] frequency state
-        dict set band_freq $code $frequency
-        dict set band_state $code $state
+        dict set band_freq $code [group_frequency band_$code]
+        dict set band_deck $code band_$code
     }
     set best $band
     foreach code [dict keys $band_freq] {
@@ -424,43 +436,21 @@ set band_step [expr {abs([dict get $band_freq $code_low] - [dict get $band_freq 
 
 # ---------------------------------------------------------------- tuning curve
 
-# Points are read outward from the band's own read at the preset vtune, each
-# seeded from the nearest point already read, because a long step of vtune
-# leaves the steep end of the curve still moving after the deck's start.
+# Every point is seeded from the band's own read at the preset vtune, retuned
+# to its vtune with the varactor gates moved along, so that all six decks run
+# at once.
 set tunes {}
+set decks {}
 for {set index 0} {$index < $curve_points} {incr index} {
-    lappend tunes [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
+    set vtune [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
+    lappend tunes $vtune
+    lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
+                                    [group_seed [group_end [dict get $band_deck $band]] $vtune 1]]
 }
-set read_tunes  [list $half]
-set read_states [list [dict get $band_state $band]]
-set curve_freq  [dict create]
-set curve_state [dict create]
-set order [lsort -real -index 1 [lmap vtune $tunes {list [lsearch -exact $tunes $vtune] [expr {abs($vtune - $half)}]}]]
-while {[dict size $curve_freq] < $curve_points} {
-    set decks {}
-    set wave {}
-    foreach item $order {
-        set index [lindex $item 0]
-        if {[dict exists $curve_freq $index] || [llength $wave] == 2} continue
-        set vtune [lindex $tunes $index]
-        set source 0
-        foreach other $read_tunes {
-            if {abs($other - $vtune) < abs([lindex $read_tunes $source] - $vtune)} {
-                set source [lsearch -exact $read_tunes $other]
-            }
-        }
-        lappend wave $index
-        lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
-                                        [group_seed [lindex $read_states $source] $vtune 1]]
-    }
-    group_batch $decks
-    foreach index $wave {
-        lassign [group_read curve_$index] frequency state
-        dict set curve_freq $index $frequency
-        dict set curve_state $index $state
-        lappend read_tunes [lindex $tunes $index]
-        lappend read_states $state
-    }
+group_batch $decks
+set curve_freq [dict create]
+for {set index 0} {$index < $curve_points} {incr index} {
+    dict set curve_freq $index [group_frequency curve_$index]
 }
 set curve {}
 for {set index 0} {$index < $curve_points} {incr index} {
