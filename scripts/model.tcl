@@ -235,40 +235,58 @@ proc group_end {name} {
     return [dict get $group_states $last]
 }
 
-# run group decks side by side; a deck whose read has not settled goes on in
-# a deck of its own from its last state, at most twelve times
+# start queued group decks while a slot is free
+proc group_fill {queue_name running_name} {
+    upvar 1 $queue_name queue $running_name running
+    while {[dict size $running] < 3 && [llength $queue]} {
+        lassign [lindex $queue 0] chain deck lines round
+        set queue [lrange $queue 1 end]
+        dict set running $deck [list $chain $round [lindex [loop::launch $deck $lines] 1]]
+    }
+}
+
+# run group decks side by side, three at a time, each started as soon as a
+# slot is free; a deck whose read has not settled goes on in a deck of its own
+# from its last state, at most twelve times
+# Each settle check runs while the other decks go on. A continuation leaves
+# the tail mirror's gate (ibv_a) to the operating point. With the tail node set
+# from the state, that point lies within 0.2 mV of the gate's mean under the
+# swing (ff). The cold probe starts that gate about 15 mV high, and taken over
+# from state to state it relaxed with a time constant of about 15 ns, which
+# took four continuations at ff.
 proc group_batch {decks} {
     global group_last group_setup group_reads band_stop
-    loop::batch $decks
-    set waiting {}
+    set queue {}
     foreach {name lines} $decks {
         dict set group_last $name $name
-        lappend waiting $name
+        lappend queue [list $name $name $lines 0]
     }
-    for {set round 1} {$round <= 12 && [llength $waiting]} {incr round} {
-        set more {}
-        set next {}
-        foreach name $waiting {
-            set last [dict get $group_last $name]
-            set file [file join [bench::dir] $last.txt]
-            if {![catch {bench::python settled $file tp_a-tn_a} message]} {
-                dict set group_reads $last [dict get [bench::parse $message] frequency_hz]
-                continue
-            }
-            if {![string match "*not settled*" $message]} {
-                error $message
-            }
-            lassign [dict get $group_setup $last] band vtune
-            set state [group_state $last]
-            lappend more ${name}_more$round [group_deck ${name}_more$round $band $vtune $band_stop \
-                                                 [group_seed $state $vtune 1]]
-            dict set group_last $name ${name}_more$round
-            lappend next $name
+    set running {}
+    while {[llength $queue] || [dict size $running]} {
+        group_fill queue running
+        set deck [bench::ngspice_first [dict map {name entry} $running {lindex $entry 2}]]
+        lassign [dict get $running $deck] chain round handle
+        dict unset running $deck
+        loop::collect [list [list $deck $handle]]
+        group_fill queue running
+
+        set file [file join [bench::dir] $deck.txt]
+        if {![catch {bench::python settled $file tp_a-tn_a} message]} {
+            dict set group_reads $deck [dict get [bench::parse $message] frequency_hz]
+            continue
         }
-        if {[llength $more]} {
-            loop::batch $more
+        if {![string match "*not settled*" $message]} {
+            error $message
         }
-        set waiting $next
+        incr round
+        if {$round > 12} {
+            error "group deck $chain has not settled after twelve continuations: $message"
+        }
+        lassign [dict get $group_setup $deck] band vtune
+        set state [dict remove [group_state $deck] ibv_a]
+        set next ${chain}_more$round
+        lappend queue [list $chain $next [group_deck $next $band $vtune $band_stop [group_seed $state $vtune 1]] $round]
+        dict set group_last $chain $next
     }
 }
 

@@ -100,6 +100,21 @@ proc bench::ngspice_done {run} {
     return 1
 }
 
+# name of the first deck of a dict of runs to exit, waiting for it
+proc bench::ngspice_first {runs} {
+    if {![dict size $runs]} {
+        error "no deck is running"
+    }
+    while {1} {
+        dict for {name run} $runs {
+            if {[bench::ngspice_done $run]} {
+                return $name
+            }
+        }
+        after 100
+    }
+}
+
 # wait for a deck started in the background
 # ngspice exits 0 on many errors, so the log is searched as well.
 proc bench::ngspice_finish {run} {

@@ -701,21 +701,13 @@ proc model::fill {handle} {
 
 # wait for the first running deck to exit, and collect it
 proc model::next {handle} {
-    if {![dict size [dict get $handle running]]} {
-        error "no model deck is running"
-    }
-    while {1} {
-        dict for {name run} [dict get $handle running] {
-            if {![bench::ngspice_done $run]} continue
-            set start [bench::cpu_seconds]
-            set log [bench::ngspice_finish $run]
-            dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
-            dict set handle logs $name $log
-            dict unset handle running $name
-            return [list $handle $name]
-        }
-        after 100
-    }
+    set name [bench::ngspice_first [dict get $handle running]]
+    set start [bench::cpu_seconds]
+    set log [bench::ngspice_finish [dict get $handle running $name]]
+    dict set handle cpu $name [expr {[bench::cpu_seconds] - $start}]
+    dict set handle logs $name $log
+    dict unset handle running $name
+    return [list $handle $name]
 }
 
 # run the decks, each oscillator deck that depends on the start-up as soon as
