@@ -140,7 +140,8 @@ the pump's on-time). The lock-detect windows are taken one after the other. The 
 ## 6. Decks
 
 The model's decks are in scripts/lib/model_decks.tcl and run at the bench's corner from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, at most two side by side. The table below lists them.
+$SIGNOFF_NETLIST, at most four side by side, each started as soon as one ends. The start-up deck goes first,
+and the impulse-sensitivity deck starts as soon as its run is reduced. The table below lists them.
 
 | Deck | Circuit | Gives |
 |---|---|---|
