@@ -265,30 +265,21 @@ set predicted [bench::parse [model::python settle $inputs --offset-hz=[format %.
 set settle_cycles [expr {int([dict get $predicted settle_cycles]) + 40}]
 set settle_stop   [expr {$counted + $settle_cycles * $period}]
 
-# The fitted oscillator takes its divider delay from the first start deck
-# whose read has settled, and the run starts at once, beside the later start
-# decks and the transistor runs. The delay places the first feedback edge
-# only, and the loop settles from any landing error alike.
-# The model's output stage delays its edges by about 100 ps, taken off here.
-proc settle_launch {name delay} {
-    global settle_delay settle_from model_parameters settle_run settle_stop
-    global vdd fref ratio first_ref counted settle_error f_preset period curve
-    set settle_delay $delay
-    set settle_from  $name
-    set landing [expr {$counted + $settle_error - 100e-12}]
-    set drift   [expr {$f_preset / $ratio - $fref}]
-    set phase   [expr {$fref * ($landing - $delay) + $drift * $landing}]
-    set theta   [expr {ceil($phase) - $phase}]
-    set gate    [expr {$landing - 1.25 * $period}]
-    set model_parameters "vdd=$vdd fref=$fref ratio=$ratio delay=[format %.4e $delay]"
-    append model_parameters " theta=[format %.9f $theta] gate=[format %.4e $gate]"
-    set index 0
-    foreach {v f} $curve {
-        incr index
-        append model_parameters " v$index=[format %.5f $v] f$index=[format %.6e $f]"
-    }
-    set settle_run [loop::launch settle_1 [settle_deck $settle_stop]]
+# The fitted oscillator's phase is set so that its first feedback edge lands
+# settle_error after the reference edge at counted, so it needs no divider
+# delay, and the run starts at once, beside the start decks and the
+# transistor runs. The model's output stage delays its edges by about 100 ps,
+# taken off here.
+set landing [expr {$counted + $settle_error - 100e-12}]
+set phase   [expr {$fref * $landing + ($f_preset / $ratio - $fref) * $landing}]
+set model_parameters "vdd=$vdd fref=$fref ratio=$ratio theta=[format %.9f [expr {ceil($phase) - $phase}]]"
+append model_parameters " gate=[format %.4e [expr {$landing - 1.25 * $period}]]"
+set index 0
+foreach {v f} $curve {
+    incr index
+    append model_parameters " v$index=[format %.5f $v] f$index=[format %.6e $f]"
 }
+set settle_run [loop::launch settle_1 [settle_deck $settle_stop]]
 
 # ---------------------------------------------------------------- start vtune
 
@@ -368,9 +359,6 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
         continue
     }
     set read [bench::parse $read]
-    if {![info exists settle_run]} {
-        settle_launch $name [value $log divider_delay]
-    }
     set f_run [dict get $read frequency_hz]
     set drift [dict get $read drift_hz]
     lappend reads $name [format "%.6f GHz at %.4f V, drift %.3f MHz" [expr {$f_run * 1e-9}] $vtune_run [expr {$drift * 1e-6}]]
@@ -566,7 +554,6 @@ bench::figure peak_error_ps        [dict get $opening error_worst_ps]       %.1f
 bench::figure settle_error_ps      [expr {abs([dict get $settled error_worst_ps])}] %.2f $run
 bench::figure settle_spread_ps     [dict get $settled error_spread_ps]      %.2f $run
 bench::figure static_error_ps      [expr {$static_error * 1e12}]            %.2f "$run, mean over the last 32 reference cycles"
-bench::figure settle_delay_ps      [expr {$settle_delay * 1e12}]            %.1f "$run, the fitted oscillator's divider delay, from $settle_from"
 bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f "$run, run $settle_tried, [dict get $predicted settle_cycles] cycles from the model plus 40"
 
 dict for {name seconds} $loop::cpu_used {
