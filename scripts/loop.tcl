@@ -320,7 +320,7 @@ for {set index 1} {$index < $curve_points} {incr index} {
     }
 }
 set vtune_run  $vtune_curve
-set group_state [dict get $curve_state $nearest]
+set group_state [group_end curve_$nearest]
 set log [loop::simulate rest [rest_deck $group_state $vtune_run]]
 set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
 
