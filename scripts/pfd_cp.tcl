@@ -93,13 +93,16 @@ proc slice_deck {deck title fbsource tune} {
 # After each pump pulse the current into vtune rings from step to step (the
 # trapezoidal rule's own ringing), and meas integ takes Simpson's rule
 # wherever neighbouring steps are equal in width, so its charge moved by up
-# to 1 fC with the largest step. The running integral from integ() is read
-# at both ends of the window.
-proc charge_lines {name from to} {
-    return [list "let running = integ(i(vprobes))" \
-                 "meas tran ${name}_from find running at=$from" \
-                 "meas tran ${name}_to find running at=$to" \
-                 "let $name = ${name}_to - ${name}_from"]
+# to 1 fC with the largest step. The running integral from integ() is taken
+# once a transient and read at both ends of each window.
+proc charge_lines {windows} {
+    set lines [list "let running = integ(i(vprobes))"]
+    foreach {name from to} $windows {
+        lappend lines "meas tran ${name}_from find running at=$from" \
+                      "meas tran ${name}_to find running at=$to" \
+                      "let $name = ${name}_to - ${name}_from"
+    }
+    return $lines
 }
 
 # Values go to files of their own, because ngspice's notes on stderr can
@@ -164,8 +167,8 @@ proc static_deck {name tunes} {
     dict for {point tune} $tunes {
         puts $fh "alter vzero dc = [format %.4f $tune]"
         puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
-        puts $fh [join [charge_lines charge_a_$point [lindex $windows 0] [lindex $windows 1]] \n]
-        puts $fh [join [charge_lines charge_b_$point [lindex $windows 1] [lindex $windows 2]] \n]
+        puts $fh [join [charge_lines [list charge_a_$point {*}[lrange $windows 0 1] \
+                                           charge_b_$point {*}[lrange $windows 1 2]]] \n]
         puts $fh "print charge_a_$point charge_b_$point >> [file join $dir $name.txt]"
     }
     puts $fh ".endc"
@@ -537,7 +540,7 @@ puts $fh ".control"
 puts $fh "set wr_singlescale"
 puts $fh "set wr_vecnames"
 puts $fh "tran 20p $stop"
-puts $fh [join [charge_lines charge_s [lindex $windows 1] [lindex $windows 2]] \n]
+puts $fh [join [charge_lines [list charge_s {*}[lrange $windows 1 2]]] \n]
 puts $fh "print charge_s > [file join $dir spur.txt]"
 puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
 puts $fh ".endc"
