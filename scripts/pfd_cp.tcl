@@ -158,12 +158,15 @@ proc pool::wait {key} {
 # Several points are read in one session, one transient each after vzero
 # moves. C1 barely moves in two cycles (20 fC on 44 pF), and the reads agree
 # with one deck a point started from an initial condition within 0.01 ps,
-# while the netlist is expanded once.
+# while the netlist is expanded once. Only the pump current is kept, because
+# with every node kept the same session took about 6 % more CPU time for the
+# same steps and charges.
 proc static_deck {name tunes} {
     global dir edges windows
     set deck [file join $dir $name.cir]
     set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" held]
     puts $fh ".control"
+    puts $fh "save i(vprobes)"
     dict for {point tune} $tunes {
         puts $fh "alter vzero dc = [format %.4f $tune]"
         puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
@@ -539,6 +542,7 @@ set fh [slice_deck $deck "pump ripple at the static-error offset" [fb_pulse $sta
 puts $fh ".control"
 puts $fh "set wr_singlescale"
 puts $fh "set wr_vecnames"
+puts $fh "save v(vtunes) i(vprobes)"
 puts $fh "tran 20p $stop"
 puts $fh [join [charge_lines [list charge_s {*}[lrange $windows 1 2]]] \n]
 puts $fh "print charge_s > [file join $dir spur.txt]"
