@@ -130,15 +130,17 @@ foreach offset [list $xa $xb] cycle {0 1} {
 }
 set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
 
-# at most two ngspice runs at once, the oldest waited for first
+# at most four ngspice runs at once, the oldest waited for first
 namespace eval pool {
+    variable limit   4
     variable running [dict create]
     variable logs    [dict create]
 }
 proc pool::start {key deck} {
+    variable limit
     variable running
     variable logs
-    while {[dict size $running] >= 2} {
+    while {[dict size $running] >= $limit} {
         wait [lindex [dict keys $running] 0]
     }
     dict unset logs $key
@@ -591,4 +593,4 @@ set run "transistor pfd, pump, filter and varactor at the lock point and its sta
 bench::figure residual_charge_fc [expr {$residual*1e15}] %.3f $run
 bench::figure ripple_mv [dict get $spur ripple_mv] %.3f $run
 bench::figure spur_dbc [dict get $spur spur_dbc] %.2f $run
-bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "every deck of the bench, at most two side by side, $sample"
+bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "every deck of the bench, at most four side by side, $sample"
