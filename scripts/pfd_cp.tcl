@@ -373,14 +373,20 @@ proc group_deck {name band vtune stop seed} {
     pool::start $name [loop::write $name $lines]
 }
 
-# settled frequency and end state of one group deck
-proc group_read {name} {
+# settled frequency of one group deck, and its end state where a later deck
+# is seeded from it
+proc group_read {name {seeds 1} {settled ""}} {
     global group_first dir
     pool::wait $name
     set file [file join $dir $name.txt]
-    set read [bench::parse [bench::python settled $file tp_a-tn_a]]
-    return [list [dict get $read frequency_hz] \
-                 [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+    if {$settled eq ""} {
+        set settled [bench::python settled $file tp_a-tn_a]
+    }
+    set frequency [dict get [bench::parse $settled] frequency_hz]
+    if {!$seeds} {
+        return [list $frequency {}]
+    }
+    return [list $frequency [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
 }
 
 # The cold deck's swing overshoots and relaxes with a time constant of about
@@ -393,7 +399,7 @@ proc cold_read {name band} {
         pool::wait $last
         set file [file join $dir $last.txt]
         if {![catch {bench::python settled $file tp_a-tn_a} text]} {
-            return [group_read $last]
+            return [group_read $last 1 $text]
         }
         if {![string match "*not settled*" $text]} {
             error "settled read of $last failed: $text"
