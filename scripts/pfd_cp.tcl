@@ -484,51 +484,123 @@ lassign [dict get $band_reads $band] f_band band_state
 
 # ---------------------------------------------------------------- run: tuning curve
 # Points are read outward from the band's own read at vdd/2, each seeded from
-# the nearest point already read, because a long step of vtune leaves the
-# steep end of the curve still moving after the deck's start.
+# its inner neighbour, because a long step of vtune leaves the steep end of
+# the curve still moving after the deck's start. A point starts as soon as
+# its neighbour has been read, and the outermost points keep no end state.
 set tunes {}
 for {set k 0} {$k < $curve_points} {incr k} {
     lappend tunes [expr {$window_low + ($window_high - $window_low)*$k/($curve_points - 1)}]
 }
 set centre [expr {($curve_points - 1)/2}]
 set curve_reads [dict create $centre [list $f_band $band_state]]
-for {set reach 1} {$reach <= $centre} {incr reach} {
-    set wave {}
-    foreach k [list [expr {$centre - $reach}] [expr {$centre + $reach}]] {
-        set source [expr {$k < $centre ? $k + 1 : $k - 1}]
-        set tune [lindex $tunes $k]
-        group_deck curve_$k $band $tune $seeded_stop \
-            [group_seed [lindex [dict get $curve_reads $source] 1] [lindex $tunes $source] $tune 1]
-        lappend wave $k
-    }
-    foreach k $wave {
-        dict set curve_reads $k [group_read curve_$k]
-    }
-}
-set curve {}
-for {set k 0} {$k < $curve_points} {incr k} {
-    lappend curve [lindex $tunes $k] [lindex [dict get $curve_reads $k] 0]
+
+proc curve_deck {k} {
+    global centre tunes band seeded_stop curve_reads
+    set source [expr {$k < $centre ? $k + 1 : $k - 1}]
+    set tune [lindex $tunes $k]
+    group_deck curve_$k $band $tune $seeded_stop \
+        [group_seed [lindex [dict get $curve_reads $source] 1] [lindex $tunes $source] $tune 1]
 }
 
-# slopes between neighbouring points; lock point on the straight line between
-# points, its slope from the parabola through the three points around it
+proc curve_between {low high} {
+    global tunes curve_reads
+    set curve {}
+    for {set k $low} {$k <= $high} {incr k} {
+        lappend curve [lindex $tunes $k] [lindex [dict get $curve_reads $k] 0]
+    }
+    return $curve
+}
+
+# first segment that crosses 5.0 GHz, and the lock point on its straight line
+proc crossing {curve} {
+    global target
+    set index 0
+    foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
+        if {($f0 - $target)*($f1 - $target) <= 0 && $f1 != $f0} {
+            return [list $index [expr {$v0 + ($v1 - $v0)*($target - $f0)/($f1 - $f0)}]]
+        }
+        incr index
+    }
+    return ""
+}
+
+# fb at the lock point's static-error offset
+set after 0.1e-9
+proc spur_deck {vtune offset} {
+    global dir period windows after
+    set stop [expr {$after + 2*$period + 0.1e-9}]
+    set deck [file join $dir spur.cir]
+    set fh [slice_deck $deck "pump ripple at the static-error offset" [fb_pulse $offset] [format %.4f $vtune]]
+    puts $fh ".control"
+    puts $fh "set wr_singlescale"
+    puts $fh "set wr_vecnames"
+    puts $fh "save v(vtunes) i(vprobes)"
+    puts $fh "tran 20p $stop"
+    puts $fh [join [charge_lines [list charge_s {*}[lrange $windows 1 2]]] \n]
+    puts $fh "print charge_s > [file join $dir spur.txt]"
+    puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
+    puts $fh ".endc"
+    puts $fh ".end"
+    close $fh
+    file delete [file join $dir spur.txt]
+    pool::start spur $deck
+}
+
+# The lock point's static-error deck needs the lock point alone, and the spur
+# deck needs that static error as its fb offset. Both therefore run beside the
+# outermost curve points as soon as the points read so far fix the lock point,
+# which they do once they hold a crossing and their lowest point is below
+# 5.0 GHz, since a curve that does not rise over the whole window stops the
+# bench. The outermost points are read last, so the spur deck starts just
+# ahead of their reads.
+set lock_early ""
+set spur_started 0
+set pending {}
+foreach k [list [expr {$centre - 1}] [expr {$centre + 1}]] {
+    curve_deck $k
+    lappend pending $k
+}
+while {[llength $pending]} {
+    set pending [lassign $pending k]
+    set inner [expr {$k > 0 && $k < $curve_points - 1}]
+    if {!$inner && $lock_early ne "" && !$spur_started} {
+        lassign [static_error static_lock lock] static_lock slope_lock
+        spur_deck $lock_early $static_lock
+        set spur_started 1
+    }
+    dict set curve_reads $k [group_read curve_$k $inner]
+    if {$inner} {
+        set next [expr {$k < $centre ? $k - 1 : $k + 1}]
+        curve_deck $next
+        lappend pending $next
+    }
+    if {$lock_early eq ""} {
+        set known [lsort -integer [dict keys $curve_reads]]
+        set low   [lindex $known 0]
+        set part  [curve_between $low [lindex $known end]]
+        set found [crossing $part]
+        if {$found ne "" && ($low == 0 || [lindex $part 1] < $target)} {
+            set lock_early [lindex $found 1]
+            static_deck static_lock [dict create lock $lock_early]
+        }
+    }
+}
+set curve [curve_between 0 [expr {$curve_points - 1}]]
+
+# slopes between neighbouring points; slope at the lock point from the
+# parabola through the three points around it
 set slopes {}
-set segment ""
-set index 0
 foreach {v0 f0} [lrange $curve 0 end-2] {v1 f1} [lrange $curve 2 end] {
     lappend slopes [expr {($f1 - $f0)/($v1 - $v0)}]
-    if {$segment eq "" && ($f0 - $target)*($f1 - $target) <= 0 && $f1 != $f0} {
-        set segment $index
-        set vtune_lock [expr {$v0 + ($v1 - $v0)*($target - $f0)/($f1 - $f0)}]
-    }
-    incr index
 }
 if {[tcl::mathfunc::min {*}$slopes] <= 0} {
     error "the tuning curve at band $band does not rise over the window: $curve"
 }
-if {$segment eq ""} {
+set found [crossing $curve]
+if {$found eq ""} {
     error "band $band does not reach [expr {$target*1e-9}] GHz inside the pump window: $curve"
 }
+lassign $found segment vtune_lock
 set kvco_least    [tcl::mathfunc::min {*}$slopes]
 set kvco_greatest [tcl::mathfunc::max {*}$slopes]
 set first [expr {max(0, min($curve_points - 3, $segment))}]
@@ -538,28 +610,17 @@ set kvco_lock [expr {$y0*(2*$vtune_lock - $x1 - $x2)/(($x0 - $x1)*($x0 - $x2)) +
                      $y2*(2*$vtune_lock - $x0 - $x1)/(($x2 - $x0)*($x2 - $x1))}]
 
 # ---------------------------------------------------------------- run: static error and spur at the lock point
+if {$lock_early eq ""} {
+    static_deck static_lock [dict create lock $vtune_lock]
+} elseif {$lock_early != $vtune_lock} {
+    error "the lock point of the whole curve ($vtune_lock V) is not the one read early ($lock_early V)"
+}
 dict set static_tunes lock $vtune_lock
 dict set static_decks lock static_lock
-static_deck static_lock [dict create lock $vtune_lock]
-lassign [static_error static_lock lock] static_lock slope_lock
-
-set after 0.1e-9
-set stop  [expr {$after + 2*$period + 0.1e-9}]
-set deck [file join $dir spur.cir]
-set fh [slice_deck $deck "pump ripple at the static-error offset" [fb_pulse $static_lock] [format %.4f $vtune_lock]]
-puts $fh ".control"
-puts $fh "set wr_singlescale"
-puts $fh "set wr_vecnames"
-puts $fh "save v(vtunes) i(vprobes)"
-puts $fh "tran 20p $stop"
-puts $fh [join [charge_lines [list charge_s {*}[lrange $windows 1 2]]] \n]
-puts $fh "print charge_s > [file join $dir spur.txt]"
-puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-file delete [file join $dir spur.txt]
-pool::start spur $deck
+if {!$spur_started} {
+    lassign [static_error static_lock lock] static_lock slope_lock
+    spur_deck $vtune_lock $static_lock
+}
 pool::wait spur
 pool::wait match
 set residual [bench::measure [results [file join $dir spur.txt]] charge_s]
