@@ -5,7 +5,6 @@ import math
 import os
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 from .waveform import MeasureError
 
@@ -44,6 +43,10 @@ def _fit_at(tau, omega, scaled, weight):
 def fit_filter(frequency, impedance):
     """R1, C1 and C2 of R1 in series with C1, with C2 across, by least squares on the
     admittance, each point weighted to its own size."""
+    # SciPy is imported here alone, because its import takes about 1.5 s on
+    # every measurement call of the Tcl benches.
+    from scipy.optimize import minimize_scalar
+
     frequency = np.asarray(frequency, dtype=float)
     impedance = np.asarray(impedance, dtype=complex)
     if np.any(frequency <= 0) or np.any(impedance == 0):
