@@ -162,10 +162,11 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - The start vtune is found on the whole IP by a secant, with the loop open (the reference held low and the
        pump at code 0, so neither pump pulses nor the hold divider move vtune), on settled reads; the bench fails
        unless a start deck comes within 0.2 MHz of 5.0 GHz and holds within 0.25 MHz over its read (or, within
-       0.2 MHz, no longer lowers its drift). One option set serves every deck of a corner, TSPC stages start from
-       explicit states, the settling run takes its divider delay from the first start deck whose read settled and
-       goes on beside the later ones, the runs start at the settling run's static phase error, and the ten cycles
-       are counted per reference and per feedback period. The ss deck has its operating point.
+       0.2 MHz, has not lowered its drift by a quarter since the settled deck before). One option set serves every
+       deck of a corner, TSPC stages start from explicit states, the settling run starts as soon as the loop inputs
+       are read (its model's phase alone places the first feedback edge) and goes on beside the start decks, the
+       runs start at the settling run's static phase error, and the ten cycles are counted per reference and per
+       feedback period. The ss deck has its operating point.
      - lock_count, lock_settle and lock_correction at every corner; loop_base_drift (project row, within ±10 ps)
        judges the base run. Switched on 0.8 ns after the clearing edge, the pump met a dn switch still half on
        and pulled C2 down by 14 mV at tt and 90 mV at ss (−20.61 and +17.48 ps of drift); switched on after the
