@@ -10,6 +10,12 @@ if {$mode ni {"" loop} || [llength $argv] > 1} {
     exit 2
 }
 
+# The loop bench's chain of decks is the longest of the sign-off run, so its
+# decks take a freed core slot first (scripts/lib/slot).
+if {$mode eq "loop"} {
+    set env(HULLCLOCK_SLOT_POLL) 0.1
+}
+
 set root    $bench::root
 set dir     [bench::dir]
 set vdd     [bench::corner vdd]

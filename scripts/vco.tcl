@@ -3,6 +3,11 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 
+# No other bench waits for this one's figures, so its decks run at low
+# priority and outside the core slots (scripts/lib/slot), on the cores that
+# the others leave idle.
+exec renice -n 10 -p [pid] >/dev/null
+
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
 set root   $bench::root

@@ -65,6 +65,12 @@ proc bench::preamble {fh title {levels {}}} {
     }
 }
 
+# the wrapper that holds one of the machine's core slots while a run goes on
+proc bench::slot {} {
+    variable root
+    return [file join $root scripts lib slot]
+}
+
 # run one deck
 proc bench::ngspice {deck} {
     return [bench::ngspice_finish [bench::ngspice_start $deck]]
@@ -79,7 +85,7 @@ proc bench::ngspice_start {deck} {
     set here [pwd]
     cd $dir
     # The channel is opened for writing because its output goes to the log.
-    set channel [open "|ngspice -b [file tail $deck] > [file tail $log] 2>@1" w]
+    set channel [open "|[bench::slot] ngspice -b [file tail $deck] > [file tail $log] 2>@1" w]
     cd $here
     return [list $channel $deck $log]
 }
