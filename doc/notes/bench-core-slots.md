@@ -1,0 +1,14 @@
+# Benches: decks of all benches together overloaded the machine
+
+The model and pfd_cp benches were changed to run more of their decks side by side (the model's decks four at a
+time, the oscillator group's three, pfd_cp's four). A whole CI run on a clean clone with those changes, on 8
+cores, was stopped after 22 minutes: the load stood at 14 to 16, each pfd_cp corner took 5 to 12 minutes with 361
+to 581 s of CPU time against 231 to 363 s in the sign-off run of commit 4d40cdc (load 11 to 13), and the loop
+bench at tt started 14 minutes into the rows, against 10 minutes before. Runs of one bench at a time had shown
+the same decks taking 1.3 to 1.9 times their CPU time when the machine was shared.
+
+Every bench but vco now starts its ngspice runs through scripts/lib/slot, which holds one of nproc lock files for
+the run's life, so no more than nproc decks of all benches run at once. The loop bench polls for a freed slot
+every 0.1 s and the others every 0.5 s, so the loop's chain of decks, the longest of the run, takes a freed slot
+first. The vco bench's figures gate no other bench, and its two sweep decks run about ten minutes each, so it
+runs outside the slots at nice 10 and takes the cores that the others leave idle.
