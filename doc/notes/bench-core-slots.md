@@ -12,3 +12,7 @@ the run's life, so no more than nproc decks of all benches run at once. The loop
 every 0.1 s and the others every 0.5 s, so the loop's chain of decks, the longest of the run, takes a freed slot
 first. The vco bench's figures gate no other bench, and its two sweep decks run about ten minutes each, so it
 runs outside the slots at nice 10 and takes the cores that the others leave idle.
+
+The first CI run with the slots used one slot only: GNU nproc follows OMP_NUM_THREADS, which the benches set to 1
+for every process they start, so every pfd_cp sample but one waited. The slot script now counts the cores with
+those variables removed.
