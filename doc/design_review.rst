@@ -287,6 +287,25 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        charge read). The sample runs also take looser Newton tolerances at the same step control, which moved
        the static error by at most 0.02 ps.
      - static_phase_error (pfd_cp, ten mismatch samples at each corner) and reference_spur.
+   * - R3-9
+     - The cold probe of the model and loop benches at ff passed its settle check on a creep: every
+       continuation took the tail mirror's gate from the last state, and that gate relaxes by itself with a
+       time constant near 15 ns, so four continuations passed at 5.1394 GHz with 0.97 MHz of drift, and the
+       band and curve reads seeded from it sat 2 to 4 MHz low.
+     - A continuation leaves the tail mirror's gate to the operating point and takes every other net from the
+       state (note on the probe's continuations); the six curve points are seeded at once from the band's read.
+     - The settle check of the model and loop benches at ff; bandwidth, peaking and jitter at ff.
+   * - R3-10
+     - The loop bench's chain waited for more than the loop needs: the settling run took a divider delay from
+       the first settled start deck, although the fitted oscillator's phase cancels it, and the secant at ff
+       took eight start decks while its rule waited for two decks in a row within the goal. The decks of all
+       benches together then ran 14 to 16 at once on 8 cores, which made each take up to 60 % more CPU time.
+     - The settling run starts once the loop inputs are read; a start deck within the goal is taken once its
+       drift has not fallen by a quarter since the settled deck before; every bench but vco runs its decks in
+       one of nproc core slots, the loop bench's first, and the vco bench runs at low priority (notes on the
+       settling run's start, the fast corner's start decks and the core slots).
+     - lock_settle, lock_count and loop_base_drift at every corner, which moved by at most 0.08 ps of drift in
+       the loop bench's runs at each corner; the CI time in the README, section 1.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.
