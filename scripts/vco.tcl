@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 
-# No other bench waits for this one's figures, so its decks run at low
-# priority and outside the core slots (scripts/lib/slot), on the cores that
-# the others leave idle.
-exec renice -n 10 -p [pid] >/dev/null
+# Its two sweep decks run about ten minutes each from the start of the
+# sign-off run, so they run outside the core slots (scripts/lib/slot), where
+# they would hold six of the eight slots that the mismatch samples, pfd_cp and
+# the model wait for.
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]

@@ -10,9 +10,15 @@ the same decks taking 1.3 to 1.9 times their CPU time when the machine was share
 Every bench but vco now starts its ngspice runs through scripts/lib/slot, which holds one of nproc lock files for
 the run's life, so no more than nproc decks of all benches run at once. The loop bench polls for a freed slot
 every 0.1 s and the others every 0.5 s, so the loop's chain of decks, the longest of the run, takes a freed slot
-first. The vco bench's figures gate no other bench, and its two sweep decks run about ten minutes each, so it
-runs outside the slots at nice 10 and takes the cores that the others leave idle.
+first. The vco bench's two sweep decks run about ten minutes each from the start, so the vco bench runs outside the
+slots: inside them its decks would hold six of the eight slots that the mismatch samples, pfd_cp and the model
+wait for.
 
 The first CI run with the slots used one slot only: GNU nproc follows OMP_NUM_THREADS, which the benches set to 1
 for every process they start, so every pfd_cp sample but one waited. The slot script now counts the cores with
 those variables removed.
+
+A CI run of the same commit with the vco bench at nice 10 outside the slots was stopped 55 minutes in: the vco
+sweeps, which got about an eighth of a core each while the slots were full, had run 4.3 of their 10 CPU-minutes
+after 20 minutes, and signoff ended the bench at its 30-minute limit. The vco bench now runs at the normal
+priority.
