@@ -298,14 +298,16 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
    * - R3-10
      - The loop bench's chain waited for more than the loop needs: the settling run took a divider delay from
        the first settled start deck, although the fitted oscillator's phase cancels it, and the secant at ff
-       took eight start decks while its rule waited for two decks in a row within the goal. The decks of all
-       benches together then ran 14 to 16 at once on 8 cores, which made each take up to 60 % more CPU time.
+       took eight start decks while its rule waited for two decks in a row within the goal. With more decks
+       side by side in the model and pfd_cp benches, the decks of all benches together ran 14 to 16 at once on
+       8 cores, and each took up to 60 % more CPU time.
      - The settling run starts once the loop inputs are read; a start deck within the goal is taken once its
        drift has not fallen by a quarter since the settled deck before; every bench but vco runs its decks in
-       one of nproc core slots, the loop bench's first, and the vco bench runs at low priority (notes on the
-       settling run's start, the fast corner's start decks and the core slots).
-     - lock_settle, lock_count and loop_base_drift at every corner, which moved by at most 0.08 ps of drift in
-       the loop bench's runs at each corner; the CI time in the README, section 1.
+       one of nproc core slots, the loop bench's first (notes on the settling run's start, the fast corner's
+       start decks and the core slots). A lock run as a quicker source of the static error read 12 ps from the
+       settling run's at tt and is not used (note on the lock run).
+     - lock_settle, lock_count and loop_base_drift at every corner: in the loop bench's runs at each corner the
+       base drift moved by at most 0.10 ps; the CI time in the README, section 1.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.
