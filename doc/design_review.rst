@@ -237,8 +237,9 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        node and a set divider (first slot 12 ns, not 60 ns); the oscillator group's seeds no longer kick the
        tank's followers (R3-5); the pfd_cp decks take looser Newton tolerances at the same step control; and
        every process that a bench starts runs one thread.
-     - README, section 1: the whole CI of commit 4d40cdc took 3822 s, still over the 60 minutes, so ci_time
-       stands in signoff/pending.
+     - README, section 1: the whole CI of commit 6ae38a1 took 4298 s (4d40cdc: 3822 s, on a machine that then
+       gave the same decks 35 to 60 % less CPU time), still over the 60 minutes, so ci_time stands in
+       signoff/pending.
    * - R3-3
      - Decks started side by side sometimes lost their device models, because one deck wrote the ngspice start-up
        file while another read it.
@@ -306,8 +307,9 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        one of nproc core slots, the loop bench's first (notes on the settling run's start, the fast corner's
        start decks and the core slots). A lock run as a quicker source of the static error read 12 ps from the
        settling run's at tt and is not used (note on the lock run).
-     - lock_settle, lock_count and loop_base_drift at every corner: in the loop bench's runs at each corner the
-       base drift moved by at most 0.10 ps; the CI time in the README, section 1.
+     - lock_settle, lock_count and loop_base_drift at every corner: in the sign-off run of commit 6ae38a1 the
+       base drift reads -26.05, -0.09 and -48.07 ps at tt, ss and ff (4d40cdc: -25.97, 0.01 and -48.08 ps), with
+       three, two and three start decks; the CI time in the README, section 1.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.

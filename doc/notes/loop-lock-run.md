@@ -16,9 +16,10 @@ reference edge.
 
 ## Attempt 2: first edges together
 
-The deck at tt (a copy of the sign-off run's settling deck with those changes, 341 s of CPU time) started at
-29 ps and held 10.0 ps from cycle 80 on; over its last 32 cycles it reads a mean of 9.39 ps, a spread of 1.89 ps and
-vtune 0.6556 V. The settling run of the same commit reads 21.54 ps, a spread of 2.27 ps and vtune 0.6557 V. Both
+The deck at tt (a copy of the settling deck of a CI run of commit f63f32b with those changes, 341 s of CPU time)
+started at 29 ps and held 10.0 ps from cycle 80 on; over its last 32 cycles it reads a mean of 9.39 ps, a spread of
+1.89 ps and vtune 0.6556 V. The settling run of that CI run reads 21.54 ps, a spread of 2.27 ps and vtune 0.6557 V,
+as does the sign-off run of commit 6ae38a1. Both
 pass the settle check (spread under 5 ps), and their means differ by 12 ps: over its last 32 cycles the settling
 run still falls (22.68 to 20.41 ps) and the lock run still rises, so the loop's slowest mode, through C1, has not
 died out in either, and the spread check does not bound the mean to a few ps.
