@@ -234,10 +234,10 @@ From the sign-off run.
 <!-- tables: end -->
 
 The rows are judged over the measured Kvco spread at each corner, and hold there at every corner. The loop-gain
-sweep of ±30 % about the lock point does not: in the sign-off run above, ×1.3 reads 5.293 MHz at tt and 6.142 MHz at
-ff, and ×0.7 reads 2.265 MHz at ss, each outside the specification's 2.5 to 5 MHz (peaking stays within 0.62 to 1.02
-dB). The plan left ×0.72 to ×1.33 of margin about its own centre of 3.65 MHz; the measured lock points sit at 4.01
-MHz at tt and 4.64 MHz at ff (Icp·R1 and Kvco both above the plan's values) and at 3.32 MHz at ss (the pump table's
+sweep of ±30 % about the lock point does not: in the sign-off run above, ×1.3 reads 5.262 MHz at tt and 6.158 MHz at
+ff, and ×0.7 reads 2.270 MHz at ss, each outside the specification's 2.5 to 5 MHz (peaking stays within 0.62 to 1.02
+dB). The plan left ×0.72 to ×1.33 of margin about its own centre of 3.65 MHz; the measured lock points sit at 3.98
+MHz at tt and 4.65 MHz at ff (Icp·R1 and Kvco both above the plan's values) and at 3.33 MHz at ss (the pump table's
 entry for the band found there gives a lower Icp·R1 than at tt), so the bandwidth margin left for what the model
-does not measure is about +25 % at tt, +8 % at ff and −25 % at ss. A band-indexed table cannot see the corner; the
+does not measure is about +26 % at tt, +8 % at ff and −25 % at ss. A band-indexed table cannot see the corner; the
 gain measurement at start-up of the plan, section 11, is the fallback that would centre each corner.
