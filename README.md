@@ -103,17 +103,17 @@ mismatch samples where a bench has them. The whole run's time is given under the
 
 <!-- tables: end -->
 
-The whole CI run of commit 6ae38a1 (`.ci/run` on a clean clone, 8 cores, empty HOME) took 4298 s, 72 minutes:
-3528 s for the rows and 727 s for the three planted faults, which rerun the cp bench, the model bench and the logic
-bench at their corners. The run of commit 4d40cdc took 3822 s on the same machine earlier the same day. Every bench
-took 35 to 60 % more CPU time in the later run, the cp, pfd and outmux benches too, whose decks did not change, so the rows' CPU time
-rose from about 277 to about 370 CPU-minutes. CI is still over the 60 minutes that it must stay under, and ci_time
-stands in signoff/pending. signoff starts the benches in the order of the specification's rows (vco, the pfd_cp
-samples, pfd_cp and model first), so the loop bench started 12 to 18 minutes into the rows. Its chain at tt then ran
-44 minutes: loop inputs, then the settling run (beside the start decks), then the two transistor runs side by side.
-The fault phase starts only when the rows are done. Every bench but vco runs its ngspice decks in one of nproc core
-slots (scripts/lib/slot), with the loop bench's decks first. The vco bench took 26 to 29 minutes in this run, so
-its limit is now 45 minutes; that change came after the run.
+The whole CI run of commit 6ae38a1 (`.ci/run` on a clean clone, 8 cores, empty HOME) took 4298 s, 72 minutes: 3528 s
+for the rows and 727 s for the three planted faults, which rerun the cp bench, the model bench and the logic bench
+at their corners. The run of commit 4d40cdc took 3822 s on the same machine earlier the same day. Every bench took
+35 to 60 % more CPU time in the later run, the cp, pfd and outmux benches too, whose decks did not change, so the
+rows' CPU time rose from about 277 to about 370 CPU-minutes. CI is still over the 60 minutes that it must stay
+under, and ci_time stands in signoff/pending. signoff starts the benches in the order of the specification's rows
+(vco, the pfd_cp samples, pfd_cp and model first), so the loop bench started 12 to 18 minutes into the rows. Its
+chain at tt then ran 44 minutes: loop inputs, then the settling run (beside the start decks), then the two
+transistor runs side by side. The fault phase starts only when the rows are done. Every bench but vco runs its
+ngspice decks in one of nproc core slots (scripts/lib/slot), with the loop bench's decks first. The vco bench took
+26 to 29 minutes in this run, so its limit is now 45 minutes; that change came after the run.
 
 ## 2. Commands
 
