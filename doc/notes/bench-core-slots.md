@@ -22,6 +22,6 @@ sweeps, which got about an eighth of a core each while the slots were full, had 
 after 20 minutes, and signoff ended the bench at its 30-minute limit. The vco bench now runs at the normal priority.
 
 In the sign-off run of commit 6ae38a1, with the slots and the vco bench at the normal priority, the pfd_cp corners
-took 5.5 to 10 minutes and the loop bench started 12 to 18 minutes into the rows. Every bench, cp, pfd and outmux too,
-whose decks did not change, took 35 to 60 % more CPU time than in the run of 4d40cdc on the same machine earlier that day, so
-that run does not show what the slots alone gained.
+took 5.5 to 10 minutes and the loop bench started 12 to 18 minutes into the rows. Every bench, cp, pfd and outmux
+too, whose decks did not change, took 35 to 60 % more CPU time than in the run of 4d40cdc on the same machine
+earlier that day, so that run does not show what the slots alone gained.
