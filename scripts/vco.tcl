@@ -3,11 +3,6 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 
-# Its two sweep decks run about ten minutes each from the start of the
-# sign-off run, so they run outside the core slots (scripts/lib/slot), where
-# they would hold six of the eight slots that the mismatch samples, pfd_cp and
-# the model wait for.
-
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
 set root   $bench::root
@@ -167,6 +162,10 @@ proc check_figure {values name} {
 
 # Each ngspice runs under the shell's time keyword, so every deck's own CPU time
 # is known even when several run at once.
+# The two sweep decks run about ten minutes each from the start of the sign-off
+# run, so these decks run outside the core slots (scripts/lib/slot), where they
+# would hold six of the eight slots that the mismatch samples, pfd_cp and the
+# model wait for.
 set cpu_used [dict create]
 
 proc deck_start {deck} {
