@@ -7,6 +7,11 @@ CORNER  ?= tt
 BLOCK   ?=
 PYTHON  ?= python3
 
+# signoff starts this many bench runs at once, enough for every run of the rows
+# (52 on 8 cores), so the loop bench starts with the others; the core slots of
+# scripts/lib/slot hold the simulators to nproc.
+JOBS    := $(shell echo $$(( 8 * $$(env -u OMP_NUM_THREADS nproc) )))
+
 CORNERS := tt ss ff
 LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
            div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator
@@ -58,7 +63,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "---- signoff/pending"
@@ -66,7 +71,7 @@ pending:
 
 # The pending list is printed whatever the verdict, so a failed run still shows it.
 test: unit
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
 	  echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------- model

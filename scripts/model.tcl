@@ -13,7 +13,7 @@ if {$mode ni {"" loop} || [llength $argv] > 1} {
 # The loop bench's chain of decks is the longest of the sign-off run, so its
 # decks take a freed core slot first (scripts/lib/slot).
 if {$mode eq "loop"} {
-    set env(HULLCLOCK_SLOT_POLL) 0.1
+    set env(HULLCLOCK_SLOT_CLASS) 0
 }
 
 set root    $bench::root
