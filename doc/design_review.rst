@@ -238,8 +238,8 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
        tank's followers (R3-5); the pfd_cp decks take looser Newton tolerances at the same step control; and
        every process that a bench starts runs one thread.
      - README, section 1: the whole CI of commit 6ae38a1 took 4298 s (4d40cdc: 3822 s, on a machine that then
-       gave the same decks 35 to 60 % less CPU time), still over the 60 minutes, so ci_time stands in
-       signoff/pending.
+       gave the same decks 35 to 60 % less CPU time); with every bench started at once (R3-11) the whole CI of
+       commit 5d81373 took 1399 s, with 140 CPU-minutes of rows and 16 of faults.
    * - R3-3
      - Decks started side by side sometimes lost their device models, because one deck wrote the ngspice start-up
        file while another read it.
@@ -310,6 +310,14 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - lock_settle, lock_count and loop_base_drift at every corner: in the sign-off run of commit 6ae38a1 the
        base drift reads -26.05, -0.09 and -48.07 ps at tt, ss and ff (4d40cdc: -25.97, 0.01 and -48.08 ps), with
        three, two and three start decks; the CI time in the README, section 1.
+   * - R3-11
+     - signoff run starts one bench run a core, in the order of the rows, so the loop bench, whose chain of decks
+       is the longest, started 10 to 18 minutes into the rows behind the vco, the thirty pfd_cp samples, pfd_cp
+       and the model, and the whole CI of commit 6ae38a1 took 72 minutes.
+     - `make test` runs signoff with eight runs a core, so every run of the rows starts at once; the core slots
+       queue the simulators by ticket, the loop bench's first, and fork nothing while they wait (note on the
+       start order).
+     - The CI time in the README, section 1.
    * - DR-13, DR-21, DR-22
      - The common-mode resonance has a Q below 1, so the second harmonic at cm hardly moves over the pairs.
      - Not built in this work: the oscillator's common-mode budget and contrast come with the drawn oscillator.
