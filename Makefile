@@ -10,7 +10,7 @@ PYTHON  ?= python3
 # signoff starts this many bench runs at once, enough for every run of the rows
 # (52 on 8 cores), so the loop bench starts with the others; the core slots of
 # scripts/lib/slot hold the simulators to nproc.
-JOBS    := $(shell echo $$(( 8 * $$(env -u OMP_NUM_THREADS nproc) )))
+JOBS    := $(shell echo $$(( 8 * $$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc) )))
 
 CORNERS := tt ss ff
 LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
