@@ -17,7 +17,7 @@ LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
            div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator
 BENCHES := $(LEAVES) vco pfd_cp fbchain calchain model loop
 
-.PHONY: help test unit signoff pending loop bench model tables bank datasheet crossings clean
+.PHONY: help test unit signoff pending loop bench model tables bank datasheet crossings clean packages
 
 help:
 	@echo "make loop CORNER=tt|ss|ff           settling run and transistor run of the loop"
@@ -27,6 +27,17 @@ help:
 	@echo "make tables RUN=\"name\"              generated tables of README.md and doc/ from build/signoff/hullclock"
 	@echo "make test                           unit tests, then signoff run of $(CONFIG)"
 	@echo "blocks: $(BENCHES)"
+
+# ----------------------------------------------------------------- Python packages
+
+# The model, the measurements and the tests import these. A fresh machine gets
+# them from pip on the first make loop or make test; without pip that fails.
+PACKAGES := numpy scipy matplotlib pytest
+
+packages:
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest"
 
 # ----------------------------------------------------------------- checks of the arguments
 
@@ -40,12 +51,12 @@ check-block:
 
 # ----------------------------------------------------------------- benches
 
-loop: check-corner
+loop: packages check-corner
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Each signoff sim empties the bench's folder, so every corner's run is kept
 # under build/blocks for the documents' tables, whatever its verdict.
-bench: check-block check-corner
+bench: packages check-block check-corner
 	@status=0; signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || status=$$?; \
 	  rm -rf build/blocks/spec/$(BLOCK)/$(CORNER); mkdir -p build/blocks/spec/$(BLOCK); \
 	  if [ -d build/signoff/hullclock.sim.$(BLOCK)/spec/$(BLOCK)/$(CORNER) ]; then \
@@ -59,10 +70,10 @@ logic:
 
 # ----------------------------------------------------------------- tests and sign-off
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: packages
 	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
@@ -80,7 +91,7 @@ MODEL_RUN := build/signoff/hullclock.sim.model/spec/model/$(CORNER)
 
 # The corner's loop inputs are kept in tests/cases, so the committed plant of the
 # logic bench can be regenerated and checked against them.
-model: check-corner
+model: packages check-corner
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	cp $(MODEL_RUN)/phase_noise.png doc/phase_noise_$(CORNER).png

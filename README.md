@@ -119,13 +119,19 @@ transistor runs side by side) took 13.5 minutes in a run of that bench alone.
 
 ## 2. Commands
 
-The commands below run the benches, the model and the tests.
+On a fresh machine two commands do all the set-up. Each first installs the Python packages that the model,
+the measurements and the tests import (numpy, scipy, matplotlib and pytest) with pip when they are missing.
 
 | Command | What it runs |
 |---|---|
+| `make loop CORNER=tt` | the loop bench at one corner (tt when none is given): the model's inputs, the start decks with the settling run beside them, then the two transistor runs and the model's step response |
 | `make test` | the unit tests of the measurements and the model, then `signoff run -j` (eight runs a core) of signoff/hullclock.toml, then prints signoff/pending |
+
+The other commands run single benches, the model and the documents.
+
+| Command | What it runs |
+|---|---|
 | `make bench BLOCK=name CORNER=tt` | one bench at one corner (any leaf block, or vco, pfd_cp, fbchain, calchain, model, loop); each corner's run is kept under build/blocks |
-| `make loop CORNER=tt` | the loop bench at one corner: the model's inputs, the start decks with the settling run beside them, then the two transistor runs and the model's step response |
 | `make model CORNER=tt` | the model bench, then the loop bench, at one corner; copies the phase-noise plot to doc/ and regenerates the logic bench's plant for that corner |
 | `make logic` | the logic bench (Icarus): the self-checking bench around the plant and the reset test |
 | `make tables RUN="name"` | rewrites the generated results tables of the README and doc/ from build/signoff/hullclock, naming the run, and from build/blocks for benches that the sign-off run does not run |
