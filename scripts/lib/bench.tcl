@@ -162,6 +162,11 @@ proc bench::measure {text name} {
 
 # numeric work in Python
 proc bench::python {args} {
+    return [bench::python_module measure {*}$args]
+}
+
+# one of the project's Python modules, with the project on its path
+proc bench::python_module {module args} {
     variable root
     set python python3
     if {[info exists ::env(HULLCLOCK_PYTHON)]} {
@@ -169,9 +174,9 @@ proc bench::python {args} {
     }
     set env_path [expr {[info exists ::env(PYTHONPATH)] ? $::env(PYTHONPATH) : ""}]
     set ::env(PYTHONPATH) [join [list $root $env_path] :]
-    set result [exec $python -m measure {*}$args 2>@1]
+    set failed [catch {exec $python -m $module {*}$args 2>@1} result options]
     set ::env(PYTHONPATH) $env_path
-    return $result
+    return -options $options $result
 }
 
 # "name = value" lines into a dict

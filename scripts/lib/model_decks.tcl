@@ -36,25 +36,13 @@ namespace eval model {
 
 # ---------------------------------------------------------------- running
 
-proc model::write {name lines} {
-    set deck [file join [bench::dir] $name.cir]
-    set fh [open $deck w]
-    puts $fh [join $lines \n]
-    close $fh
-    return $deck
+# deck writing, supplies, logic levels and buses as in the loop bench's decks
+foreach name {write supplies level bus levels} {
+    interp alias {} model::$name {} loop::$name
 }
 
 proc model::python {args} {
-    variable root
-    set python python3
-    if {[info exists ::env(HULLCLOCK_PYTHON)]} {
-        set python $::env(HULLCLOCK_PYTHON)
-    }
-    set saved [expr {[info exists ::env(PYTHONPATH)] ? $::env(PYTHONPATH) : ""}]
-    set ::env(PYTHONPATH) [join [list $root $saved] :]
-    set failed [catch {exec $python -m model {*}$args 2>@1} result]
-    set ::env(PYTHONPATH) $saved
-    if {$failed} {
+    if {[catch {bench::python_module model {*}$args} result]} {
         error "python3 -m model [lindex $args 0] failed: $result"
     }
     return $result
@@ -73,32 +61,6 @@ proc model::head {title {levels {}} {options {}}} {
     file delete $buffer
     foreach option $options {
         lappend lines ".options $option"
-    }
-    return $lines
-}
-
-proc model::supplies {vdd} {
-    return [list "vsup   vdd   0   $vdd" "vdrv   drv   0   $vdd"]
-}
-
-# a logic level from a kit inverter
-proc model::level {net value} {
-    set input [expr {$value ? "0" : "drv"}]
-    return "xd_$net  $net  $input  drv  0  sg13g2_inv_1"
-}
-
-proc model::bus {name width} {
-    set nets {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend nets $name$bit
-    }
-    return $nets
-}
-
-proc model::levels {name width value} {
-    set lines {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend lines [level $name$bit [expr {($value >> $bit) & 1}]]
     }
     return $lines
 }
