@@ -9,10 +9,11 @@ import sys
 import numpy as np
 
 from .inputs import ModelError, load
-from .loop import bandwidth, peaking, spread, stability
+from .loop import bandwidth, error_transfer, peaking, response, spread, stability
 from .lock import DAC_WORST, read_constants, sequence
-from .noise import SOURCES, contributions, integrated_jitter, jitter_grid
-from .oscillator import free_running
+from .reduce import corner
+from .noise import (SOURCES, contributions, integrated_jitter, jitter_grid, oscillator_parts,
+                    pump_parts)
 from .step import correction_share, sampled_step, settle_cycles
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -67,10 +68,40 @@ def noise_figures(loop, decks):
     for name in SOURCES:
         show(f"jitter_{name}_ps", integrated_jitter(frequency, parts[name], loop.carrier) * 1e12,
              "{:.4f}", run_text(loop, f"share of the {name} alone, {estimate}"))
-    free = free_running(decks["oscillator_noise"], np.array([1e5, 1e6]))
-    text = run_text(loop, "free-running oscillator, impulse sensitivity and .noise at its bias points, estimate")
-    show("oscillator_noise_100k_dbc", 10 * np.log10(free[0]), "{:.1f}", text)
-    show("oscillator_noise_1m_dbc", 10 * np.log10(free[1]), "{:.1f}", text)
+    pump_split = pump_parts(loop, decks, frequency)
+    for name, rule in (("white", "times the duty"), ("flicker", "times the duty squared")):
+        show(f"jitter_pump_{name}_ps", integrated_jitter(frequency, pump_split[name], loop.carrier) * 1e12,
+             "{:.4f}", run_text(loop, f"share of the pump's {name} part alone, {rule}, estimate"))
+    pump = decks["pump_noise"]
+    grid = np.asarray(pump["frequency_hz"], float)
+    show("pump_flicker_corner_khz", corner(grid, np.asarray(pump["pump_white_a2_per_hz"], float),
+                                           np.asarray(pump["pump_flicker_a2_per_hz"], float)) * 1e-3,
+         "{:.1f}", run_text(loop, "pump .noise split into its 1/f sources and the rest, before the duty"))
+    high_pass = np.abs(response(error_transfer(loop), frequency)) ** 2
+    raised = oscillator_parts(decks, frequency)["upconversion"] * high_pass
+    show("jitter_oscillator_upconversion_ps", integrated_jitter(frequency, raised, loop.carrier) * 1e12,
+         "{:.4f}", run_text(loop, "share of the tail's noise through the pushing alone, estimate"))
+
+    upconverted = decks["upconversion"]
+    pushing = float(upconverted["pushing_hz_per_a"])
+    varactor = float(upconverted["varactor_hz_per_a"])
+    text = run_text(loop, upconverted["run"])
+    show("pushing_mhz_per_ma", pushing * 1e-9, "{:.3f}", text)
+    show("pushing_varactor_mhz_per_ma", varactor * 1e-9, "{:.3f}", text)
+    show("pushing_varactor_share_pct", 100 * varactor / pushing, "{:.1f}", text)
+    show("tail_current_ma", float(upconverted["tail_current_a"]) * 1e3, "{:.4f}", text)
+    show("tail_flicker_corner_khz", float(upconverted["tail_flicker_corner_hz"]) * 1e-3, "{:.1f}", text)
+
+    offsets = np.array([1e5, 1e6])
+    free = oscillator_parts(decks, offsets)
+    text = run_text(loop, "free-running oscillator, impulse sensitivity and .noise at its bias points, "
+                          "with the tail's upconversion through the pushing, estimate")
+    show("oscillator_noise_100k_dbc", 10 * np.log10(sum(free.values())[0]), "{:.1f}", text)
+    show("oscillator_noise_1m_dbc", 10 * np.log10(sum(free.values())[1]), "{:.1f}", text)
+    text = run_text(loop, "free-running oscillator, impulse sensitivity and .noise at its bias points "
+                          "alone, without the tail's upconversion, estimate")
+    show("oscillator_noise_sensitivity_100k_dbc", 10 * np.log10(free["sensitivity"][0]), "{:.1f}", text)
+    show("oscillator_noise_sensitivity_1m_dbc", 10 * np.log10(free["sensitivity"][1]), "{:.1f}", text)
     pump = decks["pump_noise"]
     show("pump_on_time_ps", float(pump["on_time_s"]) * 1e12, "{:.1f}", run_text(loop, pump["run"]))
 
@@ -101,7 +132,7 @@ def lock_figures(loop, decks, rtl):
 
 
 def run_figures(args):
-    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise", "timing"))
+    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise", "upconversion", "timing"))
     loop_figures(loop)
     noise_figures(loop, decks)
     sys.stdout.flush()
@@ -182,11 +213,15 @@ def run_agreement(args):
 
 def run_plot(args):
     from .plot import plot
-    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise"))
+    loop, decks = load(args.json, need=("pump_noise", "oscillator_noise", "upconversion"))
     frequency = np.geomspace(PLOT_LOW, PLOT_HIGH, 600)
     inside = jitter_grid()
     jitter = integrated_jitter(inside, sum(contributions(loop, decks, inside).values()), loop.carrier)
-    plot(frequency, contributions(loop, decks, frequency), loop, jitter, args.out)
+    high_pass = np.abs(response(error_transfer(loop), frequency)) ** 2
+    split = pump_parts(loop, decks, frequency)
+    details = {"pump_white": split["white"], "pump_flicker": split["flicker"],
+               "oscillator_upconversion": oscillator_parts(decks, frequency)["upconversion"] * high_pass}
+    plot(frequency, contributions(loop, decks, frequency), details, loop, jitter, args.out, args.run)
 
 
 def run_pump_table(args):
@@ -230,6 +265,7 @@ def parser():
     verb = verbs.add_parser("plot")
     verb.add_argument("json", nargs="+")
     verb.add_argument("--out", required=True)
+    verb.add_argument("--run", default="", help="the run that made the inputs, shown under the title")
     verb.set_defaults(run=run_plot)
 
     verb = verbs.add_parser("settle")

@@ -19,10 +19,14 @@ LOOP_KEYS = (
 
 # deck results, by kind, with the keys each must hold
 DECK_KEYS = {
-    "pump_noise":       ("frequency_hz", "pump_a2_per_hz", "filter_v2_per_hz", "feed_v2_per_hz",
+    "pump_noise":       ("frequency_hz", "pump_a2_per_hz", "pump_white_a2_per_hz",
+                         "pump_flicker_a2_per_hz", "filter_v2_per_hz", "feed_v2_per_hz",
                          "on_time_s", "run"),
     "oscillator_noise": ("frequency_hz", "carrier_hz", "isf_phase", "isf_rad_per_c",
                          "point_phase", "white_a2_per_hz", "flicker_a2_per_hz", "run"),
+    "upconversion":     ("frequency_hz", "tail_a2_per_hz", "tail_flicker_a2_per_hz",
+                         "tail_flicker_corner_hz", "tail_current_a", "pushing_hz_per_a",
+                         "varactor_hz_per_a", "run"),
     "timing":           ("bias_startup_s", "boost_settle_s", "preset_trace_s", "preset_trace_v",
                          "oscillator_startup_s", "oscillator_settle_s", "peak_settle_s", "run"),
 }

@@ -5,7 +5,7 @@ import numpy as np
 
 from .inputs import ModelError
 from .loop import closed_loop, error_transfer, response
-from .oscillator import free_running
+from .oscillator import free_running, upconversion
 
 BOLTZMANN = 1.380649e-23
 
@@ -59,6 +59,39 @@ def interpolate(frequency, grid, values, name):
     return np.exp(np.interp(np.log(frequency), np.log(grid), np.log(values)))
 
 
+def detector_gain(loop):
+    """Charge a reference period per radian of phase error at the detector, A/rad."""
+    return loop.icp / (2 * np.pi)
+
+
+def pump_parts(loop, decks, frequency):
+    """Pump noise at the output split by how the pulse gates it, 1/Hz.
+
+    The pump's sources run all the time and reach vtune only while the pump is
+    on. White noise gated by the pulse averages over the period as the duty,
+    but low-frequency noise, which barely moves within one pulse, is sampled
+    whole in each pulse and averages as the duty squared.
+    """
+    pump = decks["pump_noise"]
+    frequency = np.asarray(frequency, float)
+    on_time = float(pump["on_time_s"])
+    if not 0 < on_time < 1 / loop.fref:
+        raise ModelError(f"pump on-time {on_time:g} s lies outside one reference period")
+    duty = on_time * loop.fref
+    low_pass = np.abs(response(closed_loop(loop), frequency)) ** 2
+    referred = 0.5 * (loop.ratio / detector_gain(loop)) ** 2 * low_pass
+    white = interpolate(frequency, pump["frequency_hz"], pump["pump_white_a2_per_hz"], "pump white noise")
+    flicker = interpolate(frequency, pump["frequency_hz"], pump["pump_flicker_a2_per_hz"],
+                          "pump flicker noise")
+    return {"white": white * duty * referred, "flicker": flicker * duty ** 2 * referred}
+
+
+def oscillator_parts(decks, frequency):
+    """Free-running oscillator noise: the impulse-sensitivity estimate and the tail's upconversion, 1/Hz."""
+    return {"sensitivity": free_running(decks["oscillator_noise"], frequency),
+            "upconversion": upconversion(decks["upconversion"], frequency)}
+
+
 def contributions(loop, decks, frequency):
     """Single-sideband phase noise at the output from each source, 1/Hz, by name."""
     pump = decks["pump_noise"]
@@ -67,23 +100,17 @@ def contributions(loop, decks, frequency):
     low_pass = np.abs(response(closed_loop(loop), frequency)) ** 2
     high_pass = np.abs(response(error_transfer(loop), frequency)) ** 2
     tuning = (loop.kvco / frequency) ** 2
-
-    on_time = float(pump["on_time_s"])
-    if not 0 < on_time < 1 / loop.fref:
-        raise ModelError(f"pump on-time {on_time:g} s lies outside one reference period")
-    duty = on_time * loop.fref
-    current = interpolate(frequency, pump["frequency_hz"], pump["pump_a2_per_hz"], "pump noise")
     jitter = edge_jitter(loop)
 
     return {
         "reference":     reference_profile(frequency) * ratio ** 2 * low_pass,
         "dividers":      (2 * np.pi * loop.carrier) ** 2 * jitter ** 2 / loop.fref * low_pass,
-        "pump":          0.5 * current * duty * (2 * np.pi / loop.icp) ** 2 * ratio ** 2 * low_pass,
+        "pump":          sum(pump_parts(loop, decks, frequency).values()),
         "filter":        0.5 * tuning * high_pass * interpolate(
                              frequency, pump["frequency_hz"], pump["filter_v2_per_hz"], "filter noise"),
         "varactor_feed": 0.5 * tuning * high_pass * interpolate(
                              frequency, pump["frequency_hz"], pump["feed_v2_per_hz"], "feed noise"),
-        "oscillator":    free_running(decks["oscillator_noise"], frequency) * high_pass,
+        "oscillator":    sum(oscillator_parts(decks, frequency).values()) * high_pass,
     }
 
 

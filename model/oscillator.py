@@ -67,3 +67,28 @@ def free_running(deck, frequency):
     flicker_term = effective_dc ** 2 * referred
 
     return (white_term + flicker_term) / (2 * (2 * np.pi * frequency) ** 2)
+
+
+def upconversion(deck, frequency):
+    """Single-sideband phase noise from the tail's current noise through the pushing, 1/Hz.
+
+    The tail's noise moves the carrier by Kpush S_I(f) in frequency, so its
+    phase noise is Kpush^2 S_I(f) / (2 f^2). The pushing is read from static
+    moves of the tail current, so it holds while the swing follows the noise,
+    and it is taken over the whole band as an upper bound.
+    """
+    frequency = np.asarray(frequency, float)
+    grid = np.asarray(deck["frequency_hz"], float)
+    current = np.asarray(deck["tail_a2_per_hz"], float)
+    pushing = float(deck["pushing_hz_per_a"])
+    if grid.shape != current.shape or grid.ndim != 1 or len(grid) < 2:
+        raise ModelError("tail noise: spectrum and frequencies differ in shape")
+    if np.any(np.diff(grid) <= 0) or grid[0] <= 0 or np.any(current <= 0):
+        raise ModelError("tail noise: frequencies must rise and densities be positive")
+    if not np.isfinite(pushing):
+        raise ModelError("tail pushing is not finite")
+    if frequency.min() < grid[0] * (1 - 1e-9) or frequency.max() > grid[-1] * (1 + 1e-9):
+        raise ModelError(f"tail noise covers {grid[0]:g} to {grid[-1]:g} Hz, "
+                         f"needed {frequency.min():g} to {frequency.max():g} Hz")
+    density = np.exp(np.interp(np.log(frequency), np.log(grid), np.log(current)))
+    return pushing ** 2 * density / (2 * frequency ** 2)

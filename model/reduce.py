@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import os
+import re
 
 import numpy as np
 
@@ -22,6 +23,8 @@ BOOST_SHARE       = 0.01
 PEAK_SHARE        = 0.1
 AGREE_BEFORE_KICK = 0.05
 CARRIER_AGREEMENT = 5e-3
+PUSH_SETTLED      = 0.1
+FLICKER_SUFFIXES  = ("_flicker", "_1overf", "1/f noise")
 
 
 def show(name, value, form="{:.9e}"):
@@ -73,6 +76,75 @@ def at(frequency, grid, values):
     if not grid[0] <= frequency <= grid[-1]:
         raise ModelError(f"{frequency:g} Hz lies outside the spectrum ({grid[0]:g} to {grid[-1]:g} Hz)")
     return float(np.exp(np.interp(np.log(frequency), np.log(grid), np.log(values))))
+
+
+def raw_spectra(path):
+    """Frequency and every vector of an ASCII raw file of one noise spectrum plot."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such raw file")
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    header = {}
+    for number, line in enumerate(lines):
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + index].split("\t")[2] for index in range(count)]
+        first = lines.index("Values:", start)
+    except (KeyError, ValueError, IndexError):
+        raise ModelError(f"{path}: not an ASCII raw file with its variables and values")
+    if header.get("Plotname") != "Noise Spectral Density Curves" or names[0] != "frequency":
+        raise ModelError(f"{path}: not a noise spectrum plot")
+    fields = " ".join(lines[first + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise ModelError(f"{path}: {len(fields)} values, expected {points * (count + 1)}")
+    try:
+        values = np.array(fields, float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise ModelError(f"{path}: a value is not a number")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{path}: a value is not finite")
+    return names, values
+
+
+def split_noise(path):
+    """Frequency, total and flicker density (squared units per Hz) of a .noise run.
+
+    The run's summary gives each device's noise by source. The flicker part is
+    the sum of every 1/f source, and the rest of the total is white.
+    """
+    names, values = raw_spectra(path)
+    if "onoise_spectrum" not in names:
+        raise ModelError(f"{path}: no onoise_spectrum")
+    frequency = values[:, 0]
+    total = values[:, names.index("onoise_spectrum")] ** 2
+    flicker_columns = [index for index, name in enumerate(names)
+                       if name.startswith("onoise_") and name.endswith(FLICKER_SUFFIXES)]
+    if not flicker_columns:
+        raise ModelError(f"{path}: no flicker source, so the run wrote no summary by source")
+    flicker = np.sum(values[:, flicker_columns] ** 2, axis=1)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ModelError(f"{path}: frequencies must rise and be positive")
+    if np.any(total - flicker <= 0) or np.any(flicker <= 0):
+        raise ModelError(f"{path}: the flicker sources do not lie inside the total")
+    return frequency, total, flicker
+
+
+def corner(frequency, white, flicker):
+    """Frequency where the flicker density falls through the white one."""
+    above = flicker >= white
+    if not above[0] or above[-1]:
+        raise ModelError(f"flicker and white noise do not cross between {frequency[0]:g} and "
+                         f"{frequency[-1]:g} Hz")
+    index = int(np.nonzero(~above)[0][0])
+    ratio = np.log(flicker / white)
+    share = ratio[index - 1] / (ratio[index - 1] - ratio[index])
+    return float(np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1])))
 
 
 # ---------------------------------------------------------------- oscillator
@@ -267,6 +339,128 @@ def isf(time, base, kicked, kicks, charge, points, carrier):
         "point_phase": list(2 * np.pi * np.arange(points) / points),
         "point_times": list(point_times),
     }
+
+
+def settled_copy(time, tank_p, tank_n, current, name):
+    """Settled carrier, its drift, tail current, swing a side and tank mean of one copy.
+
+    The current and the tank's mean are taken over the whole cycles of the
+    last frequency window, and the swing from the peaks of the differential
+    voltage there.
+    """
+    difference = tank_p - tank_n
+    try:
+        frequency, drift = settled_frequency(time, difference, tolerance=FREQUENCY_SETTLED, level=0.0)
+    except MeasureError as error:
+        raise ModelError(f"copy {name}: {error}")
+    rises = crossings(time, difference, 0.0, "rise")
+    rises = rises[rises >= time[-1] - FREQUENCY_WINDOW]
+    start, stop = rises[0], rises[-1]
+    peak_times, peaks = envelope(time, difference)
+    inside = (peak_times >= start) & (peak_times <= stop)
+    return {
+        "frequency_hz": float(frequency),
+        "drift_hz": float(drift),
+        "current_a": cycle_mean(time, current, start, stop),
+        "swing_v": 0.5 * float(np.mean(peaks[inside])),
+        "mean_v": cycle_mean(time, 0.5 * (tank_p + tank_n), start, stop),
+    }
+
+
+def pushing(time, up, down):
+    """Carrier against tail current from a copy with more tail current and one with less.
+
+    The copies share every time point, so their difference is read with the
+    drift that both carry taken out; it must have moved less than a tenth of
+    itself over the read.
+    """
+    high = settled_copy(time, *up, "up")
+    low = settled_copy(time, *down, "down")
+    step = high["current_a"] - low["current_a"]
+    if step <= 0:
+        raise ModelError(f"the copy moved up draws {high['current_a']:.6e} A and the one moved down "
+                         f"{low['current_a']:.6e} A, so the moves or the copies are swapped")
+    move = high["frequency_hz"] - low["frequency_hz"]
+    moved = high["drift_hz"] - low["drift_hz"]
+    if not abs(moved) < PUSH_SETTLED * abs(move):
+        raise ModelError(f"not settled: the copies' difference of {move * 1e-6:.3f} MHz moved "
+                         f"{moved * 1e-6:.3f} MHz over the last read")
+    return {
+        "frequency_hz": 0.5 * (high["frequency_hz"] + low["frequency_hz"]),
+        "tail_current_a": 0.5 * (high["current_a"] + low["current_a"]),
+        "current_step_a": step,
+        "frequency_step_hz": move,
+        "pushing_hz_per_a": move / step,
+        "up": high,
+        "down": low,
+    }
+
+
+def fundamental(time, value, frequency, cycles, stop=None):
+    """Complex amplitude at frequency over whole cycles that end at stop, or at the run's end."""
+    stop = time[-1] if stop is None else stop
+    start = stop - cycles / frequency
+    grid = np.linspace(start, stop, 64 * cycles + 1)
+    samples = np.interp(grid, time, value)
+    rotation = np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(samples * rotation, grid) / (stop - start)
+
+
+def differential_capacitance(time, tank_p, tank_n, current, frequency, cycles=10, stop=None):
+    """Capacitance between the tank nodes at the fundamental, from the current into the p node."""
+    stop = time[-1] if stop is None else stop
+    if stop - time[0] < (cycles + 2) / frequency:
+        raise ModelError(f"the run is shorter than {cycles + 2} cycles")
+    voltage = fundamental(time, tank_p - tank_n, frequency, cycles, stop)
+    admittance = fundamental(time, current, frequency, cycles, stop) / voltage
+    capacitance = admittance.imag / (2 * np.pi * frequency)
+    if capacitance <= 0:
+        raise ModelError(f"the varactor reads {capacitance:.3e} F, so its current has the wrong sign")
+    return float(capacitance)
+
+
+def capacitance_step(time, up, down, frequency, cycles=10):
+    """Capacitance of the copy at the greater swing less that of the other, read settled.
+
+    The step is read over the last cycles and over as many before them, and
+    the two reads must agree within a tenth of the step.
+    """
+    earlier = time[-1] - cycles / frequency
+    steps = [differential_capacitance(time, *up, frequency, cycles, stop)
+             - differential_capacitance(time, *down, frequency, cycles, stop)
+             for stop in (earlier, time[-1])]
+    if not abs(steps[1] - steps[0]) < PUSH_SETTLED * abs(steps[1]):
+        raise ModelError(f"not settled: the varactor's step read {steps[0]:.4e} F and then "
+                         f"{steps[1]:.4e} F")
+    return steps[1]
+
+
+def coil_values(path):
+    """Inductance of one coil half and the coupling, from the coil's .param lines."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such coil netlist")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"\s*\.param\s+(inductance|coupling)\s*=\s*([0-9.eE+-]+)([fpnum]?)\s*$",
+                             line, re.IGNORECASE)
+            if found:
+                values[found.group(1).lower()] = float(found.group(2)) * scale[found.group(3).lower()]
+    if set(values) != {"inductance", "coupling"}:
+        raise ModelError(f"{path}: needs .param inductance and .param coupling as plain numbers")
+    return values["inductance"], values["coupling"]
+
+
+def varactor_share(push, capacitance_up, capacitance_down, inductance, coupling):
+    """Carrier move that the varactor's change with swing gives, in Hz.
+
+    A differential capacitance counts twice on each side of the tank, where the
+    whole capacitance is 1 / (w^2 L (1 + k)).
+    """
+    omega = 2 * np.pi * push["frequency_hz"]
+    side = 1 / (omega ** 2 * inductance * (1 + coupling))
+    return -push["frequency_hz"] * (capacitance_up - capacitance_down) / side
 
 
 # ---------------------------------------------------------------- timing
@@ -467,6 +661,10 @@ def run_timing(args):
 
 def run_pump(args):
     frequency, pump = spectrum(args.pump)
+    parts_frequency, total, flicker = split_noise(args.parts)
+    if (len(parts_frequency) != len(frequency) or np.any(np.abs(parts_frequency / frequency - 1) > 1e-9)
+            or np.any(np.abs(total / pump ** 2 - 1) > 1e-6)):
+        raise ModelError(f"{args.parts}: its total differs from {args.pump}")
     filter_frequency, filter_density = spectrum(args.filter)
     feed_frequency, feed = spectrum(args.feed)
     if (len(filter_frequency) != len(frequency) or np.any(filter_frequency != frequency)
@@ -478,14 +676,67 @@ def run_pump(args):
         "kind": "pump_noise",
         "frequency_hz": list(frequency),
         "pump_a2_per_hz": list(pump ** 2),
+        "pump_flicker_a2_per_hz": list(flicker),
+        "pump_white_a2_per_hz": list(total - flicker),
         "filter_v2_per_hz": list(filter_density ** 2),
         "feed_v2_per_hz": list((feed / args.feed_gain) ** 2),
         "on_time_s": args.on_time,
-        "run": ("pump .noise with both switches on into a held vtune, filter .noise at vtune with "
+        "run": ("pump .noise with both switches on into a held vtune, split into its 1/f sources and the "
+                "rest, filter .noise at vtune with "
                 "the pump between pulses, varactor resistors' .noise at its control referred to vtune; "
                 f"pump on-time {args.on_time * 1e12:.1f} ps from the detector in lock"),
     }
     write(args.out, result)
+    show("pump_flicker_corner_hz", corner(frequency, total - flicker, flicker))
+
+
+def copy_columns(data, tag):
+    return data.column(f"v(tp_{tag})"), data.column(f"v(tn_{tag})"), data.column(f"itail_{tag}")
+
+
+def run_pushing(args):
+    data = wave(args.file)
+    result = pushing(data.time, copy_columns(data, "u"), copy_columns(data, "d"))
+    result["kind"] = "pushing"
+    write(args.out, result)
+    show("frequency_hz", result["frequency_hz"])
+    for tag, name in (("u", "up"), ("d", "down")):
+        show(f"swing_{tag}", result[name]["swing_v"], "{:.6f}")
+        show(f"mean_{tag}", result[name]["mean_v"], "{:.6f}")
+
+
+def run_upconversion(args):
+    with open(args.pushing) as handle:
+        push = json.load(handle)
+    data = wave(args.swing)
+    # the source's branch current flows out of the varactor's p node
+    driven = {tag: (data.column(f"v(tp_{tag})"), data.column(f"v(tn_{tag})"), -data.column(f"i(vdp_{tag})"))
+              for tag in ("u", "d")}
+    step = capacitance_step(data.time, driven["u"], driven["d"], push["frequency_hz"])
+    inductance, coupling = coil_values(args.coil)
+    varactor = varactor_share(push, step, 0.0, inductance, coupling)
+    frequency, total, flicker = split_noise(args.tail)
+    result = {
+        "kind": "upconversion",
+        "frequency_hz": list(frequency),
+        "tail_a2_per_hz": list(total),
+        "tail_flicker_a2_per_hz": list(flicker),
+        "tail_flicker_corner_hz": corner(frequency, total - flicker, flicker),
+        "tail_current_a": push["tail_current_a"],
+        "current_step_a": push["current_step_a"],
+        "pushing_hz_per_a": push["pushing_hz_per_a"],
+        "varactor_hz_per_a": varactor / push["current_step_a"],
+        "swing_step_v": push["up"]["swing_v"] - push["down"]["swing_v"],
+        "varactor_step_f": step,
+        "run": ("two copies of the oscillator seeded from the start-up's settled state, the tail mirror's "
+                "gate moved up and down through a bench source, read settled; the varactor alone driven "
+                "at each copy's swing; .noise of the tail with its mirror and the bias block at the "
+                "tail's mean"),
+    }
+    write(args.out, result)
+    for name in ("pushing_hz_per_a", "varactor_hz_per_a", "tail_current_a", "current_step_a",
+                 "tail_flicker_corner_hz", "swing_step_v", "varactor_step_f"):
+        show(name, result[name])
 
 
 def add_verbs(verbs):
@@ -530,6 +781,17 @@ def add_verbs(verbs):
     verb = verbs.add_parser("reduce-pump")
     for name in ("--pump", "--filter", "--feed", "--out"):
         verb.add_argument(name, required=True)
+    verb.add_argument("--parts", required=True)
     verb.add_argument("--feed-gain", type=float, required=True)
     verb.add_argument("--on-time", type=float, required=True)
     verb.set_defaults(run=run_pump)
+
+    verb = verbs.add_parser("reduce-pushing")
+    verb.add_argument("file")
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_pushing)
+
+    verb = verbs.add_parser("reduce-upconversion")
+    for name in ("--pushing", "--swing", "--tail", "--coil", "--out"):
+        verb.add_argument(name, required=True)
+    verb.set_defaults(run=run_upconversion)

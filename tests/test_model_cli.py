@@ -24,6 +24,8 @@ def decks(tmp_path):
     trace = np.linspace(0, 8e-6, 401)
     contents = {
         "pump.json": {"kind": "pump_noise", "frequency_hz": grid, "pump_a2_per_hz": [2.5e-21] * 11,
+                      "pump_white_a2_per_hz": [2e-21] * 11,
+                      "pump_flicker_a2_per_hz": [5e-19 * 1e3 / f for f in grid],
                       "filter_v2_per_hz": [2e-16] * 11, "feed_v2_per_hz": [3e-16] * 11,
                       "on_time_s": 0.36e-9, "run": "written for the tests"},
         "oscillator.json": {"kind": "oscillator_noise", "frequency_hz": grid[:7], "carrier_hz": 5e9,
@@ -31,6 +33,12 @@ def decks(tmp_path):
                             "point_phase": points, "white_a2_per_hz": [2e-22] * 8,
                             "flicker_a2_per_hz": [[1e-17 * 1e3 / f for f in grid[:7]]] * 8,
                             "run": "written for the tests"},
+        "upconversion.json": {"kind": "upconversion", "frequency_hz": grid,
+                              "tail_a2_per_hz": [1e-18 * 1e3 / f + 1e-20 for f in grid],
+                              "tail_flicker_a2_per_hz": [1e-18 * 1e3 / f for f in grid],
+                              "tail_flicker_corner_hz": 1e5, "tail_current_a": 4.5e-3,
+                              "pushing_hz_per_a": -1e9, "varactor_hz_per_a": 1e8,
+                              "run": "written for the tests"},
         "timing.json": {"kind": "timing", "bias_startup_s": 0.5e-6, "boost_settle_s": 0.6e-6,
                         "preset_trace_s": list(trace),
                         "preset_trace_v": list(0.6 * (1 - np.exp(-trace / 0.5e-6))),
@@ -120,7 +128,7 @@ def test_agreement_inputs_that_fail(tmp_path):
 
 def test_plot(tmp_path):
     out = tmp_path / "noise.png"
-    assert main(["plot", PLAN, *decks(tmp_path)[:2], "--out", str(out)]) == 0
+    assert main(["plot", PLAN, *decks(tmp_path)[:3], "--out", str(out)]) == 0
     assert 5e3 < os.path.getsize(out) < 200e3
 
 

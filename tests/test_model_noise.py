@@ -7,8 +7,10 @@ import numpy as np
 import pytest
 
 from model import ModelError
-from model.noise import edge_jitter, integrated_jitter, interpolate, reference_profile
-from model.oscillator import free_running
+from model.loop import closed_loop, response
+from model.noise import (detector_gain, edge_jitter, integrated_jitter, interpolate, pump_parts,
+                         reference_profile)
+from model.oscillator import free_running, upconversion
 from test_model import plan_loop
 
 CARRIER = 5e9
@@ -98,3 +100,66 @@ def test_garbled_oscillator_deck_fails():
     broken["isf_phase"][3] = 7.0
     with pytest.raises(ModelError, match="phases"):
         free_running(broken, np.array([1e6]))
+
+
+# ---------------------------------------------------------------- pump split
+
+def pump_deck(white, flicker, on_time=0.5e-9):
+    grid = [1e3, 1e6, 1e9]
+    return {"pump_noise": {"frequency_hz": grid, "pump_white_a2_per_hz": [white] * 3,
+                           "pump_flicker_a2_per_hz": [flicker] * 3, "on_time_s": on_time}}
+
+
+def test_pump_parts_scale_by_duty_and_its_square():
+    loop = plan_loop()
+    frequency = np.array([1e4, 1e8])
+    duty = 0.5e-9 * loop.fref
+    referred = 0.5 * (2 * math.pi * loop.ratio / loop.icp) ** 2 * np.abs(
+        response(closed_loop(loop), frequency)) ** 2
+    parts = pump_parts(loop, pump_deck(3e-21, 7e-21), frequency)
+    assert parts["white"] == pytest.approx(3e-21 * duty * referred, rel=1e-9)
+    assert parts["flicker"] == pytest.approx(7e-21 * duty ** 2 * referred, rel=1e-9)
+
+    # the same densities in the other order follow their own rules
+    swapped = pump_parts(loop, pump_deck(7e-21, 3e-21), frequency)
+    assert swapped["white"] == pytest.approx(7e-21 * duty * referred, rel=1e-9)
+    assert swapped["flicker"] == pytest.approx(3e-21 * duty ** 2 * referred, rel=1e-9)
+
+
+def test_detector_gain_is_one_factor():
+    loop = plan_loop()
+    assert detector_gain(loop) == pytest.approx(440e-6 / (2 * math.pi), rel=1e-12)
+
+
+def test_pump_parts_that_fail():
+    loop = plan_loop()
+    with pytest.raises(ModelError, match="on-time"):
+        pump_parts(loop, pump_deck(1e-21, 1e-21, on_time=7e-9), np.array([1e5]))
+    deck = pump_deck(1e-21, 1e-21)
+    del deck["pump_noise"]["pump_flicker_a2_per_hz"][-1]
+    with pytest.raises(ModelError, match="shape"):
+        pump_parts(loop, deck, np.array([1e5]))
+
+
+# ---------------------------------------------------------------- tail upconversion
+
+def tail_deck(pushing, density):
+    return {"frequency_hz": [1e3, 1e5, 1e8], "tail_a2_per_hz": [density * 1e3 / f for f in (1e3, 1e5, 1e8)],
+            "pushing_hz_per_a": pushing}
+
+
+def test_upconversion_known_answer():
+    # 1/f current noise gives 1/f^3 phase noise, whatever the pushing's sign
+    for pushing in (-14e9, 14e9):
+        values = upconversion(tail_deck(pushing, 1e-15), np.array([1e4, 1e6]))
+        for f, value in zip((1e4, 1e6), values):
+            assert value == pytest.approx(pushing ** 2 * 1e-15 * 1e3 / f / (2 * f ** 2), rel=1e-9)
+
+
+def test_upconversion_that_fails():
+    with pytest.raises(ModelError, match="covers"):
+        upconversion(tail_deck(1e9, 1e-15), np.array([1e2]))
+    deck = tail_deck(1e9, 1e-15)
+    deck["tail_a2_per_hz"][1] = -1.0
+    with pytest.raises(ModelError, match="positive"):
+        upconversion(deck, np.array([1e4]))

@@ -19,6 +19,13 @@ namespace eval model {
     variable isf_step     4e-12
     variable bias_points  12
 
+    # tail pushing and its varactor share
+    variable push_move    4e-3
+    variable push_source  1e3
+    variable push_stop    18e-9
+    variable swing_stop   10e-9
+    variable swing_source 1
+
     # oscillator start-up
     variable startup_seed 1e-3
     variable startup_stop 42e-9
@@ -324,8 +331,11 @@ proc model::pump_noise_deck {inputs} {
     }
     lappend lines \
         ".control" \
-        "noise v(sense) vhold dec 10 1k 100meg" \
+        "set filetype=ascii" \
+        "noise v(sense) vhold dec 10 1k 100meg 1" \
         "wrdata model_pump_a.txt noise1.onoise_spectrum" \
+        "setplot noise1" \
+        "write model_pump_parts.raw" \
         "noise v(vtb) vsetb dec 10 1k 100meg" \
         "wrdata model_pump_b.txt noise3.onoise_spectrum" \
         "noise v($previous) vholdc dec 10 1k 100meg" \
@@ -403,6 +413,31 @@ proc model::reduce_startup {inputs} {
         --hold {*}$slow {*}$coupled --latched {*}$latched --out [file join $dir model_startup.json]]]
 }
 
+# .ic of one copy of the oscillator, from the start-up's settled state
+proc model::seed_conditions {tag vlock startup {moved {}}} {
+    set conditions "v(vt_$tag)=$vlock v(tp_$tag)=[dict get $startup seed_p] v(tn_$tag)=[dict get $startup seed_n]"
+    set index 0
+    foreach node [slow_nodes $tag] {
+        set value [dict get $startup hold.$index]
+        if {[dict exists $moved $node]} {
+            set value [dict get $moved $node]
+        }
+        append conditions " v($node)=$value"
+        incr index
+    }
+    set index 0
+    foreach {node side} [coupled_nodes $tag] {
+        append conditions " v($node)=[dict get $startup coupled.$index]"
+        incr index
+    }
+    set index 0
+    foreach node [latch_nodes $tag] {
+        append conditions " v($node)=[dict get $startup latched.$index]"
+        incr index
+    }
+    return $conditions
+}
+
 # two copies started settled, one kicked at spread phases
 proc model::isf_deck {inputs startup} {
     variable kicks
@@ -441,22 +476,7 @@ proc model::isf_deck {inputs startup} {
     foreach tag {b k} {
         lappend lines {*}[oscillator $tag $vlock]
         lappend lines "xlf_$tag  vt_$tag  0  lf"
-        append conditions " v(vt_$tag)=$vlock v(tp_$tag)=[dict get $startup seed_p] v(tn_$tag)=[dict get $startup seed_n]"
-        set index 0
-        foreach node [slow_nodes $tag] {
-            append conditions " v($node)=[dict get $startup hold.$index]"
-            incr index
-        }
-        set index 0
-        foreach {node side} [coupled_nodes $tag] {
-            append conditions " v($node)=[dict get $startup coupled.$index]"
-            incr index
-        }
-        set index 0
-        foreach node [latch_nodes $tag] {
-            append conditions " v($node)=[dict get $startup latched.$index]"
-            incr index
-        }
+        append conditions " [seed_conditions $tag $vlock $startup]"
     }
     lappend lines "ikick  tn_k  tp_k  pwl($points)"
     lappend lines ".ic $conditions"
@@ -500,6 +520,138 @@ proc model::oscillator_noise_deck {inputs points} {
         incr index
     }
     lappend lines ".endc" ".end"
+    return $lines
+}
+
+# coil inductors at the centre tap, each with the sign that gives the current
+# drawn from the tap
+proc model::coil_feeds {tag} {
+    lassign [subckt coil] ports text
+    set tap [lindex $ports 2]
+    set feeds {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*(l\S*)\s+(\S+)\s+(\S+)\s} $line -> name first second]} {
+            continue
+        }
+        if {$first eq $tap} {
+            lappend feeds "l.xvco_$tag.xcoil.$name#branch" 1
+        } elseif {$second eq $tap} {
+            lappend feeds "l.xvco_$tag.xcoil.$name#branch" -1
+        }
+    }
+    if {[llength $feeds] != 4} {
+        error "circuits/coil.sp has [expr {[llength $feeds] / 2}] inductors at its tap, expected 2"
+    }
+    return $feeds
+}
+
+# two copies started settled, the tail mirror's gate moved up in one and down
+# in the other through a bench source
+# The source sits at the gate's settled mean, so it carries no current but the
+# move's, and each copy starts with its gate already moved, because the gate
+# relaxes over about 30 ns from its own bias alone.
+proc model::pushing_deck {inputs startup} {
+    variable isf_step
+    variable push_move
+    variable push_source
+    variable push_stop
+    set vdd   [dict get $inputs vdd_v]
+    set vlock [dict get $inputs vtune_lock_v]
+    set gate  [dict get $startup hold.0]
+    set lines [head "model: tail pushing" {vco} {method=trap}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines {*}[gate_supply $vdd]
+    lappend lines [level en 1] [level cal_en 0]
+    lappend lines {*}[code_levels c_ $inputs]
+    set conditions "v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+    set saved {}
+    set currents {}
+    foreach {tag sign} {u 1 d -1} {
+        set moved [format %.6f [expr {$gate + $sign * $push_move}]]
+        lappend lines {*}[oscillator $tag $vlock]
+        lappend lines \
+            "xlf_$tag  vt_$tag  0  lf" \
+            "vpush_$tag  push_$tag  0  dc $moved" \
+            "rpush_$tag  push_$tag  ibv_$tag  $push_source"
+        append conditions " [seed_conditions $tag $vlock $startup [dict create ibv_$tag $moved]]"
+        set sum {}
+        foreach {branch direction} [coil_feeds $tag] {
+            lappend saved $branch
+            append sum [expr {$direction > 0 ? " + " : " - "}] $branch
+        }
+        lappend currents "let itail_$tag = [string trimleft $sum { +}]"
+        lappend saved v(tp_$tag) v(tn_$tag)
+    }
+    lappend lines ".ic $conditions"
+    lappend lines \
+        ".save [join $saved]" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $isf_step [format %.6e $push_stop] 0 $isf_step" \
+        {*}$currents \
+        "wrdata model_pushing.txt v(tp_u) v(tn_u) itail_u v(tp_d) v(tn_d) itail_d" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# the varactor alone, driven at each pushing copy's settled swing
+# Each copy is driven differentially by a sine at the carrier through 1 ohm a
+# side, about its tank's mean, with vtune at the lock point.
+proc model::swing_deck {inputs pushing} {
+    variable isf_step
+    variable swing_stop
+    variable swing_source
+    set vlock [dict get $inputs vtune_lock_v]
+    set carrier [format %.6e [dict get $pushing frequency_hz]]
+    set lines [head "model: varactor against swing" {} {method=trap}]
+    lappend lines {*}[supplies [dict get $inputs vdd_v]]
+    lappend lines "vvt  vt  0  dc $vlock"
+    foreach tag {u d} {
+        set mean [format %.6f [dict get $pushing mean_$tag]]
+        set swing [format %.6f [dict get $pushing swing_$tag]]
+        lappend lines \
+            "vdp_$tag  dp_$tag  0  dc $mean  sin($mean $swing $carrier)" \
+            "vdn_$tag  dn_$tag  0  dc $mean  sin($mean -$swing $carrier)" \
+            "rdp_$tag  dp_$tag  tp_$tag  $swing_source" \
+            "rdn_$tag  dn_$tag  tn_$tag  $swing_source" \
+            "xvar_$tag  tp_$tag  tn_$tag  vt  vdd  0  varactor"
+    }
+    lappend lines \
+        ".save v(tp_u) v(tn_u) i(vdp_u) v(tp_d) v(tn_d) i(vdp_d)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $isf_step [format %.6e $swing_stop] 0 $isf_step" \
+        "wrdata model_swing.txt v(tp_u) v(tn_u) i(vdp_u) v(tp_d) v(tn_d) i(vdp_d)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# tail current noise at its bias point: bias block, mirror and tail
+# The pair's drains, gates and sources all sit on the tail node, so it carries
+# no current and the held tail node takes the tail device's current alone.
+proc model::tail_noise_deck {inputs startup} {
+    set vdd [dict get $inputs vdd_v]
+    set lines [head "model: tail current noise" {} {sparse}]
+    lappend lines {*}[supplies $vdd]
+    lappend lines [level en 1]
+    lappend lines \
+        "xbias  vdd  0  en  ibv  ibc  ibl  iba  bias" \
+        "xcore  tail  tail  tail  ibv  0  vco_core" \
+        "xcml  vdd  vdd  hp  hn  ibc  vdd  0  div_cml" \
+        "cwbv  ibv  0  3f" \
+        "vtail  tail  0  dc [format %.6f [dict get $startup hold.1]]  ac 1" \
+        "hsense  sense  0  vtail  1" \
+        ".control" \
+        "set filetype=ascii" \
+        "noise v(sense) vtail dec 10 1k 100meg 1" \
+        "setplot noise1" \
+        "write model_tail_noise.raw" \
+        ".endc" \
+        ".end"
     return $lines
 }
 
@@ -684,11 +836,13 @@ proc model::finish {handle} {
     set outputs [list \
         [file join $dir model_oscillator_noise.json] \
         [file join $dir model_pump_noise.json] \
-        [file join $dir model_timing.json]]
+        [file join $dir model_timing.json] \
+        [file join $dir model_upconversion.json]]
     set timing_decks {model_timing_slow model_timing_boost model_timing_peak model_timing_pfd}
     set done {}
     set timing {}
     set pump_reduced 0
+    set upconversion_reduced 0
 
     while {[dict size [dict get $handle running]] || [llength [dict get $handle queue]]} {
         lassign [next $handle] handle name
@@ -698,7 +852,15 @@ proc model::finish {handle} {
                 # settled carrier and swing, seed of the kicked copies
                 set startup [reduce_startup $inputs]
                 lassign [isf_deck $inputs $startup] isf_lines kick_times
-                dict set handle queue [concat [list model_isf $isf_lines] [dict get $handle queue]]
+                dict set handle queue [concat [list model_isf $isf_lines \
+                    model_pushing [pushing_deck $inputs $startup] \
+                    model_tail_noise [tail_noise_deck $inputs $startup]] [dict get $handle queue]]
+            }
+            model_pushing {
+                set pushing [bench::parse [python reduce-pushing [file join $dir model_pushing.txt] \
+                                 --out [file join $dir model_pushing.json]]]
+                dict set handle queue [concat [list model_swing [swing_deck $inputs $pushing]] \
+                    [dict get $handle queue]]
             }
             model_isf {
                 set isf_json [file join $dir model_isf.json]
@@ -741,14 +903,24 @@ proc model::finish {handle} {
                 --pump [file join $dir model_pump_a.txt] \
                 --filter [file join $dir model_pump_b.txt] \
                 --feed [file join $dir model_pump_c.txt] \
+                --parts [file join $dir model_pump_parts.raw] \
                 --feed-gain [bench::measure [dict get $handle logs model_pump_noise] feed_gain] \
                 --on-time [dict get $timing on_time_s] \
                 --out [lindex $outputs 1]
             set pump_reduced 1
         }
+        if {!$upconversion_reduced && "model_swing" in $done && "model_tail_noise" in $done} {
+            bench::parse [python reduce-upconversion \
+                --pushing [file join $dir model_pushing.json] \
+                --swing [file join $dir model_swing.txt] \
+                --tail [file join $dir model_tail_noise.raw] \
+                --coil [file join $model::root circuits coil.sp] \
+                --out [lindex $outputs 3]]
+            set upconversion_reduced 1
+        }
     }
-    if {!$pump_reduced || "model_oscillator_noise" ni $done} {
-        error "the model's decks ended without the timing, pump or oscillator noise runs"
+    if {!$pump_reduced || !$upconversion_reduced || "model_oscillator_noise" ni $done} {
+        error "the model's decks ended without the timing, pump, upconversion or oscillator noise runs"
     }
 
     # oscillator noise at its bias points
