@@ -221,7 +221,7 @@ def run_plot(args):
     split = pump_parts(loop, decks, frequency)
     details = {"pump_white": split["white"], "pump_flicker": split["flicker"],
                "oscillator_upconversion": oscillator_parts(decks, frequency)["upconversion"] * high_pass}
-    plot(frequency, contributions(loop, decks, frequency), details, loop, jitter, args.out, args.run)
+    plot(frequency, contributions(loop, decks, frequency), details, loop, jitter, args.out, args.source)
 
 
 def run_pump_table(args):
@@ -265,7 +265,7 @@ def parser():
     verb = verbs.add_parser("plot")
     verb.add_argument("json", nargs="+")
     verb.add_argument("--out", required=True)
-    verb.add_argument("--run", default="", help="the run that made the inputs, shown under the title")
+    verb.add_argument("--source", default="", help="the run that made the inputs, shown under the title")
     verb.set_defaults(run=run_plot)
 
     verb = verbs.add_parser("settle")
