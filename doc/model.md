@@ -78,10 +78,10 @@ The table below gives each source and its basis.
 |---|---|---|
 | reference | a stated crystal profile: -130 dBc/Hz at 10 kHz, falling 20 dB a decade onto a -150 dBc/Hz floor | N^2 times the closed loop |
 | dividers and detector | an estimate: kT/C on 16 switching nodes of 5 fF, doubled for the channel's excess noise, read at the slew of a 40 ps full-swing edge, white at the reference rate (0.21 ps rms an edge at ss) | closed loop |
-| pump | .noise of the pump with both switches on into vtune held at the lock point, times the share of each reference period that the pump is on in lock (its on-time is read from the detector and pump with aligned clocks) | closed loop, through 2 pi N / Icp |
+| pump | .noise of the pump with both switches on into vtune held at the lock point, split into its 1/f part and the rest; the rest times the duty, the share of each reference period that the pump is on in lock (its on-time is read from the detector and pump with aligned clocks), and the 1/f part times the duty squared | closed loop, through 2 pi N / Icp |
 | filter | .noise at vtune of the filter, with the varactor and the pump between pulses | Kvco / f, times one minus the closed loop |
 | varactor feed resistors | .noise of the varactor's control (channel minus gate, averaged over its devices) with vtune held, referred to vtune by its gain | as the filter |
-| oscillator | free-running estimate from the impulse sensitivity and .noise at the cycle's bias points | one minus the closed loop |
+| oscillator | free-running estimate from the impulse sensitivity and .noise at the cycle's bias points, plus the tail's current noise through the pushing | one minus the closed loop |
 
 The oscillator's estimate follows Hajimiri and Lee ("A general theory of phase noise in electrical oscillators",
 IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998). In one transient, two copies of the oscillator with
@@ -103,9 +103,40 @@ the differential noise current into them. Its value at the carrier is the white 
 MHz over its value at 10 MHz is the low-frequency density. White noise then gives L(f) = mean of h(x)^2 S(x), over
 2 (2 pi f)^2. Low-frequency noise gives the squared mean of h(x) alpha(x) times its density, where the noise
 modulating function alpha is the root of the white density over its largest value. Common-mode noise and the
-common-mode resonance are not part of the estimate, because only differential kicks and differential noise current
-are taken. ngspice devices are silent in transient, so every phase-noise and jitter figure is an estimate and says
+common-mode resonance are not part of this sensitivity estimate, because only differential kicks and differential
+noise current are taken. The tail's path through them is added from the pushing below. ngspice devices are silent in transient, so every phase-noise and jitter figure is an estimate and says
 so.
+
+The pump's sources run all the time and reach vtune only while the pump is on. White noise gated by the pulse
+keeps its density spread over every harmonic of the reference, so it averages as the duty. Noise far below the
+reference rate barely moves within one pulse, so each pulse takes one sample of it, and it averages as the duty
+squared. The pump's .noise run writes its noise by source, and the 1/f sources (the flicker of every MOS device and
+the 1/f noise of every resistor) are summed as the pump's 1/f part. The rest of the total is its white part. The
+detector's gain (Icp / 2 pi) is one factor of the pump's line.
+
+The impulse sensitivity is read within two cycles of each kick, so it leaves out what the tail's low-frequency
+noise does through the swing, the common mode and the varactor's amplitude dependence, which settle over
+nanoseconds. That path is taken from the pushing. In one transient, two copies of the oscillator with their loads
+start from the start-up deck's settled state, each with the tail mirror's gate moved 4 mV, one up and one down, by
+a source at the gate's settled mean through 1 kOhm. The gate starts at its moved value, because on its own it
+relaxes over about 30 ns. Each copy's carrier is read settled over its last 4 ns of 18 ns. The copies share every
+time point, so the drift common to both drops out of their difference, which must move less than a tenth of itself
+over the read. The tail current is the mean of the coil's currents at its tap over the same whole cycles, and the
+pushing Kpush is the difference of the carriers over the difference of the currents. The tail's low-frequency
+current noise S_I(f) comes from .noise of the bias block, the tail mirror and the tail device, with the tail node
+held at its mean under the swing and the pair's drains, gates and sources tied to it, so that the pair carries no
+current. The tail's noise moves the carrier by Kpush^2 S_I(f) in frequency noise, which gives
+L(f) = Kpush^2 S_I(f) / (2 f^2). The pushing is static, so it holds while the swing follows the noise (the copies
+settle within about 8 ns). It is applied over the whole band, which overstates it above some tens of MHz.
+
+The varactor's share of the pushing is printed beside it and is not added to it. The varactor alone is driven
+differentially at the carrier, through 1 Ohm a side, at each copy's settled swing and tank mean, with vtune at the
+lock point. Its differential capacitance at the fundamental, read over the last 10 cycles of 10 ns and over the 10
+before them, must give a step between the copies that agrees within a tenth. A differential capacitance counts
+twice on each side of the tank, so the step moves the carrier by f times the step over C_side = 1 / (w^2 L (1 + k)),
+with L and k from the coil's netlist, and in the opposite sense. The sensitivity estimate's low-frequency term
+already converts the tail's differential share through the mean of h alpha, so that part of the tail is counted in
+both. The pushing runs at the band's calibration pair 0, as the loop inputs give it.
 
 Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
@@ -141,14 +172,18 @@ the pump's on-time). The lock-detect windows are taken one after the other. The 
 
 The model's decks are in scripts/lib/model_decks.tcl and run at the bench's corner from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, at most four side by side, each started as soon as one ends. The start-up deck goes first,
-and the impulse-sensitivity deck starts as soon as its run is reduced. The table below lists them.
+and the impulse-sensitivity, pushing and tail noise decks start as soon as its run is reduced. The varactor deck
+follows the pushing deck. The table below lists them.
 
 | Deck | Circuit | Gives |
 |---|---|---|
 | model_startup | oscillator with its loads, boost clocked from the reference, from a 1 mV seed | swing, carrier, start-up and settling after start-up, seed of the kicked copies |
 | model_isf | two copies of the oscillator, one kicked | impulse sensitivity, bias points |
 | model_oscillator_noise | oscillator with the tank held at each bias point, .noise | differential noise current at each point |
-| model_pump_noise | pump into a held vtune; filter and varactor; varactor alone, .noise | pump, filter and feed noise |
+| model_pushing | two copies of the oscillator from the start-up's settled state, tail mirror's gate moved 4 mV up and down | pushing by the tail current, each copy's swing |
+| model_swing | the varactor alone, driven at each pushing copy's swing | the varactor's share of the pushing |
+| model_tail_noise | bias block, tail mirror and tail device, tail held at its mean, .noise with its summary by source | the tail's current noise, its 1/f part |
+| model_pump_noise | pump into a held vtune; filter and varactor; varactor alone, .noise, the pump's with its summary by source | pump noise and its 1/f part, filter and feed noise |
 | model_timing_slow | bias block from its enable, pump on hold from a discharged filter | bias start-up, vtune preset trace |
 | model_timing_boost | boost from power-up with the logic clock | boost settling |
 | model_timing_peak | calibration buffer, peak detector, amplifier and comparator after a 20 % fall of the second harmonic | peak detector settling |
@@ -174,7 +209,13 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 | sweep_low_*, sweep_high_* | bandwidth and peaking at x0.7 and x1.3 of the lock point's loop gain |
 | model_correction_pct | share of a 100 ps step removed in ten reference cycles |
 | jitter_ps, jitter_SOURCE_ps | integrated jitter and each source's share, an estimate |
-| oscillator_noise_100k_dbc, oscillator_noise_1m_dbc | free-running oscillator, an estimate |
+| jitter_pump_white_ps, jitter_pump_flicker_ps | the pump's white part (times the duty) and 1/f part (times the duty squared) |
+| pump_flicker_corner_khz | where the pump's 1/f part falls below its white part, before the duty |
+| jitter_oscillator_upconversion_ps | share of the tail's noise through the pushing |
+| pushing_mhz_per_ma, pushing_varactor_mhz_per_ma, pushing_varactor_share_pct | the pushing by the tail current, and the varactor's part of it |
+| tail_current_ma, tail_flicker_corner_khz | the tail current, and where its 1/f noise falls below its white noise |
+| oscillator_noise_100k_dbc, oscillator_noise_1m_dbc | free-running oscillator with the tail's upconversion, an estimate |
+| oscillator_noise_sensitivity_100k_dbc, oscillator_noise_sensitivity_1m_dbc | the same from the impulse sensitivity alone |
 | pump_on_time_ps | the pump's on-time in lock |
 | lock_time_us, lock_PHASE_us, lock_time_reset_us | cold start to lock and its phases |
 | WAIT_need_us | the analog time that each of the logic's waits (bias, search, dwell, close) covers |
@@ -189,7 +230,9 @@ error over the step, in % of the step.
 
 The rows below are the model bench's in the sign-off run named in the table's first line, and the figures under
 them are the same run's. The plots doc/phase_noise_tt.png, doc/phase_noise_ss.png and doc/phase_noise_ff.png are
-the model bench's own plots from that sign-off run, one a corner. The loop bench compares the transistors with the
+drawn from the model bench's runs of commit e0c6192, one `signoff sim` run a corner, which each plot names under
+its title. They carry the pump's split and the tail's upconversion, which the sign-off run above predates, so the
+jitter in their titles differs from the table's. The loop bench compares the transistors with the
 model's step response alone, which needs only the loop inputs, so it runs no noise or timing deck.
 
 <!-- tables: rows bandwidth peaking lock_time jitter -->
