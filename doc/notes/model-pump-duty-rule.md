@@ -18,7 +18,8 @@ holds no 1/f source. The model bench prints both parts' shares of the jitter and
 
 The table below compares the pump's share and the whole jitter at each corner. "Before" is the sign-off run of
 5d81373, "after" the model bench at commit e0c6192, one `signoff sim` run a corner. The "after" jitter also holds
-the oscillator's tail upconversion, which came with the same commit (note on the tail upconversion).
+the oscillator's tail upconversion, which came with the same commit (note "no 1/f^3 region in the oscillator's
+estimate").
 
 | Corner | Duty | Pump 1/f corner | Pump share before | Pump share after | White part | 1/f part | Jitter before | Jitter after |
 |---|---|---|---|---|---|---|---|---|
