@@ -348,6 +348,22 @@ proc model::pump_noise_deck {inputs} {
     return $lines
 }
 
+# head of an oscillator deck: supplies, gate supply, enables and codes
+proc model::group_head {title inputs options} {
+    set vdd [dict get $inputs vdd_v]
+    set lines [head $title {vco} $options]
+    lappend lines {*}[supplies $vdd]
+    lappend lines {*}[gate_supply $vdd]
+    lappend lines [level en 1] [level cal_en 0]
+    lappend lines {*}[code_levels c_ $inputs]
+    return $lines
+}
+
+# the boost's output and pump node started near their settled levels
+proc model::boost_conditions {vdd} {
+    return "v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+}
+
 # oscillator start-up from a small seed, cold
 proc model::startup_deck {inputs} {
     variable startup_seed
@@ -358,14 +374,10 @@ proc model::startup_deck {inputs} {
     # ceiling. Trapezoidal steps slow an oscillation by (2 pi f h)^2 / 12, and the
     # carrier read here must agree with the kicked copies within 0.5 %, so the
     # ceiling is 6 ps (0.3 % slow, the copies 0.1 %) and not 8 ps (0.6 %).
-    set lines [head "model: oscillator start-up" {vco} {method=trap trtol=30}]
-    lappend lines {*}[supplies $vdd]
-    lappend lines {*}[gate_supply $vdd]
-    lappend lines [level en 1] [level cal_en 0]
-    lappend lines {*}[code_levels c_ $inputs]
+    set lines [group_head "model: oscillator start-up" $inputs {method=trap trtol=30}]
     lappend lines {*}[oscillator s [dict get $inputs vtune_lock_v]]
     lappend lines "xlf_s  vt_s  0  lf"
-    lappend lines ".ic v(vt_s)=[dict get $inputs vtune_lock_v] v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}] v(tp_s)=[expr {$vdd + $startup_seed}] v(tn_s)=[expr {$vdd - $startup_seed}]"
+    lappend lines ".ic v(vt_s)=[dict get $inputs vtune_lock_v] [boost_conditions $vdd] v(tp_s)=[expr {$vdd + $startup_seed}] v(tn_s)=[expr {$vdd - $startup_seed}]"
 
     # seed state of the kicked copies: coil drops, slow and coupled nodes
     lassign [coil_taps s] tap_p tap_n
@@ -467,12 +479,8 @@ proc model::isf_deck {inputs startup} {
     }
     set stop [expr {[lindex $times end] + ($kick_spacing + 1) * $period}]
 
-    set lines [head "model: oscillator impulse sensitivity" {vco} {method=trap}]
-    lappend lines {*}[supplies $vdd]
-    lappend lines {*}[gate_supply $vdd]
-    lappend lines [level en 1] [level cal_en 0]
-    lappend lines {*}[code_levels c_ $inputs]
-    set conditions "v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+    set lines [group_head "model: oscillator impulse sensitivity" $inputs {method=trap}]
+    set conditions [boost_conditions $vdd]
     foreach tag {b k} {
         lappend lines {*}[oscillator $tag $vlock]
         lappend lines "xlf_$tag  vt_$tag  0  lf"
@@ -558,12 +566,8 @@ proc model::pushing_deck {inputs startup} {
     set vdd   [dict get $inputs vdd_v]
     set vlock [dict get $inputs vtune_lock_v]
     set gate  [dict get $startup hold.0]
-    set lines [head "model: tail pushing" {vco} {method=trap}]
-    lappend lines {*}[supplies $vdd]
-    lappend lines {*}[gate_supply $vdd]
-    lappend lines [level en 1] [level cal_en 0]
-    lappend lines {*}[code_levels c_ $inputs]
-    set conditions "v(vboost)=[expr {2 * $vdd - 0.02}] v(xboost.vpump)=[expr {2 * $vdd - 0.01}]"
+    set lines [group_head "model: tail pushing" $inputs {method=trap}]
+    set conditions [boost_conditions $vdd]
     set saved {}
     set currents {}
     foreach {tag sign} {u 1 d -1} {
