@@ -55,6 +55,18 @@ proc model::python {args} {
     return $result
 }
 
+# the project's commit, for the plots that a run leaves
+proc model::revision {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "not from a git checkout"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        return "commit $commit with changes"
+    }
+    return "commit $commit"
+}
+
 # ---------------------------------------------------------------- netlist pieces
 
 proc model::head {title {levels {}} {options {}}} {
@@ -935,7 +947,8 @@ proc model::finish {handle} {
     python reduce-oscillator $isf_json {*}$noise_files --out [lindex $outputs 0]
 
     # phase noise by source, for the datasheet
-    python plot [dict get $handle json] {*}$outputs --out [file join $dir phase_noise.png]
+    python plot [dict get $handle json] {*}$outputs --out [file join $dir phase_noise.png] \
+        --source "model bench at [bench::corner corner], [revision]"
 
     # CPU of each deck
     set total 0.0

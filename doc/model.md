@@ -140,7 +140,8 @@ both. The pushing runs at the band's calibration pair 0, as the loop inputs give
 
 Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
-(doc/phase_noise_tt.png and the other corners, written by `make model`).
+(doc/phase_noise_tt.png and the other corners, written by `make model`), with the bench's corner and the project's
+commit under the title.
 
 ## 5. Lock time
 
