@@ -85,7 +85,7 @@ def raw_spectra(path):
     with open(path) as handle:
         lines = handle.read().split("\n")
     header = {}
-    for number, line in enumerate(lines):
+    for line in lines:
         if line in ("Variables:", "Values:"):
             break
         key, _, value = line.partition(":")
@@ -123,6 +123,7 @@ def split_noise(path):
         raise ModelError(f"{path}: no onoise_spectrum")
     frequency = values[:, 0]
     total = values[:, names.index("onoise_spectrum")] ** 2
+    # A PSP device names two flicker sources alike, and both count in the total.
     flicker_columns = [index for index, name in enumerate(names)
                        if name.startswith("onoise_") and name.endswith(FLICKER_SUFFIXES)]
     if not flicker_columns:
