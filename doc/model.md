@@ -125,18 +125,20 @@ over the read. The tail current is the mean of the coil's currents at its tap ov
 pushing Kpush is the difference of the carriers over the difference of the currents. The tail's low-frequency
 current noise S_I(f) comes from .noise of the bias block, the tail mirror and the tail device, with the tail node
 held at its mean under the swing and the pair's drains, gates and sources tied to it, so that the pair carries no
-current. The tail's noise moves the carrier by Kpush^2 S_I(f) in frequency noise, which gives
-L(f) = Kpush^2 S_I(f) / (2 f^2). The pushing is static, so it holds while the swing follows the noise (the copies
-settle within about 8 ns). It is applied over the whole band, which overstates it above some tens of MHz.
+current. The tail's noise gives a frequency noise of Kpush^2 S_I(f), so L(f) = Kpush^2 S_I(f) / (2 f^2). The
+pushing is static, so it holds while the swing follows the noise (the copies settle within about 8 ns). It is
+applied over the whole band, so above the swing's own bandwidth it overstates the noise.
 
 The varactor's share of the pushing is printed beside it and is not added to it. The varactor alone is driven
 differentially at the carrier, through 1 Ohm a side, at each copy's settled swing and tank mean, with vtune at the
 lock point. Its differential capacitance at the fundamental, read over the last 10 cycles of 10 ns and over the 10
 before them, must give a step between the copies that agrees within a tenth. A differential capacitance counts
-twice on each side of the tank, so the step moves the carrier by f times the step over C_side = 1 / (w^2 L (1 + k)),
-with L and k from the coil's netlist, and in the opposite sense. The sensitivity estimate's low-frequency term
-already converts the tail's differential share through the mean of h alpha, so that part of the tail is counted in
-both. The pushing runs at the band's calibration pair 0, as the loop inputs give it.
+twice on each side of the tank, so the step moves the carrier by f times the step over
+C_side = 1 / (w^2 L (1 + k)), with L and k from the coil's netlist, and in the opposite sense. The sensitivity
+estimate's low-frequency term already converts the tail's differential share through the mean of h alpha, so that
+part of the tail is counted in both. The whole sensitivity estimate lies 14 dB or more below the upconversion at
+100 kHz at every corner (note "no 1/f^3 region in the oscillator's estimate"), so the double count is small. The
+pushing runs at the band's calibration pair 0, as the loop inputs give it.
 
 Jitter is the root of twice the integral of the summed single-sideband noise from 10 kHz to 78 MHz, divided by
 2 pi times 5 GHz. Each source's share is printed beside it. `python3 -m model plot` draws the noise by source
