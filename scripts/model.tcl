@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib loop_decks.tcl]
+source [file join [file dirname [info script]] lib group.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {"" loop} || [llength $argv] > 1} {
@@ -117,37 +118,8 @@ proc ports {subckt} {
     return [lindex [dict get [loop::read_subckts] $subckt] 0]
 }
 
-proc bus_width {subckt prefix} {
-    set width 0
-    foreach port [ports $subckt] {
-        if {[regexp "^${prefix}(\\d+)\$" $port -> bit]} {
-            set width [expr {max($width, $bit + 1)}]
-        }
-    }
-    if {$width == 0} {
-        error "$subckt has no $prefix bus"
-    }
-    return $width
-}
-
-set width_cd  [bus_width vco bcd]
-set width_cc  [bus_width vco bcc]
-set width_ct  [bus_width vco bct]
-set width_icp [bus_width hullclock icp]
-set width_dac [bus_width hullclock code]
-
-proc code_nets {prefix} {
-    global width_cd width_cc width_ct
-    return [concat [loop::bus ${prefix}bcd $width_cd] [loop::bus ${prefix}bcc $width_cc] \
-                   [loop::bus ${prefix}bct $width_ct]]
-}
-
-proc code_levels {prefix band} {
-    global width_cd width_cc width_ct bcc_code bct_code
-    return [concat [loop::levels ${prefix}bcd $width_cd $band] \
-                   [loop::levels ${prefix}bcc $width_cc $bcc_code] \
-                   [loop::levels ${prefix}bct $width_ct $bct_code]]
-}
+set width_icp [group::bus_width hullclock icp]
+set width_dac [group::bus_width hullclock code]
 
 # ---------------------------------------------------------------- gate supply
 
@@ -173,203 +145,23 @@ dict set gate_state reference_next 1e-9
 
 # ---------------------------------------------------------------- oscillator group
 
-# One oscillator a deck, with the loads it has in the IP. Each deck keeps its
-# last read span, so that the settled read and the state that seeds the next
-# deck come from the same run.
-set group_parts {
-    xvco_a vco  xbias_a bias  xcml_a div_cml  xfbconv_a cml2cmos  xoutconv_a cml2cmos
-    xfb1_a div_tspc  xoutdiv_a div_tspc  xcalbuf_a cal_buf  xpeak_a peak_det
-    xboost boost  xlogic div_tspc
-}
-set group_nets {tp_a tn_a cm_a ibv_a ibc_a ibl_a iba_a hp_a hn_a f2_a o2_a f1_a f1b_a o1_a o1b_a
-                sn_a pk_a vboost lclk lclkb}
-foreach {element subckt} $group_parts {
-    lappend group_nets {*}[loop::internal_nets $subckt $element]
-}
-
-proc group_deck {name band vtune stop seed} {
-    global vdd group_nets read_span group_first group_setup
-    lassign $seed first ic
-    dict set group_first $name $first
-    dict set group_setup $name [list $band $vtune]
-    set lines [loop::head "loop inputs: $name" {vco}]
-    lappend lines {*}[loop::supplies $vdd]
-    lappend lines {*}[loop::gate_supply $vdd $first]
-    lappend lines [loop::level en 1] [loop::level cal_en 0]
-    lappend lines {*}[code_levels b_ $band]
-    lappend lines {*}[loop::tank_group a [format %.5f $vtune] [code_nets b_]]
-    lappend lines {*}$ic
-    lappend lines {*}[loop::transient $name $stop [expr {$stop - $read_span}] $group_nets]
-    return $lines
-}
-
-# end state of one group deck
-proc group_state {name} {
-    global group_first group_setup
-    set file [file join [bench::dir] $name.txt]
-    set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]
-    dict set state vtune_v [lindex [dict get $group_setup $name] 1]
-    dict set state deck $name
-    return $state
-}
-
-# each follower's shares of the tank swing over one deck's read, fitted once
-# and only for a deck whose state seeds another
-proc group_shares {name} {
-    global group_followers group_fits
-    if {![dict exists $group_fits $name]} {
-        set file [file join [bench::dir] $name.txt]
-        dict set group_fits $name [bench::parse [bench::python shares $file tp_a tn_a {*}$group_followers]]
-    }
-    return [dict get $group_fits $name]
-}
-
-# settled frequency of a group deck, from the last deck of its chain
-proc group_frequency {name} {
-    global group_last group_reads
-    return [dict get $group_reads [dict get $group_last $name]]
-}
-
-# end state of a group deck, from the last deck of its chain, read once and
-# only for a deck that seeds another
-proc group_end {name} {
-    global group_last group_states
-    set last [dict get $group_last $name]
-    if {![dict exists $group_states $last]} {
-        dict set group_states $last [group_state $last]
-    }
-    return [dict get $group_states $last]
-}
-
-# start queued group decks while a slot is free
-proc group_fill {queue_name running_name} {
-    upvar 1 $queue_name queue $running_name running
-    while {[dict size $running] < 3 && [llength $queue]} {
-        lassign [lindex $queue 0] chain deck lines round
-        set queue [lrange $queue 1 end]
-        dict set running $deck [list $chain $round [lindex [loop::launch $deck $lines] 1]]
-    }
-}
-
-# run group decks side by side, three at a time, each started as soon as a
-# slot is free; a deck whose read has not settled goes on in a deck of its own
-# from its last state, at most twelve times
-# Each settle check runs while the other decks go on. A continuation leaves
-# the tail mirror's gate (ibv_a) to the operating point. With the tail node set
-# from the state, that point lies within 0.2 mV of the gate's mean under the
-# swing (ff). The cold probe starts that gate about 15 mV high, and taken over
-# from state to state it relaxed with a time constant of about 15 ns, which
-# took four continuations at ff.
-proc group_batch {decks} {
-    global group_last group_setup group_reads band_stop
-    set queue {}
-    foreach {name lines} $decks {
-        dict set group_last $name $name
-        lappend queue [list $name $name $lines 0]
-    }
-    set running {}
-    while {[llength $queue] || [dict size $running]} {
-        group_fill queue running
-        set deck [bench::ngspice_first [dict map {name entry} $running {lindex $entry 2}]]
-        lassign [dict get $running $deck] chain round handle
-        dict unset running $deck
-        loop::collect [list [list $deck $handle]]
-        group_fill queue running
-
-        set file [file join [bench::dir] $deck.txt]
-        if {![catch {bench::python settled $file tp_a-tn_a} message]} {
-            dict set group_reads $deck [dict get [bench::parse $message] frequency_hz]
-            continue
-        }
-        if {![string match "*not settled*" $message]} {
-            error $message
-        }
-        incr round
-        if {$round > 12} {
-            error "group deck $chain has not settled after twelve continuations: $message"
-        }
-        lassign [dict get $group_setup $deck] band vtune
-        set state [dict remove [group_state $deck] ibv_a]
-        set next ${chain}_more$round
-        lappend queue [list $chain $next [group_deck $next $band $vtune $band_stop [group_seed $state $vtune 1]] $round]
-        dict set group_last $chain $next
-    }
-}
-
-# nodes of a group state that a group deck may take
-# The bench's own sources and code drivers are left out, and the banks are left
-# to the operating point when the code changes.
-proc group_rename {same_code node} {
-    if {$node in {vdd drv ref ref_source en cal_en vt_a deck} || [string match b_* $node] ||
-        [string match xd_* $node] || [string match *.dt $node]} {
-        return ""
-    }
-    if {!$same_code && [regexp {^xvco_a\.xc[dct]\.} $node]} {
-        return ""
-    }
-    return $node
-}
-
-set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
-
-# nets that follow a move of the tank nodes: the oscillator's own nets and
-# every net that a capacitor ties to the tank
-set group_followers {}
-foreach net $group_nets {
-    if {[string match xvco_a.* $net] && ![string match *.xcoil.* $net]} {
-        lappend group_followers $net
-    }
-}
-foreach pair $group_couplings {
-    foreach {side other} [list {*}$pair {*}[lreverse $pair]] {
-        if {$side in {tp_a tn_a} && $other ni {tp_a tn_a} && $other in $group_nets && $other ni $group_followers} {
-            lappend group_followers $other
-        }
-    }
-}
-
-# reference phase and .ic lines of a deck started from a group state
-# The seed moves each tank node by the drop across its coil half (see
-# loop::seed). Each follower is moved by its own shares of those two moves,
-# fitted on the last read, because the tank returns within a cycle and takes
-# the followers back only by those shares. A full move of the coupled nets
-# left the varactor gates and bank nodes 10 to 30 mV low and kicked vboost up
-# by about 4 mV through the bank switches' gates, and every continuation at ff
-# then dipped by 5 MHz and crept back over its read.
-proc group_seed {state vtune same_code} {
-    global vdd
-    if {[dict exists $state vtune_v]} {
-        set state [loop::retune $state [loop::varactor_gates xvco_a.xvar] $vtune]
-    }
-    set moves [dict create \
-        p [expr {$vdd - [dict get $state xvco_a.xcoil.pa]}] \
-        n [expr {$vdd - [dict get $state xvco_a.xcoil.na]}]]
-    dict for {key share} [group_shares [dict get $state deck]] {
-        if {![regexp {^([pn])\.(.+)$} $key -> side net] || ![dict exists $state $net]} {
-            error "the state's share $key names no net of the state"
-        }
-        dict set state $net [expr {[dict get $state $net] + $share * [dict get $moves $side]}]
-    }
-    return [list [dict get $state reference_next] \
-                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} {} $vdd]]
-}
+# scripts/lib/group.tcl; the loop bench takes code_levels, group_end and
+# group_couplings under these names
+group::setup [dict create title "loop inputs" vdd $vdd bcc_code $bcc_code bct_code $bct_code \
+                  read_span $read_span more_stop $band_stop followers shares]
+interp alias {} code_levels {} group::code_levels
+interp alias {} group_end {} group::end
+set group_couplings $group::couplings
 
 # ---------------------------------------------------------------- band search
 
 # One probe at the logic's reset band starts cold from a small kick; every
 # later deck starts from the settled state of the probe or of an earlier deck.
-set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
-                         [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
-set group_first  [dict create]
-set group_setup  [dict create]
-set group_last   [dict create]
-set group_fits   [dict create]
-set group_reads  [dict create]
-set group_states [dict create]
-group_batch [list probe_$probe_code [group_deck probe_$probe_code $probe_code $half $cold_stop $cold]]
+set cold [group::cold $gate_state $kick]
+group::batch [list probe_$probe_code [group::deck probe_$probe_code $probe_code $half $cold_stop $cold]]
 set band_freq [dict create]
 set band_deck [dict create]
-dict set band_freq $probe_code [group_frequency probe_$probe_code]
+dict set band_freq $probe_code [group::frequency probe_$probe_code]
 dict set band_deck $probe_code probe_$probe_code
 
 # One over f squared is close to linear in the bank capacitance, so the band
@@ -422,12 +214,12 @@ for {set round 0} {$round < 5} {incr round} {
     set decks {}
     foreach code $wanted {
         set source [nearest_code [dict keys $band_deck] $code]
-        lappend decks band_$code [group_deck band_$code $code $half $band_stop \
-                                      [group_seed [group_end [dict get $band_deck $source]] $half 0]]
+        lappend decks band_$code [group::deck band_$code $code $half $band_stop \
+                                      [group::seed [group::end [dict get $band_deck $source]] $half 0]]
     }
-    group_batch $decks
+    group::batch $decks
     foreach code $wanted {
-        dict set band_freq $code [group_frequency band_$code]
+        dict set band_freq $code [group::frequency band_$code]
         dict set band_deck $code band_$code
     }
     set best $band
@@ -468,13 +260,13 @@ set decks {}
 for {set index 0} {$index < $curve_points} {incr index} {
     set vtune [expr {$window_low + ($window_high - $window_low) * $index / ($curve_points - 1)}]
     lappend tunes $vtune
-    lappend decks curve_$index [group_deck curve_$index $band $vtune $curve_stop \
-                                    [group_seed [group_end [dict get $band_deck $band]] $vtune 1]]
+    lappend decks curve_$index [group::deck curve_$index $band $vtune $curve_stop \
+                                    [group::seed [group::end [dict get $band_deck $band]] $vtune 1]]
 }
-group_batch $decks
+group::batch $decks
 set curve_freq [dict create]
 for {set index 0} {$index < $curve_points} {incr index} {
-    dict set curve_freq $index [group_frequency curve_$index]
+    dict set curve_freq $index [group::frequency curve_$index]
 }
 set curve {}
 for {set index 0} {$index < $curve_points} {incr index} {

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib loop_decks.tcl]
+source [file join [file dirname [info script]] lib group.tcl]
 
 set dir     [bench::dir]
 set vdd     [bench::corner vdd]
@@ -289,35 +290,8 @@ set cold_stop    15e-9
 set seeded_stop  8e-9
 set cold_extra   5
 
-proc bus_width {subckt prefix} {
-    set width 0
-    foreach port [lindex [dict get [loop::read_subckts] $subckt] 0] {
-        if {[regexp "^${prefix}(\\d+)\$" $port -> bit]} {
-            set width [expr {max($width, $bit + 1)}]
-        }
-    }
-    if {$width == 0} {
-        error "$subckt has no $prefix bus"
-    }
-    return $width
-}
-set widths [dict create]
-foreach bank {bcd bcc bct} {
-    dict set widths $bank [bus_width vco $bank]
-}
-
-proc code_nets {prefix} {
-    global widths
-    return [concat {*}[lmap bank {bcd bcc bct} {loop::bus $prefix$bank [dict get $widths $bank]}]]
-}
-
-proc code_levels {prefix band} {
-    global widths bcc_code bct_code
-    set values [dict create bcd $band bcc $bcc_code bct $bct_code]
-    return [concat {*}[lmap bank {bcd bcc bct} {
-        loop::levels $prefix$bank [dict get $widths $bank] [dict get $values $bank]
-    }]]
-}
+group::setup [dict create title "pfd_cp oscillator" vdd $vdd bcc_code $bcc_code bct_code $bct_code \
+                  read_span $read_span more_stop $seeded_stop followers couplings]
 
 # gate supply alone, its whole state kept at a whole number of reference
 # periods; the first oscillator deck starts 1 ns ahead of a reference edge
@@ -344,110 +318,47 @@ if {abs($vboost - [bench::measure $log vboost_early]) > 0.01} {
 set gate_state [bench::parse [bench::python state [file join $dir gate_supply.txt] --at $gate_at]]
 dict set gate_state reference_next 1e-9
 
-# one oscillator a deck, its last read span written for the read and the state
-set group_parts {
-    xvco_a vco  xbias_a bias  xcml_a div_cml  xfbconv_a cml2cmos  xoutconv_a cml2cmos
-    xfb1_a div_tspc  xoutdiv_a div_tspc  xcalbuf_a cal_buf  xpeak_a peak_det
-    xboost boost  xlogic div_tspc
-}
-set group_nets {tp_a tn_a cm_a ibv_a ibc_a ibl_a iba_a hp_a hn_a f2_a o2_a f1_a f1b_a o1_a o1b_a
-                sn_a pk_a vboost lclk lclkb}
-foreach {element subckt} $group_parts {
-    lappend group_nets {*}[loop::internal_nets $subckt $element]
-}
-set group_couplings [loop::couplings [loop::tank_group a 0 [code_nets b_]]]
-set group_first [dict create]
-
+# one oscillator a deck (scripts/lib/group.tcl)
 proc group_deck {name band vtune stop seed} {
-    global vdd group_nets read_span group_first
-    lassign $seed first ic
-    dict set group_first $name $first
-    set lines [loop::head "pfd_cp oscillator: $name" {vco}]
-    lappend lines {*}[loop::supplies $vdd]
-    lappend lines {*}[loop::gate_supply $vdd $first]
-    lappend lines [loop::level en 1] [loop::level cal_en 0]
-    lappend lines {*}[code_levels b_ $band]
-    lappend lines {*}[loop::tank_group a [format %.5f $vtune] [code_nets b_]]
-    lappend lines {*}$ic
-    lappend lines {*}[loop::transient $name $stop [expr {$stop - $read_span}] $group_nets]
-    pool::start $name [loop::write $name $lines]
+    pool::start $name [loop::write $name [group::deck $name $band $vtune $stop $seed]]
 }
 
 # settled frequency of one group deck, and its end state where a later deck
 # is seeded from it
-proc group_read {name {seeds 1} {settled ""}} {
-    global group_first dir
+proc group_read {name {seeds 1}} {
     pool::wait $name
-    set file [file join $dir $name.txt]
-    if {$settled eq ""} {
-        set settled [bench::python settled $file tp_a-tn_a]
+    set frequency [group::settled $name message]
+    if {$frequency eq ""} {
+        error "the oscillator deck $name is not settled: $message"
     }
-    set frequency [dict get [bench::parse $settled] frequency_hz]
-    if {!$seeds} {
-        return [list $frequency {}]
-    }
-    return [list $frequency [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $name]]]
+    return [list $frequency [expr {$seeds ? [group::state $name] : {}}]]
 }
 
 # The cold deck's swing overshoots and relaxes with a time constant of about
 # 10 ns at ff, so a cold read that fails the settle check is carried on from
 # its own end state, deck by deck, and the last deck is read.
 proc cold_read {name band} {
-    global group_first dir middle seeded_stop cold_extra
+    global middle seeded_stop cold_extra
     set last $name
     for {set extra 0} {1} {incr extra} {
         pool::wait $last
-        set file [file join $dir $last.txt]
-        if {![catch {bench::python settled $file tp_a-tn_a} text]} {
-            return [group_read $last 1 $text]
-        }
-        if {![string match "*not settled*" $text]} {
-            error "settled read of $last failed: $text"
+        set frequency [group::settled $last message]
+        if {$frequency ne ""} {
+            return [list $frequency [group::state $last]]
         }
         if {$extra == $cold_extra} {
-            error "the cold oscillator deck $name is not settled after $cold_extra more decks: $text"
+            error "the cold oscillator deck $name is not settled after $cold_extra more decks: $message"
         }
-        set state [loop::state_in_phase $file tp_a-tn_a [dict get $group_first $last]]
+        set state [group::state $last]
         set last ${name}_on$extra
-        group_deck $last $band $middle $seeded_stop [group_seed $state $middle $middle 1]
+        group_deck $last $band $middle $seeded_stop [group::seed $state $middle 1]
     }
-}
-
-# The bench's own sources and code drivers are left out of a seed, and so are
-# the banks when the code changes, for the operating point to set.
-proc group_rename {same_code node} {
-    if {$node in {vdd drv ref ref_source en cal_en vt_a} || [string match b_* $node] ||
-        [string match xd_* $node] || [string match *.dt $node]} {
-        return ""
-    }
-    if {!$same_code && [regexp {^xvco_a\.xc[dct]\.} $node]} {
-        return ""
-    }
-    return $node
-}
-
-# The varactor's gates are fed from vtune through resistors, so a seed at
-# another vtune moves them by the step; left alone they would take about
-# 10 ns to follow it.
-proc group_seed {state from vtune same_code} {
-    global vdd group_couplings
-    set values [dict create]
-    foreach node {xvco_a.xvar.gp xvco_a.xvar.gn} {
-        if {![dict exists $state $node]} {
-            error "the oscillator state holds no $node"
-        }
-        dict set values $node [expr {[dict get $state $node] + $vtune - $from}]
-    }
-    return [list [dict get $state reference_next] \
-                 [loop::seed $state [list group_rename $same_code] {{xvco_a tp_a tn_a}} $group_couplings \
-                      $vdd $values]]
 }
 
 # ---------------------------------------------------------------- run: band
 # 1/f^2 is close to linear in the band code, so each move is a secant step,
 # on the slope between the two reads nearest the target once there are two.
-set cold [list 1e-9 [loop::seed $gate_state [list group_rename 1] {} {} $vdd \
-                         [dict create tp_a [expr {$vdd + $kick}] tn_a [expr {$vdd - $kick}]]]]
+set cold [group::cold $gate_state $kick]
 set band [expr {min($highest, max($lowest, $guess))}]
 group_deck band_$band $band $middle $cold_stop $cold
 set band_reads [dict create $band [cold_read band_$band $band]]
@@ -476,7 +387,7 @@ for {set move 0} {$move < $band_moves} {incr move} {
     if {[dict exists $band_reads $next]} {
         break
     }
-    group_deck band_$next $next $middle $seeded_stop [group_seed [lindex [dict get $band_reads $best] 1] $middle $middle 0]
+    group_deck band_$next $next $middle $seeded_stop [group::seed [lindex [dict get $band_reads $best] 1] $middle 0]
     dict set band_reads $next [group_read band_$next]
 }
 set band [lindex [nearest_reads] 0 0]
@@ -499,7 +410,7 @@ proc curve_deck {k} {
     set source [expr {$k < $centre ? $k + 1 : $k - 1}]
     set tune [lindex $tunes $k]
     group_deck curve_$k $band $tune $seeded_stop \
-        [group_seed [lindex [dict get $curve_reads $source] 1] [lindex $tunes $source] $tune 1]
+        [group::seed [lindex [dict get $curve_reads $source] 1] $tune 1]
 }
 
 proc curve_between {low high} {
