@@ -10,7 +10,6 @@ set vdd     [bench::corner vdd]
 set period  6.4e-9
 set fref    [expr {1.0/$period}]
 set start   0.8e-9
-set offsets {-20e-12 20e-12}
 set code    11
 set seed    [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : ""}]
 set sample  [expr {$seed eq "" ? "nominal" : "sample $seed"}]
@@ -119,23 +118,29 @@ proc results {path} {
 }
 
 # ---------------------------------------------------------------- static error
-# Net charge over the first two reference cycles, with fb at one offset in
-# each. The flip-flops start cleared, as a held dn from the operating point
-# would rail the dump node for tens of ns.
-lassign $offsets xa xb
-set edges {}
-foreach offset [list $xa $xb] cycle {0 1} {
-    set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
-    set fall [expr {$rise + $period/2}]
-    lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+# Net charge over the first two reference cycles, with fb at the lower offset
+# of a pair in the first and at the upper one in the second. The flip-flops
+# start cleared, as a held dn from the operating point would rail the dump
+# node for tens of ns.
+proc static_edges {low high} {
+    global start period vdd
+    set edges {}
+    foreach offset [list $low $high] cycle {0 1} {
+        set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
+        set fall [expr {$rise + $period/2}]
+        lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
+    }
+    return $edges
 }
 set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
 
-# at most four ngspice runs at once, the oldest waited for first
+# at most four ngspice runs at once, the oldest waited for first; the CPU
+# time of each run is counted as it is waited for
 namespace eval pool {
     variable limit   4
     variable running [dict create]
     variable logs    [dict create]
+    variable cpu     [dict create]
 }
 proc pool::start {key deck} {
     variable limit
@@ -150,10 +155,13 @@ proc pool::start {key deck} {
 proc pool::wait {key} {
     variable running
     variable logs
+    variable cpu
     if {![dict exists $logs $key]} {
         set run [dict get $running $key]
         dict unset running $key
+        set before [bench::cpu_seconds]
         dict set logs $key [bench::ngspice_finish $run]
+        dict set cpu $key [expr {[bench::cpu_seconds] - $before}]
     }
     return [dict get $logs $key]
 }
@@ -164,10 +172,10 @@ proc pool::wait {key} {
 # while the netlist is expanded once. Only the pump current is kept, because
 # with every node kept the same session took about 6 % more CPU time for the
 # same steps and charges.
-proc static_deck {name tunes} {
-    global dir edges windows
+proc static_deck {name tunes low high} {
+    global dir windows
     set deck [file join $dir $name.cir]
-    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join $edges { }])" held]
+    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join [static_edges $low $high] { }])" held]
     puts $fh ".control"
     puts $fh "save i(vprobes)"
     dict for {point tune} $tunes {
@@ -184,10 +192,31 @@ proc static_deck {name tunes} {
     pool::start $name $deck
 }
 
-# offset where the net charge crosses zero, interpolated between the two,
-# and the net charge per unit offset
-proc static_error {name point} {
-    global dir xa xb
+# The first pair of offsets straddles zero. A crossing outside a pair would be
+# an extrapolation, and the pump's memory of the first cycle's charge bends
+# the line, so a further pair of the same span is placed around that crossing,
+# in a session of its own with the same netlist and so the same mismatch,
+# until a pair holds its own crossing. A point whose last pair still misses
+# its crossing is printed with a negative margin, which fails its row.
+set half_span  20e-12
+set more_pairs 2
+set static_tunes [dict create]
+set static_pairs [dict create]
+set static_done  [dict create]
+
+proc static_start {name tunes} {
+    global static_tunes static_pairs half_span
+    dict for {point tune} $tunes {
+        dict set static_tunes $point $tune
+        dict set static_pairs $point [list [list $name -$half_span $half_span]]
+    }
+    static_deck $name $tunes -$half_span $half_span
+}
+
+# offset where the net charge of one pair crosses zero, interpolated between
+# the pair, and the net charge per unit offset
+proc pair_crossing {name point low high} {
+    global dir
     pool::wait $name
     set text [results [file join $dir $name.txt]]
     set qa [bench::measure $text charge_a_$point]
@@ -195,37 +224,92 @@ proc static_error {name point} {
     if {$qb <= $qa} {
         error "net charge does not rise with the offset ($name, $point: [format %.3e $qa] C then [format %.3e $qb] C)"
     }
-    return [list [expr {$xa - $qa*($xb - $xa)/($qb - $qa)}] [expr {($qb - $qa)/($xb - $xa)}]]
+    return [list [expr {$low - $qa*($high - $low)/($qb - $qa)}] [expr {($qb - $qa)/($high - $low)}]]
+}
+
+# read the last pair of one point: 1 once its figure is known, 0 where a
+# further pair has been started
+proc static_step {point} {
+    global static_tunes static_pairs static_done half_span more_pairs
+    set pairs [dict get $static_pairs $point]
+    lassign [lindex $pairs end] name low high
+    lassign [pair_crossing $name $point $low $high] error slope
+    if {($error >= $low && $error <= $high) || [llength $pairs] > $more_pairs} {
+        dict set static_done $point [list $error $slope $low $high [llength $pairs]]
+        return 1
+    }
+    set centre [expr {round($error*1e12)*1e-12}]
+    set low  [expr {$centre - $half_span}]
+    set high [expr {$centre + $half_span}]
+    set name static_${point}_[llength $pairs]
+    dict lappend static_pairs $point [list $name $low $high]
+    static_deck $name [dict create $point [dict get $static_tunes $point]] $low $high
+    return 0
+}
+
+# static error, slope, pair and pair count of each point, the further pairs
+# of several points run side by side
+proc static_results {points} {
+    global static_done
+    set open [lmap point $points {
+        if {[dict exists $static_done $point]} continue
+        set point
+    }]
+    while {[llength $open]} {
+        set open [lmap point $open {
+            if {[static_step $point]} continue
+            set point
+        }]
+    }
+    return [lmap point $points {dict get $static_done $point}]
 }
 
 # The window's ends and middle bound the static error at any lock point
 # inside it, so every run reads them.
-set static_tunes [dict create low $window_low mid $middle high $window_high]
-set static_decks [dict create low static_window mid static_window high static_window]
-static_deck static_window $static_tunes
+static_start static_window [dict create low $window_low mid $middle high $window_high]
 
 proc static_figures {} {
-    global static_tunes static_decks code xa xb sample
-    set run "transistor pfd, pump, filter and varactor, code $code, offsets [expr {$xa*1e12}] and [expr {$xb*1e12}] ps in two cycles interpolated, $sample"
-    set worst 0.0
-    set where ""
-    dict for {name tune} $static_tunes {
-        lassign [static_error [dict get $static_decks $name] $name] error slope
-        bench::figure static_error_${name}_ps [expr {$error*1e12}] %.2f "$run, vtune [format %.4f $tune] V"
-        bench::figure charge_slope_${name}_ua [expr {$slope*1e6}] %.1f "$run, vtune [format %.4f $tune] V, net charge per unit offset"
+    global static_tunes static_pairs code sample
+    set run "transistor pfd, pump, filter and varactor, code $code, $sample"
+    set worst  0.0
+    set where  ""
+    set margin ""
+    foreach point [dict keys $static_tunes] result [static_results [dict keys $static_tunes]] {
+        lassign $result error slope low high count
+        set tune [format %.4f [dict get $static_tunes $point]]
+        set pair "fb at [format %+.0f [expr {$low*1e12}]] and [format %+.0f [expr {$high*1e12}]] ps in two cycles, interpolated"
+        if {$count > 1} {
+            append pair ", pair $count of $count, each further pair placed around the crossing of the one before"
+        }
+        bench::figure static_error_${point}_ps [expr {$error*1e12}] %.2f "$run, vtune $tune V, $pair"
+        bench::figure charge_slope_${point}_ua [expr {$slope*1e6}] %.1f "$run, vtune $tune V, $pair, net charge per unit offset"
+        set inside [expr {min($error - $low, $high - $error)}]
+        if {$margin eq "" || $inside < $margin} {
+            set margin $inside
+        }
         if {abs($error) >= abs($worst)} {
             set worst $error
-            set where "$name, [format %.4f $tune] V"
+            set where "$point, $tune V, $pair"
         }
     }
     bench::figure static_error_ps [expr {$worst*1e12}] %.2f "$run, largest magnitude over [join [dict keys $static_tunes] {, }] (at $where)"
+    bench::figure static_margin_ps [expr {$margin*1e12}] %.2f "$run, least distance of a static error inside its pair of offsets, negative where outside"
+    set more 0.0
+    set decks {}
+    dict for {point pairs} $static_pairs {
+        foreach pair [lrange $pairs 1 end] {
+            set more [expr {$more + [dict get $pool::cpu [lindex $pair 0]]}]
+            lappend decks [lindex $pair 0]
+        }
+    }
+    bench::figure cpu_static_more_s $more %.1f "$sample, further pairs of offsets: [expr {[llength $decks] ? [join $decks {, }] : {none}}]"
 }
 
 # A sample run holds the pump's own spread. The oscillator and the spur are
 # judged on the nominal run alone.
 if {$seed ne ""} {
     static_figures
-    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "one ngspice session for the three points, $sample"
+    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "one ngspice session for the three points, and a session for each further pair, $sample"
     exit 0
 }
 
@@ -475,7 +559,7 @@ while {[llength $pending]} {
     set pending [lassign $pending k]
     set inner [expr {$k > 0 && $k < $curve_points - 1}]
     if {!$inner && $lock_early ne "" && !$spur_started} {
-        lassign [static_error static_lock lock] static_lock slope_lock
+        set static_lock [lindex [static_results lock] 0 0]
         spur_deck $lock_early $static_lock
         set spur_started 1
     }
@@ -492,7 +576,7 @@ while {[llength $pending]} {
         set found [crossing $part]
         if {$found ne "" && ($low == 0 || [lindex $part 1] < $target)} {
             set lock_early [lindex $found 1]
-            static_deck static_lock [dict create lock $lock_early]
+            static_start static_lock [dict create lock $lock_early]
         }
     }
 }
@@ -522,14 +606,12 @@ set kvco_lock [expr {$y0*(2*$vtune_lock - $x1 - $x2)/(($x0 - $x1)*($x0 - $x2)) +
 
 # ---------------------------------------------------------------- run: static error and spur at the lock point
 if {$lock_early eq ""} {
-    static_deck static_lock [dict create lock $vtune_lock]
+    static_start static_lock [dict create lock $vtune_lock]
 } elseif {$lock_early != $vtune_lock} {
     error "the lock point of the whole curve ($vtune_lock V) is not the one read early ($lock_early V)"
 }
-dict set static_tunes lock $vtune_lock
-dict set static_decks lock static_lock
 if {!$spur_started} {
-    lassign [static_error static_lock lock] static_lock slope_lock
+    set static_lock [lindex [static_results lock] 0 0]
     spur_deck $vtune_lock $static_lock
 }
 pool::wait spur
