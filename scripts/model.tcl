@@ -145,8 +145,8 @@ dict set gate_state reference_next 1e-9
 
 # ---------------------------------------------------------------- oscillator group
 
-# scripts/lib/group.tcl; the loop bench takes code_levels, group_end and
-# group_couplings under these names
+# The group's decks, states and seeds come from lib/group.tcl. loop.tcl takes
+# code_levels, group_end and group_couplings under these names.
 group::setup [dict create title "loop inputs" vdd $vdd bcc_code $bcc_code bct_code $bct_code \
                   read_span $read_span more_stop $band_stop followers shares]
 interp alias {} code_levels {} group::code_levels
