@@ -2,6 +2,8 @@
 # vco.tcl  oscillator tuning, bank units and common-mode resonance
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] lib bench.tcl]
+source [file join [file dirname [info script]] lib ratings.tcl]
+source [file join [file dirname [info script]] lib presets.tcl]
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
@@ -44,8 +46,8 @@ set grid_segments 6
 # settled read by about 5 kHz and saves about 6 % of the Newton iterations.
 set reltol        3e-3
 
-# common-mode trim preset by band, bCD[5:3]
-set trim_table    {1 1 1 1 1 1 1 1}
+# lv rating reads, vtune at both rails as during acquisition
+set rail_tunes    [list 0.0 $vdd]
 
 # ---------------------------------------------------------------- helpers
 
@@ -89,66 +91,8 @@ proc boost_instance {fh} {
     puts $fh "xboost vdd 0 clk en vboost boost"
 }
 
-# subcircuit ports and the devices of one kind, read from the circuit files
-proc read_subckt {name {pattern sg13_hv_*}} {
-    set fh [open [file join $::root circuits $name.sp]]
-    set text [read $fh]
-    close $fh
-    set text [regsub -all {\n\+} $text " "]
-    set ports {}
-    set devices {}
-    set instances {}
-    foreach line [split $text \n] {
-        set line [string trim [lindex [split $line \$] 0]]
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> rest]} {
-            set ports $rest
-        } elseif {[regexp {^[xX]} $line]} {
-            set tokens [regexp -all -inline {\S+} $line]
-            set model ""
-            set nodes {}
-            foreach token [lrange $tokens 1 end] {
-                if {[string first = $token] >= 0} break
-                lappend nodes $token
-            }
-            set model [lindex $nodes end]
-            set nodes [lrange $nodes 0 end-1]
-            if {[string match $pattern $model]} {
-                lappend devices [list [lindex $tokens 0] $nodes]
-            } else {
-                lappend instances [list [lindex $tokens 0] $model $nodes]
-            }
-        }
-    }
-    return [list $ports $devices $instances]
-}
-
-# flat node names of every device terminal of one kind below one instance
-proc flat_net {net ports mapping prefix} {
-    set index [lsearch -exact $ports $net]
-    if {$index >= 0} { return [lindex $mapping $index] }
-    return "$prefix.$net"
-}
-
-proc hv_terminals {name prefix mapping {pattern sg13_hv_*}} {
-    lassign [read_subckt $name $pattern] ports devices instances
-    set result {}
-    foreach device $devices {
-        lassign $device device_name nodes
-        set flat [lmap net $nodes {flat_net $net $ports $mapping $prefix}]
-        lappend result [list "$prefix.$device_name" $flat]
-    }
-    foreach instance $instances {
-        lassign $instance instance_name model nodes
-        if {![file exists [file join $::root circuits $model.sp]]} continue
-        set flat [lmap net $nodes {flat_net $net $ports $mapping $prefix}]
-        lappend result {*}[hv_terminals $model "$prefix.$instance_name" $flat $pattern]
-    }
-    return $result
-}
-
-proc node {net} {
-    if {$net eq "0"} { return 0 }
-    return "v($net)"
+proc trim_of {code} {
+    return [presets::trim_of $::trim_table $code]
 }
 
 proc check_figure {values name} {
@@ -157,6 +101,9 @@ proc check_figure {values name} {
     }
     return [dict get $values $name]
 }
+
+set trim_table [presets::trim_table $root]
+set trim_text  [presets::trim_text $trim_table]
 
 # ---------------------------------------------------------------- decks side by side
 
@@ -269,21 +216,23 @@ proc divider_state {} {
 }
 
 # code inputs of the seeded decks
-# bCC and bCT stay 0 there, so one kit inverter drives all seven of their inputs.
-set seeded_codes [concat bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 [lrepeat 7 bzero]]
+# bCC stays 0 there, so one kit inverter drives its four inputs.
+set seeded_codes [concat bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 [lrepeat 4 bzero] bct2 bct1 bct0]
 
-# One oscillator copy whose band code and vtune step from slot to slot, bCC 0 and
-# bCT 0. The slot ends are the read ends. The run is saved from 5 ns before the
-# first read, so the kick stays out of the peak voltages.
+# One oscillator copy whose band code, bCT and vtune step from slot to slot, bCC
+# 0. The slot ends are the read ends. The run is saved from 5 ns before the first
+# read, so the kick stays out of the peak voltages. Extra lines (peak measures)
+# go into the control block, and their nets are saved.
 # The time points are written with 15 digits, because ngspice takes steps far
 # below 0.1 fs at a code step, which 10 digits print as equal times.
-proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
+proc seeded_deck {deck title codes trims tunes ends saves lines {seeds {}}} {
     global vdd vboost step kick kick_width read_span edge
     set fh [open $deck w]
     bench::preamble $fh $title {vco}
     puts $fh "vdd    vdd    0  dc $vdd"
     puts $fh "vbst   vboost 0  dc $vboost"
     code_steps $fh $codes $ends cd 6
+    code_steps $fh $trims $ends ct 3
     puts $fh "xbzero  bzero  bzero_n  vdd  0  sg13g2_inv_1"
     puts $fh "vbzero  bzero_n  0  dc $vdd"
     set points [list 0 [lindex $tunes 0]]
@@ -298,16 +247,10 @@ proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
     vco_instance $fh "" vtune $::seeded_codes
     puts $fh "ikick  outn outp pulse(0 $kick 0 $kick_width $kick_width 0 1)"
     set latches [latch_state xcd [lindex $codes 0] 6]
-    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct 0 3] {*}[divider_state] {*}$seeds
+    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct [lindex $trims 0] 3] {*}[divider_state] {*}$seeds
     puts $fh ".ic [join $latches { }]"
-    set saved [dict create v(outp) 1 v(outn) 1 v(xvco.tail) 1]
-    foreach pair $pairs {
-        foreach net [lrange $pair 1 2] {
-            if {$net ne "0"} { dict set saved $net 1 }
-        }
-    }
-    foreach {net one} $saved {
-        puts $fh ".save $net"
+    foreach net [lsort -unique [concat outp outn xvco.tail $saves]] {
+        puts $fh ".save v($net)"
     }
     puts $fh ".option reltol=$::reltol"
     puts $fh ".control"
@@ -324,10 +267,8 @@ proc seeded_deck {deck title codes tunes ends pairs {seeds {}}} {
         puts $fh "meas tran tail$index avg v(xvco.tail) from=$from to=[format %.5e $end]"
         incr index
     }
-    foreach pair $pairs {
-        lassign $pair name na nb
-        puts $fh "let p = vecmax(abs($na-$nb))"
-        puts $fh "echo \"peak $name \$&p\""
+    if {$lines ne ""} {
+        puts $fh $lines
     }
     puts $fh ".endc"
     puts $fh ".end"
@@ -367,43 +308,13 @@ proc settled_reads {deck log ends} {
     return [list $reads $swings $drift $tails]
 }
 
-# terminal pairs of the devices of one kind in the copy xvco
-proc device_pairs {pattern} {
-    set ports [list outp outn cm vtune {*}$::seeded_codes ib vboost vdd 0]
-    set pairs {}
+# terminal pairs of the kit MOS devices of the copy xvco and its divider
+proc device_pairs {} {
+    set folder [file join $::root circuits]
     set seen [dict create]
-    foreach device [hv_terminals vco xvco $ports $pattern] {
-        lassign $device name nets
-        for {set a 0} {$a < 4} {incr a} {
-            for {set b [expr {$a + 1}]} {$b < 4} {incr b} {
-                set na [lindex $nets $a]
-                set nb [lindex $nets $b]
-                set key [lsort [list $na $nb]]
-                if {$na eq $nb || [dict exists $seen $key]} continue
-                dict set seen $key 1
-                lappend pairs [list "$name $a$b" [node $na] [node $nb]]
-            }
-        }
-    }
+    set pairs [ratings::tree $folder vco [list outp outn cm vtune {*}$::seeded_codes ib vboost vdd 0] xvco seen]
+    lappend pairs {*}[ratings::tree $folder div_cml {outp outn divp divn ibd vdd 0} xdiv seen]
     return $pairs
-}
-
-# largest voltage over a set of terminal pairs, from the peak lines of a log
-proc pair_peak {log pairs} {
-    set peak 0.0
-    set where ""
-    foreach pair $pairs {
-        set name [lindex $pair 0]
-        if {![regexp -line "^peak [string map {. \\.} $name] (\\S+)$" $log -> value]
-            || ![string is double -strict $value]} {
-            error "no peak voltage for $name"
-        }
-        if {$value > $peak} {
-            set peak $value
-            set where $name
-        }
-    }
-    return [list $peak $where]
 }
 
 # parameter-driven code inputs of the AC decks
@@ -566,28 +477,35 @@ bench::figure startup_margin $margin_worst {%.2f} "ac, core and tank on separate
 
 # Two decks, one at each window end, step the band code through codes 8 to 63 in
 # Gray order, so each step toggles one bit and each code starts from the settled
-# state of its neighbour. vboost is held at the boost block's settled output,
-# because the boost has no operating point at the cold corner.
+# state of its neighbour. bCT is the logic's preset for each code, as in
+# operation. vboost is held at the boost block's settled output, because the
+# boost has no operating point at the cold corner.
 set sweep_codes {}
 for {set i $code_first} {$i <= $code_last} {incr i} {
     lappend sweep_codes [expr {$i ^ ($i >> 1)}]
 }
+set sweep_trims [lmap code $sweep_codes {trim_of $code}]
 set sweep_holds {}
-foreach before [lrange $sweep_codes 0 end-1] after [lrange $sweep_codes 1 end] {
+foreach before [lrange $sweep_codes 0 end-1] after [lrange $sweep_codes 1 end] \
+        trim_before [lrange $sweep_trims 0 end-1] trim_after [lrange $sweep_trims 1 end] {
     set bit [expr {int(log($before ^ $after) / log(2) + 0.5)}]
+    if {$trim_before != $trim_after} { set bit end }
     lappend sweep_holds [lindex $hold_bit $bit]
 }
 set sweep_ends [slot_ends $seeded_slot $sweep_holds]
 
-set hv_pairs  [device_pairs sg13_hv_*]
-set lv_pairs  [device_pairs sg13_lv_*]
+set all_pairs [device_pairs]
+set hv_pairs  [ratings::only $all_pairs hv]
+set lv_pairs  [ratings::only $all_pairs lv]
 set var_pairs {}
 foreach pair $lv_pairs {
-    if {[string match xvco.xvar.* [lindex $pair 0]]} { lappend var_pairs $pair }
+    if {[string match xvco.xvar.* [lindex $pair 1]]} { lappend var_pairs $pair }
 }
-if {[llength $var_pairs] == 0} {
-    error "no varactor device found below the oscillator"
+if {[llength $hv_pairs] == 0 || [llength $var_pairs] == 0} {
+    error "no hv device or no varactor device found below the oscillator"
 }
+set sweep_saves [ratings::nets [concat $hv_pairs $var_pairs]]
+set sweep_lines [join [list [ratings::measures $hv_pairs hv] [ratings::measures $var_pairs var]] \n]
 
 # tail node seeds
 # One cold start leaves the tail node's average 18 mV short of its settled value
@@ -595,14 +513,14 @@ if {[llength $var_pairs] == 0} {
 # mid-window started cold, then one at each window end started from its average.
 set deck [file join $dir seed_mid.cir]
 seeded_deck $deck "vco bench: cold start at mid-window" [lrange $sweep_codes 0 0] \
-    [list $tune_mid] [list $seed_slot] {}
+    [lrange $sweep_trims 0 0] [list $tune_mid] [list $seed_slot] {} {}
 set seed_mid [bench::measure [deck_run $deck] tail0]
 
 set seed_runs {}
 foreach end {low high} tune [list $tune_low $tune_high] {
     set deck [file join $dir seed_$end.cir]
     seeded_deck $deck "vco bench: seeded start at vtune $end end" [lrange $sweep_codes 0 0] \
-        [list $tune] [list $seed_slot] {} [list "v(xvco.tail)=$seed_mid"]
+        [lrange $sweep_trims 0 0] [list $tune] [list $seed_slot] {} {} [list "v(xvco.tail)=$seed_mid"]
     lappend seed_runs [deck_start $deck]
 }
 set sweep_seeds {}
@@ -613,8 +531,8 @@ foreach run $seed_runs {
 set sweep_runs {}
 foreach end {low high} tune [list $tune_low $tune_high] seed $sweep_seeds {
     set deck [file join $dir sweep_$end.cir]
-    seeded_deck $deck "vco bench: band sweep at vtune $end end" $sweep_codes \
-        [lrepeat [llength $sweep_codes] $tune] $sweep_ends [concat $hv_pairs $var_pairs] \
+    seeded_deck $deck "vco bench: band sweep at vtune $end end" $sweep_codes $sweep_trims \
+        [lrepeat [llength $sweep_codes] $tune] $sweep_ends $sweep_saves $sweep_lines \
         [list "v(xvco.tail)=$seed"]
     lappend sweep_runs [deck_start $deck]
 }
@@ -637,12 +555,12 @@ foreach end {low high} tune [list $tune_low $tune_high] run $sweep_runs {
         dict set tails $code $tune $tail
     }
     set drift [expr {max($drift, $deck_drift)}]
-    lassign [pair_peak $log $hv_pairs] peak where
+    lassign [dict get [ratings::worst $log $hv_pairs hv] hv] peak where
     if {$peak > $hv_peak} {
         set hv_peak $peak
         set hv_where "$where, vtune $end end"
     }
-    lassign [pair_peak $log $var_pairs] peak where
+    lassign [dict get [ratings::worst $log $var_pairs var] lv] peak where
     if {$peak > $var_peak} {
         set var_peak $peak
         set var_where "$where, vtune $end end"
@@ -667,7 +585,7 @@ foreach code [lsort -integer [dict keys $results]] {
 close $fh
 set tuning [bench::parse [bench::python tuning $table]]
 
-set run_sweep "seeded transient a window end, tail node set from two seed decks of [format %.0f [expr {$seed_slot * 1e9}]] ns, codes $code_first to $code_last in Gray order, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$drift * 1e-6}]] MHz), vtune $tune_low and [format %.2f $tune_high], bCC 0, bCT 0, vboost held at [format %.3f $vboost] V, loaded by div_cml"
+set run_sweep "seeded transient a window end, tail node set from two seed decks of [format %.0f [expr {$seed_slot * 1e9}]] ns, codes $code_first to $code_last in Gray order, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$drift * 1e-6}]] MHz), vtune $tune_low and [format %.2f $tune_high], bCC 0, $trim_text, vboost held at [format %.3f $vboost] V, loaded by div_cml"
 bench::figure f_low_ghz  [check_figure $tuning f_low_ghz]  {%.4f} $run_sweep
 bench::figure f_high_ghz [check_figure $tuning f_high_ghz] {%.4f} $run_sweep
 bench::figure overlap    [check_figure $tuning overlap]    {%.3f} "$run_sweep, worst at code [expr {int([dict get $tuning worst_code])}]"
@@ -707,13 +625,44 @@ for {set k 0} {$k <= $grid_segments} {incr k} {
 set grid_ends [slot_ends $seeded_slot [lrepeat $grid_segments $hold_tune]]
 set grid_deck [file join $dir slope.cir]
 seeded_deck $grid_deck "vco bench: tuning slope at band code $band" \
-    [lrepeat [llength $grid_tunes] $band] $grid_tunes $grid_ends {} \
+    [lrepeat [llength $grid_tunes] $band] [lrepeat [llength $grid_tunes] [trim_of $band]] \
+    $grid_tunes $grid_ends {} {} \
     [list "v(xvco.tail)=[dict get $tails $band $tune_low]"]
 set grid_run [deck_start $grid_deck]
 
+# ---------------------------------------------------------------- lv rating
+
+# vtune reaches both rails during acquisition, and a section's gate-to-channel
+# voltage is linear in vtune, so the rails bound every lv pair over 0 to vdd.
+# Each rail is read at the code of the largest settled swing at the nearer
+# window end, seeded with that code's tail average, and the peaks are taken over
+# the settled read alone.
+set lv_from  [format %.5e [expr {$seed_slot - $read_span}]]
+set lv_to    [format %.5e $seed_slot]
+set lv_saves [ratings::nets $lv_pairs]
+set lv_lines [ratings::measures $lv_pairs lv $lv_from $lv_to]
+set lv_runs  {}
+set lv_codes {}
+foreach rail {low high} tune $rail_tunes end [list $tune_low $tune_high] {
+    set code ""
+    set largest 0.0
+    foreach candidate [lsort -integer [dict keys $swings]] {
+        if {[dict get $swings $candidate $end] > $largest} {
+            set largest [dict get $swings $candidate $end]
+            set code $candidate
+        }
+    }
+    set deck [file join $dir rail_$rail.cir]
+    seeded_deck $deck "vco bench: lv terminal pairs at vtune [format %.2f $tune]" \
+        [list $code] [list [trim_of $code]] [list $tune] [list $seed_slot] $lv_saves $lv_lines \
+        [list "v(xvco.tail)=[dict get $tails $code $end]"]
+    lappend lv_runs [deck_start $deck]
+    lappend lv_codes $code
+}
+
 # ---------------------------------------------------------------- common-mode resonance
 
-set trim [lindex $trim_table [expr {$band >> 3}]]
+set trim [trim_of $band]
 set deck [file join $dir common.cir]
 set fh [open $deck w]
 bench::preamble $fh "vco bench: common-mode resonance of calibration pairs" {vco}
@@ -823,6 +772,23 @@ foreach {block rest_ports} $blocks {
     bench::figure budget_${block}_cd_ff [expr {$dm - $cm}] {%.1f} "$run_budget, differential share per side"
 }
 
+# ---------------------------------------------------------------- lv rating figures
+
+set lv_peak 0.0
+foreach rail {low high} tune $rail_tunes code $lv_codes run $lv_runs {
+    set deck [lindex $run 1]
+    set log [deck_finish $run]
+    lassign [settled_reads $deck $log [list $seed_slot]] reads rail_swings rail_drift
+    lassign [dict get [ratings::worst $log $lv_pairs lv] lv] peak where
+    set run_rail "seeded transient at band code $code, $trim_text, vtune [format %.2f $tune] V, one slot of [format %.0f [expr {$seed_slot * 1e9}]] ns read over its last [format %.0f [expr {$read_span * 1e9}]] ns and settled (drift [format %.3f [expr {$rail_drift * 1e-6}]] MHz, [format %.4f [expr {[lindex $reads 0] * 1e-9}]] GHz, swing [format %.3f [lindex $rail_swings 0]] V above vdd), largest over [llength $lv_pairs] lv terminal pairs of the oscillator and its div_cml load, at $where"
+    bench::figure lv_peak_${rail}_v $peak {%.3f} $run_rail
+    if {$peak > $lv_peak} {
+        set lv_peak $peak
+        set lv_where "$where, vtune [format %.2f $tune] V, band code $code"
+    }
+}
+bench::figure lv_peak_v $lv_peak {%.3f} "settled seeded reads with vtune at 0 V and at vdd, largest over every lv terminal pair of the oscillator and its div_cml load, at $lv_where"
+
 # ---------------------------------------------------------------- tuning slope figures
 
 set log [deck_finish $grid_run]
@@ -844,7 +810,7 @@ if {$least <= 0} {
     error "frequency does not rise with vtune over the whole window at band code $band"
 }
 set middle [expr {([lindex $grid_reads [expr {$grid_segments / 2 + 1}]] - [lindex $grid_reads [expr {$grid_segments / 2 - 1}]]) / ([lindex $grid_tunes [expr {$grid_segments / 2 + 1}]] - [lindex $grid_tunes [expr {$grid_segments / 2 - 1}]])}]
-set run_grid "seeded transient at band code $band, vtune $tune_low to [format %.2f $tune_high] V in $grid_segments equal segments, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$grid_drift * 1e-6}]] MHz), bCC 0, bCT 0"
+set run_grid "seeded transient at band code $band, vtune $tune_low to [format %.2f $tune_high] V in $grid_segments equal segments, each read over the last [format %.0f [expr {$read_span * 1e9}]] ns of its slot and settled (largest drift [format %.3f [expr {$grid_drift * 1e-6}]] MHz), bCC 0, bCT [trim_of $band]"
 bench::figure kvco_mid_mhz_per_v      [expr {$middle * 1e-6}]   {%.1f} "$run_grid, over the two middle segments"
 bench::figure kvco_least_mhz_per_v    [expr {$least * 1e-6}]    {%.1f} "$run_grid, least segment"
 bench::figure kvco_greatest_mhz_per_v [expr {$greatest * 1e-6}] {%.1f} "$run_grid, greatest segment"
