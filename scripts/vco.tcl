@@ -636,12 +636,13 @@ set grid_run [deck_start $grid_deck]
 # voltage is linear in vtune, so the rails bound every lv pair over 0 to vdd.
 # Each rail is read at the code of the largest settled swing at the nearer
 # window end, seeded with that code's tail average, and the peaks are taken over
-# the settled read alone.
+# the settled read alone. The two decks run one after the other beside the slope
+# deck, so the bench still runs at most two decks at once.
 set lv_from  [format %.5e [expr {$seed_slot - $read_span}]]
 set lv_to    [format %.5e $seed_slot]
 set lv_saves [ratings::nets $lv_pairs]
 set lv_lines [ratings::measures $lv_pairs lv $lv_from $lv_to]
-set lv_runs  {}
+set lv_logs  {}
 set lv_codes {}
 foreach rail {low high} tune $rail_tunes end [list $tune_low $tune_high] {
     set code ""
@@ -656,7 +657,7 @@ foreach rail {low high} tune $rail_tunes end [list $tune_low $tune_high] {
     seeded_deck $deck "vco bench: lv terminal pairs at vtune [format %.2f $tune]" \
         [list $code] [list [trim_of $code]] [list $tune] [list $seed_slot] $lv_saves $lv_lines \
         [list "v(xvco.tail)=[dict get $tails $code $end]"]
-    lappend lv_runs [deck_start $deck]
+    lappend lv_logs [list $deck [deck_run $deck]]
     lappend lv_codes $code
 }
 
@@ -775,9 +776,8 @@ foreach {block rest_ports} $blocks {
 # ---------------------------------------------------------------- lv rating figures
 
 set lv_peak 0.0
-foreach rail {low high} tune $rail_tunes code $lv_codes run $lv_runs {
-    set deck [lindex $run 1]
-    set log [deck_finish $run]
+foreach rail {low high} tune $rail_tunes code $lv_codes run $lv_logs {
+    lassign $run deck log
     lassign [settled_reads $deck $log [list $seed_slot]] reads rail_swings rail_drift
     lassign [dict get [ratings::worst $log $lv_pairs lv] lv] peak where
     set run_rail "seeded transient at band code $code, $trim_text, vtune [format %.2f $tune] V, one slot of [format %.0f [expr {$seed_slot * 1e9}]] ns read over its last [format %.0f [expr {$read_span * 1e9}]] ns and settled (drift [format %.3f [expr {$rail_drift * 1e-6}]] MHz, [format %.4f [expr {[lindex $reads 0] * 1e-9}]] GHz, swing [format %.3f [lindex $rail_swings 0]] V above vdd), largest over [llength $lv_pairs] lv terminal pairs of the oscillator and its div_cml load, at $where"
