@@ -91,6 +91,7 @@ proc boost_instance {fh} {
     puts $fh "xboost vdd 0 clk en vboost boost"
 }
 
+# bCT preset of a band code
 proc trim_of {code} {
     return [presets::trim_of $::trim_table $code]
 }

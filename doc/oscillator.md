@@ -135,8 +135,11 @@ carry from code 31 to 32, and it sets the worst overlap at tt.
 
 The band sweep of the vco bench runs codes 8 to 63 by transient (trap, 4 ps steps, about 50 a cycle) in two decks
 side by side, one at each end of the pump's window. Each deck holds one oscillator loaded by its own div_cml, with
-vboost held at the boost block's settled output, bCC 0 and bCT 0 (one kit inverter drives all seven of those
-inputs). The band code steps in Gray order, so each step toggles one bit and each code starts from the settled
+vboost held at the boost block's settled output, bCC 0 (one kit inverter drives its four inputs) and bCT at the
+logic's preset. The bench reads the preset from the control logic's reset trim table (TRIM_TABLE_RESET in
+rtl/hullclock_ctrl.sv), which holds bCT 1 in every band, so the sweep reads the carrier as the IP runs it once the
+band search is done. A sweep at bCT 0 reads the carrier about 1 % high (see the note on the sweep's trim
+preset). The start-up margin deck stays at bCT 0, because the band search runs there. The band code steps in Gray order, so each step toggles one bit and each code starts from the settled
 state of its neighbour. A cold start would take 60 ns at the first code: as the swing grows, the tail node rises
 by about 35 mV (ff) and couples through the tail device's gate-drain capacitance into the mirror's gate node, which
 then recovers with a time constant of about 17 ns, slowest to settle at ff. Three short decks of 12 ns at the first
@@ -155,7 +158,7 @@ mid-window frequency is nearest 5.0 GHz (band_code), the mean slope there (kvco_
 tuning.csv in the run folder. The hv stress (hv_peak_v) and the varactor's terminal voltages (varactor_peak_v)
 are the largest over the whole saved run, code steps included.
 
-A third deck holds the band code of the carrier and steps vtune over the window in six equal segments, with 8 ns of
+A third deck holds the band code of the carrier at the same bCT preset and steps vtune over the window in six equal segments, with 8 ns of
 hold after each step for the varactor's gates. It starts with the tail node set by .ic to the average that the
 low-end sweep read at that code, so the mirror's gate node is not disturbed, and with the divider's latches set
 apart, since a divider left at its balanced operating point starts 10 to 20 ns after the kick at ss and moves the
@@ -201,6 +204,29 @@ From the sign-off run.
 
 <!-- tables: end -->
 
+The two tables above come from the sign-off run of commit 5d81373, whose sweep and slope deck ran at bCT 0. The
+table below gives the same rows and the main figures with bCT at the logic's preset, from signoff sim of the vco
+bench (tt at commit 6a50de4, ss at commit cff3eb6, ff at commit 6a50de4). Every row still holds at every corner.
+The top of the range falls by 0.9 to 1.2 % and the band code of the carrier by three codes (see the note on the
+sweep's trim preset).
+
+| Row or figure | Unit | tt | ss | ff |
+|---|---|---|---|---|
+| tuning_low (f_low_ghz) | GHz | 4.638 | 4.452 | 4.727 |
+| tuning_high (f_high_ghz) | GHz | 5.499 | 5.303 | 5.548 |
+| band_overlap (overlap) | | 0.496 | 0.477 | 0.640 |
+| hv_rating (hv_peak_v) | V | 2.837 | 2.703 | 2.942 |
+| vco_slope_spread (slope_spread) | | 1.282 | 1.252 | 1.165 |
+| cm_bracket | | 1 | 1 | 1 |
+| band_code | | 36 | 24 | 42 |
+| kvco_mid_mhz_per_v | MHz/V | 106.9 | 96.0 | 108.7 |
+| kvco_least_mhz_per_v | MHz/V | 87.0 | 91.0 | 94.8 |
+| kvco_greatest_mhz_per_v | MHz/V | 111.5 | 113.9 | 110.3 |
+| code_step_mhz | MHz | 14.24 | 17.69 | 11.47 |
+| swing_v | V | 0.421 | 0.249 | 0.540 |
+| varactor_peak_v | V | 1.202 | 1.012 | 1.325 |
+| settle_drift_mhz | MHz | 0.076 | 0.564 | 0.287 |
+
 ## 7. Common-mode resonance
 
 The common-mode resonance is taken by AC, with equal currents into both drains, where the common-mode reactance
@@ -233,7 +259,36 @@ The trim table holds bCT 1 for every band (bCD[5:3] = 0 to 7). One bCT step move
 codes, which the start-up logic must subtract from the band found. Two bCC steps add more capacitance than one bCD
 step removes (cc_per_cd_step), so the carrier falls by a fraction of a code per calibration pair.
 
-## 8. Benches
+## 8. Terminal ratings
+
+The sg13_hv devices are rated 3.3 V and the sg13_lv devices 1.5 V across any terminal pair. The bench finds every
+MOS device below the oscillator and its div_cml load from the circuit files (scripts/lib/ratings.tcl) and measures
+each distinct terminal pair once. hv_peak_v is the largest over the hv pairs during both sweeps, code steps
+included, and varactor_peak_v the largest over the varactor's pairs in the same decks.
+
+The sweeps stay inside the pump's window, but vtune reaches both rails during acquisition. Two more decks therefore
+hold vtune at 0 V and at vdd, each at the code with the largest settled swing at the nearer window end, seeded with
+that code's tail average. They read the last 4 ns of a 12 ns slot, which must pass the settle check, and the peaks
+of all 98 lv pairs are taken over that read. A section's gate follows vtune and its channel sits on a fixed tap, so
+its gate-to-channel voltage is linear in vtune and the two rails bound it over the whole range. The project holds
+the larger of the two (lv_peak_v) at 1.5 V at every corner (lv_rating). The table below gives the figures from the
+runs named in section 6.
+
+| Figure | Unit | tt | ss | ff |
+|---|---|---|---|---|
+| lv_peak_low_v (vtune 0 V) | V | 1.488 | 1.301 | 1.605 |
+| lv_peak_high_v (vtune vdd) | V | 1.205 | 1.141 | 1.275 |
+| band code of the reads | | 63 | 27 | 63 |
+| lv_rating (lv_peak_v) | V | 1.488 | 1.301 | 1.605 |
+
+lv_rating is missed at ff. With vtune at 0 V the gates of section 3 sit at 0 V while its channel and well sit at vdd
+(1.26 V), and the tank's swing reaches the gates through the coupling capacitors and adds about 0.35 V. At vdd the
+largest lv pair is a bank driver's input or the divider's output, at about vdd. The fix in the plan feeds the
+sections' channels from staggered fractions of vtune and holds the gates at vdd/2, which keeps every pair near vdd/2
+plus the gate swing, but a divider on vtune draws DC current from the pump (see the note on the varactor's lv
+rating). The varactor is unchanged, and the row stands as a miss.
+
+## 9. Benches
 
 The benches below belong to the oscillator. Each prints its figures with the run that made them.
 
@@ -243,12 +298,14 @@ The benches below belong to the oscillator. Each prints its figures with the run
 | varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v; cv.csv |
 | vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff |
 | bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
-| vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 7, bank units, tank budget, start-up margin, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
+| vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 8, bank units, tank budget, start-up margin, terminal peaks, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
 
 Nearly all of the vco bench's CPU time goes into the two sweep decks of 436.5 ns each and the slope deck of 84 ns.
+The two rail decks of 12 ns add about 20 CPU seconds a corner.
 A PSP oscillator copy with its three banks and divider costs 1.5 to 2.2 CPU seconds per simulated nanosecond at
-4 ps steps, depending on the machine's load, and about half of that goes into bank_cc and bank_ct, which hold code 0 through the sweep.
+4 ps steps, depending on the machine's load, and about half of that goes into bank_cc and bank_ct, which hold their codes through the sweep.
 The 119 settled reads of 4 ns alone take about 13 CPU minutes, so the bench stays above the 12 CPU minutes a
 corner that CI can give it (see the note on the bench's CPU time). The two sweep decks and the AC decks run side by
 side, after the bank units, the start-up margin and the three seed decks, so the bench runs at most two decks at
-once, and the slope deck follows the sweeps, because it needs their band code and tail node.
+once, and the slope deck follows the sweeps, because it needs their band code and tail node. The rail decks run
+one after the other beside the slope deck.
