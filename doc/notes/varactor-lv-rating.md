@@ -30,8 +30,8 @@ of vtune. tt keeps only 12 mV of margin.
 
 ## Fix not made
 
-The row stays in as a miss at ff. The varactor was not changed here. The fixes below are estimates from the figures
-above, none of them simulated.
+The row stays in as a miss at ff. The varactor was not changed here. The first fix below is an estimate from the
+figures above, not simulated. The second was tried in hand-run copies of the bench's own decks.
 
 - The plan's fix feeds each section's channel from a staggered fraction of vtune and holds the gates at vdd/2. Every
   gate-to-channel voltage then stays within vdd/2 plus the gate's swing, about 1.0 V at ff. The fractions need a
@@ -40,6 +40,19 @@ above, none of them simulated.
   rppd, tens of thousands of squares, or a buffer between vtune and the taps, which is a new active block on the
   tuning path with its own noise and pushing. The sections would then be resized against the slope spread at every
   corner, and the tuning rows and vco_slope_spread rerun at every corner.
-- Section 3 on a tap below vdd meets the rating at ff with the channel at most 1.15 V, about 0.91 of vdd. That moves
-  its transition about 0.11 V down the window, where tt's least slope already sits in the top segment (87.0 MHz/V),
-  so the spread at tt would rise. The tap would also carry the ladder's share of supply pushing.
+- Section 3 on a tap below vdd meets the rating at ff with the channel at most about 1.15 V, 0.91 of vdd. Its
+  transition then moves down the window, where tt's least slope already sits in the top segment (87.0 MHz/V). The
+  tap would also carry the ladder's share of supply pushing.
+
+The second fix was tried with section 3 on a tap at 0.88 vdd (the ladder's top 3.6 kohm split into 1.44 and
+2.16 kohm), in copies of the bench's rail and slope decks from the runs of commit 6a50de4 with only the copied
+netlist changed, read with the bench's settle check. The rating is met at ff, but the slope spread breaks its row at
+both corners tried, because the top segment loses its slope. The table below gives the figures.
+
+| Deck | Section 3 at vdd (bench) | Section 3 at 0.88 vdd (hand run) |
+|---|---|---|
+| ff, vtune 0 V, code 63: largest lv pair | 1.605 V | 1.445 V (gate to section 3, settled, drift 0.14 MHz) |
+| tt, code 36: segment slopes (MHz/V), spread | 96.4 to 111.5, 1.282 | 62.5 to 134.6, 2.154 |
+| ff, code 42: segment slopes (MHz/V), spread | 94.8 to 110.3, 1.165 | 79.8 to 134.4, 1.684 |
+
+A lower tap for section 3 therefore needs the sections resized as well, which was not attempted.
