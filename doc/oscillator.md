@@ -63,8 +63,10 @@ same spread (see the note on the varactor's slope spread).
 Nothing on vtune draws DC current, so the pump sees no load that would show up as a static phase error, and the
 channel and the gates float for the common mode behind their feed resistors. With the tank swing added the
 largest voltage across any gate-to-channel or gate-to-well pair stays below the 1.5 V allowed for the thin oxide
-(varactor_peak_v of the vco bench and terminal_rating_peak_v of the varactor bench). NMOS sections with staggered
-gate taps could not reach the top of the window within that limit (see the note on the varactor's slope spread).
+(varactor_peak_v of the vco bench and terminal_rating_peak_v of the varactor bench) while vtune stays inside the
+pump's window. With vtune at 0 V, as during acquisition, section 3 exceeds it at ff (section 8). NMOS sections with
+staggered gate taps could not reach the top of the window within that limit (see the note on the varactor's slope
+spread).
 
 The feed resistors' thermal noise modulates the tank. A gate feed moves one side's half of the varactor, and a
 section's feed and tap move that section, which carries most of the slope near its centre. Taken together they
