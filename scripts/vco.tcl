@@ -633,8 +633,8 @@ set grid_run [deck_start $grid_deck]
 
 # ---------------------------------------------------------------- lv rating
 
-# vtune reaches both rails during acquisition, and a section's gate-to-channel
-# voltage is linear in vtune, so the rails bound every lv pair over 0 to vdd.
+# vtune reaches both rails during acquisition. A section's gate-to-channel DC
+# voltage is linear in vtune and largest at a rail, so the rails are read.
 # Each rail is read at the code of the largest settled swing at the nearer
 # window end, seeded with that code's tail average, and the peaks are taken over
 # the settled read alone. The two decks run one after the other beside the slope

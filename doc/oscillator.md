@@ -272,7 +272,8 @@ The sweeps stay inside the pump's window, but vtune reaches both rails during ac
 hold vtune at 0 V and at vdd, each at the code with the largest settled swing at the nearer window end, seeded with
 that code's tail average. They read the last 4 ns of a 12 ns slot, which must pass the settle check, and the peaks
 of all 98 lv pairs are taken over that read. A section's gate follows vtune and its channel sits on a fixed tap, so
-its gate-to-channel voltage is linear in vtune and the two rails bound it over the whole range. The project holds
+the DC part of its gate-to-channel voltage is linear in vtune and largest at a rail, and the rails are taken as the
+bound over the whole range. The project holds
 the larger of the two (lv_peak_v) at 1.5 V at every corner (lv_rating). The table below gives the figures from the
 runs named in section 6.
 
