@@ -12,7 +12,8 @@ from .pulse import edge_delay, pulse_widths
 from .ripple import ripple
 from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
-from .filter import fit_filter, read_impedance
+from .detector import charge_slope, read_charges
+from .filter import fit_filter, read_impedance, shunt_capacitance
 from .state import shares, snapshot
 from .step import step_response as node_step
 from .tuning import read_bands, tuning
@@ -197,6 +198,16 @@ def run_filter(args):
     show("c2_f", c2, "{:.6e}")
 
 
+def run_capacitance(args):
+    show("capacitance_f", shunt_capacitance(*read_impedance(args.file), args.at), "{:.6e}")
+
+
+def run_detector(args):
+    slope, intercept = charge_slope(*read_charges(args.file))
+    show("kpd_a", slope, "{:.6e}")
+    show("charge_zero_c", intercept, "{:.6e}")
+
+
 def run_tuning(args):
     f_low, f_high, overlap, code = tuning(read_bands(args.csv))
     show("f_low_ghz", f_low * 1e-9, "{:.4f}")
@@ -337,6 +348,15 @@ def parser():
     verb = verbs.add_parser("filter")
     verb.add_argument("file")
     verb.set_defaults(run=run_filter)
+
+    verb = verbs.add_parser("capacitance")
+    verb.add_argument("file")
+    verb.add_argument("--at", type=float, required=True)
+    verb.set_defaults(run=run_capacitance)
+
+    verb = verbs.add_parser("detector")
+    verb.add_argument("file")
+    verb.set_defaults(run=run_detector)
 
     verb = verbs.add_parser("tuning")
     verb.add_argument("csv")

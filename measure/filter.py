@@ -62,3 +62,13 @@ def fit_filter(frequency, impedance):
     if c1 <= 0 or c2 <= 0:
         raise MeasureError(f"the fit gives C1 {c1:.3e} F and C2 {c2:.3e} F, not both positive")
     return tau / c1, c1, c2
+
+
+def shunt_capacitance(frequency, impedance, at):
+    """Capacitance Im(Y) / w of a load at one frequency, straight between points on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = 1.0 / np.asarray(impedance, dtype=complex)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.3e} Hz lies outside the sweep, {frequency[0]:.3e} to {frequency[-1]:.3e} Hz")
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    return float(np.interp(math.log(at), np.log(frequency), capacitance))
