@@ -32,7 +32,7 @@ def run_text(loop, what):
 
 def loop_figures(loop):
     ends = spread(loop)
-    icp = f"Icp {loop.icp * 1e6:.1f} uA measured"
+    icp = f"Kpd {loop.kpd * 1e6:.1f} uA measured (Icp {loop.icp * 1e6:.1f} uA)"
     show("bandwidth_mhz", ends["bandwidth_least"] * 1e-6, "{:.3f}",
          run_text(loop, f"least Kvco of the pump window and lock point, {ends['kvco_least'] * 1e-6:.1f} MHz/V, {icp}"))
     show("bandwidth_mhz", ends["bandwidth_greatest"] * 1e-6, "{:.3f}",
@@ -190,7 +190,22 @@ def run_plot(args):
 
 
 def run_pump_table(args):
-    from .pump_table import reset_line, table
+    from .pump_table import code_sweep, reset_line, table
+    if args.inputs:
+        loop, _ = load([args.inputs])
+        print(f"corner {loop.corner}  band {loop.band_code}  code {loop.icp_code}  "
+              f"kpd {loop.kpd * 1e6:.1f} uA  kvco_lock {loop.kvco_lock * 1e-6:.1f} MHz/V  "
+              "loop gain x0.7 and x1.3")
+        print("code  kpd_ua  bandwidth_low_mhz  bandwidth_high_mhz  peaking_db  holds")
+        for row in code_sweep(loop):
+            holds = (row["bandwidth_low"] >= 2.5e6 and row["bandwidth_high"] <= 5e6
+                     and row["peaking"] <= 1.5)
+            print(f"{row['code']:4d}  {row['kpd'] * 1e6:6.1f}  {row['bandwidth_low'] * 1e-6:17.3f}  "
+                  f"{row['bandwidth_high'] * 1e-6:18.3f}  {row['peaking']:10.3f}  {'yes' if holds else 'no'}")
+        return
+    if not (args.codes and args.kvco_mhz and args.target_mhz and args.unit_ua and args.r1_ohm
+            and args.c1_pf and args.c2_pf):
+        raise ModelError("give either --inputs or every one of the table's options")
     if len(args.codes) != len(args.kvco_mhz):
         raise ModelError("give one slope for each band code")
     rows = table(args.codes, [kvco * 1e6 for kvco in args.kvco_mhz], args.target_mhz * 1e6,
@@ -241,13 +256,14 @@ def parser():
     verb.set_defaults(run=run_settle)
 
     verb = verbs.add_parser("pump-table")
-    verb.add_argument("--codes", type=int, nargs="+", required=True)
-    verb.add_argument("--kvco-mhz", type=float, nargs="+", required=True)
-    verb.add_argument("--target-mhz", type=float, required=True)
-    verb.add_argument("--unit-ua", type=float, required=True)
-    verb.add_argument("--r1-ohm", type=float, required=True)
-    verb.add_argument("--c1-pf", type=float, required=True)
-    verb.add_argument("--c2-pf", type=float, required=True)
+    verb.add_argument("--inputs")
+    verb.add_argument("--codes", type=int, nargs="+")
+    verb.add_argument("--kvco-mhz", type=float, nargs="+")
+    verb.add_argument("--target-mhz", type=float)
+    verb.add_argument("--unit-ua", type=float)
+    verb.add_argument("--r1-ohm", type=float)
+    verb.add_argument("--c1-pf", type=float)
+    verb.add_argument("--c2-pf", type=float)
     verb.set_defaults(run=run_pump_table)
 
     from .reduce import add_verbs

@@ -13,7 +13,7 @@ class ModelError(Exception):
 
 LOOP_KEYS = (
     "corner", "vdd_v", "temp_c", "fref_hz", "ratio", "band_code", "band_step_hz",
-    "icp_code", "icp_a", "r1_ohm", "c1_f", "c2_f", "vtune_lock_v", "window_v",
+    "icp_code", "icp_a", "kpd_a", "r1_ohm", "c1_f", "c2_f", "vtune_lock_v", "window_v",
     "kvco_lock_hz_per_v", "kvco_least_hz_per_v", "kvco_greatest_hz_per_v", "runs",
 )
 
@@ -66,13 +66,18 @@ def numbers(data, key, source, positive=False, length=None):
 
 @dataclass(frozen=True)
 class Loop:
-    """Loop values at one corner; kvco is the slope used for the case at hand."""
+    """Loop values at one corner; kvco is the slope used for the case at hand.
+
+    icp is the pump current and kpd the detector and pump gain, the net charge
+    per second of offset near lock, which sets the loop gain.
+    """
     corner:   str
     vdd:      float
     temp_c:   float
     fref:     float
     ratio:    int
     icp:      float
+    kpd:      float
     r1:       float
     c1:       float
     c2:       float
@@ -84,6 +89,7 @@ class Loop:
     band_step: float
     vtune_lock: float
     runs:     dict
+    icp_code: int = 0
 
     @property
     def carrier(self):
@@ -112,6 +118,7 @@ def loop_from(data, source):
         fref=number(data, "fref_hz", source, positive=True),
         ratio=int(ratio),
         icp=number(data, "icp_a", source, positive=True),
+        kpd=number(data, "kpd_a", source, positive=True),
         r1=number(data, "r1_ohm", source, positive=True),
         c1=number(data, "c1_f", source, positive=True),
         c2=number(data, "c2_f", source, positive=True),
@@ -123,6 +130,7 @@ def loop_from(data, source):
         band_step=abs(number(data, "band_step_hz", source, positive=True)),
         vtune_lock=number(data, "vtune_lock_v", source),
         runs=data["runs"],
+        icp_code=int(number(data, "icp_code", source, positive=True)),
     )
 
 

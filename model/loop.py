@@ -20,9 +20,9 @@ def filter_impedance(loop):
 
 
 def open_loop(loop):
-    """G(s) = Icp/(2 pi) Z(s) 2 pi Kvco / s / N, in rad per rad."""
+    """G(s) = Kpd/(2 pi) Z(s) 2 pi Kvco / s / N, in rad per rad."""
     numerator, denominator = filter_impedance(loop)
-    gain = loop.icp * loop.kvco / loop.ratio
+    gain = loop.kpd * loop.kvco / loop.ratio
     return np.trim_zeros(gain * numerator, "f"), np.polymul(denominator, [1.0, 0.0])
 
 

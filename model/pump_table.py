@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # pump_table.py  pump code of each band for a flat loop gain
 # ----------------------------------------------------------------------------
+from dataclasses import replace
+
 import numpy as np
 from scipy import optimize
 
@@ -39,7 +41,7 @@ def entry_slope(codes, slopes, entry):
 
 
 def loop_at(icp, kvco, r1, c1, c2, ratio=32, fref=156.25e6):
-    return Loop(corner="table", vdd=1.2, temp_c=27.0, fref=fref, ratio=ratio, icp=icp, r1=r1, c1=c1,
+    return Loop(corner="table", vdd=1.2, temp_c=27.0, fref=fref, ratio=ratio, icp=icp, kpd=icp, r1=r1, c1=c1,
                 c2=c2, kvco=kvco, kvco_lock=kvco, kvco_least=kvco, kvco_greatest=kvco, band_code=0,
                 band_step=1.0, vtune_lock=0.6, runs={})
 
@@ -88,3 +90,19 @@ def reset_value(rows):
 def reset_line(rows):
     text = f"{reset_value(rows):08X}"
     return f"localparam logic [31:0] PUMP_TABLE_RESET = 32'h{text[:4]}_{text[4:]};"
+
+
+def code_sweep(loop, sweep=(0.7, 1.3)):
+    """Bandwidth and peaking of the lock point at every pump code, for loop gain
+    scaled by each factor of the sweep. The detector and pump gain is taken in
+    proportion to the code, from the measured one at the loop's own code."""
+    if loop.icp_code <= 0:
+        raise ModelError("the loop inputs give no pump code")
+    rows = []
+    for code in range(1, CODE_MOST + 1):
+        scaled = replace(loop, kpd=loop.kpd * code / loop.icp_code, icp=loop.icp * code / loop.icp_code)
+        widths = [bandwidth(scaled.with_kvco(loop.kvco_lock * factor)) for factor in sweep]
+        peaks = [peaking(scaled.with_kvco(loop.kvco_lock * factor)) for factor in sweep]
+        rows.append({"code": code, "kpd": scaled.kpd, "bandwidth_low": min(widths),
+                     "bandwidth_high": max(widths), "peaking": max(peaks)})
+    return rows

@@ -67,7 +67,9 @@ def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
 
     reference(k) gives the k-th reference edge, whose lock time is k T. Each edge
     turns on the pump for the time between it and the feedback edge: down when
-    the feedback leads, up when it lags, exactly as the tri-state detector.
+    the feedback leads, up when it lags, exactly as the tri-state detector. The
+    pulse carries kpd, the measured charge per second of offset, in place of the
+    pump current, so that its charge is that of the transistor detector and pump.
     """
     period = 1 / loop.fref
     propagator = Propagator(loop)
@@ -79,13 +81,13 @@ def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
         edge_ref = reference(k)
         edge_fb, at_fb = propagator.edge(state, time, free, k * period)
         if edge_fb <= edge_ref:
-            state = propagator.advance(at_fb, np.array([-loop.icp, offset_hz]), edge_ref - edge_fb)
+            state = propagator.advance(at_fb, np.array([-loop.kpd, offset_hz]), edge_ref - edge_fb)
             time = edge_ref
         else:
             if edge_ref < time:
                 raise ModelError(f"reference edge {k} comes before the last pump pulse ended")
             at_ref = propagator.advance(state, free, edge_ref - time)
-            edge_fb, state = propagator.edge(at_ref, edge_ref, np.array([loop.icp, offset_hz]),
+            edge_fb, state = propagator.edge(at_ref, edge_ref, np.array([loop.kpd, offset_hz]),
                                              k * period)
             time = edge_fb
         error = edge_fb - edge_ref

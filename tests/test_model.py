@@ -23,11 +23,12 @@ def plan_loop():
 
 def second_order(zeta, natural_hz):
     """A loop whose C2 is too small to matter: T(s) = (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)."""
-    ratio, icp, c1 = 32, 100e-6, 100e-12
+    ratio, kpd, c1 = 32, 100e-6, 100e-12
     wn = 2 * math.pi * natural_hz
-    kvco = wn ** 2 * ratio * c1 / icp
-    r1 = 2 * zeta * wn * ratio / (icp * kvco)
-    return Loop(corner="tt", vdd=1.2, temp_c=27, fref=156.25e6, ratio=ratio, icp=icp, r1=r1, c1=c1,
+    kvco = wn ** 2 * ratio * c1 / kpd
+    r1 = 2 * zeta * wn * ratio / (kpd * kvco)
+    # The pump current differs from the detector and pump gain, which alone sets the loop.
+    return Loop(corner="tt", vdd=1.2, temp_c=27, fref=156.25e6, ratio=ratio, icp=1.5 * kpd, kpd=kpd, r1=r1, c1=c1,
                 c2=1e-20, kvco=kvco, kvco_lock=kvco, kvco_least=kvco, kvco_greatest=kvco,
                 band_code=18, band_step=22e6, vtune_lock=0.6, runs={})
 
@@ -120,12 +121,13 @@ def test_sampled_against_continuous():
 
 def test_first_order_limit():
     # C1 large and C2 small leave the filter as R1 alone, so each down pulse of
-    # width e moves the feedback by a = Kvco R1 Icp / (N fref) times e.
-    icp, r1, kvco = 100e-6, 10e3, 1e9
-    loop = Loop(corner="tt", vdd=1.2, temp_c=27, fref=156.25e6, ratio=32, icp=icp, r1=r1, c1=1e-3,
+    # width e moves the feedback by a = Kvco R1 Kpd / (N fref) times e, whatever
+    # the pump current.
+    kpd, r1, kvco = 100e-6, 10e3, 1e9
+    loop = Loop(corner="tt", vdd=1.2, temp_c=27, fref=156.25e6, ratio=32, icp=0.8 * kpd, kpd=kpd, r1=r1, c1=1e-3,
                 c2=1e-17, kvco=kvco, kvco_lock=kvco, kvco_least=kvco, kvco_greatest=kvco,
                 band_code=18, band_step=22e6, vtune_lock=0.6, runs={})
-    share = kvco * r1 * icp / 5e9
+    share = kvco * r1 * kpd / 5e9
     errors = sampled_step(loop, 100e-12, 8)
     expected = -100e-12 * (1 - share) ** np.arange(8)
     assert np.allclose(errors, expected, rtol=1e-5)

@@ -75,3 +75,17 @@ def test_needed_deck_absent_fails():
 def test_two_loop_inputs_fail():
     with pytest.raises(ModelError, match="second loop inputs"):
         load([PLAN, PLAN])
+
+
+def test_missing_detector_gain_fails(tmp_path):
+    data = plan()
+    del data["kpd_a"]
+    with pytest.raises(ModelError, match="kpd_a"):
+        load([written(tmp_path, "inputs.json", data)])
+
+
+def test_detector_gain_read_apart_from_pump_current(tmp_path):
+    data = plan()
+    data["kpd_a"] = 1.17 * data["icp_a"]
+    loop, _ = load([written(tmp_path, "inputs.json", data)])
+    assert (loop.icp, loop.kpd) == (pytest.approx(440e-6), pytest.approx(514.8e-6))

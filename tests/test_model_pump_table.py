@@ -51,3 +51,18 @@ def test_command_line(capsys):
     assert "32'hBBBB_BBBB" in capsys.readouterr().out
     assert main(["pump-table", "--codes", "8", "63", "--kvco-mhz", "100", "--target-mhz", "3.658",
                  "--unit-ua", "40", "--r1-ohm", "12.1e3", "--c1-pf", "44", "--c2-pf", "1.42"]) == 1
+
+
+def test_code_sweep_scales_the_detector_gain():
+    from model import load
+    from model.pump_table import code_sweep
+    from test_model import PLAN
+    loop, _ = load([PLAN])
+    rows = {row["code"]: row for row in code_sweep(loop)}
+    assert rows[11]["kpd"] == pytest.approx(loop.kpd)
+    assert rows[5]["kpd"] == pytest.approx(loop.kpd * 5 / 11)
+
+    # the plan's loop holds 2.5 to 5 MHz over +-30 % at its own code alone
+    assert 2.5e6 <= rows[11]["bandwidth_low"] and rows[11]["bandwidth_high"] <= 5e6
+    assert rows[10]["bandwidth_low"] < 2.5e6
+    assert rows[12]["bandwidth_high"] > 5e6
