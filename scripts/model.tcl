@@ -530,6 +530,7 @@ if {$kvco_lock <= 0} {
 # ---------------------------------------------------------------- pump and filter
 
 set icp_code [pump_code $band]
+set icp_pins [loop::levels icp $width_icp $icp_code]
 
 # one pump pushing up and one pulling down, vtune held at the lock point of the curve
 set lines [loop::head "loop inputs: pump current" {}]
@@ -541,7 +542,7 @@ lappend lines \
     "vtd   vtd  0  [format %.5f $vtune_curve]" \
     "xd_hi  hi  0    drv  0  sg13g2_inv_1" \
     "xd_lo  lo  drv  drv  0  sg13g2_inv_1"
-lappend lines {*}[loop::levels icp $width_icp $icp_code]
+lappend lines {*}$icp_pins
 lappend lines \
     ".control" \
     "op" \
@@ -551,7 +552,105 @@ lappend lines \
     "rusage time" \
     ".endc" \
     ".end"
-set log [loop::simulate pump_current $lines]
+set decks [list pump_current $lines]
+
+# impedance at vtune: lf, the idle pump and the varactor together, then each alone
+# Every load of the IP's vtune belongs to the filter, so the model's R1, C1 and
+# C2 are fitted on all of them at once. The varactor's tank nodes sit at their
+# DC level, vdd. The sweep stops at 30 MHz, about ten times the crossover,
+# because above 10 MHz the varactor's share falls away behind its 6 kOhm gate
+# feed, where the loop gain is already below -20 dB.
+set loads [dict create \
+    all       [list "xlf_all  t_all  0  lf" \
+                    "xcp_all  vdd  0  lo  hi  lo  hi  [loop::bus icp $width_icp]  lo  hi  t_all  cp" \
+                    "xvar_all  vdd  vdd  t_all  vdd  0  varactor" \
+                    "cw_all  t_all  0  2f"] \
+    lf        [list "xlf_lf  t_lf  0  lf"] \
+    pump      [list "xcp_pump  vdd  0  lo  hi  lo  hi  [loop::bus icp $width_icp]  lo  hi  t_pump  cp"] \
+    varactor  [list "xvar_varactor  vdd  vdd  t_varactor  vdd  0  varactor"]]
+set lines [loop::head "loop inputs: impedance at vtune" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines \
+    "xd_hi  hi  0    drv  0  sg13g2_inv_1" \
+    "xd_lo  lo  drv  drv  0  sg13g2_inv_1"
+lappend lines {*}$icp_pins
+dict for {name load} $loads {
+    lappend lines "vt_$name  t_$name  0  dc [format %.5f $vtune_curve] ac 1" {*}$load
+}
+lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "ac dec 20 10k 30meg"
+dict for {name load} $loads {
+    lappend lines \
+        "let z_$name = -1 / vt_$name#branch" \
+        "let zre = real(z_$name)" \
+        "let zim = imag(z_$name)" \
+        "wrdata vtune_$name.txt zre zim"
+}
+lappend lines "rusage time" ".endc" ".end"
+lappend decks vtune_loads $lines
+
+# charge against offset of the detector and pump, one offset a reference cycle
+# Reference and feedback come through 50 ohm with 100 ps edges, and vtune is
+# held at the lock point. The first cycle only brings the pump to its state
+# in lock. Offsets rise in size, so each pulse follows a smaller one.
+# The step is held at 5 ps. With the 50 ps step and tight truncation bound of
+# the pfd_cp bench's charge decks the slope within 10 ps read 10 % high at tt,
+# and with a 10 ps step 1.6 % high, against runs with 2.5 and 5 ps steps
+# forced around every edge.
+set offsets     {0 0 5e-12 -5e-12 10e-12 -10e-12 20e-12 -20e-12 50e-12 -50e-12 100e-12 -100e-12}
+set first_edge  1e-9
+proc edge_source {name net crossings} {
+    global vdd period
+    set points "0 0"
+    foreach crossing $crossings {
+        set rise [expr {$crossing - 50e-12}]
+        set fall [expr {$rise + 0.5 * $period}]
+        foreach {time value} [list $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0] {
+            append points " [format %.9e $time] $value"
+        }
+    }
+    return [list "v$name  ${net}_source  0  pwl($points)" "r$name  ${net}_source  $net  50"]
+}
+set ref_edges {}
+set fb_edges  {}
+set windows   {}
+for {set cycle 0} {$cycle < [llength $offsets]} {incr cycle} {
+    set edge [expr {$first_edge + $cycle * $period}]
+    lappend ref_edges $edge
+    lappend fb_edges  [expr {$edge + [lindex $offsets $cycle]}]
+    lappend windows   [expr {$edge - 0.5e-9}] [expr {$edge + $period - 0.5e-9}]
+}
+set lines [loop::head "loop inputs: detector and pump charge against offset" {}]
+lappend lines {*}[loop::supplies $vdd]
+lappend lines {*}[edge_source ref ref $ref_edges]
+lappend lines {*}[edge_source fb fb $fb_edges]
+lappend lines \
+    "xpfd    vdd  0  ref  fb  up  upb  dn  dnb  lk  lkfb  pfd" \
+    "xcp     vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  lo  hi  out  cp" \
+    "vprobe  out  vtune  0" \
+    "vhold   vtune  0  [format %.5f $vtune_curve]" \
+    "xd_hi  hi  0    drv  0  sg13g2_inv_1" \
+    "xd_lo  lo  drv  drv  0  sg13g2_inv_1" \
+    ".ic v(xpfd.xffup.net5)=0 v(xpfd.xffdn.net5)=0"
+lappend lines {*}$icp_pins
+lappend lines \
+    ".control" \
+    "save i(vprobe)" \
+    "tran 1p [format %.6e [expr {[lindex $windows end] + 50e-12}]] 0 5p" \
+    "let running = integ(i(vprobe))"
+set names {}
+foreach {from to} $windows {
+    set name charge_[llength $names]
+    lappend names $name
+    lappend lines \
+        "meas tran ${name}_from find running at=[format %.9e $from]" \
+        "meas tran ${name}_to find running at=[format %.9e $to]" \
+        "let $name = ${name}_to - ${name}_from"
+}
+lappend lines "print [join $names { }] > [file join $dir detector_charges.txt]" "rusage time" ".endc" ".end"
+file delete [file join $dir detector_charges.txt]
+lappend decks detector $lines
+
+set log [lindex [loop::batch $decks] 0]
 set pump_up   [value $log pump_up]
 set pump_down [value $log pump_down]
 if {$pump_up <= 0 || $pump_down <= 0} {
@@ -559,26 +658,39 @@ if {$pump_up <= 0 || $pump_down <= 0} {
 }
 set icp_a [expr {0.5 * ($pump_up + $pump_down)}]
 
-# filter impedance, fitted with R1 + C1 and C2 across
-set lines [loop::head "loop inputs: filter impedance" {}]
-lappend lines \
-    "xlf  vtune  0  lf" \
-    "iac  0  vtune  dc 0 ac 1" \
-    ".control" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "ac dec 20 10k 1g" \
-    "let zre = real(v(vtune))" \
-    "let zim = imag(v(vtune))" \
-    "wrdata filter.txt zre zim" \
-    "rusage time" \
-    ".endc" \
-    ".end"
-loop::simulate filter $lines
-set filter [bench::parse [bench::python filter [file join $dir filter.txt]]]
+# filter fitted on every load, each load's own capacitance at 1 MHz
+set filter [bench::parse [bench::python filter [file join $dir vtune_all.txt]]]
 set r1 [dict get $filter r1_ohm]
 set c1 [dict get $filter c1_f]
 set c2 [dict get $filter c2_f]
+set c2_lf [dict get [bench::parse [bench::python filter [file join $dir vtune_lf.txt]]] c2_f]
+foreach name {pump varactor} {
+    set c_$name [dict get [bench::parse [bench::python capacitance [file join $dir vtune_$name.txt] --at 1e6]] capacitance_f]
+}
+
+# small-signal slope of the net charge against the feedback's lag
+set path [file join $dir detector_charges.txt]
+if {![file exists $path]} {
+    error "the detector deck wrote no charges ($path)"
+}
+set fh [open $path]
+set text [read $fh]
+close $fh
+set charges {}
+foreach name $names {
+    lappend charges [bench::measure $text $name]
+}
+set kpd_curve {}
+set fh [open [file join $dir detector.txt] w]
+puts $fh "offset charge"
+foreach offset [lrange $offsets 1 end] charge [lrange $charges 1 end] {
+    puts $fh "[format %.6e $offset] [format %.6e $charge]"
+    lappend kpd_curve $offset $charge
+}
+close $fh
+set detector [bench::parse [bench::python detector [file join $dir detector.txt]]]
+set kpd_a [dict get $detector kpd_a]
+set charge_zero [dict get $detector charge_zero_c]
 
 # ---------------------------------------------------------------- loop inputs
 
@@ -590,7 +702,8 @@ set runs [dict create \
     band_code    "settled oscillator group at vtune [format %.3f $half] V, codes [join [lsort -integer [dict keys $band_freq]] {, }]" \
     band_step_hz "settled oscillator group, codes $code_low and $code_high at vtune [format %.3f $half] V" \
     icp_a        "operating point of two pumps at code $icp_code, vtune held at [format %.4f $vtune_curve] V" \
-    r1_ohm       "AC run of lf, 10 kHz to 1 GHz, least-squares fit" \
+    r1_ohm       "AC run at vtune [format %.4f $vtune_curve] V of lf, the idle pump at code $icp_code and the varactor, 10 kHz to 30 MHz, least-squares fit" \
+    kpd_a        "transient of pfd and pump at code $icp_code, vtune held at [format %.4f $vtune_curve] V, net charge over one reference cycle at each offset, slope within +-10 ps" \
     curve        "settled oscillator group at band $band, $curve_points points over the window" \
     vtune_lock_v "tuning curve of the oscillator group, 5.0 GHz crossing" \
     kvco_lock_hz_per_v "parabola through the three curve points around the lock point" \
@@ -598,8 +711,9 @@ set runs [dict create \
 
 proc write_inputs {vtune_lock vtune_run} {
     global dir corner vdd temp fref ratio band band_step bcc_code bct_code icp_code icp_a
-    global r1 c1 c2 window_low window_high kvco_lock kvco_least kvco_greatest curve runs
+    global r1 c1 c2 window_low window_high kvco_lock kvco_least kvco_greatest curve runs kpd_a kpd_curve
     set pairs [lmap {v f} $curve {json_list [list [format %.5f $v] [format %.6e $f]]}]
+    set charge_pairs [lmap {x q} $kpd_curve {json_list [list [format %.3e $x] [format %.6e $q]]}]
     set run_items [lmap {key text} $runs {format {"%s": "%s"} $key $text}]
     set fields [list \
         "\"corner\": \"$corner\"" \
@@ -613,6 +727,8 @@ proc write_inputs {vtune_lock vtune_run} {
         "\"bct_code\": $bct_code" \
         "\"icp_code\": $icp_code" \
         "\"icp_a\": [format %.6e $icp_a]" \
+        "\"kpd_a\": [format %.6e $kpd_a]" \
+        "\"kpd_curve\": [json_list $charge_pairs]" \
         "\"r1_ohm\": [format %.6e $r1]" \
         "\"c1_f\": [format %.6e $c1]" \
         "\"c2_f\": [format %.6e $c2]" \
@@ -641,9 +757,23 @@ bench::figure kvco_greatest_mhz_per_v [expr {$kvco_greatest * 1e-6}]   %.1f  [ru
 bench::figure icp_code              $icp_code                          %d    [run_name inputs]
 bench::figure icp_ua                [expr {$icp_a * 1e6}]              %.1f  [run_name inputs]
 bench::figure pump_mismatch_pct     [expr {100.0 * ($pump_up - $pump_down) / $icp_a}] %.2f [run_name inputs]
+bench::figure kpd_ua                [expr {$kpd_a * 1e6}]              %.1f  [run_name inputs]
+bench::figure kpd_over_icp          [expr {$kpd_a / $icp_a}]           %.4f  [run_name inputs]
+bench::figure charge_zero_fc        [expr {$charge_zero * 1e15}]       %.3f  [run_name inputs]
+foreach {offset charge} $kpd_curve {
+    if {$offset == 0} {
+        set name charge_aligned_fc
+    } else {
+        set name charge_[expr {$offset < 0 ? "lead" : "lag"}]_[expr {round(abs($offset) * 1e12)}]ps_fc
+    }
+    bench::figure $name [expr {$charge * 1e15}] %.3f [run_name inputs]
+}
 bench::figure r1_kohm               [expr {$r1 * 1e-3}]                %.3f  [run_name inputs]
 bench::figure c1_pf                 [expr {$c1 * 1e12}]                %.3f  [run_name inputs]
 bench::figure c2_pf                 [expr {$c2 * 1e12}]                %.4f  [run_name inputs]
+bench::figure c2_lf_pf              [expr {$c2_lf * 1e12}]             %.4f  [run_name inputs]
+bench::figure c_pump_pf             [expr {$c_pump * 1e12}]            %.4f  [run_name inputs]
+bench::figure c_varactor_pf         [expr {$c_varactor * 1e12}]        %.4f  [run_name inputs]
 
 # ---------------------------------------------------------------- model
 
