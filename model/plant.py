@@ -21,6 +21,7 @@ REQUIRED = {
     "bct_code": int,
     "icp_code": int,
     "icp_a": float,
+    "kpd_a": float,
     "r1_ohm": float,
     "c1_f": float,
     "c2_f": float,
@@ -106,7 +107,7 @@ def check(inputs):
         raise InputError(f"unknown corner {inputs['corner']!r}")
     if not 8 <= inputs["band_code"] <= 63:
         raise InputError(f"band_code {inputs['band_code']} is outside 8 to 63")
-    for key in ("band_step_hz", "icp_a", "r1_ohm", "c1_f", "c2_f", "kvco_lock_hz_per_v", "fref_hz",
+    for key in ("band_step_hz", "icp_a", "kpd_a", "r1_ohm", "c1_f", "c2_f", "kvco_lock_hz_per_v", "fref_hz",
                 "ct_step_codes", "cc_pair_codes", "preset_settle_s", "vdd_v"):
         if inputs[key] <= 0:
             raise InputError(f"{key} must be positive: {inputs[key]}")
@@ -143,8 +144,8 @@ def check(inputs):
 # ---------------------------------------------------------------- derived values
 
 def crossover_hz(inputs):
-    """Open-loop crossover of the charge-pump loop, Icp R1 Kvco / (2 pi N)."""
-    return inputs["icp_a"] * inputs["r1_ohm"] * inputs["kvco_lock_hz_per_v"] / (2 * math.pi * inputs["ratio"])
+    """Open-loop crossover of the charge-pump loop, Kpd R1 Kvco / (2 pi N)."""
+    return inputs["kpd_a"] * inputs["r1_ohm"] * inputs["kvco_lock_hz_per_v"] / (2 * math.pi * inputs["ratio"])
 
 
 # ---------------------------------------------------------------- output
@@ -177,7 +178,8 @@ def render(inputs, source):
     put("band_step", f"{inputs['band_step_hz']:.6e}")
     put("bcc_ref", f"{inputs['bcc_code']:d}")
     put("bct_ref", f"{inputs['bct_code']:d}")
-    put("icp_per_code", f"{inputs['icp_a'] / inputs['icp_code']:.6e}")
+    # The plant's pulse delivers the measured detector and pump gain, not the pump current.
+    put("icp_per_code", f"{inputs['kpd_a'] / inputs['icp_code']:.6e}", "kpd_a over icp_code")
     put("r1", f"{inputs['r1_ohm']:.6e}")
     put("c1", f"{inputs['c1_f']:.6e}")
     put("c2", f"{inputs['c2_f']:.6e}")

@@ -30,9 +30,10 @@ def write(tmp_path, data):
 # ---------------------------------------------------------------- known answers
 
 def test_crossover_of_the_plan(tmp_path):
-    # 440 uA x 12.1 kOhm x 100 MHz/V / (2 pi 32) = 2.648 MHz
+    # 440 uA x 12.1 kOhm x 100 MHz/V / (2 pi 32) = 2.648 MHz, with the detector
+    # and pump gain at 440 uA and the pump current elsewhere
     data = inputs_of("tt")
-    data.update(icp_a=440e-6, r1_ohm=12.1e3, kvco_lock_hz_per_v=100e6, ratio=32)
+    data.update(icp_a=300e-6, kpd_a=440e-6, r1_ohm=12.1e3, kvco_lock_hz_per_v=100e6, ratio=32)
     inputs = plant.load(write(tmp_path, data))
     assert plant.crossover_hz(inputs) == pytest.approx(2.648e6, rel=2e-3)
 
@@ -107,3 +108,17 @@ def test_main_fails_without_output(tmp_path):
     out = tmp_path / "plant.svh"
     assert plant.main(["plant.py", str(write(tmp_path, data)), str(out)]) == 1
     assert not out.exists()
+
+
+def test_pump_step_is_the_detector_gain(tmp_path):
+    data = inputs_of("tt")
+    data.update(icp_a=440e-6, kpd_a=520e-6, icp_code=13)
+    text = plant.render(plant.load(write(tmp_path, data)), "tt.json")
+    assert f"icp_per_code          = {40e-6:.6e};" in text
+
+
+def test_missing_detector_gain_fails(tmp_path):
+    data = inputs_of("tt")
+    data.pop("kpd_a", None)
+    with pytest.raises(plant.InputError, match="kpd_a"):
+        plant.load(write(tmp_path, data))
