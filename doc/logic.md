@@ -167,16 +167,16 @@ because the codes no longer move there. The table below gives the fields of the 
 The bench (tb/hullclock_tb.sv) closes the logic's loops around a plant (tb/hullclock_plant.sv). The plant's
 carrier follows bCD, bCC, bCT and vtune, linear in the codes around the band code of its inputs and along the
 varactor curve, which is held flat beyond its ends. vtune settles to vdd/2 with the cp bench's preset time under
-hold, and once hold is released it follows a charge-pump loop built from the pump current, R1, C1 and C2 of the
-inputs, updated at every reference edge. When the carrier cannot be reached, vtune rails and the phase error slips,
+hold, and once hold is released it follows a charge-pump loop built from the detector and pump gain (kpd_a), R1,
+C1 and C2 of the inputs, updated at every reference edge. When the carrier cannot be reached, vtune rails and the phase error slips,
 and lk or lkfb are high whenever the feedback edge lags or leads by more than 1 ns. The count clock is the carrier
 divided by 64. The amplifier output follows the second harmonic of the calibration pair with a 10 ns time constant
 and is compared with the DAC threshold (10 mV a code) on every logic-clock edge.
 
 The plant's parameters are generated per corner (tb/plant_tt.svh, plant_ss.svh, plant_ff.svh) by model/plant.py
-from a loop_inputs.json. The inputs in tests/cases/ are those written by the model bench at tt and the loop bench at
-ss and ff on the circuits of the sign-off run named in the table below (band codes 36, 24 and 43 with 14.0, 18.3 and 12.5
-MHz a code), and each value names its source; a value that the inputs do not hold, such as ct_step_codes, takes the
+from a loop_inputs.json. The inputs in tests/cases/ are those written by the model bench at tt, ss and ff on the
+circuits of commit b9eb8a8 (band codes 36, 24 and 43 with 14.2, 18.3 and 13.5 MHz a code), and each value names its
+source; a value that the inputs do not hold, such as ct_step_codes, takes the
 generator's default and says so. The second harmonic at cm over the pairs is not measured by any
 bench yet, so its profile is an assumption, stated in the generator. It is a parabola peaking at 385 mV at pair 4
 (tt), 2 (ss) or 5 (ff) and falling 4 mV at one pair away, with a 2 mV comparator offset.

@@ -3,18 +3,40 @@
 ## 1. Loop
 
 The model (`model/`, NumPy and SciPy) treats the loop as a type-2, third-order charge-pump loop. The detector
-and pump give Icp/(2 pi) amperes per radian of reference phase. The filter's impedance is
+and pump give Kpd/(2 pi) amperes per radian of reference phase, where Kpd is the net charge that they deliver per
+second of offset between reference and feedback near lock. The filter's impedance is
 Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))), the oscillator integrates 2 pi Kvco times
-vtune, and the feedback divides by N = 32. The open-loop gain is therefore G(s) = Icp Kvco Z(s) / (N s), and the
+vtune, and the feedback divides by N = 32. The open-loop gain is therefore G(s) = Kpd Kvco Z(s) / (N s), and the
 closed loop from reference phase to output phase is N G / (1 + G). The -3 dB bandwidth is the highest frequency
 at which |G / (1 + G)| falls through -3 dB, and peaking is its largest value in dB.
 
-Every value comes from the loop inputs that the model bench measures at its corner (loop_inputs.json): Icp is
-the pump current measured at the lock point's vtune, R1, C1 and C2 come from the filter block, and Kvco is the
-oscillator's settled slope. Because a MOS varactor's slope changes across the pump's window, bandwidth is given
-at the least and at the greatest slope of the window, and peaking at its worst over 41 slopes between them. The
-plan's values (440 uA, 12.1 kOhm, 44 pF, 1.42 pF, 100 MHz/V) give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz
-and 68.5 degrees of phase margin.
+Every value comes from the loop inputs that the model bench measures at its corner (loop_inputs.json). R1, C1 and
+C2 are fitted from 10 kHz to 30 MHz on the impedance at vtune with every block that hangs on it: lf, the pump at
+the band's code while idle, and the varactor with its tank nodes at vdd, all at the lock point's vtune. The
+varactor's gates sit behind 6 kOhm feeds, so its share counts in full up to about 10 MHz and fades above, and the
+fit stops at about ten times the crossover. The same deck runs each load alone beside the others and prints its
+share. Kpd (kpd_a) is the slope within ±10 ps of a transient of the transistor detector and pump, with vtune
+held at the lock point and one offset a reference cycle from −100 to +100 ps. The curve goes into the loop
+inputs beside it (kpd_curve). Icp (icp_a) is the pump current measured at the lock point's vtune, kept for the
+noise referral and the plant. Kvco is the oscillator's settled slope. Because a MOS varactor's slope changes
+across the pump's window, bandwidth is given at the least and at the greatest slope of the window, and peaking
+at its worst over 41 slopes between them. The plan's values (Kpd 440 uA, 12.1 kOhm, 44 pF, 1.42 pF, 100 MHz/V)
+give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz and 68.5 degrees of phase margin.
+
+The table below gives the loads at vtune, the fitted filter and the detector and pump gain from the model bench
+at each corner on the circuits of commit b9eb8a8. The loads are each one's capacitance at 1 MHz.
+
+| Corner | vtune (V) | lf's C2 (pF) | Pump (pF) | Varactor (pF) | R1 (kOhm) | C1 (pF) | C2 (pF) | Icp (uA) | Kpd (uA) | Kpd / Icp |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.656 | 0.304 | 0.305 | 0.885 | 11.71 | 44.04 | 1.417 | 440.6 | 547.4 | 1.24 |
+| ss | 0.592 | 0.334 | 0.294 | 0.938 | 13.08 | 48.45 | 1.469 | 339.7 | 414.2 | 1.22 |
+| ff | 0.605 | 0.275 | 0.273 | 0.844 | 10.48 | 39.65 | 1.329 | 564.7 | 716.0 | 1.27 |
+
+The fitted R1 lies 3 % below lf's own (12.10 kOhm at tt), since the fit's single R1 and C1 branch also takes up
+the varactor's gate feeds, which are not a pure capacitance. Kpd exceeds Icp near lock, in line with the net-width
+gain that the pfd bench measures there (1.16 to 1.18 at tt). Beyond ±20 ps the slope falls back towards Icp (at tt
+46.5 fC at +100 ps and −44.0 fC at −100 ps, 452 uA), and the note on the loads at vtune gives the whole curve at
+each corner.
 
 ## 2. Pump table
 
@@ -55,8 +77,9 @@ with the pump current and filter measured at its corner.
 ## 3. Phase step
 
 The step response is a sampled-data model of the tri-state detector. Each reference edge turns the pump on for
-the time between it and its feedback edge, down while the feedback leads and up while it lags, and the filter
-and oscillator are integrated exactly over each interval of constant current. The filter's state is its charge
+the time between it and its feedback edge, down while the feedback leads and up while it lags, with a current of
+Kpd so that a pulse delivers the measured charge for its width, and the filter and oscillator are integrated
+exactly over each interval of constant current. The filter's state is its charge
 (which integrates the pump current) and the voltage across R1 (which relaxes with the rate (1/C1 + 1/C2)/R1), so
 the solution is closed-form. A feedback edge comes when the oscillator's excess phase has advanced it to its
 lock time, which is found by Newton's method on that solution. A lagging feedback edge is therefore moved by its
@@ -250,5 +273,25 @@ tests/cases). So ss gets the least current and ff the most. The model run on tho
 (`model.loop.bandwidth`, not a sign-off figure) shows what a table falling with the band would give. Code 10 at tt
 holds 2.51 to 4.87 MHz over the ±30 % sweep and code 11 at ss 2.51 to 4.83 MHz. At ff code 9 gives 2.40 to 4.57
 MHz and code 10 gives 2.67 to 5.12 MHz, so one pump unit (about 10 % of the current there) is too coarse to centre
-ff. The table is not changed in this work, because the model's loop is still to take in the measured detector and
-pump gain and every load on vtune, which moves each corner's centre.
+ff. Those figures are on the sign-off run's loop, with C2 from lf alone and the pump current as the detector and
+pump gain.
+
+The loop as section 1 now builds it (every load in C2, Kpd measured, lf's C2 at 0.30 pF) moves every corner up. The
+table below sets the model bench's figures on the circuits of commit b9eb8a8 beside those of the sign-off run above.
+Both use the reset pump table (codes 11, 10 and 12 for the bands found).
+
+| Figure | tt, sign-off | tt, b9eb8a8 | ss, sign-off | ss, b9eb8a8 | ff, sign-off | ff, b9eb8a8 |
+|---|---|---|---|---|---|---|
+| bandwidth at the least and greatest Kvco (MHz) | 3.192, 4.058 | 3.879, 4.928 | 2.903, 3.448 | 3.424, 4.069 | 3.984, 4.649 | 4.979, 5.805 |
+| peaking, worst over the spread (dB) | 0.874 | 0.783 | 0.810 | 0.729 | 0.872 | 0.775 |
+| crossover at the lock point (MHz) | 2.684 | 3.188 | 2.235 | 2.619 | 3.163 | 3.817 |
+| phase margin at the lock point (degrees) | 67.9 | 66.6 | 67.7 | 67.5 | 68.3 | 66.4 |
+| bandwidth at ×0.7 and ×1.3 of the loop gain (MHz) | 2.716, 5.262 | 3.293, 6.340 | 2.270, 4.394 | 2.669, 5.174 | 3.179, 6.158 | 3.959, 7.603 |
+| peaking at ×0.7 and ×1.3 (dB) | 0.976, 0.631 | 0.873, 0.574 | 0.956, 0.620 | 0.861, 0.559 | 1.018, 0.656 | 0.903, 0.596 |
+| share of a 100 ps step removed in ten cycles (%) | 70.1 | 80.1 | 58.4 | 67.7 | 80.5 | 90.9 |
+
+The bandwidth row is therefore missed at ff (5.805 MHz at the greatest slope) and sits within 2 % of its limit
+at tt. `python3 -m model pump-table --inputs` on each corner's loop inputs scales Kpd with the pump code and gives
+the ±30 % sweep at every code. At ff code 8 alone holds it (2.604 to 4.981 MHz, at most 1.21 dB). At tt no code
+does, because code 8 gives 2.360 to 4.554 MHz and code 9 gives 2.664 to 5.162 MHz, and at ss code 9 gives 2.386
+to 4.642 MHz and code 10 gives 2.669 to 5.174 MHz. The pump table is left as it is here.
