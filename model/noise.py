@@ -60,8 +60,12 @@ def interpolate(frequency, grid, values, name):
 
 
 def detector_gain(loop):
-    """Charge a reference period per radian of phase error at the detector, A/rad."""
-    return loop.icp / (2 * np.pi)
+    """Charge a reference period per radian of phase error at the detector, A/rad.
+
+    kpd is the measured slope of the detector's and pump's net charge against
+    offset, which the pump's edges make larger than the pump current.
+    """
+    return loop.kpd / (2 * np.pi)
 
 
 def pump_parts(loop, decks, frequency):

@@ -2,6 +2,7 @@
 # test_model_noise.py  phase-noise integral and oscillator estimate
 # ----------------------------------------------------------------------------
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -111,10 +112,11 @@ def pump_deck(white, flicker, on_time=0.5e-9):
 
 
 def test_pump_parts_scale_by_duty_and_its_square():
-    loop = plan_loop()
+    # the measured detector gain, not the pump current, refers the pump's noise
+    loop = replace(plan_loop(), kpd=1.24 * plan_loop().icp)
     frequency = np.array([1e4, 1e8])
     duty = 0.5e-9 * loop.fref
-    referred = 0.5 * (2 * math.pi * loop.ratio / loop.icp) ** 2 * np.abs(
+    referred = 0.5 * (2 * math.pi * loop.ratio / loop.kpd) ** 2 * np.abs(
         response(closed_loop(loop), frequency)) ** 2
     parts = pump_parts(loop, pump_deck(3e-21, 7e-21), frequency)
     assert parts["white"] == pytest.approx(3e-21 * duty * referred, rel=1e-9)
@@ -127,8 +129,8 @@ def test_pump_parts_scale_by_duty_and_its_square():
 
 
 def test_detector_gain_is_one_factor():
-    loop = plan_loop()
-    assert detector_gain(loop) == pytest.approx(440e-6 / (2 * math.pi), rel=1e-12)
+    loop = replace(plan_loop(), kpd=550e-6)
+    assert detector_gain(loop) == pytest.approx(550e-6 / (2 * math.pi), rel=1e-12)
 
 
 def test_pump_parts_that_fail():
