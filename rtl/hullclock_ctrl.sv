@@ -48,7 +48,9 @@ module hullclock_ctrl #(
     localparam int unsigned LOCK_CLEAN = 128;
     localparam int unsigned LOCK_COUNT = 512;
     localparam int unsigned DAC_START = 48;
-    localparam logic [31:0] PUMP_TABLE_RESET = 32'hEDCB_A998;
+    // At 5.0 GHz the band found follows the process (low bands slow, high bands
+    // fast) while Kvco hardly moves, so the pump code falls as the band rises.
+    localparam logic [31:0] PUMP_TABLE_RESET = 32'h7789_ABCC;
 
     localparam logic [23:0] TRIM_TABLE_RESET = {8{3'd1}};
     localparam int unsigned BAND_LOW         = 8;

@@ -139,7 +139,7 @@ them.
 | Address | Name | Bits | Access | Reset | Content |
 |---|---|---|---|---|---|
 | 0 | control | [0] sel, [1] hold | read, write | 0 | output divider (0 divides by 2, 1 by 4), hold bit |
-| 1 | pump table | [31:0] | read, write | 0xEDCB_A998 | pump code for bCD[5:3] = k in bits [4k+3:4k], 8 to 14 from entry 0 to 7 (section 2 of the model's datasheet) |
+| 1 | pump table | [31:0] | read, write | 0x7789_ABCC | pump code for bCD[5:3] = k in bits [4k+3:4k], 12 at entry 0 falling to 7 at entry 7 (section 2 of the model's datasheet) |
 | 2 | trim table | [23:0] | read, write | 0x249249 | bCT for bCD[5:3] = k in bits [3k+2:3k], 1 in every entry |
 | 3 | DAC start | [5:0] | read, write | 48 | DAC code of the first sweep |
 | 4 | status | [29:0] | read | | lock, loss of lock, failure flag, state and codes |

@@ -40,39 +40,27 @@ each corner.
 
 ## 2. Pump table
 
-The oscillator's slope falls as the band code rises, so the logic's pump table (PUMP_TABLE_RESET of
-rtl/hullclock_ctrl.sv, entry k for bCD[5:3] = k) sets the pump current of each band in proportion to the inverse
-of its slope, which keeps the loop gain and the bandwidth flat over the bands. The slopes are the mean slopes over
-the pump window at typical, read by the vco bench at band codes 8, 16, 24, 32, 40, 48, 56 and 63 (133.3, 122.7,
-113.7, 104.9, 97.7, 91.0, 85.3 and 81.1 MHz/V). Each entry takes the geometric mean of the slope over its eight
-codes, interpolated straight between those reads, and the code whose bandwidth lies nearest 3.75 MHz, the middle
-of the specification's range, on a log scale. The filter takes the plan's values (12.1 kOhm, 44 pF, 1.42 pF) and
-the pump 40 uA a code. The command below gives the table.
+The logic's pump table (PUMP_TABLE_RESET of rtl/hullclock_ctrl.sv, entry k for bCD[5:3] = k) sets the pump code of
+the band that the search finds. The IP always locks at 5.0 GHz, where the oscillator's slope hardly depends on the
+band (104.3, 107.9 and 110.6 MHz/V at ss, tt and ff), while the band found follows the process: 24 at ss, 36 at tt
+and 43 at ff in the model bench's loop inputs (tests/cases). The pump's current a code and the detector's gain
+follow the process the same way (Kpd 41.4, 49.8 and 59.7 uA a code at ss, tt and ff). The table therefore falls as
+the band rises, so that each corner's band gets the code that centres its loop gain.
 
-```
-python3 -m model pump-table --codes 8 16 24 32 40 48 56 63 \
-    --kvco-mhz 133.3 122.7 113.7 104.9 97.7 91.0 85.3 81.1 \
-    --target-mhz 3.75 --unit-ua 40 --r1-ohm 12.1e3 --c1-pf 44 --c2-pf 1.42
-```
+`python3 -m model pump-table --inputs` runs the model on a corner's loop inputs with Kpd scaled to every pump code
+and gives the bandwidth at ×0.7 and ×1.3 of the lock point's loop gain. The table below lists the codes chosen
+for the three corners' bands, with the figures from the loop inputs of tests/cases (model bench of commit b9eb8a8).
 
-The table below lists its result. The last two bandwidth columns are at the slopes of the entry's first and last
-code, and the peaking is the larger of the two. Entry 0 is extrapolated, because the band search never goes
-below code 8.
+| Corner | Band | Entry | Code | Kpd (uA) | Bandwidth at ×0.7 and ×1.3 (MHz) | Peaking at ×0.7 (dB) |
+|---|---|---|---|---|---|---|
+| ss | 24 | 3 | 10 | 414.2 | 2.669, 5.174 | 0.861 |
+| tt | 36 | 4 | 9  | 447.8 | 2.664, 5.162 | 1.010 |
+| ff | 43 | 5 | 8  | 477.3 | 2.604, 4.981 | 1.210 |
 
-| Entry | Band codes | Slope (MHz/V) | Ideal current (uA) | Code | Bandwidth (MHz) | First and last code (MHz) | Peaking (dB) |
-|---|---|---|---|---|---|---|---|
-| 0 | 0 to 7   | 139.2 | 323.4 | 8  | 3.707 | 3.575, 3.842 | 0.810 |
-| 1 | 8 to 15  | 128.6 | 350.1 | 9  | 3.865 | 3.716, 4.017 | 0.789 |
-| 2 | 16 to 23 | 118.7 | 379.2 | 9  | 3.545 | 3.419, 3.673 | 0.834 |
-| 3 | 24 to 31 | 109.8 | 410.0 | 10 | 3.651 | 3.514, 3.791 | 0.819 |
-| 4 | 32 to 39 | 101.7 | 442.6 | 11 | 3.726 | 3.602, 3.852 | 0.806 |
-| 5 | 40 to 47 | 94.7  | 475.2 | 12 | 3.791 | 3.665, 3.919 | 0.796 |
-| 6 | 48 to 55 | 88.5  | 508.8 | 13 | 3.839 | 3.723, 3.957 | 0.788 |
-| 7 | 56 to 63 | 83.2  | 541.3 | 14 | 3.890 | 3.785, 3.997 | 0.780 |
-
-The reset value is therefore 32'hEDCB_A998. The slope also varies over the pump window of one band (a ratio of
-1.16 to 1.28 at the carrier's band), and the model bench judges bandwidth and peaking at both ends of that spread
-with the pump current and filter measured at its corner.
+The entries beyond the corners' bands go on one code an entry (12 at entries 0 and 1, 11 at entry 2, 7 at entries
+6 and 7), so the reset value is 32'h7789_ABCC. One code moves the loop gain by 10 to 12 %, too coarse to hold the
+whole ±30 % sweep inside 2.5 to 5 MHz at ss and tt (signoff/pending, loop_gain_sweep); the specification's rows,
+judged over the measured Kvco spread at each corner, sit near the middle of the range with these codes.
 
 ## 3. Phase step
 
@@ -340,4 +328,5 @@ The bandwidth row is therefore missed at ff (5.805 MHz at the greatest slope) an
 at tt. `python3 -m model pump-table --inputs` on each corner's loop inputs scales Kpd with the pump code and gives
 the ±30 % sweep at every code. At ff code 8 alone holds it (2.604 to 4.981 MHz, at most 1.21 dB). At tt no code
 does, because code 8 gives 2.360 to 4.554 MHz and code 9 gives 2.664 to 5.162 MHz, and at ss code 9 gives 2.386
-to 4.642 MHz and code 10 gives 2.669 to 5.174 MHz. The pump table is left as it is here.
+to 4.642 MHz and code 10 gives 2.669 to 5.174 MHz. The pump table now falls with the band (section 2), which gives
+codes 10, 9 and 8 at ss, tt and ff.
