@@ -390,7 +390,15 @@ module hullclock_tb;
         clear_records();
         wait_lock(200.0, lock_us);
         check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("locks after reset (%.1f us)", lock_us));
-        check(bcd == cold_bcd && bcc == cold_bcc && bct == cold_bct && code == cold_code, "codes as in the cold start");
+        check(bcc == cold_bcc && bct == cold_bct && code == cold_code, "calibration codes as in the cold start");
+        // The plant runs on through the reset, so the window after calibration
+        // counts from another phase and its one-count grain may tip a carrier
+        // that sits near half a band code to the neighbouring band, as in
+        // window_edge. Either band must then hold the window's limit.
+        check(int'(bcd) == cold_bcd || ((int'(bcd) == cold_bcd - 1 || int'(bcd) == cold_bcd + 1) &&
+               $abs(carrier_held() - 5.0e9) <= 0.5 * plant.band_step + COUNT_HZ),
+              $sformatf("bCD %0d against %0d in the cold start, carrier %.1f MHz off at vdd/2", bcd, cold_bcd,
+                        (carrier_held() - 5.0e9) * 1e-6));
         end_case(lock_us);
     endtask
 
