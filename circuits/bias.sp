@@ -27,10 +27,23 @@ xmpd   gp     en     vdd    vdd    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xmnd   gn     enb    vss    vss    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
 * outputs
-xmo1   ib_vco gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12   $ two units of xm4
+xmo1   ib_vco gpv    vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12   $ two units of xm4
 xmo2   ib_cml gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12
 xmo3   ib_cal gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12
 xmo4   ib_amp gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12
+
+* oscillator output gate filter
+* The tail mirrors ib_vco 1:200, so the core's white noise sets most of the
+* tail's noise near the loop bandwidth. The filter sits here rather than at
+* the tail's gate, where the swing kicks an isolated gate by 7 mV (ff) and it
+* would relax over microseconds.
+xrv    gp     gpv    vss    rppd   w=0.5u   l=75u                           $ 40 kohm, pole near 0.4 MHz
+xcv1   gpv    vdd    cap_cmim      w=30u    l=30u                           $ 1.35 pF each, to vdd so xmo1 sees no supply step
+xcv2   gpv    vdd    cap_cmim      w=30u    l=30u
+xcv3   gpv    vdd    cap_cmim      w=30u    l=30u
+xcv4   gpv    vdd    cap_cmim      w=30u    l=30u
+xcv5   gpv    vdd    cap_cmim      w=30u    l=30u
+xcv6   gpv    vdd    cap_cmim      w=30u    l=30u
 
 * wire estimates
 cwp    gp     vss    8f                                                    $ wire estimate
