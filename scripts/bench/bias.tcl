@@ -8,9 +8,11 @@ set vdd     [bench::corner vdd]
 set outputs {ib_vco ib_cml ib_cal ib_amp}
 
 # timeline
+# The oscillator's output settles with its gate filter, within 1 % about 5 us
+# after en at ss and 6 us after the ramp, so the outputs are read at 10 us.
 set enable  20e-9
 set ramp    2e-6
-set stop    3e-6
+set stop    10e-6
 
 # Each output feeds the NMOS diode of its block over about 200 um of route.
 proc loads {fh suffix outputs} {
@@ -45,7 +47,7 @@ puts $fh "xramp  vddr   vss    enr    [join [lmap pin $outputs {set pin ${pin}_r
 loads $fh "_r" $outputs
 
 puts $fh ".control"
-puts $fh "tran 1n $stop"
+puts $fh "tran 1n [expr {$stop + 1e-9}]"
 puts $fh "meas tran ioff avg i(vdut) from=1e-9 to=[expr {$enable - 1e-9}]"
 puts $fh "meas tran ion avg i(vdut) from=[expr {$stop - 0.2e-6}] to=$stop"
 foreach pin $outputs {
