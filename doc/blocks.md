@@ -28,6 +28,16 @@ From make bench BLOCK=bias at each corner.
 
 <!-- tables: end -->
 
+The ib_vco output takes its mirror's gate through about 40 kOhm of rppd with 8.1 pF of cmim to vdd, a pole near
+0.4 MHz. The tail mirrors that output 1:200, and below the loop bandwidth the loop removes what the tail's noise
+does to the carrier, so the beta multiplier's white noise is kept out of the oscillator (note "the bias block's
+noise kept out of the tail"). The capacitors go to vdd, so that the mirror's source-gate voltage holds through a
+supply step above the pole. ib_vco then reaches 90 % 1.9 to 3.1 us after en (startup_ns, bias bench at
+commit dfc96ce), and the tail mirror's gate is within 2 mV of its final level 4.18 us after en at ss (model bench at
+commit 5cd6781), inside the logic's bias wait of 6.554 us. The filter's charge passes through gp, so the other
+outputs start more slowly as well (ib_cml within 1 % 4.1 us after en at ss, in a hand-run copy of the bias bench's
+deck). The bias bench reads its outputs at 10 us.
+
 Outside CI, at ss and −40 °C the output is 12.6 uA, and at ff, 125 °C and 1.14 V it is 34.3 uA (bias bench at those
 crossings, run once). Blocks that mirror it must tolerate that spread.
 
