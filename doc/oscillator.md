@@ -22,10 +22,10 @@ The coil bench gives 0.894 nH per side in the differential mode and 0.619 nH in 
 The tail mirrors the 20 uA at ib 1:200. The hv pair needs about 1 V of gate-source voltage from the centre tap, so
 the tail sits at 0.15 V to 0.33 V and carries 3.6 mA at ss, 4.3 mA at tt and 5.2 mA at ff (vco_core bench).
 The mirror multiplies the noise of ib by 200 as well, and the tail current pushes the carrier (-57.5 MHz/mA at ff,
-+9.9 MHz/mA at ss, model bench at commit 5cd6781), so the bias block filters its ib_vco output above about 0.4 MHz, well below the
-loop bandwidth (blocks datasheet, section 1). The tail's gate itself is not filtered, because the swing's start
-kicks an isolated gate by several millivolts and it would then relax over microseconds (note "the bias block's
-noise kept out of the tail").
++9.9 MHz/mA at ss, model bench at commit 5cd6781), so the bias block filters its ib_vco output above about 0.4 MHz,
+well below the loop bandwidth (blocks datasheet, section 1). The tail's gate itself is not filtered, because the
+swing's start kicks an isolated gate by several millivolts and it would then relax over microseconds (note "the bias
+block's noise kept out of the tail").
 The pair is 150 um a side in 2 um fingers. A wider pair gives less negative conductance at 5 GHz, because the
 channel loss behind its gate capacitance grows faster than its gm (see the note on the pair's channel loss).
 
