@@ -43,7 +43,8 @@ def run_settled(args):
             suffix += "" if len(ends) == 1 else f".{number}"
             try:
                 value, drift = settled_frequency(wave.time, values, end, args.span,
-                                                 args.tolerance, args.level)
+                                                 args.tolerance, args.level, args.hold,
+                                                 args.hold_tolerance)
             except MeasureError as error:
                 where = "" if end is None else f" (read ending at {end:g} s)"
                 raise MeasureError(f"{column}{where}: {error}")
@@ -223,6 +224,8 @@ def parser():
     verb.add_argument("--span", type=float, default=4e-9)
     verb.add_argument("--tolerance", type=float, default=1e6)
     verb.add_argument("--level", type=float)
+    verb.add_argument("--hold", type=float)
+    verb.add_argument("--hold-tolerance", type=float)
     verb.set_defaults(run=run_settled)
 
     verb = verbs.add_parser("edges")

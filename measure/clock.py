@@ -18,29 +18,44 @@ def frequency(time, value, after=0.0, level=None):
     return cycles / (edges[-1] - edges[0]), cycles
 
 
-def settled_frequency(time, value, end=None, span=4e-9, tolerance=1e6, level=None):
+def _span_frequency(edges, start, end):
+    part = edges[(edges >= start) & (edges <= end)]
+    if len(part) < 3:
+        raise MeasureError(f"{len(part)} rising edges from {start:g} to {end:g} s, need 3")
+    return (len(part) - 1) / (part[-1] - part[0])
+
+
+def settled_frequency(time, value, end=None, span=4e-9, tolerance=1e6, level=None,
+                      hold=None, hold_tolerance=None):
     """Frequency over the last span before end, and its drift between the two halves.
 
     A read counts as settled only when the second half's frequency lies within
-    tolerance of the first half's.
+    tolerance of the first half's. With hold, the read must also lie within
+    hold_tolerance (tolerance by default) of a read of the same span ending hold
+    earlier, which a mode much slower than the span fails.
     """
     if end is None:
         end = float(time[-1])
     start = end - span
     middle = end - 0.5 * span
     edges = crossings(time, value, level, "rise")
-    edges = edges[(edges >= start) & (edges <= end)]
-    halves = []
-    for low, high in ((start, middle), (middle, end)):
-        part = edges[(edges >= low) & (edges <= high)]
-        if len(part) < 3:
-            raise MeasureError(f"{len(part)} rising edges from {low:g} to {high:g} s, need 3")
-        halves.append((len(part) - 1) / (part[-1] - part[0]))
+    halves = [_span_frequency(edges, start, middle), _span_frequency(edges, middle, end)]
     drift = halves[1] - halves[0]
-    whole = (len(edges) - 1) / (edges[-1] - edges[0])
+    whole = _span_frequency(edges, start, end)
     if not abs(drift) < tolerance:
         raise MeasureError(f"not settled: frequency moved {drift * 1e-6:.3f} MHz over the last "
                            f"{span * 1e9:g} ns read (limit {tolerance * 1e-6:g} MHz)")
+    if hold is not None:
+        if hold < span:
+            raise MeasureError(f"the hold of {hold * 1e9:g} ns is shorter than the read")
+        if end - hold - span < time[0]:
+            raise MeasureError(f"the earlier read ending {(end - hold) * 1e9:g} ns starts before "
+                               f"the record")
+        limit = tolerance if hold_tolerance is None else hold_tolerance
+        move = whole - _span_frequency(edges, end - hold - span, end - hold)
+        if not abs(move) < limit:
+            raise MeasureError(f"not settled: frequency moved {move * 1e-6:.3f} MHz since the read "
+                               f"{hold * 1e9:g} ns earlier (limit {limit * 1e-6:g} MHz)")
     return whole, drift
 
 

@@ -93,3 +93,46 @@ def test_several_ends(tmp_path, capsys):
     assert main(["settled", path, "a", "--end", "4.5e-9", "12e-9"]) == 1
     with pytest.raises(SystemExit):
         main(["settled", path, "a", "--end", "later"])
+
+
+def relaxing(time, start, size, constant):
+    """Sine whose frequency relaxes to start from start + size with a time constant."""
+    excess = size * constant * (1 - np.exp(-time / constant))
+    return np.sin(2 * math.pi * (start * time + excess))
+
+
+LONG = np.arange(0, 40e-9, 2e-12)
+
+
+def test_slow_mode_fails_the_hold():
+    # 13 ns mode, 6 MHz at the start: 0.4 MHz left at 36 ns, 0.07 MHz between the
+    # halves and 1.1 MHz against the read 16 ns earlier
+    wave = relaxing(LONG, 5.0e9, 6e6, 13e-9)
+    value, drift = settled_frequency(LONG, wave, end=36e-9)
+    assert abs(drift) < 2e5
+    with pytest.raises(MeasureError, match="since the read 16 ns earlier"):
+        settled_frequency(LONG, wave, end=36e-9, hold=16e-9, hold_tolerance=2e5)
+
+
+def test_fast_mode_passes_the_hold():
+    wave = relaxing(LONG, 5.0e9, 6e6, 3e-9)
+    value, drift = settled_frequency(LONG, wave, end=36e-9, hold=16e-9, hold_tolerance=2e5)
+    assert value == pytest.approx(5.0e9, abs=2e4)
+
+
+def test_hold_needs_the_record():
+    wave = relaxing(LONG, 5.0e9, 0.0, 3e-9)
+    with pytest.raises(MeasureError, match="before the record"):
+        settled_frequency(LONG, wave, end=20e-9, hold=18e-9)
+    with pytest.raises(MeasureError, match="shorter than the read"):
+        settled_frequency(LONG, wave, end=20e-9, hold=2e-9)
+
+
+def test_hold_on_the_command_line(tmp_path, capsys):
+    path = os.path.join(tmp_path, "wave.txt")
+    write_wrdata(path, LONG, {"a": relaxing(LONG, 5.0e9, 6e6, 13e-9)})
+    assert main(["settled", path, "a", "--end", "36e-9"]) == 0
+    capsys.readouterr()
+    assert main(["settled", path, "a", "--end", "36e-9", "--hold", "16e-9",
+                 "--hold-tolerance", "2e5"]) == 1
+    assert "since the read" in capsys.readouterr().err
