@@ -27,7 +27,7 @@ xmpd   gp     en     vdd    vdd    sg13_lv_pmos  w=1u     l=0.13u  ng=1
 xmnd   gn     enb    vss    vss    sg13_lv_nmos  w=1u     l=0.13u  ng=1
 
 * outputs
-xmo1   ib_vco gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12   $ two units of xm4
+xmo1   ib_vco gp     vdd    vdd    sg13_lv_pmos  w=96u    l=2u     ng=48   $ eight units of xm4, 80 uA for a fast tail mirror
 xmo2   ib_cml gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12
 xmo3   ib_cal gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12
 xmo4   ib_amp gp     vdd    vdd    sg13_lv_pmos  w=24u    l=2u     ng=12

@@ -78,7 +78,7 @@ proc vco_instance {fh {suffix ""} {tune vtune} {codes ""}} {
     set s $suffix
     if {$codes eq ""} { set codes [code_nets] }
     puts $fh "xvco$s  outp$s outn$s cm$s $tune [join $codes { }] ib$s vboost vdd 0 vco"
-    puts $fh "iib$s   vdd  ib$s  dc 20u"
+    puts $fh "iib$s   vdd  ib$s  dc 80u"
     puts $fh "xdiv$s  outp$s outn$s divp$s divn$s ibd$s vdd 0 div_cml"
     puts $fh "iibd$s  vdd  ibd$s dc 20u"
     puts $fh "rcm$s   cm$s 0  20k"
@@ -508,7 +508,7 @@ puts $fh "vbst   vboost 0  dc $vboost"
 puts $fh "vtune  vtune  0  dc {tune}"
 puts $fh "vp     p      0  dc $vdd ac 1"
 puts $fh "vn     n      0  dc $vdd ac {sign}"
-puts $fh "iib    vdd    ib  dc 20u"
+puts $fh "iib    vdd    ib  dc 80u"
 puts $fh "iibd   vdd    ibd dc 20u"
 code_drivers $fh $drive
 puts $fh "vpc    p  pc  0"
@@ -784,7 +784,7 @@ puts $fh "vbst   vboost 0  dc $vboost"
 puts $fh "vtune  vtune  0  dc $tune_mid"
 puts $fh "vp     p      0  dc $vdd ac 1"
 puts $fh "vn     n      0  dc $vdd ac {sign}"
-puts $fh "iib    vdd    ib  dc 20u"
+puts $fh "iib    vdd    ib  dc 80u"
 puts $fh "iibd   vdd    ibd dc 20u"
 code_drivers $fh $drive
 set blocks {

@@ -12,11 +12,13 @@ set enable  20e-9
 set ramp    2e-6
 set stop    3e-6
 
-# Each output feeds the NMOS diode of its block over about 200 um of route.
+# Each output feeds the NMOS diode of its block over about 200 um of route, and
+# ib_vco the tail mirror's hv diode of vco_core.
 proc loads {fh suffix outputs} {
     foreach pin $outputs {
+        set diode [expr {$pin eq "ib_vco" ? "sg13_hv_nmos  w=48u  l=0.45u  ng=4" : "sg13_lv_nmos  w=2u  l=1u"}]
         puts $fh "vm_$pin$suffix $pin$suffix ${pin}_load$suffix 0"
-        puts $fh "xd_$pin$suffix ${pin}_load$suffix ${pin}_load$suffix vss vss sg13_lv_nmos  w=2u  l=1u"
+        puts $fh "xd_$pin$suffix ${pin}_load$suffix ${pin}_load$suffix vss vss $diode"
         puts $fh "cw_$pin$suffix $pin$suffix vss 20f"
     }
 }
@@ -81,14 +83,13 @@ foreach pin $outputs {
 set currents [lmap pin $outputs {set value($pin)}]
 set ramped   [lmap pin $outputs {set value(${pin}_r)}]
 set leaks    [lmap pin $outputs {expr {abs($value(${pin}_off))}}]
-set mean     [expr {[tcl::mathop::+ {*}$currents]/4.0}]
 
 # figures
 set run "transistor bias, NMOS diode loads"
 foreach pin $outputs {
     bench::figure ${pin}_ua [expr {$value($pin)*1e6}] %.2f "$run, en from low"
 }
-bench::figure ib_supply_pct  [expr {($value(ib_high) - $value(ib_low))/$mean*100}] %.2f "$run, dc, vdd +-5 %, ib_vco"
+bench::figure ib_supply_pct  [expr {2*($value(ib_high) - $value(ib_low))/($value(ib_high) + $value(ib_low))*100}] %.2f "$run, dc, vdd +-5 %, ib_vco"
 bench::figure ib_ramp_ua     [expr {[tcl::mathfunc::min {*}$ramped]*1e6}] %.2f "$run, en high, supply ramped over [expr {$ramp*1e6}] us, smallest output"
 bench::figure startup_ns     [expr {($value(ton) - $enable)*1e9}] %.1f "$run, en to 90 % of ib_vco"
 bench::figure startup_off    [expr {$value(vstart) < $vdd/2 && $value(vstart_r) < $vdd/2}] %d "$run, start-up released in both cases"

@@ -12,7 +12,7 @@ set fh [open $deck w]
 bench::preamble $fh "vco_core at the tank's operating point"
 puts $fh ".param sign=-1"
 puts $fh "vdd    vdd   0  dc $vdd"
-puts $fh "iib    vdd   ib dc 20u"
+puts $fh "iib    vdd   ib dc 80u"
 puts $fh "vp     p     0  dc $vdd ac 1"
 puts $fh "vn     n     0  dc $vdd ac {sign}"
 puts $fh "xcore  p n tail ib 0 vco_core"
@@ -41,7 +41,7 @@ close $fh
 set log [bench::ngspice $deck]
 
 # figures
-set run "op and ac at 5 GHz, drains at vdd, 20 uA into ib"
+set run "op and ac at 5 GHz, drains at vdd, 80 uA into ib"
 bench::figure tail_ma [bench::measure $log tail_ma] {%.3f} $run
 bench::figure tail_v  [bench::measure $log tail_v]  {%.3f} $run
 bench::figure ib_v    [bench::measure $log ib_v]    {%.3f} $run
