@@ -9,7 +9,8 @@ datasheet.
 ## 1. Bias
 
 The bias block is a beta multiplier (NMOS pair at 1:4, 12.5 kOhm rppd, 10 uA a branch) with a start-up circuit and
-four PMOS outputs that each source 20 uA into an NMOS diode of the block they feed. This differs from the plan's
+four PMOS outputs that source 20 uA each into an NMOS diode of the block they feed, except ib_vco, which sources
+80 uA into the oscillator's tail mirror so that its large gate settles in about 3 ns. This differs from the plan's
 sink outputs, because every block that takes a bias current has an NMOS tail and no room for a PMOS diode (vco_core
 has no vdd pin). The table below gives the bias bench's figures (output current, its change for vdd ±5 %, start-up
 from en to 90 % and supply current).

@@ -19,10 +19,13 @@ The coil is a pi model outside the drawn blocks: 0.75 nH per half, coupling k = 
 substrate capacitance at each end and a series resistance that sets Q = coil_q in the differential mode at 5 GHz.
 The coil bench gives 0.894 nH per side in the differential mode and 0.619 nH in the common mode.
 
-The tail mirrors the 20 uA at ib 1:200. The hv pair needs about 1 V of gate-source voltage from the centre tap, so
-the tail sits at 0.15 V to 0.33 V and carries 3.6 mA at ss, 4.3 mA at tt and 5.2 mA at ff (vco_core bench).
-The pair is 150 um a side in 2 um fingers. A wider pair gives less negative conductance at 5 GHz, because the
-channel loss behind its gate capacitance grows faster than its gm (see the note on the pair's channel loss).
+The tail mirrors the 80 uA at ib 1:50. At 1:200 from 20 uA the mirror's gate, which carries the whole gate of the
+tail device, relaxed with a time constant of 13 ns at tt after every change of the swing and moved the carrier by
+about 0.6 MHz for each mV (note on the tail mirror's settling). The hv pair needs about 1 V of gate-source voltage
+from the centre tap, so the tail sits at 0.15 V to 0.33 V and carries 3.6 mA at ss, 4.3 mA at tt and 5.2 mA at ff
+(vco_core bench). The pair is 150 um a side in 2 um fingers. A wider pair gives less negative conductance at 5 GHz,
+because the channel loss behind its gate capacitance grows faster than its gm (see the note on the pair's channel
+loss).
 
 ## 2. Pins
 
@@ -36,7 +39,7 @@ The table below lists the pins of the upper level circuits/vco.sp.
 | bcd5 to bcd0 | input | band code, 1.2 V logic, codes 8 to 63 used |
 | bcc3 to bcc0 | input | common-mode calibration code, 0 to 14 used |
 | bct2 to bct0 | input | common-mode trim code, from the trim table |
-| ib | input | 20 uA sourced by the bias block, mirrored 1:200 to the tail |
+| ib | input | 80 uA sourced by the bias block, mirrored 1:50 to the tail |
 | vboost | input | bank gate supply from the boost block |
 | vdd, vss | supply | 1.2 V, ground |
 
@@ -139,7 +142,8 @@ vboost held at the boost block's settled output, bCC 0 and bCT 0 (one kit invert
 inputs). The band code steps in Gray order, so each step toggles one bit and each code starts from the settled
 state of its neighbour. A cold start would take 60 ns at the first code: as the swing grows, the tail node rises
 by about 35 mV (ff) and couples through the tail device's gate-drain capacitance into the mirror's gate node, which
-then recovers with a time constant of about 17 ns, slowest to settle at ff. Three short decks of 12 ns at the first
+then recovered with a time constant of about 17 ns at ff while the mirror was 1:200 (about 3 ns at tt since it is
+1:50). Three short decks of 12 ns at the first
 code therefore come first (one cold at mid-window, then one at each window end started from its tail average), and
 each sweep deck starts with the tail node set by .ic to its own end's average and the divider's latches set apart,
 and holds its first code 12 ns (note on the vco bench's seeded start). After each

@@ -1,0 +1,104 @@
+# vco_core: the tail mirror's gate, a slow mode inside the settle check
+
+The design review and the tool notes (section 5) put a slow mode of the oscillator group in the varactor's rf body
+network: after a cold start at tt the carrier crept by about 1.1 MHz between 36 and 130 ns, while every read passed
+the settle check. The decks below change one thing at a time and find the mode in the gate node of the tail mirror
+(ib, ibv_a in the group), not in the varactor. The mirror is now 1:50 from an 80 uA bias output, and the mode has
+gone.
+
+## 1. Decks
+
+Every deck was run by hand with the kit's start-up file, one thread, trap and 4 ps steps, from the circuits of
+commit 37681e6 (base) or with the change of section 3 (fix).
+
+- Varactor alone at tt: both sides driven through 10 ohm by a 5 GHz sine of 0.43 V about vdd (the vco bench's
+  settled swing), vtune 0.64 V, 200 ns from the operating point, rfmode 1 against rfmode 0. The capacitance and
+  conductance per side are read from the fundamental of the drive current over 1 ns windows, and the PSP internal
+  nodes of the rf devices (BD, BI, BP, BS, DI, SI, GP and the non-quasi-static nodes INT1 to INT9, which ngspice
+  shows as n.xv.xv1n.nsg13_lv_pmos#BI and so on) are written out.
+- Oscillator group at tt: the model bench's cold probe deck (group with bias, div_cml, both cml2cmos, both div_tspc,
+  cal_buf and peak_det, boost clocked from the reference), band 39, vtune 0.64 V, 200 ns, rfmode 1 against
+  rfmode 0 on the varactor, every circuit node saved.
+- Oscillator group at ss and ff: the same deck at band 31, 100 ns, with all six bank_cd bits stepped to code 32
+  at 50 ns (the binary carry the logic makes), base against fix.
+
+## 2. The slow node
+
+The varactor alone has no slow mode. With rfmode 1 it reads 86.17 fF and 316.5 uS per side from 20 ns to the end
+of the 200 ns run (86.02 fF at 2 ns). Its slowest internal node, INT1 of the 20 um section, moves from -0.4936 V at
+2 ns to -0.5019 V at 20 ns and then stays within 0.01 mV. With rfmode 0 it reads 71.03 fF and 97.8 uS.
+
+In the group, rfmode 0 creeps as much as rfmode 1, so the varactor's rf model is not the cause. The table below
+gives the carrier of 4 ns reads ending at each time (group at tt, band 39, cold start).
+
+| Read ending (ns) | rfmode 1, base (GHz) | rfmode 0, base (GHz) | rfmode 1, fix (GHz) |
+|---|---|---|---|
+| 36  | 4.964056 | 5.005840 | 4.965085 |
+| 80  | 4.965298 | 5.007931 | 4.965084 |
+| 130 | 4.965336 | 5.008014 | 4.965083 |
+| 200 | 4.965346 | 5.008032 | 4.965110 |
+
+The base read at 36 ns moves only 0.168 MHz between its halves, and yet it lies 1.29 MHz below the read at 200 ns.
+Of all the analog nodes, only the tail mirror's gate moves after 40 ns. The cold start raises the tail node's
+average by about 100 mV as the swing grows (0.256 V at the operating point, 0.359 V settled), which couples
+through the gate-drain capacitance of the 2400 um tail device into the mirror's gate. That gate carries the whole
+gate of the tail device and is held only by the 20 uA diode. It rose 14.0 mV above its settled 0.7104 V at 3 ns and
+relaxed with a single time constant of 13 ns (8.8, 5.8, 3.6 and 1.4 mV at 9, 15, 21 and 33 ns). The tail current,
+the differential peak (0.910 V at 24 ns against 0.862 V settled) and the carrier follow it, about 0.6 MHz for each mV. The
+operating point puts the gate at 0.7105 V, within 0.1 mV of its settled level, so the mode is only a transient.
+vboost, the bias block's nodes, the varactor's gates, sections and taps and the bank midpoints move by 1 mV or
+less after 36 ns (means over 12.8 ns windows, whose scatter from the tank's ripple is about that size).
+
+A relaxation much slower than the read passes the settle check with a large error. With a time constant of 13 ns,
+the two halves of a 4 ns read differ by about 0.14 of what remains, so a read that passes at 1 MHz can still lie
+up to 7 MHz from its settled value.
+
+At ff the base cold start still moved 0.85 MHz between the halves of the read ending at 50 ns. At ss the tail node
+sits at 0.167 V and barely moves with the swing, and the cold start settles in 15 ns. After the six-bit carry the
+gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the carry (group at ss and ff,
+band 31 to 32).
+
+| Corner | Deck | 13 ns (GHz) | 29 ns (GHz) | 50 ns (GHz) | 13 to 50 ns (MHz) |
+|---|---|---|---|---|---|
+| ss | base | 4.873696 | 4.874090 | 4.874224 | +0.53 |
+| ss | fix  | 4.873882 | 4.873974 | 4.874122 | +0.24 |
+| ff | base | 5.146279 | 5.147986 | 5.148714 | +2.44 |
+| ff | fix  | 5.148362 | 5.148645 | 5.148703 | +0.34 |
+
+What is left after the fix follows vboost. The carry's gate drivers draw vboost down by about 0.2 V (2.335 V to
+2.151 V at ss, 2.425 V to 2.187 V at ff), and the clocked boost brings it back slowly (31 mV in 37 ns at ss, 115 mV
+at ff). That is about 8 MHz/V at ss and 3 MHz/V at ff. The vco bench holds vboost with a source, so its band sweep
+does not see this. Decks with the clocked boost that read soon after a carry can use the settle check's hold test
+(section 4).
+
+## 3. Fix
+
+The gate's time constant is its capacitance over the diode's transconductance. The bias block's ib_vco output is
+now eight units of its mirror (80 uA) instead of two, and the diode in vco_core is 48 um in four fingers, so the
+mirror is 1:50 and the tail current is unchanged (vco_core bench at commit 1587650: 4.313 mA at tt, 3.575 mA at ss,
+5.219 mA at ff, against 4.3, 3.6 and 5.2 mA before). At four times the current and width the diode's
+transconductance is about four times larger, and the gate relaxes with 3.2 ns instead of 13 ns at tt (7.7 mV at
+1 ns, 2.6 mV at 7 ns, 0.96 mV at 10 ns). The supply draws 60 uA more (bias bench, 159.97 uA at tt against
+100.6 uA). The benches that feed ib from a source (vco and vco_core) now source 80 uA. The bias bench loads ib_vco
+with the core's diode and gives the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the
+old figure divided it by the mean of four outputs that are no longer equal.
+
+The vco bench at tt gives the same rows as before the change (table below, commit 37681e6 against 1587650). Its
+holds were not shortened, so its CPU time is unchanged within the spread between runs.
+
+| Figure | Before | After |
+|---|---|---|
+| f_low_ghz | 4.6751 | 4.6751 |
+| f_high_ghz | 5.5587 | 5.5584 |
+| overlap | 0.500 | 0.496 |
+| slope_spread | 1.275 | 1.273 |
+| settle_drift_mhz | 0.094 | 0.078 |
+| cpu_s | 765.0 | 737.3 |
+
+## 4. Settle check
+
+The settled read keeps its test on the two halves of the read. It now also takes a hold: the read must then lie
+within a tolerance (the halves' tolerance by default) of a read of the same span that ends the hold earlier. A mode
+much slower than the read fails this test. The base group at tt, read at 36 ns with a hold of 8 ns and a
+tolerance of 0.2 MHz, fails by 1.208 MHz (0.168 MHz between its halves), and the fix passes it. The earlier read
+must lie wholly inside a held state, so the hold is an option of the call and not a default.
