@@ -80,7 +80,6 @@ foreach pin $outputs {
         set value($pin$suffix) [bench::measure $log $pin$suffix]
     }
 }
-set currents [lmap pin $outputs {set value($pin)}]
 set ramped   [lmap pin $outputs {set value(${pin}_r)}]
 set leaks    [lmap pin $outputs {expr {abs($value(${pin}_off))}}]
 
