@@ -83,17 +83,20 @@ transconductance is about four times larger, and the gate relaxes with 3.2 ns in
 with the core's diode and gives the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the
 old figure divided it by the mean of four outputs that are no longer equal.
 
-The vco bench at tt gives the same rows as before the change (table below, commit 37681e6 against 1587650). Its
-holds were not shortened, so its CPU time is unchanged within the spread between runs.
+The vco bench holds every oscillator row at every corner. The table below gives its figures before the change
+(tt: commit 37681e6; ss and ff: the sign-off run of 5d81373, whose circuits are the same) and after it (commit
+1587650 at every corner). The holds of the band sweep were not shortened, so the CPU time moves only within the
+spread between runs. The largest drift of a read at ss did not fall with the change.
 
-| Figure | Before | After |
-|---|---|---|
-| f_low_ghz | 4.6751 | 4.6751 |
-| f_high_ghz | 5.5587 | 5.5584 |
-| overlap | 0.500 | 0.496 |
-| slope_spread | 1.275 | 1.273 |
-| settle_drift_mhz | 0.094 | 0.078 |
-| cpu_s | 765.0 | 737.3 |
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 4.6751 | 4.6751 | 4.4914 | 4.4913 | 4.7594 | 4.7594 |
+| f_high_ghz | 5.5587 | 5.5584 | 5.3698 | 5.3698 | 5.6005 | 5.6002 |
+| overlap | 0.500 | 0.496 | 0.517 | 0.516 | 0.639 | 0.633 |
+| hv_peak_v | 2.839 | 2.839 | 2.703 | 2.703 | 2.942 | 2.941 |
+| slope_spread | 1.275 | 1.273 | 1.233 | 1.229 | 1.168 | 1.160 |
+| settle_drift_mhz | 0.094 | 0.078 | 0.539 | 0.583 | 0.303 | 0.268 |
+| cpu_s | 765.0 | 737.3 | 676.0 | 631.5 | 758.7 | 700.0 |
 
 ## 4. Settle check
 
