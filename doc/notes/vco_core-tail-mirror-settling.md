@@ -18,15 +18,16 @@ commit 37681e6 (base) or with the change of section 3 (fix).
   shows as n.xv.xv1n.nsg13_lv_pmos#BI and so on) are written out.
 - Oscillator group at tt: the model bench's cold probe deck (group with bias, div_cml, both cml2cmos, both div_tspc,
   cal_buf and peak_det, boost clocked from the reference), band 39, vtune 0.64 V, 200 ns, rfmode 1 against
-  rfmode 0 on the varactor, every circuit node saved.
+  rfmode 0 on the varactor, every circuit node saved. The PSP internal nodes named in a save command were not
+  written by ngspice here, so in the group the varactor is judged by rfmode 0 against 1 alone.
 - Oscillator group at ss and ff: the same deck at band 31, 100 ns, with all six bank_cd bits stepped to code 32
   at 50 ns (the binary carry the logic makes), base against fix.
 
 ## 2. The slow node
 
-The varactor alone has no slow mode. With rfmode 1 it reads 86.17 fF and 316.5 uS per side from 20 ns to the end
-of the 200 ns run (86.02 fF at 2 ns). Its slowest internal node, INT1 of the 20 um section, moves from -0.4936 V at
-2 ns to -0.5019 V at 20 ns and then stays within 0.01 mV. With rfmode 0 it reads 71.03 fF and 97.8 uS.
+The varactor alone has no slow mode. With rfmode 1 it reads 86.17 fF and 316.5 uS per side from 20 ns to the end of
+the 200 ns run (86.02 fF at 2 ns). Its slowest internal node, INT1 of the 20 um section, moves from -0.4936 V at 2
+ns to -0.5019 V at 20 ns and then stays within 0.02 mV. With rfmode 0 it reads 71.03 fF and 97.8 uS.
 
 In the group, rfmode 0 creeps as much as rfmode 1, so the varactor's rf model is not the cause. The table below
 gives the carrier of 4 ns reads ending at each time (group at tt, band 39, cold start).
@@ -40,23 +41,23 @@ gives the carrier of 4 ns reads ending at each time (group at tt, band 39, cold 
 
 The base read at 36 ns moves only 0.168 MHz between its halves, and yet it lies 1.29 MHz below the read at 200 ns.
 Of all the analog nodes, only the tail mirror's gate moves after 40 ns. The cold start raises the tail node's
-average by about 100 mV as the swing grows (0.256 V at the operating point, 0.359 V settled), which couples
-through the gate-drain capacitance of the 2400 um tail device into the mirror's gate. That gate carries the whole
-gate of the tail device and is held only by the 20 uA diode. It rose 14.0 mV above its settled 0.7104 V at 3 ns and
-relaxed with a single time constant of 13 ns (8.8, 5.8, 3.6 and 1.4 mV at 9, 15, 21 and 33 ns). The tail current,
-the differential peak (0.910 V at 24 ns against 0.862 V settled) and the carrier follow it, about 0.6 MHz for each mV. The
-operating point puts the gate at 0.7105 V, within 0.1 mV of its settled level, so the mode is only a transient.
-vboost, the bias block's nodes, the varactor's gates, sections and taps and the bank midpoints move by 1 mV or
-less after 36 ns (means over 12.8 ns windows, whose scatter from the tank's ripple is about that size).
+average by about 100 mV as the swing grows (0.256 V at the operating point, 0.359 V settled), which couples through
+the gate-drain capacitance of the 2400 um tail device into the mirror's gate. That gate carries the whole gate of
+the tail device and is held only by the 20 uA diode. It rose 14.0 mV above its settled 0.7104 V at 3 ns and relaxed
+with a single time constant of 13 ns (8.8, 5.8, 3.6 and 1.4 mV at 9, 15, 21 and 33 ns). The tail current, the
+differential peak (0.910 V at 24 ns against 0.862 V settled) and the carrier follow it, about 0.6 MHz for each mV.
+The operating point puts the gate at 0.7105 V, within 0.1 mV of its settled level, so the mode is only a transient.
+vboost, the bias block's nodes, the varactor's gates, sections and taps and the bank midpoints move by 1 mV or less
+after 36 ns (means over 12.8 ns windows, whose scatter from the tank's ripple is about that size).
 
 A relaxation much slower than the read passes the settle check with a large error. With a time constant of 13 ns,
-the two halves of a 4 ns read differ by about 0.14 of what remains, so a read that passes at 1 MHz can still lie
-up to 7 MHz from its settled value.
+the two halves of a 4 ns read differ by about 0.14 of what remains, so a read that passes at 1 MHz can still lie up
+to 7 MHz from its settled value.
 
 At ff the base cold start still moved 0.85 MHz between the halves of the read ending at 50 ns. At ss the tail node
 sits at 0.167 V and barely moves with the swing, and the cold start settles in 15 ns. After the six-bit carry the
-gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the carry (group at ss and ff,
-band 31 to 32).
+gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the carry (group at ss and ff, band
+31 to 32).
 
 | Corner | Deck | 13 ns (GHz) | 29 ns (GHz) | 50 ns (GHz) | 13 to 50 ns (MHz) |
 |---|---|---|---|---|---|
@@ -73,20 +74,20 @@ does not see this. Decks with the clocked boost that read soon after a carry can
 
 ## 3. Fix
 
-The gate's time constant is its capacitance over the diode's transconductance. The bias block's ib_vco output is
-now eight units of its mirror (80 uA) instead of two, and the diode in vco_core is 48 um in four fingers, so the
-mirror is 1:50 and the tail current is unchanged (vco_core bench at commit 1587650: 4.313 mA at tt, 3.575 mA at ss,
-5.219 mA at ff, against 4.3, 3.6 and 5.2 mA before). At four times the current and width the diode's
-transconductance is about four times larger, and the gate relaxes with 3.2 ns instead of 13 ns at tt (7.7 mV at
-1 ns, 2.6 mV at 7 ns, 0.96 mV at 10 ns). The supply draws 60 uA more (bias bench, 159.97 uA at tt against
-100.6 uA). The benches that feed ib from a source (vco and vco_core) now source 80 uA. The bias bench loads ib_vco
-with the core's diode and gives the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the
-old figure divided it by the mean of four outputs that are no longer equal.
+The gate's time constant is its capacitance over the diode's transconductance. The bias block's ib_vco output is now
+eight units of its mirror (80 uA) instead of two, and the diode in vco_core is 48 um in four fingers, so the mirror
+is 1:50 and the tail current is unchanged (vco_core bench at commit 1587650: 4.313 mA at tt, 3.575 mA at ss, 5.219
+mA at ff, against 4.3, 3.6 and 5.2 mA before). At four times the current and width the diode's transconductance is
+about four times larger, and the gate relaxes with 3.2 ns instead of 13 ns at tt (7.7 mV at 1 ns, 2.6 mV at 7 ns,
+0.96 mV at 10 ns). The supply draws 60 uA more (bias bench, 159.97 uA at tt against 100.6 uA). The benches that feed
+ib from a source (vco and vco_core) now source 80 uA. The bias bench loads ib_vco with the core's diode and gives
+the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the old figure divided it by the mean
+of four outputs that are no longer equal.
 
-The vco bench holds every oscillator row at every corner. The table below gives its figures before the change
-(tt: commit 37681e6; ss and ff: the sign-off run of 5d81373, whose circuits are the same) and after it (commit
-1587650 at every corner). The holds of the band sweep were not shortened, so the CPU time moves only within the
-spread between runs. The largest drift of a read at ss did not fall with the change.
+The vco bench holds every oscillator row at every corner. The table below gives its figures before the change (tt:
+commit 37681e6; ss and ff: the sign-off run of 5d81373, whose circuits are the same) and after it (commit 1587650 at
+every corner). The holds of the band sweep were not shortened, so the CPU time moves only within the spread between
+runs. The largest drift of a read at ss did not fall with the change.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -98,10 +99,40 @@ spread between runs. The largest drift of a read at ss did not fall with the cha
 | settle_drift_mhz | 0.094 | 0.078 | 0.539 | 0.583 | 0.303 | 0.268 |
 | cpu_s | 765.0 | 737.3 | 676.0 | 631.5 | 758.7 | 700.0 |
 
-## 4. Settle check
+## 4. Benches of the oscillator group
+
+The model and pfd_cp benches seed each tuning-curve deck from its neighbour at another vtune, so each starts at the
+neighbour's swing. With the 1:200 mirror that swing settled with the mirror's slow time constant, and short decks
+passed the settle check far from their settled frequency. The model bench's first curve deck at ff (band 43, vtune
+0.3 V, sign-off run of 5d81373) read 4.969971 GHz with 0.499 MHz between its halves. The same deck run by hand to 40
+ns reads 4.972270 GHz at 15 ns and 4.975120 GHz at 40 ns, still moving 0.15 MHz between halves. With the fast mirror
+the first 6.5 ns deck fails the check (1.469 MHz), and its continuation reads 4.976111 GHz, settled (-0.317 MHz).
+Every curve point at ff moved up by 5.7 to 6.1 MHz, while the long-settled cold probe at code 32 moved by -0.85 MHz.
+The inputs that the loop takes from the curve moved with it. The table below gives them before (sign-off run of
+5d81373) and after (commit c67f221, whose circuits differ from 1587650 only in comments), at ff.
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| model | vtune_lock_v | 0.6046 | 0.5497 |
+| model | kvco_lock_mhz_per_v | 110.6 | 100.4 |
+| model | bandwidth_lock_mhz | 4.649 | 4.184 |
+| model | cpu_s | 296.2 | 321.1 |
+| pfd_cp | vtune_lock_v | 0.6471 | 0.5974 |
+| pfd_cp | kvco_lock_mhz_per_v | 124.6 | 103.7 |
+| pfd_cp | cpu_s | 184.2 | 132.4 |
+
+The model bench at ff now needs one continuation for each of its six curve points and none for the cold probe (one
+before), and the pfd_cp bench's cold deck needs one continuation instead of four.
+
+The loop bench at tt (commit 1587650) needed two start decks instead of three, and they moved 0.277 and 0.135 MHz
+between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). The base run still
+drifts, by -19.09 ps against -26.05 ps, so the mirror was part of the start decks' creep but does not explain the
+base run's drift alone.
+
+## 5. Settle check
 
 The settled read keeps its test on the two halves of the read. It now also takes a hold: the read must then lie
 within a tolerance (the halves' tolerance by default) of a read of the same span that ends the hold earlier. A mode
-much slower than the read fails this test. The base group at tt, read at 36 ns with a hold of 8 ns and a
-tolerance of 0.2 MHz, fails by 1.208 MHz (0.168 MHz between its halves), and the fix passes it. The earlier read
-must lie wholly inside a held state, so the hold is an option of the call and not a default.
+much slower than the read fails this test. The base group at tt, read at 36 ns with a hold of 8 ns and a tolerance
+of 0.2 MHz, fails by 1.208 MHz (0.168 MHz between its halves), and the fix passes it. The earlier read must lie
+wholly inside a held state, so the hold is an option of the call and not a default.
