@@ -75,6 +75,9 @@ act as about 8 kohm at the full slope, which for 100 MHz/V and a loop bandwidth 
 0.02 ps of integrated jitter (10 kHz to 78 MHz) at tt, inside the plan's 0.03 ps for the varactor's feed.
 This figure is a hand estimate from the resistor values, not a simulation.
 
+The rf model's internal nodes (its gate resistance, body network and non-quasi-static nodes) settle within 20 ns
+of a cold start in the varactor alone and carry no slow mode (note on the tail mirror's settling).
+
 The varactor bench drives both sides with a 5 GHz sine of the corner's swing, sweeps vtune over the window in
 0.05 V steps and prints the large-signal capacitance per side, the least and greatest dC/dV of the steps and their
 ratio (dcdv_spread), the Q at both ends and the largest terminal voltage. The oscillator's own slope and its

@@ -27,7 +27,9 @@ commit 37681e6 (base) or with the change of section 3 (fix).
 
 The varactor alone has no slow mode. With rfmode 1 it reads 86.17 fF and 316.5 uS per side from 20 ns to the end of
 the 200 ns run (86.02 fF at 2 ns). Its slowest internal node, INT1 of the 20 um section, moves from -0.4936 V at 2
-ns to -0.5019 V at 20 ns and then stays within 0.02 mV. With rfmode 0 it reads 71.03 fF and 97.8 uS.
+ns to -0.5019 V at 20 ns and then stays within 0.02 mV. With rfmode 0 it reads 71.03 fF and 97.8 uS, so the rf
+model's gate resistance and body network lower the varactor's Q per side at 5 GHz from 22.8 to 8.6. The varactor
+keeps rfmode 1, since its rf parts are not the slow mode.
 
 In the group, rfmode 0 creeps as much as rfmode 1, so the varactor's rf model is not the cause. The table below
 gives the carrier of 4 ns reads ending at each time (group at tt, band 39, cold start).
