@@ -56,10 +56,13 @@ A relaxation much slower than the read passes the settle check with a large erro
 the two halves of a 4 ns read differ by about 0.14 of what remains, so a read that passes at 1 MHz can still lie up
 to 7 MHz from its settled value.
 
-At ff the base cold start still moved 0.85 MHz between the halves of the read ending at 50 ns. At ss the tail node
-sits at 0.167 V and barely moves with the swing, and the cold start settles in 15 ns. After the six-bit carry the
-gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the carry (group at ss and ff, band
-31 to 32).
+At ff the mode is the same and slower: the gate rose 14.1 mV above its settled 0.6647 V at 8 ns and relaxed with 16
+ns (8.6, 5.2, 3.1 and 1.2 mV at 16, 24, 32 and 48 ns), and the carrier moved about 5 MHz for each mV. The read
+ending at 50 ns (5.171395 GHz) lay 5.8 MHz below the fixed circuit's read at that time with 0.85 MHz between its
+halves. At ss the tail node
+sits at 0.167 V and barely moves with the swing, so the cold start hardly disturbs the gate and settles within 15
+ns. After the six-bit carry the gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the
+carry (group at ss and ff, band 31 to 32).
 
 | Corner | Deck | 13 ns (GHz) | 29 ns (GHz) | 50 ns (GHz) | 13 to 50 ns (MHz) |
 |---|---|---|---|---|---|
