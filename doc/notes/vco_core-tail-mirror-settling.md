@@ -113,21 +113,23 @@ passed the settle check far from their settled frequency. The model bench's firs
 ns reads 4.972270 GHz at 15 ns and 4.975120 GHz at 40 ns, still moving 0.15 MHz between halves. With the fast mirror
 the first 6.5 ns deck fails the check (1.469 MHz), and its continuation reads 4.976111 GHz, settled (-0.317 MHz).
 Every curve point at ff moved up by 5.7 to 6.1 MHz, while the long-settled cold probe at code 32 moved by -0.85 MHz.
-The inputs that the loop takes from the curve moved with it. The table below gives them before (sign-off run of
-5d81373) and after (commit c67f221, whose circuits differ from 1587650 only in comments), at ff.
+The inputs that the loop takes from the curve moved with it, most at ff. The table below gives them before (sign-off
+run of 5d81373) and after (commit c67f221, whose circuits differ from 1587650 only in comments), with the
+continuation decks that the bench needed. The sign-off run ran every bench at once, so its CPU times are not a close
+match for single runs.
 
-| Bench | Figure | Before | After |
-|---|---|---|---|
-| model | vtune_lock_v | 0.6046 | 0.5497 |
-| model | kvco_lock_mhz_per_v | 110.6 | 100.4 |
-| model | bandwidth_lock_mhz | 4.649 | 4.184 |
-| model | cpu_s | 296.2 | 321.1 |
-| pfd_cp | vtune_lock_v | 0.6471 | 0.5974 |
-| pfd_cp | kvco_lock_mhz_per_v | 124.6 | 103.7 |
-| pfd_cp | cpu_s | 184.2 | 132.4 |
+| Bench | Corner | vtune_lock_v | kvco_lock_mhz_per_v | Continuations | cpu_s |
+|---|---|---|---|---|---|
+| model | tt | 0.6561 to 0.6313 | 107.9 to 108.2 | 0 to 0 | 290.6 to 228.6 |
+| model | ss | 0.5924 to 0.5988 | 104.3 to 104.3 | 0 to 0 | 263.8 to 208.2 |
+| model | ff | 0.6046 to 0.5497 | 110.6 to 100.4 | 1 to 6 | 296.2 to 321.1 |
+| pfd_cp | tt | 0.5906 to 0.5752 | 103.3 to 101.8 | 1 to 0 | 143.0 to 105.0 |
+| pfd_cp | ss | 0.6120 to 0.6192 | 106.0 to 107.9 | 0 to 0 | 112.9 to 93.7 |
+| pfd_cp | ff | 0.6471 to 0.5974 | 124.6 to 103.7 | 4 to 1 | 184.2 to 132.4 |
 
-The model bench at ff now needs one continuation for each of its six curve points and none for the cold probe (one
-before), and the pfd_cp bench's cold deck needs one continuation instead of four.
+At ff the model's closed-loop bandwidth at the lock point fell from 4.649 to 4.184 MHz with the lower slope. The
+model bench's rows (bandwidth, peaking, lock time and jitter) and the pfd_cp bench's rows (static phase error and
+reference spur) are met at every corner after the change.
 
 The loop bench at tt (commit 1587650) needed two start decks instead of three, and they moved 0.277 and 0.135 MHz
 between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). The base run still
