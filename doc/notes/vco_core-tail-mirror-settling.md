@@ -132,9 +132,15 @@ model bench's rows (bandwidth, peaking, lock time and jitter) and the pfd_cp ben
 reference spur) are met at every corner after the change.
 
 The loop bench at tt (commit 1587650) needed two start decks instead of three, and they moved 0.277 and 0.135 MHz
-between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). The base run still
-drifts, by -19.09 ps against -26.05 ps, so the mirror was part of the start decks' creep but does not explain the
-base run's drift alone.
+between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). Its base run drifts
+by -19.09 ps against -26.05 ps. At ff (commit c67f221) the base run drifts by -21.31 ps against -48.07 ps, but the
+start decks still move 0.66 to 0.83 MHz over each read, and the secant took five decks against three, starting from
+the model's new lock point. Cycle means over ten carrier cycles of the last start deck at ff show the cause there.
+The varactor's gates start 18 mV below vtune and the midpoints of the on bits of bank_cd 14 to 16 mV below vss,
+both left so by the seed, and they relax through their feeds while the carrier rises 4.99506, 4.99753, 4.99910 and
+5.00005 GHz over successive 2 ns, a time constant of about 4 ns. The mirror's gate moves by 0.8 mV over the deck.
+So the mirror was part of the drift of the base runs, and the start decks' seeds of the varactor gates and bank
+midpoints are what is left at ff. The loop_base_drift row stays missed at tt and ff.
 
 ## 5. Settle check
 
