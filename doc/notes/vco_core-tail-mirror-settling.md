@@ -59,10 +59,9 @@ to 7 MHz from its settled value.
 At ff the mode is the same and slower: the gate rose 14.1 mV above its settled 0.6647 V at 8 ns and relaxed with 16
 ns (8.6, 5.2, 3.1 and 1.2 mV at 16, 24, 32 and 48 ns), and the carrier moved about 5 MHz for each mV. The read
 ending at 50 ns (5.171395 GHz) lay 5.8 MHz below the fixed circuit's read at that time with 0.85 MHz between its
-halves. At ss the tail node
-sits at 0.167 V and barely moves with the swing, so the cold start hardly disturbs the gate and settles within 15
-ns. After the six-bit carry the gate is kicked again. The table below gives the carrier 13, 29 and 50 ns after the
-carry (group at ss and ff, band 31 to 32).
+halves. At ss the tail node sits at 0.167 V and barely moves with the swing, so the cold start hardly disturbs the
+gate and settles within 15 ns. After the six-bit carry the gate is kicked again. The table below gives the carrier
+13, 29 and 50 ns after the carry (group at ss and ff, band 31 to 32).
 
 | Corner | Deck | 13 ns (GHz) | 29 ns (GHz) | 50 ns (GHz) | 13 to 50 ns (MHz) |
 |---|---|---|---|---|---|
@@ -135,12 +134,13 @@ The loop bench at tt (commit 1587650) needed two start decks instead of three, a
 between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). Its base run drifts
 by -19.09 ps against -26.05 ps. At ff (commit c67f221) the base run drifts by -21.31 ps against -48.07 ps, but the
 start decks still move 0.66 to 0.83 MHz over each read, and the secant took five decks against three, starting from
-the model's new lock point. Cycle means over ten carrier cycles of the last start deck at ff show the cause there.
-The varactor's gates start 18 mV below vtune and the midpoints of the on bits of bank_cd 14 to 16 mV below vss,
-both left so by the seed, and they relax through their feeds while the carrier rises 4.99506, 4.99753, 4.99910 and
-5.00005 GHz over successive 2 ns, a time constant of about 4 ns. The mirror's gate moves by 0.8 mV over the deck.
-So the mirror was part of the drift of the base runs, and the start decks' seeds of the varactor gates and bank
-midpoints are what is left at ff. The loop_base_drift row stays missed at tt and ff.
+the model's new lock point. Cycle means over five carrier cycles of the last start deck at ff show what moves there.
+The seed leaves the varactor's gates 22 mV below vtune, the midpoints of the on bits of bank_cd 14 to 16 mV below
+vss and the divider's bias node (ib_cml) 7 mV below its settled level, and all three relax within about 2 ns. The
+swing then settles more slowly (differential peak 1.0739 V to 1.0634 V over 7 ns), and the carrier rises 4.99423,
+4.99589, 4.99705 and 4.99802 GHz over successive nanoseconds, a time constant of about 4.5 ns. The mirror's gate
+follows the tail node and moves by 0.9 mV. So the slow mirror was part of the drift of the base runs, and at ff the
+start decks' seeds of the tank's followers are what is left. The loop_base_drift row stays missed at tt and ff.
 
 ## 5. Settle check
 
