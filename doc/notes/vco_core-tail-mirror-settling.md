@@ -88,6 +88,20 @@ ib from a source (vco and vco_core) now source 80 uA. The bias bench loads ib_vc
 the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the old figure divided it by the mean
 of four outputs that are no longer equal.
 
+The 200 ns group run was repeated with the fix at ss and ff (band 39, vtune 0.64 V, cold start, vboost set by .ic
+to the vco bench's boost level at the corner, 2.256 V and 2.484 V). The table below gives the carrier of 4 ns reads
+ending at each time, with the tt runs of section 2 beside them. No base run of 200 ns was made at ss and ff.
+
+| Read ending (ns) | tt base (GHz) | tt fix (GHz) | ss fix (GHz) | ff fix (GHz) |
+|---|---|---|---|---|
+| 36  | 4.964056 | 4.965085 | 4.781264 | 5.061524 |
+| 80  | 4.965298 | 4.965084 | 4.781261 | 5.061565 |
+| 130 | 4.965336 | 4.965083 | 4.781255 | 5.061593 |
+| 200 | 4.965346 | 4.965110 | 4.781268 | 5.061595 |
+
+From 36 to 200 ns the carrier moves 1.29 MHz at tt before the change, and 0.03, 0.01 and 0.07 MHz at tt, ss and ff
+after it.
+
 The vco bench holds every oscillator row at every corner. The table below gives its figures before the change (tt:
 commit 37681e6; ss and ff: the sign-off run of 5d81373, whose circuits are the same) and after it (commit 1587650 at
 every corner). The holds of the band sweep were not shortened, so the CPU time moves only within the spread between
