@@ -21,7 +21,7 @@ commit 37681e6 (base) or with the change of section 3 (fix).
   rfmode 0 on the varactor, every circuit node saved. The PSP internal nodes named in a save command were not
   written by ngspice here, so in the group the varactor is judged by rfmode 0 against 1 alone.
 - Oscillator group at ss and ff: the same deck at band 31, 100 ns, with all six bank_cd bits stepped to code 32
-  at 50 ns (the binary carry the logic makes), base against fix.
+  at 50 ns (the binary carry the logic makes), base against fix, and the 200 ns deck at band 39 with the fix.
 
 ## 2. The slow node
 
@@ -74,7 +74,7 @@ What is left after the fix follows vboost. The carry's gate drivers draw vboost 
 2.151 V at ss, 2.425 V to 2.187 V at ff), and the clocked boost brings it back slowly (31 mV in 37 ns at ss, 115 mV
 at ff). That is about 8 MHz/V at ss and 3 MHz/V at ff. The vco bench holds vboost with a source, so its band sweep
 does not see this. Decks with the clocked boost that read soon after a carry can use the settle check's hold test
-(section 4).
+(section 5).
 
 ## 3. Fix
 
