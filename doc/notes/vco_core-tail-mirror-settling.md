@@ -88,8 +88,8 @@ ib from a source (vco and vco_core) now source 80 uA. The bias bench loads ib_vc
 the output's change for vdd +-5 % against ib_vco itself (4.48 % at tt), since the old figure divided it by the mean
 of four outputs that are no longer equal.
 
-The 200 ns group run was repeated with the fix at ss and ff (band 39, vtune 0.64 V, cold start, vboost set by .ic
-to the vco bench's boost level at the corner, 2.256 V and 2.484 V). The table below gives the carrier of 4 ns reads
+The 200 ns group run was repeated with the fix at ss and ff (band 39, vtune 0.64 V, cold start, vboost set by .ic to
+the vco bench's boost level at the corner, 2.256 V and 2.484 V). The table below gives the carrier of 4 ns reads
 ending at each time, with the tt runs of section 2 beside them. No base run of 200 ns was made at ss and ff.
 
 | Read ending (ns) | tt base (GHz) | tt fix (GHz) | ss fix (GHz) | ff fix (GHz) |
@@ -146,15 +146,17 @@ reference spur) are met at every corner after the change.
 
 The loop bench at tt (commit 1587650) needed two start decks instead of three, and they moved 0.277 and 0.135 MHz
 between the halves of their reads (0.549, 0.228 and 0.238 MHz in the sign-off run of 5d81373). Its base run drifts
-by -19.09 ps against -26.05 ps. At ff (commit c67f221) the base run drifts by -21.31 ps against -48.07 ps, but the
-start decks still move 0.66 to 0.83 MHz over each read, and the secant took five decks against three, starting from
-the model's new lock point. Cycle means over five carrier cycles of the last start deck at ff show what moves there.
-The seed leaves the varactor's gates 22 mV below vtune, the midpoints of the on bits of bank_cd 14 to 16 mV below
-vss and the divider's bias node (ib_cml) 7 mV below its settled level, and all three relax within about 2 ns. The
-swing then settles more slowly (differential peak 1.0739 V to 1.0634 V over 7 ns), and the carrier rises 4.99423,
-4.99589, 4.99705 and 4.99802 GHz over successive nanoseconds, a time constant of about 4.5 ns. The mirror's gate
-follows the tail node and moves by 0.9 mV. So the slow mirror was part of the drift of the base runs, and at ff the
-start decks' seeds of the tank's followers are what is left. The loop_base_drift row stays missed at tt and ff.
+by -19.09 ps against -26.05 ps. At ss (commit c67f221) the base run drifts by -3.97 ps against -0.09 ps, inside the
+row, with two start decks as before (0.094 and 0.002 MHz), a correction of 47.0 % and the model's agreement at 11.70
+% (11.81 % before). At ff (commit c67f221) the base run drifts by -21.31 ps against -48.07 ps, but the start decks
+still move 0.66 to 0.83 MHz over each read, and the secant took five decks against three, starting from the model's
+new lock point. Cycle means over five carrier cycles of the last start deck at ff show what moves there. The seed
+leaves the varactor's gates 22 mV below vtune, the midpoints of the on bits of bank_cd 14 to 16 mV below vss and the
+divider's bias node (ib_cml) 7 mV below its settled level, and all three relax within about 2 ns. The swing then
+settles more slowly (differential peak 1.0739 V to 1.0634 V over 7 ns), and the carrier rises 4.99423, 4.99589,
+4.99705 and 4.99802 GHz over successive nanoseconds, a time constant of about 4.5 ns. The mirror's gate follows the
+tail node and moves by 0.9 mV. So the slow mirror was part of the drift of the base runs, and at ff the start decks'
+seeds of the tank's followers are what is left. The loop_base_drift row stays missed at tt and ff and met at ss.
 
 ## 5. Settle check
 
