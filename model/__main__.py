@@ -13,11 +13,13 @@ from .loop import bandwidth, peaking, spread, stability
 from .lock import DAC_WORST, read_constants, sequence
 from .noise import SOURCES, contributions, integrated_jitter, jitter_grid
 from .oscillator import free_running
-from .step import correction_share, sampled_step, settle_cycles
+from .step import correction_share, overshoot, sampled_step, settle_cycles, settling_run
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = os.path.join(ROOT, "rtl", "hullclock_ctrl.sv")
 SWEEP = {"low": 0.7, "high": 1.3}
+# the loop bench's phase step, whose correction the model bench predicts
+STEP_PS = 200
 PLOT_LOW = 1e3
 PLOT_HIGH = 1e8
 
@@ -50,9 +52,9 @@ def loop_figures(loop):
         text = run_text(loop, f"loop gain x{factor:.2f} of the lock point")
         show(f"sweep_{name}_bandwidth_mhz", bandwidth(scaled) * 1e-6, "{:.3f}", text)
         show(f"sweep_{name}_peaking_db", peaking(scaled), "{:.3f}", text)
-    errors = sampled_step(loop, 100e-12, 11)
+    errors = sampled_step(loop, STEP_PS * 1e-12, 11)
     show("model_correction_pct", correction_share(errors), "{:.1f}",
-         run_text(loop, "sampled-data step of 100 ps, share removed in ten reference cycles"))
+         run_text(loop, f"sampled-data step of {STEP_PS:g} ps, share removed in ten reference cycles"))
 
 
 def noise_figures(loop, decks):
@@ -180,6 +182,39 @@ def run_agreement(args):
     show("measured_last_error_ps", measured[-1], "{:.2f}", text)
 
 
+def run_overshoot(args):
+    loop, _ = load(args.json)
+    measured = read_measured(args.measured)
+    if not 1 <= args.final_cycles < len(measured) // 2:
+        raise ModelError(f"the final value takes {args.final_cycles} of {len(measured)} edges")
+    final = float(np.mean(measured[-args.final_cycles:]))
+    start = measured[0] - final
+    size, cycle = overshoot(measured, final)
+    # Both runs are judged against their own mean over the same last edges, and
+    # the model's start is set again until its first edge lies as far above that
+    # mean as the run's: the model runs free for half a period before its first
+    # edge, and its slow tail has not quite ended by the last edges.
+    begin = start
+    for _ in range(4):
+        predicted = settling_run(loop, begin * 1e-12, args.offset_hz, len(measured)) * 1e12
+        model_final = float(np.mean(predicted[-args.final_cycles:]))
+        begin += start - (predicted[0] - model_final)
+    model_size, model_cycle = overshoot(predicted, model_final)
+    size_error = 100.0 * abs(size - model_size) / model_size
+    cycle_error = 100.0 * abs(cycle - model_cycle) / model_cycle
+    text = run_text(loop, f"sampled-data model from {start:.1f} ps above the final value and "
+                          f"{args.offset_hz * 1e-6:.2f} MHz, against the settling run's "
+                          f"{len(measured)} edges with their final value {final:.2f} ps, "
+                          f"the mean of the last {args.final_cycles}")
+    show("overshoot_pct", size, "{:.2f}", text)
+    show("overshoot_cycle", cycle, "{:.1f}", text)
+    show("model_overshoot_pct", model_size, "{:.2f}", text)
+    show("model_overshoot_cycle", model_cycle, "{:.1f}", text)
+    show("overshoot_size_error_pct", size_error, "{:.1f}", text)
+    show("overshoot_cycle_error_pct", cycle_error, "{:.1f}", text)
+    show("overshoot_error_pct", max(size_error, cycle_error), "{:.1f}", text)
+
+
 def run_plot(args):
     from .plot import plot
     loop, decks = load(args.json, need=("pump_noise", "oscillator_noise"))
@@ -226,6 +261,13 @@ def parser():
     verb.add_argument("--measured", required=True)
     verb.add_argument("--step-ps", type=float, required=True)
     verb.set_defaults(run=run_agreement)
+
+    verb = verbs.add_parser("overshoot")
+    verb.add_argument("json", nargs="+")
+    verb.add_argument("--measured", required=True)
+    verb.add_argument("--offset-hz", type=float, required=True)
+    verb.add_argument("--final-cycles", type=int, default=32)
+    verb.set_defaults(run=run_overshoot)
 
     verb = verbs.add_parser("plot")
     verb.add_argument("json", nargs="+")

@@ -125,3 +125,45 @@ def settle_cycles(loop, offset_hz, phase, window, cycles):
     if last >= cycles - cycles // 4:
         raise ModelError(f"the loop has not settled inside {window:.3e} s within {cycles} cycles")
     return last + 1, errors
+
+
+# ---------------------------------------------------------------- overshoot
+
+# Points of the overshoot within this share of its peak take part in the
+# parabola that places the peak between edges.
+PEAK_SHARE = 0.8
+
+
+def overshoot(errors, final):
+    """Overshoot of a settling phase error past its final value.
+
+    Returns the largest excursion past final, away from the start, as a share of
+    the start's distance from final in %, and the cycle of that peak from a
+    parabola through the edges near it, so that a few ps of ripple on a flat peak
+    do not move it by whole cycles.
+    """
+    errors = np.asarray(errors, float)
+    if len(errors) < 5:
+        raise ModelError(f"{len(errors)} edges, need at least 5")
+    start = errors[0] - final
+    if start == 0:
+        raise ModelError("the run starts at its final value")
+    past = -np.sign(start) * (errors - final)
+    peak = int(np.argmax(past))
+    if past[peak] <= 0:
+        raise ModelError("the phase error never passes its final value")
+    if peak == len(errors) - 1:
+        raise ModelError("the overshoot peaks at the last edge")
+    near = np.nonzero(past >= PEAK_SHARE * past[peak])[0]
+    near = near[(near >= peak - 40) & (near <= peak + 40)]
+    cycle = float(peak)
+    if len(near) >= 3:
+        curve = np.polyfit(near - peak, past[near], 2)
+        if curve[0] < 0:
+            cycle = float(np.clip(peak - curve[1] / (2 * curve[0]), near[0], near[-1]))
+    return 100.0 * past[peak] / abs(start), cycle
+
+
+def settling_run(loop, start, offset_hz, cycles):
+    """Phase error at each reference edge from a start error (feedback lag, s) and an offset."""
+    return sampled_run(loop, lambda k: k / loop.fref - start, cycles, offset_hz=offset_hz)

@@ -11,7 +11,9 @@ import pytest
 
 from model import ModelError
 from model.__main__ import agreement, main, read_measured
+from model.inputs import load
 from model.reduce import isf, shift_windows, spectrum
+from model.step import overshoot, settling_run
 from test_model import CASES, PLAN
 
 RTL = os.path.join(CASES, "model_ctrl.sv")
@@ -196,3 +198,84 @@ def test_settle_rejects_a_bad_window(capsys):
     assert main(["settle", PLAN, "--offset-hz=1e6", "--phase-ps", "0", "--window-ps", "0"]) == 1
     assert main(["settle", PLAN, "--offset-hz=1e6", "--phase-ps", "0", "--window-ps", "3",
                  "--cycles", "4"]) == 1
+
+
+# ---------------------------------------------------------------- settling overshoot
+
+SLOW_CORNER = os.path.join(CASES, "loop_inputs_ss.json")
+
+
+def test_overshoot_known_answer():
+    errors = [100, 50, 0, -10, -20, -10, 0, 0, 0]
+    size, cycle = overshoot(errors, 0.0)
+    assert size == pytest.approx(20.0)
+    assert cycle == pytest.approx(4.0)
+    # the same from below, with a final value and the peak's neighbours unequal
+    errors = [-190, -90, 10, 23, 26, 24, 10, 10, 10]
+    size, cycle = overshoot(errors, 10.0)
+    assert size == pytest.approx(8.0)
+    assert cycle == pytest.approx(4.1)
+
+
+def test_overshoot_that_fails():
+    with pytest.raises(ModelError, match="never passes"):
+        overshoot([100, 50, 20, 10, 5, 2, 1], 0.0)
+    with pytest.raises(ModelError, match="starts at its final"):
+        overshoot([0, 5, -5, 0, 0], 0.0)
+    with pytest.raises(ModelError, match="need at least 5"):
+        overshoot([100, -10, 0], 0.0)
+
+
+def settling_case(tmp_path, name, static_ps, offset_hz, start_ps, **scale):
+    """The settling run's edges from a loop whose inputs are scaled, written as a transistor run."""
+    data = json.load(open(SLOW_CORNER))
+    for key, factor in scale.items():
+        data[key] *= factor
+    changed = tmp_path / f"{name}.json"
+    changed.write_text(json.dumps(data))
+    loop, _ = load([str(changed)])
+    errors = settling_run(loop, start_ps * 1e-12, offset_hz, 300) * 1e12 + static_ps
+    path = tmp_path / f"{name}.csv"
+    with open(path, "w") as handle:
+        handle.write("cycle,error_ps\n")
+        for cycle, error in enumerate(errors):
+            handle.write(f"{cycle},{error:.4f}\n")
+    return str(path)
+
+
+def overshoot_error(capsys, measured, offset_hz):
+    assert main(["overshoot", SLOW_CORNER, "--measured", measured, f"--offset-hz={offset_hz}"]) == 0
+    return figures(capsys.readouterr().out)
+
+
+# The slow corner's preset runs 2.6 MHz low, and the settling run then starts
+# with the feedback 200 ps ahead, so that both carry the error past its end.
+@pytest.mark.parametrize("name, scale, caught", [
+    ("landed",   {},                  False),
+    ("c1_low",   {"c1_f": 0.4},       True),
+    ("gain_low", {"icp_a": 0.7},      True),
+    ("gain_high", {"icp_a": 1.4},     True),
+])
+def test_overshoot_catches_a_wrong_loop(tmp_path, capsys, name, scale, caught):
+    measured = settling_case(tmp_path, name, 12.0, -2.6e6, -212.0, **scale)
+    values = overshoot_error(capsys, measured, -2.6e6)
+    assert (values["overshoot_error_pct"][0] > 20) == caught
+    if not caught:
+        assert values["overshoot_error_pct"][0] < 1
+        assert values["overshoot_pct"][0] == pytest.approx(values["model_overshoot_pct"][0], rel=0.01)
+
+
+def test_overshoot_with_a_rising_preset(tmp_path, capsys):
+    measured = settling_case(tmp_path, "rising", -5.0, 2.6e6, 195.0)
+    assert overshoot_error(capsys, measured, 2.6e6)["overshoot_error_pct"][0] < 1
+    measured = settling_case(tmp_path, "rising_c1", -5.0, 2.6e6, 195.0, c1_f=0.4)
+    assert overshoot_error(capsys, measured, 2.6e6)["overshoot_error_pct"][0] > 20
+
+
+def test_overshoot_inputs_that_fail(tmp_path, capsys):
+    short = tmp_path / "short.csv"
+    short.write_text("cycle,error_ps\n" + "".join(f"{k},{-200 + 10 * k}\n" for k in range(40)))
+    assert main(["overshoot", SLOW_CORNER, "--measured", str(short), "--offset-hz=0"]) == 1
+    assert "final value takes 32 of 40" in capsys.readouterr().err
+    garbled = os.path.join(CASES, "model_measured_garbled.csv")
+    assert main(["overshoot", SLOW_CORNER, "--measured", garbled, "--offset-hz=0"]) == 1
