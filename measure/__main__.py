@@ -82,6 +82,11 @@ def run_phase(args):
     show("error_spread_ps", float(np.ptp(errors)) * 1e12, "{:.3f}")
     show("error_last_ps", errors[-1] * 1e12, "{:.3f}")
     show("cycles", len(errors), "{:d}")
+    if args.out:
+        with open(args.out, "w") as handle:
+            handle.write("cycle,error_ps\n")
+            for cycle, error in enumerate(errors):
+                handle.write(f"{cycle},{error * 1e12:.4f}\n")
 
 
 def run_correction(args):
@@ -246,6 +251,7 @@ def parser():
     verb.add_argument("fb")
     verb.add_argument("--after", type=float, default=0.0)
     verb.add_argument("--last", type=int)
+    verb.add_argument("--out")
     verb.set_defaults(run=run_phase)
 
     verb = verbs.add_parser("correction")
