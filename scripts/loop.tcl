@@ -259,21 +259,31 @@ proc settle_deck {stop} {
 # by less than settle_spread over those 32 cycles; otherwise it is run again,
 # half as long again, so a loop slower than the model is followed rather than
 # cut off.
+# The run starts with the feedback lagging when the preset runs fast and
+# leading when it runs slow, so that the phase error and the frequency offset
+# both carry the loop past its final value, and the overshoot can be compared
+# with the model's. From the other side the error first grows and then settles
+# without an overshoot at tt and ss.
+set settle_start [expr {$f_preset > $carrier ? $settle_error : -$settle_error}]
 set predicted [bench::parse [model::python settle $inputs --offset-hz=[format %.6e [expr {$f_preset - $carrier}]] \
-                   --phase-ps [expr {$settle_error * 1e12}] \
+                   --phase-ps [expr {$settle_start * 1e12}] \
                    --window-ps [expr {$settle_window * 1e12}]]]
 set settle_cycles [expr {int([dict get $predicted settle_cycles]) + 40}]
 set settle_stop   [expr {$counted + $settle_cycles * $period}]
 
 # The fitted oscillator's phase is set so that its first feedback edge lands
-# settle_error after the reference edge at counted, so it needs no divider
+# settle_start from the reference edge at counted, so it needs no divider
 # delay, and the run starts at once, beside the start decks and the
 # transistor runs. The model's output stage delays its edges by about 100 ps,
-# taken off here.
-set landing [expr {$counted + $settle_error - 100e-12}]
+# taken off here. A lagging start gates the feedback on after the first
+# reference edge and a leading one before it, so that under hold the detector
+# pairs every feedback edge with its own reference edge and is at rest when
+# hold is released.
+set landing [expr {$counted + $settle_start - 100e-12}]
 set phase   [expr {$fref * $landing + ($f_preset / $ratio - $fref) * $landing}]
 set model_parameters "vdd=$vdd fref=$fref ratio=$ratio theta=[format %.9f [expr {ceil($phase) - $phase}]]"
-append model_parameters " gate=[format %.4e [expr {$landing - 1.25 * $period}]]"
+set gate_cycles [expr {$settle_start > 0 ? 1.25 : 2.25}]
+append model_parameters " gate=[format %.4e [expr {$landing - $gate_cycles * $period}]]"
 set index 0
 foreach {v f} $curve {
     incr index
@@ -497,8 +507,20 @@ set f_base [dict get [bench::parse [bench::python frequency $base $tank --after 
 
 # ---------------------------------------------------------------- settling figures
 
+set settle_csv [file join $dir settle_error.csv]
 set opening [bench::parse [bench::python phase [file join $dir settle.txt] ref fb \
-                 --after [expr {$counted - 1e-9}]]]
+                 --after [expr {$counted - 1e-9}] --out $settle_csv]]
+
+# The settling run's overshoot past its final value, the mean of the last
+# 32 cycles as for the static error, against the model's from the same
+# distance above its own final value and the same offset.
+# A run that cannot be judged prints its reason and no figure, so its row
+# fails and the other figures still print.
+if {[catch {model_lines [model::python overshoot $inputs --measured $settle_csv \
+                 --offset-hz=[format %.6e [expr {$f_preset - $carrier}]] --final-cycles 32]} overshoot]} {
+    puts stderr "the settling run's overshoot is not judged: $overshoot"
+    set overshoot {}
+}
 
 # ---------------------------------------------------------------- model agreement
 
@@ -550,10 +572,15 @@ set run [run_name settle]
 bench::figure f_preset_ghz         [expr {$f_preset * 1e-9}]                %.4f $run
 bench::figure vtune_preset_v       $vtune_preset                            %.4f $run
 bench::figure vtune_final_v        [value $settle_log vtune_final]          %.4f $run
+bench::figure settle_start_ps      [expr {$settle_start * 1e12}]            %.1f "$run, feedback minus reference edge at the first counted cycle, by construction"
 bench::figure peak_error_ps        [dict get $opening error_worst_ps]       %.1f $run
 bench::figure settle_error_ps      [expr {abs([dict get $settled error_worst_ps])}] %.2f $run
 bench::figure settle_spread_ps     [dict get $settled error_spread_ps]      %.2f $run
 bench::figure static_error_ps      [expr {$static_error * 1e12}]            %.2f "$run, mean over the last 32 reference cycles"
+foreach figure $overshoot {
+    lassign $figure name number text
+    bench::figure $name $number %s "$run, against the $text"
+}
 bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f "$run, run $settle_tried, [dict get $predicted settle_cycles] cycles from the model plus 40"
 
 dict for {name seconds} $loop::cpu_used {

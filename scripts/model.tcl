@@ -61,7 +61,9 @@ set secant_hold  0.25e6
 set secant_decks 10
 
 # transistor runs
-set phase_step   100e-12
+# A base run drifting by the row's 10 ps then moves the agreement figure by
+# at most 5 % of the step.
+set phase_step   200e-12
 set cycles       10
 # A difference of the two runs is judged only on a base run that drifts less
 # than this over its ten cycles, the limit of the base drift row.
