@@ -313,7 +313,8 @@ set divider_measures [list \
     "let from_tank = edge_cml - 0.2n" \
     "meas tran edge_tank when tank=0 rise=1 from=\$&from_tank" \
     "let divider_delay = edge_fb - edge_tank" \
-    "print divider_delay"]
+    "print divider_delay" \
+    "meas tran tail_bias avg v(xip.ib_vco) from=[format %.6e [expr {$secant_stop - 1e-9}]] to=[format %.6e $secant_stop]"]
 
 # The start decks run open with the reference held low and the pump at code
 # 0 (hold off, so the preset's divider does not pull vtune). The detector then
@@ -323,6 +324,26 @@ set divider_measures [list \
 # of switch charge on C2 that no pump current balanced.
 set pump_open      [loop::levels icp $width_icp 0]
 set reference_open [list "vref  ref_source  0  0" "rref  ref_source  ref  50"]
+
+# The bench holds vtune at each deck's value through a 100 ohm switch of its
+# own, on through the start decks and opened at the runs' cycle 0. Floating,
+# the filter fed the varactor gates, which every seed starts about 15 mV below
+# their mean: C2 fell by 6 mV in the first 5 ns (tt) and came back through R1
+# with a time constant near 30 ns, so the start decks read the carrier below
+# their own vtune and the runs went on from a filter short of that charge.
+proc vtune_hold {vtune {release ""}} {
+    global vdd
+    if {$release eq ""} {
+        set control "dc $vdd"
+    } else {
+        set control "pwl(0 $vdd [format %.9e $release] $vdd [format %.9e [expr {$release + 100e-12}]] 0)"
+    }
+    return [list \
+        "vhold       hold_source  0  [format %.5f $vtune]" \
+        "vhold_gate  hold_gate    0  $control" \
+        "shold       hold_source  xip.vtune  hold_gate  0  hold_switch" \
+        ".model hold_switch sw vt=[expr {0.5 * $vdd}] vh=0.1 ron=100 roff=1e12"]
+}
 set nearest 0
 for {set index 1} {$index < $curve_points} {incr index} {
     if {abs([lindex $tunes $index] - $vtune_curve) < abs([lindex $tunes $nearest] - $vtune_curve)} {
@@ -334,30 +355,29 @@ set group_state [group_end curve_$nearest]
 set log [loop::simulate rest [rest_deck $group_state $vtune_run]]
 set seed_lines [ip_seed_from_group $group_state $vtune_run [rest_values $log]]
 
-# The last deck must also hold its frequency within secant_hold between the
-# halves of its read, because the runs repeat it and then judge the base run's
-# drift; the settle check's 1 MHz let the fast corner creep by 0.25 MHz/ns. A
-# deck within the goal that has not yet held goes on at the same vtune. Every
-# seeded deck starts with its varactor gates some mV off their mean, which
-# then recharge through the feed resistors and share charge with C2, so a
-# continuation cannot hold much better than about 0.2 MHz at tt. At ff the
-# open IP creeps by about 0.7 MHz over every read, deck after deck, while
-# vboost, unclocked with the reference held, rises by about 7 mV a deck; a
-# deck within the goal whose drift has not fallen by a quarter since the
-# settled deck before, at whatever frequency that one read, is then taken as
-# it is, and its drift is printed. The creep does not follow the vtune step,
-# and waiting for a deck before it that was also within the goal cost the fast
-# corner five more decks.
+# The secant stops at the first deck after the first that reads within
+# secant_goal of the carrier. Its read, a few ns into the deck, need not hold:
+# the deck is then run on over the runs' length (start_held below), and the
+# runs start from that.
 set history {}
 set reads   {}
-set last_drift {}
 for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     set name start_$deck
-    set log [loop::simulate $name [ip_deck $name $pump_open $reference_open \
+    set log [loop::simulate $name [ip_deck $name [concat $pump_open [vtune_hold $vtune_run]] $reference_open \
                                        $secant_stop $secant_store $seed_lines $ip_nets $divider_measures]]
     set file [file join $dir $name.txt]
     set state [loop::state $file $tank]
     dict set state vtune_v $vtune_run
+
+    # The tail mirror's gate moves under the swing and relaxes with a time
+    # constant near 20 ns, so it is seeded at its mean over the deck's last
+    # ns rather than at the tank crossing. Seeded at the crossing, 2.0 mV
+    # above that mean at ff, it pulled the carrier up by 3.7 MHz over the
+    # next 40 ns with vtune held (0.7 MHz at tt).
+    if {![dict exists $state xip.ib_vco]} {
+        error "the state of $name holds no xip.ib_vco"
+    }
+    dict set state xip.ib_vco [value $log tail_bias]
 
     # a read that has not settled goes on from its own state at the same vtune
     if {[catch {bench::python settled $file $tank} read]} {
@@ -366,6 +386,7 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
         }
         lappend reads $name unsettled
         set seed_lines [ip_seed $state $vtune_run]
+        set seed_state $state
         continue
     }
     set read [bench::parse $read]
@@ -374,34 +395,54 @@ for {set deck 1} {$deck <= $secant_decks} {incr deck} {
     lappend reads $name [format "%.6f GHz at %.4f V, drift %.3f MHz" [expr {$f_run * 1e-9}] $vtune_run [expr {$drift * 1e-6}]]
     lappend history $vtune_run $f_run
     set error [expr {$f_run - $carrier}]
-    set stuck [expr {$last_drift ne "" && abs($drift) > 0.75 * abs($last_drift)}]
-    if {$deck > 1 && abs($error) <= $secant_goal && (abs($drift) < $secant_hold || $stuck)} {
-        set final [list $name $seed_lines $vtune_run $f_run $log $drift]
+    set slope $kvco_lock
+    if {[llength $history] >= 4} {
+        lassign [lrange $history end-3 end] v_a f_a v_b f_b
+        if {$v_b != $v_a && ($f_b - $f_a) / ($v_b - $v_a) > 0.2 * $kvco_least} {
+            set slope [expr {($f_b - $f_a) / ($v_b - $v_a)}]
+        }
+    }
+    if {$deck > 1 && abs($error) <= $secant_goal} {
+        set final [list $name $seed_lines $seed_state $vtune_run $f_run $log $drift $slope]
         break
     }
-    set last_drift $drift
-    set vtune_next $vtune_run
-    if {abs($error) > $secant_goal} {
-        set slope $kvco_lock
-        if {[llength $history] >= 4} {
-            lassign [lrange $history end-3 end] v_a f_a v_b f_b
-            if {$v_b != $v_a && ($f_b - $f_a) / ($v_b - $v_a) > 0.2 * $kvco_least} {
-                set slope [expr {($f_b - $f_a) / ($v_b - $v_a)}]
-            }
-        }
-        set vtune_next [expr {$vtune_run - $error / $slope}]
-    }
+    set vtune_next [expr {$vtune_run - $error / $slope}]
     if {$vtune_next < $window_low || $vtune_next > $window_high} {
         error "the whole IP reads [format %.5f [expr {$f_run * 1e-9}]] GHz at [format %.4f $vtune_run] V and would need [format %.4f $vtune_next] V, outside the pump window"
     }
     set seed_lines [ip_seed $state $vtune_next]
+    set seed_state $state
     set vtune_run $vtune_next
 }
 if {![info exists final]} {
-    error "no start deck of the whole IP came within [expr {$secant_goal * 1e-6}] MHz of the carrier and held it within [expr {$secant_hold * 1e-6}] MHz over its read: [join $reads {; }]"
+    error "no start deck of the whole IP came within [expr {$secant_goal * 1e-6}] MHz of the carrier: [join $reads {; }]"
 }
-lassign $final start_name start_seed vtune_start f_start_ip start_log start_drift
+lassign $final start_name start_seed start_state vtune_start f_start_ip start_log start_drift start_slope
 set divider_delay [value $start_log divider_delay]
+
+# The runs repeat the last start deck from its seed. Every seed leaves slow
+# nodes some way from their mean, which go on moving through the runs, so the
+# carrier over the runs' ten cycles differs from the start deck's read a few
+# ns into it. The same deck is therefore run on, still held, over the runs'
+# whole length, beside the settling run, and the runs start at the vtune that
+# puts the carrier at 5 GHz on average over their ten cycles.
+set start_file [file join $dir $start_name.txt]
+set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
+set edge_first -1
+for {set index 0} {$index < [dict get $edges edges]} {incr index} {
+    set edge [dict get $edges edge_$index]
+    set rest [bench::parse [bench::python state $start_file --at [expr {$edge - 0.1e-9}]]]
+    if {[dict get $rest xip.dn] > $half && [dict get $rest xip.up] < $half} {
+        set edge_first $edge
+        break
+    }
+}
+if {$edge_first < 0} {
+    error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
+}
+set hold_stop [expr {$edge_first + ($cycles + 2) * $period + 1e-9}]
+set hold_run  [loop::launch start_held [ip_deck start_held [concat $pump_open [vtune_hold $vtune_start]] \
+                   $reference_open $hold_stop [expr {$edge_first + $period}] $start_seed {xip.tankp xip.tankn}]]
 
 # ---------------------------------------------------------------- settled loop
 
@@ -438,23 +479,18 @@ set static_error [expr {[dict get $settled error_mean_ps] * 1e-12}]
 # recover from the sinks' switch-on, and the runs part at the reference edge
 # after it, cycle 0, which the step run moves by the step. Every later
 # reference edge comes the static error ahead of the feedback edge due at the
-# carrier.
-set start_file [file join $dir $start_name.txt]
-set edges      [bench::parse [bench::python edges $start_file xip.fb --after 1e-9]]
-set edge_first -1
-for {set index 0} {$index < [dict get $edges edges]} {incr index} {
-    set edge [dict get $edges edge_$index]
-    set rest [bench::parse [bench::python state $start_file --at [expr {$edge - 0.1e-9}]]]
-    if {[dict get $rest xip.dn] > $half && [dict get $rest xip.up] < $half} {
-        set edge_first $edge
-        break
-    }
-}
-if {$edge_first < 0} {
-    error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
-}
+# carrier. The bench's hold on vtune opens 0.5 ns ahead of cycle 0, so the
+# pump's switch-on and the cycle before cycle 0 leave the filter's charge as
+# the start deck had it.
 set close      [expr {$edge_first + 2.5e-9}]
 set edge_lock  [expr {$edge_first + 2 * $period - $static_error}]
+
+# carrier of the held deck over the runs' ten cycles, and the runs' vtune
+loop::collect [list $hold_run]
+set f_held [dict get [bench::parse [bench::python frequency [file join $dir start_held.txt] $tank \
+                                        --after $edge_lock --level 0]] frequency_hz]
+set vtune_runs [expr {$vtune_start - ($f_held - $carrier) / $start_slope}]
+set start_seed [ip_seed $start_state $vtune_runs]
 set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
 set window     [expr {$edge_lock - 0.5e-9}]
 set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
@@ -466,7 +502,8 @@ foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
     for {set k 2} {$k <= $cycles + 3} {incr k} {
         lappend crossings [expr {$edge_first + $k * $period - $static_error + $shift}]
     }
-    lappend decks $name [ip_deck $name $pump_close [loop::reference_edges ref $crossings $vdd] \
+    lappend decks $name [ip_deck $name [concat $pump_close [vtune_hold $vtune_runs $window]] \
+        [loop::reference_edges ref $crossings $vdd] \
         $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
         "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
         "let tank = v(xip.tankp) - v(xip.tankn)" \
@@ -544,6 +581,8 @@ bench::figure vtune_start_v        $vtune_start                             %.4f
 bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_start_ip) * 1e-6}] %.2f $run
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
 bench::figure start_drift_mhz      [expr {$start_drift * 1e-6}]             %.3f "$run, $start_name, second half of the read minus the first"
+bench::figure held_frequency_ghz   [expr {$f_held * 1e-9}]                  %.6f "$run, start_held: $start_name run on with vtune held, mean over the runs' ten cycles"
+bench::figure vtune_runs_v         $vtune_runs                              %.4f "$run, start vtune moved by the held deck's offset at [format %.1f [expr {$start_slope * 1e-6}]] MHz/V"
 bench::figure start_decks_run      [expr {[llength $reads] / 2}]            %d   "$run, [join $reads {; }]"
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
 bench::figure divider_delay_ps     [expr {$divider_delay * 1e12}]           %.1f "$run, $start_name"

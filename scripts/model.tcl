@@ -57,7 +57,6 @@ set curve_stop   6.5e-9
 set secant_stop  9.2e-9
 set secant_store 0.2e-9
 set secant_goal  0.2e6
-set secant_hold  0.25e6
 set secant_decks 10
 
 # transistor runs
