@@ -440,9 +440,28 @@ for {set index 0} {$index < [dict get $edges edges]} {incr index} {
 if {$edge_first < 0} {
     error "the detector of $start_name holds no dn alone before any feedback edge after 1 ns"
 }
-set hold_stop [expr {$edge_first + ($cycles + 2) * $period + 1e-9}]
-set hold_run  [loop::launch start_held [ip_deck start_held [concat $pump_open [vtune_hold $vtune_start]] \
-                   $reference_open $hold_stop [expr {$edge_first + $period}] $start_seed {xip.tankp xip.tankn}]]
+# The held deck also runs the reference and switches the pump on as the runs
+# do, with the reference edges 20 ps early and late in turn, and the hold's
+# charge over each cycle against that cycle's phase error gives the whole
+# IP's static error, where the pump leaves no net charge. The settling run's
+# static error, with its fitted oscillator and dividers, was 21.6 ps at tt,
+# and the base run's error left it toward the pump bench's 1.6 ps.
+set close       [expr {$edge_first + 2.5e-9}]
+set pump_close  [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
+set held_period [expr {$ratio / $f_start_ip}]
+set crossings   [list $edge_first]
+for {set k 1} {$k <= $cycles + 3} {incr k} {
+    set offset [expr {$k < 2 ? 0 : ($k % 2 ? 20e-12 : -20e-12)}]
+    lappend crossings [expr {$edge_first + $k * $held_period - $offset}]
+}
+set held_measures {}
+for {set k 2} {$k < $cycles + 2} {incr k} {
+    lappend held_measures "meas tran charge_$k integ i(vhold) from=[format %.6e [expr {[lindex $crossings $k] - 1e-9}]] to=[format %.6e [expr {[lindex $crossings [expr {$k + 1}]] - 1e-9}]]"
+}
+set hold_stop [expr {[lindex $crossings end] + 0.5e-9}]
+set hold_run  [loop::launch start_held [ip_deck start_held [concat $pump_close [vtune_hold $vtune_start]] \
+                   [loop::reference_edges ref $crossings $vdd] $hold_stop [expr {$edge_first + $period}] \
+                   $start_seed {ref xip.fb xip.tankp xip.tankn i(vhold)} $held_measures]]
 
 # ---------------------------------------------------------------- settled loop
 
@@ -463,9 +482,7 @@ for {set try 1} {1} {incr try} {
 }
 set settle_tried $try
 
-# The loop's static phase error, read where the settling run holds it, places
-# the transistor runs' reference: they start where the loop already sits in
-# lock, not at zero error, which it would leave toward its static error.
+# The settling run's static phase error, where its loop holds it
 set static_error [expr {[dict get $settled error_mean_ps] * 1e-12}]
 
 # ---------------------------------------------------------------- transistor runs
@@ -482,28 +499,61 @@ set static_error [expr {[dict get $settled error_mean_ps] * 1e-12}]
 # carrier. The bench's hold on vtune opens 0.5 ns ahead of cycle 0, so the
 # pump's switch-on and the cycle before cycle 0 leave the filter's charge as
 # the start deck had it.
-set close      [expr {$edge_first + 2.5e-9}]
-set edge_lock  [expr {$edge_first + 2 * $period - $static_error}]
+lassign [loop::collect [list $hold_run]] held_log
+set held_file [file join $dir start_held.txt]
+set held_csv  [file join $dir held_error.csv]
+bench::python phase $held_file ref xip.fb --after [expr {[lindex $crossings 2] - 1e-9}] --out $held_csv
+set fh [open $held_csv]
+set held_errors [lmap row [lrange [split [string trim [read $fh]] \n] 1 end] {lindex [split $row ,] 1}]
+close $fh
+if {[llength $held_errors] < $cycles} {
+    error "the held deck gives [llength $held_errors] phase errors, not $cycles"
+}
+
+# the whole IP's static error: the straight line through charge against error
+set points {}
+for {set k 2} {$k < $cycles + 2} {incr k} {
+    lappend points [expr {[lindex $held_errors [expr {$k - 2}]] * 1e-12}] [value $held_log charge_$k]
+}
+set count_points [expr {[llength $points] / 2}]
+set mean_error  [expr {[tcl::mathop::+ {*}[lmap {x q} $points {set x}]] / $count_points}]
+set mean_charge [expr {[tcl::mathop::+ {*}[lmap {x q} $points {set q}]] / $count_points}]
+set moment 0.0
+set spread 0.0
+foreach {x q} $points {
+    set moment [expr {$moment + ($x - $mean_error) * ($q - $mean_charge)}]
+    set spread [expr {$spread + ($x - $mean_error) ** 2}]
+}
+if {$spread < ($count_points * (10e-12) ** 2) || $moment == 0} {
+    error "the held deck's phase errors or charges do not spread: [join [lmap {x q} $points {format %.1f/%.3e [expr {$x * 1e12}] $q}] {, }]"
+}
+set charge_slope [expr {$moment / $spread}]
+set ip_static_error [expr {$mean_error - $mean_charge / $charge_slope}]
+set ip_residual 0.0
+foreach {x q} $points {
+    set ip_residual [expr {max($ip_residual, abs($q - $mean_charge - $charge_slope * ($x - $mean_error)))}]
+}
+
+# The runs' reference comes the whole IP's static error ahead of the feedback.
+set edge_lock  [expr {$edge_first + 2 * $period - $ip_static_error}]
 
 # carrier of the held deck over the runs' ten cycles, and the runs' vtune
-loop::collect [list $hold_run]
-set f_held [dict get [bench::parse [bench::python frequency [file join $dir start_held.txt] $tank \
+set f_held [dict get [bench::parse [bench::python frequency $held_file $tank \
                                         --after $edge_lock --level 0]] frequency_hz]
 set vtune_runs [expr {$vtune_start - ($f_held - $carrier) / $start_slope}]
 set start_seed [ip_seed $start_state $vtune_runs]
 set run_stop   [expr {$edge_lock + $cycles * $period + 0.8e-9}]
 set window     [expr {$edge_lock - 0.5e-9}]
-set pump_close [loop::levels_at icp $width_icp 0 $icp_code $close $vdd]
 set run_nets   {ref xip.fb xip.tankp xip.tankn xip.vtune i(vsup)}
 
 set decks {}
 foreach {name shift} [list transistor_base 0 transistor_step $phase_step] {
-    set crossings [list $edge_first [expr {$edge_first + $period - $static_error}]]
+    set run_crossings [list $edge_first [expr {$edge_first + $period - $ip_static_error}]]
     for {set k 2} {$k <= $cycles + 3} {incr k} {
-        lappend crossings [expr {$edge_first + $k * $period - $static_error + $shift}]
+        lappend run_crossings [expr {$edge_first + $k * $period - $ip_static_error + $shift}]
     }
     lappend decks $name [ip_deck $name [concat $pump_close [vtune_hold $vtune_runs $window]] \
-        [loop::reference_edges ref $crossings $vdd] \
+        [loop::reference_edges ref $run_crossings $vdd] \
         $run_stop [expr {$edge_first - 0.5e-9}] $start_seed $run_nets [list \
         "meas tran supply avg i(vsup) from=[format %.6e $edge_lock] to=[format %.6e [expr {$edge_lock + $cycles * $period}]]" \
         "let tank = v(xip.tankp) - v(xip.tankn)" \
@@ -582,6 +632,8 @@ bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_s
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
 bench::figure start_drift_mhz      [expr {$start_drift * 1e-6}]             %.3f "$run, $start_name, second half of the read minus the first"
 bench::figure held_frequency_ghz   [expr {$f_held * 1e-9}]                  %.6f "$run, start_held: $start_name run on with vtune held, mean over the runs' ten cycles"
+bench::figure ip_static_error_ps   [expr {$ip_static_error * 1e12}]         %.2f "$run, start_held: hold's charge against phase error over $count_points cycles at about -20 and +20 ps, zero of the fitted line"
+bench::figure ip_static_fit_fc     [expr {$ip_residual * 1e15}]             %.3f "$run, start_held: largest charge off the fitted line"
 bench::figure vtune_runs_v         $vtune_runs                              %.4f "$run, start vtune moved by the held deck's offset at [format %.1f [expr {$start_slope * 1e-6}]] MHz/V"
 bench::figure start_decks_run      [expr {[llength $reads] / 2}]            %d   "$run, [join $reads {; }]"
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
