@@ -172,7 +172,7 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 | peaking_db | worst over the Kvco spread |
 | bandwidth_lock_mhz, peaking_lock_db, crossover_mhz, phase_margin_deg | at the lock-point Kvco |
 | sweep_low_*, sweep_high_* | bandwidth and peaking at x0.7 and x1.3 of the lock point's loop gain |
-| model_correction_pct | share of a 100 ps step removed in ten reference cycles |
+| model_correction_pct | share of a 200 ps step removed in ten reference cycles |
 | jitter_ps, jitter_SOURCE_ps | integrated jitter and each source's share, an estimate |
 | oscillator_noise_100k_dbc, oscillator_noise_1m_dbc | free-running oscillator, an estimate |
 | pump_on_time_ps | the pump's on-time in lock |
@@ -183,7 +183,9 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 
 `python3 -m model step` writes the predicted phase error at each reference edge after a step, and
 `python3 -m model agreement` prints step_error_pct, the largest difference from the transistor run's per-edge
-error over the step, in % of the step.
+error over the step, in % of the step. `python3 -m model overshoot` compares the settling run's overshoot past its
+final value and the cycle of its peak with the model's from the same start, and prints the larger relative
+difference as overshoot_error_pct.
 
 ## 8. Results
 

@@ -75,3 +75,55 @@ beside the start decks, the sign-off run reads 0.01 ps at ss, -25.97 ps at tt an
 average 5.002054 GHz at tt and 5.003754 GHz at ff, against 5.000128 and 5.000085 GHz in their last start decks; at
 ff the secant took eight start decks, each creeping by about 0.8 MHz over its read. The correction and the model's
 agreement are judged at ss only (46.9 % and 11.74 %), and the row stays pending.
+
+## Attempt 4: twin decks of the last start deck
+
+The twin decks copy start_3 of the sign-off run of commit 5d81373 at tt (vtune 0.6437 V) and ff (0.6082 V) and run
+it on to 50 ns with the reference held low and the pump at code 0, as in the start decks, each twin changing one
+thing. The table gives the carrier's mean over 4 ns bins starting at 8.5, 28.5 and 48.5 ns, in MHz above 5 GHz
+(hand-run copies of the bench's deck, ngspice alone, one thread).
+
+| Twin | tt 8.5 ns | tt 28.5 ns | tt 48.5 ns | ff 8.5 ns | ff 28.5 ns | ff 48.5 ns |
+|---|---|---|---|---|---|---|
+| as the bench, vtune floating | 0.44 | 1.27 | 1.52 | 1.08 | 4.36 | 5.31 |
+| vtune held through 100 ohm | 1.04 | 1.65 | 1.76 | 1.85 | 4.76 | 5.52 |
+| vtune held, tail mirror's gate (ib_vco) held at its 48 ns value | 1.31 | 1.38 | | 5.18 | 5.27 | |
+| vtune held, ib_vco left to the operating point | 1.98 | 1.86 | | 7.10 | 6.24 | |
+
+The twins show two causes, and neither is the boost. First, the seed starts the varactor gates about 15 mV below
+their mean (0.628 V against vtune 0.6437 V at 1 ns, tt). Recharging through their feed resistors, they take charge
+from C2, which falls by 6 mV in 5 ns (0.6380 V at 7 ns) and comes back through R1 from C1 with a time constant near
+30 ns (0.6418 V at 48 ns). The start decks read the carrier during that dip, 0.6 MHz below its value at their own
+vtune, and the runs go on from a filter short of that charge. Second, with vtune held the carrier still creeps by
+0.7 MHz at tt and 3.7 MHz at ff from 8.5 to 48.5 ns, while every varactor gate and bank node has settled by 15 ns.
+The tail mirror's gate (ib_vco) does not: seeded at the tank crossing, 2.0 mV above its mean over the last ns of
+the deck before (ff), it falls by 1.4 mV over the run with a time constant near 20 ns. Held at its late value, it
+leaves the carrier within 0.1 MHz from 8.5 to 28.5 ns at both corners, and left to the operating point it starts
+0.5 mV low and the carrier creeps the other way. At ff the carrier moves by several GHz/V of that gate.
+
+The closed base run of the same commit at tt, corrected to the start vtune with the curve's 108 MHz/V, follows the
+floating twin within 0.2 MHz from 8 ns on (5.0008 against 5.0009 GHz at 8.5 ns, 5.0016 against 5.0016 GHz at 48.5
+ns), so the running reference, the clocked boost and the pump change the carrier at a given vtune by less than
+that. vboost moves by 1.1 mV (tt) and 1.6 mV (ff) over the 50 ns twins, about 0.006 MHz at 4 MHz/V. Nothing in
+these decks points at the varactor's body network either: with the tail mirror's gate held, the carrier holds
+within 0.1 MHz over 8.5 to 28.5 ns, so in a seeded deck that network moves it by less than that.
+
+## Attempt 5: vtune held, the tail mirror's gate seeded at its mean, the start deck run on
+
+Three changes follow from the twin decks. The bench holds vtune at each start deck's value through a 100 ohm switch
+of its own (a voltage-controlled switch, outside the IP), and in the runs until 0.5 ns ahead of cycle 0, so the
+varactor gates recharge from the bench's source and the filter keeps its charge. Every start deck is seeded with the
+tail mirror's gate at its mean over the last ns of the deck before. The last start deck is run on, still held, over
+the runs' whole length (start_held, beside the settling run), and the runs start at the vtune that puts its mean
+carrier over their ten cycles at 5 GHz.
+
+The loop bench at tt with these changes (commit aa2f0c7) took four start decks, with the tail mirror's gate at
+0.7122, 0.7108, 0.7101 and 0.7098 V over their last ns, and start_4 read 4.999846 GHz at 0.6234 V. start_held
+averaged 4.9996 GHz over the runs' cycles, falling by 0.26 MHz from 11 to 75 ns, and the runs started at 0.6284 V.
+In the base run the carrier corrected to that vtune with the curve's slope stays within 5.00003 to 5.00039 GHz over
+the whole 80 ns, so the slow nodes no longer move it. The base run still drifts by -14.03 ps (-26.10 ps at commit
+4ca1803): its phase error falls from 17.98 ps at cycle 1 to 5.14 ps at cycle 12 while vtune rises by 10 mV. The
+runs' reference was placed at the settling run's static error (21.62 ps), and the whole IP settles toward its own,
+near the pump bench's 1.60 ps at the lock point (sign-off run of commit 5d81373). In the settling run a kit buffer
+of the fitted dividers drives the detector's feedback input, which is the likely reason for its different static
+error; that was not checked.

@@ -1,0 +1,60 @@
+# Loop: the settling run's overshoot against the model
+
+The model's agreement row (step_error_pct) takes the largest per-edge difference between the transistor run's
+step response and the model's over ten reference cycles, as a share of the step. Over ten cycles a wrong loop
+hardly shows: on a 200 ps step the landed model differs from itself with C1 at 0.4 times by 2.9 %, 1.7 % and
+4.5 % at tt, ss and ff, with the loop gain at 0.7 or 1.4 times by 15.0 to 17.6 %, and with C2 raised by 1.2 pF by
+10.6 to 12.1 % (model only, loop inputs of the sign-off run of commit 5d81373). The step is now 200 ps, so the
+10 ps that the base run may drift is at most 5 % of it, and the model bench's model_correction_pct reads the same
+step.
+
+## 1. The overshoot row
+
+The project row loop_settle_overshoot compares the whole settling run with the model. The run's final value is
+the mean of its last 32 reference cycles, as for the static error, so the static error is part of it. The model
+starts as far from its own final value as the run's first counted edge lies from the run's, with the preset's
+frequency offset, and runs as many cycles. On each side the overshoot is the largest excursion past the final
+value, away from the start, as a share of the start, and its cycle comes from a parabola through the edges within
+80 % of the peak. The figure is the larger relative difference of the two (size and cycle), at most 20 %.
+
+The run starts with the feedback lagging by 200 ps when the preset runs fast and leading by 200 ps when it runs
+slow. From the other side the error first grows with the offset and then settles with no overshoot at all (tt and
+ss, whose presets run 6.4 and 2.6 MHz slow), so neither the size nor the cycle could be read.
+
+The table gives the model's figure for loops that are wrong by one value, against the landed loop at each corner
+(model only, loop inputs and preset offsets of the sign-off run of commit 5d81373, 250 cycles).
+
+| Corner | Landed loop | C1 at 0.4 times | Loop gain 0.7 times | Loop gain 1.4 times | C2 + 1.2 pF |
+|---|---|---|---|---|---|
+| tt (start -200 ps, -6.4 MHz) | 37.2 % at cycle 29.2 | 23 % | 36 % | 32 % | 26 % |
+| ss (start -200 ps, -2.6 MHz) | 20.9 % at cycle 37.1 | 52 % | 41 % | 34 % | 36 % |
+| ff (start +200 ps, +2.7 MHz) | 19.3 % at cycle 27.8 | 49 % | 39 % | 35 % | 41 % |
+
+The size alone catches C1 and C2 but moves by less than 20 % for a loop gain of 1.4 times (ss 18.9 against
+20.9 %), and the cycle alone catches the loop gain but not C1 (ss cycle 33.3 against 37.1), so the row takes both.
+At tt, C1 at 0.4 times moves the figure by 23 %, close to the limit, because the preset's 6.4 MHz offset carries
+most of the overshoot there. The unit tests of the model's overshoot verb check that a measured run made from the
+slow corner's inputs with C1 at 0.4 times, or with the loop gain at 0.7 or 1.4 times, reads more than 20 % and the
+landed loop less than 1 %.
+
+## 2. Figures against the transistors
+
+The table gives the figure for the landed model, whose C2 is lf's alone and whose detector and pump gain is
+Icp/2pi.
+
+| Corner | Run | Transistors | Model | overshoot_error_pct |
+|---|---|---|---|---|
+| tt | loop bench, commit 4ca1803 (63820a6 reads the same 5.9) | 42.02 % at cycle 27.4 | 40.11 % at cycle 29.1 | 5.9 |
+| ff | settling run of the sign-off run of commit 5d81373 (lagging start, as now at ff), overshoot verb of commit 1f7c865 | 28.27 % at cycle 28.7 | 19.23 % at cycle 27.8 | 47.0 |
+
+At ff the transistors overshoot about as much as the model does with 1.2 pF more in C2 (27.3 %), so the landed
+model fails the row there, as the model's review found for its ten-cycle correction. On the 200 ps step the loop
+bench at tt reads step_error_pct 21.36 % with a base run that drifts 1.61 ps (commit 63820a6): the transistors
+leave -102.3 ps after ten cycles against the model's -59.7 ps, a correction of 48.9 % against the model's 70.1 %.
+
+Once the model takes C2 from every load on vtune and the measured detector and pump gain, the figures of the
+repaired model come from `signoff sim signoff/hullclock.toml loop --corner CORNER` at tt, ss and ff (figures
+overshoot_error_pct, overshoot_pct, model_overshoot_pct, overshoot_cycle, model_overshoot_cycle and
+step_error_pct). A settling run already made can be judged again without transistors by
+`python3 -m model overshoot RUN/loop_inputs.json --measured RUN/settle_error.csv --offset-hz=OFFSET`, with RUN the
+bench's run folder and OFFSET the preset's offset, f_preset_ghz minus 5 GHz.
