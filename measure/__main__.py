@@ -14,7 +14,7 @@ from .settle import settle
 from .spur import ripple_amplitude, spur_dbc
 from .filter import fit_filter, read_impedance
 from .state import shares, snapshot
-from .step import step_response as node_step
+from .step import charge_zero, step_response as node_step
 from .tuning import read_bands, tuning
 from .waveform import MeasureError, crossings, read_wrdata
 
@@ -181,6 +181,26 @@ def run_step(args):
     show("settle_ns", worst_settle * 1e9, "{:.4g}")
 
 
+def run_charge_zero(args):
+    errors = []
+    with open(args.errors) as handle:
+        rows = [row.strip() for row in handle if row.strip()]
+    if not rows or rows[0] != "cycle,error_ps":
+        raise MeasureError(f"{args.errors}: the header must be cycle,error_ps")
+    for row in rows[1:]:
+        fields = row.split(",")
+        try:
+            errors.append(float(fields[1]) * 1e-12)
+        except (IndexError, ValueError):
+            raise MeasureError(f"{args.errors}: not a cycle and a number: {row}")
+    if len(errors) < len(args.charges):
+        raise MeasureError(f"{args.errors}: {len(errors)} phase errors for {len(args.charges)} charges")
+    zero, slope, residual = charge_zero(errors[:len(args.charges)], args.charges)
+    show("static_error_ps", zero * 1e12, "{:.3f}")
+    show("slope_fc_per_ps", slope * 1e3, "{:.4f}")
+    show("residual_fc", residual * 1e15, "{:.3f}")
+
+
 def run_state(args):
     instant, values = snapshot(read_wrdata(args.file), args.reference, args.end, args.at)
     show("instant_s", instant, "{:.9e}")
@@ -316,6 +336,13 @@ def parser():
     verb.add_argument("--fraction", type=float)
     verb.add_argument("--end", type=float)
     verb.set_defaults(run=run_settle)
+
+    verb = verbs.add_parser("charge-zero")
+    verb.add_argument("errors")
+    # one --charge=Q a cycle, in coulomb; the = keeps a negative charge from
+    # reading as an option
+    verb.add_argument("--charge", dest="charges", type=float, action="append", required=True)
+    verb.set_defaults(run=run_charge_zero)
 
     verb = verbs.add_parser("step")
     verb.add_argument("file")

@@ -52,3 +52,30 @@ def step_response(time, value, step_time, end, span, fraction=0.05, least=None):
     e0, e1 = abs(values[last] - final) - band, abs(values[last + 1] - final) - band
     crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
     return initial, final, 100.0 * overshoot, float(crossing - step_time)
+
+
+def charge_zero(errors, charges, least_spread=10e-12):
+    """Phase error at which a straight line through net charge against phase error crosses zero.
+
+    Returns the crossing, the line's slope and the largest charge off the line. The
+    errors must spread by at least least_spread (rms about their mean), so that the
+    line is not fitted through one point.
+    """
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.ndim != 1:
+        raise MeasureError(f"{errors.size} phase errors against {charges.size} charges")
+    if len(errors) < 3:
+        raise MeasureError(f"{len(errors)} cycles, need at least 3")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase error or a charge is not finite")
+    mean_error, mean_charge = float(np.mean(errors)), float(np.mean(charges))
+    spread = float(np.sum((errors - mean_error) ** 2))
+    if spread < len(errors) * least_spread ** 2:
+        raise MeasureError(f"the phase errors spread by {np.std(errors) * 1e12:.2f} ps rms, "
+                           f"less than {least_spread * 1e12:g} ps")
+    slope = float(np.sum((errors - mean_error) * (charges - mean_charge))) / spread
+    if slope == 0:
+        raise MeasureError("the charge does not change with the phase error")
+    residual = float(np.max(np.abs(charges - mean_charge - slope * (errors - mean_error))))
+    return mean_error - mean_charge / slope, slope, residual

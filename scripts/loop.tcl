@@ -503,36 +503,12 @@ lassign [loop::collect [list $hold_run]] held_log
 set held_file [file join $dir start_held.txt]
 set held_csv  [file join $dir held_error.csv]
 bench::python phase $held_file ref xip.fb --after [expr {[lindex $crossings 2] - 1e-9}] --out $held_csv
-set fh [open $held_csv]
-set held_errors [lmap row [lrange [split [string trim [read $fh]] \n] 1 end] {lindex [split $row ,] 1}]
-close $fh
-if {[llength $held_errors] < $cycles} {
-    error "the held deck gives [llength $held_errors] phase errors, not $cycles"
-}
-
-# the whole IP's static error: the straight line through charge against error
-set points {}
+set held_charges {}
 for {set k 2} {$k < $cycles + 2} {incr k} {
-    lappend points [expr {[lindex $held_errors [expr {$k - 2}]] * 1e-12}] [value $held_log charge_$k]
+    lappend held_charges --charge=[value $held_log charge_$k]
 }
-set count_points [expr {[llength $points] / 2}]
-set mean_error  [expr {[tcl::mathop::+ {*}[lmap {x q} $points {set x}]] / $count_points}]
-set mean_charge [expr {[tcl::mathop::+ {*}[lmap {x q} $points {set q}]] / $count_points}]
-set moment 0.0
-set spread 0.0
-foreach {x q} $points {
-    set moment [expr {$moment + ($x - $mean_error) * ($q - $mean_charge)}]
-    set spread [expr {$spread + ($x - $mean_error) ** 2}]
-}
-if {$spread < ($count_points * (10e-12) ** 2) || $moment == 0} {
-    error "the held deck's phase errors or charges do not spread: [join [lmap {x q} $points {format %.1f/%.3e [expr {$x * 1e12}] $q}] {, }]"
-}
-set charge_slope [expr {$moment / $spread}]
-set ip_static_error [expr {$mean_error - $mean_charge / $charge_slope}]
-set ip_residual 0.0
-foreach {x q} $points {
-    set ip_residual [expr {max($ip_residual, abs($q - $mean_charge - $charge_slope * ($x - $mean_error)))}]
-}
+set held_static [bench::parse [bench::python charge-zero $held_csv {*}$held_charges]]
+set ip_static_error [expr {[dict get $held_static static_error_ps] * 1e-12}]
 
 # The runs' reference comes the whole IP's static error ahead of the feedback.
 set edge_lock  [expr {$edge_first + 2 * $period - $ip_static_error}]
@@ -632,8 +608,8 @@ bench::figure ip_offset_mhz        [expr {([curve_at $curve $vtune_start] - $f_s
 bench::figure start_frequency_ghz  [expr {$f_start_ip * 1e-9}]              %.6f $run
 bench::figure start_drift_mhz      [expr {$start_drift * 1e-6}]             %.3f "$run, $start_name, second half of the read minus the first"
 bench::figure held_frequency_ghz   [expr {$f_held * 1e-9}]                  %.6f "$run, start_held: $start_name run on with vtune held, mean over the runs' ten cycles"
-bench::figure ip_static_error_ps   [expr {$ip_static_error * 1e12}]         %.2f "$run, start_held: hold's charge against phase error over $count_points cycles at about -20 and +20 ps, zero of the fitted line"
-bench::figure ip_static_fit_fc     [expr {$ip_residual * 1e15}]             %.3f "$run, start_held: largest charge off the fitted line"
+bench::figure ip_static_error_ps   [expr {$ip_static_error * 1e12}]         %.2f "$run, start_held: hold's charge against phase error over $cycles cycles at about -20 and +20 ps, zero of the fitted line"
+bench::figure ip_static_fit_fc     [dict get $held_static residual_fc]      %.3f "$run, start_held: largest charge off the fitted line"
 bench::figure vtune_runs_v         $vtune_runs                              %.4f "$run, start vtune moved by the held deck's offset at [format %.1f [expr {$start_slope * 1e-6}]] MHz/V"
 bench::figure start_decks_run      [expr {[llength $reads] / 2}]            %d   "$run, [join $reads {; }]"
 bench::figure frequency_ghz        [expr {$f_base * 1e-9}]                  %.6f $run
