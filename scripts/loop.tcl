@@ -318,10 +318,9 @@ set divider_measures [list \
 
 # The start decks run open with the reference held low and the pump at code
 # 0 (hold off, so the preset's divider does not pull vtune). The detector then
-# holds dn high from the first feedback edge, so the pump's switches rest and
-# vtune floats on the filter, as it does between the pulses in lock. With the
-# reference running and the pump at code 0, every pulse pair left about 13 mV
-# of switch charge on C2 that no pump current balanced.
+# holds dn high from the first feedback edge, so the pump's switches rest. With
+# the reference running and the pump at code 0, every pulse pair left about
+# 13 mV of switch charge on C2 that no pump current balanced.
 set pump_open      [loop::levels icp $width_icp 0]
 set reference_open [list "vref  ref_source  0  0" "rref  ref_source  ref  50"]
 

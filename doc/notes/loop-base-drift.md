@@ -127,3 +127,27 @@ runs' reference was placed at the settling run's static error (21.62 ps), and th
 near the pump bench's 1.60 ps at the lock point (sign-off run of commit 5d81373). In the settling run a kit buffer
 of the fitted dividers drives the detector's feedback input, which is the likely reason for its different static
 error; that was not checked.
+
+## Attempt 6: the runs placed at the whole IP's own static error
+
+The held deck (start_held) now also runs the reference and switches the pump on as the runs do, with the
+reference edges 20 ps early and late in turn. The hold's charge over each of ten cycles against that cycle's phase
+error gives a straight line, and its zero is the whole IP's static error, where the pump leaves no net charge with
+vtune at the runs' value. The runs' reference edges come that static error ahead of the feedback edges, in place of
+the settling run's. The table gives the loop bench at each corner (commit 63820a6, and 63821d8 at tt, which moves
+the line's fit into the measurement code and reads the same figures).
+
+| Corner | Start decks | Settling run's static error (ps) | Whole IP's static error (ps) | Held deck over the runs' cycles (GHz) | Base run (GHz) | base_drift_ps | lock_error_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 21.62 | -2.94 | 4.999589 | 4.999863 | 1.61 | -7.7 |
+| ss | 5 | 16.02 | -10.38 | 5.000317 | 4.999904 | 1.29 | -10.3 |
+| ff | 9 | 9.66 | 2.55 | 4.995456 | 5.000017 | -0.79 | -25.2 |
+
+The row is met at every corner in these runs. At tt the base run's carrier moves from 5.00043 to 4.99972 GHz over
+the run (8 ns means). At ff it does not settle: seeded at its mean, the tail mirror's gate kept falling over the
+nine start decks (0.6656 to 0.6636 V), each deck read the carrier higher at a given vtune, and vtune fell from
+0.6046 to 0.4966 V. The held deck then fell by 3.6 MHz from 10 to 82 ns, the runs started 64 mV higher (0.5606 V),
+and the base run's carrier falls from 5.0064 to 4.9986 GHz over its 80 ns. The drift stays small because that
+fall straddles 5 GHz over the ten cycles, so at ff the correction (47.9 %) and the model's agreement are read
+across a carrier that is still moving in both runs. Which node keeps moving after the tail mirror's gate has
+settled was not found.

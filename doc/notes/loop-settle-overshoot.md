@@ -44,13 +44,23 @@ Icp/2pi.
 
 | Corner | Run | Transistors | Model | overshoot_error_pct |
 |---|---|---|---|---|
-| tt | loop bench, commit 4ca1803 (63820a6 reads the same 5.9) | 42.02 % at cycle 27.4 | 40.11 % at cycle 29.1 | 5.9 |
-| ff | settling run of the sign-off run of commit 5d81373 (lagging start, as now at ff), overshoot verb of commit 1f7c865 | 28.27 % at cycle 28.7 | 19.23 % at cycle 27.8 | 47.0 |
+| tt | loop bench, commit 4ca1803 (63820a6 and 63821d8 read the same) | 42.02 % at cycle 27.4 | 40.11 % at cycle 29.1 | 5.9 |
+| ss | loop bench, commit 63820a6 | 23.83 % at cycle 31.5 | 26.37 % at cycle 36.5 | 13.9 |
+| ff | loop bench, commit 63820a6 | 28.27 % at cycle 28.7 | 19.09 % at cycle 27.8 | 48.1 |
 
 At ff the transistors overshoot about as much as the model does with 1.2 pF more in C2 (27.3 %), so the landed
-model fails the row there, as the model's review found for its ten-cycle correction. On the 200 ps step the loop
-bench at tt reads step_error_pct 21.36 % with a base run that drifts 1.61 ps (commit 63820a6): the transistors
-leave -102.3 ps after ten cycles against the model's -59.7 ps, a correction of 48.9 % against the model's 70.1 %.
+model fails the row there, as the model's review found for its ten-cycle correction. The ff settling run starts
+lagging, as before, and reads as in the sign-off run of commit 5d81373. On the 200 ps step, with base runs that
+drift by less than 2 ps (note on the base run's drift), the same runs give the figures below.
+
+| Corner | correction_pct | model's correction (%) | step_error_pct |
+|---|---|---|---|
+| tt | 48.9 | 70.1 | 21.36 |
+| ss | 40.9 | 58.4 | 17.51 |
+| ff | 47.9 | 80.5 | 32.59 |
+
+The transistors correct less than the landed model at every corner, as the model's review found with every load
+on vtune in C2, and the model_agreement row is missed at tt and ff.
 
 Once the model takes C2 from every load on vtune and the measured detector and pump gain, the figures of the
 repaired model come from `signoff sim signoff/hullclock.toml loop --corner CORNER` at tt, ss and ff (figures
