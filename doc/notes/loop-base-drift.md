@@ -151,3 +151,10 @@ and the base run's carrier falls from 5.0064 to 4.9986 GHz over its 80 ns. The d
 fall straddles 5 GHz over the ten cycles, so at ff the correction (47.9 %) and the model's agreement are read
 across a carrier that is still moving in both runs. Which node keeps moving after the tail mirror's gate has
 settled was not found.
+
+The held deck costs about one transistor run of CPU time, and it runs beside the settling run. In these runs the
+loop bench took 1731 s at tt, 1605 s at ss and 1915 s at ff (start decks 157, 167 and 359 s, start_held 364, 324
+and 388 s, settling run 369, 366 and 259 s, the two transistor runs 677, 590 and 717 s), against 1431, 1226 and
+1433 s in the sign-off run of commit 5d81373 on a more loaded machine, where a start deck took 80 to 90 s against
+35 to 44 s here. The settling run's leading start at tt and ss (note on the settling run's overshoot) lengthens it
+from 234 to 284 cycles at tt and from 155 to 301 at ss, and the fast corner now takes nine start decks.
