@@ -156,5 +156,6 @@ The held deck costs about one transistor run of CPU time, and it runs beside the
 loop bench took 1731 s at tt, 1605 s at ss and 1915 s at ff (start decks 157, 167 and 359 s, start_held 364, 324
 and 388 s, settling run 369, 366 and 259 s, the two transistor runs 677, 590 and 717 s), against 1431, 1226 and
 1433 s in the sign-off run of commit 5d81373 on a more loaded machine, where a start deck took 80 to 90 s against
-35 to 44 s here. The settling run's leading start at tt and ss (note on the settling run's overshoot) lengthens it
-from 234 to 284 cycles at tt and from 155 to 301 at ss, and the fast corner now takes nine start decks.
+35 to 44 s here. The settling run's leading start at tt and ss (note on the settling run's overshoot) raises the
+model's settling estimate, and with it the run, from 234 to 284 cycles at tt and from 155 to 301 at ss (40 more are
+run in each), and the fast corner now takes nine start decks.
