@@ -58,11 +58,12 @@ set curve_stop   6.5e-9
 set secant_stop  9.2e-9
 set secant_store 0.2e-9
 set secant_goal  0.2e6
-set secant_hold  0.25e6
 set secant_decks 10
 
 # transistor runs
-set phase_step   100e-12
+# A base run drifting by the row's 10 ps then moves the agreement figure by
+# at most 5 % of the step.
+set phase_step   200e-12
 set cycles       10
 # A difference of the two runs is judged only on a base run that drifts less
 # than this over its ten cycles, the limit of the base drift row.
