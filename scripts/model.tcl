@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib loop_decks.tcl]
 source [file join [file dirname [info script]] lib group.tcl]
+source [file join [file dirname [info script]] lib presets.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ni {"" loop} || [llength $argv] > 1} {
@@ -94,23 +95,7 @@ proc value {log name} {
 
 # pump code that the logic's reset table gives a band, entry bCD[5:3]
 proc pump_code {band} {
-    global root
-    set file [file join $root rtl hullclock_ctrl.sv]
-    if {![file exists $file]} {
-        error "$file is missing: the pump code of each band is PUMP_TABLE_RESET of the control logic"
-    }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    if {![regexp {localparam\s+logic\s*\[31:0\]\s*PUMP_TABLE_RESET\s*=\s*32'h([0-9A-Fa-f_]+)\s*;} $text -> digits]} {
-        error "$file declares no PUMP_TABLE_RESET as localparam logic \[31:0\] = 32'h..."
-    }
-    set digits [string map {_ ""} $digits]
-    if {[string length $digits] != 8} {
-        error "PUMP_TABLE_RESET in $file has [string length $digits] hex digits, not 8"
-    }
-    set table [expr {"0x$digits"}]
-    return [expr {($table >> (4 * ($band >> 3))) & 15}]
+    return [lindex [presets::pump_table $::root] [expr {$band >> 3}]]
 }
 
 # ---------------------------------------------------------------- circuit ports

@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib ratings.tcl]
 source [file join [file dirname [info script]] lib presets.tcl]
+source [file join [file dirname [info script]] lib boost.tcl]
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
@@ -148,31 +149,11 @@ proc deck_run {deck} {
 
 # ---------------------------------------------------------------- boost settling
 
-# The boost starts from zero, as at power-up. Its operating point does not
-# converge at the cold corner, and the pump needs none.
 set deck [file join $dir boost.cir]
-set fh [open $deck w]
-bench::preamble $fh "vco bench: boost settling"
-puts $fh "vdd    vdd   0  dc $vdd"
-puts $fh "vclk   clks  0  pulse(0 $vdd 1n 100p 100p [expr {$clock_period / 2 - 100e-12}] $clock_period)"
-puts $fh "rclk   clks  clk  50"
-puts $fh "ven    ens   0  dc 0"
-puts $fh "xen    en    ens  vdd  0  sg13g2_inv_1"
-puts $fh "xboost vdd   0  clk  en  vboost  boost"
-puts $fh ".control"
-puts $fh "tran 200p 1.4u uic"
-puts $fh "meas tran vboost_early avg v(vboost) from=1.2u to=[expr {1.2e-6 + 4 * $clock_period}]"
-puts $fh "meas tran vboost_end   avg v(vboost) from=[expr {1.4e-6 - 4 * $clock_period}] to=1.4u"
-puts $fh "meas tran vpump_end    avg v(xboost.vpump) from=[expr {1.4e-6 - 4 * $clock_period}] to=1.4u"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-set log [deck_run $deck]
-set vboost [bench::measure $log vboost_end]
+boost::settle_deck $deck "vco bench: boost settling" $vdd $clock_period
+set log    [deck_run $deck]
+set vboost [boost::settled $log]
 set vpump  [bench::measure $log vpump_end]
-if {abs($vboost - [bench::measure $log vboost_early]) > 0.02} {
-    error "boost has not settled in 1.4 us"
-}
 set run_boost "boost block alone, 1.4 us transient, clock 78.125 MHz through 50 ohm"
 bench::figure vboost_v $vboost {%.3f} $run_boost
 

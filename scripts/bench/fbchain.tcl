@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib bench.tcl]
 source [file join [file dirname [info script]] .. lib presets.tcl]
+source [file join [file dirname [info script]] .. lib boost.tcl]
 
 set dir       [bench::dir]
 set vdd       [bench::corner vdd]
@@ -42,29 +43,9 @@ proc deck_cpu {name script} {
 
 # ---------------------------------------------------------------- boost settling
 
-# The boost starts from zero, as at power-up. Its operating point does not
-# converge at the cold corner.
 set deck [file join $dir boost.cir]
-set fh [open $deck w]
-bench::preamble $fh "fbchain bench: boost settling"
-puts $fh "vdd    vdd   0  dc $vdd"
-puts $fh "vclk   clks  0  pulse(0 $vdd 1n 100p 100p [expr {$clock_period / 2 - 100e-12}] $clock_period)"
-puts $fh "rclk   clks  clk  50"
-puts $fh "ven    ens   0  dc 0"
-puts $fh "xen    en    ens  vdd  0  sg13g2_inv_1"
-puts $fh "xboost vdd   0  clk  en  vboost  boost"
-puts $fh ".control"
-puts $fh "tran 200p 1.4u uic"
-puts $fh "meas tran vboost_early avg v(vboost) from=1.2u to=[expr {1.2e-6 + 4 * $clock_period}]"
-puts $fh "meas tran vboost_end   avg v(vboost) from=[expr {1.4e-6 - 4 * $clock_period}] to=1.4u"
-puts $fh ".endc"
-puts $fh ".end"
-close $fh
-set log [deck_cpu boost {bench::ngspice $deck}]
-set vboost [bench::measure $log vboost_end]
-if {abs($vboost - [bench::measure $log vboost_early]) > 0.02} {
-    error "boost has not settled in 1.4 us"
-}
+boost::settle_deck $deck "fbchain bench: boost settling" $vdd $clock_period
+set vboost [boost::settled [deck_cpu boost {bench::ngspice $deck}]]
 
 # ---------------------------------------------------------------- tank decks
 
@@ -110,7 +91,7 @@ proc tank_deck {deck title codes ends seed} {
     puts $fh "xbzero bzero  bzero_n  vdd  0  sg13g2_inv_1"
     puts $fh "vbzero bzero_n  0  dc $vdd"
     puts $fh "xvco   outp outn cm vtune bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 bzero bzero bzero bzero bct2 bct1 bct0 ib vboost vdd 0 vco"
-    puts $fh "iib    vdd  ib   dc 20u"
+    puts $fh "iib    vdd  ib   dc 80u"
     puts $fh "xdiv   outp outn divp divn ibd vdd 0 div_cml"
     puts $fh "iibd   vdd  ibd  dc 20u"
     puts $fh "rcm    cm   0    20k"

@@ -4,15 +4,39 @@
 
 namespace eval presets {}
 
-# common-mode trim entries 0 to 7 of the logic's reset table, by bCD[5:3]
-proc presets::trim_table {root} {
+# text of the control logic, which holds the reset tables
+proc presets::logic_text {root what} {
     set file [file join $root rtl hullclock_ctrl.sv]
     if {![file exists $file]} {
-        error "$file is missing: bCT is preset from TRIM_TABLE_RESET of the control logic"
+        error "$file is missing: $what"
     }
     set fh [open $file]
     set text [read $fh]
     close $fh
+    return [list $file $text]
+}
+
+# pump codes of entries 0 to 7 of the logic's reset table, by bCD[5:3]
+proc presets::pump_table {root} {
+    lassign [presets::logic_text $root "the pump code of each band is PUMP_TABLE_RESET of the control logic"] file text
+    if {![regexp {localparam\s+logic\s*\[31:0\]\s*PUMP_TABLE_RESET\s*=\s*32'h([0-9A-Fa-f_]+)\s*;} $text -> digits]} {
+        error "$file declares no PUMP_TABLE_RESET as localparam logic \[31:0\] = 32'h..."
+    }
+    set digits [string map {_ ""} $digits]
+    if {[string length $digits] != 8} {
+        error "PUMP_TABLE_RESET in $file has [string length $digits] hex digits, not 8"
+    }
+    set word [expr {"0x$digits"}]
+    set table {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend table [expr {($word >> (4 * $k)) & 15}]
+    }
+    return $table
+}
+
+# common-mode trim entries 0 to 7 of the logic's reset table, by bCD[5:3]
+proc presets::trim_table {root} {
+    lassign [presets::logic_text $root "bCT is preset from TRIM_TABLE_RESET of the control logic"] file text
     if {![regexp {localparam\s+logic\s*\[23:0\]\s*TRIM_TABLE_RESET\s*=\s*([^;]+);} $text -> value]} {
         error "$file declares no TRIM_TABLE_RESET as localparam logic \[23:0\]"
     }

@@ -8,45 +8,29 @@ namespace eval ratings {}
 # Returns a list of {class device net net}, class lv or hv, with nets as the
 # deck names them (ports mapped to the instance's nets, inner nets prefixed).
 proc ratings::pairs {file subckt nets instance} {
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    regsub -all {\n\+} $text " " text
-
-    set inside 0
-    set ports {}
-    set devices {}
-    foreach line [split $text \n] {
-        regsub {\$.*$} $line "" line
-        set words [string tolower [string trim $line]]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $subckt} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {$inside && [lindex $words 0] eq ".ends"} {
-            break
-        }
-        if {$inside && [regexp {^x} [lindex $words 0]]
-                && [regexp {^sg13_(lv|hv)_[np]mos$} [lindex $words 5] -> class]} {
-            lappend devices [list $class [lindex $words 0] [lrange $words 1 4]]
-        }
-    }
-    if {[llength $ports] != [llength $nets]} {
-        error "ratings: $subckt has [llength $ports] ports, [llength $nets] nets given"
-    }
+    lassign [ratings::parse [file dirname $file] $subckt [file tail $file]] ports devices
     if {[llength $devices] == 0} {
         error "ratings: no kit MOS device found in $subckt"
     }
+    set seen [dict create]
+    return [ratings::device_pairs $devices [ratings::port_map $subckt $ports $nets] $instance "" seen]
+}
 
+# ports of a subcircuit mapped to the nets that an instance gives them
+proc ratings::port_map {subckt ports nets} {
+    if {[llength $ports] != [llength $nets]} {
+        error "ratings: $subckt has [llength $ports] ports, [llength $nets] nets given"
+    }
     set map [dict create]
     foreach port $ports net $nets {
         dict set map $port $net
     }
-    set seen [dict create]
+    return $map
+}
+
+# the pairs of each device not yet in seen, devices named with the prefix
+proc ratings::device_pairs {devices map instance prefix seen_name} {
+    upvar 1 $seen_name seen
     set pairs {}
     foreach device $devices {
         lassign $device class name terminals
@@ -64,7 +48,7 @@ proc ratings::pairs {file subckt nets instance} {
                 continue
             }
             dict set seen $class,$pair 1
-            lappend pairs [list $class $name {*}$pair]
+            lappend pairs [list $class $prefix$name {*}$pair]
         }
     }
     return $pairs
@@ -74,8 +58,8 @@ proc ratings::pairs {file subckt nets instance} {
 # Returns {ports devices instances}: devices as {class name terminals} with the
 # four terminals drain, gate, source, body, instances as {name model nets} for
 # every instance whose model has its own file in the circuits folder.
-proc ratings::parse {folder subckt} {
-    set file [file join $folder $subckt.sp]
+proc ratings::parse {folder subckt {name ""}} {
+    set file [file join $folder [expr {$name eq "" ? "$subckt.sp" : $name}]]
     if {![file exists $file]} {
         error "ratings: $file is missing"
     }
@@ -137,33 +121,8 @@ proc ratings::tree {folder subckt nets instance {seen_name ""}} {
         set seen [dict create]
     }
     lassign [ratings::parse $folder $subckt] ports devices instances
-    if {[llength $ports] != [llength $nets]} {
-        error "ratings: $subckt has [llength $ports] ports, [llength $nets] nets given"
-    }
-    set map [dict create]
-    foreach port $ports net $nets {
-        dict set map $port $net
-    }
-    set pairs {}
-    foreach device $devices {
-        lassign $device class name terminals
-        set named {}
-        foreach terminal $terminals {
-            if {[dict exists $map $terminal]} {
-                lappend named [dict get $map $terminal]
-            } else {
-                lappend named $instance.$terminal
-            }
-        }
-        foreach {i j} {0 1  0 2  0 3  1 2  1 3  2 3} {
-            set pair [lsort [list [lindex $named $i] [lindex $named $j]]]
-            if {[lindex $pair 0] eq [lindex $pair 1] || [dict exists $seen $class,$pair]} {
-                continue
-            }
-            dict set seen $class,$pair 1
-            lappend pairs [list $class $instance.$name {*}$pair]
-        }
-    }
+    set map [ratings::port_map $subckt $ports $nets]
+    set pairs [ratings::device_pairs $devices $map $instance $instance. seen]
     foreach child $instances {
         lassign $child name model child_nets
         set mapped {}
