@@ -334,3 +334,137 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
      - bank_cd bits 0 to 2 weigh 0.79 to 0.96 of an MSB unit, so every major carry is oversized.
      - Not built in this work.
      - signoff/pending: bank_cd_unit_cells.
+
+4. Cases from the model's review
+================================
+
+The landed logic, model and corners were read again against their netlists, short decks were rerun at tt beside the
+benches, and the model's figures were recomputed from its own inputs (DR-23 to DR-36 of the review's third round).
+The cases below are those of the model's loop, the benches and the CI time; band tracking over temperature, supply
+pushing and the logic's repairs (DR-23, DR-24, DR-29, DR-32 to DR-34) come with the next piece of work and stand in
+signoff/pending. Each line gives the failing case, the fix and the row or run that covers it. The figures are from
+the runs named, whose notes give the decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Row or run that covers it
+   * - DR-25
+     - The model fitted R1, C1 and C2 from lf alone. With the varactor's gate feeds and the idle pump, C2 at vtune
+       was 2.56, 2.73 and 2.35 pF at tt, ss and ff, the phase margin 59.1 to 59.4 degrees instead of 68, and the
+       model with that C2 gave the ss correction of the transistors (47.8 % against 47.0 %).
+     - One AC deck fits R1, C1 and C2 at vtune with lf, the idle pump and the varactor at the lock point, and
+       prints each load's share. lf's own C2 is cut to 0.30 pF, so C2 at vtune is 1.42 pF at tt, as the plan's loop
+       (note on the loads at vtune).
+     - Model bench: c2_pf, c2_lf_pf, c_pump_pf, c_varactor_pf and phase_margin_deg at every corner (66.6, 67.5 and
+       66.4 degrees, commit b9eb8a8); bandwidth and peaking rows.
+   * - DR-26
+     - The model took the detector and pump gain as Icp. Charge against offset on detector and pump together gives
+       a small-signal slope 1.24, 1.22 and 1.27 times Icp at tt, ss and ff; the review's 0.96 at ff is not borne out
+       for charge.
+     - A transient of detector and pump at the lock point, offsets from -100 to +100 ps with a 5 ps step, gives kpd
+       (slope within ±10 ps), which sets the open loop, the sampled-data step, the noise referral of the pump and
+       the logic bench's plant.
+     - Model bench: kpd_ua and kpd_over_icp at every corner; bandwidth, peaking and jitter rows.
+   * - R4-1
+     - With the measured gain the bandwidth row is missed at ff (5.805 MHz at the greatest slope, commit b9eb8a8),
+       because the pump table rose with the band while the band found at 5.0 GHz follows the process: ss got the
+       least current and ff the most.
+     - The pump table falls with the band (32'h7789_ABCC, codes 10, 9 and 8 for the bands of ss, tt and ff), each
+       code from `model pump-table --inputs` on that corner's loop inputs (model datasheet, section 2).
+     - Bandwidth and peaking rows at every corner: 3.35 to 3.97 MHz at ff and 3.45 to 4.08 MHz at ss (model bench,
+       commit 3e7b660); the ±30 % sweep stays in signoff/pending (loop_gain_sweep).
+   * - DR-27, DR-35
+     - step_error_pct stays under 20 % for every wrong loop tried on a 200 ps step (C1 at 0.4 times 1.7 to 4.5 %,
+       loop gain 0.7 or 1.4 times 15.0 to 17.6 %), and the 10 ps of allowed base drift was a fifth of the
+       correction of a 100 ps step.
+     - The step is 200 ps for step_error_pct, the correction and the model's predicted correction. The project
+       row loop_settle_overshoot compares the settling run's overshoot past its final value, static error
+       included, with the model's from the same start, in size and in the cycle of its peak; the settling run
+       starts against its preset's offset so that both overshoot (note on the settling run's overshoot).
+     - loop_settle_overshoot and model_agreement at every corner; unit tests show C1 at 0.4 times and the loop
+       gain at 0.7 and 1.4 times reading above 20 % and the landed loop below 1 %.
+   * - DR-28
+     - The pump's flicker was scaled by the duty instead of its square (0.66 of 0.69 ps of jitter at ss).
+     - The pump's .noise is split by source: the 1/f part is scaled by the duty squared, the white part by the
+       duty (note on the pump's duty rule).
+     - Jitter row; model bench: jitter_pump_white_ps and jitter_pump_flicker_ps (ss 0.4597 and 0.1336 ps, commit
+       e0c6192).
+   * - DR-28
+     - The oscillator's estimate had no 1/f³ region: the tail's low-frequency noise reaching the carrier through
+       the pushing, and the varactor's AM-to-PM, were left out.
+     - Two seeded, settled copies of the oscillator with the tail current moved ±3 to 5 % give the pushing, the
+       varactor driven at each copy's swing gives its share, and the tail's .noise (bias block, mirror and tail,
+       flicker included) gives S_I; the estimate adds Kpush² S_I / (2 f²) (note on the tail's upconversion).
+     - Model bench: pushing_mhz_per_ma, the varactor's share, the tail's flicker corner and the phase noise at 100
+       kHz and 1 MHz with and without the upconversion, at every corner; jitter row.
+   * - R4-2
+     - With the upconversion the jitter estimate at ff read 2.45 ps (-57.5 MHz/mA of pushing): the bias block's
+       white noise, mirrored 1:200 into the tail, set 80 % of the tail's noise at 1 MHz.
+     - The bias block filters the gate of its ib_vco mirror (40 kOhm of rppd, 8.1 pF of cmim to vdd, a pole near
+       0.4 MHz) and the tail mirror is 1:50 from 80 uA. A filter at the tail's gate was rejected, because the
+       swing's start kicks an isolated gate by 6.8 mV and it relaxes over about 0.5 us (note on the tail's noise
+       filter).
+     - Jitter estimate 1.169 ps at ff and 0.488 ps at ss with both changes (model bench, commit 3e7b660); the
+       jitter row judges ss; lock_time 137.22 us.
+   * - R4-3
+     - A slow mode escaped the settle check: after a cold start the carrier crept 1.3 MHz between 36 and 200 ns at
+       tt with every read inside 1 MHz over 4 ns. The cause is the gate of the 1:200 tail mirror, kicked through the
+       tail device's gate-drain capacitance and held by a 20 uA diode (13 ns at tt, 16 ns at ff, 5 MHz a mV at ff),
+       not the varactor's rf body network (rfmode 0 creeps the same, the varactor alone settles by 20 ns).
+     - The tail mirror is 1:50 from an 80 uA bias output, so its gate relaxes in 3.2 ns at tt; the settled read
+       has an optional second test against a read a hold earlier (note on the tail mirror's settling).
+     - 200 ns group runs at tt, ss and ff (4.965085 to 4.965110 GHz from 36 to 200 ns at tt); the vco, model,
+       pfd_cp and loop benches at every corner. The review's ss figure after a carry (2.2 to 2.8 MHz) was not
+       reproduced; the residual there follows vboost (+0.24 MHz from 13 to 50 ns).
+   * - DR-30
+     - The base run's drift was put down to the boost left unclocked in the open start decks, but twin decks of
+       the start deck show the closed run following the open twin within 0.2 MHz at one vtune, with vboost moving
+       1.1 to 1.6 mV. The causes are the varactor gates seeded 15 mV low, which draw charge from C2 and recover
+       through R1 over 30 ns; the tail mirror's gate seeded 2 mV high (the slow mode above); and runs placed at the
+       settling run's static error (21.6 ps at tt) while the whole IP's own is -2.94 ps.
+     - A bench switch (100 ohm) holds vtune through the start decks and opens 0.5 ns before cycle 0; the tail
+       mirror's gate is seeded at its mean; the last start deck runs on over the runs' length with the reference
+       at ±20 ps and the pump on, and the zero of its charge against error places the runs (note on the base run's
+       drift).
+     - loop_base_drift at every corner.
+   * - DR-30
+     - The vco band sweep ran with bCT 0 while the logic presets bCT 1 in every band, so the carrier in use sat
+       about 1.3 % lower than the sweep read.
+     - The sweep, seed and slope decks run at the logic's preset, read from TRIM_TABLE_RESET.
+     - tuning_low, tuning_high, band_overlap and vco_slope_spread at every corner (tuning_high 5.303 GHz at ss).
+   * - DR-30
+     - The fbchain bench drove 0.5 V a side, about twice the tank's swing at ss.
+     - The bench reads the tank's settled swing from a seeded oscillator copy at the band nearest 5.0 GHz and
+       drives the chain at it.
+     - fbchain bench: tank_swing_v and delay_ps at every corner (blocks datasheet); the delay moves by less than
+       8 ps.
+   * - DR-30
+     - No row held the lv devices' 1.5 V with vtune at the rails, which it reaches during acquisition.
+     - Project row lv_rating: settled, seeded reads with vtune at 0 V and at vdd, every lv terminal pair of the
+       oscillator and its div_cml load.
+     - lv_rating at every corner: 1.605 V at ff, missed (varactor section 3, gate at 0 V against a channel at vdd),
+       in signoff/pending; a tap at 0.88 vdd meets it but puts the slope spread at 2.15.
+   * - DR-31
+     - pfd_cp read the static error from a line through -20 and +20 ps even where the crossing lay outside (ss
+       sample 1 at 0.84 V, +32.04 ps). Positive errors erred on the safe side; negative errors read up to 4.7 ps too
+       small.
+     - A crossing outside its pair is read again from a pair of the same span placed around it, at most twice; each
+       figure names its pair (note on the static error read outside its pair).
+     - Project row static_error_bracketed (the least margin inside the pair) with ten samples at every corner;
+       static_phase_error.
+   * - R4-4
+     - With the plants made from the new loop inputs, the logic bench failed reset_midway: bCD 31 after the reset
+       against 32 in the cold start, because the plant runs on through the reset and the window after calibration
+       counts from another phase, on a carrier that sits near half a band code.
+     - The case checks the calibration codes exactly and the band equal to the cold start's or one code from it
+       with the carrier inside the window's limit, as window_edge does (note on reset_midway's band).
+     - logic_failures.
+   * - DR-36
+     - The CPU cap was below the rows' CPU with no new row, and no bench was named to give.
+     - The README gives the CPU budget by bench beside each bench's CPU by corner and by deck.
+     - The CI time and CPU table of the README, section 1.

@@ -80,8 +80,10 @@ over the window. The replica loop's dominant pole sits at the replica node, and 
 diode of two source units. Both gates of each switch pair come from one detector output through four equal stages,
 so the pair's edges cross within a few picoseconds wherever vtune lies in the window. hold turns the pump off and
 presets vtune to vdd/2 through a 20 kOhm/20 kOhm rppd divider. The filter is R1 12.1 kOhm, C1 44 pF and a C2 of
-0.30 pF. Its C2 is sized net of the other loads on vtune, because the idle pump (0.30 pF) and the varactor
-behind its gate feeds (0.88 pF) bring the loop's C2 to 1.42 pF at tt. The model bench fits the whole at every corner.
+1.42 pF. The idle pump (0.30 pF) and the varactor behind its gate feeds (0.88 pF) bring C2 at vtune to about 2.5 pF,
+and the model bench fits the whole at every corner. A C2 of 0.30 pF, net of those loads, kept the plan's phase
+margin in the model but let the fast corner's settling run wander by 3 ps from cycle to cycle (note on the loads at
+vtune).
 
 The table below gives the pfd bench's figures: the overlap pulses, the detector gain near zero offset against the
 gain at ±20 ps, and the lock samplers.

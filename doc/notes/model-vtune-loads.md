@@ -75,3 +75,30 @@ release 0.054 mV, Icp·R1 0.13 %, against 4.18 %, 4.11 ns, −2.63 mV, 0.049 mV 
 The pfd_cp bench at tt reads a reference spur of −72.6 dBc (ripple 0.643 mV) against −79.0 dBc (0.308 mV), and
 a static phase error of −25.6 to 23.5 ps over its nominal run and ten samples against −36.4 to 15.8 ps. Both runs are of b9eb8a8,
 and ss and ff of those two benches were not run.
+
+## 5. lf's C2 restored to 1.42 pF
+
+With the pump table falling with the band (codes 10, 9 and 8 at ss, tt and ff) and lf's C2 at 0.30 pF, the loop
+bench was run at each corner on commit 57e15a4. The ten-cycle correction of a 200 ps step read 44.5 % at tt and
+44.8 % at ss against 70.4 % and 67.7 % in the model (step_error_pct 25.89 % and 22.87 %), and at ff the settling run
+did not settle: after 250 cycles its phase error held its mean of 13.6 ps but moved by 5 to 6 ps within every 25
+cycles, against the bench's 5 ps over 32, in three runs up to 3.88 us.
+
+The loop bench at tt was then run with lf's C2 at 1.12 pF and at 1.42 pF (same commit, lf.sp changed alone):
+
+| lf's C2 (pF) | C2 at vtune (pF) | correction_pct | model's correction (%) | step_error_pct | base_drift_ps |
+|---|---|---|---|---|---|
+| 0.30 | 1.41 | 44.5 | 70.4 | 25.89 | 1.04 |
+| 1.12 | about 2.2 | 43.3 | not printed | 20.85 | -0.26 |
+| 1.42 | 2.55 | 41.9 | 61.6 | 19.61 | -0.52 |
+
+The transistors' correction moves by 2.6 % over the three filters, while the model's moves by 9 %, so the smaller C2
+does not explain the gap between model and transistors, which stays at about 0.6 to 0.7 of the model's loop gain
+over these ten cycles at every filter (the model with Kvco at 0.65 times reproduces the transistors within 2 % of
+the step at tt and ss). lf's C2 is therefore back at 1.42 pF, the circuit of the landed loop, and the model takes
+the whole capacitance at vtune (2.55 pF at tt). By the model, that loop has 59 to 61 degrees of phase margin
+instead of the plan's 68, peaking of 1.06 to 1.19 dB over the Kvco spread and 2.64 to 2.85 MHz at ×0.7 and 4.83 to
+5.07 MHz at ×1.3 of the loop gain (model on the loop inputs of the runs above with C2 raised by 1.12 pF). The design
+phase margin is not kept, and the cause of the gap in loop gain was not found here: candidates are the pump's
+charge on wide pulses (the charge curve falls to about Icp beyond ±20 ps) and the replica loop's recovery after
+each kick.
