@@ -24,7 +24,9 @@ at its worst over 41 slopes between them. The plan's values (Kpd 440 uA, 12.1 kO
 give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz and 68.5 degrees of phase margin.
 
 The table below gives the loads at vtune, the fitted filter and the detector and pump gain from the model bench
-at each corner on the circuits of commit b9eb8a8. The loads are each one's capacitance at 1 MHz.
+at each corner on the circuits of commit b9eb8a8, whose lf had a C2 of 0.30 pF. lf's C2 is now 1.42 pF again, so C2
+at vtune is about 1.1 pF larger than in the table (note on the loads at vtune, section 5); the sign-off run's
+figures are in section 8. The loads are each one's capacitance at 1 MHz.
 
 | Corner | vtune (V) | lf's C2 (pF) | Pump (pF) | Varactor (pF) | R1 (kOhm) | C1 (pF) | C2 (pF) | Icp (uA) | Kpd (uA) | Kpd / Icp |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -312,7 +314,7 @@ MHz and code 10 gives 2.67 to 5.12 MHz, so one pump unit (about 10 % of the curr
 ff. Those figures are on the sign-off run's loop, with C2 from lf alone and the pump current as the detector and
 pump gain.
 
-The loop as section 1 now builds it (every load in C2, Kpd measured, lf's C2 at 0.30 pF) moves every corner up. The
+The loop of commit b9eb8a8 (every load in C2, Kpd measured, lf's C2 at 0.30 pF) moved every corner up. The
 table below sets the model bench's figures on the circuits of commit b9eb8a8 beside those of the sign-off run above.
 Both use the reset pump table (codes 11, 10 and 12 for the bands found).
 
