@@ -358,10 +358,13 @@ the runs named, whose notes give the decks.
        was 2.56, 2.73 and 2.35 pF at tt, ss and ff, the phase margin 59.1 to 59.4 degrees instead of 68, and the
        model with that C2 gave the ss correction of the transistors (47.8 % against 47.0 %).
      - One AC deck fits R1, C1 and C2 at vtune with lf, the idle pump and the varactor at the lock point, and
-       prints each load's share. lf's own C2 is cut to 0.30 pF, so C2 at vtune is 1.42 pF at tt, as the plan's loop
-       (note on the loads at vtune).
-     - Model bench: c2_pf, c2_lf_pf, c_pump_pf, c_varactor_pf and phase_margin_deg at every corner (66.6, 67.5 and
-       66.4 degrees, commit b9eb8a8); bandwidth and peaking rows.
+       prints each load's share, and the model takes the whole. lf's C2 was cut to 0.30 pF, net of the other loads,
+       which kept the plan's phase margin in the model, but the fast corner's settling run then wandered by 5 to 6
+       ps over every 25 cycles and did not settle, and the transistors' ten-cycle correction moved by only 2.6 %
+       between lf's C2 at 0.30 and 1.42 pF; lf's C2 is 1.42 pF again (note on the loads at vtune).
+     - Model bench: c2_pf, c2_lf_pf, c_pump_pf, c_varactor_pf and phase_margin_deg at every corner (C2 2.55 pF and
+       58.8 degrees at tt); bandwidth and peaking rows. The plan's 68 degrees stands in signoff/pending
+       (loop_phase_margin).
    * - DR-26
      - The model took the detector and pump gain as Icp. Charge against offset on detector and pump together gives
        a small-signal slope 1.24, 1.22 and 1.27 times Icp at tt, ss and ff; the review's 0.96 at ff is not borne out
@@ -376,8 +379,9 @@ the runs named, whose notes give the decks.
        least current and ff the most.
      - The pump table falls with the band (32'h7789_ABCC, codes 10, 9 and 8 for the bands of ss, tt and ff), each
        code from `model pump-table --inputs` on that corner's loop inputs (model datasheet, section 2).
-     - Bandwidth and peaking rows at every corner: 3.35 to 3.97 MHz at ff and 3.45 to 4.08 MHz at ss (model bench,
-       commit 3e7b660); the ±30 % sweep stays in signoff/pending (loop_gain_sweep).
+     - Bandwidth and peaking rows at every corner: 3.33 to 4.18 MHz and at most 1.15 dB over the three corners in
+       the sign-off run of commit 6848bd2; the ±30 % sweep misses at tt only (5.108 MHz at ×1.3) and stays in
+       signoff/pending (loop_gain_sweep).
    * - DR-27, DR-35
      - step_error_pct stays under 20 % for every wrong loop tried on a 200 ps step (C1 at 0.4 times 1.7 to 4.5 %,
        loop gain 0.7 or 1.4 times 15.0 to 17.6 %), and the 10 ps of allowed base drift was a fifth of the
@@ -387,7 +391,13 @@ the runs named, whose notes give the decks.
        included, with the model's from the same start, in size and in the cycle of its peak; the settling run
        starts against its preset's offset so that both overshoot (note on the settling run's overshoot).
      - loop_settle_overshoot and model_agreement at every corner; unit tests show C1 at 0.4 times and the loop
-       gain at 0.7 and 1.4 times reading above 20 % and the landed loop below 1 %.
+       gain at 0.7 and 1.4 times reading above 20 % and the landed loop below 1 %. In the sign-off run of commit
+       6848bd2 the model, with every load at vtune and the measured gain, fails both rows: the transistors remove
+       41.9, 41.0 and 37.6 % of the step in ten cycles at tt, ss and ff, where the model removes 61.6, 56.6 and
+       62.0 % (step_error_pct 19.61, 15.70 and 24.36 %), and the settling run peaks at cycle 37.8, 34.0 and 42.0
+       against the model's 27.6, 28.1 and 27.8 (loop_settle_overshoot 37.1, 21.0 and 50.9 %). The model with its
+       Kvco at 0.65 times reproduces the transistors' ten cycles within 2 % of the step at tt and ss; the cause of
+       that gap in loop gain is not found, and both rows stand in signoff/pending.
    * - DR-28
      - The pump's flicker was scaled by the duty instead of its square (0.66 of 0.69 ps of jitter at ss).
      - The pump's .noise is split by source: the 1/f part is scaled by the duty squared, the white part by the
@@ -409,8 +419,8 @@ the runs named, whose notes give the decks.
        0.4 MHz) and the tail mirror is 1:50 from 80 uA. A filter at the tail's gate was rejected, because the
        swing's start kicks an isolated gate by 6.8 mV and it relaxes over about 0.5 us (note on the tail's noise
        filter).
-     - Jitter estimate 1.169 ps at ff and 0.488 ps at ss with both changes (model bench, commit 3e7b660); the
-       jitter row judges ss; lock_time 137.22 us.
+     - Jitter row at ss, 0.4992 ps in the sign-off run of commit 6848bd2; the same run's estimate at ff, which no
+       row judges, is 1.235 ps (pushing -57.5 MHz/mA there); lock_time 137.22 us.
    * - R4-3
      - A slow mode escaped the settle check: after a cold start the carrier crept 1.3 MHz between 36 and 200 ns at
        tt with every read inside 1 MHz over 4 ns. The cause is the gate of the 1:200 tail mirror, kicked through the
@@ -431,12 +441,15 @@ the runs named, whose notes give the decks.
        mirror's gate is seeded at its mean; the last start deck runs on over the runs' length with the reference
        at ±20 ps and the pump on, and the zero of its charge against error places the runs (note on the base run's
        drift).
-     - loop_base_drift at every corner.
+     - loop_base_drift at every corner: -0.52, 0.20 and 3.13 ps at tt, ss and ff in the sign-off run of commit
+       6848bd2 (-26.05, -0.09 and -48.07 ps in that of 5d81373), so the correction and agreement rows are now
+       judged at every corner.
    * - DR-30
      - The vco band sweep ran with bCT 0 while the logic presets bCT 1 in every band, so the carrier in use sat
        about 1.3 % lower than the sweep read.
      - The sweep, seed and slope decks run at the logic's preset, read from TRIM_TABLE_RESET.
-     - tuning_low, tuning_high, band_overlap and vco_slope_spread at every corner (tuning_high 5.303 GHz at ss).
+     - tuning_low, tuning_high, band_overlap and vco_slope_spread at every corner (tuning_high 5.3027 GHz at ss in
+       the sign-off run of commit 6848bd2).
    * - DR-30
      - The fbchain bench drove 0.5 V a side, about twice the tank's swing at ss.
      - The bench reads the tank's settled swing from a seeded oscillator copy at the band nearest 5.0 GHz and
@@ -447,8 +460,9 @@ the runs named, whose notes give the decks.
      - No row held the lv devices' 1.5 V with vtune at the rails, which it reaches during acquisition.
      - Project row lv_rating: settled, seeded reads with vtune at 0 V and at vdd, every lv terminal pair of the
        oscillator and its div_cml load.
-     - lv_rating at every corner: 1.605 V at ff, missed (varactor section 3, gate at 0 V against a channel at vdd),
-       in signoff/pending; a tap at 0.88 vdd meets it but puts the slope spread at 2.15.
+     - lv_rating at every corner: 1.605 V at ff in the sign-off run of commit 6848bd2, missed (varactor section 3,
+       gate at 0 V against a channel at vdd), in signoff/pending; a tap at 0.88 vdd meets it but puts the slope
+       spread at 2.15.
    * - DR-31
      - pfd_cp read the static error from a line through -20 and +20 ps even where the crossing lay outside (ss
        sample 1 at 0.84 V, +32.04 ps). Positive errors erred on the safe side; negative errors read up to 4.7 ps too
@@ -466,5 +480,6 @@ the runs named, whose notes give the decks.
      - logic_failures.
    * - DR-36
      - The CPU cap was below the rows' CPU with no new row, and no bench was named to give.
-     - The README gives the CPU budget by bench beside each bench's CPU by corner and by deck.
-     - The CI time and CPU table of the README, section 1.
+     - The README gives the CPU budget by bench (267 CPU-minutes) beside each bench's CPU by corner and by deck.
+     - The sign-off run of commit 6848bd2 took 34 minutes on 8 cores, 189 CPU-minutes for the rows and 24 for the
+       faults (README, section 1); the loop bench takes 101 of its 95.

@@ -159,3 +159,11 @@ and 388 s, settling run 369, 366 and 259 s, the two transistor runs 677, 590 and
 35 to 44 s here. The settling run's leading start at tt and ss (note on the settling run's overshoot) raises the
 model's settling estimate, and with it the run, from 234 to 284 cycles at tt and from 155 to 301 at ss (40 more are
 run in each), and the fast corner now takes nine start decks.
+
+## Sign-off run of commit 6848bd2
+
+With the tail mirror at 1:50 from 80 uA (note on the tail mirror's settling), lf's C2 at 1.42 pF, the model's loop
+inputs with every load at vtune and the pump table falling with the band, the sign-off run reads -0.52, 0.20 and
+3.13 ps at tt, ss and ff, with two, two and four start decks, and the whole IP's static error at -3.27, -10.19 and
+0.42 ps. The row is met at every corner and leaves signoff/pending, and the correction and the model's agreement
+are judged at every corner (README, section 1).

@@ -68,3 +68,21 @@ overshoot_error_pct, overshoot_pct, model_overshoot_pct, overshoot_cycle, model_
 step_error_pct). A settling run already made can be judged again without transistors by
 `python3 -m model overshoot RUN/loop_inputs.json --measured RUN/settle_error.csv --offset-hz=OFFSET`, with RUN the
 bench's run folder and OFFSET the preset's offset, f_preset_ghz minus 5 GHz.
+
+## 3. Sign-off run of commit 6848bd2
+
+The model now takes every load at vtune in C2 and the measured detector and pump gain (note on the loads at vtune),
+lf's C2 is 1.42 pF and the pump table falls with the band. The sign-off run gives the figures below.
+
+| Corner | Transistors | Model | overshoot_error_pct | correction_pct | model's correction (%) | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 30.25 % at cycle 37.8 | 34.23 % at cycle 27.6 | 37.1 | 41.9 | 61.6 | 19.61 |
+| ss | 30.29 % at cycle 34.0 | 37.28 % at cycle 28.1 | 21.0 | 41.0 | 56.6 | 15.70 |
+| ff | 79.71 % at cycle 42.0 | 58.34 % at cycle 27.8 | 50.9 | 37.6 | 62.0 | 24.36 |
+
+The repaired model still runs ahead of the transistors at every corner, in the settling run's peak as in the ten
+cycles of the step, so loop_settle_overshoot and model_agreement are missed and stand in signoff/pending. The
+model with its Kvco at 0.65 times reproduces the transistors' ten cycles within 2 % of the step at tt and ss, and
+lf's C2 moves the transistors' correction by only 2.6 % between 0.30 and 1.42 pF (note on the loads at vtune,
+section 5), so the gap is a loop gain about 0.6 to 0.7 of the model's that neither C2 nor Kpd at small offsets
+explains. The row does what it was built for: it fails a model whose loop is not the IP's.
