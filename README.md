@@ -214,9 +214,9 @@ The table below lists where each part lives.
 | Folder | Content |
 |---|---|
 | circuits/ | one leaf block a file, plus the upper levels vco.sp and hullclock.sp |
-| scripts/ | Tcl bench drivers: vco.tcl, pfd_cp.tcl, model.tcl (model and loop benches) with loop.tcl, logic.tcl, lib/ with shared procedures and the model's decks, and bench/ with one bench a block; tables.py for the documents' tables |
+| scripts/ | Tcl bench drivers: vco.tcl, pfd_cp.tcl, model.tcl (model and loop benches) with loop.tcl, logic.tcl, lib/ with shared procedures (decks, the oscillator group, the logic's reset tables, ratings, the boost settling deck) and the model's decks, and bench/ with one bench a block; tables.py for the documents' tables |
 | benches/ | the behavioural oscillator and divider of the loop's settling run (never part of the IP) |
-| measure/ | NumPy measurements called by the benches (frequency and settle check, counts, phase error, spur, tuning, states) |
+| measure/ | NumPy measurements called by the benches (frequency and settle check, counts, phase error, detector gain and static error from charge, spur, tuning, states) |
 | model/ | the phase-domain model in NumPy and SciPy, and the logic bench's plant generator |
 | rtl/, tb/ | the control logic, its self-checking bench, plant and reset test |
 | tests/ | unit tests of measure/, model/ and scripts/tables.py, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
