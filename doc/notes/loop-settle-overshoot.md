@@ -86,3 +86,10 @@ model with its Kvco at 0.65 times reproduces the transistors' ten cycles within 
 lf's C2 moves the transistors' correction by only 2.6 % between 0.30 and 1.42 pF (note on the loads at vtune,
 section 5), so the gap is a loop gain about 0.6 to 0.7 of the model's that neither C2 nor Kpd at small offsets
 explains. The row does what it was built for: it fails a model whose loop is not the IP's.
+
+One candidate was checked on the model alone with the tt run's own inputs. The detector and pump deliver 39.4 fC at
+100 ps of offset (394 uA of charge per offset) and 4.7 fC more for the last 10 ps to 100 ps (347 uA), against Kpd
+452 uA within ±10 ps. The sampled-data model with 394 uA throughout removes 54.9 % of the step in ten cycles
+(step_error_pct 12.99 %), and with 347 uA 49.3 % (7.41 %), against the transistors' 41.9 %. The charge of wide
+pulses thus explains about 60 % of the gap at tt; the model does not yet take the charge curve for wide pulses, and
+the rest of the gap was not traced.
