@@ -6,6 +6,8 @@ import math
 import os
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 
 class ModelError(Exception):
     pass
@@ -13,7 +15,7 @@ class ModelError(Exception):
 
 LOOP_KEYS = (
     "corner", "vdd_v", "temp_c", "fref_hz", "ratio", "band_code", "band_step_hz",
-    "icp_code", "icp_a", "kpd_a", "r1_ohm", "c1_f", "c2_f", "vtune_lock_v", "window_v",
+    "icp_code", "icp_a", "kpd_a", "kpd_curve", "r1_ohm", "c1_f", "c2_f", "vtune_lock_v", "window_v",
     "kvco_lock_hz_per_v", "kvco_least_hz_per_v", "kvco_greatest_hz_per_v", "runs",
 )
 
@@ -73,7 +75,9 @@ class Loop:
     """Loop values at one corner; kvco is the slope used for the case at hand.
 
     icp is the pump current and kpd the detector and pump gain, the net charge
-    per second of offset near lock, which sets the loop gain.
+    per second of offset near lock, which sets the loop gain. charge holds the
+    measured net charge against offset, (offset s, charge C) pairs with the
+    charge at zero offset taken off; empty, a pulse carries kpd at any width.
     """
     corner:   str
     vdd:      float
@@ -94,6 +98,7 @@ class Loop:
     vtune_lock: float
     runs:     dict
     icp_code: int = 0
+    charge:   tuple = ()
 
     @property
     def carrier(self):
@@ -101,6 +106,24 @@ class Loop:
 
     def with_kvco(self, kvco):
         return replace(self, kvco=kvco)
+
+
+def charge_curve(data, source):
+    """The detector's net charge against offset, sorted, rising, through zero at zero offset."""
+    pairs = data["kpd_curve"]
+    if not isinstance(pairs, list) or len(pairs) < 4 or \
+            not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+        raise ModelError(f"{source}: kpd_curve is not a list of at least four [offset, charge] pairs")
+    points = sorted((number({"offset": x}, "offset", source), number({"charge": q}, "charge", source))
+                    for x, q in pairs)
+    offsets = [x for x, _ in points]
+    charges = [q for _, q in points]
+    if any(b <= a for a, b in zip(offsets, offsets[1:])) or any(b <= a for a, b in zip(charges, charges[1:])):
+        raise ModelError(f"{source}: kpd_curve must rise in offset and in charge")
+    if not offsets[0] < 0 < offsets[-1]:
+        raise ModelError(f"{source}: kpd_curve must hold offsets on both sides of zero")
+    zero = float(np.interp(0.0, offsets, charges))
+    return tuple((x, q - zero) for x, q in points)
 
 
 def loop_from(data, source):
@@ -123,6 +146,7 @@ def loop_from(data, source):
         ratio=int(ratio),
         icp=number(data, "icp_a", source, positive=True),
         kpd=number(data, "kpd_a", source, positive=True),
+        charge=charge_curve(data, source),
         r1=number(data, "r1_ohm", source, positive=True),
         c1=number(data, "c1_f", source, positive=True),
         c2=number(data, "c2_f", source, positive=True),

@@ -9,6 +9,8 @@ from .loop import error_transfer
 
 NEWTON_STEPS = 30
 NEWTON_TOLERANCE = 1e-18
+PULSE_STEPS = 20
+PULSE_TOLERANCE = 1e-9
 
 
 class Propagator:
@@ -62,14 +64,37 @@ class Propagator:
         raise ModelError(f"the feedback edge due at {nominal:.4e} s was not found")
 
 
+def pulse_current(loop, error):
+    """Current that a pulse of the given phase error carries, so that its charge is the measured one.
+
+    Between the measured offsets the charge is interpolated; beyond them it goes
+    on at the slope of the last two offsets on that side.
+    """
+    if not loop.charge or error == 0:
+        return loop.kpd
+    offsets = np.array([x for x, _ in loop.charge])
+    charges = np.array([q for _, q in loop.charge])
+    if offsets[0] <= error <= offsets[-1]:
+        charge = np.interp(error, offsets, charges)
+    elif error > offsets[-1]:
+        charge = charges[-1] + (error - offsets[-1]) * (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    else:
+        charge = charges[0] + (error - offsets[0]) * (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    current = charge / error
+    if current <= 0:
+        raise ModelError(f"the measured charge gives no current for a {error * 1e12:.1f} ps pulse")
+    return current
+
+
 def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
     """Phase error (feedback minus reference edge, s) at each of cycles reference edges.
 
     reference(k) gives the k-th reference edge, whose lock time is k T. Each edge
     turns on the pump for the time between it and the feedback edge: down when
     the feedback leads, up when it lags, exactly as the tri-state detector. The
-    pulse carries kpd, the measured charge per second of offset, in place of the
-    pump current, so that its charge is that of the transistor detector and pump.
+    pulse carries the charge that the transistor detector and pump deliver for
+    its width (pulse_current), which near lock is kpd per second of offset and
+    on wide pulses falls towards the pump current.
     """
     period = 1 / loop.fref
     propagator = Propagator(loop)
@@ -81,14 +106,26 @@ def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
         edge_ref = reference(k)
         edge_fb, at_fb = propagator.edge(state, time, free, k * period)
         if edge_fb <= edge_ref:
-            state = propagator.advance(at_fb, np.array([-loop.kpd, offset_hz]), edge_ref - edge_fb)
+            current = pulse_current(loop, edge_fb - edge_ref)
+            state = propagator.advance(at_fb, np.array([-current, offset_hz]), edge_ref - edge_fb)
             time = edge_ref
         else:
             if edge_ref < time:
                 raise ModelError(f"reference edge {k} comes before the last pump pulse ended")
             at_ref = propagator.advance(state, free, edge_ref - time)
-            edge_fb, state = propagator.edge(at_ref, edge_ref, np.array([loop.kpd, offset_hz]),
-                                             k * period)
+            # The pulse's width sets its current, so the feedback edge that ends
+            # it is found again until the two agree.
+            current = pulse_current(loop, edge_fb - edge_ref)
+            for _ in range(PULSE_STEPS):
+                edge_up, state_up = propagator.edge(at_ref, edge_ref, np.array([current, offset_hz]),
+                                                    k * period)
+                following = pulse_current(loop, edge_up - edge_ref)
+                if abs(following - current) <= PULSE_TOLERANCE * current:
+                    break
+                current = following
+            else:
+                raise ModelError(f"the up pulse of cycle {k} found no width that its charge agrees with")
+            edge_fb, state = edge_up, state_up
             time = edge_fb
         error = edge_fb - edge_ref
         if abs(error) >= period:

@@ -374,7 +374,10 @@ lappend decks vtune_loads $lines
 # the pfd_cp bench's charge decks the slope within 10 ps read 10 % high at tt,
 # and with a 10 ps step 1.6 % high, against runs with 2.5 and 5 ps steps
 # forced around every edge.
-set offsets     {0 0 5e-12 -5e-12 10e-12 -10e-12 20e-12 -20e-12 50e-12 -50e-12 100e-12 -100e-12}
+# The sampled-data step takes each pulse's charge from this curve, so it
+# reaches past the loop bench's 200 ps step.
+set offsets     {0 0 5e-12 -5e-12 10e-12 -10e-12 20e-12 -20e-12 50e-12 -50e-12 100e-12 -100e-12
+                 200e-12 -200e-12 300e-12 -300e-12}
 set first_edge  1e-9
 proc edge_source {name net crossings} {
     global vdd period

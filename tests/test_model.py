@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_model.py  bandwidth, peaking and phase step of the loop model
 # ----------------------------------------------------------------------------
+import json
 import math
 import os
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -10,7 +12,7 @@ import pytest
 from model import ModelError, bandwidth, load, peaking
 from model.inputs import Loop
 from model.loop import spread, stability
-from model.step import continuous_step, correction_share, sampled_step, settle_cycles
+from model.step import continuous_step, correction_share, pulse_current, sampled_step, settle_cycles
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PLAN = os.path.join(CASES, "model_loop_inputs.json")
@@ -146,3 +148,35 @@ def test_settling_from_a_frequency_offset():
     assert np.all(np.abs(errors[cycles:]) < 0.5e-9)
     with pytest.raises(ModelError, match="not settled"):
         settle_cycles(loop, 11e6, 1e-9, 1e-15, 200)
+
+
+# ---------------------------------------------------------------- charge of wide pulses
+
+def test_pulse_current_follows_the_charge_curve():
+    # 440 uA near lock, 384 uA of slope from 10 to 100 ps, which goes on beyond
+    curve = ((-100e-12, -39e-15), (-10e-12, -4.4e-15), (0.0, 0.0), (10e-12, 4.4e-15), (100e-12, 39e-15))
+    loop = replace(plan_loop(), charge=curve)
+    assert pulse_current(loop, 5e-12) == pytest.approx(440e-6, rel=1e-9)
+    assert pulse_current(loop, -100e-12) == pytest.approx(390e-6, rel=1e-9)
+    assert pulse_current(loop, 200e-12) == pytest.approx((39e-15 + 100e-12 * 34.6e-15 / 90e-12) / 200e-12, rel=1e-9)
+    assert pulse_current(replace(loop, charge=()), 200e-12) == loop.kpd
+
+
+def test_wide_pulses_slow_the_step():
+    # a curve that falls below kpd on wide pulses removes less of a 200 ps step
+    loop = plan_loop()
+    straight = tuple((x, loop.kpd * x) for x in (-300e-12, -10e-12, 0.0, 10e-12, 300e-12))
+    bent = ((-300e-12, -0.6 * loop.kpd * 300e-12), (-10e-12, -loop.kpd * 10e-12), (0.0, 0.0),
+            (10e-12, loop.kpd * 10e-12), (300e-12, 0.6 * loop.kpd * 300e-12))
+    linear = correction_share(sampled_step(replace(loop, charge=straight), 200e-12, 11))
+    assert linear == pytest.approx(correction_share(sampled_step(replace(loop, charge=()), 200e-12, 11)), abs=1e-6)
+    assert correction_share(sampled_step(replace(loop, charge=bent), 200e-12, 11)) < linear - 5
+
+
+def test_charge_curve_must_rise(tmp_path):
+    data = json.load(open(PLAN))
+    data["kpd_curve"] = [[-1e-11, 1e-15], [-5e-12, -1e-15], [5e-12, 2e-15], [1e-11, 4e-15]]
+    path = tmp_path / "falling.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError, match="kpd_curve"):
+        load([str(path)])

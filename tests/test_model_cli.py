@@ -239,6 +239,9 @@ def settling_case(tmp_path, name, static_ps, offset_hz, start_ps, **scale):
     data = json.load(open(SLOW_CORNER))
     for key, factor in scale.items():
         data[key] *= factor
+        # the detector's gain is its charge against offset as well
+        if key == "kpd_a":
+            data["kpd_curve"] = [[offset, charge * factor] for offset, charge in data["kpd_curve"]]
     changed = tmp_path / f"{name}.json"
     changed.write_text(json.dumps(data))
     loop, _ = load([str(changed)])

@@ -16,7 +16,7 @@ the band's code while idle, and the varactor with its tank nodes at vdd, all at 
 varactor's gates sit behind 6 kOhm feeds, so its share counts in full up to about 10 MHz and fades above, and the
 fit stops at about ten times the crossover. The same deck runs each load alone beside the others and prints its
 share. Kpd (kpd_a) is the slope within ±10 ps of a transient of the transistor detector and pump, with vtune
-held at the lock point and one offset a reference cycle from −100 to +100 ps. The curve goes into the loop
+held at the lock point and one offset a reference cycle from −300 to +300 ps. The curve goes into the loop
 inputs beside it (kpd_curve). Icp (icp_a) is the pump current measured at the lock point's vtune, kept for the
 noise referral and the plant. Kvco is the oscillator's settled slope. Because a MOS varactor's slope changes
 across the pump's window, bandwidth is given at the least and at the greatest slope of the window, and peaking
@@ -67,9 +67,13 @@ judged over the measured Kvco spread at each corner, sit near the middle of the 
 ## 3. Phase step
 
 The step response is a sampled-data model of the tri-state detector. Each reference edge turns the pump on for
-the time between it and its feedback edge, down while the feedback leads and up while it lags, with a current of
-Kpd so that a pulse delivers the measured charge for its width, and the filter and oscillator are integrated
-exactly over each interval of constant current. The filter's state is its charge
+the time between it and its feedback edge, down while the feedback leads and up while it lags, with the current
+that delivers the charge the detector and pump measured for that width (kpd_curve, interpolated, and beyond ±300
+ps carried on at the slope of the last two offsets), and the filter and oscillator are integrated exactly over each
+interval of constant current. Near lock that current is Kpd; on the wide pulses of a 200 ps step it falls towards
+the pump current (394 uA of charge per offset at 100 ps at tt, against Kpd 452 uA), and with Kpd at every width
+the model removed about half as much again of the step in ten cycles as the transistors (note on the settling
+run's overshoot). An up pulse ends at its feedback edge, so its width and current are found together. The filter's state is its charge
 (which integrates the pump current) and the voltage across R1 (which relaxes with the rate (1/C1 + 1/C2)/R1), so
 the solution is closed-form. A feedback edge comes when the oscillator's excess phase has advanced it to its
 lock time, which is found by Newton's method on that solution. A lagging feedback edge is therefore moved by its
