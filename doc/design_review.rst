@@ -391,13 +391,12 @@ the runs named, whose notes give the decks.
        included, with the model's from the same start, in size and in the cycle of its peak; the settling run
        starts against its preset's offset so that both overshoot (note on the settling run's overshoot).
      - loop_settle_overshoot and model_agreement at every corner; unit tests show C1 at 0.4 times and the loop
-       gain at 0.7 and 1.4 times reading above 20 % and the landed loop below 1 %. In the sign-off run of commit
-       6848bd2 the model, with every load at vtune and the measured gain, fails both rows: the transistors remove
-       41.9, 41.0 and 37.6 % of the step in ten cycles at tt, ss and ff, where the model removes 61.6, 56.6 and
-       62.0 % (step_error_pct 19.61, 15.70 and 24.36 %), and the settling run peaks at cycle 37.8, 34.0 and 42.0
-       against the model's 27.6, 28.1 and 27.8 (loop_settle_overshoot 37.1, 21.0 and 50.9 %). The model with its
-       Kvco at 0.65 times reproduces the transistors' ten cycles within 2 % of the step at tt and ss; the cause of
-       that gap in loop gain is not found, and both rows stand in signoff/pending.
+       gain at 0.7 and 1.4 times reading above 20 % and the landed loop below 1 %. With Kpd at every width the
+       model removed 56.6 to 62.0 % of the step against the transistors' 37.6 to 41.9 % and failed both rows (sign-off
+       run of commit 6848bd2). The sampled-data model now gives each pulse the charge measured for its width, out to
+       ±300 ps, which on wide pulses falls towards the pump current; the sign-off run of commit 367ab71 then reads
+       step_error_pct 5.38, 4.92 and 9.03 % and loop_settle_overshoot 19.2, 14.9 and 14.8 % at tt, ss and ff, both
+       met (note on the settling run's overshoot).
    * - DR-28
      - The pump's flicker was scaled by the duty instead of its square (0.66 of 0.69 ps of jitter at ss).
      - The pump's .noise is split by source: the 1/f part is scaled by the duty squared, the white part by the
@@ -481,5 +480,6 @@ the runs named, whose notes give the decks.
    * - DR-36
      - The CPU cap was below the rows' CPU with no new row, and no bench was named to give.
      - The README gives the CPU budget by bench (267 CPU-minutes) beside each bench's CPU by corner and by deck.
-     - The sign-off run of commit 6848bd2 took 34 minutes on 8 cores, 189 CPU-minutes for the rows and 24 for the
-       faults (README, section 1); the loop bench takes 101 of its 95.
+     - The sign-off run of commit 367ab71 took 45 minutes on 8 cores, 233 CPU-minutes for the rows and 31 for the
+       faults, 264 against 270 (README, section 1); the loop bench takes 135 of its 95 and the model bench 26 of its
+       20.

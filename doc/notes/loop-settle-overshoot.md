@@ -93,3 +93,22 @@ One candidate was checked on the model alone with the tt run's own inputs. The d
 (step_error_pct 12.99 %), and with 347 uA 49.3 % (7.41 %), against the transistors' 41.9 %. The charge of wide
 pulses thus explains about 60 % of the gap at tt; the model does not yet take the charge curve for wide pulses, and
 the rest of the gap was not traced.
+
+## 4. Wide pulses in the model
+
+The detector deck of the model and loop benches now runs offsets out to ±300 ps, and the sampled-data model gives
+each pulse the charge that the detector and pump delivered for its width: near lock that is Kpd per second of
+offset, and on the wide pulses of the step and of the settling run it falls towards the pump current (at tt 39.4 fC
+at +100 ps, 71.0 fC at +200 ps and 102.6 fC at +300 ps, against 45.2 fC a 100 ps at Kpd). Nothing else changed in
+the model or the circuits, and the transistor runs are the same, so the sign-off run of commit 367ab71 gives:
+
+| Corner | correction_pct | model's correction (%) | step_error_pct | Transistors' overshoot | Model's overshoot | overshoot_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 41.9 | 47.3 | 5.38 | 30.25 % at cycle 37.8 | 32.87 % at cycle 31.7 | 19.2 |
+| ss | 41.0 | 45.9 | 4.92 | 30.29 % at cycle 34.0 | 35.61 % at cycle 30.4 | 14.9 |
+| ff | 37.6 | 46.6 | 9.03 | 80.23 % at cycle 42.0 | 71.31 % at cycle 36.5 | 14.8 |
+
+Both rows are met at every corner. The model still peaks 4 to 6 cycles early and removes 5 to 9 % more of the step
+than the transistors, so some of the gap remains (at tt the overshoot row has 0.8 % of margin); the replica loop's
+recovery after each kick is the candidate not yet tested. The unit tests that scale the loop gain now scale the
+charge curve with Kpd, and still read above 20 % for C1 at 0.4 times and the loop gain at 0.7 and 1.4 times.
