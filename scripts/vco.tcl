@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib ratings.tcl]
 source [file join [file dirname [info script]] lib presets.tcl]
 source [file join [file dirname [info script]] lib boost.tcl]
+source [file join [file dirname [info script]] lib codes.tcl]
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
@@ -159,37 +160,6 @@ bench::figure vboost_v $vboost {%.3f} $run_boost
 
 # ---------------------------------------------------------------- seeded decks
 
-# code inputs stepping through the slots, each bit from a kit inverter
-proc code_steps {fh codes ends bank width} {
-    global vdd edge
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        set level [expr {$vdd - $vdd * (([lindex $codes 0] >> $bit) & 1)}]
-        set points [list 0 $level]
-        for {set k 1} {$k < [llength $codes]} {incr k} {
-            set next [expr {$vdd - $vdd * (([lindex $codes $k] >> $bit) & 1)}]
-            if {$next != $level} {
-                set at [lindex $ends [expr {$k - 1}]]
-                lappend points [format %.5e $at] $level [format %.5e [expr {$at + $edge}]] $next
-                set level $next
-            }
-        }
-        puts $fh "xb$bank$bit  b$bank$bit  b${bank}${bit}_n  vdd  0  sg13g2_inv_1"
-        puts $fh "vb$bank$bit  b${bank}${bit}_n  0  pwl([join $points { }])"
-    }
-}
-
-# level shifter latches of one bank, set for its first code
-proc latch_state {instance code width} {
-    global vboost
-    set nodes {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        set on [expr {($code >> $bit) & 1}]
-        lappend nodes "v(xvco.$instance.xa$bit)=[expr {$on ? 0 : $vboost}]"
-        lappend nodes "v(xvco.$instance.xb$bit)=[expr {$on ? $vboost : 0}]"
-    }
-    return $nodes
-}
-
 # divider latches of the copy, set to one state
 proc divider_state {} {
     global vdd
@@ -213,8 +183,8 @@ proc seeded_deck {deck title codes trims tunes ends saves lines {seeds {}}} {
     bench::preamble $fh $title {vco}
     puts $fh "vdd    vdd    0  dc $vdd"
     puts $fh "vbst   vboost 0  dc $vboost"
-    code_steps $fh $codes $ends cd 6
-    code_steps $fh $trims $ends ct 3
+    codes::steps $fh $codes $ends cd 6 $vdd $edge
+    codes::steps $fh $trims $ends ct 3 $vdd $edge
     puts $fh "xbzero  bzero  bzero_n  vdd  0  sg13g2_inv_1"
     puts $fh "vbzero  bzero_n  0  dc $vdd"
     set points [list 0 [lindex $tunes 0]]
@@ -228,8 +198,8 @@ proc seeded_deck {deck title codes trims tunes ends saves lines {seeds {}}} {
     puts $fh "vtune  vtune  0  pwl([join $points { }])"
     vco_instance $fh "" vtune $::seeded_codes
     puts $fh "ikick  outn outp pulse(0 $kick 0 $kick_width $kick_width 0 1)"
-    set latches [latch_state xcd [lindex $codes 0] 6]
-    lappend latches {*}[latch_state xcc 0 4] {*}[latch_state xct [lindex $trims 0] 3] {*}[divider_state] {*}$seeds
+    set latches [codes::latches xcd [lindex $codes 0] 6 $vboost]
+    lappend latches {*}[codes::latches xcc 0 4 $vboost] {*}[codes::latches xct [lindex $trims 0] 3 $vboost] {*}[divider_state] {*}$seeds
     puts $fh ".ic [join $latches { }]"
     foreach net [lsort -unique [concat outp outn xvco.tail $saves]] {
         puts $fh ".save v($net)"

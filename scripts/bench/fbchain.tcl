@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] .. lib bench.tcl]
 source [file join [file dirname [info script]] .. lib presets.tcl]
 source [file join [file dirname [info script]] .. lib boost.tcl]
+source [file join [file dirname [info script]] .. lib codes.tcl]
 
 set dir       [bench::dir]
 set vdd       [bench::corner vdd]
@@ -59,30 +60,12 @@ proc tank_deck {deck title codes ends seed} {
     puts $fh "vdd    vdd    0  dc $vdd"
     puts $fh "vbst   vboost 0  dc $vboost"
     puts $fh "vtune  vtune  0  dc $tune"
-    set latches {}
-    foreach {bank width} {cd 6 ct 3} {
-        set values [lmap code $codes {expr {$bank eq "cd" ? $code : [presets::trim_of $trim_table $code]}}]
-        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-            set level [expr {$vdd - $vdd * (([lindex $values 0] >> $bit) & 1)}]
-            set points [list 0 $level]
-            for {set k 1} {$k < [llength $values]} {incr k} {
-                set next [expr {$vdd - $vdd * (([lindex $values $k] >> $bit) & 1)}]
-                if {$next != $level} {
-                    set at [lindex $ends [expr {$k - 1}]]
-                    lappend points [format %.5e $at] $level [format %.5e [expr {$at + $edge}]] $next
-                    set level $next
-                }
-            }
-            puts $fh "xb$bank$bit  b$bank$bit  b${bank}${bit}_n  vdd  0  sg13g2_inv_1"
-            puts $fh "vb$bank$bit  b${bank}${bit}_n  0  pwl([join $points { }])"
-            set on [expr {([lindex $values 0] >> $bit) & 1}]
-            lappend latches "v(xvco.x$bank.xa$bit)=[expr {$on ? 0 : $vboost}]"
-            lappend latches "v(xvco.x$bank.xb$bit)=[expr {$on ? $vboost : 0}]"
-        }
-    }
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend latches "v(xvco.xcc.xa$bit)=$vboost" "v(xvco.xcc.xb$bit)=0"
-    }
+    set trims [lmap code $codes {presets::trim_of $trim_table $code}]
+    codes::steps $fh $codes $ends cd 6 $vdd $edge
+    codes::steps $fh $trims $ends ct 3 $vdd $edge
+    set latches [codes::latches xcd [lindex $codes 0] 6 $vboost]
+    lappend latches {*}[codes::latches xct [lindex $trims 0] 3 $vboost]
+    lappend latches {*}[codes::latches xcc 0 4 $vboost]
     set low [expr {$vdd - 0.5}]
     lappend latches "v(divp)=$vdd" "v(divn)=$low" "v(xdiv.mp)=$vdd" "v(xdiv.mn)=$low"
     if {$seed ne ""} {
