@@ -13,6 +13,7 @@ from pathlib import Path
 REQUIRED = {
     "corner": str,
     "vdd_v": float,
+    "temp_c": float,
     "fref_hz": float,
     "ratio": int,
     "band_code": int,
@@ -36,6 +37,13 @@ FALLBACKS = {
     "ct_step_codes":   (3.8, "about 3.8 band codes a bank_ct step, the oscillator datasheet, section 6"),
     "cc_pair_codes":   (1.0, "two bCC steps equal to one bCD step, the plan's target for frequency-neutral pairs"),
     "preset_settle_s": (4.3e-6, "the cp bench's vtune preset to 99 % at tt"),
+}
+
+# Keys the loop inputs may lack whose value taken then differs by corner.
+CORNER_FALLBACKS = {
+    "temp_slope_hz_per_k": ({"ss": -0.86e6, "tt": -1.11e6, "ff": -1.15e6},
+                            "the carrier's slope from -40 to 125 C in the design review's decks (third round, "
+                            "DR-23), band 39 at vtune 0.64 V"),
 }
 
 # ---------------------------------------------------------------- assumptions
@@ -96,6 +104,15 @@ def load(path):
         else:
             inputs[key] = value
             sources[key] = f"not in the loop inputs; taken as {source}"
+    for key, (values, source) in CORNER_FALLBACKS.items():
+        if key in data:
+            inputs[key] = _number(data[key], float, key)
+            sources[key] = data.get("runs", {}).get(key, "the loop inputs")
+        elif inputs["corner"] in values:
+            inputs[key] = values[inputs["corner"]]
+            sources[key] = f"not in the loop inputs; taken as {source}"
+        else:
+            raise InputError(f"{path} lacks {key} and no value is known for corner {inputs['corner']!r}")
     inputs["sources"] = sources
 
     check(inputs)
@@ -186,6 +203,8 @@ def render(inputs, source):
     put("window_low", f"{inputs['window_v'][0]:.4f}")
     put("window_high", f"{inputs['window_v'][1]:.4f}")
     put("vtune_lock", f"{inputs['vtune_lock_v']:.4f}")
+    put("temp_ref", f"{inputs['temp_c']:.1f}")
+    put("temp_slope", f"{inputs['temp_slope_hz_per_k']:.4e}", sources["temp_slope_hz_per_k"])
     put("ct_step_codes", f"{inputs['ct_step_codes']:.4f}", sources["ct_step_codes"])
     put("cc_pair_codes", f"{inputs['cc_pair_codes']:.4f}", sources["cc_pair_codes"])
     put("preset_tau", f"{inputs['preset_settle_s'] / math.log(100):.6e}", sources["preset_settle_s"] + ", as 4.6 time constants")

@@ -12,6 +12,8 @@ module hullclock_ctrl #(
     input  logic        lk,
     input  logic        lkfb,
     input  logic        cmp,
+    input  logic        tune_high,  // vtune above the monitor's inner window
+    input  logic        tune_low,   // vtune below the monitor's inner window
 
     input  logic [2:0]  reg_addr,
     input  logic        reg_write,
@@ -27,7 +29,8 @@ module hullclock_ctrl #(
     output logic [3:0]  icp,
     output logic [5:0]  code,
     output logic        sel,
-    output logic        lock
+    output logic        lock,
+    output logic        track_en    // window monitor enable
 );
 
     // ------------------------------------------------------------------------
@@ -43,6 +46,7 @@ module hullclock_ctrl #(
     localparam int unsigned SEARCH_COUNT = 512;
     localparam int unsigned WINDOW_COUNT = 1024;
     localparam int unsigned CAL_DWELL = 8;
+    localparam int unsigned CMP_SYNC = 2;
     localparam int unsigned CAL_PAIRS = 8;
     localparam int unsigned CLOSE_WAIT = 160;
     localparam int unsigned LOCK_CLEAN = 128;
@@ -50,7 +54,12 @@ module hullclock_ctrl #(
     localparam int unsigned DAC_START = 48;
     // At 5.0 GHz the band found follows the process (low bands slow, high bands
     // fast) while Kvco hardly moves, so the pump code falls as the band rises.
-    localparam logic [31:0] PUMP_TABLE_RESET = 32'h7789_ABCC;
+    // Entry k serves band codes 8 + 7k to 14 + 7k.
+    localparam logic [31:0] PUMP_TABLE_RESET = 32'h7789_9ABC;
+
+    // band tracking
+    localparam int unsigned TRACK_COUNT   = 4;    // samples in a row outside the inner window
+    localparam int unsigned TRACK_HOLDOFF = 192;  // 2.46 us, loop settling after a step
 
     localparam logic [23:0] TRIM_TABLE_RESET = {8{3'd1}};
     localparam int unsigned BAND_LOW         = 8;
@@ -79,7 +88,8 @@ module hullclock_ctrl #(
         CAL_STEP    = 4'd9,
         CLOSE       = 4'd10,
         ACQUIRE     = 4'd11,
-        LOCKED      = 4'd12
+        LOCKED      = 4'd12,
+        CAL_CONFIRM = 4'd13
     } state_t;
 
     // ------------------------------------------------------------------------
@@ -202,14 +212,38 @@ module hullclock_ctrl #(
     assign late = |late_sync;
 
     // comparator
-    logic [1:0] cmp_pipe;
-    logic       flip;
+    // The synchroniser stops with the sequence under the hold bit, so the
+    // sample of a dwell's end stays in step with its decision.
+    logic [CMP_SYNC-1:0] cmp_pipe;
+    logic [CMP_SYNC-1:0] judge;
+    logic                running;
+    logic                flip;
+    logic                decide;
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) cmp_pipe <= '0;
-        else          cmp_pipe <= {cmp_pipe[0], cmp};
+        if (!reset_n)     cmp_pipe <= '0;
+        else if (running) cmp_pipe <= {cmp_pipe[CMP_SYNC-2:0], cmp};
 
-    assign flip = cmp_pipe[1];
+    assign flip   = cmp_pipe[CMP_SYNC-1];
+    assign decide = judge[CMP_SYNC-1];
+
+    // window monitor
+    logic [1:0] high_pipe;
+    logic [1:0] low_pipe;
+    logic       above;
+    logic       below;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            high_pipe <= '0;
+            low_pipe  <= '0;
+        end else begin
+            high_pipe <= {high_pipe[0], tune_high};
+            low_pipe  <= {low_pipe[0], tune_low};
+        end
+
+    assign above = high_pipe[1];
+    assign below = low_pipe[1];
 
     // ------------------------------------------------------------------------
     // registers
@@ -233,7 +267,7 @@ module hullclock_ctrl #(
                 ADDR_PUMP:    pump_table      <= reg_wdata;
                 ADDR_TRIM:    trim_table      <= reg_wdata[23:0];
                 ADDR_DAC:     dac_start       <= reg_wdata[5:0];
-                default:      ;
+                default:      ;  // status flags are cleared in the sequencer
             endcase
         end
 
@@ -253,15 +287,29 @@ module hullclock_ctrl #(
     logic [7:0]  clean;
     logic        cal_fail;
     logic        lost;
+    logic        range_flag;
+    logic        range_end;
+    logic        relock;
+    logic        awaiting;
+    logic [2:0]  judged_pair;
+    logic [5:0]  judged_code;
+    logic [2:0]  run_high;
+    logic [2:0]  run_low;
+    logic [7:0]  holdoff;
     logic [11:0] last_count;
 
-    logic        running;
     logic        timer_done;
+    logic        clear_lost;
+    logic        clear_range;
 
     // The hold bit stops the sequence up to loop closing. Lock detect only
     // watches the loop, so it goes on.
     assign running    = !hold_bit || state == ACQUIRE || state == LOCKED;
     assign timer_done = timer == '0;
+
+    // status flags are written one to clear
+    assign clear_lost  = reg_write && reg_addr == ADDR_STATUS && reg_wdata[1];
+    assign clear_range = reg_write && reg_addr == ADDR_STATUS && reg_wdata[30];
 
     // band search
     logic [5:0] search_kept;
@@ -297,12 +345,32 @@ module hullclock_ctrl #(
     assign error_high = $signed(error) >  $signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_HIGH);
     assign error_low  = $signed(error) < -$signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_LOW);
 
+    // pump table entry of a band code
+    logic [5:0] band_above_low;
+    logic [2:0] pump_entry;
+    logic [3:0] pump_code;
+
+    assign band_above_low = bcd < 6'(BAND_LOW) ? 6'd0 : bcd - 6'(BAND_LOW);
+    assign pump_entry     = 3'(band_above_low / 6'd7);
+    assign pump_code      = pump_table[4 * pump_entry +: 4];
+
     // calibration
     logic [5:0] pairs_in_band;
     logic [3:0] pair_next;
+    logic       more_pairs;
+    logic       more_codes;
 
     assign pairs_in_band = bcd - 6'(BAND_LOW - 1);
     assign pair_next     = {1'b0, pair} + 4'd1;
+    assign more_pairs    = pair_next < pairs;
+    assign more_codes    = code != '0;
+
+    // tracking
+    logic step_down;
+    logic step_up;
+
+    assign step_down = run_high == 3'(TRACK_COUNT);
+    assign step_up   = run_low  == 3'(TRACK_COUNT);
 
     // lock detect
     logic clean_done;
@@ -315,32 +383,46 @@ module hullclock_ctrl #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= OFF;
-            timer      <= '0;
-            en         <= 1'b0;
-            hold       <= 1'b1;
-            cal_en     <= 1'b0;
-            bcd        <= 6'(BAND_RESET);
-            bcc        <= '0;
-            bct        <= '0;
-            icp        <= PUMP_TABLE_RESET[4 * (BAND_RESET / 8) +: 4];
-            code       <= 6'(DAC_START);
-            bit_index  <= '0;
-            band       <= '0;
-            after_cal  <= 1'b0;
-            error      <= '0;
-            cal_base   <= '0;
-            pair       <= '0;
-            pairs      <= '0;
-            clean      <= '0;
-            cal_fail   <= 1'b0;
-            lost       <= 1'b0;
-            count_mark <= '0;
-            last_count <= '0;
+            state       <= OFF;
+            timer       <= '0;
+            en          <= 1'b0;
+            hold        <= 1'b1;
+            cal_en      <= 1'b0;
+            track_en    <= 1'b0;
+            bcd         <= 6'(BAND_RESET);
+            bcc         <= '0;
+            bct         <= '0;
+            icp         <= PUMP_TABLE_RESET[4 * ((BAND_RESET - BAND_LOW) / 7) +: 4];
+            code        <= 6'(DAC_START);
+            bit_index   <= '0;
+            band        <= '0;
+            after_cal   <= 1'b0;
+            error       <= '0;
+            cal_base    <= '0;
+            pair        <= '0;
+            pairs       <= '0;
+            clean       <= '0;
+            cal_fail    <= 1'b0;
+            lost        <= 1'b0;
+            range_flag  <= 1'b0;
+            range_end   <= 1'b0;
+            relock      <= 1'b0;
+            awaiting    <= 1'b0;
+            judge       <= '0;
+            judged_pair <= '0;
+            judged_code <= '0;
+            run_high    <= '0;
+            run_low     <= '0;
+            holdoff     <= '0;
+            count_mark  <= '0;
+            last_count  <= '0;
         end else begin
             // clean cycles since the last late pulse
             if ((state != ACQUIRE && state != LOCKED) || late) clean <= '0;
             else if (clean != 8'(LOCK_CLEAN))                  clean <= clean + 8'd1;
+
+            if (clear_lost)  lost       <= 1'b0;
+            if (clear_range) range_flag <= 1'b0;
 
             if (!running) begin
                 // A count window that is held is started again on release.
@@ -350,6 +432,7 @@ module hullclock_ctrl #(
                 end
             end else begin
                 if (!timer_done) timer <= timer - 11'd1;
+                judge <= {judge[CMP_SYNC-2:0], 1'b0};
 
                 case (state)
 
@@ -376,12 +459,21 @@ module hullclock_ctrl #(
                         state      <= SEARCH;
                     end
 
+                    // A relock keeps bCT, bCC and the pump code, so it goes
+                    // straight to the window after calibration.
                     SEARCH: if (timer_done) begin
                         last_count <= window_count;
                         if (search_done) begin
-                            band  <= search_band;
-                            bcd   <= search_band;
-                            state <= PRESET;
+                            band      <= search_band;
+                            bcd       <= search_band;
+                            range_end <= search_band == 6'(BAND_LOW) || search_band == 6'(BAND_HIGH);
+                            if (relock) begin
+                                after_cal <= 1'b1;
+                                timer     <= 11'(SEARCH_SETTLE - 1);
+                                state     <= WINDOW_WAIT;
+                            end else begin
+                                state     <= PRESET;
+                            end
                         end else begin
                             band      <= search_kept;
                             bcd       <= search_trial;
@@ -426,7 +518,7 @@ module hullclock_ctrl #(
                             timer <= 11'(CLOSE_WAIT - 1);
                             state <= CLOSE;
                         end else begin
-                            icp   <= pump_table[4 * bcd[5:3] +: 4];
+                            icp   <= pump_code;
                             state <= CAL_START;
                         end
                     end
@@ -438,39 +530,98 @@ module hullclock_ctrl #(
                         pairs    <= pairs_in_band < 6'(CAL_PAIRS) ? pairs_in_band[3:0] : 4'(CAL_PAIRS);
                         pair     <= '0;
                         bcc      <= '0;
+                        awaiting <= 1'b0;
+                        judge    <= '0;
                         timer    <= 11'(CAL_DWELL - 1);
                         state    <= CAL_STEP;
                     end
 
-                    // The comparator output rises when the amplifier output passes
-                    // the DAC threshold, so a high decision at the end of a dwell
-                    // is the flip.
-                    CAL_STEP: if (timer_done) begin
-                        timer <= 11'(CAL_DWELL - 1);
-                        if (flip) begin
-                            cal_en    <= 1'b0;
-                            after_cal <= 1'b1;
-                            timer     <= 11'(SEARCH_SETTLE - 1);
-                            state     <= WINDOW_WAIT;
-                        end else if (pair_next < pairs) begin
-                            pair <= pair_next[2:0];
-                            bcd  <= cal_base - 6'(pair_next);
-                            bcc  <= {pair_next[2:0], 1'b0};
-                        end else if (code != '0) begin
-                            code <= code - 6'd1;
-                            pair <= '0;
-                            bcd  <= cal_base;
-                            bcc  <= '0;
-                        end else begin
+                    // The comparator is sampled at the end of each dwell and its
+                    // decision comes CMP_SYNC cycles later, so the codes move on
+                    // to the next pair at once and go back if the decision is a
+                    // flip. The comparator output rises when the amplifier
+                    // output passes the DAC threshold, so high is a flip.
+                    CAL_STEP: begin
+                        if (timer_done && !awaiting) begin
+                            judge[0]    <= 1'b1;
+                            judged_pair <= pair;
+                            judged_code <= code;
+                            timer       <= 11'(CAL_DWELL - 1);
+                            if (more_pairs) begin
+                                pair <= pair_next[2:0];
+                                bcd  <= cal_base - 6'(pair_next);
+                                bcc  <= {pair_next[2:0], 1'b0};
+                            end else if (more_codes) begin
+                                code <= code - 6'd1;
+                                pair <= '0;
+                                bcd  <= cal_base;
+                                bcc  <= '0;
+                            end else begin
+                                awaiting <= 1'b1;
+                            end
+                        end
+
+                        if (decide && flip) begin
+                            // back to the pair of the flip for a second decision
+                            pair     <= judged_pair;
+                            code     <= judged_code;
+                            bcd      <= cal_base - 6'(judged_pair);
+                            bcc      <= {judged_pair, 1'b0};
+                            awaiting <= 1'b0;
+                            timer    <= 11'(CAL_DWELL - 1);
+                            state    <= CAL_CONFIRM;
+                        end else if (decide && awaiting) begin
                             // DAC at its floor with no flip: keep the first pair
                             cal_fail  <= 1'b1;
                             cal_en    <= 1'b0;
                             pair      <= '0;
                             bcd       <= cal_base;
                             bcc       <= '0;
+                            awaiting  <= 1'b0;
                             after_cal <= 1'b1;
                             timer     <= 11'(SEARCH_SETTLE - 1);
                             state     <= WINDOW_WAIT;
+                        end
+                    end
+
+                    // A second high decision on the same pair freezes the codes.
+                    // A low one was a glitch, and the sweep goes on from the
+                    // next pair.
+                    CAL_CONFIRM: begin
+                        if (timer_done && !awaiting) begin
+                            judge[0] <= 1'b1;
+                            awaiting <= 1'b1;
+                        end
+
+                        if (decide) begin
+                            awaiting <= 1'b0;
+                            timer    <= 11'(CAL_DWELL - 1);
+                            if (flip) begin
+                                cal_en    <= 1'b0;
+                                after_cal <= 1'b1;
+                                timer     <= 11'(SEARCH_SETTLE - 1);
+                                state     <= WINDOW_WAIT;
+                            end else if (more_pairs) begin
+                                pair  <= pair_next[2:0];
+                                bcd   <= cal_base - 6'(pair_next);
+                                bcc   <= {pair_next[2:0], 1'b0};
+                                state <= CAL_STEP;
+                            end else if (more_codes) begin
+                                code  <= code - 6'd1;
+                                pair  <= '0;
+                                bcd   <= cal_base;
+                                bcc   <= '0;
+                                state <= CAL_STEP;
+                            end else begin
+                                cal_fail  <= 1'b1;
+                                cal_en    <= 1'b0;
+                                pair      <= '0;
+                                bcd       <= cal_base;
+                                bcc       <= '0;
+                                after_cal <= 1'b1;
+                                timer     <= 11'(SEARCH_SETTLE - 1);
+                                state     <= WINDOW_WAIT;
+                            end
                         end
                     end
 
@@ -481,31 +632,60 @@ module hullclock_ctrl #(
                         state      <= ACQUIRE;
                     end
 
+                    // A window without lock after a search that ended at either
+                    // end of the band codes means the carrier is out of range.
                     ACQUIRE: if (timer_done) begin
                         count_mark <= count_now;
                         last_count <= window_count;
                         timer      <= 11'(LOCK_COUNT - 1);
                         if (clean_done && count_within_1) begin
-                            lost  <= 1'b0;
-                            state <= LOCKED;
+                            relock   <= 1'b0;
+                            track_en <= 1'b1;
+                            holdoff  <= 8'(TRACK_HOLDOFF - 1);
+                            run_high <= '0;
+                            run_low  <= '0;
+                            state    <= LOCKED;
+                        end else if (range_end) begin
+                            range_flag <= 1'b1;
                         end
                     end
 
-                    // A lock cleared by the watchdog is seen here once the logic
-                    // clock runs again.
+                    // Any loss of lock starts a new band search with the
+                    // calibration codes and the pump code kept. A lock cleared
+                    // by the watchdog is seen here once the logic clock runs
+                    // again.
                     LOCKED: begin
-                        if (late || !lock) begin
-                            lost       <= 1'b1;
-                            count_mark <= count_now;
-                            timer      <= 11'(LOCK_COUNT - 1);
-                            state      <= ACQUIRE;
-                        end else if (timer_done) begin
-                            count_mark <= count_now;
-                            last_count <= window_count;
-                            timer      <= 11'(LOCK_COUNT - 1);
-                            if (!count_within_2) begin
-                                lost  <= 1'b1;
-                                state <= ACQUIRE;
+                        if (late || !lock || (timer_done && !count_within_2)) begin
+                            lost     <= 1'b1;
+                            relock   <= 1'b1;
+                            track_en <= 1'b0;
+                            hold     <= 1'b1;
+                            timer    <= 11'(BIAS_WAIT - 1);
+                            state    <= BIAS;
+                        end else begin
+                            if (timer_done) begin
+                                count_mark <= count_now;
+                                last_count <= window_count;
+                                timer      <= 11'(LOCK_COUNT - 1);
+                            end
+
+                            // band tracking, one bank_cd code a step
+                            run_high <= above && !below ? (step_down ? run_high : run_high + 3'd1) : '0;
+                            run_low  <= below && !above ? (step_up   ? run_low  : run_low  + 3'd1) : '0;
+                            if (holdoff != '0) begin
+                                holdoff  <= holdoff - 8'd1;
+                                run_high <= '0;
+                                run_low  <= '0;
+                            end else if (!hold_bit && (step_down || step_up)) begin
+                                holdoff  <= 8'(TRACK_HOLDOFF - 1);
+                                run_high <= '0;
+                                run_low  <= '0;
+                                if (step_down && bcd != 6'(BAND_LOW))
+                                    bcd <= bcd - 6'd1;
+                                else if (step_up && bcd != 6'(BAND_HIGH))
+                                    bcd <= bcd + 6'd1;
+                                else
+                                    range_flag <= 1'b1;
                             end
                         end
                     end
@@ -543,7 +723,7 @@ module hullclock_ctrl #(
 
     logic [31:0] status;
 
-    assign status = {2'b00, code, icp, bct, bcc, bcd, state, cal_fail, lost, lock};
+    assign status = {1'b0, range_flag, code, icp, bct, bcc, bcd, state, cal_fail, lost, lock};
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) reg_rdata <= '0;

@@ -41,10 +41,16 @@ proc simulate {name sources names} {
 
 # ---------------------------------------------------------------- runs
 
-set rtl rtl/hullclock_ctrl.sv
+set rtl  rtl/hullclock_ctrl.sv
+set sets {tt ss ff}
+
+set names {cases failures calfail_flagged}
+foreach set $sets {
+    lappend names ramp_losses_$set track_steps_$set track_peak_ps_$set relock_$set
+}
 
 set start [bench::cpu_seconds]
-lassign [simulate bench [list $rtl tb/hullclock_plant.sv tb/hullclock_tb.sv] {cases failures calfail_flagged}] bench log
+lassign [simulate bench [list $rtl tb/hullclock_plant.sv tb/hullclock_tb.sv] $names] bench log
 set cpu_bench [expr {[bench::cpu_seconds] - $start}]
 
 set start [bench::cpu_seconds]
@@ -53,7 +59,7 @@ set cpu_reset [expr {[bench::cpu_seconds] - $start}]
 
 # case lines and failed checks for the log of the run
 foreach line [split $log \n] {
-    if {[string match "case *" $line] || [string match "FAIL *" $line]} {
+    if {[string match "case *" $line] || [string match "ramp *" $line] || [string match "FAIL *" $line]} {
         puts $line
     }
 }
@@ -73,6 +79,19 @@ bench::figure unknown_outputs [dict get $reset unknown_outputs] %d \
     "$version, tb/hullclock_reset_tb.sv, output bits unknown in [dict get $reset checks] checks from reset on"
 foreach {-> name corner lock} [regexp -all -inline -line {^case (\S+)\s+corner (\S+)\s+lock\s+(\S+) us} $log] {
     bench::figure lock_${name}_us $lock %.2f "$run, case $name on the $corner set, logic sequence from reset to lock"
+}
+
+# tracking and relock, per set
+set ramp "locked at -40 C, ramped to 125 C and back, then locked at 125 C, ramped to -40 C and back, 1 K/us"
+foreach set $sets {
+    bench::figure ramp_losses_$set   [dict get $bench ramp_losses_$set]   %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, lock losses"
+    bench::figure track_steps_$set   [dict get $bench track_steps_$set]   %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, bank_cd steps"
+    bench::figure track_peak_ps_$set [dict get $bench track_peak_ps_$set] %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, largest phase error in lock"
+    bench::figure relock_$set        [dict get $bench relock_$set]        %d "$run, case relock_$set, carrier jump of 4.5 band codes in lock, relock with the calibration codes kept"
+    if {![regexp -line "^relock_time_${set}_us = (\[0-9.\]+)$" $log -> relock_time]} {
+        error "bench printed no relock_time_${set}_us line"
+    }
+    bench::figure relock_time_${set}_us $relock_time %.2f "$run, case relock_$set, from the loss of lock to lock"
 }
 bench::figure cpu_bench_s     $cpu_bench %.1f "CPU time of compiling and running the plant bench"
 bench::figure cpu_reset_s     $cpu_reset %.1f "CPU time of compiling and running the reset test"

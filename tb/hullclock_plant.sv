@@ -13,11 +13,18 @@ module hullclock_plant (
     input  logic [2:0] bct,
     input  logic [3:0] icp,
     input  logic [5:0] code,
+    input  logic       track_en,
     output logic       count_clk,
     output logic       lk,
     output logic       lkfb,
-    output logic       cmp
+    output logic       cmp,
+    output logic       tune_high,
+    output logic       tune_low
 );
+
+    // inner window of the vtune monitor, fractions of vdd
+    localparam real MONITOR_HIGH = 0.68;
+    localparam real MONITOR_LOW  = 0.32;
 
     // ------------------------------------------------------------------------
     // corner values, from the generated files
@@ -26,6 +33,7 @@ module hullclock_plant (
     string  corner_name;
     real    vdd, fref, band_step, icp_per_code, r1, c1, c2;
     real    window_low, window_high, vtune_lock;
+    real    temp_ref, temp_slope;
     real    ct_step_codes, cc_pair_codes, preset_tau;
     real    h2_peak_mv, h2_contrast_mv, comparator_offset_mv, dac_step_mv, amp_tau, oscillator_start;
     integer ratio, band_code, bcc_ref, bct_ref, h2_peak_pair, curve_points;
@@ -45,6 +53,7 @@ module hullclock_plant (
     bit  stopped;         // oscillator stopped
     bit  flat_h2;         // no second harmonic reaches the comparator
     real cc_pair_override;
+    real temperature;     // degrees C, the curve's own at restart
 
     // ------------------------------------------------------------------------
     // state
@@ -58,6 +67,7 @@ module hullclock_plant (
     real    en_since;
     integer lk_samples;
     integer lkfb_samples;
+    real    phase_peak;   // largest phase error since the last clear, s
 
     task automatic load(input string corner);
         if      (corner == "tt") load_tt();
@@ -73,6 +83,7 @@ module hullclock_plant (
         stopped          = 0;
         flat_h2          = 0;
         cc_pair_override = -1.0;
+        temperature      = temp_ref;
         vtune            = 0.0;
         vc1              = 0.0;
         phase_error      = 0.0;
@@ -80,6 +91,7 @@ module hullclock_plant (
         last_update      = $realtime;
         lk_samples       = 0;
         lkfb_samples     = 0;
+        phase_peak       = 0.0;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -105,7 +117,7 @@ module hullclock_plant (
     endfunction
 
     function automatic real carrier_at(input real v);
-        return curve_at(v) - band_step * codes_off() + offset_hz;
+        return curve_at(v) - band_step * codes_off() + offset_hz + temp_slope * (temperature - temp_ref);
     endfunction
 
     function automatic real carrier();
@@ -163,6 +175,8 @@ module hullclock_plant (
             if (vtune > vdd) vtune = vdd;
         end
 
+        if (running() && $abs(phase_error) > phase_peak) phase_peak = $abs(phase_error);
+
         // late-pulse samplers, 1 ns after the reference edge
         lk   <= #1000 running() && phase_error >  1e-9;
         lkfb <= #1000 running() && phase_error < -1e-9;
@@ -187,7 +201,18 @@ module hullclock_plant (
         cmp <= #500 cal_en && amp_mv > int'(code) * dac_step_mv + comparator_offset_mv;
     end
 
+    // ------------------------------------------------------------------------
+    // window monitor on vtune
+    // ------------------------------------------------------------------------
+
+    always @(posedge clk) begin
+        tune_high <= #500 track_en && vtune > MONITOR_HIGH * vdd;
+        tune_low  <= #500 track_en && vtune < MONITOR_LOW * vdd;
+    end
+
     initial begin
+        tune_high = 1'b0;
+        tune_low  = 1'b0;
         lk  = 1'b0;
         lkfb = 1'b0;
         cmp = 1'b0;

@@ -9,6 +9,8 @@ module hullclock_tb;
     localparam real CYCLE_US       = 0.0128;
     localparam real COUNT_HZ       = 5.0e9 / 1024; // one count of a 1024-cycle window
     localparam real LOCK_LIMIT_US  = 150.0;        // the specification's cold start
+    localparam real RAMP_K_PER_US  = 1.0;          // temperature ramp of the tracking cases
+    localparam real SAMPLER_PS     = 489.0;        // phase error that the lock samplers flag
 
     // register addresses and status fields
     localparam logic [2:0] ADDR_CONTROL = 3'd0;
@@ -16,10 +18,13 @@ module hullclock_tb;
     localparam logic [2:0] ADDR_STATUS  = 3'd4;
     localparam int         LOST_BIT     = 1;
     localparam int         FAIL_BIT     = 2;
+    localparam int         RANGE_BIT    = 30;
 
     // sequencer states seen through the hierarchy
-    localparam int SEARCH   = 3;
-    localparam int CAL_STEP = 9;
+    localparam int SEARCH      = 3;
+    localparam int CAL_STEP    = 9;
+    localparam int LOCKED      = 12;
+    localparam int CAL_CONFIRM = 13;
 
     // ------------------------------------------------------------------------
     // clock, logic and plant
@@ -31,7 +36,8 @@ module hullclock_tb;
 
     always #(HALF_PERIOD_PS) if (clock_on) clk = ~clk;
 
-    logic        count_clk, lk, lkfb, cmp;
+    logic        count_clk, lk, lkfb, cmp, plant_cmp, tune_high, tune_low, track_en;
+    bit          glitch = 0;
     logic [2:0]  reg_addr = '0;
     logic        reg_write = 1'b0;
     logic [31:0] reg_wdata = '0;
@@ -42,15 +48,18 @@ module hullclock_tb;
     logic [2:0]  bct;
 
     hullclock_ctrl dut (
-        .clk, .rst_n, .count_clk, .lk, .lkfb, .cmp,
+        .clk, .rst_n, .count_clk, .lk, .lkfb, .cmp, .tune_high, .tune_low,
         .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
-        .en, .hold, .cal_en, .bcd, .bcc, .bct, .icp, .code, .sel, .lock
+        .en, .hold, .cal_en, .bcd, .bcc, .bct, .icp, .code, .sel, .lock, .track_en
     );
 
     hullclock_plant plant (
-        .clk, .en, .hold, .cal_en, .bcd, .bcc, .bct, .icp, .code,
-        .count_clk, .lk, .lkfb, .cmp
+        .clk, .en, .hold, .cal_en, .bcd, .bcc, .bct, .icp, .code, .track_en,
+        .count_clk, .lk, .lkfb, .cmp(plant_cmp), .tune_high, .tune_low
     );
+
+    // a glitch case forces the comparator's output high for one cycle
+    assign cmp = plant_cmp | glitch;
 
     // ------------------------------------------------------------------------
     // checks
@@ -85,6 +94,11 @@ module hullclock_tb;
         data = reg_rdata;
     endtask
 
+    // pump table entry k serves band codes 8 + 7k to 14 + 7k
+    function automatic logic [3:0] table_code(input int band);
+        return dut.PUMP_TABLE_RESET[4 * ((band - 8) / 7) +: 4];
+    endfunction
+
     // ------------------------------------------------------------------------
     // records of each case
     // ------------------------------------------------------------------------
@@ -98,7 +112,8 @@ module hullclock_tb;
     bit  cal_seen;
     int  freeze_bcd, freeze_bcc, freeze_code;
     bit  freeze_seen;
-    bit  floor_reported, pair_reported, lock_reported;
+    bit  floor_reported, pair_reported, lock_reported, track_reported;
+    int  confirm_rejects;
 
     task automatic clear_records();
         search_seen    = 0;
@@ -108,6 +123,8 @@ module hullclock_tb;
         floor_reported = 0;
         pair_reported  = 0;
         lock_reported  = 0;
+        track_reported = 0;
+        confirm_rejects = 0;
     endtask
 
     always @(posedge clk) if (rst_n) begin
@@ -137,7 +154,14 @@ module hullclock_tb;
             lock_reported = 1;
             check(0, "lock with hold or the calibration path on");
         end
+        if (track_en != (dut.state == LOCKED) && !track_reported) begin
+            track_reported = 1;
+            check(0, $sformatf("track_en %0d in state %0d", track_en, dut.state));
+        end
     end
+
+    // a flip that the second decision did not confirm
+    always @(posedge clk) if (rst_n && dut.state == CAL_CONFIRM && dut.decide && !dut.flip) confirm_rejects++;
 
     always @(negedge cal_en) if (rst_n && en) begin
         freeze_seen = 1;
@@ -244,7 +268,7 @@ module hullclock_tb;
               $sformatf("carrier %.1f MHz off at vdd/2 after the window", (carrier_held() - 5.0e9) * 1e-6));
         check(plant.vtune >= plant.window_low && plant.vtune <= plant.window_high, $sformatf("vtune %.3f V in the window", plant.vtune));
         check($abs(plant.carrier() - 5.0e9) < 1.0e6, "carrier at 5.0 GHz in lock");
-        check(icp == dut.PUMP_TABLE_RESET[4 * cal_base[5:3] +: 4] && en && !hold && !cal_en,
+        check(icp == table_code(cal_base) && en && !hold && !cal_en,
               $sformatf("pump code %0d of the reset table at the calibration's base bCD %0d, enables and hold in lock", icp, cal_base));
         check_stays_locked(3, "for three windows");
         register_read(ADDR_STATUS, status);
@@ -301,12 +325,14 @@ module hullclock_tb;
         register_read(ADDR_STATUS, status);
         check(status[LOST_BIT] && !status[0], "loss of lock flagged once the clock runs");
         release_time = $realtime;
-        wait_lock(20.0, relock_us);
-        check(lock, "locks again");
+        wait_lock(LOCK_LIMIT_US, relock_us);
+        check(lock, $sformatf("locks again after a new band search (%.1f us)", relock_us));
+        check(bcc == cold_bcc && bct == cold_bct && code == cold_code, "calibration codes kept");
         end_case(lock_us);
     endtask
 
-    // The carrier is put 3 MHz beyond what the varactor reaches.
+    // The carrier is put 3 MHz beyond what the varactor reaches. Tracking
+    // would step the band before the loop slips, so the hold bit stops it.
     task automatic case_slip(input bit lead);
         real         lock_us, limit;
         logic [31:0] status;
@@ -315,6 +341,7 @@ module hullclock_tb;
         start_case(lead ? "slip_lead" : "slip_lag", "tt");
         wait_lock(200.0, lock_us);
         check_stays_locked(1, "before the slip");
+        register_write(ADDR_CONTROL, 32'd2);
         last = plant.curve_points - 1;
         if (lead) plant.offset_hz = 5.0e9 + 3.0e6 - (plant.curve_f[0]    - plant.band_step * plant.codes_off());
         else      plant.offset_hz = 5.0e9 - 3.0e6 - (plant.curve_f[last] - plant.band_step * plant.codes_off());
@@ -381,7 +408,7 @@ module hullclock_tb;
         #3000;
         rst_n = 1'b0;
         #1000;
-        check(!en && hold && !cal_en && !lock && bcd == 6'd32 && bcc == 0 && bct == 0 && code == 6'd48 && icp == dut.PUMP_TABLE_RESET[4 * (32 / 8) +: 4] && !sel,
+        check(!en && hold && !cal_en && !lock && !track_en && bcd == 6'd32 && bcc == 0 && bct == 0 && code == 6'd48 && icp == table_code(32) && !sel,
               "outputs at their reset values during reset");
         wait_cycles(8);
         @(negedge clk);
@@ -476,18 +503,168 @@ module hullclock_tb;
         end_case(lock_us);
     endtask
 
+    // A one-cycle glitch on the comparator at the end of pair 1's dwell in the
+    // first sweep, where no pair reaches the threshold.
+    task automatic case_glitch();
+        real lock_us;
+        int  pair, dac;
+        bit  failed;
+
+        start_case("glitch", "tt");
+        while (!(dut.state == CAL_STEP && code == 6'd48 && dut.pair == 3'd1 && dut.timer == 0) && since_release_us() < 200.0)
+            @(negedge clk);
+        glitch = 1;
+        @(negedge clk);
+        glitch = 0;
+        wait_lock(200.0, lock_us);
+        expected_sweep(cal_base, 48, pair, dac, failed);
+        check(confirm_rejects == 1, $sformatf("one flip rejected by the second decision (%0d)", confirm_rejects));
+        check(freeze_seen && freeze_bcc == 2 * pair && freeze_bcd == cal_base - pair && freeze_code == dac,
+              $sformatf("pair %0d at DAC code %0d expected, bCC %0d at DAC code %0d found", pair, dac, freeze_bcc, freeze_code));
+        check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("lock at %.1f us", lock_us));
+        end_case(lock_us);
+    endtask
+
+    // The carrier is put beyond the reach of code 63 (offset up) or code 8
+    // (offset down), so the search ends there and the loop cannot lock.
+    task automatic case_range(input string name, input real offset_hz, input int end_code);
+        real         lock_us;
+        logic [31:0] status;
+
+        start_case(name, "tt");
+        plant.offset_hz = offset_hz;
+        while (!dut.range_flag && since_release_us() < LOCK_LIMIT_US) @(posedge clk);
+        lock_us = since_release_us();
+        register_read(ADDR_STATUS, status);
+        check(status[RANGE_BIT] && !lock, $sformatf("out-of-range flag without lock (%.1f us)", lock_us));
+        check(dut.range_end && bcd == end_code, $sformatf("search and window end at bCD %0d (%0d)", end_code, bcd));
+        register_write(ADDR_STATUS, 32'h4000_0000);
+        register_read(ADDR_STATUS, status);
+        check(!status[RANGE_BIT], "out-of-range flag cleared by a write");
+        end_case(lock_us);
+    endtask
+
+    // per-set figures of the tracking and relock cases, -1 until run
+    int  ramp_losses [3]   = '{-1, -1, -1};
+    int  track_steps [3]   = '{0, 0, 0};
+    int  track_peak_ps [3] = '{0, 0, 0};
+    int  relocked [3]      = '{-1, -1, -1};
+    real relock_us [3]     = '{0.0, 0.0, 0.0};
+
+    function automatic int set_index(input string corner);
+        return corner == "tt" ? 0 : corner == "ss" ? 1 : 2;
+    endfunction
+
+    // temperature ramp at RAMP_K_PER_US, lock losses and band steps counted
+    task automatic ramp_to(input real target, inout int losses, inout int steps, inout real vtune_low, inout real vtune_high);
+        real        delta;
+        bit         was_locked;
+        logic [5:0] last_bcd;
+
+        delta      = (target > plant.temperature ? 1.0 : -1.0) * RAMP_K_PER_US * CYCLE_US;
+        was_locked = lock;
+        last_bcd   = bcd;
+        while (plant.temperature != target) begin
+            @(posedge clk);
+            plant.temperature = plant.temperature + delta;
+            if ((delta > 0) == (plant.temperature > target)) plant.temperature = target;
+            if (was_locked && !lock) losses++;
+            if (bcd != last_bcd) steps++;
+            if (lock && plant.vtune < vtune_low)  vtune_low  = plant.vtune;
+            if (lock && plant.vtune > vtune_high) vtune_high = plant.vtune;
+            was_locked = lock;
+            last_bcd   = bcd;
+        end
+    endtask
+
+    // Lock at one end of the temperature range, ramp to the other and back.
+    task automatic case_ramp(input string corner, input real start_c, input real turn_c);
+        real         lock_us, vtune_low, vtune_high;
+        int          losses, steps, index;
+        logic [31:0] status;
+        logic [3:0]  held_bcc, held_icp;
+        logic [2:0]  held_bct;
+        logic [5:0]  held_code;
+
+        string direction;
+
+        direction = start_c < turn_c ? "up" : "down";
+        start_case({"ramp_", direction, "_", corner}, corner);
+        plant.temperature = start_c;
+        wait_lock(200.0, lock_us);
+        check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("locks at %.0f C (%.1f us)", start_c, lock_us));
+        {held_bcc, held_icp, held_bct, held_code} = {bcc, icp, bct, code};
+        losses     = 0;
+        steps      = 0;
+        vtune_low  = plant.vdd;
+        vtune_high = 0.0;
+        plant.phase_peak = 0.0;
+        ramp_to(turn_c, losses, steps, vtune_low, vtune_high);
+        ramp_to(start_c, losses, steps, vtune_low, vtune_high);
+        check_stays_locked(1, "at the end of the ramp");
+        register_read(ADDR_STATUS, status);
+        check(losses == 0 && !status[LOST_BIT], $sformatf("no loss of lock through the ramp (%0d)", losses));
+        check(!status[RANGE_BIT], "no out-of-range flag");
+        check({bcc, icp, bct, code} == {held_bcc, held_icp, held_bct, held_code}, "bCC, pump code, bCT and DAC code kept");
+        check(steps > 0, "bank_cd steps taken");
+        check(plant.phase_peak * 1e12 < SAMPLER_PS, $sformatf("phase error peak %.0f ps", plant.phase_peak * 1e12));
+        check(vtune_low >= plant.window_low && vtune_high <= plant.window_high,
+              $sformatf("vtune %.3f to %.3f V inside the pump's window in lock", vtune_low, vtune_high));
+        $display("ramp %s from %.0f C to %.0f C and back at %.1f K/us: %0d steps, vtune %.3f to %.3f V, phase peak %.0f ps",
+                 corner, start_c, turn_c, RAMP_K_PER_US, steps, vtune_low, vtune_high, plant.phase_peak * 1e12);
+        index = set_index(corner);
+        if (ramp_losses[index] < 0) ramp_losses[index] = 0;
+        ramp_losses[index] += losses + (status[LOST_BIT] && losses == 0);
+        track_steps[index] += steps;
+        if ($rtoi($ceil(plant.phase_peak * 1e12)) > track_peak_ps[index])
+            track_peak_ps[index] = $rtoi($ceil(plant.phase_peak * 1e12));
+        end_case(lock_us);
+    endtask
+
+    // The carrier jumps 4.5 band codes up in lock: the loss is flagged, the
+    // band is searched again and the loop relocks with the calibration codes.
+    task automatic case_relock(input string corner);
+        real         lock_us, again_us;
+        logic [31:0] status;
+        logic [3:0]  held_bcc, held_icp;
+        logic [2:0]  held_bct;
+        logic [5:0]  held_code, held_bcd;
+
+        start_case({"relock_", corner}, corner);
+        wait_lock(200.0, lock_us);
+        check_stays_locked(1, "before the jump");
+        {held_bcc, held_icp, held_bct, held_code, held_bcd} = {bcc, icp, bct, code, bcd};
+        plant.offset_hz = 4.5 * plant.band_step;
+        release_time = $realtime;
+        while (lock && since_release_us() < 20.0) @(posedge clk);
+        check(!lock, $sformatf("loss of lock after the jump (%.2f us)", since_release_us()));
+        release_time = $realtime;
+        wait_lock(LOCK_LIMIT_US, again_us);
+        register_read(ADDR_STATUS, status);
+        check(lock && again_us <= LOCK_LIMIT_US, $sformatf("relock at %.1f us", again_us));
+        check(status[LOST_BIT], "loss of lock still flagged after the relock");
+        check({bcc, icp, bct, code} == {held_bcc, held_icp, held_bct, held_code}, "bCC, pump code, bCT and DAC code kept");
+        check(bcd == held_bcd + 4 || bcd == held_bcd + 5, $sformatf("bCD %0d after the relock, %0d before", bcd, held_bcd));
+        register_write(ADDR_STATUS, 32'd2);
+        check_stays_locked(1, "after the flag is cleared");
+        relocked[set_index(corner)]  = failures == case_start_failures;
+        relock_us[set_index(corner)] = again_us;
+        end_case(lock_us);
+    endtask
+
     // ------------------------------------------------------------------------
     // run
     // ------------------------------------------------------------------------
 
-    // The whole run takes about 1.5 ms of simulated time.
+    // The whole run takes about 5 ms of simulated time.
     initial begin
-        #(3.0e9);
-        $fatal(1, "run bound of 3 ms reached in case %s", case_name);
+        #(8.0e9);
+        $fatal(1, "run bound of 8 ms reached in case %s", case_name);
     end
 
     // +only=NAME runs one case while debugging
     string only = "";
+    string sets [3] = '{"tt", "ss", "ff"};
 
     function automatic bit wanted(input string name);
         return only == "" || only == name;
@@ -510,10 +687,29 @@ module hullclock_tb;
         if (wanted("hold"))             case_hold();
         if (wanted("count_off"))        case_count_off();
         if (wanted("zero_count"))       case_zero_count();
+        if (wanted("glitch"))           case_glitch();
+        if (wanted("range_high"))       case_range("range_high", 0.5e9, 63);
+        if (wanted("range_low"))        case_range("range_low", -0.5e9, 8);
+        foreach (sets[i]) begin
+            if (wanted({"ramp_up_", sets[i]}))   case_ramp(sets[i], -40.0, 125.0);
+            if (wanted({"ramp_down_", sets[i]})) case_ramp(sets[i], 125.0, -40.0);
+            if (wanted({"relock_", sets[i]}))    case_relock(sets[i]);
+        end
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("calfail_flagged = %0d", calfail_flagged);
+        foreach (sets[i]) begin
+            if (ramp_losses[i] >= 0) begin
+                $display("ramp_losses_%s = %0d", sets[i], ramp_losses[i]);
+                $display("track_steps_%s = %0d", sets[i], track_steps[i]);
+                $display("track_peak_ps_%s = %0d", sets[i], track_peak_ps[i]);
+            end
+            if (relocked[i] >= 0) begin
+                $display("relock_%s = %0d", sets[i], relocked[i]);
+                $display("relock_time_%s_us = %.2f", sets[i], relock_us[i]);
+            end
+        end
         $finish;
     end
 
