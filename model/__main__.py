@@ -11,6 +11,7 @@ import numpy as np
 from .inputs import ModelError, load
 from .loop import bandwidth, error_transfer, peaking, response, spread, stability
 from .lock import DAC_WORST, read_constants, sequence
+from .pump_table import entry_of
 from .reduce import corner
 from .noise import (SOURCES, contributions, integrated_jitter, jitter_grid, oscillator_parts,
                     pump_parts)
@@ -129,7 +130,7 @@ def lock_figures(loop, decks, rtl):
     reset, _ = sequence(loop, constants, timing, on_time, dac_start=constants["DAC_START"])
     show("lock_time_reset_us", sum(reset.values()) * 1e6, "{:.2f}",
          run_text(loop, f"cold start from the reset DAC start code {constants['DAC_START']} swept to 0"))
-    entry = constants["PUMP_TABLE"][(loop.band_code >> 3) & 7]
+    entry = constants["PUMP_TABLE"][entry_of(loop.band_code)]
     show("pump_table_code", entry, "{:d}", run_text(loop, f"pump table entry for band code {loop.band_code}"))
 
 
@@ -260,7 +261,7 @@ def run_plot(args):
 
 
 def run_pump_table(args):
-    from .pump_table import code_sweep, reset_line, table
+    from .pump_table import code_sweep, entry_codes, reset_line, table
     if args.inputs:
         loop, _ = load([args.inputs])
         print(f"corner {loop.corner}  band {loop.band_code}  code {loop.icp_code}  "
@@ -282,8 +283,8 @@ def run_pump_table(args):
                  args.unit_ua * 1e-6, args.r1_ohm, args.c1_pf * 1e-12, args.c2_pf * 1e-12)
     print("entry  codes   kvco_mhz_per_v  ideal_ua  code  bandwidth_mhz  codes_low_mhz  codes_high_mhz  peaking_db")
     for row in rows:
-        first = 8 * row["entry"]
-        print(f"{row['entry']:5d}  {first:2d}-{first + 7:<2d}  {row['kvco'] * 1e-6:14.1f}  "
+        served = entry_codes(row["entry"])
+        print(f"{row['entry']:5d}  {served[0]:2d}-{served[-1]:<2d}  {row['kvco'] * 1e-6:14.1f}  "
               f"{row['ideal_a'] * 1e6:8.1f}  {row['code']:4d}  {row['bandwidth'] * 1e-6:13.3f}  "
               f"{row['bandwidth_low'] * 1e-6:13.3f}  {row['bandwidth_high'] * 1e-6:14.3f}  "
               f"{row['peaking']:10.3f}")

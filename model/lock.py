@@ -10,7 +10,7 @@ from .inputs import ModelError
 from .step import settle_cycles
 
 CONSTANTS = ("BIAS_WAIT", "SEARCH_SETTLE", "SEARCH_COUNT", "WINDOW_COUNT", "CAL_DWELL",
-             "CAL_PAIRS", "CLOSE_WAIT", "LOCK_CLEAN", "LOCK_COUNT", "DAC_START")
+             "CMP_SYNC", "CAL_PAIRS", "CLOSE_WAIT", "LOCK_CLEAN", "LOCK_COUNT", "DAC_START")
 BAND_BITS     = 6
 DAC_WORST     = 63
 LOCK_SAMPLER  = 1e-9
@@ -55,6 +55,9 @@ def read_constants(path):
     for name in ("SEARCH_COUNT", "WINDOW_COUNT", "CAL_DWELL", "CAL_PAIRS", "LOCK_COUNT"):
         if constants[name] == 0:
             raise ModelError(f"{path}: {name} is zero")
+    if not 0 < constants["CMP_SYNC"] < constants["CAL_DWELL"]:
+        raise ModelError(f"{path}: CMP_SYNC {constants['CMP_SYNC']} does not fit inside "
+                         f"CAL_DWELL {constants['CAL_DWELL']}")
     return constants
 
 
@@ -107,6 +110,10 @@ def sequence(loop, constants, timing, on_time, dac_start=DAC_WORST):
     settle_need = loop_settling(loop, window)
     sweeps = dac_start + 1
 
+    # A flip is decided CMP_SYNC cycles after its dwell and confirmed by one
+    # more dwell on the same pair.
+    confirm = 2 * constants["CMP_SYNC"] * logic
+
     waits = {
         "bias":        (constants["BIAS_WAIT"] * logic, analog_ready),
         "search":      (constants["SEARCH_SETTLE"] * logic, search_need),
@@ -118,7 +125,7 @@ def sequence(loop, constants, timing, on_time, dac_start=DAC_WORST):
         "bias":        longer["bias"],
         "band_search": BAND_BITS * (longer["search"] + constants["SEARCH_COUNT"] * logic),
         "trim_window": constants["WINDOW_COUNT"] * logic,
-        "calibration": sweeps * constants["CAL_PAIRS"] * longer["dwell"],
+        "calibration": (sweeps * constants["CAL_PAIRS"] + 1) * longer["dwell"] + confirm,
         "cal_window":  constants["WINDOW_COUNT"] * logic,
         "settling":    longer["close"],
         "lock_detect": (constants["LOCK_CLEAN"] + constants["LOCK_COUNT"]) * logic,

@@ -9,9 +9,26 @@ from scipy import optimize
 from .inputs import Loop, ModelError
 from .loop import bandwidth, peaking
 
-ENTRIES   = 8
-CODES     = 8
-CODE_MOST = 15
+ENTRIES     = 8
+BAND_LOW    = 8
+BAND_HIGH   = 63
+ENTRY_CODES = 7
+CODE_MOST   = 15
+
+
+def entry_of(band):
+    """Table entry of a band code: the eight entries share codes 8 to 63, seven each."""
+    if not BAND_LOW <= band <= BAND_HIGH:
+        raise ModelError(f"band code {band} is outside {BAND_LOW} to {BAND_HIGH}")
+    return (band - BAND_LOW) // ENTRY_CODES
+
+
+def entry_codes(entry):
+    """Band codes served by one table entry."""
+    if not 0 <= entry < ENTRIES:
+        raise ModelError(f"table entry {entry} is outside 0 to {ENTRIES - 1}")
+    first = BAND_LOW + ENTRY_CODES * entry
+    return range(first, first + ENTRY_CODES)
 
 
 def slope_at(codes, slopes, code):
@@ -35,8 +52,8 @@ def slope_at(codes, slopes, code):
 
 
 def entry_slope(codes, slopes, entry):
-    """Geometric mean of the slope over the eight band codes of one table entry."""
-    values = [slope_at(codes, slopes, CODES * entry + offset) for offset in range(CODES)]
+    """Geometric mean of the slope over the band codes of one table entry."""
+    values = [slope_at(codes, slopes, band) for band in entry_codes(entry)]
     return float(np.exp(np.mean(np.log(values))))
 
 
@@ -70,7 +87,8 @@ def table(codes, slopes, target, unit, r1, c1, c2):
             if best is None or miss < best[0]:
                 best = (miss, code, width)
         _, code, width = best
-        ends = [slope_at(codes, slopes, CODES * entry), slope_at(codes, slopes, CODES * entry + CODES - 1)]
+        served = entry_codes(entry)
+        ends = [slope_at(codes, slopes, served[0]), slope_at(codes, slopes, served[-1])]
         widths = [bandwidth(loop_at(code * unit, kvco_end, r1, c1, c2)) for kvco_end in ends]
         rows.append({
             "entry": entry, "kvco": kvco, "ideal_a": ideal, "code": code, "bandwidth": width,

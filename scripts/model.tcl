@@ -95,7 +95,10 @@ proc value {log name} {
 
 # pump code that the logic's reset table gives a band, entry bCD[5:3]
 proc pump_code {band} {
-    return [lindex [presets::pump_table $::root] [expr {$band >> 3}]]
+    if {$band < 8 || $band > 63} {
+        error "band code $band has no pump table entry"
+    }
+    return [lindex [presets::pump_table $::root] [expr {($band - 8) / 7}]]
 }
 
 # ---------------------------------------------------------------- circuit ports

@@ -42,6 +42,14 @@ def test_missing_rtl_fails_clearly(tmp_path):
         read_constants(str(tmp_path / "hullclock_ctrl.sv"))
 
 
+def test_synchroniser_longer_than_the_dwell_fails(tmp_path):
+    text = open(CONSTANTS).read().replace("CMP_SYNC      = 2", "CMP_SYNC      = 8")
+    path = tmp_path / "hullclock_ctrl.sv"
+    path.write_text(text)
+    with pytest.raises(ModelError, match="CMP_SYNC"):
+        read_constants(str(path))
+
+
 def test_missing_constant_fails():
     with pytest.raises(ModelError, match="SEARCH_COUNT"):
         read_constants(os.path.join(CASES, "model_ctrl_short.sv"))
@@ -60,11 +68,12 @@ def test_sequence_by_hand():
     assert phases["bias"] == pytest.approx(256 * LOGIC)
     assert phases["band_search"] == pytest.approx(6 * 544 * LOGIC)
     assert phases["trim_window"] == pytest.approx(1024 * LOGIC)
-    assert phases["calibration"] == pytest.approx(64 * 8 * 8 * LOGIC)
+    # 64 sweeps of 8 pairs, then the confirming dwell and two synchroniser delays
+    assert phases["calibration"] == pytest.approx((64 * 8 * 8 + 8 + 2 * 2) * LOGIC)
     assert phases["settling"] == pytest.approx(max(160 * LOGIC, settle))
     assert phases["lock_detect"] == pytest.approx(640 * LOGIC)
     total = sum(phases.values())
-    expected = (256 + 6 * 544 + 2 * 1024 + 4096 + 640) * LOGIC + max(160 * LOGIC, settle)
+    expected = (256 + 6 * 544 + 2 * 1024 + 4096 + 12 + 640) * LOGIC + max(160 * LOGIC, settle)
     assert total == pytest.approx(expected)
     assert 125e-6 < total < 140e-6
 
@@ -84,7 +93,7 @@ def test_longer_analog_time_is_used():
     assert phases["bias"] == pytest.approx(5e-6 + 20e-9)
     assert waits["bias"][1] > waits["bias"][0]
     phases, _ = sequence(loop, constants, timing(peak_settle_s=150e-9), 0.36e-9)
-    assert phases["calibration"] == pytest.approx(64 * 8 * (150e-9 + 17e-9))
+    assert phases["calibration"] == pytest.approx((64 * 8 + 1) * (150e-9 + 17e-9) + 4 * LOGIC)
 
 
 def test_slow_preset_sets_the_bias_phase():

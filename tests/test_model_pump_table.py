@@ -1,13 +1,17 @@
 # ----------------------------------------------------------------------------
 # test_model_pump_table.py  pump code of each band
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from model import ModelError
 from model.__main__ import main
-from model.pump_table import entry_slope, reset_line, reset_value, slope_at, table
+from model.lock import read_constants
+from model.pump_table import entry_codes, entry_of, entry_slope, reset_line, reset_value, slope_at, table
 
 FILTER = (12.1e3, 44e-12, 1.42e-12)
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_flat_slope_gives_one_code():
@@ -30,6 +34,29 @@ def test_falling_slope_raises_the_code_with_the_entry():
     assert codes == sorted(codes) and codes[0] < codes[-1]
     assert reset_value(rows) & 0xF == codes[0]
     assert reset_value(rows) >> 28 == codes[7]
+
+
+def test_entries_spread_over_codes_8_to_63():
+    assert [entry_of(band) for band in (8, 14, 15, 21, 22, 63)] == [0, 0, 1, 1, 2, 7]
+    assert list(entry_codes(0)) == list(range(8, 15))
+    assert list(entry_codes(7)) == list(range(57, 64))
+    assert sorted(band for entry in range(8) for band in entry_codes(entry)) == list(range(8, 64))
+    for band in (7, 64):
+        with pytest.raises(ModelError):
+            entry_of(band)
+
+
+def test_reset_table_serves_the_corners_bands():
+    # lock bands of the last sign-off run: 24 at ss, 36 at tt, 43 at ff
+    table_codes = read_constants(str(ROOT / "rtl" / "hullclock_ctrl.sv"))["PUMP_TABLE"]
+    assert [table_codes[entry_of(band)] for band in (24, 36, 43)] == [10, 9, 8]
+    assert table_codes == sorted(table_codes, reverse=True)
+
+
+def test_entry_slope_takes_its_own_codes():
+    # a slope that rises one MHz/V a code: entry 1 serves codes 15 to 21
+    value = entry_slope([8, 63], [100e6 + 8e6, 100e6 + 63e6], 1)
+    assert value == pytest.approx(118e6, rel=1e-3)
 
 
 def test_slope_between_and_beyond_codes():

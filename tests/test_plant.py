@@ -122,3 +122,30 @@ def test_missing_detector_gain_fails(tmp_path):
     data.pop("kpd_a", None)
     with pytest.raises(plant.InputError, match="kpd_a"):
         plant.load(write(tmp_path, data))
+
+
+# ---------------------------------------------------------------- temperature slope
+
+@pytest.mark.parametrize("corner, slope", [("ss", -0.86e6), ("tt", -1.11e6), ("ff", -1.15e6)])
+def test_temperature_slope_falls_back_by_corner(corner, slope):
+    inputs = plant.load(CASES / f"loop_inputs_{corner}.json")
+    assert inputs["temp_slope_hz_per_k"] == slope
+    assert inputs["sources"]["temp_slope_hz_per_k"].startswith("not in the loop inputs")
+    assert "DR-23" in inputs["sources"]["temp_slope_hz_per_k"]
+    assert f"temp_ref              = {inputs['temp_c']:.1f};" in plant.render(inputs, "x.json")
+
+
+def test_measured_temperature_slope_is_taken(tmp_path):
+    data = inputs_of("tt")
+    data["temp_slope_hz_per_k"] = -0.5e6
+    data["runs"]["temp_slope_hz_per_k"] = "settled oscillator group at -40, 27 and 125 C"
+    inputs = plant.load(write(tmp_path, data))
+    assert inputs["temp_slope_hz_per_k"] == -0.5e6
+    assert inputs["sources"]["temp_slope_hz_per_k"] == "settled oscillator group at -40, 27 and 125 C"
+
+
+def test_missing_temperature_fails(tmp_path):
+    data = inputs_of("tt")
+    del data["temp_c"]
+    with pytest.raises(plant.InputError, match="temp_c"):
+        plant.load(write(tmp_path, data))

@@ -2,6 +2,7 @@
 # calchain.tcl  buffer to comparator against the ladder, 10 GHz tone
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. lib bench.tcl]
+source [file join [file dirname [info script]] .. lib presets.tcl]
 
 set dir    [bench::dir]
 set vdd    [bench::corner vdd]
@@ -161,6 +162,27 @@ if {$count < 4} {
     error "too few comparator decisions sampled"
 }
 
+# time the logic's dwell leaves the chain
+proc logic_constant {text file name} {
+    if {![regexp -line "^\\s*localparam\\s+int\\s+unsigned\\s+$name\\s*=\\s*(\\d+)\\s*;" $text -> value]} {
+        error "$file declares no localparam int unsigned $name"
+    }
+    return $value
+}
+lassign [presets::logic_text $bench::root "the calibration dwell is CAL_DWELL of the control logic"] file text
+set cal_dwell [logic_constant $text $file CAL_DWELL]
+set cmp_sync  [logic_constant $text $file CMP_SYNC]
+if {$cmp_sync < 1 || $cmp_sync >= $cal_dwell} {
+    error "CMP_SYNC $cmp_sync does not fit inside CAL_DWELL $cal_dwell: a decision must come before the next dwell ends"
+}
+
+# The codes move at a dwell's first edge and the synchroniser's first flop
+# takes the comparator at its last edge, where the latch still shows its
+# decision of the clock before. The decision itself comes CMP_SYNC cycles
+# later, during the next dwell, so it costs the path no time.
+set dwell_ns  [expr {($cal_dwell - 1) * $clock * 1e9}]
+set slowest   [expr {max([dict get $rise settle_ns], [dict get $fall settle_ns])}]
+
 # figures
 set run "schematic, tran, 10 GHz through 50 ohm and 20 fF, full chain"
 bench::figure out_zero_v        $out(0)                              %.4f "$run, no tone"
@@ -176,6 +198,8 @@ bench::figure below_mv          [expr {$below*1e3}]                  %.2f "$run,
 bench::figure above_mv          [expr {$above*1e3}]                  %.2f "$run, flip run, source amplitude half a step above"
 bench::figure amp_gap_mv        [expr {($amp_above - $amp_below)*1e3}] %.2f "$run, flip run, amplifier outputs of the two amplitudes"
 bench::figure wrong_decisions   $wrong                               %d   "$run, flip run, of $count decisions"
+bench::figure dwell_settle_ns   $dwell_ns                            %.1f "CAL_DWELL $cal_dwell less one logic cycle, from $file"
+bench::figure settle_margin_ns  [expr {$dwell_ns - $slowest}]        %.1f "$run, dwell_settle_ns less the slower of settle_rise_ns and settle_fall_ns"
 bench::figure idd_ua            [expr {$idd*1e6}]                    %.1f "$run, whole vdd including bench drivers"
 
 bench::cpu_figure

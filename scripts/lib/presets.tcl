@@ -16,7 +16,7 @@ proc presets::logic_text {root what} {
     return [list $file $text]
 }
 
-# pump codes of entries 0 to 7 of the logic's reset table, by bCD[5:3]
+# pump codes of entries 0 to 7 of the logic's reset table, entry k for band codes 8 + 7k to 14 + 7k
 proc presets::pump_table {root} {
     lassign [presets::logic_text $root "the pump code of each band is PUMP_TABLE_RESET of the control logic"] file text
     if {![regexp {localparam\s+logic\s*\[31:0\]\s*PUMP_TABLE_RESET\s*=\s*32'h([0-9A-Fa-f_]+)\s*;} $text -> digits]} {

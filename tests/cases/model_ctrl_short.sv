@@ -6,6 +6,7 @@ module model_ctrl;
   localparam int unsigned SEARCH_SETTLE = 32;
   localparam int unsigned WINDOW_COUNT  = 1024;
   localparam int unsigned CAL_DWELL     = 8;
+  localparam int unsigned CMP_SYNC      = 2;
   localparam int unsigned CAL_PAIRS     = 8;
   localparam int unsigned CLOSE_WAIT    = 160;
   localparam int unsigned LOCK_CLEAN    = 128;
