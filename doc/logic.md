@@ -3,7 +3,8 @@
 ## 1. Design
 
 The control logic (rtl/hullclock_ctrl.sv) starts the PLL from cold, finds the band, calibrates the common-mode
-resonance, closes the loop and watches the lock. It is synthesisable SystemVerilog clocked by the logic clock, the
+resonance, closes the loop and watches the lock. In lock it follows the carrier's drift with temperature by
+stepping bank_cd, and after any loss of lock it searches the band again. It is synthesisable SystemVerilog clocked by the logic clock, the
 156.25 MHz reference divided by two (78.125 MHz), so it runs before the oscillator starts. A second clock domain
 runs on the count clock, the carrier divided by 64 from the feedback divider (78.125 MHz at 5.0 GHz). It holds a
 12-bit Gray-coded counter, read through a two-flop synchroniser, and the watchdog of the logic clock.
@@ -12,7 +13,8 @@ Every output is a flip-flop, and every flip-flop has an asynchronous reset, so n
 The reset is asserted asynchronously and released through a two-flop synchroniser in each clock domain. Registers
 therefore accept writes from the third logic-clock cycle after rst_n rises.
 
-yosys synthesises the module (read_verilog -sv and read_slang alike, then synth) into 285 flip-flops and no latch.
+yosys synthesises the module (read_verilog -sv, then synth) into 319 flip-flops and no latch. The read through
+read_slang was not repeated after the tracking was added.
 
 ## 2. Ports
 
@@ -26,6 +28,8 @@ The table below lists the ports of hullclock_ctrl.
 | lk | input | 1 | late pulse at the reference-timed sampler of the pfd |
 | lkfb | input | 1 | late pulse at the feedback-timed sampler of the pfd |
 | cmp | input | 1 | comparator decision, high when the amplifier output is above the DAC threshold |
+| tune_high | input | 1 | window monitor, high while vtune is above 0.68 vdd |
+| tune_low | input | 1 | window monitor, high while vtune is below 0.32 vdd |
 | reg_addr | input | 3 | register address |
 | reg_write | input | 1 | write strobe, sampled on the rising edge of clk |
 | reg_wdata | input | 32 | write data |
@@ -40,6 +44,7 @@ The table below lists the ports of hullclock_ctrl.
 | code | output | 6 | DAC threshold code |
 | sel | output | 1 | output divider select of outmux (0 gives 2.5 GHz, 1 gives 1.25 GHz) |
 | lock | output | 1 | lock flag |
+| track_en | output | 1 | window monitor enable, high only in the locked state |
 
 ## 3. Start-up sequence
 
@@ -56,8 +61,8 @@ The trim code bCT is then taken from the trim table at bCD[5:3] of the band foun
 capacitance that lowers the carrier by about 3.8 band codes, so bCD is lowered by bCT times the parameter
 CT_STEP_X16 (61 sixteenths of a code), rounded, and never below 8. The calibration path is turned on here, so it
 has settled when the sweep starts. One window of 1024 cycles (4.9 MHz a count) then corrects the whole remaining
-error before calibration, by the rule of section 4. The pump code is taken from the pump table at bCD[5:3] of the
-band that results.
+error before calibration, by the rule of section 4. The pump code is taken from the pump table at entry
+(bCD − 8) / 7 of the band that results, so the eight entries share the codes 8 to 63.
 
 The calibration sweep is described in section 5. After it, a second 1024-cycle window moves bCD by the same rule
 with the calibration path off. hold is then released, and lock detect starts after 160 cycles (2.05 us) of loop
@@ -72,15 +77,16 @@ reads to time the cold start.
 | band search, six bits | SEARCH_SETTLE, SEARCH_COUNT | 6 × (32 + 512) | 41.8 |
 | bank_ct preset and window before calibration | WINDOW_COUNT | 1058, plus one a code moved | 13.5 |
 | calibration, per step | CAL_DWELL | 8 | 0.102 |
-| calibration, worst case (DAC 63 to 0, 8 pairs) | CAL_PAIRS | 4096 | 52.4 |
+| calibration, confirming a flip | CAL_DWELL, CMP_SYNC | 2 + 8 + 2 | 0.154 |
+| calibration, worst case (DAC 63 to 0, 8 pairs) | CAL_PAIRS | 4108 | 52.6 |
 | window after calibration | WINDOW_COUNT | 1057, plus one a code moved | 13.5 |
 | loop settling | CLOSE_WAIT | 160 | 2.05 |
 | lock detect, first window | LOCK_COUNT, LOCK_CLEAN | 512 | 6.55 |
 
-The worst cold start of the logic is therefore 10661 cycles (136.5 us) when the loop locks in its first window,
+The worst cold start of the logic is therefore 10673 cycles (136.6 us) when the loop locks in its first window,
 against the specification's 150 us. This is longer than the plan's budget of 122 us, because the plan has neither
 the window before calibration (13.5 us) nor a bias wait that covers the vtune preset. The bench's tt case locks
-in 92.8 us with the default DAC start code of 48.
+in 92.93 us with the default DAC start code of 48 (logic bench of commit 091d2f7).
 
 ## 4. Count windows
 
@@ -98,11 +104,26 @@ The sweep starts from the band code left by the window (pair 0) with bCC at 0 an
 i lowers bCD by i and raises bCC by 2i. There are eight pairs, or fewer when the band is low, because bCD never
 goes below 8 (a band below 15 gives bCD − 7 pairs). Each step dwells 8 logic cycles (16 reference cycles, 102 ns).
 
-The comparator output rises when the amplifier output passes the DAC threshold. Its decision is synchronised by
-two flip-flops and sampled on the last cycle of each dwell, and a high decision is the flip. On the flip the codes
-are frozen and cal_en falls. After a sweep with no flip the DAC code is lowered by one and the sweep restarts from
-pair 0. When the sweep at DAC code 0 has no flip either, the failure flag is set, pair 0 is kept, cal_en falls and
-the sequence goes on to the window after calibration.
+The comparator output rises when the amplifier output passes the DAC threshold, so a high decision is a flip.
+The comparator is taken into a synchroniser of CMP_SYNC (2) flip-flops on the last edge of each dwell, and the
+decision on that sample is made CMP_SYNC cycles later. The codes move to the next pair at the dwell's end without
+waiting for it, so the synchroniser costs no time in the sweep. The calibration path has the whole dwell less one
+cycle (89.6 ns) to settle, because the comparator's output at the last edge is its decision of the edge before.
+The calchain bench prints the margin left after the chain's settling as settle_margin_ns.
+
+A high decision sends the codes back to the pair that flipped for a second dwell, which is decided the same way.
+A second high decision freezes the codes and cal_en falls. A low one is taken as a glitch, and the sweep goes on
+from the pair after. After a sweep with no flip the DAC code is lowered by one and the sweep restarts from pair 0.
+When the sweep at DAC code 0 has no flip either, the failure flag is set, pair 0 is kept, cal_en falls and the
+sequence goes on to the window after calibration.
+
+A high glitch at one sample can therefore never freeze a pair. A low glitch at the true flip's sample lets the
+sweep pass that pair, and the sweep then flips on a later pair at the same DAC code or on any pair one code lower.
+Every pair was below the previous code's threshold, so the pair chosen then still lies within one DAC step of the
+largest second harmonic, which is the sweep's own resolution.
+
+The hold bit stops the comparator's synchroniser along with the sequence, so a sample in flight is decided on
+release against the pair it was taken on.
 
 ## 6. Lock detect and loss of lock
 
@@ -111,7 +132,7 @@ they are sampled on both edges, and every reference cycle is seen. A late pulse 
 
 Lock is declared at the end of a 512-cycle count window when the count is within ±1 of 512 and no late pulse came
 in the last 128 logic cycles (256 reference cycles). Windows follow one another without a gap. Once locked, the
-rules below clear lock, set the loss-of-lock flag and return to lock detect with the codes kept.
+rules below clear lock and set the loss-of-lock flag.
 
 | Rule | Action |
 |---|---|
@@ -119,10 +140,51 @@ rules below clear lock, set the loss-of-lock flag and return to lock detect with
 | a window count more than 2 off 512, a count of zero included | loss of lock at the end of the window |
 | no logic-clock edge for 8 count-clock cycles | lock cleared asynchronously by the watchdog, loss of lock flagged when the logic clock runs again |
 
-The loss-of-lock flag stays set until lock is declared again. A change of the output divider (sel) does not touch
-the loop, so it causes no loss of lock.
+After any loss of lock the logic raises hold, which presets vtune to vdd/2, waits BIAS_WAIT cycles and runs the
+band search again. bCT, bCC, the DAC code and the pump code are kept from the cold start, so the search finds the
+band with the calibration pair's bCC in place and goes straight to the window after calibration, then closes the
+loop. A relock takes 70.5 us in the bench at every set. The loss-of-lock flag is sticky and is cleared only by
+writing a one to its bit of the status register. A change of the output divider (sel) does not touch the loop, so
+it causes no loss of lock.
 
-## 7. Watchdog
+When the first band search ends at code 8 or 63 and a lock-detect window then ends without lock, the out-of-range
+flag is set. The carrier is then beyond the reach of the band codes at the preset vtune, and the logic goes on
+trying to lock on that band. The flag is sticky like the loss-of-lock flag.
+
+## 7. Band tracking
+
+The carrier moves by about −0.9 to −1.2 MHz/K against a pump window of about 60 MHz, so the band found at
+start-up holds for only a few tens of kelvin. While locked, the logic therefore watches vtune through a clocked
+window monitor (another block, enabled by track_en) and steps bank_cd by one code when vtune leaves the monitor's
+inner window. The table below gives the design values.
+
+| Item | Value | Reason |
+|---|---|---|
+| inner window | 0.32 to 0.68 vdd | one band step (0.12 to 0.18 V of vtune at the three sets) lands well inside it, which gives the hysteresis |
+| samples in a row before a step | 4 (TRACK_COUNT) | a single sample off the reference ripple or a monitor glitch does not step |
+| hold-off after a step | 192 cycles, 2.46 us (TRACK_HOLDOFF) | the loop (3.3 to 4.2 MHz bandwidth) settles before the monitor is believed again |
+| hold-off at lock | 192 cycles | the monitor starts and its synchronisers fill |
+| tune_high held | bCD down by one | higher carrier, so vtune falls |
+| tune_low held | bCD up by one | lower carrier, so vtune rises |
+| bCD at 8 with tune_high, or 63 with tune_low | no step, out-of-range flag set | no code is left in that direction |
+| hold bit set | no step | the hold bit freezes every code |
+
+Both monitor inputs pass two-flop synchronisers. Only bank_cd moves, because one bank_ct unit moves the carrier
+about 60 MHz and its step would pass the lock samplers. bCC, bCT, the DAC code and the pump code stay. The pump
+code stays although a step can cross into another table entry, because the table stands for the process corner
+through the band found at start-up, while a tracking step follows temperature at the same process; a pump-code
+change in lock would also move the loop gain by 10 % at once.
+
+Lock detection runs on through a step. One bank_cd step peaks at 137 to 189 ps of phase error and the largest
+carry at 234 to 323 ps (hullclock architecture, section 12), inside the lock samplers' 489 ps, so a step is never
+flagged as a late pulse. The count window moves by far less than a count. If a loss of lock happens anyway, the
+relock of section 6 follows.
+
+Note that a cold start at another temperature finds another band and can therefore take another pump code than
+the same part at 27 °C (at tt, 10 for a start at 125 °C against 9). The table is indexed by the band found, and
+nothing in the logic separates process from temperature.
+
+## 8. Watchdog
 
 The logic clock toggles a beat flip-flop on every rising edge. In the count-clock domain the beat passes a
 two-flop synchroniser, and a counter counts the count-clock cycles in which it stood still. Its top bit, set at 8,
@@ -131,7 +193,7 @@ Counting from the last logic-clock edge, lock falls after 10 count-clock cycles 
 is released a few count-clock cycles after the logic clock runs again, when the sequencer has already left the
 locked state, so the lock flip-flop's input is low at the release.
 
-## 8. Registers
+## 9. Registers
 
 The registers are written and read through a synchronous port in the logic-clock domain. The table below lists
 them.
@@ -139,30 +201,32 @@ them.
 | Address | Name | Bits | Access | Reset | Content |
 |---|---|---|---|---|---|
 | 0 | control | [0] sel, [1] hold | read, write | 0 | output divider (0 divides by 2, 1 by 4), hold bit |
-| 1 | pump table | [31:0] | read, write | 0x7789_ABCC | pump code for bCD[5:3] = k in bits [4k+3:4k], 12 at entry 0 falling to 7 at entry 7 (section 2 of the model's datasheet) |
+| 1 | pump table | [31:0] | read, write | 0x7789_9ABC | pump code for band codes 8 + 7k to 14 + 7k in bits [4k+3:4k], 12 at entry 0 falling to 7 at entry 7 (section 2 of the model's datasheet) |
 | 2 | trim table | [23:0] | read, write | 0x249249 | bCT for bCD[5:3] = k in bits [3k+2:3k], 1 in every entry |
 | 3 | DAC start | [5:0] | read, write | 48 | DAC code of the first sweep |
-| 4 | status | [29:0] | read | | lock, loss of lock, failure flag, state and codes |
+| 4 | status | [30:0] | read, write one to clear bits 1 and 30 | 0 | lock, flags, state and codes |
 | 5 | count | [11:0] | read | 0 | count of the last window |
 
 The tables and the DAC start code are read when the sequence reaches them, so a write after that point acts from
 the next reset on. The hold bit freezes every code and stops the sequence up to loop closing. A count window that
-is held starts again on release, so no count is taken across a hold. In lock detect the hold bit has no effect,
-because the codes no longer move there. The table below gives the fields of the status register.
+is held starts again on release, so no count is taken across a hold. In lock detect the hold bit stops band
+tracking and nothing else. A write to the status register clears the loss-of-lock flag where bit 1 of the data
+is one and the out-of-range flag where bit 30 is one. The table below gives the fields of the status register.
 
 | Bits | Field |
 |---|---|
 | 0 | lock |
-| 1 | loss of lock |
+| 1 | loss of lock (sticky) |
 | 2 | failure flag (DAC at code 0 with no flip) |
-| 6:3 | sequencer state (0 off, 1 bias, 2 and 3 band search, 4 preset, 5 to 7 window, 8 and 9 calibration, 10 loop closing, 11 lock detect, 12 locked) |
+| 6:3 | sequencer state (0 off, 1 bias and vtune preset, 2 and 3 band search, 4 preset, 5 to 7 window, 8, 9 and 13 calibration, 10 loop closing, 11 lock detect, 12 locked) |
 | 12:7 | bCD |
 | 16:13 | bCC |
 | 19:17 | bCT |
 | 23:20 | pump code |
 | 29:24 | DAC code |
+| 30 | out-of-range flag (sticky) |
 
-## 9. Testbench
+## 10. Testbench
 
 The bench (tb/hullclock_tb.sv) closes the logic's loops around a plant (tb/hullclock_plant.sv). The plant's
 carrier follows bCD, bCC, bCT and vtune, linear in the codes around the band code of its inputs and along the
@@ -172,6 +236,14 @@ C1 and C2 of the inputs, updated at every reference edge. When the carrier canno
 and lk or lkfb are high whenever the feedback edge lags or leads by more than 1 ns. The count clock is the carrier
 divided by 64. The amplifier output follows the second harmonic of the calibration pair with a 10 ns time constant
 and is compared with the DAC threshold (10 mV a code) on every logic-clock edge.
+
+The carrier also moves with the plant's temperature, linearly from the temperature of the loop inputs' curve
+(temp_c) at a slope per set. The loop inputs do not hold the slope yet (key temp_slope_hz_per_k), so model/plant.py
+takes −0.86, −1.11 and −1.15 MHz/K at ss, tt and ff from the design review's decks at band 39 and vtune 0.64 V
+(hullclock design review, third round, DR-23) and writes that source beside the value. The plant's window monitor
+compares vtune with 0.32 and 0.68 vdd on every rising logic-clock edge while track_en is high. The plant's bank_cd
+steps are uniform, so the larger phase excursion of a major carry is not in the bench; its check on the phase
+error's peak covers the uniform step only.
 
 The plant's parameters are generated per corner (tb/plant_tt.svh, plant_ss.svh, plant_ff.svh) by model/plant.py
 from a loop_inputs.json. The inputs in tests/cases/ are those written by the model bench at tt, ss and ff on the
@@ -188,8 +260,8 @@ calibration cannot succeed. The table below lists its cases.
 |---|---|---|
 | cold_tt, cold_ss, cold_ff | tt, ss, ff | lock within 150 us, vtune preset within 1 % at the band search, bCT from the table, the pair and DAC code of the plan's sweep on the plant's profile, the sweep's lowest bCD (fewer pairs at ss), carrier within half a code after the window, vtune inside the pump's window, pump code, lock held for three windows |
 | calibration_fail | tt | flat second harmonic and DAC start 63: failure flag set, pair 0 kept, DAC at 0, lock within 150 us |
-| watchdog | tt | logic clock stopped after lock: lock held at 95 ns, cleared by 160 ns, loss of lock flagged, lock again |
-| slip_lag, slip_lead | tt | carrier 3 MHz beyond the varactor's end: loss of lock from lk (lagging) or lkfb (leading) |
+| watchdog | tt | logic clock stopped after lock: lock held at 95 ns, cleared by 160 ns, loss of lock flagged, lock again after a new band search with the calibration codes kept |
+| slip_lag, slip_lead | tt | hold bit set to stop tracking, carrier 3 MHz beyond the varactor's end: loss of lock from lk (lagging) or lkfb (leading) |
 | window_move | tt | carrier 2.9 counts high after calibration: bCD one code up |
 | window_keep | tt | carrier 1 count low after calibration: bCD kept |
 | window_edge | tt | carrier 1.5 counts low after calibration: bCD kept or one code down, carrier within half a code and a count |
@@ -198,14 +270,24 @@ calibration cannot succeed. The table below lists its cases.
 | hold | tt | hold in a band-search window and in the sweep: codes and state frozen for 1000 cycles, same codes as cold_tt |
 | count_off | tt | count clock off carrier / 64 in lock: lock held at 1.5 counts a window high, loss of lock with no late pulse at 3.5 |
 | zero_count | tt | oscillator stopped after lock: loss of lock |
+| glitch | tt | comparator forced high for one cycle at the end of pair 1's dwell at DAC code 48: one flip rejected by the second decision, then the plan's pair and DAC code |
+| range_high, range_low | tt | carrier 500 MHz high or low: search and window end at bCD 63 or 8, no lock, out-of-range flag set, cleared by a write |
+| ramp_up_tt, ramp_up_ss, ramp_up_ff | each | lock at −40 °C, ramp to 125 °C and back at 1 K/us: no loss of lock, no flag, bCC, bCT, pump and DAC codes kept, phase error below 489 ps, vtune inside the pump's window |
+| ramp_down_tt, ramp_down_ss, ramp_down_ff | each | the same from a lock at 125 °C, ramp to −40 °C and back |
+| relock_tt, relock_ss, relock_ff | each | carrier jump of 4.5 band codes in lock: loss of lock, relock within 150 us by a new search, bCD 4 or 5 codes up, bCC, bCT, pump and DAC codes kept, loss-of-lock flag still set, cleared by a write, lock held after |
 
-Every case also checks on each cycle that bCD stays at 8 or above, that bCC is an even code up to 14 and that lock
-is never high with hold or cal_en. A separate reset test (tb/hullclock_reset_tb.sv) asserts reset before any clock
+Every case also checks on each cycle that bCD stays at 8 or above, that bCC is an even code up to 14, that lock
+is never high with hold or cal_en, and that track_en is high exactly in the locked state. A separate reset test (tb/hullclock_reset_tb.sv) asserts reset before any clock
 edge with every other input unknown, releases it with the count clock stopped, then runs the count clock and reads
 every address, and counts the output bits that were ever unknown in 3105 checks.
 
+The ramp rate of 1 K/us is about a million times faster than any real temperature change. It was chosen to keep
+the bench's CPU small (165 us a ramp) while a band step still comes only every 12 to 21 us, five to eight times
+the hold-off, so the loop follows the ramp as it would a slow one. The whole run simulates 5.1 ms.
+
 The bench `logic` of the sign-off configuration compiles both with Icarus (-g2012) and prints failures,
-calfail_flagged and unknown_outputs. `make logic` runs it. The bench simulates no process corner, so the sign-off
+calfail_flagged and unknown_outputs, and per plant set ramp_losses, track_steps, track_peak_ps, relock and
+relock_time_us. `make logic` runs it. The bench simulates no process corner, so the sign-off
 run takes it once, in the tt column. The table below gives its figures.
 
 <!-- tables: figures logic failures calfail_flagged unknown_outputs lock_cold_tt_us lock_cold_ss_us lock_cold_ff_us lock_calibration_fail_us cpu_s -->
@@ -226,6 +308,27 @@ From the sign-off run.
 
 <!-- tables: end -->
 
+The table below gives the figures of this design from `signoff sim signoff/hullclock.toml logic` on commit
+091d2f7, a run outside the sign-off. The table above is from the sign-off run before band tracking and relock.
+
+| Figure | tt set | ss set | ff set |
+|---|---|---|---|
+| failures (whole bench, 27 cases) | 0 | | |
+| calfail_flagged | 1 | | |
+| unknown_outputs | 0 | | |
+| lock_cold_SET_us | 92.93 | 92.73 | 93.02 |
+| ramp_losses | 0 | 0 | 0 |
+| track_steps (both ramp cases) | 46 | 26 | 50 |
+| track_peak_ps | 141 | 202 | 136 |
+| relock | 1 | 1 | 1 |
+| relock_time_us | 70.46 | 70.46 | 70.46 |
+| lock_calibration_fail_us | 136.52 | | |
+| cpu_s (whole bench) | 24.6 | | |
+
+In the same run vtune stayed within 0.383 to 0.817 V at tt, 0.364 to 0.776 V at ss and 0.402 to 0.858 V at ff while
+locked through the ramps, against pump windows of 0.30 to 0.90, 0.30 to 0.84 and 0.30 to 0.96 V.
+
 The planted fault tests/faults/sweep_no_restart.patch leaves the sweep at its last pair after the DAC steps down.
-On a copy of the project the bench then prints failures = 13: the cold cases choose the last pair at a lower DAC
-code, and at ss the band ends at code 8 with vtune at the rail and no lock.
+On a copy of commit 091d2f7 with the patch, the bench prints failures = 9 (hand run of the bench in Icarus): the
+cold cases and the glitch case choose pair 7 at a lower DAC code, the hold case locks late, and the range_high
+case raises no out-of-range flag within 150 us.

@@ -42,12 +42,13 @@ each corner.
 
 ## 2. Pump table
 
-The logic's pump table (PUMP_TABLE_RESET of rtl/hullclock_ctrl.sv, entry k for bCD[5:3] = k) sets the pump code of
-the band that the search finds. The IP always locks at 5.0 GHz, where the oscillator's slope hardly depends on the
-band (104.3, 107.9 and 110.6 MHz/V at ss, tt and ff), while the band found follows the process: 24 at ss, 36 at tt
-and 43 at ff in the model bench's loop inputs (tests/cases). The pump's current a code and the detector's gain
-follow the process the same way (Kpd 41.4, 49.8 and 59.7 uA a code at ss, tt and ff). The table therefore falls as
-the band rises, so that each corner's band gets the code that centres its loop gain.
+The logic's pump table (PUMP_TABLE_RESET of rtl/hullclock_ctrl.sv) sets the pump code of the band that the search
+finds. Its eight entries share the band codes 8 to 63, so entry k serves codes 8 + 7k to 14 + 7k. The IP always
+locks at 5.0 GHz, where the oscillator's slope hardly depends on the band (104.3, 107.9 and 110.6 MHz/V at ss, tt
+and ff), while the band found follows the process: 24 at ss, 36 at tt and 43 at ff in the model bench's loop inputs
+(tests/cases). The pump's current a code and the detector's gain follow the process the same way (Kpd 41.4, 49.8 and
+59.7 uA a code at ss, tt and ff). The table therefore falls as the band rises, so that each corner's band gets the
+code that centres its loop gain.
 
 `python3 -m model pump-table --inputs` runs the model on a corner's loop inputs with Kpd scaled to every pump code
 and gives the bandwidth at ×0.7 and ×1.3 of the lock point's loop gain. The table below lists the codes chosen
@@ -55,14 +56,15 @@ for the three corners' bands, with the figures from the loop inputs of tests/cas
 
 | Corner | Band | Entry | Code | Kpd (uA) | Bandwidth at ×0.7 and ×1.3 (MHz) | Peaking at ×0.7 (dB) |
 |---|---|---|---|---|---|---|
-| ss | 24 | 3 | 10 | 414.2 | 2.669, 5.174 | 0.861 |
+| ss | 24 | 2 | 10 | 414.2 | 2.669, 5.174 | 0.861 |
 | tt | 36 | 4 | 9  | 447.8 | 2.664, 5.162 | 1.010 |
 | ff | 43 | 5 | 8  | 477.3 | 2.604, 4.981 | 1.210 |
 
-The entries beyond the corners' bands go on one code an entry (12 at entries 0 and 1, 11 at entry 2, 7 at entries
-6 and 7), so the reset value is 32'h7789_ABCC. One code moves the loop gain by 10 to 12 %, too coarse to hold the
-whole ±30 % sweep inside 2.5 to 5 MHz at ss and tt (signoff/pending, loop_gain_sweep); the specification's rows,
-judged over the measured Kvco spread at each corner, sit near the middle of the range with these codes.
+Entry 3 (codes 29 to 35) takes 9, so a tt band one code low still gets the tt code. The entries beyond the corners'
+bands go on one code an entry (12 at entry 0, 11 at entry 1, 7 at entries 6 and 7), so the reset value is
+32'h7789_9ABC. One code moves the loop gain by 10 to 12 %, too coarse to hold the whole ±30 % sweep inside 2.5 to 5
+MHz at ss and tt (signoff/pending, loop_gain_sweep); the specification's rows, judged over the measured Kvco spread
+at each corner, sit near the middle of the range with these codes.
 
 ## 3. Phase step
 
