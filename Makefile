@@ -14,7 +14,7 @@ JOBS    := $(shell echo $$(( 8 * $$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT n
 
 CORNERS := tt ss ff
 LEAVES  := bias pfd cp lf varactor coil vco_core boost bank_cd bank_cc bank_ct \
-           div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator
+           div_cml cml2cmos div_tspc outmux cal_buf peak_det cal_amp cal_dac comparator vtune_mon
 BENCHES := $(LEAVES) vco pfd_cp fbchain calchain model loop
 
 .PHONY: help test unit signoff pending loop bench model tables bank datasheet crossings clean packages
