@@ -4,6 +4,7 @@
 .subckt hullclock ref out vdd vss en hold icp3 icp2 icp1 icp0
 + bcd5 bcd4 bcd3 bcd2 bcd1 bcd0 bcc3 bcc2 bcc1 bcc0 bct2 bct1 bct0
 + cal_en code5 code4 code3 code2 code1 code0 sel lk lkfb cnt lclk dec
++ track_en tune_high tune_low
 
 * bias and gate supply
 xbias     vdd     vss     en      ib_vco  ib_cml  ib_cal  ib_amp         bias
@@ -45,6 +46,9 @@ xcalamp   peak    amplified  cal_en  ib_amp  vdd  vss                    cal_amp
 xcaldac   code5   code4   code3   code2   code1   code0
 +         threshold       cal_en  vdd     vss                            cal_dac
 xcompare  amplified  threshold  lclk  dec  vdd    vss                    comparator
+
+* band tracking
+xmon      vtune   lclk    track_en  tune_high  tune_low  vdd  vss        vtune_mon
 
 * wire loads between blocks
 cwtp      tankp     vss  2f                                              $ wire estimate

@@ -6,7 +6,7 @@
 # ---------------------------------------------------------------- whole IP
 
 set ip_ports [ports hullclock]
-set ip_nets  [concat {out lk lkfb cnt lclk dec} [loop::internal_nets hullclock xip]]
+set ip_nets  [concat {out lk lkfb cnt lclk dec tune_high tune_low} [loop::internal_nets hullclock xip]]
 set tank     xip.tankp-xip.tankn
 
 proc ip_instance {} {
@@ -29,7 +29,10 @@ proc ip_deck {name icp_lines reference stop start ic saved {measures {}}} {
         "xcnt    cnt_load    cnt    drv  0  sg13g2_inv_1" \
         "xlclk   lclk_load   lclk   drv  0  sg13g2_inv_1" \
         "xdec    dec_load    dec    drv  0  sg13g2_inv_1" \
-        [loop::level en 1] [loop::level cal_en 0] [loop::level sel 0] [loop::level hold 0]
+        "xhigh   high_load   tune_high  drv  0  sg13g2_inv_1" \
+        "xlow    low_load    tune_low   drv  0  sg13g2_inv_1" \
+        [loop::level en 1] [loop::level cal_en 0] [loop::level sel 0] [loop::level hold 0] \
+        [loop::level track_en 1]
     lappend lines {*}$icp_lines
     lappend lines {*}[code_levels {} $band]
     lappend lines {*}[loop::levels code $width_dac $dac_code]
@@ -73,7 +76,8 @@ proc ip_same {node} {
 # vtune and the nets that sit at it
 proc tune_values {vtune} {
     set values [dict create]
-    foreach node {xip.vtune xip.xlf.r1a xip.xlf.r1b xip.xlf.r1c xip.xlf.zero xip.xcp.dump} {
+    foreach node {xip.vtune xip.xlf.r1a xip.xlf.r1b xip.xlf.r1c xip.xlf.zero xip.xcp.dump
+                  xip.xmon.mid_low xip.xmon.mid_high xip.xmon.sense_low xip.xmon.sense_high} {
         dict set values $node $vtune
     }
     return $values
@@ -121,7 +125,7 @@ proc ip_seed {state vtune} {
 # here on its own, with the group's levels held where they meet the group, and
 # seeds the first whole-IP deck. Left free there, they sent its operating point
 # into source stepping (about 200 s of CPU time).
-set rest_parts {xpfd pfd xcp cp xoutmux outmux xcalamp cal_amp xcaldac cal_dac xcompare comparator}
+set rest_parts {xpfd pfd xcp cp xoutmux outmux xcalamp cal_amp xcaldac cal_dac xcompare comparator xmon vtune_mon}
 
 proc rest_deck {state vtune} {
     global vdd width_icp width_dac dac_code
@@ -143,8 +147,10 @@ proc rest_deck {state vtune} {
         "xcalamp  peak  amplified  cal_en  ib_amp  vdd  0  cal_amp" \
         "xcaldac  [loop::bus code $width_dac]  threshold  cal_en  vdd  0  cal_dac" \
         "xcompare amplified  threshold  lclk  dec  vdd  0  comparator" \
+        "xmon     vtune  lclk  track_en  tune_high  tune_low  vdd  0  vtune_mon" \
         "cload    out  0  200f" \
-        [loop::level en 1] [loop::level cal_en 0] [loop::level sel 0] [loop::level hold 0]
+        [loop::level en 1] [loop::level cal_en 0] [loop::level sel 0] [loop::level hold 0] \
+        [loop::level track_en 1]
     lappend lines {*}[loop::levels icp $width_icp 0]
     lappend lines {*}[loop::levels code $width_dac $dac_code]
     lappend lines ".control" "op" "print all" "rusage time" ".endc" ".end"
@@ -160,7 +166,7 @@ proc rest_values {log} {
         set element [lindex [split $node .] 0]
         if {[string first . $node] > 0 && $element in [dict keys $rest_parts]} {
             dict set values xip.$node $value
-        } elseif {$node in {out lk lkfb dec}} {
+        } elseif {$node in {out lk lkfb dec tune_high tune_low}} {
             dict set values $node $value
         } elseif {$node in $nets} {
             dict set values xip.$node $value
