@@ -48,11 +48,10 @@ xrh8   rh7       vdd       vss    rppd  w=0.5u  l=20u
 
 * ---------------------------------------------------------------- input filters
 
-* The input pair's channel charge comes and goes with every clock cycle and
-* kicks each gate by about 20 mV. Every gate therefore sits on its own 0.75 pF
-* behind near 100 kohm, on the vtune and the tap side alike, so the kick is
-* common mode at the decision. vtune comes through two sections, which keep
-* the kick's current into the loop filter near 1 nA.
+* Each preamplifier input sits on its own 0.75 pF behind about 100 kohm, on the
+* vtune and the tap side alike, so what the latch couples back through the
+* preamplifier lands as common mode. vtune comes through two sections, which
+* hold the ripple left on vtune near a microvolt.
 xrv1l  vtune       mid_low     vss  rppd  w=0.5u  l=190u                        $ 100 kohm
 xcml   mid_low     vss  cap_cmim  w=18.3u  l=18.3u                              $ 0.5 pF
 xrv2l  mid_low     sense_low   vss  rppd  w=0.5u  l=190u
@@ -84,16 +83,16 @@ xmbq   pbias     track_en  vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u  ng=1   $ 
 * hysteresis. A static preamplifier with a gain near 5 takes the kick on
 * 17 kohm loads that recover within a fraction of the reset phase, and its
 * own large input pair keeps the offset.
-xmptl  ptail_low   pbias     vdd    vdd   sg13_lv_pmos  w=32u   l=1u     ng=16  $ 1:4, about 23 uA
+xmptl  ptail_low   pbias     vdd    vdd   sg13_lv_pmos  w=32u   l=1u     ng=16  $ 1:4 of the bias
 xmpl1  pa_low      ref_low   ptail_low  vdd  sg13_lv_pmos  w=32u  l=0.5u   ng=16  $ 0.55 mV offset at 1 sigma per device
 xmpl2  pb_low      sense_low ptail_low  vdd  sg13_lv_pmos  w=32u  l=0.5u   ng=16
-xrpla  pa_low      vss       vss    rppd  w=0.5u  l=33.5u                       $ 17.4 kohm, 0.2 V drop
+xrpla  pa_low      vss       vss    rppd  w=0.5u  l=33.5u                       $ 17.4 kohm, about 0.3 V drop
 xrplb  pb_low      vss       vss    rppd  w=0.5u  l=33.5u
 
-xmnth  ntail_high  nbias     vss    vss   sg13_lv_nmos  w=16u   l=1u     ng=8   $ 1:4, about 23 uA
+xmnth  ntail_high  nbias     vss    vss   sg13_lv_nmos  w=16u   l=1u     ng=8   $ 1:4 of the bias
 xmph1  pa_high     sense_high  ntail_high  vss  sg13_lv_nmos  w=48u  l=0.5u  ng=24  $ 0.8 mV offset at 1 sigma per device
 xmph2  pb_high     ref_high    ntail_high  vss  sg13_lv_nmos  w=48u  l=0.5u  ng=24
-xrpha  vdd       pa_high   vss    rppd  w=0.5u  l=33.5u                         $ 17.4 kohm, 0.2 V drop
+xrpha  vdd       pa_high   vss    rppd  w=0.5u  l=33.5u                         $ 17.4 kohm, about 0.3 V drop
 xrphb  vdd       pb_high   vss    rppd  w=0.5u  l=33.5u
 
 * ---------------------------------------------------------------- low comparator

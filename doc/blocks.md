@@ -289,8 +289,8 @@ tap rests at vss and the upper tap at vdd, so after track_en rises both taps set
 output can be late but is never falsely asserted. The tap filters settle in about 0.5 us (30 lclk cycles), and the
 logic should not act on the outputs before then.
 
-Each comparator is a static preamplifier (gain near 5, 17 kOhm rppd loads, about 23 uA from a 1:4 mirror of an
-rppd-set bias) followed by a StrongARM latch, skewed buffers and an SR latch. The lower comparator has a PMOS
+Each comparator is a static preamplifier (gain near 5, 17 kOhm rppd loads, its tail a 1:4 mirror of an rppd-set
+bias) followed by a StrongARM latch, skewed buffers and an SR latch. The lower comparator has a PMOS
 preamplifier, because 0.32 vdd leaves an NMOS pair no headroom at ss, and the upper one an NMOS preamplifier for the
 same reason at 0.68 vdd. The latch decides from the preamplifier's outputs, so its kickback recovers on the loads
 within the reset phase and never reaches the filtered inputs. track_en gates the clock, holds both SR latches in
@@ -342,6 +342,5 @@ while off at most 0.5 uA. The headroom of 12 % at ss against the 10 % row leaves
 offset takes up to about 4 mV at 3 sigma. A ripple of V at 78.125 MHz gives a spur of Kvco V / (2 × 78.125 MHz), so
 50 uV at the steepest slope near lock (306 MHz/V) is −80 dBc.
 
-The block draws 101 to 141 uA while on (about 72 uA of it static: bias, preamplifier tails and ladder), about
-0.14 mW at tt. Its area is estimated at 0.0075 mm² before layout: six cmim capacitors of 0.5 and 0.75 pF
+The block draws 101 to 141 uA while on, about 0.14 mW at tt, most of it in the bias and the preamplifier tails. Its area is estimated at 0.0075 mm² before layout: six cmim capacitors of 0.5 and 0.75 pF
 (2700 um²), about 2.2 k squares of rppd (2200 um² with spacing) and the devices (800 um²), plus a third for wiring.

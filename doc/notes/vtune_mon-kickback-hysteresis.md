@@ -13,10 +13,10 @@ sample just before the next edge a few mV apart on the two sides. The monitor be
 on the upper comparator, and the lower one first flipped 10 mV above its threshold and flipped back on the next
 cycle. With one filter section of 200 kOhm the ripple on vtune was 108 uV with lf alone on it.
 
-Each latch now decides from a static preamplifier (gain near 5, 17 kOhm rppd loads, about 23 uA), whose large input
+Each latch now decides from a static preamplifier (gain near 5, 17 kOhm rppd loads), whose large input
 pair carries the offset and sees no clocked charge. The kick lands on the loads and recovers within the reset phase.
 The preamplifier's drain coupling leaves spikes of 14 mV peak to peak on the inputs with no change of the mean. The
 vtune side keeps two sections (100 kOhm with 0.5 pF, then 100 kOhm with 0.75 pF) and each tap gets 43 kOhm to
 0.75 pF, so both inputs see the same impedance. The bench then read hysteresis within its 0.5 mV resolution at every
 corner, threshold errors within 0.35 mV and a ripple of 0.5 to 1.5 uV. The preamplifiers raise the block's current
-to about 72 uA static.
+while on from about 45 uA to 117 uA at tt.
