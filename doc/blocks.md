@@ -300,7 +300,9 @@ vtune reaches each preamplifier through two rppd and cmim sections (100 kOhm wit
 0.75 pF, a corner near 0.7 MHz), and each tap through 43 kOhm to 0.75 pF, which with the ladder's 57 kOhm gives
 the same impedance on both inputs. At low frequency the monitor adds about 2.5 pF behind 100 kOhm to vtune. Note
 that this is seen by the loop near its bandwidth as a shunt of about 19 uS, which the phase-domain model does not
-yet include.
+yet include. With the monitor in the IP, the loop bench at tt (signoff sim on commit cc09ceb) read a ten-cycle
+correction of 38.5 % and a step error against the model of 8.82 %, against 41.9 % and 5.38 % in the sign-off run of
+commit 367ab71. Its settling run, which has no monitor, did not change (20.14 ps).
 
 The offset estimate comes from the kit's mismatch parameters (threshold sigma 3.9 mV um for lv NMOS and 2.2 mV um
 for lv PMOS over the root of the gate area). The preamplifier pairs give 0.8 mV (PMOS, 32 um by 0.5 um) and
