@@ -323,3 +323,81 @@ corner that CI can give it (see the note on the bench's CPU time). The two sweep
 side, after the bank units, the start-up margin and the three seed decks, so the bench runs at most two decks at
 once, and the slope deck follows the sweeps, because it needs their band code and tail node. The rail decks run
 one after the other beside the slope deck.
+
+## 10. Temperature
+
+The carrier falls with temperature by about 1 MHz/K at every corner, so a part locked at one end of −40 to 125 °C
+leaves the pump's window after a few tens of kelvin and the logic tracks the band while locked. The slope comes
+from the cross-coupled pair and from the tail current's temperature coefficient, which the bias block sets. The
+varactor, the banks and the loads add less than 0.1 MHz/K together.
+
+The figures of this section come from hand-run decks of the oscillator group with its loads in the IP (vco with
+the bias block, div_cml, cal_buf, peak_det and the boost clocked from the reference), circuits of commit 62e7963,
+at the corner's process, vdd and coil Q and at the lock band and vtune of the sign-off run of commit 367ab71 (bCC
+0, bCT 1). Each deck runs 60 ns from a cold start (trap, 4 ps steps), and each carrier is read over the last 4 ns
+within 0.08 MHz between the read's halves and within 1 MHz of the read ending 16 ns earlier. No bench row holds
+these figures.
+
+### 10.1 Slope
+
+The table below gives the settled carrier at each temperature and the slope from −40 to 125 °C.
+
+| Corner | Band, vtune | −40 °C (GHz) | 27 °C (GHz) | 125 °C (GHz) | Slope (MHz/K) | Swing, −40 to 125 °C (V) |
+|---|---|---|---|---|---|---|
+| tt | 36, 0.656 V | 5.0770 | 5.0026 | 4.8931 | −1.114 | 0.82 to 0.94 |
+| ss | 24, 0.592 V | 5.1623 | 5.0913 | 4.9980 | −0.996 | 0.55 to 0.63 |
+| ff | 43, 0.605 V | 5.0051 | 4.9366 | 4.8246 | −1.094 | 1.06 to 1.19 |
+
+The swing is the differential peak. The design review's point at tt (band 39, vtune 0.64 V) reads 5.0373, 4.9648
+and 4.8577 GHz in the same decks, −1.089 MHz/K.
+
+### 10.2 Cause
+
+Each block's share is found by holding that block's MOS devices and rppd resistors at 27 °C through the kit's
+trise instance parameter while the rest of the group runs at the deck's temperature; the share is the slope less
+the slope with the block held. The table below gives the shares.
+
+| Block | tt (MHz/K) | ss (MHz/K) | ff (MHz/K) |
+|---|---|---|---|
+| pair (xm1, xm2 of vco_core) | −0.780 | −1.120 | −0.389 |
+| bias block (tail current through ib_vco) | −0.278 | +0.211 | −0.887 |
+| tail mirror (xbias, xtail of vco_core) | +0.062 | | |
+| bank_cd | −0.040 | | |
+| varactor | −0.039 | | |
+| bank_cc and bank_ct | −0.007 | | |
+| div_cml | +0.010 | | |
+| boost, cal_buf, peak_det | 0.000 | | |
+| pair and bias block together | −1.106 | | |
+| every block (cap_cmim's TC1 remains) | −1.110 | | |
+
+The bias block's share changes sign between ss and ff because the tail current pushes the carrier up at ss and
+down at ff. The pair's share is not carried by its junctions, and a pair narrowed from 150 to 120 um lowers the
+slope by 10 % only (note on the temperature slope). No circuit was changed for the slope: the pair sets the
+start-up margin, and the tail current's coefficient belongs to the bias block. With that current flat in
+temperature the slope at tt would be −0.836 MHz/K.
+
+The varactor's taps cannot carry a correction. At the lock point the tuning slope is 110 MHz/V at tt, and a
+section's capacitance follows vtune less its tap, so cancelling the whole slope would need every tap to fall by
+10.1 mV/K (1.67 V over the range). Taps falling by 0.35 mV/K each would cancel the varactor's own share.
+
+### 10.3 Common-mode resonance
+
+Calibration places the common-mode resonance at twice the carrier at the temperature of lock. With temperature
+the resonance rises while the carrier falls. The resonance is taken as in section 7, at the group's operating
+point with vboost held at the transient's settled value, so it is the drift at the bias point, without the swing.
+The table below gives the moves from −40 to 125 °C of calibration pair 0, at the lock band and after band tracking
+has stepped bank_cd down by the codes that bring the carrier back nearest to its value at −40 °C.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| detuning (resonance less twice the carrier), move at the lock band (MHz) | +691 | +776 | +640 |
+| bank_cd codes stepped by tracking | 13 | 10 | 15 |
+| detuning, move after tracking (MHz) | +84 | +267 | +87 |
+| sweep reach, pair 0 to 7 at −40 °C (MHz) | 1124 | 928 | 808 |
+| one bank_cc code at 27 °C (MHz) | 71 | 75 | 66 |
+
+Tracking cancels most of the detuning only where its codes cross a major carry of bank_cd, whose units load the
+common mode unevenly. Over pairs 0 to 7 the detuning ends 0.5 to 2.7 pair steps high after 165 K, inside the
+sweep's reach but no longer within half a step of the calibrated pair. A re-centre would take 0.09 to 0.14 bank_cc
+codes per bank_cd step where a major carry is crossed (tt, ff), 0.44 where none is (tt, pairs 5 to 7) and 0.36 to
+0.47 at ss, so no fixed ratio follows the resonance (note on the common-mode resonance over temperature).
