@@ -354,7 +354,7 @@ and 4.8577 GHz in the same decks, −1.089 MHz/K.
 ### 10.2 Cause
 
 Each block's share is found by holding that block's MOS devices and rppd resistors at 27 °C through the kit's
-trise instance parameter while the rest of the group runs at the deck's temperature; the share is the slope less
+trise instance parameter while the rest of the group runs at the deck's temperature. A share is the slope less
 the slope with the block held. The table below gives the shares.
 
 | Block | tt (MHz/K) | ss (MHz/K) | ff (MHz/K) |
@@ -370,10 +370,10 @@ the slope with the block held. The table below gives the shares.
 | pair and bias block together | −1.106 | | |
 | every block (cap_cmim's TC1 remains) | −1.110 | | |
 
-The bias block's share changes sign between ss and ff because the tail current pushes the carrier up at ss and
-down at ff. The pair's share is not carried by its junctions, and a pair narrowed from 150 to 120 um lowers the
-slope by 10 % only (note on the temperature slope). No circuit was changed for the slope: the pair sets the
-start-up margin, and the tail current's coefficient belongs to the bias block. With that current flat in
+The bias block's share changes sign between ss and ff, as the tail current's pushing does (up at ss, down at ff,
+section 1). The pair's share is not carried by its junctions, and a pair narrowed from 150 to 120 um lowers the
+slope by 10 % only (note on the temperature slope). No circuit was changed for the slope, because the pair sets
+the start-up margin and the tail current's coefficient belongs to the bias block. With that current flat in
 temperature the slope at tt would be −0.836 MHz/K.
 
 The varactor's taps cannot carry a correction. At the lock point the tuning slope is 110 MHz/V at tt, and a

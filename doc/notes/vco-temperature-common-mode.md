@@ -37,7 +37,7 @@ Without tracking the detuning moves by 6 to 8 % of the resonance over 165 K, nea
 cancels most of it only where its codes cross a major carry of bank_cd. At tt 27 °C bCD 36 to 32 raises the
 resonance by 35 MHz, and bCD 32 to 28, across bit 5's carry, lowers it by 280 MHz, because the units of the two
 sides of a carry load the common mode differently. The tracking of pairs 0 to 4 at tt (bCD 36 to 32 down to 23 to
-19) crosses that carry, and the resonance moves by +102 to +137 MHz; that of pairs 5 to 7 (31 to 29 down to 18 to
+19) crosses that carry, and the resonance moves by +102 to +137 MHz. That of pairs 5 to 7 (31 to 29 down to 18 to
 16) does not, and it moves by about +420 MHz. At ss every pair crosses bit 4's carry and its resonance moves by +288
 to +374 MHz, and at ff every pair crosses bit 5's and moves by +80 to +136 MHz. Twice the carrier returns to within
 21 MHz of its value at −40 °C.

@@ -44,12 +44,12 @@ changes sign between ss and ff, while the pair's own devices take the rest. Two 
 mechanism. With its junctions removed (as, ad, ps, pd near zero) the slope is −1.233 MHz/K at a carrier 82 MHz
 higher, so the junctions are not the cause. At 120 um a side instead of 150 um the slope is −1.010 MHz/K at a
 carrier 173 MHz higher, only 10 % less for a fifth less gate. The pair's gate charge under the swing, which grows
-as its overdrive rises with temperature at a fixed current, is the likely mechanism; it was not isolated further.
+as its overdrive rises with temperature at a fixed current, is the likely mechanism, but it was not isolated further.
 
 ## What can be changed
 
 No circuit was changed. The pair sets the start-up margin, so a narrower pair buys little slope at the margin's
-cost. The tail current's temperature coefficient comes from bias.sp; with it flat (the bias block held at 27 °C)
+cost. The tail current's temperature coefficient comes from bias.sp. With it flat (the bias block held at 27 °C)
 the slope at tt is −0.836 MHz/K, and a current falling with temperature would cancel part of the pair's share as
 well, at the cost of current and margin at ss 125 °C, where the tail already sits at 0.17 V. The varactor's taps
 cannot carry the correction: the tuning slope at the lock point is 110 MHz/V (vtune 0.656 to 0.706 V at tt 27 °C),
