@@ -58,7 +58,7 @@ cancel the varactor's own share.
 
 ## Hazard met
 
-At tt −40 °C the operating point of the group fails to converge (gmin and source stepping both fail), from the
-boost block alone: its doubler's nodes are held only by devices that leak next to nothing when cold. A deck of the
-boost alone converges with .options rshunt=1e12, which every deck above uses at every temperature. The boost's own
-bench and the model bench's decks do not run at tt −40 °C, so this was not seen before.
+At tt −40 °C the operating point of the group does not converge (gmin and source stepping both fail), and the
+boost block alone fails the same way at that point. Nodesets on its doubler's nodes and a larger gmin did not help.
+.options rshunt=1e12 did, and every deck above uses it at every temperature. Which node of the boost leaves the
+solver without a solution was not found. The sign-off corners run tt at 27 °C only, so no bench had met it.
