@@ -334,7 +334,8 @@ varactor, the banks and the loads add less than 0.1 MHz/K together.
 The figures of this section come from hand-run decks of the oscillator group with its loads in the IP (vco with
 the bias block, div_cml, cal_buf, peak_det and the boost clocked from the reference), circuits of commit 62e7963,
 at the corner's process, vdd and coil Q and at the lock band and vtune of the sign-off run of commit 367ab71 (bCC
-0, bCT 1). Each deck runs 60 ns from a cold start (trap, 4 ps steps), and each carrier is read over the last 4 ns
+0, bCT 1). Each deck runs 60 ns from a cold start (trap, 4 ps steps, rshunt=1e12 because the boost's
+operating point fails without it at tt −40 °C), and each carrier is read over the last 4 ns
 within 0.08 MHz between the read's halves and within 1 MHz of the read ending 16 ns earlier. No bench row holds
 these figures.
 
