@@ -346,6 +346,9 @@ def parser():
 
     from .reduce import add_verbs
     add_verbs(verbs)
+    from . import supply, tracking
+    supply.add_verbs(verbs)
+    tracking.add_verbs(verbs)
     return top
 
 

@@ -31,6 +31,9 @@ DECK_KEYS = {
                          "varactor_hz_per_a", "run"),
     "timing":           ("bias_startup_s", "boost_settle_s", "preset_trace_s", "preset_trace_v",
                          "oscillator_startup_s", "oscillator_settle_s", "peak_settle_s", "run"),
+    "temperature":      ("temps_c", "carriers_hz", "temp_slope_hz_per_k", "run"),
+    "carry":            ("carrier_31_hz", "carrier_32_hz", "carry_step_hz", "run"),
+    "supply":           ("step_v", "response_time_s", "response_hz_per_v", "pushing_hz_per_v", "run"),
 }
 
 
@@ -99,6 +102,8 @@ class Loop:
     runs:     dict
     icp_code: int = 0
     charge:   tuple = ()
+    window:   tuple = ()
+    curve:    tuple = ()
 
     @property
     def carrier(self):
@@ -124,6 +129,22 @@ def charge_curve(data, source):
         raise ModelError(f"{source}: kpd_curve must hold offsets on both sides of zero")
     zero = float(np.interp(0.0, offsets, charges))
     return tuple((x, q - zero) for x, q in points)
+
+
+def window_and_curve(data, source):
+    """The pump window and the tuning curve's (vtune, carrier) points, where the inputs hold them."""
+    window = tuple(numbers(data, "window_v", source, length=2)) if "window_v" in data else ()
+    if window and not window[0] < window[1]:
+        raise ModelError(f"{source}: window_v must rise")
+    curve = ()
+    if "curve" in data:
+        pairs = data["curve"]
+        if not isinstance(pairs, list) or len(pairs) < 2 or \
+                not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+            raise ModelError(f"{source}: curve is not a list of at least two [vtune, carrier] pairs")
+        curve = tuple(sorted((number({"v": v}, "v", source), number({"f": f}, "f", source, positive=True))
+                             for v, f in pairs))
+    return window, curve
 
 
 def loop_from(data, source):
@@ -159,6 +180,7 @@ def loop_from(data, source):
         vtune_lock=number(data, "vtune_lock_v", source),
         runs=data["runs"],
         icp_code=int(number(data, "icp_code", source, positive=True)),
+        **dict(zip(("window", "curve"), window_and_curve(data, source))),
     )
 
 

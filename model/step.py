@@ -86,7 +86,7 @@ def pulse_current(loop, error):
     return current
 
 
-def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
+def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None, vtune=None):
     """Phase error (feedback minus reference edge, s) at each of cycles reference edges.
 
     reference(k) gives the k-th reference edge, whose lock time is k T. Each edge
@@ -94,7 +94,8 @@ def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
     the feedback leads, up when it lags, exactly as the tri-state detector. The
     pulse carries the charge that the transistor detector and pump deliver for
     its width (pulse_current), which near lock is kpd per second of offset and
-    on wide pulses falls towards the pump current.
+    on wide pulses falls towards the pump current. A list given as vtune takes
+    vtune's move from its start at each edge, after the edge's pulse.
     """
     period = 1 / loop.fref
     propagator = Propagator(loop)
@@ -132,6 +133,8 @@ def sampled_run(loop, reference, cycles, offset_hz=0.0, start_state=None):
             raise ModelError(f"phase error of {error:.3e} s at cycle {k} exceeds one reference "
                              "period; the model does not follow cycle slips")
         errors.append(error)
+        if vtune is not None:
+            vtune.append(float(propagator.vtune(state)))
     return np.array(errors)
 
 
