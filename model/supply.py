@@ -7,24 +7,28 @@ from measure import crossings
 
 from .inputs import ModelError, load
 from .loop import error_transfer, response
-from .reduce import wave, write
+from .reduce import cycle_mean, wave, write
 
 # frequency read over windows of this length
 WINDOW = 1e-9
 
-# settled value: the mean over the last SETTLED_SPAN, which must differ from the
-# span before it by less than a tenth of itself or the floor, whichever is more
+# Settled value: the mean over the last SETTLED_SPAN, which must differ from
+# the span before it by less than SETTLED_SHARE of itself or the floor. A mode
+# of 14 ns moves 1 % there after 60 ns and leaves 1.4 % of the step unread; one
+# of 20 ns moves 2.5 % and leaves 5 %.
 SETTLED_SPAN  = 8e-9
-SETTLED_SHARE = 0.1
+SETTLED_SHARE = 0.03
 SETTLED_FLOOR = 1e6
 
 # The copies start alike, so before the step their difference must stay below this.
 BEFORE_LIMIT = 20e3
 
 # A varactor channel that still moves by more than this share of its step over
-# the last span has a path slower than the record, which the transfer would miss.
+# the last span has a path slower than the record, which the transfer would
+# miss. The floor lets a tap filter of about 10 us or slower through (12 mV of
+# step creeps 10 uV over 8 ns), which passes a 1 MHz tone at a sixtieth.
 CHANNEL_SHARE = 0.05
-CHANNEL_FLOOR = 0.1e-3
+CHANNEL_FLOOR = 10e-6
 
 TONE_V  = 10e-3
 OFFSETS = (1e6, 10e6, 30e6)
@@ -57,7 +61,8 @@ def step_response(time, stepped, held, step_time, step_v, window=WINDOW):
         raise ModelError(f"the record holds {before} windows before the step and {after} after it")
     bounds = step_time + window * np.arange(-before, after + 1)
     difference = (np.diff(cycles_at(time, stepped, bounds)) - np.diff(cycles_at(time, held, bounds))) / window
-    early = difference[:before]
+    # The window that ends at the step takes in part of the next cycle's move.
+    early = difference[:before - 1]
     if np.max(np.abs(early)) > BEFORE_LIMIT:
         raise ModelError(f"the copies differ by {np.max(np.abs(early)) * 1e-3:.1f} kHz before the step, "
                          "so they did not start alike")
@@ -79,18 +84,23 @@ def settled_value(centres, values, span=SETTLED_SPAN):
     return final
 
 
-def channels_settled(time, stepped, held, span=SETTLED_SPAN):
+def channels_settled(time, stepped, held, clock, span=SETTLED_SPAN, cycles=5):
     """Check that every varactor channel of the stepped copy has ended its move against the held one.
 
-    stepped and held are lists of (name, voltage) in the same order.
+    stepped and held are lists of (name, voltage) in the same order. The
+    channels carry the second harmonic, so each is read as its mean over whole
+    cycles of clock, five at a time, over the last span.
     """
     if not stepped or len(stepped) != len(held):
         raise ModelError("the varactor's channels of the two copies do not pair up")
+    edges = crossings(time, clock, 0.0, "rise")
+    edges = edges[edges >= time[-1] - span][::cycles]
+    if len(edges) < 3:
+        raise ModelError(f"fewer than {2 * cycles} cycles in the last {span * 1e9:g} ns")
     for (name, up), (_, base) in zip(stepped, held):
-        move = up - base
-        final = move[time >= time[-1] - span]
-        step = float(np.mean(final))
-        creep = float(np.max(final) - np.min(final))
+        means = np.array([cycle_mean(time, up - base, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
+        step = float(np.mean(means))
+        creep = float(np.max(means) - np.min(means))
         if creep > max(CHANNEL_SHARE * abs(step), CHANNEL_FLOOR):
             raise ModelError(f"{name} still moves {creep * 1e3:.3f} mV over the last {span * 1e9:g} ns "
                              f"against its step of {step * 1e3:.3f} mV, so a path slower than the "
@@ -138,7 +148,7 @@ def run_reduce(args):
     held = data.column("v(tp_d)") - data.column("v(tn_d)")
     centres, values = step_response(data.time, stepped, held, args.step_time, args.step_v)
     channels_settled(data.time, [(name, data.column(f"v({name})")) for name in args.channels_u],
-                     [(name, data.column(f"v({name})")) for name in args.channels_d])
+                     [(name, data.column(f"v({name})")) for name in args.channels_d], held)
     result = {
         "kind": "supply",
         "step_v": args.step_v,

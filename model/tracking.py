@@ -123,7 +123,8 @@ def ramp(plant, loop, window, lock_temp, shape, error=MONITOR_ERROR_V, temp_step
     shape(offset) gives vtune's move at each edge after the carrier steps by
     offset, as a share of its whole move. Returns the band
     locked, the least headroom of vtune to the window's ends (V), the steps
-    taken, the steps that landed past the other threshold and the vtune trace.
+    taken, the steps that landed past the other threshold (the ramp stops at
+    the first) and the vtune trace.
     """
     low, high = window
     carrier = loop.carrier
@@ -159,9 +160,15 @@ def ramp(plant, loop, window, lock_temp, shape, error=MONITOR_ERROR_V, temp_step
             path = v + shape(plant.offset(new) - plant.offset(code)) * (landed - v)
             least = min(least, float(np.min(path - low)), float(np.min(high - path)))
             steps += 1
-            if (new < code and landed < hunt_low) or (new > code and landed > hunt_high):
-                hunts += 1
+            hunting = (new < code and landed < hunt_low) or (new > code and landed > hunt_high)
             code, v = new, landed
+            # A landing past the other threshold steps back after the hold-off
+            # and on without end, so the ramp stops at the first one.
+            if hunting:
+                hunts += 1
+                trace.append((temp, code, v))
+                return {"band": band, "least_v": float(least), "steps": steps, "hunts": hunts,
+                        "trace": trace}
     return {"band": band, "least_v": float(least), "steps": steps, "hunts": hunts, "trace": trace}
 
 
@@ -192,7 +199,7 @@ def run_temperature(args):
     with open(args.startup) as handle:
         own = float(json.load(handle)["frequency_hz"])
     temps, carriers, drifts = [loop.temp_c], [own], [0.0]
-    for temp, path in args.run:
+    for temp, path in args.read:
         temp = float(temp)
         if temp in temps:
             raise ModelError(f"{temp:g} C is given twice")
@@ -297,7 +304,7 @@ def add_verbs(verbs):
     verb = verbs.add_parser("reduce-temperature")
     verb.add_argument("loop_json")
     verb.add_argument("--startup", required=True)
-    verb.add_argument("--run", nargs=2, action="append", required=True, metavar=("TEMP", "FILE"))
+    verb.add_argument("--read", nargs=2, action="append", required=True, metavar=("TEMP", "FILE"))
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_temperature)
 

@@ -581,8 +581,8 @@ proc model_lines {text} {
     return $figures
 }
 
-proc model_figures {jsons} {
-    foreach figure [model_lines [model::python figures {*}$jsons]] {
+proc model_figures {jsons {verb figures}} {
+    foreach figure [model_lines [model::python $verb {*}$jsons]] {
         bench::figure {*}[lrange $figure 0 1] %s [lindex $figure 2]
     }
 }
@@ -593,6 +593,8 @@ proc model_figures {jsons} {
 if {$mode eq ""} {
     set model_jsons [model::finish [model::start $inputs]]
     model_figures [concat [list $inputs] $model_jsons]
+    model_figures [concat [list $inputs] $model_jsons] tracking
+    model_figures [concat [list $inputs] $model_jsons] supply
     dict for {name seconds} $loop::cpu_used {
         bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
     }

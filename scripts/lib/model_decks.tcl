@@ -26,6 +26,17 @@ namespace eval model {
     variable swing_stop   10e-9
     variable swing_source 1
 
+    # temperature, carry and supply decks
+    variable range_temps  {-40 27 125}
+    variable group_stop   24e-9
+    variable carry_codes  {31 32}
+    variable supply_step  20e-3
+    variable supply_at    3e-9
+    variable supply_edge  100e-12
+    # The bias block's part of the supply step relaxes with about 28 ns (tt),
+    # so the record runs 120 ns past the step to read it settled.
+    variable supply_stop  123e-9
+
     # oscillator start-up
     variable startup_seed 1e-3
     variable startup_stop 42e-9
@@ -151,15 +162,16 @@ proc model::code_levels {prefix inputs} {
 # The converters after div_cml load the divider, not the tank, and their
 # rail-to-rail edges cost a fifth of the run, so they are left out as in the
 # oscillator's own bench.
-proc model::oscillator {tag vtune} {
+proc model::oscillator {tag vtune {supply vdd}} {
     set t $tag
+    set s $supply
     return [list \
         "* oscillator $tag" \
-        "xvco_$t  tp_$t  tn_$t  cm_$t  vt_$t  [code_nets c_]  ibv_$t  vboost  vdd  0  vco" \
-        "xbias_$t  vdd  0  en  ibv_$t  ibc_$t  ibl_$t  iba_$t  bias" \
-        "xcml_$t  tp_$t  tn_$t  hp_$t  hn_$t  ibc_$t  vdd  0  div_cml" \
-        "xcalbuf_$t  cm_$t  sn_$t  cal_en  ibl_$t  vdd  0  cal_buf" \
-        "xpeak_$t  sn_$t  pk_$t  cal_en  vdd  0  peak_det" \
+        "xvco_$t  tp_$t  tn_$t  cm_$t  vt_$t  [code_nets c_]  ibv_$t  vboost  $s  0  vco" \
+        "xbias_$t  $s  0  en  ibv_$t  ibc_$t  ibl_$t  iba_$t  bias" \
+        "xcml_$t  tp_$t  tn_$t  hp_$t  hn_$t  ibc_$t  $s  0  div_cml" \
+        "xcalbuf_$t  cm_$t  sn_$t  cal_en  ibl_$t  $s  0  cal_buf" \
+        "xpeak_$t  sn_$t  pk_$t  cal_en  $s  0  peak_det" \
         "cwtp_$t  tp_$t  0  2f" \
         "cwtn_$t  tn_$t  0  2f" \
         "cwcm_$t  cm_$t  0  1f" \
@@ -612,6 +624,118 @@ proc model::pushing_deck {inputs startup} {
     return $lines
 }
 
+# one oscillator group at a temperature or band code of its own, seeded from
+# the start-up's settled state
+# The deck takes the start-up deck's integration settings, so its carrier is
+# slowed by the trapezoidal steps exactly as the corner's own from that deck.
+# At -40 C with the typical models the operating point found no solution, with
+# or without the seed, and converged once every node had 1 Tohm to ground.
+proc model::group_deck {name title inputs startup {temp ""}} {
+    variable group_stop
+    variable startup_step
+    set vdd   [dict get $inputs vdd_v]
+    set vlock [dict get $inputs vtune_lock_v]
+    set lines [group_head "model: $title" $inputs {method=trap trtol=30 rshunt=1e12}]
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    lappend lines {*}[oscillator g $vlock]
+    lappend lines "xlf_g  vt_g  0  lf"
+    lappend lines ".ic [boost_conditions $vdd] [seed_conditions g $vlock $startup]"
+    lappend lines \
+        ".save v(tp_g) v(tn_g)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $startup_step [format %.6e $group_stop] 0 $startup_step" \
+        "wrdata $name.txt v(tp_g) v(tn_g)" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
+# the deck must have run at the temperature that it names
+proc model::check_temperature {name log temp} {
+    if {![regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $log -> ran]} {
+        error "$name reports no analysis temperature"
+    }
+    if {abs($ran - $temp) > 1e-6} {
+        error "$name ran at $ran C, not at $temp C"
+    }
+}
+
+# decks at the range's other temperatures and at the carry's codes
+proc model::range_decks {inputs startup} {
+    variable range_temps
+    variable carry_codes
+    set own [bench::corner temp]
+    set decks {}
+    foreach temp $range_temps {
+        if {$temp != $own} {
+            set name model_temp_[string map {- m} $temp]
+            lappend decks $name [group_deck $name "oscillator group at $temp C" $inputs $startup $temp]
+        }
+    }
+    if {[llength $decks] != 4} {
+        error "the corner's temperature $own C is not one of $range_temps"
+    }
+    foreach code $carry_codes {
+        set name model_carry_$code
+        lappend decks $name [group_deck $name "oscillator group at code $code" \
+                                 [dict replace $inputs band_code $code] $startup]
+    }
+    return $decks
+}
+
+# varactor channel nets of one oscillator copy
+proc model::channels {tag} {
+    set nets {}
+    foreach {channel gate} [varactor_controls] {
+        if {"xvco_$tag.xvar.$channel" ni $nets} {
+            lappend nets xvco_$tag.xvar.$channel
+        }
+    }
+    return $nets
+}
+
+# two copies started settled, the vdd of one stepped with a real edge
+# vboost comes from the shared boost on the unstepped vdd, so it is held in
+# both copies.
+proc model::supply_deck {inputs startup} {
+    variable supply_step
+    variable supply_at
+    variable supply_edge
+    variable supply_stop
+    variable startup_step
+    set vdd   [dict get $inputs vdd_v]
+    set vlock [dict get $inputs vtune_lock_v]
+    set high  [expr {$vdd + $supply_step}]
+    set lines [group_head "model: supply step" $inputs {method=trap trtol=30}]
+    lappend lines "vsup_u  vdd_u  0  pwl(0 $vdd [format %.6e $supply_at] $vdd [format %.6e [expr {$supply_at + $supply_edge}]] $high)"
+    set conditions [boost_conditions $vdd]
+    set saved {}
+    foreach {tag supply} {u vdd_u d vdd} {
+        lappend lines {*}[oscillator $tag $vlock $supply]
+        lappend lines "xlf_$tag  vt_$tag  0  lf"
+        append conditions " [seed_conditions $tag $vlock $startup]"
+        lappend saved v(tp_$tag) v(tn_$tag)
+        foreach net [channels $tag] {
+            lappend saved v($net)
+        }
+    }
+    lappend lines ".ic $conditions"
+    lappend lines \
+        ".save [join $saved]" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran $startup_step [format %.6e $supply_stop] 0 $startup_step" \
+        "wrdata model_supply.txt [join $saved]" \
+        ".endc" \
+        ".end"
+    return $lines
+}
+
 # the varactor alone, driven at each pushing copy's settled swing
 # Each copy is driven differentially by a sine at the carrier through 1 ohm a
 # side, about its tank's mean, with vtune at the lock point.
@@ -869,8 +993,10 @@ proc model::finish {handle} {
                 set startup [reduce_startup $inputs]
                 lassign [isf_deck $inputs $startup] isf_lines kick_times
                 dict set handle queue [concat [list model_isf $isf_lines \
+                    model_supply [supply_deck $inputs $startup] \
                     model_pushing [pushing_deck $inputs $startup] \
-                    model_tail_noise [tail_noise_deck $inputs $startup]] [dict get $handle queue]]
+                    model_tail_noise [tail_noise_deck $inputs $startup]] \
+                    [range_decks $inputs $startup] [dict get $handle queue]]
             }
             model_pushing {
                 set pushing [bench::parse [python reduce-pushing [file join $dir model_pushing.txt] \
@@ -939,6 +1065,27 @@ proc model::finish {handle} {
         error "the model's decks ended without the timing, pump, upconversion or oscillator noise runs"
     }
 
+    # temperature slope, carry and supply step
+    set loop_json [dict get $handle json]
+    set runs {}
+    foreach temp $model::range_temps {
+        set name model_temp_[string map {- m} $temp]
+        if {[dict exists $handle logs $name]} {
+            check_temperature $name [dict get $handle logs $name] $temp
+            lappend runs --read $temp [file join $dir $name.txt]
+        }
+    }
+    lassign $model::carry_codes low high
+    python reduce-temperature $loop_json --startup [file join $dir model_startup.json] {*}$runs \
+        --out [file join $dir model_temperature.json]
+    python reduce-carry $loop_json --low [file join $dir model_carry_$low.txt] \
+        --high [file join $dir model_carry_$high.txt] --out [file join $dir model_carry.json]
+    python reduce-supply [file join $dir model_supply.txt] \
+        --step-time [expr {$model::supply_at + 0.5 * $model::supply_edge}] --step-v $model::supply_step \
+        --channels-u {*}[channels u] --channels-d {*}[channels d] --out [file join $dir model_supply.json]
+    lappend outputs [file join $dir model_temperature.json] [file join $dir model_carry.json] \
+        [file join $dir model_supply.json]
+
     # oscillator noise at its bias points
     set noise_files {}
     for {set index 0} {$index < $bias_points} {incr index} {
@@ -952,10 +1099,16 @@ proc model::finish {handle} {
 
     # CPU of each deck
     set total 0.0
+    set range_total 0.0
     dict for {name seconds} [dict get $handle cpu] {
         bench::figure cpu_${name}_s $seconds %.1f "CPU time of the model's $name deck"
         set total [expr {$total + $seconds}]
+        if {[regexp {^model_(temp|carry|supply)} $name]} {
+            set range_total [expr {$range_total + $seconds}]
+        }
     }
     bench::figure cpu_model_decks_s $total %.1f "CPU time of the model's decks together"
+    bench::figure cpu_model_range_decks_s $range_total %.1f \
+        "CPU time of the model's temperature, carry and supply decks together"
     return $outputs
 }
