@@ -26,7 +26,7 @@ give 3.66 MHz, 0.80 dB, a crossover of 2.50 MHz and 68.5 degrees of phase margin
 The table below gives the loads at vtune, the fitted filter and the detector and pump gain from the model bench
 at each corner on the circuits of commit b9eb8a8, whose lf had a C2 of 0.30 pF. lf's C2 is now 1.42 pF again, so C2
 at vtune is about 1.1 pF larger than in the table (note on the loads at vtune, section 5); the sign-off run's
-figures are in section 8. The loads are each one's capacitance at 1 MHz.
+figures are in section 10. The loads are each one's capacitance at 1 MHz.
 
 | Corner | vtune (V) | lf's C2 (pF) | Pump (pF) | Varactor (pF) | R1 (kOhm) | C1 (pF) | C2 (pF) | Icp (uA) | Kpd (uA) | Kpd / Icp |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -188,12 +188,76 @@ phases and both ends of the Kvco spread, until the phase error stays inside the 
 the pump's on-time). The lock-detect windows are taken one after the other. The time from the reset start code
 (DAC_START) is printed beside the worst case.
 
-## 6. Decks
+## 6. Band tracking over temperature
+
+While locked, the logic tracks the carrier's drift with temperature by stepping bank_cd one code at a time. A
+clocked monitor compares vtune with an inner window. Above 0.68 vdd (tune_high) the code steps down, which raises
+the carrier and lowers vtune, and below 0.32 vdd (tune_low) it steps up. After each step the logic waits a
+hold-off of 4 us before it looks again. The model (`python3 -m model tracking`) follows both ramps of the range
+with this rule, from -40 to 125 °C and back after lock at -40 °C, and from 125 to -40 °C and back after lock at
+125 °C, in steps of 0.01 K.
+
+The carrier at band code c, vtune v and temperature T is the tuning curve of the loop inputs at v, plus the
+measured temperature slope times T less the corner's temperature, plus one band step (band_step_hz) for every code
+between c and the band of the loop inputs, where the step between codes 31 and 32 is the measured carry in place
+of a band step. A lower code adds the steps and a higher one takes them off. Past the curve's ends vtune goes on
+along the end segments. At the lock temperature the band is the code whose vtune lies nearest the middle of the
+pump window (window_v). Between steps vtune is the value that puts this carrier at 5.0 GHz, because the die's ramp
+is slow against the loop.
+
+At each step the carrier moves by one band step (or by the carry), and the sampled-data loop of section 3, started
+in lock with that frequency offset, gives vtune's path at each reference edge and the phase error. The path,
+scaled to the step's quasi-static move of vtune, is laid from the vtune before the step, so an overshoot counts in
+the headroom. The response must have settled within 2 % of its move by the end of the hold-off, or the model fails.
+The monitor's error is taken as 10 mV against each threshold: a step fires only at 0.68 vdd + 10 mV (or 0.32 vdd −
+10 mV), and a landing below 0.32 vdd + 10 mV (or above 0.68 vdd − 10 mV) counts as hunting, after which the ramp
+stops, because the code would step back and forth. The headroom is the least distance of vtune to either end of
+the pump window over both ramps and every step's path, as a share of the window. The peak phase error of one
+bank_cd step and of the carry is the largest over the least, lock and greatest Kvco, and must stay inside the
+lock samplers' 489 ps.
+
+The temperature slope comes from two decks of the oscillator group at the two temperatures of -40, 27 and 125 °C
+other than the corner's (.temp in the deck, which the run's log confirms), at the band and the lock vtune, each
+seeded from the start-up deck's settled state and read settled (less than 1 MHz of move over its last 4 ns). The
+corner's own carrier is the start-up deck's, and the slope is the least-squares line through the three carriers.
+These decks use the start-up deck's integration settings, so the three carriers share its trapezoidal slowing.
+The carry is read the same way at codes 31 and 32 at the corner's temperature. Both decks take a 1 Tohm shunt on
+every node, without which the typical models found no operating point at -40 °C (note "no operating point for the
+oscillator group at -40 C").
+
+## 7. Supply pushing
+
+One deck holds two copies of the oscillator group, both seeded from the start-up deck's settled state. Each copy
+has its own vdd net for the oscillator, bias block, div_cml, cal_buf and peak detector. At 3 ns the vdd of one copy
+steps by 20 mV with a 100 ps edge, and the other stays. vboost comes from the one boost on the unstepped vdd, so it
+is held in both copies, and the pushing through vboost (about 4 MHz/V in the design review) is not part of the
+figure. The copies share every time point, so the difference of their carriers, read over common 1 ns windows
+from the cycle count interpolated between zero crossings, is the step's effect alone. Before the step the copies
+must agree within 20 kHz. The record runs 120 ns past the step (note "supply step response still moving 60 ns
+after the step").
+
+The step response s(t) is that difference per volt of the step. The static pushing is its mean over the last 8 ns,
+which must move less than 3 % of itself (or 1 MHz/V) from the 8 ns before. The pushing's transfer K(f) is the
+Fourier transform of the step response's derivative: each change between neighbouring windows, placed midway
+between their centres, is summed with its delay, and the last value is held beyond the record. A path slower than
+the record would be missed, so the varactor's channels (the taps' side of every section) are read as means over
+whole cycles, and a channel that still moves more than 5 % of its own step (or 10 uV) over the last 8 ns fails the
+deck. The ladder off vdd reaches its taps within about 2 ns today. A tap filter of about 10 us or slower would pass
+this check, and must then be added to K(f) from its measured time constant.
+
+In lock the loop takes off the carrier's response to a supply tone as it does the oscillator's own noise, through
+the error transfer E(f) = 1/(1 + G). A tone of amplitude A at f moves the carrier by K(f) A |E(f)| at its peak,
+which is a phase modulation of index K(f) A |E(f)| / f, so each sideband lies at K(f) A |E(f)| / (2 f) relative to
+the carrier. The model gives this sideband for A = 10 mV at 1, 10 and 30 MHz, with |E(f)| the largest over the
+least, lock and greatest Kvco.
+
+## 8. Decks
 
 The model's decks are in scripts/lib/model_decks.tcl and run at the bench's corner from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, at most four side by side, each started as soon as one ends. The start-up deck goes first,
-and the impulse-sensitivity, pushing and tail noise decks start as soon as its run is reduced. The varactor deck
-follows the pushing deck. The table below lists them.
+and the impulse-sensitivity, supply, pushing, tail noise, temperature and carry decks, which all start from its
+settled state, are queued in that order as soon as its run is reduced. The varactor deck follows the pushing deck.
+The table below lists them.
 
 | Deck | Circuit | Gives |
 |---|---|---|
@@ -208,6 +272,9 @@ follows the pushing deck. The table below lists them.
 | model_timing_boost | boost from power-up with the logic clock | boost settling |
 | model_timing_peak | calibration buffer, peak detector, amplifier and comparator after a 20 % fall of the second harmonic | peak detector settling |
 | model_timing_pfd | detector and pump with aligned reference and feedback | pump on-time in lock |
+| model_temp_T | oscillator with its loads at T, one deck for each of -40, 27 and 125 °C other than the corner's | carrier at T, temperature slope |
+| model_carry_31, model_carry_32 | oscillator with its loads at band code 31 or 32 | carry of bank_cd |
+| model_supply | two copies of the oscillator, one copy's vdd stepped by 20 mV | supply step response, pushing |
 
 The oscillator decks load the tank with div_cml, the calibration buffer and the peak detector, as in the IP. The
 converters after div_cml are left out, as in the oscillator's own bench, because they load the divider and not the
@@ -217,7 +284,7 @@ kicked copies, and the carrier read there must agree with the copies within 0.5 
 solver, because KLU breaks .noise. Each deck's CPU time is printed as cpu_NAME_s, and their sum as
 cpu_model_decks_s.
 
-## 7. Figures
+## 9. Figures
 
 The table below lists the figures of `python3 -m model figures`. Every line names the run behind it.
 
@@ -241,6 +308,17 @@ The table below lists the figures of `python3 -m model figures`. Every line name
 | WAIT_need_us | the analog time that each of the logic's waits (bias, search, dwell, close) covers |
 | WAIT_wait_short_us | printed only where an analog need exceeds the logic's wait |
 | pump_table_code | the logic's pump table entry for the band found |
+| carrier_TEMPc_ghz, temp_slope_mhz_per_k | carrier at each temperature (m40 for -40 °C), least-squares slope |
+| carrier_code31_ghz, carrier_code32_ghz, carry_step_mhz, carry_band_steps | bank_cd's carry from 32 to 31, in MHz and in band steps |
+| tracking_band_cold, tracking_band_hot | band locked at -40 °C and at 125 °C |
+| tracking_headroom_pct, tracking_headroom_cold_pct, tracking_headroom_hot_pct | least headroom of vtune to the pump window's ends over both ramps, and over each |
+| tracking_steps, tracking_hunts | bank_cd steps over both ramps, and those that landed past the other threshold |
+| step_phase_error_ps, carry_phase_error_ps | peak phase error after one bank_cd step and after the carry |
+| pushing_mhz_per_v | static supply pushing |
+| pushing_1ns_mhz_per_v, pushing_5ns_mhz_per_v, pushing_20ns_mhz_per_v | the step response at 1, 5 and 20 ns after the step |
+| pushing_1mhz_mhz_per_v, pushing_10mhz_mhz_per_v, pushing_30mhz_mhz_per_v | magnitude of the pushing's transfer |
+| supply_spur_1mhz_dbc, supply_spur_10mhz_dbc, supply_spur_30mhz_dbc | sideband of a 10 mV supply tone in lock |
+| cpu_model_range_decks_s | CPU time of the temperature, carry and supply decks together |
 
 `python3 -m model step` writes the predicted phase error at each reference edge after a step, and
 `python3 -m model agreement` prints step_error_pct, the largest difference from the transistor run's per-edge
@@ -248,7 +326,7 @@ error over the step, in % of the step. `python3 -m model overshoot` compares the
 final value and the cycle of its peak with the model's from the same start, and prints the larger relative
 difference as overshoot_error_pct.
 
-## 8. Results
+## 10. Results
 
 The rows below are the model bench's in the sign-off run named in the table's first line, and the figures under
 them are the same run's. The plots doc/phase_noise_tt.png, doc/phase_noise_ss.png and doc/phase_noise_ff.png are
