@@ -6,9 +6,10 @@ is 49.8, 23.2 and 69.8 MHz/V at 1, 10 and 30 MHz, and with the loop's error tran
 of -18.2, -37.6 and -38.5 dBc against the -40 dBc rows.
 
 The design review (DR-24) traced nearly all of the static pushing to the varactor's tap ladder off vdd, and this
-run shows the channels following vdd through it (7.9, 13.9 and 20.0 mV of the 20 mV step) while the gates follow
-vtune. This run did not separate the paths. At 1 MHz the loop takes off only
+deck's hand-run copy showed the channels following vdd through it (7.9, 13.9 and 20.0 mV of the 20 mV step) while
+the gates follow vtune. Neither run separated the paths. At 1 MHz the loop takes off only
 about 6 dB (|1/(1+G)| of 0.49 at the least Kvco), so the -40 dBc row allows about 4.0 MHz/V in all at tt. The planned fix is the taps from a quiet reference or a filter well below the loop
-bandwidth, precharged at start-up. The fast part of the response (about -290 MHz/V in the first nanosecond,
--24 MHz/V by 5 ns) sets most of the 30 MHz sideband, where the loop takes off nothing, so its path must be found
-and lowered as well. The rows stay as they are and fail until then.
+bandwidth, precharged at start-up. The fast part of the response (-288, -91 and -39 MHz/V in the first three
+1 ns windows, -24 MHz/V by 5 ns) sets most of the 30 MHz sideband, where the loop takes off nothing. With those
+three windows held at the fourth's value the same transform gives 19.0 instead of 69.8 MHz/V at 30 MHz, so that
+path must be found and lowered as well. The rows stay as they are and fail until then.
