@@ -416,3 +416,33 @@ the ±30 % sweep at every code. At ff code 8 alone holds it (2.604 to 4.981 MHz,
 does, because code 8 gives 2.360 to 4.554 MHz and code 9 gives 2.664 to 5.162 MHz, and at ss code 9 gives 2.386
 to 4.642 MHz and code 10 gives 2.669 to 5.174 MHz. The pump table now falls with the band (section 2), which gives
 codes 10, 9 and 8 at ss, tt and ff.
+
+The table below gives the figures of sections 6 and 7 from the model bench's runs of commit b44f7ba, one
+`signoff sim signoff/hullclock.toml model` run a corner. The corner's own temperature is 27, 125 and -40 °C at tt,
+ss and ff, and its carrier comes from the start-up deck.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band of the loop inputs, band step (MHz) | 36, 14.55 | 24, 18.23 | 43, 12.75 |
+| carrier at -40, 27 and 125 °C (GHz) | 5.06629, 4.99206, 4.88345 | 5.15485, 5.08404, 4.99076 | 4.99145, 4.92380, 4.81278 |
+| temp_slope_mhz_per_k | -1.1081 | -0.9914 | -1.0866 |
+| carrier at codes 31 and 32 (GHz) | 5.07941, 5.04735 | 4.89096, 4.86271 | 5.15797, 5.13006 |
+| carry_step_mhz, carry_band_steps | 32.058, 2.203 | 28.250, 1.549 | 27.915, 2.190 |
+| tracking_band_cold, tracking_band_hot | 41, 30 | 32, 24 | 44, 31 |
+| tracking_headroom_pct (row: at least 10) | 12.31 | 10.13 | 14.10 |
+| tracking_steps, tracking_hunts (row: 0) | 38, 0 | 29, 0 | 46, 0 |
+| step_phase_error_ps (row: at most 489) | 251.6 | 300.0 | 200.4 |
+| carry_phase_error_ps (row: at most 489) | 581.5 | 479.1 | 459.4 |
+| pushing_mhz_per_v | -50.604 | 25.412 | -122.392 |
+| step response at 1, 5 and 20 ns (MHz/V) | -189.6, -24.0, -29.7 | -57.0, 110.3, 45.3 | -540.6, -246.9, -106.6 |
+| transfer at 1, 10 and 30 MHz (MHz/V) | 49.8, 23.2, 69.8 | 27.6, 66.7, 110.3 | 121.7, 170.2, 398.5 |
+| supply_spur_1mhz_dbc, 10mhz, 30mhz (rows: at most -40) | -18.2, -37.6, -38.5 | -23.9, -28.6, -34.6 | -11.1, -20.2, -23.4 |
+| cpu_model_range_decks_s | 233.2 | 212.1 | 235.2 |
+
+The headroom and hunting rows hold at every corner, with the least headroom set by the late threshold (0.68 vdd
+plus the monitor's 10 mV) at every corner and 0.13 % of margin at ss. One bank_cd step stays inside the lock
+samplers' window, but the carry from 32 to 31 does not at tt, where it is 2.2 band steps (note "the carry's step
+peaks past the lock samplers' window"). Every supply spur row is missed at every corner (note "supply tone: spur
+rows missed at 1, 10 and 30 MHz"), because the varactor's taps still sit on a ladder off vdd and the first
+nanoseconds of the response are large. The new decks take 680.5 CPU-seconds over the three corners, about 11
+CPU-minutes, of which the supply deck takes 479.1.
