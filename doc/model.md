@@ -440,7 +440,7 @@ ss and ff, and its carrier comes from the start-up deck.
 | cpu_model_range_decks_s | 233.2 | 212.1 | 235.2 |
 
 The headroom and hunting rows hold at every corner, with the least headroom set by the late threshold (0.68 vdd
-plus the monitor's 10 mV) at every corner and 0.13 % of margin at ss. One bank_cd step stays inside the lock
+plus the monitor's 10 mV) at every corner and 0.13 points of margin at ss. One bank_cd step stays inside the lock
 samplers' window, but the carry from 32 to 31 does not at tt, where it is 2.2 band steps (note "the carry's step
 peaks past the lock samplers' window"). Every supply spur row is missed at every corner (note "supply tone: spur
 rows missed at 1, 10 and 30 MHz"), because the varactor's taps still sit on a ladder off vdd and the first
