@@ -132,3 +132,14 @@ def test_supply_inputs_that_fail(tmp_path, capsys):
     assert main(["supply", TT, str(path)]) == 1
     path.write_text("{not json")
     assert main(["supply", TT, str(path)]) == 1
+
+
+def test_reduce_supply_without_its_run_fails(tmp_path, capsys):
+    out = str(tmp_path / "supply.json")
+    assert main(["reduce-supply", str(tmp_path / "none.txt"), "--step-time", "3.05e-9", "--step-v", "0.02",
+                 "--channels-u", "s1", "--channels-d", "s1", "--out", out]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(tp_u) v(tn_u)\n 0 1.2 x\n")
+    assert main(["reduce-supply", str(garbled), "--step-time", "3.05e-9", "--step-v", "0.02",
+                 "--channels-u", "s1", "--channels-d", "s1", "--out", out]) == 1
+    assert not os.path.exists(out)

@@ -186,3 +186,20 @@ def test_tracking_needs_its_inputs(tmp_path, capsys):
     # the slope is missing, then the carry
     assert main(["tracking", TT, str(temperature), str(carry)]) == 1
     assert main(["tracking", TT, str(temperature)]) == 1
+
+
+@pytest.mark.parametrize("change", [{"window_v": [0.9, 0.3]}, {"window_v": [0.3]},
+                                    {"curve": [[0.3, 4.9e9]]}, {"curve": [[0.3, "fast"], [0.6, 5e9]]}])
+def test_garbled_window_or_curve_fails(tmp_path, change):
+    data = json.loads(open(TT).read())
+    data.update(change)
+    path = tmp_path / "inputs.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        load([str(path)])
+
+
+def test_falling_curve_fails():
+    loop = tt_loop()
+    with pytest.raises(ModelError):
+        plant_from(loop, [(v, -f) for v, f in loop.curve], -1.1e6, 20e6)

@@ -220,6 +220,9 @@ The temperature slope comes from two decks of the oscillator group at the two te
 other than the corner's (.temp in the deck, which the run's log confirms), at the band and the lock vtune, each
 seeded from the start-up deck's settled state and read settled (less than 1 MHz of move over its last 4 ns). The
 corner's own carrier is the start-up deck's, and the slope is the least-squares line through the three carriers.
+A .temp after the corner's header overrides the header's own, and the kit's models take it: in a hand-run
+operating point on the typical models the current of one sg13_lv_nmos rose from 16.2 to 36.5 uA and that of one
+rppd fell by 1.8 % from -40 to 125 °C.
 These decks use the start-up deck's integration settings, so the three carriers share its trapezoidal slowing.
 The carry is read the same way at codes 31 and 32 at the corner's temperature. Both decks take a 1 Tohm shunt on
 every node, without which the typical models found no operating point at -40 °C (note "no operating point for the
