@@ -420,8 +420,9 @@ does, because code 8 gives 2.360 to 4.554 MHz and code 9 gives 2.664 to 5.162 MH
 to 4.642 MHz and code 10 gives 2.669 to 5.174 MHz. The pump table now falls with the band (section 2), which gives
 codes 10, 9 and 8 at ss, tt and ff.
 
-The table below gives the figures of sections 6 and 7 from the model bench's runs of commit b44f7ba, one
-`signoff sim signoff/hullclock.toml model` run a corner. The corner's own temperature is 27, 125 and -40 °C at tt,
+The table below gives the figures of sections 6 and 7 from the model bench's runs at tt (commit b44f7ba), ss
+(commit c394dfa) and ff (commit 429f2f0), one `signoff sim signoff/hullclock.toml model` run a corner. The three
+commits differ only in documents, notes and the rows of signoff/benches/loop.toml. The corner's own temperature is 27, 125 and -40 °C at tt,
 ss and ff, and its carrier comes from the start-up deck.
 
 | Figure | tt | ss | ff |
