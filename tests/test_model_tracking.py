@@ -74,7 +74,7 @@ def test_least_headroom_is_the_late_threshold():
         assert result["hunts"] == 0
 
 
-def test_steps_scale_with_the_slope():
+def test_steps_follow_the_carrier_moved():
     loop = tt_loop()
     # Each leg moves the carrier by 165 K times the slope, less what the inner
     # window of about 47 MHz (0.36 vdd at about 108 MHz/V) takes up, in band steps.

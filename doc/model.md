@@ -237,7 +237,7 @@ is held in both copies, and the pushing through vboost (about 4 MHz/V in the des
 figure. The copies share every time point, so the difference of their carriers, read over common 1 ns windows
 from the cycle count interpolated between zero crossings, is the step's effect alone. Before the step the copies
 must agree within 20 kHz. The record runs 120 ns past the step (note "supply step response still moving 60 ns
-after the step").
+after the step"), at the start-up deck's integration settings.
 
 The step response s(t) is that difference per volt of the step. The static pushing is its mean over the last 8 ns,
 which must move less than 3 % of itself (or 1 MHz/V) from the 8 ns before. The pushing's transfer K(f) is the
