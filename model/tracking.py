@@ -2,6 +2,8 @@
 # tracking.py  band tracking of bank_cd over a temperature ramp
 # ----------------------------------------------------------------------------
 import json
+import os
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,6 +11,7 @@ import numpy as np
 from measure import MeasureError, settled_frequency
 
 from .inputs import ModelError, load
+from .lock import value
 from .reduce import FREQUENCY_SETTLED, wave, write
 from .step import sampled_run
 
@@ -21,8 +24,9 @@ TUNE_LOW  = 0.32
 # hunting once it lies within the error of the other threshold.
 MONITOR_ERROR_V = 10e-3
 
-# logic's wait after each step
-HOLD_OFF_S = 4e-6
+# The logic's wait after each step is TRACK_HOLDOFF cycles of its clock, the
+# reference over two, read from the RTL.
+LOGIC_DIVIDE = 2
 
 # A step's response counts as settled inside the hold-off once vtune lies
 # within this share of its move.
@@ -37,6 +41,8 @@ TEMP_MOST  = 125.0
 TEMP_STEP  = 0.01
 
 RESPONSE_CYCLES = 1200
+
+RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "hullclock_ctrl.sv")
 
 # lock samplers' window, against which a step's phase error is judged
 SAMPLER_WINDOW_S = 489e-12
@@ -93,26 +99,40 @@ def lock_band(plant, temp, carrier, middle):
     return min(codes, key=lambda code: abs(plant.vtune(code, temp, carrier) - middle))
 
 
-def step_response(loop, offset, cycles=RESPONSE_CYCLES):
+def hold_off(rtl):
+    """The logic's hold-off after a tracking step, in reference cycles."""
+    if not os.path.isfile(rtl):
+        raise ModelError(f"{rtl} is missing: the hold-off after a step is the logic's TRACK_HOLDOFF")
+    with open(rtl) as handle:
+        found = re.findall(r"^\s*localparam\s+int\s+unsigned\s+TRACK_HOLDOFF\s*=\s*([^;]+);", handle.read(), re.M)
+    if len(found) != 1:
+        raise ModelError(f"{rtl}: expected one localparam int unsigned TRACK_HOLDOFF, found {len(found)}")
+    cycles = value(found[0])
+    if cycles <= 0:
+        raise ModelError(f"{rtl}: TRACK_HOLDOFF is {cycles}")
+    return cycles * LOGIC_DIVIDE
+
+
+def step_response(loop, offset, hold_cycles, cycles=RESPONSE_CYCLES):
     """Phase error and vtune's move at each reference edge after the carrier steps by offset."""
     moves = []
     errors = sampled_run(loop, lambda k: k / loop.fref, cycles, offset_hz=offset, vtune=moves)
     moves = np.array(moves)
     final = -offset / loop.kvco
-    inside = int(np.ceil(HOLD_OFF_S * loop.fref))
+    inside = hold_cycles
     if inside >= cycles:
         raise ModelError(f"{cycles} cycles do not reach past the hold-off")
     if np.max(np.abs(moves[inside:] - final)) > SETTLED_SHARE * abs(final):
         raise ModelError(f"vtune has not settled within {SETTLED_SHARE:.0%} of its move by the end of the "
-                         f"{HOLD_OFF_S * 1e6:g} us hold-off after a {offset * 1e-6:.2f} MHz step")
+                         f"{hold_cycles / loop.fref * 1e6:.2f} us hold-off after a {offset * 1e-6:.2f} MHz step")
     return errors, moves / final
 
 
-def peak_error(loop, offset):
+def peak_error(loop, offset, hold_cycles):
     """Largest phase error after a carrier step, worst over the window's least, lock and greatest Kvco."""
     worst = 0.0
     for kvco in (loop.kvco_least, loop.kvco_lock, loop.kvco_greatest):
-        errors, _ = step_response(loop.with_kvco(kvco), offset)
+        errors, _ = step_response(loop.with_kvco(kvco), offset, hold_cycles)
         worst = max(worst, float(np.max(np.abs(errors))))
     return worst
 
@@ -274,11 +294,12 @@ def run_tracking(args):
     window = loop.window
     plant = plant_from(loop, loop.curve, slope, carry_step)
     shapes = {}
+    hold_cycles = hold_off(args.rtl)
 
     def shape(offset):
         key = round(offset)
         if key not in shapes:
-            shapes[key] = step_response(loop, offset)[1]
+            shapes[key] = step_response(loop, offset, hold_cycles)[1]
         return shapes[key]
 
     ramps = {"cold": ramp(plant, loop, window, TEMP_LEAST, shape),
@@ -287,7 +308,8 @@ def run_tracking(args):
     text = (f"model at {loop.corner}, ramps {TEMP_LEAST:g} to {TEMP_MOST:g} C and back after lock at "
             f"either end: tuning curve, {slope * 1e-6:.3f} MHz/K, {loop.band_step * 1e-6:.2f} MHz a code, "
             f"carry {carry_step * 1e-6:.2f} MHz; thresholds {TUNE_LOW:g} and {TUNE_HIGH:g} vdd with "
-            f"{MONITOR_ERROR_V * 1e3:g} mV monitor error against them, sampled-data loop at each step")
+            f"{MONITOR_ERROR_V * 1e3:g} mV monitor error against them, sampled-data loop at each step, "
+            f"settled within the logic's {hold_cycles / loop.fref * 1e6:.2f} us hold-off")
     for name, result in ramps.items():
         show(f"tracking_band_{name}", result["band"], "{:d}", text)
         show(f"tracking_headroom_{name}_pct", 100 * result["least_v"] / width, "{:.2f}", text)
@@ -296,8 +318,8 @@ def run_tracking(args):
     show("tracking_hunts", sum(r["hunts"] for r in ramps.values()), "{:d}", text)
     text = (f"model at {loop.corner}, sampled-data loop from a carrier step, worst of the least, lock and "
             "greatest Kvco")
-    show("step_phase_error_ps", peak_error(loop, loop.band_step) * 1e12, "{:.1f}", text)
-    show("carry_phase_error_ps", peak_error(loop, carry_step) * 1e12, "{:.1f}", text)
+    show("step_phase_error_ps", peak_error(loop, loop.band_step, hold_cycles) * 1e12, "{:.1f}", text)
+    show("carry_phase_error_ps", peak_error(loop, carry_step, hold_cycles) * 1e12, "{:.1f}", text)
 
 
 def add_verbs(verbs):
@@ -317,4 +339,5 @@ def add_verbs(verbs):
 
     verb = verbs.add_parser("tracking")
     verb.add_argument("json", nargs="+")
+    verb.add_argument("--rtl", default=RTL)
     verb.set_defaults(run=run_tracking)

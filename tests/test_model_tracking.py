@@ -10,8 +10,8 @@ import pytest
 from model import ModelError
 from model.__main__ import main
 from model.inputs import load
-from model.tracking import (Plant, least_squares_slope, peak_error, plant_from, ramp, settled_carrier,
-                            step_response)
+from model.tracking import (RTL, Plant, hold_off, least_squares_slope, peak_error, plant_from, ramp,
+                            settled_carrier, step_response)
 from test_model import CASES
 
 TT = os.path.join(CASES, "loop_inputs_tt.json")
@@ -114,14 +114,30 @@ def test_an_overshoot_costs_headroom():
 
 # ---------------------------------------------------------------- step of the carrier
 
+# the logic's hold-off, 192 cycles of the logic clock
+HOLD_CYCLES = 384
+
+
+def test_hold_off_is_read_from_the_logic(tmp_path):
+    assert hold_off(RTL) > 0
+    text = "localparam int unsigned TRACK_HOLDOFF = 192;\n"
+    (tmp_path / "one.sv").write_text(text)
+    assert hold_off(str(tmp_path / "one.sv")) == HOLD_CYCLES
+    (tmp_path / "two.sv").write_text(text + text)
+    with pytest.raises(ModelError):
+        hold_off(str(tmp_path / "two.sv"))
+    with pytest.raises(ModelError):
+        hold_off(str(tmp_path / "none.sv"))
+
+
 def test_phase_error_of_a_step_scales_and_has_its_sign():
     loop = tt_loop()
-    errors, moves = step_response(loop, 14e6)
+    errors, moves = step_response(loop, 14e6, HOLD_CYCLES)
     # a faster oscillator makes the feedback lead
     assert errors.min() < 0 and abs(errors.min()) > abs(errors.max())
     assert moves[-1] == pytest.approx(1, abs=0.02)
-    one = peak_error(loop, 10e6)
-    two = peak_error(loop, 20e6)
+    one = peak_error(loop, 10e6, HOLD_CYCLES)
+    two = peak_error(loop, 20e6, HOLD_CYCLES)
     assert two / one == pytest.approx(2, rel=0.2)
     assert 50e-12 < one < 300e-12
 
