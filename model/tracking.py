@@ -19,10 +19,11 @@ from .step import sampled_run
 TUNE_HIGH = 0.68
 TUNE_LOW  = 0.32
 
-# The clocked monitor's rows hold its thresholds within this error. Each
-# threshold is taken at its worst: a step fires late, and a landing counts as
-# hunting once it lies within the error of the other threshold.
-MONITOR_ERROR_V = 10e-3
+# The clocked monitor's rows hold each threshold's systematic error within
+# 4 mV, and its random offset is about 4 mV at 3 sigma. Each threshold is
+# taken at its worst: a step fires late, and a landing counts as hunting once
+# it lies within the error of the other threshold.
+MONITOR_ERROR_V = 8e-3
 
 # The logic's wait after each step is TRACK_HOLDOFF cycles of its clock, the
 # reference over two, read from the RTL.

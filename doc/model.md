@@ -210,10 +210,11 @@ is slow against the loop.
 At each step the carrier moves by one band step (or by the carry), and the sampled-data loop of section 3, started
 in lock with that frequency offset, gives vtune's path at each reference edge and the phase error. The path,
 scaled to the step's quasi-static move of vtune, is laid from the vtune before the step, so an overshoot counts in
-the headroom. The response must have settled within 2 % of its move by the end of the hold-off, or the model fails.
-The monitor's error is taken as 10 mV against each threshold: a step fires only at 0.68 vdd + 10 mV (or 0.32 vdd −
-10 mV), and a landing below 0.32 vdd + 10 mV (or above 0.68 vdd − 10 mV) counts as hunting, after which the ramp
-stops, because the code would step back and forth. The headroom is the least distance of vtune to either end of
+the headroom. The response must have settled within 2 % of its move by the end of the logic's hold-off (TRACK_HOLDOFF, read from
+the RTL), or the model fails.
+The monitor's error is taken as 8 mV against each threshold, the 4 mV that its own rows allow for the systematic
+error and about 4 mV of random offset at 3 sigma: a step fires only at 0.68 vdd + 8 mV (or 0.32 vdd − 8 mV), and
+a landing below 0.32 vdd + 8 mV (or above 0.68 vdd − 8 mV) counts as hunting, after which the ramp stops, because the code would step back and forth. The headroom is the least distance of vtune to either end of
 the pump window over both ramps and every step's path, as a share of the window. The peak phase error of one
 bank_cd step and of the carry is the largest over the least, lock and greatest Kvco, and must stay inside the
 lock samplers' 489 ps.
