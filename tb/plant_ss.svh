@@ -21,7 +21,7 @@ task automatic load_ss;
     window_high           = 0.8400;
     vtune_lock            = 0.5924;
     temp_ref              = 125.0;
-    temp_slope            = -8.6000e+05;  // not in the loop inputs; taken as the carrier's slope from -40 to 125 C in the design review's decks (third round, DR-23), band 39 at vtune 0.64 V
+    temp_slope            = -9.9140e+05;  // model bench at ss of commit c394dfa: oscillator group at the band and the lock vtune at -40, 27 and 125 C, read settled, least-squares slope
     ct_step_codes         = 3.8000;  // not in the loop inputs; taken as about 3.8 band codes a bank_ct step, the oscillator datasheet, section 6
     cc_pair_codes         = 1.0000;  // not in the loop inputs; taken as two bCC steps equal to one bCD step, the plan's target for frequency-neutral pairs
     preset_tau            = 9.337331e-07;  // not in the loop inputs; taken as the cp bench's vtune preset to 99 % at tt, as 4.6 time constants

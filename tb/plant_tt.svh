@@ -21,7 +21,7 @@ task automatic load_tt;
     window_high           = 0.9000;
     vtune_lock            = 0.6561;
     temp_ref              = 27.0;
-    temp_slope            = -1.1100e+06;  // not in the loop inputs; taken as the carrier's slope from -40 to 125 C in the design review's decks (third round, DR-23), band 39 at vtune 0.64 V
+    temp_slope            = -1.1081e+06;  // model bench at tt of commit b44f7ba: oscillator group at the band and the lock vtune at -40, 27 and 125 C, read settled, least-squares slope
     ct_step_codes         = 3.8000;  // not in the loop inputs; taken as about 3.8 band codes a bank_ct step, the oscillator datasheet, section 6
     cc_pair_codes         = 1.0000;  // not in the loop inputs; taken as two bCC steps equal to one bCD step, the plan's target for frequency-neutral pairs
     preset_tau            = 9.337331e-07;  // not in the loop inputs; taken as the cp bench's vtune preset to 99 % at tt, as 4.6 time constants

@@ -127,8 +127,11 @@ def test_missing_detector_gain_fails(tmp_path):
 # ---------------------------------------------------------------- temperature slope
 
 @pytest.mark.parametrize("corner, slope", [("ss", -0.86e6), ("tt", -1.11e6), ("ff", -1.15e6)])
-def test_temperature_slope_falls_back_by_corner(corner, slope):
-    inputs = plant.load(CASES / f"loop_inputs_{corner}.json")
+def test_temperature_slope_falls_back_by_corner(tmp_path, corner, slope):
+    data = inputs_of(corner)
+    del data["temp_slope_hz_per_k"]
+    del data["runs"]["temp_slope_hz_per_k"]
+    inputs = plant.load(write(tmp_path, data))
     assert inputs["temp_slope_hz_per_k"] == slope
     assert inputs["sources"]["temp_slope_hz_per_k"].startswith("not in the loop inputs")
     assert "DR-23" in inputs["sources"]["temp_slope_hz_per_k"]
