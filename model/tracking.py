@@ -45,8 +45,9 @@ RESPONSE_CYCLES = 1200
 
 RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "hullclock_ctrl.sv")
 
-# lock samplers' window, against which a step's phase error is judged
-SAMPLER_WINDOW_S = 489e-12
+# A step's peak phase error is judged against the lock samplers' 489 ps with
+# the static phase error that the specification allows untrimmed on top.
+STATIC_ALLOWANCE_S = 50e-12
 
 
 @dataclass(frozen=True)
@@ -318,9 +319,11 @@ def run_tracking(args):
     show("tracking_steps", sum(r["steps"] for r in ramps.values()), "{:d}", text)
     show("tracking_hunts", sum(r["hunts"] for r in ramps.values()), "{:d}", text)
     text = (f"model at {loop.corner}, sampled-data loop from a carrier step, worst of the least, lock and "
-            "greatest Kvco")
-    show("step_phase_error_ps", peak_error(loop, loop.band_step, hold_cycles) * 1e12, "{:.1f}", text)
-    show("carry_phase_error_ps", peak_error(loop, carry_step, hold_cycles) * 1e12, "{:.1f}", text)
+            f"greatest Kvco, plus {STATIC_ALLOWANCE_S * 1e12:g} ps of static phase error")
+    show("step_phase_error_ps", (peak_error(loop, loop.band_step, hold_cycles) + STATIC_ALLOWANCE_S) * 1e12,
+         "{:.1f}", text)
+    show("carry_phase_error_ps", (peak_error(loop, carry_step, hold_cycles) + STATIC_ALLOWANCE_S) * 1e12,
+         "{:.1f}", text)
 
 
 def add_verbs(verbs):

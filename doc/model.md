@@ -216,8 +216,8 @@ The monitor's error is taken as 8 mV against each threshold, the 4 mV that its o
 error and about 4 mV of random offset at 3 sigma: a step fires only at 0.68 vdd + 8 mV (or 0.32 vdd − 8 mV), and
 a landing below 0.32 vdd + 8 mV (or above 0.68 vdd − 8 mV) counts as hunting, after which the ramp stops, because the code would step back and forth. The headroom is the least distance of vtune to either end of
 the pump window over both ramps and every step's path, as a share of the window. The peak phase error of one
-bank_cd step and of the carry is the largest over the least, lock and greatest Kvco, and must stay inside the
-lock samplers' 489 ps.
+bank_cd step and of the carry is the largest over the least, lock and greatest Kvco, and with the 50 ps of static
+phase error that the specification allows untrimmed on top it must stay inside the lock samplers' 489 ps.
 
 The temperature slope comes from two decks of the oscillator group at the two temperatures of -40, 27 and 125 °C
 other than the corner's (.temp in the deck, which the run's log confirms), at the band and the lock vtune, each
