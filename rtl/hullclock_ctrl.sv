@@ -4,7 +4,8 @@
 
 module hullclock_ctrl #(
     parameter int unsigned CT_STEP_X16     = 61,  // band codes per bank_ct step, x16 (3.81)
-    parameter int unsigned CODE_COUNTS_X16 = 60   // counts of a 1024-cycle window per band code, x16 (3.75)
+    parameter int unsigned CODE_COUNTS_X16 = 60,  // counts of a 1024-cycle window per band code, x16 (3.75)
+    parameter int unsigned CARRY_COUNTS_X16 = 98  // the same across bank_cd's carry from 31 to 32, x16 (6.1)
 ) (
     input  logic        clk,        // logic clock, reference / 2
     input  logic        rst_n,
@@ -65,7 +66,7 @@ module hullclock_ctrl #(
     localparam int unsigned BAND_LOW         = 8;
     localparam int unsigned BAND_HIGH        = 63;
     localparam int unsigned BAND_RESET       = 32;
-    localparam int          CODE_HALF_X16    = CODE_COUNTS_X16 / 2;
+    localparam int unsigned CARRY_LOW        = 31;
 
     // register addresses
     localparam logic [2:0] ADDR_CONTROL = 3'd0;
@@ -296,16 +297,26 @@ module hullclock_ctrl #(
     logic [2:0]  run_high;
     logic [2:0]  run_low;
     logic [7:0]  holdoff;
+    logic        blank;
     logic [11:0] last_count;
 
     logic        timer_done;
     logic        clear_lost;
     logic        clear_range;
+    logic        slip;
 
-    // The hold bit stops the sequence up to loop closing. Lock detect only
-    // watches the loop, so it goes on.
-    assign running    = !hold_bit || state == ACQUIRE || state == LOCKED;
+    // The hold bit stops the cold start up to loop closing. A relock runs
+    // through it, because a loop held open would stay unlocked until software
+    // clears the bit. Lock detect and tracking only keep the loop, so they go
+    // on too.
+    assign running    = !hold_bit || relock || state == ACQUIRE || state == LOCKED;
     assign timer_done = timer == '0;
+
+    // Timing exception: lk and lkfb are ignored during the hold-off after a
+    // tracking step. The step's own transient can pass the samplers' window
+    // (the carry from 31 to 32 is up to 2.2 band steps) while the detector is
+    // still linear, and the count window still catches a real loss.
+    assign slip = late && !blank;
 
     // status flags are written one to clear
     assign clear_lost  = reg_write && reg_addr == ADDR_STATUS && reg_wdata[1];
@@ -336,14 +347,21 @@ module hullclock_ctrl #(
     // windows
     logic [14:0] window_offset;
     logic [18:0] window_error;
+    logic [18:0] move_up;
+    logic [18:0] move_down;
     logic        error_high;
     logic        error_low;
 
-    // errors in sixteenths of a count, two's complement
+    // Errors are in sixteenths of a count, two's complement. A move across
+    // the carry between codes 31 and 32 is about two band codes wide, so it
+    // takes its own size, or a small error at code 32 would swing the carrier
+    // past the carry.
     assign window_offset = {3'd0, window_count} - 15'(WINDOW_COUNT);
     assign window_error  = {window_offset, 4'd0};
-    assign error_high = $signed(error) >  $signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_HIGH);
-    assign error_low  = $signed(error) < -$signed(19'(CODE_HALF_X16)) && bcd != 6'(BAND_LOW);
+    assign move_up       = bcd == 6'(CARRY_LOW)     ? 19'(CARRY_COUNTS_X16) : 19'(CODE_COUNTS_X16);
+    assign move_down     = bcd == 6'(CARRY_LOW + 1) ? 19'(CARRY_COUNTS_X16) : 19'(CODE_COUNTS_X16);
+    assign error_high = $signed(error) >  $signed(move_up >> 1)   && bcd != 6'(BAND_HIGH);
+    assign error_low  = $signed(error) < -$signed(move_down >> 1) && bcd != 6'(BAND_LOW);
 
     // pump table entry of a band code
     logic [5:0] band_above_low;
@@ -414,11 +432,12 @@ module hullclock_ctrl #(
             run_high    <= '0;
             run_low     <= '0;
             holdoff     <= '0;
+            blank       <= 1'b0;
             count_mark  <= '0;
             last_count  <= '0;
         end else begin
             // clean cycles since the last late pulse
-            if ((state != ACQUIRE && state != LOCKED) || late) clean <= '0;
+            if ((state != ACQUIRE && state != LOCKED) || slip) clean <= '0;
             else if (clean != 8'(LOCK_CLEAN))                  clean <= clean + 8'd1;
 
             if (clear_lost)  lost       <= 1'b0;
@@ -509,10 +528,10 @@ module hullclock_ctrl #(
                     CORRECT: begin
                         if (error_high) begin
                             bcd   <= bcd + 6'd1;
-                            error <= error - 19'(CODE_COUNTS_X16);
+                            error <= error - move_up;
                         end else if (error_low) begin
                             bcd   <= bcd - 6'd1;
-                            error <= error + 19'(CODE_COUNTS_X16);
+                            error <= error + move_down;
                         end else if (after_cal) begin
                             hold  <= 1'b0;
                             timer <= 11'(CLOSE_WAIT - 1);
@@ -655,10 +674,11 @@ module hullclock_ctrl #(
                     // by the watchdog is seen here once the logic clock runs
                     // again.
                     LOCKED: begin
-                        if (late || !lock || (timer_done && !count_within_2)) begin
+                        if (slip || !lock || (timer_done && !count_within_2)) begin
                             lost     <= 1'b1;
                             relock   <= 1'b1;
                             track_en <= 1'b0;
+                            blank    <= 1'b0;
                             hold     <= 1'b1;
                             timer    <= 11'(BIAS_WAIT - 1);
                             state    <= BIAS;
@@ -672,20 +692,27 @@ module hullclock_ctrl #(
                             // band tracking, one bank_cd code a step
                             run_high <= above && !below ? (step_down ? run_high : run_high + 3'd1) : '0;
                             run_low  <= below && !above ? (step_up   ? run_low  : run_low  + 3'd1) : '0;
+                            // Steps go on under the hold bit. Without them the
+                            // drift ends in a loss of lock and a relock, which
+                            // moves bCD just the same with the loop open.
                             if (holdoff != '0) begin
                                 holdoff  <= holdoff - 8'd1;
                                 run_high <= '0;
                                 run_low  <= '0;
-                            end else if (!hold_bit && (step_down || step_up)) begin
+                                if (holdoff == 8'd1) blank <= 1'b0;
+                            end else if (step_down || step_up) begin
                                 holdoff  <= 8'(TRACK_HOLDOFF - 1);
                                 run_high <= '0;
                                 run_low  <= '0;
-                                if (step_down && bcd != 6'(BAND_LOW))
-                                    bcd <= bcd - 6'd1;
-                                else if (step_up && bcd != 6'(BAND_HIGH))
-                                    bcd <= bcd + 6'd1;
-                                else
+                                if (step_down && bcd != 6'(BAND_LOW)) begin
+                                    bcd   <= bcd - 6'd1;
+                                    blank <= 1'b1;
+                                end else if (step_up && bcd != 6'(BAND_HIGH)) begin
+                                    bcd   <= bcd + 6'd1;
+                                    blank <= 1'b1;
+                                end else begin
                                     range_flag <= 1'b1;
+                                end
                             end
                         end
                     end
@@ -704,7 +731,7 @@ module hullclock_ctrl #(
     logic lock_next;
 
     assign lock_next = state == ACQUIRE && timer_done && clean_done && count_within_1
-                    || state == LOCKED && lock && !late && !(timer_done && !count_within_2);
+                    || state == LOCKED && lock && !slip && !(timer_done && !count_within_2);
 
     // The watchdog clears lock asynchronously. Its clear is released a few
     // cycles after the logic clock runs again, when the sequencer has already

@@ -26,6 +26,13 @@ module hullclock_plant (
     localparam real MONITOR_HIGH = 0.68;
     localparam real MONITOR_LOW  = 0.32;
 
+    // The late-pulse samplers flag at the lock samplers' 489 ps at every set,
+    // the least window of the three corners.
+    localparam real SAMPLER_S = 489e-12;
+
+    // bank_cd's major carry, the step between codes 31 and 32
+    localparam int  CARRY_LOW = 31;
+
     // ------------------------------------------------------------------------
     // corner values, from the generated files
     // ------------------------------------------------------------------------
@@ -33,7 +40,7 @@ module hullclock_plant (
     string  corner_name;
     real    vdd, fref, band_step, icp_per_code, r1, c1, c2;
     real    window_low, window_high, vtune_lock;
-    real    temp_ref, temp_slope;
+    real    temp_ref, temp_slope, carry_step;
     real    ct_step_codes, cc_pair_codes, preset_tau;
     real    h2_peak_mv, h2_contrast_mv, comparator_offset_mv, dac_step_mv, amp_tau, oscillator_start;
     integer ratio, band_code, bcc_ref, bct_ref, h2_peak_pair, curve_points;
@@ -54,6 +61,7 @@ module hullclock_plant (
     bit  flat_h2;         // no second harmonic reaches the comparator
     real cc_pair_override;
     real temperature;     // degrees C, the curve's own at restart
+    bit  monitor_off;     // window monitor outputs held low
 
     // ------------------------------------------------------------------------
     // state
@@ -69,10 +77,12 @@ module hullclock_plant (
     integer lkfb_samples;
     real    phase_peak;   // largest phase error since the last clear, s
 
+    // The carry is the model bench's read of codes 31 and 32 at the corner's
+    // own temperature: commits b44f7ba (tt), c394dfa (ss) and 429f2f0 (ff).
     task automatic load(input string corner);
-        if      (corner == "tt") load_tt();
-        else if (corner == "ss") load_ss();
-        else if (corner == "ff") load_ff();
+        if      (corner == "tt") begin load_tt(); carry_step = 32.058e6; end
+        else if (corner == "ss") begin load_ss(); carry_step = 28.250e6; end
+        else if (corner == "ff") begin load_ff(); carry_step = 27.915e6; end
         else $fatal(1, "plant: unknown corner %s", corner);
     endtask
 
@@ -84,6 +94,7 @@ module hullclock_plant (
         flat_h2          = 0;
         cc_pair_override = -1.0;
         temperature      = temp_ref;
+        monitor_off      = 0;
         vtune            = 0.0;
         vc1              = 0.0;
         phase_error      = 0.0;
@@ -109,11 +120,17 @@ module hullclock_plant (
         return curve_f[curve_points - 1];
     endfunction
 
-    // band codes above band_code lower the carrier by band_step each
+    // Band codes above band_code lower the carrier by band_step each, and the
+    // step from 31 to 32 by carry_step.
+    function automatic real band_position(input int band);
+        return band > CARRY_LOW ? band + carry_step / band_step - 1.0 : band;
+    endfunction
+
     function automatic real codes_off();
         real cc_codes;
         cc_codes = cc_pair_override >= 0.0 ? cc_pair_override : cc_pair_codes;
-        return (int'(bcd) - band_code) + ct_step_codes * (int'(bct) - bct_ref) + cc_codes / 2.0 * (int'(bcc) - bcc_ref);
+        return (band_position(bcd) - band_position(band_code)) + ct_step_codes * (int'(bct) - bct_ref)
+             + cc_codes / 2.0 * (int'(bcc) - bcc_ref);
     endfunction
 
     function automatic real carrier_at(input real v);
@@ -178,10 +195,10 @@ module hullclock_plant (
         if (running() && $abs(phase_error) > phase_peak) phase_peak = $abs(phase_error);
 
         // late-pulse samplers, 1 ns after the reference edge
-        lk   <= #1000 running() && phase_error >  1e-9;
-        lkfb <= #1000 running() && phase_error < -1e-9;
-        if (running() && phase_error >  1e-9) lk_samples   = lk_samples + 1;
-        if (running() && phase_error < -1e-9) lkfb_samples = lkfb_samples + 1;
+        lk   <= #1000 running() && phase_error >  SAMPLER_S;
+        lkfb <= #1000 running() && phase_error < -SAMPLER_S;
+        if (running() && phase_error >  SAMPLER_S) lk_samples   = lk_samples + 1;
+        if (running() && phase_error < -SAMPLER_S) lkfb_samples = lkfb_samples + 1;
     end
 
     // ------------------------------------------------------------------------
@@ -206,8 +223,8 @@ module hullclock_plant (
     // ------------------------------------------------------------------------
 
     always @(posedge clk) begin
-        tune_high <= #500 track_en && vtune > MONITOR_HIGH * vdd;
-        tune_low  <= #500 track_en && vtune < MONITOR_LOW * vdd;
+        tune_high <= #500 track_en && !monitor_off && vtune > MONITOR_HIGH * vdd;
+        tune_low  <= #500 track_en && !monitor_off && vtune < MONITOR_LOW * vdd;
     end
 
     initial begin

@@ -38,6 +38,7 @@ module hullclock_tb;
 
     logic        count_clk, lk, lkfb, cmp, plant_cmp, tune_high, tune_low, track_en;
     bit          glitch = 0;
+    bit          late_force = 0;
     logic [2:0]  reg_addr = '0;
     logic        reg_write = 1'b0;
     logic [31:0] reg_wdata = '0;
@@ -48,7 +49,7 @@ module hullclock_tb;
     logic [2:0]  bct;
 
     hullclock_ctrl dut (
-        .clk, .rst_n, .count_clk, .lk, .lkfb, .cmp, .tune_high, .tune_low,
+        .clk, .rst_n, .count_clk, .lk(lk | late_force), .lkfb, .cmp, .tune_high, .tune_low,
         .reg_addr, .reg_write, .reg_wdata, .reg_rdata,
         .en, .hold, .cal_en, .bcd, .bcc, .bct, .icp, .code, .sel, .lock, .track_en
     );
@@ -58,7 +59,8 @@ module hullclock_tb;
         .count_clk, .lk, .lkfb, .cmp(plant_cmp), .tune_high, .tune_low
     );
 
-    // a glitch case forces the comparator's output high for one cycle
+    // A glitch case forces the comparator's output high for one cycle, and the
+    // step_jump case forces lk high inside a hold-off.
     assign cmp = plant_cmp | glitch;
 
     // ------------------------------------------------------------------------
@@ -168,6 +170,52 @@ module hullclock_tb;
         freeze_bcd  = bcd;
         freeze_bcc  = bcc;
         freeze_code = code;
+    end
+
+    // ------------------------------------------------------------------------
+    // phase error in lock around tracking steps
+    // ------------------------------------------------------------------------
+
+    // Samples are split into the hold-off after a step across bank_cd's carry
+    // and the rest. At the end of every hold-off the phase error must be back
+    // inside the samplers' window, because lk and lkfb count again from there.
+    bit         phase_watch = 0;
+    bit         carry_window;
+    real        carry_peak, other_peak;
+    int         carry_steps, carry_late, settle_misses;
+    logic [5:0] watched_bcd;
+
+    task automatic clear_phase();
+        carry_window  = 0;
+        carry_peak    = 0.0;
+        other_peak    = 0.0;
+        carry_steps   = 0;
+        carry_late    = 0;
+        settle_misses = 0;
+        watched_bcd   = bcd;
+    endtask
+
+    always @(clk) if (phase_watch) begin
+        real error;
+        #1;
+        error = $abs(plant.phase_error);
+        if (dut.state == LOCKED && bcd != watched_bcd && (bcd == 6'(plant.CARRY_LOW) || watched_bcd == 6'(plant.CARRY_LOW))
+            && (bcd == 6'(plant.CARRY_LOW + 1) || watched_bcd == 6'(plant.CARRY_LOW + 1))) begin
+            carry_window = 1;
+            carry_steps++;
+        end
+        watched_bcd = bcd;
+        if (lock && carry_window) begin
+            if (error > carry_peak) carry_peak = error;
+            if (error * 1e12 > SAMPLER_PS) carry_late++;
+        end else if (lock && error > other_peak) begin
+            other_peak = error;
+        end
+    end
+
+    always @(negedge dut.blank) if (phase_watch && dut.state == LOCKED) begin
+        carry_window = 0;
+        if ($abs(plant.phase_error) * 1e12 > SAMPLER_PS) settle_misses++;
     end
 
     // ------------------------------------------------------------------------
@@ -332,7 +380,8 @@ module hullclock_tb;
     endtask
 
     // The carrier is put 3 MHz beyond what the varactor reaches. Tracking
-    // would step the band before the loop slips, so the hold bit stops it.
+    // would step the band before the loop slips, so the window monitor's
+    // outputs are held low.
     task automatic case_slip(input bit lead);
         real         lock_us, limit;
         logic [31:0] status;
@@ -341,7 +390,7 @@ module hullclock_tb;
         start_case(lead ? "slip_lead" : "slip_lag", "tt");
         wait_lock(200.0, lock_us);
         check_stays_locked(1, "before the slip");
-        register_write(ADDR_CONTROL, 32'd2);
+        plant.monitor_off = 1;
         last = plant.curve_points - 1;
         if (lead) plant.offset_hz = 5.0e9 + 3.0e6 - (plant.curve_f[0]    - plant.band_step * plant.codes_off());
         else      plant.offset_hz = 5.0e9 - 3.0e6 - (plant.curve_f[last] - plant.band_step * plant.codes_off());
@@ -360,12 +409,15 @@ module hullclock_tb;
     // After the flip the carrier is set off by a number of counts of the
     // 1024-cycle window; the sweep itself is made frequency-neutral. A count
     // reads the true error rounded either way, so between one and two counts
-    // the window may or may not move bCD, and both are accepted there.
+    // the window may or may not move bCD, and both are accepted there. The
+    // carrier starts three band steps low, which puts the flip clear of the
+    // carry, where a move takes its own size.
     task automatic case_window(input string name, input real counts, input int move, input bit either);
         real lock_us;
 
         start_case(name, "tt");
         plant.cc_pair_override = 1.0;
+        plant.offset_hz        = -3.0 * plant.band_step;
         while (!freeze_seen && since_release_us() < 200.0) @(posedge clk);
         plant.offset_hz = 0.0;
         plant.offset_hz = 5.0e9 + counts * COUNT_HZ - carrier_held();
@@ -548,8 +600,18 @@ module hullclock_tb;
     int  ramp_losses [3]   = '{-1, -1, -1};
     int  track_steps [3]   = '{0, 0, 0};
     int  track_peak_ps [3] = '{0, 0, 0};
+    int  carry_peak_ps [3] = '{0, 0, 0};
+    int  carry_crossed [3] = '{0, 0, 0};
     int  relocked [3]      = '{-1, -1, -1};
     real relock_us [3]     = '{0.0, 0.0, 0.0};
+
+    // figures of the hold and jump cases, -1 until run
+    int  hold_ramp_locked = -1;
+    int  hold_ramp_steps  = 0;
+    int  hold_relocked    = -1;
+    real hold_relock_us   = 0.0;
+    int  jump_caught      = -1;
+    real jump_loss_us     = 0.0;
 
     function automatic int set_index(input string corner);
         return corner == "tt" ? 0 : corner == "ss" ? 1 : 2;
@@ -598,26 +660,33 @@ module hullclock_tb;
         steps      = 0;
         vtune_low  = plant.vdd;
         vtune_high = 0.0;
-        plant.phase_peak = 0.0;
+        clear_phase();
+        phase_watch = 1;
         ramp_to(turn_c, losses, steps, vtune_low, vtune_high);
         ramp_to(start_c, losses, steps, vtune_low, vtune_high);
+        phase_watch = 0;
         check_stays_locked(1, "at the end of the ramp");
         register_read(ADDR_STATUS, status);
         check(losses == 0 && !status[LOST_BIT], $sformatf("no loss of lock through the ramp (%0d)", losses));
         check(!status[RANGE_BIT], "no out-of-range flag");
         check({bcc, icp, bct, code} == {held_bcc, held_icp, held_bct, held_code}, "bCC, pump code, bCT and DAC code kept");
         check(steps > 0, "bank_cd steps taken");
-        check(plant.phase_peak * 1e12 < SAMPLER_PS, $sformatf("phase error peak %.0f ps", plant.phase_peak * 1e12));
+        check(other_peak * 1e12 < SAMPLER_PS, $sformatf("phase error peak %.0f ps outside the carry's hold-off", other_peak * 1e12));
+        check(settle_misses == 0, $sformatf("phase error inside the samplers' window at the end of every hold-off (%0d misses)", settle_misses));
         check(vtune_low >= plant.window_low && vtune_high <= plant.window_high,
               $sformatf("vtune %.3f to %.3f V inside the pump's window in lock", vtune_low, vtune_high));
-        $display("ramp %s from %.0f C to %.0f C and back at %.1f K/us: %0d steps, vtune %.3f to %.3f V, phase peak %.0f ps",
-                 corner, start_c, turn_c, RAMP_K_PER_US, steps, vtune_low, vtune_high, plant.phase_peak * 1e12);
+        $display("ramp %s from %.0f C to %.0f C and back at %.1f K/us: %0d steps, vtune %.3f to %.3f V, phase peak %.0f ps, carry %0d steps peak %.0f ps with %0d late samples",
+                 corner, start_c, turn_c, RAMP_K_PER_US, steps, vtune_low, vtune_high, other_peak * 1e12,
+                 carry_steps, carry_peak * 1e12, carry_late);
         index = set_index(corner);
         if (ramp_losses[index] < 0) ramp_losses[index] = 0;
         ramp_losses[index] += losses + (status[LOST_BIT] && losses == 0);
         track_steps[index] += steps;
-        if ($rtoi($ceil(plant.phase_peak * 1e12)) > track_peak_ps[index])
-            track_peak_ps[index] = $rtoi($ceil(plant.phase_peak * 1e12));
+        carry_crossed[index] += carry_steps;
+        if ($rtoi($ceil(other_peak * 1e12)) > track_peak_ps[index])
+            track_peak_ps[index] = $rtoi($ceil(other_peak * 1e12));
+        if ($rtoi($ceil(carry_peak * 1e12)) > carry_peak_ps[index])
+            carry_peak_ps[index] = $rtoi($ceil(carry_peak * 1e12));
         end_case(lock_us);
     endtask
 
@@ -649,6 +718,139 @@ module hullclock_tb;
         check_stays_locked(1, "after the flag is cleared");
         relocked[set_index(corner)]  = failures == case_start_failures;
         relock_us[set_index(corner)] = again_us;
+        end_case(lock_us);
+    endtask
+
+    // At ss the ramps' bands (22 to 30 with pair 2) stay below the carry, so
+    // the carrier is put three band steps high, which moves them across it.
+    task automatic case_carry(input string corner, input real offset_steps, input real turn_c);
+        real         lock_us, vtune_low, vtune_high;
+        int          losses, steps, index;
+        logic [31:0] status;
+
+        start_case({"carry_", corner}, corner);
+        plant.offset_hz   = offset_steps * plant.band_step;
+        plant.temperature = -40.0;
+        wait_lock(200.0, lock_us);
+        check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("locks at -40 C (%.1f us)", lock_us));
+        losses     = 0;
+        steps      = 0;
+        vtune_low  = plant.vdd;
+        vtune_high = 0.0;
+        clear_phase();
+        phase_watch = 1;
+        ramp_to(turn_c, losses, steps, vtune_low, vtune_high);
+        ramp_to(-40.0, losses, steps, vtune_low, vtune_high);
+        phase_watch = 0;
+        register_read(ADDR_STATUS, status);
+        check(lock && losses == 0 && !status[LOST_BIT], $sformatf("no loss of lock through the ramp (%0d)", losses));
+        check(carry_steps > 0, "the ramp crosses the carry between bCD 31 and 32");
+        check(settle_misses == 0, $sformatf("phase error inside the samplers' window at the end of every hold-off (%0d misses)", settle_misses));
+        $display("carry %s from -40 C to %.0f C and back, carrier %.1f band steps high: %0d steps, carry %0d steps peak %.0f ps with %0d late samples",
+                 corner, turn_c, offset_steps, steps, carry_steps, carry_peak * 1e12, carry_late);
+        index = set_index(corner);
+        carry_crossed[index] += carry_steps;
+        if ($rtoi($ceil(carry_peak * 1e12)) > carry_peak_ps[index])
+            carry_peak_ps[index] = $rtoi($ceil(carry_peak * 1e12));
+        end_case(lock_us);
+    endtask
+
+    // The hold bit is set in lock at ss, where vtune's trip point lies closest
+    // to the pump window's end, and the die warms by 40 K to the set's own
+    // temperature. Then, with the bit still set, the carrier jumps 4.5 band
+    // codes and the loop must relock.
+    task automatic case_hold_lock();
+        real         lock_us, again_us, vtune_low, vtune_high;
+        int          losses, steps;
+        logic [31:0] status, control;
+        logic [3:0]  held_bcc, held_icp;
+        logic [2:0]  held_bct;
+        logic [5:0]  held_code;
+
+        start_case("hold_lock", "ss");
+        plant.temperature = plant.temp_ref - 40.0;
+        wait_lock(200.0, lock_us);
+        check(lock && lock_us <= LOCK_LIMIT_US, $sformatf("locks at %.0f C (%.1f us)", plant.temperature, lock_us));
+        {held_bcc, held_icp, held_bct, held_code} = {bcc, icp, bct, code};
+        register_write(ADDR_CONTROL, 32'd2);
+
+        // ramp under hold
+        losses     = 0;
+        steps      = 0;
+        vtune_low  = plant.vdd;
+        vtune_high = 0.0;
+        ramp_to(plant.temp_ref, losses, steps, vtune_low, vtune_high);
+        check_stays_locked(1, "at the end of the ramp under hold");
+        register_read(ADDR_STATUS, status);
+        check(lock && losses == 0 && !status[LOST_BIT], $sformatf("no loss of lock through the ramp under hold (%0d)", losses));
+        check(steps > 0, "bank_cd steps taken under hold");
+        hold_ramp_locked = lock;
+        hold_ramp_steps  = steps;
+        $display("hold ramp ss from %.0f C to %.0f C at %.1f K/us: %0d steps, %0d losses, vtune %.3f to %.3f V",
+                 plant.temp_ref - 40.0, plant.temp_ref, RAMP_K_PER_US, steps, losses, vtune_low, vtune_high);
+
+        // relock under hold
+        plant.offset_hz = 4.5 * plant.band_step;
+        release_time = $realtime;
+        while (lock && since_release_us() < 20.0) @(posedge clk);
+        check(!lock, $sformatf("loss of lock after the jump under hold (%.2f us)", since_release_us()));
+        release_time = $realtime;
+        wait_lock(LOCK_LIMIT_US, again_us);
+        register_read(ADDR_CONTROL, control);
+        check(lock && again_us <= LOCK_LIMIT_US, $sformatf("relock under hold at %.1f us", again_us));
+        check(control[1], "hold bit still set after the relock");
+        check({bcc, icp, bct, code} == {held_bcc, held_icp, held_bct, held_code}, "bCC, pump code, bCT and DAC code kept");
+        hold_relocked  = lock && again_us <= LOCK_LIMIT_US && control[1];
+        hold_relock_us = again_us;
+        register_write(ADDR_CONTROL, 32'd0);
+        register_write(ADDR_STATUS, 32'd2);
+        check_stays_locked(1, "after the hold bit is cleared");
+        end_case(lock_us);
+    endtask
+
+    // lk is forced high for two cycles inside the hold-off after a tracking
+    // step and must be ignored. The carrier then jumps 4.5 band codes inside
+    // the same hold-off, and the loss must still be flagged and a band search
+    // started.
+    task automatic case_step_jump();
+        real         lock_us, vtune_low, vtune_high;
+        int          losses, steps;
+        bit          blanked;
+        logic [31:0] status;
+
+        start_case("step_jump", "tt");
+        wait_lock(200.0, lock_us);
+        check_stays_locked(1, "before the ramp");
+        losses     = 0;
+        steps      = 0;
+        vtune_low  = plant.vdd;
+        vtune_high = 0.0;
+        fork
+            ramp_to(plant.temp_ref + 40.0, losses, steps, vtune_low, vtune_high);
+            @(posedge dut.blank);
+        join_any
+        disable fork;
+        check(dut.blank && dut.state == LOCKED, "a tracking step taken in lock");
+        wait_cycles(40);
+        @(negedge clk);
+        late_force = 1;
+        wait_cycles(2);
+        @(negedge clk);
+        late_force = 0;
+        wait_cycles(4);
+        register_read(ADDR_STATUS, status);
+        check(lock && !status[LOST_BIT], "a late pulse of two cycles inside the hold-off is ignored");
+        plant.offset_hz = 4.5 * plant.band_step;
+        release_time = $realtime;
+        while (lock && since_release_us() < 20.0) @(posedge clk);
+        jump_loss_us = since_release_us();
+        blanked = jump_loss_us < (dut.TRACK_HOLDOFF - 1) * CYCLE_US;
+        register_read(ADDR_STATUS, status);
+        check(!lock && status[LOST_BIT] && dut.relock, $sformatf("loss of lock flagged and a band search started (%.2f us)", jump_loss_us));
+        check(jump_loss_us < 20.0, "loss within 20 us of the jump");
+        jump_caught = failures == case_start_failures;
+        if (blanked) $display("step_jump: loss %.2f us after the jump, inside the hold-off (count rule)", jump_loss_us);
+        else         $display("step_jump: loss %.2f us after the jump, after the hold-off (samplers)", jump_loss_us);
         end_case(lock_us);
     endtask
 
@@ -695,6 +897,15 @@ module hullclock_tb;
             if (wanted({"ramp_down_", sets[i]})) case_ramp(sets[i], 125.0, -40.0);
             if (wanted({"relock_", sets[i]}))    case_relock(sets[i]);
         end
+        if (wanted("carry_ss"))         case_carry("ss", 3.0, 60.0);
+        if (wanted("hold_lock"))        case_hold_lock();
+        if (wanted("step_jump"))        case_step_jump();
+
+        // every set's cases cross the carry at least once
+        case_name = "carry_crossings";
+        foreach (sets[i])
+            if (ramp_losses[i] >= 0)
+                check(carry_crossed[i] > 0, $sformatf("a step across the carry in lock at the %s set", sets[i]));
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
@@ -704,11 +915,25 @@ module hullclock_tb;
                 $display("ramp_losses_%s = %0d", sets[i], ramp_losses[i]);
                 $display("track_steps_%s = %0d", sets[i], track_steps[i]);
                 $display("track_peak_ps_%s = %0d", sets[i], track_peak_ps[i]);
+                $display("track_carry_peak_ps_%s = %0d", sets[i], carry_peak_ps[i]);
+                $display("track_carry_steps_%s = %0d", sets[i], carry_crossed[i]);
             end
             if (relocked[i] >= 0) begin
                 $display("relock_%s = %0d", sets[i], relocked[i]);
                 $display("relock_time_%s_us = %.2f", sets[i], relock_us[i]);
             end
+        end
+        if (hold_ramp_locked >= 0) begin
+            $display("hold_ramp_locked = %0d", hold_ramp_locked);
+            $display("hold_ramp_steps = %0d", hold_ramp_steps);
+        end
+        if (hold_relocked >= 0) begin
+            $display("hold_relock = %0d", hold_relocked);
+            $display("hold_relock_time_us = %.2f", hold_relock_us);
+        end
+        if (jump_caught >= 0) begin
+            $display("step_jump_caught = %0d", jump_caught);
+            $display("step_jump_loss_us = %.2f", jump_loss_us);
         end
         $finish;
     end
