@@ -44,9 +44,9 @@ proc simulate {name sources names} {
 set rtl  rtl/hullclock_ctrl.sv
 set sets {tt ss ff}
 
-set names {cases failures calfail_flagged}
+set names {cases failures calfail_flagged hold_ramp_locked hold_ramp_steps hold_relock step_jump_caught}
 foreach set $sets {
-    lappend names ramp_losses_$set track_steps_$set track_peak_ps_$set relock_$set
+    lappend names ramp_losses_$set track_steps_$set track_peak_ps_$set track_carry_peak_ps_$set track_carry_steps_$set relock_$set
 }
 
 set start [bench::cpu_seconds]
@@ -59,7 +59,8 @@ set cpu_reset [expr {[bench::cpu_seconds] - $start}]
 
 # case lines and failed checks for the log of the run
 foreach line [split $log \n] {
-    if {[string match "case *" $line] || [string match "ramp *" $line] || [string match "FAIL *" $line]} {
+    if {[string match "case *" $line] || [string match "ramp *" $line] || [string match "carry *" $line]
+            || [string match "hold *" $line] || [string match "step_jump:*" $line] || [string match "FAIL *" $line]} {
         puts $line
     }
 }
@@ -86,13 +87,34 @@ set ramp "locked at -40 C, ramped to 125 C and back, then locked at 125 C, rampe
 foreach set $sets {
     bench::figure ramp_losses_$set   [dict get $bench ramp_losses_$set]   %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, lock losses"
     bench::figure track_steps_$set   [dict get $bench track_steps_$set]   %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, bank_cd steps"
-    bench::figure track_peak_ps_$set [dict get $bench track_peak_ps_$set] %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, largest phase error in lock"
+    bench::figure track_peak_ps_$set [dict get $bench track_peak_ps_$set] %d "$run, cases ramp_up_$set and ramp_down_$set, $ramp, largest phase error in lock outside the hold-off after a step across the carry"
+    bench::figure track_carry_peak_ps_$set [dict get $bench track_carry_peak_ps_$set] %d \
+        "$run, ramp cases and carry case of the $set set, largest phase error in lock in the hold-off after a step between bCD 31 and 32"
+    bench::figure track_carry_steps_$set [dict get $bench track_carry_steps_$set] %d \
+        "$run, ramp cases and carry case of the $set set, steps between bCD 31 and 32 in lock"
     bench::figure relock_$set        [dict get $bench relock_$set]        %d "$run, case relock_$set, carrier jump of 4.5 band codes in lock, relock with the calibration codes kept"
     if {![regexp -line "^relock_time_${set}_us = (\[0-9.\]+)$" $log -> relock_time]} {
         error "bench printed no relock_time_${set}_us line"
     }
     bench::figure relock_time_${set}_us $relock_time %.2f "$run, case relock_$set, from the loss of lock to lock"
 }
+
+# hold bit in lock and a jump inside a hold-off
+foreach {figure format} {hold_relock_time_us %.2f step_jump_loss_us %.2f} {
+    if {![regexp -line "^$figure = (\[0-9.\]+)$" $log -> value]} {
+        error "bench printed no $figure line"
+    }
+    dict set bench $figure $value
+}
+set hold "$run, case hold_lock, ss set locked at 85 C with the hold bit set"
+bench::figure hold_ramp_locked    [dict get $bench hold_ramp_locked]    %d   "$hold, ramp to 125 C at 1 K/us, lock held to the end"
+bench::figure hold_ramp_steps     [dict get $bench hold_ramp_steps]     %d   "$hold, ramp to 125 C at 1 K/us, bank_cd steps"
+bench::figure hold_relock         [dict get $bench hold_relock]         %d   "$hold, carrier jump of 4.5 band codes after the ramp, relock with the bit still set"
+bench::figure hold_relock_time_us [dict get $bench hold_relock_time_us] %.2f "$hold, from the loss of lock to lock"
+set jump "$run, case step_jump, tt set, lk forced high for two cycles inside the hold-off after a tracking step, then a carrier jump of 4.5 band codes"
+bench::figure step_jump_caught  [dict get $bench step_jump_caught]  %d   "$jump, forced pulse ignored and the loss flagged with a band search started"
+bench::figure step_jump_loss_us [dict get $bench step_jump_loss_us] %.2f "$jump, from the jump to the loss of lock"
+
 bench::figure cpu_bench_s     $cpu_bench %.1f "CPU time of compiling and running the plant bench"
 bench::figure cpu_reset_s     $cpu_reset %.1f "CPU time of compiling and running the reset test"
 bench::cpu_figure
