@@ -13,8 +13,8 @@ Every output is a flip-flop, and every flip-flop has an asynchronous reset, so n
 The reset is asserted asynchronously and released through a two-flop synchroniser in each clock domain. Registers
 therefore accept writes from the third logic-clock cycle after rst_n rises.
 
-yosys synthesises the module (read_verilog -sv, then synth) into 319 flip-flops and no latch. The read through
-read_slang was not repeated after the tracking was added.
+yosys synthesises the module (read_verilog -sv, then synth) into 321 flip-flops and no latch (hand run on commit
+a593e7b). The read through read_slang was not repeated after the tracking was added.
 
 ## 2. Ports
 
@@ -98,6 +98,12 @@ counts or 18.3 MHz), between the band steps of about 15 MHz at ss and 22 MHz at 
 A count reads the true error rounded up or down, so bCD moves for every error above 2 counts (9.8 MHz, half a code
 at 19.5 MHz a code) and never for an error within 1 count (4.9 MHz). Between one and two counts it can do either.
 
+A move across bank_cd's major carry, between codes 31 and 32, takes the parameter CARRY_COUNTS_X16 (98 sixteenths,
+6.1 counts or 29.9 MHz) in place of one code, for its threshold (half of it) as well as for the error it removes.
+The model bench reads the carry as 32.06, 28.25 and 27.92 MHz at tt, ss and ff (model bench of commits b44f7ba,
+c394dfa and 429f2f0), so the value lies between the corners. With one code's size there, a carrier 6 MHz low at
+code 32 could move to code 31 and end 26 MHz high.
+
 ## 5. Calibration
 
 The sweep starts from the band code left by the window (pair 0) with bCC at 0 and the DAC at its start code. Pair
@@ -143,7 +149,8 @@ rules below clear lock and set the loss-of-lock flag.
 After any loss of lock the logic raises hold, which presets vtune to vdd/2, waits BIAS_WAIT cycles and runs the
 band search again. bCT, bCC, the DAC code and the pump code are kept from the cold start, so the search finds the
 band with the calibration pair's bCC in place and goes straight to the window after calibration, then closes the
-loop. A relock takes 70.5 us in the bench at every set. The loss-of-lock flag is sticky and is cleared only by
+loop. A relock takes 70.5 us in the bench at every set. The relock runs through the hold bit, so the bit never keeps
+the loop open after a loss of lock. The loss-of-lock flag is sticky and is cleared only by
 writing a one to its bit of the status register. A change of the output divider (sel) does not touch the loop, so
 it causes no loss of lock.
 
@@ -167,7 +174,8 @@ inner window. The table below gives the design values.
 | tune_high held | bCD down by one | higher carrier, so vtune falls |
 | tune_low held | bCD up by one | lower carrier, so vtune rises |
 | bCD at 8 with tune_high, or 63 with tune_low | no step, out-of-range flag set | no code is left in that direction |
-| hold bit set | no step | the hold bit freezes every code |
+| hold bit set | steps go on | a held band ends in a loss of lock and a relock, which moves bCD as well |
+| lk and lkfb after a step | ignored for the hold-off | the step's own transient is not a loss of lock |
 
 Both monitor inputs pass two-flop synchronisers. Only bank_cd moves, because one bank_ct unit moves the carrier
 about 60 MHz and its step would pass the lock samplers. bCC, bCT, the DAC code and the pump code stay. The pump
@@ -175,10 +183,32 @@ code stays although a step can cross into another table entry, because the table
 through the band found at start-up, while a tracking step follows temperature at the same process; a pump-code
 change in lock would also move the loop gain by 10 % at once.
 
-Lock detection runs on through a step. One bank_cd step peaks at 137 to 189 ps of phase error and the largest
-carry at 234 to 323 ps (hullclock architecture, section 12), inside the lock samplers' 489 ps, so a step is never
-flagged as a late pulse. The count window moves by far less than a count. If a loss of lock happens anyway, the
-relock of section 6 follows.
+Tracking steps go on while the hold bit is set. At ss, vtune at the upper trip point lies 57 mV from the pump
+window's end, about 6 K of drift, so a band held in lock is lost soon after vtune passes the trip point. The relock that follows moves
+bCD anyway, with the loop open for 70 us and the loss-of-lock flag set. A step keeps the loop closed and moves bCD
+alone, while the codes that the hold bit freezes for software (bCC, bCT, the DAC code and the pump code) stay.
+
+The model bench gives the peak phase error after one bank_cd step and after the carry from 32 to 31 as the worst
+over the least, lock and greatest Kvco of the window. The table below lists its figures (model bench of commits
+b44f7ba, c394dfa and 429f2f0 at tt, ss and ff).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| step_phase_error_ps | 251.6 | 300.0 | 200.4 |
+| carry_phase_error_ps | 581.5 | 479.1 | 459.4 |
+
+The lock samplers flag 489 ps, and up to 50 ps of static phase error adds to a step's excursion, so the carry, 1.55
+to 2.20 band steps wide, can clear lock and cost a 70 us relock through the logic's own step. The phase detector is
+linear far beyond that, because a reference period is 6.4 ns, so a commanded step is not a loss of lock. The
+count window moves by far less than a count through a step.
+
+Timing exception. After every tracking step that moves bCD, lk and lkfb are ignored for the step's hold-off (191
+cycles from the step, 2.44 us). The count-window rule and the watchdog stay active, and lock detection is whole
+again at the end of the hold-off, by which time the step's response has settled (the model bench checks that it
+settles within 2 % of its move inside TRACK_HOLDOFF). A step refused at either end of the band codes blanks
+nothing, nor does the hold-off at lock. A real loss inside a hold-off is caught by the count window when one ends
+in it, and otherwise by the samplers at the hold-off's end. Hold-offs cannot follow one another without a gap,
+because the next step needs TRACK_COUNT samples in a row after the hold-off, and the samplers count in that gap.
 
 Note that a cold start at another temperature finds another band and can therefore take another pump code than
 the same part at 27 °C (at tt, 10 for a start at 125 °C against 9). The table is indexed by the band found, and
@@ -208,9 +238,9 @@ them.
 | 5 | count | [11:0] | read | 0 | count of the last window |
 
 The tables and the DAC start code are read when the sequence reaches them, so a write after that point acts from
-the next reset on. The hold bit freezes every code and stops the sequence up to loop closing. A count window that
-is held starts again on release, so no count is taken across a hold. In lock detect the hold bit stops band
-tracking and nothing else. A write to the status register clears the loss-of-lock flag where bit 1 of the data
+the next reset on. The hold bit freezes every code and stops the cold start up to loop closing. A count window that
+is held starts again on release, so no count is taken across a hold. Lock detect, band tracking and a relock after
+a loss of lock run on while the bit is set, so in lock only bCD can move under it. A write to the status register clears the loss-of-lock flag where bit 1 of the data
 is one and the out-of-range flag where bit 30 is one. The table below gives the fields of the status register.
 
 | Bits | Field |
@@ -233,7 +263,8 @@ carrier follows bCD, bCC, bCT and vtune, linear in the codes around the band cod
 varactor curve, which is held flat beyond its ends. vtune settles to vdd/2 with the cp bench's preset time under
 hold, and once hold is released it follows a charge-pump loop built from the detector and pump gain (kpd_a), R1,
 C1 and C2 of the inputs, updated at every reference edge. When the carrier cannot be reached, vtune rails and the phase error slips,
-and lk or lkfb are high whenever the feedback edge lags or leads by more than 1 ns. The count clock is the carrier
+and lk or lkfb are high whenever the feedback edge lags or leads by more than the lock samplers' 489 ps, taken at
+every set. The count clock is the carrier
 divided by 64. The amplifier output follows the second harmonic of the calibration pair with a 10 ns time constant
 and is compared with the DAC threshold (10 mV a code) on every logic-clock edge.
 
@@ -241,9 +272,14 @@ The carrier also moves with the plant's temperature, linearly from the temperatu
 (temp_c) at a slope per set. The loop inputs do not hold the slope yet (key temp_slope_hz_per_k), so model/plant.py
 takes −0.86, −1.11 and −1.15 MHz/K at ss, tt and ff from the design review's decks at band 39 and vtune 0.64 V
 (hullclock design review, third round, DR-23) and writes that source beside the value. The plant's window monitor
-compares vtune with 0.32 and 0.68 vdd on every rising logic-clock edge while track_en is high. The plant's bank_cd
-steps are uniform, so the larger phase excursion of a major carry is not in the bench; its check on the phase
-error's peak covers the uniform step only.
+compares vtune with 0.32 and 0.68 vdd on every rising logic-clock edge while track_en is high.
+
+The plant's bank_cd steps are one band step each, except the step between codes 31 and 32, which is the carry
+measured by the model bench at each set: 32.058, 28.250 and 27.915 MHz at tt, ss and ff (model bench of commits
+b44f7ba, c394dfa and 429f2f0), or 2.26, 1.54 and 2.07 of the plant's band steps. The ramps of the tt and ff sets
+cross the carry both ways. At ss the ramps' bands stay at 22 to 30 with the calibration pair 2, so the carry_ss
+case puts the carrier three band steps high to move them across it. The bench splits the phase error in lock into
+the hold-off after a step across the carry and the rest.
 
 The plant's parameters are generated per corner (tb/plant_tt.svh, plant_ss.svh, plant_ff.svh) by model/plant.py
 from a loop_inputs.json. The inputs in tests/cases/ are those written by the model bench at tt, ss and ff on the
@@ -261,10 +297,10 @@ calibration cannot succeed. The table below lists its cases.
 | cold_tt, cold_ss, cold_ff | tt, ss, ff | lock within 150 us, vtune preset within 1 % at the band search, bCT from the table, the pair and DAC code of the plan's sweep on the plant's profile, the sweep's lowest bCD (fewer pairs at ss), carrier within half a code after the window, vtune inside the pump's window, pump code, lock held for three windows |
 | calibration_fail | tt | flat second harmonic and DAC start 63: failure flag set, pair 0 kept, DAC at 0, lock within 150 us |
 | watchdog | tt | logic clock stopped after lock: lock held at 95 ns, cleared by 160 ns, loss of lock flagged, lock again after a new band search with the calibration codes kept |
-| slip_lag, slip_lead | tt | hold bit set to stop tracking, carrier 3 MHz beyond the varactor's end: loss of lock from lk (lagging) or lkfb (leading) |
-| window_move | tt | carrier 2.9 counts high after calibration: bCD one code up |
-| window_keep | tt | carrier 1 count low after calibration: bCD kept |
-| window_edge | tt | carrier 1.5 counts low after calibration: bCD kept or one code down, carrier within half a code and a count |
+| slip_lag, slip_lead | tt | window monitor held off to stop tracking, carrier 3 MHz beyond the varactor's end: loss of lock from lk (lagging) or lkfb (leading) |
+| window_move | tt | carrier three band steps low from reset, clear of the carry, and 2.9 counts high after calibration: bCD one code up |
+| window_keep | tt | the same start, carrier 1 count low after calibration: bCD kept |
+| window_edge | tt | the same start, carrier 1.5 counts low after calibration: bCD kept or one code down, carrier within half a code and a count |
 | output_divider | tt | sel follows the control register both ways, lock held |
 | reset_midway | tt | reset in the calibration sweep: outputs at their reset values, then the same codes as cold_tt |
 | hold | tt | hold in a band-search window and in the sweep: codes and state frozen for 1000 cycles, same codes as cold_tt |
@@ -272,22 +308,26 @@ calibration cannot succeed. The table below lists its cases.
 | zero_count | tt | oscillator stopped after lock: loss of lock |
 | glitch | tt | comparator forced high for one cycle at the end of pair 1's dwell at DAC code 48: one flip rejected by the second decision, then the plan's pair and DAC code |
 | range_high, range_low | tt | carrier 500 MHz high or low: search and window end at bCD 63 or 8, no lock, out-of-range flag set, cleared by a write |
-| ramp_up_tt, ramp_up_ss, ramp_up_ff | each | lock at −40 °C, ramp to 125 °C and back at 1 K/us: no loss of lock, no flag, bCC, bCT, pump and DAC codes kept, phase error below 489 ps, vtune inside the pump's window |
+| ramp_up_tt, ramp_up_ss, ramp_up_ff | each | lock at −40 °C, ramp to 125 °C and back at 1 K/us: no loss of lock, no flag, bCC, bCT, pump and DAC codes kept, phase error below 489 ps outside the hold-off after a step across the carry, phase error below 489 ps at the end of every hold-off, vtune inside the pump's window |
 | ramp_down_tt, ramp_down_ss, ramp_down_ff | each | the same from a lock at 125 °C, ramp to −40 °C and back |
 | relock_tt, relock_ss, relock_ff | each | carrier jump of 4.5 band codes in lock: loss of lock, relock within 150 us by a new search, bCD 4 or 5 codes up, bCC, bCT, pump and DAC codes kept, loss-of-lock flag still set, cleared by a write, lock held after |
+| carry_ss | ss | carrier three band steps high, lock at −40 °C, ramp to 60 °C and back: no loss of lock, a step across the carry, phase error below 489 ps at the end of every hold-off |
+| hold_lock | ss | lock at 85 °C, hold bit set, ramp to 125 °C: lock held with bCD steps; then a carrier jump of 4.5 band codes with the bit still set: relock within 150 us, bCC, bCT, pump and DAC codes kept, lock held after the bit is cleared |
+| step_jump | tt | lk forced high for two cycles 40 cycles into the hold-off after a tracking step: lock kept; a carrier jump of 4.5 band codes in the same hold-off: loss of lock flagged and a band search started within 20 us |
 
 Every case also checks on each cycle that bCD stays at 8 or above, that bCC is an even code up to 14, that lock
-is never high with hold or cal_en, and that track_en is high exactly in the locked state. A separate reset test (tb/hullclock_reset_tb.sv) asserts reset before any clock
+is never high with hold or cal_en, and that track_en is high exactly in the locked state. At the end of the run it
+checks that every set's cases stepped across the carry in lock at least once. A separate reset test (tb/hullclock_reset_tb.sv) asserts reset before any clock
 edge with every other input unknown, releases it with the count clock stopped, then runs the count clock and reads
 every address, and counts the output bits that were ever unknown in 3105 checks.
 
 The ramp rate of 1 K/us is about a million times faster than any real temperature change. It was chosen to keep
 the bench's CPU small (165 us a ramp) while a band step still comes only every 12 to 21 us, five to eight times
-the hold-off, so the loop follows the ramp as it would a slow one. The whole run simulates 5.1 ms.
+the hold-off, so the loop follows the ramp as it would a slow one. The whole run simulates 5.73 ms.
 
 The bench `logic` of the sign-off configuration compiles both with Icarus (-g2012) and prints failures,
-calfail_flagged and unknown_outputs, and per plant set ramp_losses, track_steps, track_peak_ps, relock and
-relock_time_us. `make logic` runs it. The bench simulates no process corner, so the sign-off
+calfail_flagged and unknown_outputs, per plant set ramp_losses, track_steps, track_peak_ps, track_carry_peak_ps,
+track_carry_steps, relock and relock_time_us, and the figures of the hold_lock and step_jump cases. `make logic` runs it. The bench simulates no process corner, so the sign-off
 run takes it once, in the tt column. The table below gives its figures.
 
 <!-- tables: figures logic failures calfail_flagged unknown_outputs lock_cold_tt_us lock_cold_ss_us lock_cold_ff_us lock_calibration_fail_us cpu_s -->
@@ -309,26 +349,41 @@ From the sign-off run.
 <!-- tables: end -->
 
 The table below gives the figures of this design from `signoff sim signoff/hullclock.toml logic` on commit
-091d2f7, a run outside the sign-off. The table above is from the sign-off run before band tracking and relock.
+a593e7b, a run outside the sign-off. The table above is from the sign-off run before band tracking and relock.
 
 | Figure | tt set | ss set | ff set |
 |---|---|---|---|
-| failures (whole bench, 27 cases) | 0 | | |
+| failures (whole bench, 30 cases) | 0 | | |
 | calfail_flagged | 1 | | |
 | unknown_outputs | 0 | | |
 | lock_cold_SET_us | 92.93 | 92.73 | 93.02 |
 | ramp_losses | 0 | 0 | 0 |
-| track_steps (both ramp cases) | 46 | 26 | 50 |
-| track_peak_ps | 141 | 202 | 136 |
+| track_steps (both ramp cases) | 42 | 30 | 42 |
+| track_peak_ps | 141 | 201 | 137 |
+| track_carry_peak_ps | 311 | 307 | 278 |
+| track_carry_steps | 4 | 2 | 4 |
 | relock | 1 | 1 | 1 |
 | relock_time_us | 70.46 | 70.46 | 70.46 |
-| lock_calibration_fail_us | 136.52 | | |
-| cpu_s (whole bench) | 24.6 | | |
+| hold_ramp_locked, hold_ramp_steps | | 1, 1 | |
+| hold_relock, hold_relock_time_us | | 1, 70.48 | |
+| step_jump_caught, step_jump_loss_us | 1, 1.86 | | |
+| lock_calibration_fail_us | 136.53 | | |
+| cpu_s (whole bench) | 31.2 | | |
 
 In the same run vtune stayed within 0.383 to 0.817 V at tt, 0.364 to 0.776 V at ss and 0.402 to 0.858 V at ff while
-locked through the ramps, against pump windows of 0.30 to 0.90, 0.30 to 0.84 and 0.30 to 0.96 V.
+locked through the ramps, against pump windows of 0.30 to 0.90, 0.30 to 0.84 and 0.30 to 0.96 V. No sample in
+the hold-off after a carry step passed 489 ps in the plant, because its carry peaks (278 to 311 ps) lie well below
+the model bench's, which are the worst over the window's Kvco spread. The blanking was therefore exercised only by
+the forced pulse of step_jump, and the ramps show only that it costs nothing. In step_jump the loss came 1.86 us
+after the jump, inside the hold-off, from the count rule, because a count window ended there. Under the hold bit
+the ss ramp took one step and kept lock.
+
+Two hand runs of the bench in Icarus on copies of the RTL of commit 7642a7e show what the repairs change. With the
+hold bit's old rule (no relock and no step under it), hold_lock fails five checks: lock is lost in the ramp with no
+step taken, and no relock comes within 150 us of the later jump. With lk and lkfb never ignored, step_jump
+fails its check on the forced pulse.
 
 The planted fault tests/faults/sweep_no_restart.patch leaves the sweep at its last pair after the DAC steps down.
-On a copy of commit 091d2f7 with the patch, the bench prints failures = 9 (hand run of the bench in Icarus): the
-cold cases and the glitch case choose pair 7 at a lower DAC code, the hold case locks late, and the range_high
-case raises no out-of-range flag within 150 us.
+On a copy of the RTL and bench of commit 7642a7e with the patch, the bench prints failures = 12 (hand run of the
+bench in Icarus): the cold cases and the glitch case choose pair 7 at a lower DAC code, the hold case locks late,
+the range_high case raises no out-of-range flag within 150 us, and the carry_ss case never reaches the carry.
