@@ -50,15 +50,17 @@ xrh8   rh7       vdd       vss    rppd  w=0.5u  l=20u
 
 * Each preamplifier input sits on its own 0.75 pF behind about 100 kohm, on the
 * vtune and the tap side alike, so what the latch couples back through the
-* preamplifier lands as common mode. vtune comes through two sections, which
-* hold the ripple left on vtune near a microvolt.
-xrv1l  vtune       mid_low     vss  rppd  w=0.5u  l=190u                        $ 100 kohm
-xcml   mid_low     vss  cap_cmim  w=18.3u  l=18.3u                              $ 0.5 pF
-xrv2l  mid_low     sense_low   vss  rppd  w=0.5u  l=190u
+* preamplifier lands as common mode.
+* vtune reaches both comparators through one shared 700 kohm section, which
+* holds the monitor's load on vtune near the loop's bandwidth to about 2 uS.
+xrs1   vtune       shared_1    vss  rppd  w=0.5u  l=332u                        $ 175 kohm, four in series
+xrs2   shared_1    shared_2    vss  rppd  w=0.5u  l=332u
+xrs3   shared_2    shared_3    vss  rppd  w=0.5u  l=332u
+xrs4   shared_3    shared      vss  rppd  w=0.5u  l=332u
+xcsd   shared      vss  cap_cmim  w=11.4u  l=11.4u                              $ 0.2 pF, splits the two kicks
+xrvl   shared      sense_low   vss  rppd  w=0.5u  l=190u                        $ 100 kohm
 xcsl   sense_low   vss  cap_cmim  w=22.4u  l=22.4u                              $ 0.75 pF against the kick
-xrv1h  vtune       mid_high    vss  rppd  w=0.5u  l=190u
-xcmh   mid_high    vss  cap_cmim  w=18.3u  l=18.3u
-xrv2h  mid_high    sense_high  vss  rppd  w=0.5u  l=190u
+xrvh   shared      sense_high  vss  rppd  w=0.5u  l=190u
 xcsh   sense_high  vss  cap_cmim  w=22.4u  l=22.4u
 xrtl   tap_low     ref_low     vss  rppd  w=0.5u  l=82u                         $ 43 kohm, 100 kohm with the ladder
 xcrl   ref_low     vss  cap_cmim  w=22.4u  l=22.4u                              $ equal to the vtune side

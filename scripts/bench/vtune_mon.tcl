@@ -14,11 +14,11 @@ set cpu_start [bench::cpu_seconds]
 # timeline in logic clock cycles
 # The deck starts enabled with vtune held 10 mV below the threshold, lets
 # vtune float on the filter to read the ripple, ramps it up past the
-# threshold and down again, and ends with track_en low. The monitor's input
-# filter lags the ramp by about 8 mV, so the down ramp reaches further.
+# threshold and down again, and ends with track_en low.
 set below      0.010
 set above      0.018
 set step       0.0005
+set rate       [expr {$step/$period}]
 set open_from  [expr {8*$period}]
 set read_from  [expr {16*$period}]
 set open_to    [expr {24*$period}]
@@ -30,8 +30,8 @@ set stop       [expr {$disable + 6*$period}]
 
 proc at {time} { return [format %.6e $time] }
 
-proc deck {side} {
-    global dir vdd half period edge ratios below above open_from open_to read_from
+proc deck {side lag} {
+    global dir vdd half period edge ratios below above rate open_from open_to read_from
     global ramp_start ramp_top ramp_end disable stop
     set threshold [expr {[dict get $ratios $side]*$vdd}]
     set start     [expr {$threshold - $below}]
@@ -61,7 +61,14 @@ proc deck {side} {
     puts $fh "xen   track_en  ens  vdd  0  sg13g2_inv_1"
     puts $fh ""
     puts $fh "* vtune: the loop filter, driven through a 100 ohm switch that opens while the ripple is read"
-    puts $fh "vtsrc tsrc  0  pwl(0 [format %.5f $start] [at $ramp_start] [format %.5f $start] [at $ramp_top] [format %.5f $top] [at $ramp_end] [format %.5f $end])"
+    # The input filter holds the comparator input a ramp's rate times its
+    # delay behind vtune. vtune steps by that much at each turn, so the input
+    # ramps at once and the overshoot past each trip stays short.
+    set lead [expr {$rate*$lag}]
+    set points [list 0 $start $ramp_start $start [expr {$ramp_start + $edge}] [expr {$start + $lead}] \
+                     $ramp_top [expr {$top + $lead}] [expr {$ramp_top + $edge}] [expr {$top - $lead}] \
+                     $ramp_end [expr {$end - $lead}]]
+    puts $fh "vtsrc tsrc  0  pwl([join [lmap {time value} $points {format "%s %.5f" [at $time] $value}]])"
     puts $fh "vtsw  tsw   0  pwl(0 {supply} [at $open_from] {supply} [at [expr {$open_from + $edge}]] 0 [at $open_to] 0 [at [expr {$open_to + $edge}]] {supply})"
     puts $fh "stune tsrc  vtune  tsw  0  tune_switch"
     puts $fh ".model tune_switch sw vt={supply/2} vh=0.1 ron=100 roff=1e12"
@@ -137,9 +144,49 @@ puts $fh ".endc"
 puts $fh ".end"
 close $fh
 
+# load: admittance into vtune and the input filter's delay
+# lclk is held low, as with the logic's clock stopped, so the deck is linear.
+set path [file join $dir load.cir]
+set fh [open $path w]
+bench::preamble $fh "vtune monitor, load on vtune" {}
+puts $fh ".param supply = {vdd}"
+puts $fh "vdd   vdd   0  {supply}"
+puts $fh "vdut  vdut  0  {supply}"
+puts $fh "vclk  lclk  0  0"
+puts $fh "ven   ens   0  0"
+puts $fh "xen   track_en  ens  vdd  0  sg13g2_inv_1"
+puts $fh "vtune vtune 0  dc 0.6 ac 1"
+puts $fh "xdut  vtune  lclk  track_en  tune_high  tune_low  vdut  0  vtune_mon"
+puts $fh "xlh   high_load  tune_high  vdd  0  sg13g2_inv_1"
+puts $fh "xll   low_load   tune_low   vdd  0  sg13g2_inv_1"
+puts $fh ".control"
+puts $fh "ac lin 1 10k 10k"
+foreach side {low high} {
+    puts $fh "let lag_$side = -ph(v(xdut.sense_$side))/(2*pi*10e3)"
+}
+puts $fh "print lag_low lag_high"
+foreach {name frequency} {y_1mhz 1e6 y_3p5mhz 3.5e6 y_10mhz 10e6} {
+    puts $fh "ac lin 1 $frequency $frequency"
+    puts $fh "let $name = mag(vtune#branch)"
+    puts $fh "let conductance = real(-vtune#branch)"
+    puts $fh "print $name conductance"
+}
+puts $fh ".endc"
+puts $fh ".end"
+close $fh
+
+set log(load) [bench::ngspice [file join $dir load.cir]]
+foreach name {lag_low lag_high y_1mhz y_3p5mhz y_10mhz} {
+    set value(load,$name) [bench::measure $log(load) $name]
+}
+set lag [expr {max($value(load,lag_low), $value(load,lag_high))}]
+if {$lag <= 0} {
+    error "the input filter's delay reads [format %.3e $lag] s"
+}
+
 # run the decks side by side
 foreach side {low high} {
-    deck $side
+    deck $side $lag
 }
 set runs {}
 foreach side {low high off} {
@@ -196,4 +243,9 @@ bench::figure idd_on_ua       [expr {-min($value(low,idd_on), $value(high,idd_on
 bench::figure idd_off_ua      [expr {-$value(off,idd_off)*1e6}]                          %.4f "$op, track_en low, vdd pin"
 bench::figure vtune_off_na    [expr {abs($value(off,idd_tune))*1e9}]                     %.4f "$op, track_en low, current drawn from vtune"
 bench::figure vtune_on_na     [expr {abs($value(off,idd_tune_on))*1e9}]                  %.4f "$op, track_en high and lclk at rest, current drawn from vtune"
-bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the three decks"
+set ac  "schematic, ac, vtune at 0.6 V, track_en high, lclk held low"
+bench::figure vtune_load_us       [expr {$value(load,y_3p5mhz)*1e6}] %.3f "$ac, admittance into vtune at 3.5 MHz"
+bench::figure vtune_load_1mhz_us  [expr {$value(load,y_1mhz)*1e6}]   %.3f "$ac, admittance into vtune at 1 MHz"
+bench::figure vtune_load_10mhz_us [expr {$value(load,y_10mhz)*1e6}]  %.3f "$ac, admittance into vtune at 10 MHz"
+bench::figure input_delay_us      [expr {$lag*1e6}]                  %.3f "$ac, phase delay from vtune to the comparator input at 10 kHz, worse side"
+bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the four decks"
