@@ -335,20 +335,23 @@ lappend lines \
     ".end"
 set decks [list pump_current $lines]
 
-# impedance at vtune: lf, the idle pump and the varactor together, then each alone
+# impedance at vtune: lf, the idle pump, the varactor and the monitor together, then each alone
 # Every load of the IP's vtune belongs to the filter, so the model's R1, C1 and
 # C2 are fitted on all of them at once. The varactor's tank nodes sit at their
-# DC level, vdd. The sweep stops at 30 MHz, about ten times the crossover,
+# DC level, vdd. The monitor is enabled with its clock held low, as between
+# two decisions. The sweep stops at 30 MHz, about ten times the crossover,
 # because above 10 MHz the varactor's share falls away behind its 6 kOhm gate
 # feed, where the loop gain is already below -20 dB.
 set loads [dict create \
     all       [list "xlf_all  t_all  0  lf" \
                     "xcp_all  vdd  0  lo  hi  lo  hi  [loop::bus icp $width_icp]  lo  hi  t_all  cp" \
                     "xvar_all  vdd  vdd  t_all  vdd  0  varactor" \
+                    "xmon_all  t_all  lo  hi  mon_high_all  mon_low_all  vdd  0  vtune_mon" \
                     "cw_all  t_all  0  2f"] \
     lf        [list "xlf_lf  t_lf  0  lf"] \
     pump      [list "xcp_pump  vdd  0  lo  hi  lo  hi  [loop::bus icp $width_icp]  lo  hi  t_pump  cp"] \
-    varactor  [list "xvar_varactor  vdd  vdd  t_varactor  vdd  0  varactor"]]
+    varactor  [list "xvar_varactor  vdd  vdd  t_varactor  vdd  0  varactor"] \
+    monitor   [list "xmon_monitor  t_monitor  lo  hi  mon_high_monitor  mon_low_monitor  vdd  0  vtune_mon"]]
 set lines [loop::head "loop inputs: impedance at vtune" {}]
 lappend lines {*}[loop::supplies $vdd]
 lappend lines \
@@ -448,7 +451,7 @@ set r1 [dict get $filter r1_ohm]
 set c1 [dict get $filter c1_f]
 set c2 [dict get $filter c2_f]
 set c2_lf [dict get [bench::parse [bench::python filter [file join $dir vtune_lf.txt]]] c2_f]
-foreach name {pump varactor} {
+foreach name {pump varactor monitor} {
     set c_$name [dict get [bench::parse [bench::python capacitance [file join $dir vtune_$name.txt] --at 1e6]] capacitance_f]
 }
 
@@ -486,7 +489,7 @@ set runs [dict create \
     band_code    "settled oscillator group at vtune [format %.3f $half] V, codes [join [lsort -integer [dict keys $band_freq]] {, }]" \
     band_step_hz "settled oscillator group, codes $code_low and $code_high at vtune [format %.3f $half] V" \
     icp_a        "operating point of two pumps at code $icp_code, vtune held at [format %.4f $vtune_curve] V" \
-    r1_ohm       "AC run at vtune [format %.4f $vtune_curve] V of lf, the idle pump at code $icp_code and the varactor, 10 kHz to 30 MHz, least-squares fit" \
+    r1_ohm       "AC run at vtune [format %.4f $vtune_curve] V of lf, the idle pump at code $icp_code, the varactor and the enabled monitor, 10 kHz to 30 MHz, least-squares fit" \
     kpd_a        "transient of pfd and pump at code $icp_code, vtune held at [format %.4f $vtune_curve] V, net charge over one reference cycle at each offset, slope within +-10 ps" \
     curve        "settled oscillator group at band $band, $curve_points points over the window" \
     vtune_lock_v "tuning curve of the oscillator group, 5.0 GHz crossing" \
@@ -558,6 +561,7 @@ bench::figure c2_pf                 [expr {$c2 * 1e12}]                %.4f  [ru
 bench::figure c2_lf_pf              [expr {$c2_lf * 1e12}]             %.4f  [run_name inputs]
 bench::figure c_pump_pf             [expr {$c_pump * 1e12}]            %.4f  [run_name inputs]
 bench::figure c_varactor_pf         [expr {$c_varactor * 1e12}]        %.4f  [run_name inputs]
+bench::figure c_monitor_pf          [expr {$c_monitor * 1e12}]         %.4f  [run_name inputs]
 
 # ---------------------------------------------------------------- model
 
