@@ -301,13 +301,15 @@ each preamplifier through its own 100 kOhm into 0.75 pF. Each tap reaches its pr
 0.75 pF, which with the ladder's 57 kOhm gives both inputs of a preamplifier about the same impedance, so what the
 latch couples back lands as common mode. The 0.2 pF keeps one comparator's kick from reaching the other.
 
-Every load on vtune belongs to the loop filter, so the shared resistor is large. Near the loop's bandwidth the
-monitor draws about 1.9 uS from vtune at tt, mostly through the 700 kOhm and the rest through the resistor's own
-capacitance to the substrate, against about 103 uS for the filter with its other loads at 3.5 MHz. Below about
-100 kHz it looks like its 1.9 pF in all. The model bench fits R1, C1 and C2 with the monitor enabled on vtune and
-prints its share as c_monitor_pf (0.072 pF at 1 MHz at tt). The comparator inputs follow vtune with a delay of
-1.1 to 1.7 us over the corners. Taken as one time constant, that leaves the inputs 77 % of the way through a band
-step at ss when the logic believes the outputs again, 2.46 us after the step.
+Every load on vtune belongs to the loop filter, so the shared resistor is large. Near the loop's bandwidth the monitor
+draws about 1.9 uS from vtune at tt, mostly through the 700 kOhm and the rest through the resistor's own capacitance
+to the substrate, against about 103 uS for the filter with its other loads at 3.5 MHz. Below about 100 kHz it looks
+like its 1.9 pF in all. The model bench fits R1, C1 and C2 with the monitor enabled on vtune and prints its share as
+c_monitor_pf (0.072 pF at 1 MHz at tt). With the monitor in the IP the loop bench at tt (signoff sim on commit
+255c72e) read a ten-cycle correction of 41.4 % and a step error against the model of 5.31 %, against 41.9 % and 5.38 %
+in the sign-off run of commit 367ab71, which had no monitor. The comparator inputs follow vtune with a delay of 1.1 to
+1.7 us over the corners. Taken as one time constant, that leaves the inputs 77 % of the way through a band step at ss
+when the logic believes the outputs again, 2.46 us after the step.
 
 The offset estimate comes from the kit's mismatch parameters (threshold sigma 3.9 mV um for lv NMOS and 2.2 mV um
 for lv PMOS over the root of the gate area). The preamplifier pairs give 0.8 mV (PMOS, 32 um by 0.5 um) and

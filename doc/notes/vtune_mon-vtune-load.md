@@ -55,3 +55,18 @@ the sign-off run of commit 367ab71. Over the Kvco spread the new run's bandwidth
 | peaking_lock_db | 0.961 | 0.943 |
 | phase_margin_deg | 58.8 | 59.2 |
 | model_correction_pct | 47.3 | 46.7 |
+
+The loop bench at tt (signoff sim on commit 255c72e, whose circuit and bench are those of e56f812) then read the
+figures below, against the sign-off run of commit 367ab71, which had no monitor, and the run of commit cc09ceb
+with the first monitor. The settling run has no monitor, and its overshoot comparison moves with the model's new
+fit alone.
+
+| Figure | 367ab71 | cc09ceb | 255c72e |
+|---|---|---|---|
+| correction_pct | 41.9 | 38.5 | 41.4 |
+| step_error_pct | 5.38 | 8.82 | 5.31 |
+| base_drift_ps | −0.52 | not listed here | −0.62 |
+| overshoot_error_pct | 19.2 | not listed here | 17.0 |
+| settle_error_ps | 20.14 | 20.14 | 19.13 |
+
+Only tt was run for the model and loop benches, so ss and ff are not known here.
