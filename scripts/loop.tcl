@@ -226,6 +226,9 @@ set first_ref [expr {1e-9 + 50e-12}]
 set counted   [expr {$first_ref + 2 * $period}]
 set unhold    [expr {$first_ref + $period + 1e-9}]
 
+# The window monitor hangs on vtune as in the IP. The logic enables it only in
+# lock, so while the loop settles from its preset it is off and only its input
+# network loads the filter.
 proc settle_deck {stop} {
     global root vdd first_ref width_icp unhold icp_code model_parameters settle_step period
     set lines [loop::head "loop: settling" {} [list [file join $root benches behavioural.sp]]]
@@ -236,11 +239,16 @@ proc settle_deck {stop} {
         "xcp   vdd  0  up  upb  dn  dnb  [loop::bus icp $width_icp]  hold  en  vtune  cp" \
         "xlf   vtune  0  lf" \
         "xvar  vdd  vdd  vtune  vdd  0  varactor" \
+        "xmon  vtune  lclk  track_en  tune_high  tune_low  vdd  0  vtune_mon" \
+        "xhigh  high_load  tune_high  drv  0  sg13g2_inv_1" \
+        "xlow   low_load   tune_low   drv  0  sg13g2_inv_1" \
         "xosc  vtune  fb  vdd  0  oscillator_model  $model_parameters" \
         "xcount  fb  cnt  cntb  vdd  0  div_tspc" \
         "xlk    lk_load    lk    drv  0  sg13g2_inv_1" \
         "xlkfb  lkfb_load  lkfb  drv  0  sg13g2_inv_1" \
-        [loop::level en 1]
+        [loop::level en 1] \
+        [loop::level track_en 0] \
+        [loop::level lclk 0]
     lappend lines {*}[loop::release hold $unhold $vdd]
     lappend lines {*}[loop::levels icp $width_icp $icp_code]
     set count_rest [loop::tspc_state xcount 0 0 $vdd]
