@@ -18,7 +18,7 @@ xmnc   clk       clkb      vss    vss   sg13_lv_nmos  w=2u    l=0.13u  ng=1
 * ladder of 25 equal units, 8 to 0.32 vdd, 9 more to 0.68 vdd, 8 more to vdd
 * The switch opens the ladder between the taps, so while off tap_low rests at
 * vss and tap_high at vdd. After track_en rises each tap settles from outside
-* the window, and an output can be late but never falsely asserted.
+* the window, and a tap can only be late to enter it.
 xrl1   vss       rl1       vss    rppd  w=0.5u  l=20u                           $ 10.5 kohm unit, 4.6 uA in all
 xrl2   rl1       rl2       vss    rppd  w=0.5u  l=20u
 xrl3   rl2       rl3       vss    rppd  w=0.5u  l=20u

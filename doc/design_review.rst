@@ -340,10 +340,10 @@ in the README (section 1). A case that is not fixed yet stands in signoff/pendin
 
 The landed logic, model and corners were read again against their netlists, short decks were rerun at tt beside the
 benches, and the model's figures were recomputed from its own inputs (DR-23 to DR-36 of the review's third round).
-The cases below are those of the model's loop, the benches and the CI time; band tracking over temperature, supply
-pushing and the logic's repairs (DR-23, DR-24, DR-29, DR-32 to DR-34) come with the next piece of work and stand in
-signoff/pending. Each line gives the failing case, the fix and the row or run that covers it. The figures are from
-the runs named, whose notes give the decks.
+The first cases below are those of the model's loop, the benches and the CI time; band tracking over temperature,
+supply pushing and the logic's repairs (DR-23, DR-24, DR-29, DR-32 to DR-34) follow at the end of the table. Each
+line gives the failing case, the fix and the row or run that covers it. The figures are from the runs named, whose
+notes give the decks.
 
 .. list-table::
    :header-rows: 1
@@ -483,3 +483,111 @@ the runs named, whose notes give the decks.
      - The sign-off run of commit 367ab71 took 45 minutes on 8 cores, 233 CPU-minutes for the rows and 31 for the
        faults, 264 against 270 (README, section 1); the loop bench takes 135 of its 95 and the model bench 26 of its
        20.
+   * - DR-23
+     - The carrier moves with temperature against a pump window of about 60 MHz, and a lost lock returned to ACQUIRE
+       on the same band. Settled decks of the oscillator group at each corner's lock band and vtune give -1.114,
+       -0.996 and -1.094 MHz/K at tt, ss and ff; holding one block at 27 C at a time puts -0.78 MHz/K of tt's slope
+       in the cross-coupled pair and -0.28 in the bias block, and the varactor, the banks and the divider together
+       in less than 0.1 (note on the carrier's temperature slope).
+     - Band tracking in lock (next line) and a relock by a new band search with the calibration codes kept after any
+       loss of lock, even under the hold bit. The slope was not lowered: a narrower pair gives -1.01 MHz/K at the
+       cost of start-up margin, and a bias current that falls with temperature would take the tail's headroom at
+       ss and 125 C.
+     - Model bench: temp_slope_mhz_per_k and the carriers at -40, 27 and 125 C at every corner; logic bench cases
+       relock_tt, relock_ss, relock_ff and hold_lock, rows logic_relock_* and logic_hold_relock.
+   * - DR-32, DR-33
+     - Tracking by bank_ct or by a wider window is out of reach (one bank_ct unit moves the carrier about 60 MHz; a
+       window for 165 K needs 625 to 815 MHz/V).
+     - While locked, the clocked window monitor vtune_mon (comparators at 0.32 and 0.68 vdd on a filtered copy of
+       vtune) makes the logic step bank_cd alone by one code after four samples outside, with a hold-off of 192
+       logic cycles (2.46 us) after each step. The inner window (at least 0.41 V at ss) is wider than the largest
+       carry (1.55 to 2.20 band steps), so a step never lands past the other threshold.
+     - Model rows tracking_headroom (at least 10 % of the window over ramps from -40 to 125 C and back, locked at
+       either end), tracking_hunts and tracking_step_phase at every corner; logic bench rows logic_ramp_losses_* on
+       plants drifting at the measured slopes with the measured carry; vtune_mon bench rows on its thresholds,
+       ripple, load on vtune and input delay.
+   * - DR-24, DR-34
+     - The varactor's taps sat on a ladder off vdd, -74 MHz/V of pushing at tt in the review; a tap filter slow
+       enough to stop 1 MHz would have taken 21 us to settle at start-up.
+     - Each tap reaches its section through two RC stages near 100 kHz with precharge switches held by a power-up
+       timer, so the taps settle within 1.3 to 3.6 us, inside the logic's bias wait; with the taps filtered the
+       tank's common mode through the coil's centre tap and the banks' midpoints carry the pushing (budget by path
+       in the oscillator datasheet, section 9). The 1 MHz row needs a regulated oscillator supply, which is not
+       built; three recorded attempts are in the note on the supply tones.
+     - Model rows supply_spur_1mhz, supply_spur_10mhz and supply_spur_30mhz at every corner from one vdd step of
+       the oscillator group and the loop's error transfer, with the static pushing printed; missed and in
+       signoff/pending with the ripple that meets -40 dBc.
+   * - DR-29
+     - The comparator was sampled 12 of 16 reference cycles into a dwell, one sample decided, a search ending at
+       code 8 or 63 raised no flag, and pump entry 0 served unused codes.
+     - The decision is the sample at the dwell's end, a flip is confirmed by a second dwell on the same pair, an
+       out-of-range flag is set, and the pump table's entries cover codes 8 to 63, seven codes each
+       (32'h7789_9ABC keeps codes 10, 9 and 8 at the bands of ss, tt and ff).
+     - calchain bench row calibration_settle_margin at every corner (81.3 ns at ss); logic bench cases for a
+       glitch on the sampling edge and for the range ends (logic_failures).
+
+5. Review of the band tracking
+==============================
+
+One reviewer who had no part in the design read the requirements and the tracking design as written (logic
+datasheet sections 6, 7 and 9, the vtune monitor's section of the blocks datasheet, the model datasheet's section
+on band tracking, the oscillator datasheet's section on temperature, and the sources they describe), worked cases
+through it and recomputed its numbers by hand. The cases that held include the thresholds and headroom at each
+supply, the hysteresis against the largest carry, the hold-off against the loop's settling, the count rule during
+a step, the range ends, the monitor's start-up, the relock time and the cold start. The faults found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Row or run that covers it
+   * - R5-1
+     - medium
+     - With the hold bit set in lock no step was taken, and the loss of lock that followed a few kelvin later left
+       the sequencer in BIAS with vtune preset and the loop open until software cleared the bit.
+     - A loss of lock runs the relock under the hold bit too, and tracking steps go on under it, since a step
+       moves only bank_cd and keeps the codes that the bit freezes (note on the hold bit in lock).
+     - Logic bench case hold_lock (ss, hold set in lock, 40 K ramp and a jump): rows logic_hold_ramp and
+       logic_hold_relock.
+   * - R5-2
+     - medium
+     - The largest carry with the 50 ps of static error allowed on top reaches past the lock samplers' 489 ps, so
+       the logic's own step could clear lock and cost a 70 us relock.
+     - lk and lkfb are blanked for the hold-off after each step (a timing exception of the logic); the count rule
+       and the watchdog stay active. The model's phase-error rows now carry the 50 ps on top. The carry's size is
+       bank_cd's differential error, which the unit-cell bank of the oscillator's drawing removes.
+     - Logic bench case step_jump (a forced late pulse inside a hold-off is ignored and a jump is still caught) and
+       the plants' carry, row logic_step_jump; model row tracking_carry_phase, missed at tt and in
+       signoff/pending.
+   * - R5-3
+     - medium
+     - bank_cc stays while bank_cd tracks, and after 165 K the common-mode resonance sits 0.5 to 2.7 pair steps
+       from twice the carrier (oscillator datasheet, section 10.3), against the half step that calibration gives.
+     - Not built. No fixed ratio of bank_cc to bank_cd codes follows the resonance; a comparison of pairs in lock
+       belongs with the calibration bench and the common-mode contrast of the oscillator's drawing.
+     - signoff/pending (cm_tracking).
+   * - R5-4
+     - medium
+     - The monitor's two input filters loaded vtune with 13 to 15 uS at the loop bandwidth, which the model's
+       filter and the settling run left out.
+     - One shared 700 kohm section into 0.2 pF ahead of each comparator's own filter (1.7 to 2.0 uS at 3.5 MHz);
+       the model's impedance deck at vtune includes the monitor, and the settling run carries it, off as during
+       acquisition.
+     - vtune_mon rows monitor_vtune_load and monitor_input_delay at every corner; model bench c_monitor_pf; loop
+       rows.
+   * - R5-5
+     - low
+     - No mismatch run of the monitor was made, and the ladder's resistor mismatch is not in the 4 mV of random
+       offset that the model books.
+     - Not built: a fixed-seed mismatch run of vtune_mon at ss.
+     - signoff/pending (monitor_mismatch).
+   * - R5-6
+     - low
+     - Four places in the text disagreed with the sources (hold-off, the taps' settling in clock cycles, the load
+       figure, and "never falsely asserted" while the preamplifiers' bias starts).
+     - The model reads the hold-off from the RTL, and the blocks datasheet was rewritten with the new input filter.
+     - Model row tracking_hunts (each step must settle inside the RTL's hold-off).

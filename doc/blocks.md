@@ -286,8 +286,9 @@ The table below lists the pins of the block.
 The ladder has 25 equal rppd units of 10.5 kOhm (8 below the lower tap, 9 between the taps, 8 above), so the ratios
 rest on matched units. Its switch sits between the taps. While track_en is low the ladder draws nothing, the lower
 tap rests at vss and the upper tap at vdd, so after track_en rises both taps settle from outside the window and an
-output can be late but is never falsely asserted. The tap filters settle in about 0.5 us (30 lclk cycles), and the
-logic should not act on the outputs before then.
+tap can only be late to enter the window. While the preamplifiers' bias comes up, for a few tens of ns, the latches
+decide on their own offsets, so an output can be asserted falsely then. The tap filters settle in about 0.5 us (39
+lclk cycles). The logic ignores both outputs for its hold-off of 192 cycles after lock, which covers both.
 
 Each comparator is a static preamplifier (gain near 5, 17 kOhm rppd loads, its tail a 1:4 mirror of an rppd-set
 bias) followed by a StrongARM latch, skewed buffers and an SR latch. The lower comparator has a PMOS
