@@ -24,10 +24,48 @@ xrla   vdd   t2    vss   rppd  w=0.5u  l=7.2u                $ 3.6 kohm
 xrlb   t2    t1    vss   rppd  w=0.5u  l=7.2u
 xrlc   t1    vss   vss   rppd  w=0.5u  l=9.6u                $ 4.8 kohm
 
+* tap filters, two poles near 100 kHz each
+* Each tap reaches its section through two RC stages, so vdd ripple at 1 MHz
+* is cut about 100 times and the ladder no longer pushes the carrier at the
+* tones the loop cannot follow. No DC current flows, so the taps keep their
+* ladder values exactly.
+xrf1a  t1    m1    vss   rppd  w=0.5u  l=800u                $ 400 kohm
+xcf1a  m1    vss   cap_cmim  w=52u   l=52u                   $ 4 pF, 1.6 us
+xrf1b  m1    f1    vss   rppd  w=0.5u  l=3200u               $ 1.6 Mohm, four times the first stage so it barely loads it
+xcf1b  f1    vss   cap_cmim  w=26u   l=26u                   $ 1 pF, 1.6 us
+xrf2a  t2    m2    vss   rppd  w=0.5u  l=800u
+xcf2a  m2    vss   cap_cmim  w=52u   l=52u
+xrf2b  m2    f2    vss   rppd  w=0.5u  l=3200u
+xcf2b  f2    vss   cap_cmim  w=26u   l=26u
+xrf3a  vdd   m3    vss   rppd  w=0.5u  l=800u
+xcf3a  m3    vss   cap_cmim  w=52u   l=52u
+xrf3b  m3    f3    vss   rppd  w=0.5u  l=3200u
+xcf3b  f3    vss   cap_cmim  w=26u   l=26u
+
+* precharge at power-up
+* The filters alone would take about 20 us to settle after the supply rises,
+* past the logic's bias wait. A timer holds switches across both stages for
+* about 2 us after power-up, so the taps are charged from the ladder in tens
+* of nanoseconds and the filters start within a few millivolts.
+xrt    vdd   rel   vss   rppd  w=0.5u  l=2000u               $ 1 Mohm
+xct    rel   vss   cap_cmim  w=36u   l=36u                   $ 2 pF, timer of 2 us
+xmi1p  pre   rel   vdd   vdd   sg13_lv_pmos  w=0.5u  l=2u    ng=1   $ long, little current on a slow input
+xmi1n  pre   rel   vss   vss   sg13_lv_nmos  w=0.5u  l=2u    ng=1
+xmi2p  preb  pre   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
+xmi2n  preb  pre   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
+xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1   $ tap at 0.4 vdd, NMOS has the overdrive
+xms1b  m1    pre   f1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1
+xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ taps near vdd, PMOS has the overdrive
+xms2b  m2    preb  f2    m2    sg13_lv_pmos  w=1u    l=0.5u  ng=1
+xms3a  vdd   preb  m3    vdd   sg13_lv_pmos  w=1u    l=0.5u  ng=1
+xms3b  m3    preb  f3    m3    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ well on the filtered side, no junction from vdd
+
 * section feeds
-xrs1   s1    t1    vss   rppd  w=0.5u  l=4u                  $ 2 kohm, floats the sections at 2f0
-xrs2   s2    t2    vss   rppd  w=0.5u  l=4u
-xrs3   s3    vdd   vss   rppd  w=0.5u  l=4u
+* Each section sits behind the same resistance to AC ground as on the bare
+* ladder, so the sections' common-mode loss at 2f0 is unchanged.
+xrs1   s1    f1    vss   rppd  w=0.5u  l=10u                 $ 5 kohm, the feed and the ladder's 2.9 kohm
+xrs2   s2    f2    vss   rppd  w=0.5u  l=9u                  $ 4.5 kohm, the feed and the ladder's 2.5 kohm
+xrs3   s3    f3    vss   rppd  w=0.5u  l=4u                  $ 2 kohm, floats the sections at 2f0
 
 * wire and well estimates
 cgp    gp    vss   1f                                        $ wire estimate
@@ -35,6 +73,9 @@ cgn    gn    vss   1f                                        $ wire estimate
 cs1    s1    vss   12f                                       $ well and wire estimate
 cs2    s2    vss   8f                                        $ well and wire estimate
 cs3    s3    vss   10f                                       $ well and wire estimate
+crel   rel   vss   2f                                        $ wire estimate
+cpre   pre   vss   3f                                        $ wire estimate
+cpreb  preb  vss   3f                                        $ wire estimate
 
 * The gates follow vtune, so a section's capacitance falls as vtune rises past its
 * tap less the PMOS threshold. The taps are staggered so that the three shifted C-V

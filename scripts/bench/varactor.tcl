@@ -73,9 +73,54 @@ puts $fh ".endc"
 puts $fh ".end"
 close $fh
 
+# ---------------------------------------------------------------- tap deck
+
+# The sections' channels against a ripple on vdd (AC, the tank held on its own
+# source, since the tank's common mode is a pushing path of its own) and from a
+# supply that rises from 0 V in 1 us with nothing charged. The taps count as
+# settled once each is within 1 mV of its operating point, about 0.1 MHz.
+set ramp      1e-6
+set tap_stop  12e-6
+set tap_error 1e-3
+set sections  {s1 s2 s3}
+set tones     {1e6 10e6 30e6}
+
+set tap_deck [file join $dir varactor_taps.cir]
+set fh [open $tap_deck w]
+bench::preamble $fh "varactor taps against the supply"
+puts $fh "vdd    vdd    0  dc $vdd  pwl(0 0 $ramp $vdd)  ac 1"
+puts $fh "vtank  tank   0  dc $vdd"
+puts $fh "vtune  vtune  0  dc [expr {$vdd / 2}]"
+puts $fh "xvar   tank tank vtune vdd 0 varactor"
+puts $fh ".control"
+puts $fh "op"
+foreach section $sections {
+    puts $fh "let dc_$section = v(xvar.$section)"
+}
+puts $fh "ac dec 20 100k 100meg"
+foreach section $sections {
+    foreach tone $tones {
+        puts $fh "meas ac reject_${section}_[expr {int($tone / 1e6)}] find vdb(xvar.$section) at=$tone"
+    }
+}
+puts $fh "tran 10n $tap_stop 0 10n uic"
+set errors {}
+foreach section $sections {
+    puts $fh "let error_$section = abs(v(xvar.$section) - op1.dc_$section)"
+    lappend errors error_$section
+}
+puts $fh "let error_all = max(max([lindex $errors 0], [lindex $errors 1]), [lindex $errors 2])"
+puts $fh "meas tran tap_settle when error_all=$tap_error fall=last"
+puts $fh "meas tran tap_final max error_all from=[expr {$tap_stop - 1e-6}] to=$tap_stop"
+puts $fh ".endc"
+puts $fh ".end"
+close $fh
+
 # ---------------------------------------------------------------- run
 
+set tap_run [bench::ngspice_start $tap_deck]
 set log [bench::ngspice $deck]
+set tap_log [bench::ngspice_finish $tap_run]
 
 # ---------------------------------------------------------------- figures
 
@@ -134,5 +179,18 @@ bench::figure dcdv_greatest_ff_per_v [expr {$greatest * 1e15}] {%.2f} "$run, [ll
 bench::figure dcdv_spread            [expr {$greatest / $least}] {%.3f} "$run, greatest over least segment slope"
 bench::figure terminal_peak_v        $operating_peak {%.3f} "$run, largest gate to channel and well of any section"
 bench::figure terminal_rating_peak_v $rating_peak    {%.3f} "transient, 5 GHz drive of $rating_swing V per side at both window ends, gate to channel and well"
+
+# taps
+set tap_settle [bench::measure $tap_log tap_settle]
+if {[bench::measure $tap_log tap_final] >= $tap_error} {
+    error "a varactor tap is still more than [expr {$tap_error * 1e3}] mV from its operating point at the end of the start-up run"
+}
+set tap_run_name "varactor alone, tank held at vdd, supply rising from 0 V over [expr {$ramp * 1e6}] us with nothing charged"
+bench::figure tap_settle_us [expr {$tap_settle * 1e6}] {%.2f} "$tap_run_name, last time any section's channel is 1 mV or more from its operating point"
+foreach tone $tones {
+    set tag [expr {int($tone / 1e6)}]
+    set worst [tcl::mathfunc::max {*}[lmap section $sections {bench::measure $tap_log reject_${section}_$tag}]]
+    bench::figure tap_ripple_${tag}mhz_db $worst {%.1f} "AC from vdd with the tank held, largest of the three sections' channels"
+}
 
 bench::cpu_figure
