@@ -28,37 +28,40 @@ xrlc   t1    vss   vss   rppd  w=0.5u  l=9.6u                $ 4.8 kohm
 * Each tap reaches its section through two RC stages, so vdd ripple at 1 MHz
 * is cut about 100 times and the ladder no longer pushes the carrier at the
 * tones the loop cannot follow. No DC current flows, so the taps keep their
-* ladder values exactly.
-xrf1a  t1    m1    vss   rppd  w=0.5u  l=800u                $ 400 kohm
-xcf1a  m1    vss   cap_cmim  w=52u   l=52u                   $ 4 pF, 1.6 us
-xrf1b  m1    f1    vss   rppd  w=0.5u  l=3200u               $ 1.6 Mohm, four times the first stage so it barely loads it
-xcf1b  f1    vss   cap_cmim  w=26u   l=26u                   $ 1 pF, 1.6 us
-xrf2a  t2    m2    vss   rppd  w=0.5u  l=800u
-xcf2a  m2    vss   cap_cmim  w=52u   l=52u
-xrf2b  m2    f2    vss   rppd  w=0.5u  l=3200u
-xcf2b  f2    vss   cap_cmim  w=26u   l=26u
-xrf3a  vdd   m3    vss   rppd  w=0.5u  l=800u
-xcf3a  m3    vss   cap_cmim  w=52u   l=52u
-xrf3b  m3    f3    vss   rppd  w=0.5u  l=3200u
-xcf3b  f3    vss   cap_cmim  w=26u   l=26u
+* ladder values exactly. The large capacitor sits at the output because a
+* vtune step pulls the channel through the section's capacitance, by about
+* 9 % of the step on 1 pF, and the loop would see that as a lower gain above
+* 100 kHz.
+xrf1a  t1    m1    vss   rppd  w=0.5u  l=3200u               $ 1.6 Mohm
+xcf1a  m1    vss   cap_cmim  w=26u   l=26u                   $ 1 pF, 1.6 us
+xrf1b  m1    f1    vss   rppd  w=0.5u  l=800u                $ 400 kohm
+xcf1b  f1    vss   cap_cmim  w=52u   l=52u                   $ 4 pF, 1.6 us, about 2 % pull from the section
+xrf2a  t2    m2    vss   rppd  w=0.5u  l=3200u
+xcf2a  m2    vss   cap_cmim  w=26u   l=26u
+xrf2b  m2    f2    vss   rppd  w=0.5u  l=800u
+xcf2b  f2    vss   cap_cmim  w=52u   l=52u
+xrf3a  vdd   m3    vss   rppd  w=0.5u  l=3200u
+xcf3a  m3    vss   cap_cmim  w=26u   l=26u
+xrf3b  m3    f3    vss   rppd  w=0.5u  l=800u
+xcf3b  f3    vss   cap_cmim  w=52u   l=52u
 
 * precharge at power-up
-* The filters alone would take about 20 us to settle after the supply rises,
+* The filters alone would take tens of microseconds to settle after the supply rises,
 * past the logic's bias wait. A timer holds switches across both stages for
 * about 2 us after power-up, so the taps are charged from the ladder in tens
-* of nanoseconds and the filters start within a few millivolts.
+* of nanoseconds and the filters start within 1 mV.
 xrt    vdd   rel   vss   rppd  w=0.5u  l=2000u               $ 1 Mohm
 xct    rel   vss   cap_cmim  w=36u   l=36u                   $ 2 pF, timer of 2 us
 xmi1p  pre   rel   vdd   vdd   sg13_lv_pmos  w=0.5u  l=2u    ng=1   $ long, little current on a slow input
 xmi1n  pre   rel   vss   vss   sg13_lv_nmos  w=0.5u  l=2u    ng=1
 xmi2p  preb  pre   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
 xmi2n  preb  pre   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1   $ tap at 0.4 vdd, NMOS has the overdrive
-xms1b  m1    pre   f1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1
-xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ taps near vdd, PMOS has the overdrive
-xms2b  m2    preb  f2    m2    sg13_lv_pmos  w=1u    l=0.5u  ng=1
-xms3a  vdd   preb  m3    vdd   sg13_lv_pmos  w=1u    l=0.5u  ng=1
-xms3b  m3    preb  f3    m3    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ well on the filtered side, no junction from vdd
+xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ small, its charge at turn-off lands on 1 pF
+xms1b  t1    pre   f1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ tap at 0.4 vdd, NMOS has the overdrive
+xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ taps near vdd, PMOS has the overdrive
+xms2b  t2    preb  f2    f2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1
+xms3a  vdd   preb  m3    vdd   sg13_lv_pmos  w=0.5u  l=0.5u  ng=1
+xms3b  vdd   preb  f3    f3    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ well on the filtered side
 
 * section feeds
 * Each section sits behind the same resistance to AC ground as on the bare
