@@ -51,11 +51,11 @@ The table below lists the pins of the upper level circuits/vco.sp.
 
 The varactor is built from three sections of sg13_lv_pmos (rfmode=1, 0.2 um long). The RF reaches their gates
 through one 315 fF cmim per side, and the gates of both sides are fed from vtune through 6 kohm of rppd each. The
-channel and the well of each section are tied to a tap of a 12 kohm rppd ladder from vdd through 2 kohm. A
-section's capacitance falls as vtune rises past its tap less the PMOS threshold (about 0.42 V), and the taps are
-staggered so that the three shifted C-V curves add up to a nearly constant slope over the pump's window
-(0.3 V to vdd - 0.3 V). Because the taps follow vdd, the top section stays about 0.12 V below the window's top at
-every corner. The sections are listed below.
+channel and the well of each section are tied through a feed resistor to a tap of a 12 kohm rppd ladder from vdd,
+filtered as described below. A section's capacitance falls as vtune rises past its tap less the PMOS threshold
+(about 0.42 V), and the taps are staggered so that the three shifted C-V curves add up to a nearly constant slope
+over the pump's window (0.3 V to vdd - 0.3 V). Because the taps follow vdd at DC, the top section stays about
+0.12 V below the window's top at every corner. The sections are listed below.
 
 | Section | Tap | Width per side | Centre of its transition at tt |
 |---|---|---|---|
@@ -66,6 +66,25 @@ every corner. The sections are listed below.
 The widths balance the two ends of the window across the corners. At ss the slope is least at the bottom of
 the window, and at tt it is least at the top, so sections 1 and 2 were widened until both corners reach about the
 same spread (see the note on the varactor's slope spread).
+
+Each tap reaches its section through two RC stages (1.6 Mohm with 1 pF, then 400 kohm with 4 pF), so the taps
+follow vdd at DC but not at the supply tones that the loop cannot follow. The filters carry no DC current, so the
+taps keep the ladder's values exactly. The large capacitor sits at the output, because a vtune step pulls each
+channel through its section's capacitance and the output capacitor holds that pull to about 2 % of the step (see
+the note on the varactor's tap filter). At power-up a timer (1 Mohm with 2 pF) holds switches from each tap to both
+filter nodes for about 1.5 us, so the filters start charged and the taps settle long before the logic's bias wait
+ends. Each feed resistor is sized so that the section sees the same resistance to AC ground at 2f0 as on the bare
+ladder (5, 4.5 and 2 kohm), which keeps the sections' common-mode loss unchanged. The figures below come from the
+varactor bench at tt on commit 799dd8e.
+
+| Figure | Value | Condition |
+|---|---|---|
+| tap_ripple_1mhz_db | -43.7 dB | largest of the three channels against vdd, tank held |
+| tap_ripple_10mhz_db | -74.5 dB | as above |
+| tap_ripple_30mhz_db | -72.6 dB | as above |
+| tap_settle_us | 1.5 us | supply rising from 0 V over 1 us, every channel within 1 mV of its operating point |
+| filter capacitance | 17.1 pF | 15.2 pF of filters and 1.9 pF of timer, about 11,400 um2 of cmim |
+| filter resistance | 7.0 Mohm | 6 Mohm of filters and 1 Mohm of timer, 14,000 um of 0.5 um rppd |
 
 Nothing on vtune draws DC current, so the pump sees no load that would show up as a static phase error, and the
 channel and the gates float for the common mode behind their feed resistors. With the tank swing added the
@@ -79,7 +98,9 @@ The feed resistors' thermal noise modulates the tank. A gate feed moves one side
 section's feed and tap move that section, which carries most of the slope near its centre. Taken together they
 act as about 8 kohm at the full slope, which for 100 MHz/V and a loop bandwidth of 3.6 MHz is an estimate of
 0.02 ps of integrated jitter (10 kHz to 78 MHz) at tt, inside the plan's 0.03 ps for the varactor's feed.
-This figure is a hand estimate from the resistor values, not a simulation.
+This figure is a hand estimate from the resistor values, not a simulation. The tap filters do not change it: a
+section's feed holds the resistance that the feed and the ladder gave before, and the filter resistors' noise
+reaches the sections only below about 100 kHz, well inside the loop bandwidth.
 
 The rf model's internal nodes (its gate resistance, body network and non-quasi-static nodes) settle within 20 ns
 of a cold start in the varactor alone and carry no slow mode (note on the tail mirror's settling).
@@ -302,14 +323,80 @@ sections' channels from staggered fractions of vtune and holds the gates at vdd/
 plus the gate swing, but a divider on vtune draws DC current from the pump (see the note on the varactor's lv
 rating). The varactor is unchanged, and the row stands as a miss.
 
-## 9. Benches
+## 9. Supply pushing
+
+The supply reaches the carrier through six paths. The varactor's taps set its sections' C-V curves, the coil's
+centre tap sets the tank's common mode and with it the reverse bias of the pair's and the banks' junctions and the
+tail's headroom, the bias block sets the tail current through ib, the banks hold their off midpoints at vdd, the
+divider and the calibration buffer load the tank, and the boost's output follows twice vdd. The tap filters of
+section 3 remove the first path at the tones of the supply rows. The other paths are set by the tank's own supply,
+so they remain.
+
+The share of each path was read from twin decks (hand-run, not part of a bench). Each deck holds copies of the
+oscillator group of the model bench (oscillator, bias block, div_cml, cal_buf and peak_det, with lf on vtune and
+no pump), each with one supply net per path. Every copy starts from the settled state of the model's start-up deck
+at the corner's band code and lock point (tt band 36 at 0.656 V, ss band 24 at 0.592 V, ff band 43 at 0.605 V, from
+the loop inputs in the tests). One copy in each deck is left alone. In every other copy the net of one path steps by 20 mV (vboost by
+40 mV, since the boost doubles vdd) 2 ns after the start, with a 100 ps edge. The carrier is read from the zero
+crossings over 4 ns windows centred 6 ns and 58 ns after the step, against the unstepped copy over the same
+windows. The early read counts for the tones at 10 and 30 MHz, the late read for 1 MHz, since the varactor's body
+network and the tail's mirror relax within about 60 ns. At tt a copy with every path stepped agrees with the sum
+of the single paths within 1.3 MHz/V. The table below gives the pushing per volt of vdd with the tap
+filters (circuits of commit 799dd8e) and the taps' path of the bare ladder before them (commit 62e7963).
+
+| Path | tt, 6 ns | tt, 58 ns | ss, 6 ns | ss, 58 ns | ff, 6 ns | ff, 58 ns |
+|---|---|---|---|---|---|---|
+| varactor taps, filtered | -0.0 | -0.1 | -0.6 | +0.1 | -1.2 | +1.3 |
+| tank common mode (coil centre tap) | +48.4 | +34.7 | +138.2 | +83.2 | -115.4 | -20.2 |
+| banks (midpoints and drivers) | +26.2 | +26.2 | +36.7 | +37.3 | +22.9 | +22.7 |
+| bias block (ib to the tail) | -6.1 | -7.0 | +4.2 | +3.6 | -30.7 | -33.0 |
+| divider and calibration buffer | -4.3 | -4.4 | -8.8 | -8.4 | -2.9 | -2.7 |
+| boost (vboost at twice the step) | +9.2 | +9.5 | +17.3 | +17.5 | +1.8 | +2.0 |
+| every path together | +72.1 | +59.0 | +187.0 | +133.3 | -125.5 | -29.9 |
+| varactor taps on the bare ladder | -89.4 | -95.2 | -84.8 | -90.6 | -75.7 | -84.3 |
+
+All figures are in MHz/V. The filtered taps were read alone at tt only. At ss and ff their figures are the copy
+with every path stepped less the sum of the others, so they hold only to the accuracy of that sum (about 1.3 MHz/V
+at tt). The boost
+figures at ss and ff come from the decks of commit 62e7963, since the boost and its load do not include the
+varactor's taps.
+
+A supply tone of amplitude A at fm gives sidebands of K A |E| / (2 fm) in lock, where K is the pushing at that
+tone and E the loop's error transfer (0.36 to 0.50 at 1 MHz at tt and about 1 above 5 MHz). The table below gives
+the sideband for a 10 mV tone, with |E| at 0.5 at 1 MHz at every corner, and the tone that would give -40 dBc. The
+budget allows about 4.0 to 5.6 MHz/V at 1 MHz, 20 MHz/V at 10 MHz and 60 MHz/V at 30 MHz.
+
+| Tone | tt | ss | ff | Bare ladder, worst corner |
+|---|---|---|---|---|
+| 1 MHz, 10 mV | -16.6 dBc | -9.5 dBc | -22.5 dBc | -10.8 dBc (ff) |
+| 10 MHz, 10 mV | -28.9 dBc | -20.6 dBc | -24.0 dBc | -20.0 dBc (ff) |
+| 30 MHz, 10 mV | -38.4 dBc | -30.1 dBc | -33.6 dBc | -29.5 dBc (ff) |
+| 1 MHz tone for -40 dBc | 0.68 mV | 0.30 mV | 1.34 mV | |
+| 10 MHz tone for -40 dBc | 2.8 mV | 1.07 mV | 1.59 mV | |
+| 30 MHz tone for -40 dBc | 8.3 mV | 3.2 mV | 4.8 mV | |
+
+One twin deck drove every path of the filtered oscillator at tt with a 10 mV sine at 10 MHz for 200 ns instead of
+the step. Its phase against the unstepped copy gives -27.8 dBc, 1.1 dB above the estimate from the step, so the
+early read slightly underestimates the pushing at 10 MHz.
+
+The supply rows are missed at every tone at every corner. The tank's common mode is the largest path and changes
+sign between the corners: at ss the junctions' capacitance falls as the tank's common mode rises, and at ff the
+tail, which sits in triode at 0.15 to 0.33 V, gains current and the carrier falls (-57.5 MHz/mA at ff). The banks
+add 23 to 37 MHz/V through their off midpoints, and the bias block's ib_vco changes by about 37 %/V at DC (hand-run
+DC sweep at tt), which its 0.4 MHz filter passes only in part at 58 ns. The bare ladder cancelled part of the tank's
+path at tt and ss, so the filtered taps read higher there. The worst corner is about equal (ss with the filter, ff
+without it). Meeting the rows needs a regulated supply for the coil's centre tap, the banks and the bias block,
+with the ripple at its output within the tones above, at least about 30 dB of rejection at 1 MHz. No regulator is
+part of the design. The attempts at the 1 MHz row are in the note on the oscillator's supply pushing.
+
+## 10. Benches
 
 The benches below belong to the oscillator. Each prints its figures with the run that made them.
 
 | Bench | Cells | Figures |
 |---|---|---|
 | coil | coil | l_dm_nh, l_cm_nh, q_dm, coupling |
-| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v; cv.csv |
+| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v, tap_settle_us, tap_ripple_1mhz_db, tap_ripple_10mhz_db, tap_ripple_30mhz_db; cv.csv |
 | vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff |
 | bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
 | vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 8, bank units, tank budget, start-up margin, terminal peaks, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
