@@ -239,27 +239,30 @@ From the sign-off run.
 <!-- tables: end -->
 
 The two tables above come from the sign-off run of commit 5d81373, whose sweep and slope deck ran at bCT 0. The
-table below gives the same rows and the main figures with bCT at the logic's preset, from signoff sim of the vco
-bench (tt at commit 6a50de4, ss at commit cff3eb6, ff at commit 6a50de4). Every row still holds at every corner.
-The top of the range falls by 0.9 to 1.2 % and the band code of the carrier by three codes (see the note on the
-sweep's trim preset).
+table below gives the same rows and the main figures with bCT at the logic's preset and the varactor's tap filters
+of section 3, from signoff sim of the vco bench on commit 799dd8e at each corner. Every row still holds at every
+corner. Against the bare ladder (tt and ff at commit 6a50de4, ss at commit cff3eb6) the range moves by less than
+1 MHz, the middle slope falls by 3 to 4 %, because a vtune step still pulls each channel by about 2 % on the
+filter's output (see the note on the varactor's tap filter), and the slope spread falls at tt and ss. Since the
+timer's inverter is part of the varactor, varactor_peak_v at ss is that inverter's output at vdd.
 
 | Row or figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
 | tuning_low (f_low_ghz) | GHz | 4.638 | 4.452 | 4.727 |
 | tuning_high (f_high_ghz) | GHz | 5.499 | 5.303 | 5.548 |
-| band_overlap (overlap) | | 0.496 | 0.477 | 0.640 |
-| hv_rating (hv_peak_v) | V | 2.837 | 2.703 | 2.942 |
-| vco_slope_spread (slope_spread) | | 1.282 | 1.252 | 1.165 |
+| band_overlap (overlap) | | 0.493 | 0.476 | 0.634 |
+| hv_rating (hv_peak_v) | V | 2.836 | 2.703 | 2.944 |
+| vco_slope_spread (slope_spread) | | 1.247 | 1.227 | 1.166 |
 | cm_bracket | | 1 | 1 | 1 |
 | band_code | | 36 | 24 | 42 |
-| kvco_mid_mhz_per_v | MHz/V | 106.9 | 96.0 | 108.7 |
-| kvco_least_mhz_per_v | MHz/V | 87.0 | 91.0 | 94.8 |
-| kvco_greatest_mhz_per_v | MHz/V | 111.5 | 113.9 | 110.3 |
-| code_step_mhz | MHz | 14.24 | 17.69 | 11.47 |
+| kvco_mid_mhz_per_v | MHz/V | 103.4 | 93.0 | 104.4 |
+| kvco_least_mhz_per_v | MHz/V | 87.0 | 90.5 | 91.7 |
+| kvco_greatest_mhz_per_v | MHz/V | 108.5 | 111.0 | 106.9 |
+| code_step_mhz | MHz | 14.27 | 17.72 | 11.37 |
 | swing_v | V | 0.421 | 0.249 | 0.540 |
-| varactor_peak_v | V | 1.202 | 1.012 | 1.325 |
-| settle_drift_mhz | MHz | 0.076 | 0.564 | 0.287 |
+| varactor_peak_v | V | 1.201 | 1.140 | 1.324 |
+| settle_drift_mhz | MHz | 0.066 | 0.610 | 0.293 |
+| cpu_s | s | 700.6 | 637.7 | 728.4 |
 
 ## 7. Common-mode resonance
 
@@ -303,25 +306,26 @@ included, and varactor_peak_v the largest over the varactor's pairs in the same 
 The sweeps stay inside the pump's window, but vtune reaches both rails during acquisition. Two more decks therefore
 hold vtune at 0 V and at vdd, each at the code with the largest settled swing at the nearer window end, seeded with
 that code's tail average. They read the last 4 ns of a 12 ns slot, which must pass the settle check, and the peaks
-of all 98 lv pairs are taken over that read. A section's gate follows vtune and its channel sits on a fixed tap, so
+of all 123 lv pairs are taken over that read. A section's gate follows vtune and its channel sits on a fixed tap, so
 the DC part of its gate-to-channel voltage is linear in vtune and largest at a rail, and the rails are taken as the
-bound over the whole range. The project holds
-the larger of the two (lv_peak_v) at 1.5 V at every corner (lv_rating). The table below gives the figures from the
-runs named in section 6.
+bound over the whole range. The project holds the larger of the two (lv_peak_v) at 1.5 V at every corner
+(lv_rating). The table below gives the figures from the runs named in section 6.
 
 | Figure | Unit | tt | ss | ff |
 |---|---|---|---|---|
-| lv_peak_low_v (vtune 0 V) | V | 1.488 | 1.301 | 1.605 |
-| lv_peak_high_v (vtune vdd) | V | 1.205 | 1.141 | 1.275 |
-| band code of the reads | | 63 | 27 | 63 |
-| lv_rating (lv_peak_v) | V | 1.488 | 1.301 | 1.605 |
+| lv_peak_low_v (vtune 0 V) | V | 1.486 | 1.301 | 1.602 |
+| lv_peak_high_v (vtune vdd) | V | 1.204 | 1.141 | 1.275 |
+| band code of the reads (0 V, vdd) | | 63, 63 | 19, 27 | 63, 63 |
+| lv_rating (lv_peak_v) | V | 1.486 | 1.301 | 1.602 |
 
 lv_rating is missed at ff. With vtune at 0 V the gates of section 3 sit at 0 V while its channel and well sit at vdd
 (1.26 V), and the tank's swing reaches the gates through the coupling capacitors and adds about 0.35 V. At vdd the
-largest lv pair is a bank driver's input or the divider's output, at about vdd. The fix in the plan feeds the
-sections' channels from staggered fractions of vtune and holds the gates at vdd/2, which keeps every pair near vdd/2
-plus the gate swing, but a divider on vtune draws DC current from the pump (see the note on the varactor's lv
-rating). The varactor is unchanged, and the row stands as a miss.
+largest lv pair is a bank driver's input or the divider's output, at about vdd. The tap filters keep the taps'
+DC values, so they leave this row as it was. The fix in the plan feeds the sections' channels from staggered
+fractions of vtune and holds the gates at vdd/2, which keeps every pair near vdd/2 plus the gate swing, but a
+divider on vtune draws DC current from the pump (see the note on the varactor's lv rating). A tap reference below
+vdd would need the sections restaggered (see the note on the varactor's taps from the bias current), which was not
+done. The row stands as a miss.
 
 ## 9. Supply pushing
 
