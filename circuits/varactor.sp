@@ -56,12 +56,12 @@ xmi1p  pre   rel   vdd   vdd   sg13_lv_pmos  w=0.5u  l=2u    ng=1   $ long, litt
 xmi1n  pre   rel   vss   vss   sg13_lv_nmos  w=0.5u  l=2u    ng=1
 xmi2p  preb  pre   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
 xmi2n  preb  pre   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ small, its charge at turn-off lands on 1 pF
-xms1b  t1    pre   f1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ tap at 0.4 vdd, NMOS has the overdrive
+xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ small, its charge at turn-off lands on 1 pF; tap at 0.4 vdd, NMOS has the overdrive
+xms1b  t1    pre   f1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1   $ charges 4 pF within 0.7 us at ss
 xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ taps near vdd, PMOS has the overdrive
-xms2b  t2    preb  f2    f2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1
+xms2b  t2    preb  f2    f2    sg13_lv_pmos  w=1u    l=0.5u  ng=1
 xms3a  vdd   preb  m3    vdd   sg13_lv_pmos  w=0.5u  l=0.5u  ng=1
-xms3b  vdd   preb  f3    f3    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ well on the filtered side
+xms3b  vdd   preb  f3    f3    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ well on the filtered side
 
 * section feeds
 * Each section sits behind the same resistance to AC ground as on the bare
