@@ -72,19 +72,25 @@ follow vdd at DC but not at the supply tones that the loop cannot follow. The fi
 taps keep the ladder's values exactly. The large capacitor sits at the output, because a vtune step pulls each
 channel through its section's capacitance and the output capacitor holds that pull to about 2 % of the step (see
 the note on the varactor's tap filter). At power-up a timer (1 Mohm with 2 pF) holds switches from each tap to both
-filter nodes for about 1.5 us, so the filters start charged and the taps settle long before the logic's bias wait
+filter nodes for 1.3 to 1.7 us, so the filters start charged and the taps settle long before the logic's bias wait
 ends. Each feed resistor is sized so that the section sees the same resistance to AC ground at 2f0 as on the bare
-ladder (5, 4.5 and 2 kohm), which keeps the sections' common-mode loss unchanged. The figures below come from the
-varactor bench at tt on commit 799dd8e.
+ladder (5, 4.5 and 2 kohm), which keeps the sections' common-mode loss unchanged. The table below gives the
+varactor bench's tap figures (signoff sim on commit 733eadb at each corner).
 
-| Figure | Value | Condition |
+| Figure | tt | ss | ff | Condition |
+|---|---|---|---|---|
+| tap_ripple_1mhz_db | -43.9 dB | -47.3 dB | -40.6 dB | largest of the three channels against vdd, tank held |
+| tap_ripple_10mhz_db | -67.4 dB | -67.3 dB | -67.1 dB | as above |
+| tap_ripple_30mhz_db | -66.5 dB | -66.8 dB | -65.8 dB | as above |
+| tap_settle_us | 1.26 us | 1.45 us | 3.58 us | supply rising from 0 V over 1 us, every channel within 1 mV of its operating point |
+
+At 1 MHz the filtered taps therefore keep at most about 0.8 MHz/V of the bare ladder's -76 to -95 MHz/V (section
+9). The filters take the area below.
+
+| Part | Value | Area |
 |---|---|---|
-| tap_ripple_1mhz_db | -43.7 dB | largest of the three channels against vdd, tank held |
-| tap_ripple_10mhz_db | -74.5 dB | as above |
-| tap_ripple_30mhz_db | -72.6 dB | as above |
-| tap_settle_us | 1.5 us | supply rising from 0 V over 1 us, every channel within 1 mV of its operating point |
-| filter capacitance | 17.1 pF | 15.2 pF of filters and 1.9 pF of timer, about 11,400 um2 of cmim |
-| filter resistance | 7.0 Mohm | 6 Mohm of filters and 1 Mohm of timer, 14,000 um of 0.5 um rppd |
+| cap_cmim | 17.1 pF (15.2 pF of filters, 1.9 pF of timer) | about 11,400 um2 |
+| rppd | 7.0 Mohm (6 Mohm of filters, 1 Mohm of timer) | 14,000 um of 0.5 um wide resistor |
 
 Nothing on vtune draws DC current, so the pump sees no load that would show up as a static phase error, and the
 channel and the gates float for the common mode behind their feed resistors. With the tank swing added the
@@ -240,8 +246,8 @@ From the sign-off run.
 
 The two tables above come from the sign-off run of commit 5d81373, whose sweep and slope deck ran at bCT 0. The
 table below gives the same rows and the main figures with bCT at the logic's preset and the varactor's tap filters
-of section 3, from signoff sim of the vco bench on commit 799dd8e at each corner. Every row still holds at every
-corner. Against the bare ladder (tt and ff at commit 6a50de4, ss at commit cff3eb6) the range moves by less than
+of section 3, from signoff sim of the vco bench on commit 799dd8e at each corner (the precharge switches, widened
+afterwards in commit 733eadb, are off in every deck of the bench). Every row still holds at every corner. Against the bare ladder (tt and ff at commit 6a50de4, ss at commit cff3eb6) the range moves by less than
 1 MHz, the middle slope falls by 3 to 4 %, because a vtune step still pulls each channel by about 2 % on the
 filter's output (see the note on the varactor's tap filter), and the slope spread falls at tt and ss. Since the
 timer's inverter is part of the varactor, varactor_peak_v at ss is that inverter's output at vdd.

@@ -1,7 +1,7 @@
-# varactor: tap filter that lowered the tuning slope and held a start-up error
+# varactor: tap filter that lowered the tuning slope and held start-up errors
 
 The varactor's taps now reach the sections through two RC stages (oscillator datasheet, section 3). Two versions
-of the filter failed before the one that was kept.
+of the filter failed before the one that was kept, and the kept one first settled late at ss.
 
 ## Small capacitor at the output
 
@@ -25,6 +25,15 @@ after turn-off, in a hand-run start-up deck of the varactor alone at tt. The fil
 more than 2 mV off at 12 us, a few tenths of a MHz of carrier during the band search. The channel charge of two
 PMOS switches at 0.84 V came off onto the 1 pF middle node.
 
-Each tap now has half-width switches, one from the tap to the middle node and one from the tap straight to the
-output, with the output switch's well on the output. The taps are within 1 mV of their operating points 1.5 us
-after the supply starts to rise (tap_settle_us of the varactor bench, tt), when the timer releases the switches.
+Each tap then got half-width switches, one from the tap to the middle node and one from the tap straight to the
+output, with the output switch's well on the output. The taps were within 1 mV of their operating points 1.5 us
+after the supply started to rise (tap_settle_us of the varactor bench, tt, commit 799dd8e), when the timer
+released the switches.
+
+## Slow precharge at ss
+
+On the varactor bench at ss (commit 799dd8e) tap_settle_us read 9.77 us, past the logic's bias wait of 6.6 us,
+while tt and ff read 1.5 and 1.28 us. At 125 C the half-width PMOS switch to the 0.7 vdd tap's 4 pF output left it
+3 mV short when the timer released at 1.73 us, and the filter's slow pole then took about 8 us more. The three
+switches to the outputs were widened to 1 um (commit 733eadb). Their charge at turn-off leaves the outputs about
+0.7 mV off, and the bench now reads 1.26, 1.45 and 3.58 us at tt, ss and ff.
