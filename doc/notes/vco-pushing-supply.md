@@ -47,10 +47,12 @@ The table below gives each attempt's pushing (6 ns and 58 ns, MHz/V) and its 10 
    as predicted, and about -14 dBc at 1 MHz at both. No share helps both corners, because the tank's path has
    opposite signs there. The capacitors were not kept.
 3. The bias block's ib_vco moves by 37.4 %/V at DC at tt (hand-run DC sweep of the bias block with the tail's
-   mirror diode). With xm1, xm2, xm3 and xm4 all twice as long (4 um) it still moved 32.3 %/V, so channel-length
-   modulation of the core explains little of it. Even with the bias path gone entirely, the sums of the single
-   paths give +66 MHz/V at tt and +130 MHz/V at ss at 58 ns, and about +3 MHz/V at ff. The bias block was left
-   unchanged.
+   mirror diode). With xm1, xm2, xm3 and xm4 all twice as long (4 um) it still moved 32.3 %/V. With cascodes on xm2
+   and xm4 whose gates sat on bench sources (a diagnostic, not a circuit) it moved 7.9 %/V, so the drains of xm2 and
+   xm4, which follow vdd, set most of it, and only a cascoded core with its own cascode bias would remove it. That
+   was not built, because every block takes its bias from this core. Even with the bias path gone entirely, the
+   sums of the single paths give +66 MHz/V at tt and +130 MHz/V at ss at 58 ns, and about +3 MHz/V at ff. The bias
+   block was left unchanged.
 
 ## Supply that meets the row
 
