@@ -56,3 +56,20 @@ both corners tried, because the top segment loses its slope. The table below giv
 | ff, code 42: segment slopes (MHz/V), spread | 94.8 to 110.3, 1.165 | 79.8 to 134.4, 1.684 |
 
 A lower tap for section 3 therefore needs the sections resized as well, which was not attempted.
+
+## Restaggered sections with the taps filtered
+
+With the taps filtered (oscillator datasheet, section 3), section 3 was moved to a tap at 0.88 vdd and the widths
+were shifted towards section 3, in hand-run copies of the varactor bench on commit 0515526 with only the ladder
+and the widths changed. The bench's dC/dV spread over the window stands in for the oscillator's slope spread (1.35
+on the bench against 1.25 on the vco bench at tt with the taps as built). The table below gives the spread.
+
+| Sections 1, 2, 3 (um a side), tap 3 | tt | ss | ff |
+|---|---|---|---|
+| 28, 16, 20, vdd (as built) | 1.352 | 1.207 | 1.273 |
+| 28, 16, 20, 0.88 vdd | 2.154 | 2.417 | 1.824 |
+| 28, 12, 28, 0.88 vdd | 1.819 | 2.099 | 1.583 |
+
+A wider section 3 lifts the middle of the window as much as its top. At tt the slope still falls from 63.6 fF/V at
+0.475 V to 35.0 fF/V at 0.875 V, because no section then has its transition above about 0.64 V. A tap below vdd
+leaves the top segment on the tail of section 3 at every width, so the lv row was not met this way.
