@@ -346,13 +346,13 @@ The share of each path was read from twin decks (hand-run, not part of a bench).
 oscillator group of the model bench (oscillator, bias block, div_cml, cal_buf and peak_det, with lf on vtune and
 no pump), each with one supply net per path. Every copy starts from the settled state of the model's start-up deck
 at the corner's band code and lock point (tt band 36 at 0.656 V, ss band 24 at 0.592 V, ff band 43 at 0.605 V, from
-the loop inputs in the tests). One copy in each deck is left alone. In every other copy the net of one path steps by 20 mV (vboost by
-40 mV, since the boost doubles vdd) 2 ns after the start, with a 100 ps edge. The carrier is read from the zero
+the loop inputs in the tests). One copy in each deck is left alone. In every other copy the net of one path steps
+by 20 mV (vboost by 40 mV, since the boost doubles vdd) 2 ns after the start, with a 100 ps edge. The carrier is read from the zero
 crossings over 4 ns windows centred 6 ns and 58 ns after the step, against the unstepped copy over the same
 windows. The early read counts for the tones at 10 and 30 MHz, the late read for 1 MHz, since the varactor's body
 network and the tail's mirror relax within about 60 ns. At tt a copy with every path stepped agrees with the sum
-of the single paths within 1.3 MHz/V. The table below gives the pushing per volt of vdd with the tap
-filters (circuits of commit 799dd8e) and the taps' path of the bare ladder before them (commit 62e7963).
+of the single paths within 1.3 MHz/V. The table below gives the pushing per volt of vdd with the tap filters
+(circuits of commit 799dd8e) and the taps' path of the bare ladder before them (commit 62e7963).
 
 | Path | tt, 6 ns | tt, 58 ns | ss, 6 ns | ss, 58 ns | ff, 6 ns | ff, 58 ns |
 |---|---|---|---|---|---|---|
@@ -367,9 +367,8 @@ filters (circuits of commit 799dd8e) and the taps' path of the bare ladder befor
 
 All figures are in MHz/V. The filtered taps were read alone at tt only. At ss and ff their figures are the copy
 with every path stepped less the sum of the others, so they hold only to the accuracy of that sum (about 1.3 MHz/V
-at tt). The boost
-figures at ss and ff come from the decks of commit 62e7963, since the boost and its load do not include the
-varactor's taps.
+at tt). The boost figures at ss and ff come from the decks of commit 62e7963, since the boost and its load do not
+include the varactor's taps.
 
 A supply tone of amplitude A at fm gives sidebands of K A |E| / (2 fm) in lock, where K is the pushing at that
 tone and E the loop's error transfer (0.36 to 0.50 at 1 MHz at tt and about 1 above 5 MHz). The table below gives
@@ -389,15 +388,17 @@ One twin deck drove every path of the filtered oscillator at tt with a 10 mV sin
 the step. Its phase against the unstepped copy gives -27.8 dBc, 1.1 dB above the estimate from the step, so the
 early read slightly underestimates the pushing at 10 MHz.
 
-The supply rows are missed at every tone at every corner. The tank's common mode is the largest path and changes
-sign between the corners: at ss the junctions' capacitance falls as the tank's common mode rises, and at ff the
-tail, which sits in triode at 0.15 to 0.33 V, gains current and the carrier falls (-57.5 MHz/mA at ff). The banks
-add 23 to 37 MHz/V through their off midpoints, and the bias block's ib_vco changes by about 37 %/V at DC (hand-run
-DC sweep at tt), which its 0.4 MHz filter passes only in part at 58 ns. The bare ladder cancelled part of the tank's
-path at tt and ss, so the filtered taps read higher there. The worst corner is about equal (ss with the filter, ff
-without it). Meeting the rows needs a regulated supply for the coil's centre tap, the banks and the bias block,
-with the ripple at its output within the tones above, at least about 30 dB of rejection at 1 MHz. No regulator is
-part of the design. The attempts at the 1 MHz row are in the note on the oscillator's supply pushing.
+The supply rows are missed at every tone at every corner. The tank's common mode is the largest path, and it
+changes sign between the corners. It was not split further. Its likely causes are the pair's and the banks'
+junctions, whose capacitance falls as the common mode rises (ss), and the tail, which sits in triode at 0.15 to
+0.33 V and gains current as the common mode rises, while the carrier falls with the tail current at ff
+(-57.5 MHz/mA). The banks add 23 to 37 MHz/V through their off midpoints. The bias block's ib_vco changes by about
+37 %/V at DC (hand-run DC sweep at tt), of which its 0.4 MHz filter passes only a part within 58 ns. The bare ladder
+cancelled part of the tank's path at tt and ss, so the filtered taps read higher there, and the worst corner is
+about as bad as before (ss with the filter, ff without it). Meeting the rows needs a regulated supply for the
+coil's centre tap, the banks and the bias block, whose ripple stays within the tones above, which is at least
+about 30 dB of rejection at 1 MHz for a 10 mV tone on vdd. No regulator is part of the design. The attempts at the
+1 MHz row are in the note on the oscillator's supply pushing.
 
 ## 10. Benches
 
