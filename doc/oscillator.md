@@ -371,22 +371,27 @@ at tt). The boost figures at ss and ff come from the decks of commit 62e7963, si
 include the varactor's taps.
 
 A supply tone of amplitude A at fm gives sidebands of K A |E| / (2 fm) in lock, where K is the pushing at that
-tone and E the loop's error transfer (0.36 to 0.50 at 1 MHz at tt and about 1 above 5 MHz). The table below gives
-the sideband for a 10 mV tone, with |E| at 0.5 at 1 MHz at every corner, and the tone that would give -40 dBc. The
-budget allows about 4.0 to 5.6 MHz/V at 1 MHz, 20 MHz/V at 10 MHz and 60 MHz/V at 30 MHz.
+tone and E the loop's error transfer (0.36 to 0.50 at 1 MHz at tt and about 1 above 5 MHz). The budget allows
+about 4.0 to 5.6 MHz/V at 1 MHz, 20 MHz/V at 10 MHz and 60 MHz/V at 30 MHz. Six more twin decks drove every path
+of the filtered oscillator with a sine instead of the step (10 mV, vboost 20 mV) for 200 ns at 10 MHz and 100 ns at
+30 MHz, and the sideband was fitted to the phase against the unstepped copy from 22 ns on. At 10 MHz these tone
+runs agree with the 6 ns read within 1.1 dB. At 30 MHz the 6 ns read is up to 8.6 dB low (ff), because the tank's
+path reacts within the first 4 ns. The table below gives the sideband for a 10 mV tone, with |E| at 0.5 at 1 MHz
+at every corner and at 1 above, and the largest tone that gives -40 dBc, taken from the worse of the two figures.
 
 | Tone | tt | ss | ff | Bare ladder, worst corner |
 |---|---|---|---|---|
-| 1 MHz, 10 mV | -16.6 dBc | -9.5 dBc | -22.5 dBc | -10.8 dBc (ff) |
-| 10 MHz, 10 mV | -28.9 dBc | -20.6 dBc | -24.0 dBc | -20.0 dBc (ff) |
-| 30 MHz, 10 mV | -38.4 dBc | -30.1 dBc | -33.6 dBc | -29.5 dBc (ff) |
+| 1 MHz, 10 mV, 58 ns read | -16.6 dBc | -9.5 dBc | -22.5 dBc | -10.8 dBc (ff) |
+| 10 MHz, 10 mV, 6 ns read | -28.9 dBc | -20.6 dBc | -24.0 dBc | -20.0 dBc (ff) |
+| 10 MHz, 10 mV, tone run | -27.8 dBc | -21.6 dBc | -24.3 dBc | not run |
+| 30 MHz, 10 mV, 6 ns read | -38.4 dBc | -30.1 dBc | -33.6 dBc | -29.5 dBc (ff) |
+| 30 MHz, 10 mV, tone run | -35.1 dBc | -29.2 dBc | -25.0 dBc | not run |
 | 1 MHz tone for -40 dBc | 0.68 mV | 0.30 mV | 1.34 mV | |
-| 10 MHz tone for -40 dBc | 2.8 mV | 1.07 mV | 1.59 mV | |
-| 30 MHz tone for -40 dBc | 8.3 mV | 3.2 mV | 4.8 mV | |
+| 10 MHz tone for -40 dBc | 2.45 mV | 1.07 mV | 1.58 mV | |
+| 30 MHz tone for -40 dBc | 5.7 mV | 2.9 mV | 1.8 mV | |
 
-One twin deck drove every path of the filtered oscillator at tt with a 10 mV sine at 10 MHz for 200 ns instead of
-the step. Its phase against the unstepped copy gives -27.8 dBc, 1.1 dB above the estimate from the step, so the
-early read slightly underestimates the pushing at 10 MHz.
+No tone run was made at 1 MHz, which would need about 2 us of oscillator per copy. The 1 MHz figures rest on the
+58 ns read alone, and the bias block's filter and the varactor's body network may still move after it.
 
 The supply rows are missed at every tone at every corner. The tank's common mode is the largest path, and it
 changes sign between the corners. It was not split further. Its likely causes are the pair's and the banks'
@@ -395,7 +400,7 @@ junctions, whose capacitance falls as the common mode rises (ss), and the tail, 
 (-57.5 MHz/mA). The banks add 23 to 37 MHz/V through their off midpoints. The bias block's ib_vco changes by about
 37 %/V at DC (hand-run DC sweep at tt), of which its 0.4 MHz filter passes only a part within 58 ns. The bare ladder
 cancelled part of the tank's path at tt and ss, so the filtered taps read higher there, and the worst corner is
-about as bad as before (ss with the filter, ff without it). Meeting the rows needs a regulated supply for the
+about as bad as before by the step reads (ss with the filter, ff without it). Meeting the rows needs a regulated supply for the
 coil's centre tap, the banks and the bias block, whose ripple stays within the tones above, which is at least
 about 30 dB of rejection at 1 MHz for a 10 mV tone on vdd. No regulator is part of the design. The attempts at the
 1 MHz row are in the note on the oscillator's supply pushing.

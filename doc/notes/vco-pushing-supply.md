@@ -18,13 +18,14 @@ moves about 37 %/V at DC.
 The tt figures of the design review, DR-24 (-74 MHz/V settled and about -150 MHz/V at first, -23.8 dBc from a 10 MHz tone) were taken
 at band 39 and vtune 0.64 V with a deck of its own. The twin decks here give -35 MHz/V at 58 ns and -16 MHz/V at
 6 ns for the bare ladder with every path at tt (band 36, vtune 0.656 V), which would be -21 dBc at 1 MHz and -42 dBc
-at 10 MHz. The two were not reconciled. No tone run was made on the bare ladder, and the one tone run on the
-filtered taps agrees with its step estimate within 1.1 dB.
+at 10 MHz. The two were not reconciled. No tone run was made on the bare ladder. On the filtered taps the tone runs
+agree with the step at 10 MHz within 1.1 dB at every corner, and at 30 MHz the step reads up to 8.6 dB low (ff).
 
 ## Attempts
 
-The table below gives each attempt's pushing (6 ns and 58 ns, MHz/V) and its 10 mV sidebands, with |E| at 0.5 at
-1 MHz. The ladder alone is shown first for comparison.
+The table below gives each attempt's pushing (6 ns and 58 ns, MHz/V) and its 10 mV sidebands from those reads,
+with |E| at 0.5 at 1 MHz. The ladder alone is shown first for comparison. The tone runs of attempt 1 are in the
+oscillator datasheet, section 9.
 
 | Attempt | Corner | 6 ns | 58 ns | 1 MHz | 10 MHz | 30 MHz |
 |---|---|---|---|---|---|---|
