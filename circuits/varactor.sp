@@ -46,22 +46,22 @@ xrf3b  m3    f3    vss   rppd  w=0.5u  l=800u
 xcf3b  f3    vss   cap_cmim  w=52u   l=52u
 
 * precharge at power-up
-* The filters alone would take tens of microseconds to settle after the supply rises,
-* past the logic's bias wait. A timer holds switches across both stages for
-* about 2 us after power-up, so the taps are charged from the ladder in tens
-* of nanoseconds and the filters start within 1 mV.
+* The filters alone would take tens of microseconds to settle after the
+* supply rises, past the logic's bias wait. A timer holds switches from each
+* tap to both filter nodes until 1.3 to 1.7 us after power-up, so the filters
+* are charged from the ladder and start within 1 mV.
 xrt    vdd   rel   vss   rppd  w=0.5u  l=2000u               $ 1 Mohm
 xct    rel   vss   cap_cmim  w=36u   l=36u                   $ 2 pF, timer of 2 us
 xmi1p  pre   rel   vdd   vdd   sg13_lv_pmos  w=0.5u  l=2u    ng=1   $ long, little current on a slow input
 xmi1n  pre   rel   vss   vss   sg13_lv_nmos  w=0.5u  l=2u    ng=1
-xmi2p  preb  pre   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
+xmi2p  preb  pre   vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1   $ minimum logic, six small gates
 xmi2n  preb  pre   vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ small, its charge at turn-off lands on 1 pF; tap at 0.4 vdd, NMOS has the overdrive
+xms1a  t1    pre   m1    vss   sg13_lv_nmos  w=0.5u  l=0.5u  ng=1   $ NMOS at 0.4 vdd, small for its charge on 1 pF
 xms1b  t1    pre   f1    vss   sg13_lv_nmos  w=1u    l=0.5u  ng=1   $ charges 4 pF within 0.7 us at ss
-xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ taps near vdd, PMOS has the overdrive
-xms2b  t2    preb  f2    f2    sg13_lv_pmos  w=1u    l=0.5u  ng=1
+xms2a  t2    preb  m2    t2    sg13_lv_pmos  w=0.5u  l=0.5u  ng=1   $ PMOS near vdd, small for its charge on 1 pF
+xms2b  t2    preb  f2    f2    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ well on the output
 xms3a  vdd   preb  m3    vdd   sg13_lv_pmos  w=0.5u  l=0.5u  ng=1
-xms3b  vdd   preb  f3    f3    sg13_lv_pmos  w=1u    l=0.5u  ng=1   $ well on the filtered side
+xms3b  vdd   preb  f3    f3    sg13_lv_pmos  w=1u    l=0.5u  ng=1
 
 * section feeds
 * Each section sits behind the same resistance to AC ground as on the bare
