@@ -247,7 +247,8 @@ From the sign-off run.
 The two tables above come from the sign-off run of commit 5d81373, whose sweep and slope deck ran at bCT 0. The
 table below gives the same rows and the main figures with bCT at the logic's preset and the varactor's tap filters
 of section 3, from signoff sim of the vco bench on commit 799dd8e at each corner (the precharge switches, widened
-afterwards in commit 733eadb, are off in every deck of the bench). Every row still holds at every corner. Against the bare ladder (tt and ff at commit 6a50de4, ss at commit cff3eb6) the range moves by less than
+afterwards in commit 733eadb, are off in every deck of the bench, and a rerun at tt on commit 33ff7ef gives the same
+rows and slopes). Every row still holds at every corner. Against the bare ladder (tt and ff at commit 6a50de4, ss at commit cff3eb6) the range moves by less than
 1 MHz, the middle slope falls by 3 to 4 %, because a vtune step still pulls each channel by about 2 % on the
 filter's output (see the note on the varactor's tap filter), and the slope spread falls at tt and ss. Since the
 timer's inverter is part of the varactor, varactor_peak_v at ss is that inverter's output at vdd.
