@@ -406,28 +406,6 @@ coil's centre tap, the banks and the bias block, whose ripple stays within the t
 about 30 dB of rejection at 1 MHz for a 10 mV tone on vdd. No regulator is part of the design. The attempts at the
 1 MHz row are in the note on the oscillator's supply pushing.
 
-## 10. Benches
-
-The benches below belong to the oscillator. Each prints its figures with the run that made them.
-
-| Bench | Cells | Figures |
-|---|---|---|
-| coil | coil | l_dm_nh, l_cm_nh, q_dm, coupling |
-| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v, tap_settle_us, tap_ripple_1mhz_db, tap_ripple_10mhz_db, tap_ripple_30mhz_db; cv.csv |
-| vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff |
-| bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
-| vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 8, bank units, tank budget, start-up margin, terminal peaks, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
-
-Nearly all of the vco bench's CPU time goes into the two sweep decks of 436.5 ns each and the slope deck of 84 ns.
-The two rail decks of 12 ns add about 20 CPU seconds a corner.
-A PSP oscillator copy with its three banks and divider costs 1.5 to 2.2 CPU seconds per simulated nanosecond at
-4 ps steps, depending on the machine's load, and about half of that goes into bank_cc and bank_ct, which hold their codes through the sweep.
-The 119 settled reads of 4 ns alone take about 13 CPU minutes, so the bench stays above the 12 CPU minutes a
-corner that CI can give it (see the note on the bench's CPU time). The two sweep decks and the AC decks run side by
-side, after the bank units, the start-up margin and the three seed decks, so the bench runs at most two decks at
-once, and the slope deck follows the sweeps, because it needs their band code and tail node. The rail decks run
-one after the other beside the slope deck.
-
 ## 10. Temperature
 
 The carrier falls with temperature by about 1 MHz/K at every corner, so a part locked at one end of −40 to 125 °C
@@ -506,3 +484,25 @@ common mode unevenly. Over pairs 0 to 7 the detuning ends 0.5 to 2.7 pair steps 
 sweep's reach but no longer within half a step of the calibrated pair. A re-centre would take 0.09 to 0.14 bank_cc
 codes per bank_cd step where a major carry is crossed (tt, ff), 0.44 where none is (tt, pairs 5 to 7) and 0.36 to
 0.47 at ss, so no fixed ratio follows the resonance (note on the common-mode resonance over temperature).
+
+## 11. Benches
+
+The benches below belong to the oscillator. Each prints its figures with the run that made them.
+
+| Bench | Cells | Figures |
+|---|---|---|
+| coil | coil | l_dm_nh, l_cm_nh, q_dm, coupling |
+| varactor | varactor | c_low_ff, c_high_ff, delta_c_ff, q_low, q_high, dcdv_least_ff_per_v, dcdv_greatest_ff_per_v, dcdv_spread, terminal_peak_v, terminal_rating_peak_v, tap_settle_us, tap_ripple_1mhz_db, tap_ripple_10mhz_db, tap_ripple_30mhz_db; cv.csv |
+| vco_core | vco_core | tail_ma, tail_v, ib_v, g_dm_ms, c_dm_ff, g_cm_ms, c_cm_ff |
+| bank_cd, bank_cc, bank_ct | each bank | unit_on_ff, unit_off_ff, ratio, q_on, q_off, cm_on_ff, cm_off_ff, carry_dnl_lsb, gate and midpoint voltages |
+| vco | coil, varactor, vco_core, three banks, boost, div_cml | sections 4 to 8, bank units, tank budget, start-up margin, terminal peaks, CPU time of each deck (cpu_DECK_s) and in all (cpu_s); tuning.csv, slope.csv |
+
+Nearly all of the vco bench's CPU time goes into the two sweep decks of 436.5 ns each and the slope deck of 84 ns.
+The two rail decks of 12 ns add about 20 CPU seconds a corner.
+A PSP oscillator copy with its three banks and divider costs 1.5 to 2.2 CPU seconds per simulated nanosecond at
+4 ps steps, depending on the machine's load, and about half of that goes into bank_cc and bank_ct, which hold their codes through the sweep.
+The 119 settled reads of 4 ns alone take about 13 CPU minutes, so the bench stays above the 12 CPU minutes a
+corner that CI can give it (see the note on the bench's CPU time). The two sweep decks and the AC decks run side by
+side, after the bank units, the start-up margin and the three seed decks, so the bench runs at most two decks at
+once, and the slope deck follows the sweeps, because it needs their band code and tail node. The rail decks run
+one after the other beside the slope deck.
