@@ -18,8 +18,14 @@ cmim capacitors. The coils are pi models outside the blocks.
                  │          div_cml ─> cml2cmos ─> outmux (in2g5, or in1g25 through div_tspc) ─> 2.5 / 1.25 GHz
                  └─ div_tspc ─> logic clock 78.125 MHz ─> boost, comparator
   tank cm ─> cal_buf ─> peak_det ─> cal_amp ─> comparator <─ cal_dac ─> decision
-  rtl/hullclock_ctrl.sv: bias, band search, bank_ct preset, calibration, window, loop closing, lock detect
+  vtune ─> vtune_mon (0.32 and 0.68 vdd, logic clock) ─> tune_low, tune_high
+  rtl/hullclock_ctrl.sv: bias, band search, bank_ct preset, calibration, window, loop closing, lock detect,
+                         band tracking in lock, relock
 ```
+
+While locked, the logic tracks temperature: the carrier moves about −1.0 to −1.1 MHz/K against a pump window of
+about 60 MHz, so whenever vtune leaves the monitor's inner window bank_cd steps by one code. Any loss of lock is
+followed by a new band search with the calibration codes kept.
 
 ## 1. Results
 
