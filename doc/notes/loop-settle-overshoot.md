@@ -112,3 +112,18 @@ Both rows are met at every corner. The model still peaks 4 to 6 cycles early and
 than the transistors, so some of the gap remains (at tt the overshoot row has 0.8 % of margin); the replica loop's
 recovery after each kick is the candidate not yet tested. The unit tests that scale the loop gain now scale the
 charge curve with Kpd, and still read above 20 % for C1 at 0.4 times and the loop gain at 0.7 and 1.4 times.
+
+## 5. The window monitor on vtune
+
+The window monitor vtune_mon hangs on vtune in the IP, and the model's impedance deck at vtune includes it (1.9 uS
+at 3.5 MHz, 0.07 pF at 1 MHz). The settling run carries it too, off as during acquisition, so about 1.7 pF sits
+behind 700 kohm on vtune. The loop bench at tt reads:
+
+| Run | Transistors' overshoot | Model's overshoot | overshoot_error_pct |
+|---|---|---|---|
+| commit 255c72e, monitor in the IP and the model, not in the settling run | 30.41 % at cycle 37.8 | 32.91 % at cycle 32.3 | 17.0 |
+| commit d222772, monitor in the settling run as well | 28.47 % at cycle 39.7 | 31.45 % at cycle 32.3 | 22.9 |
+
+The monitor's input network delays the transistors' peak by about two cycles, which the model, fitted as R1, C1 and
+C2, does not follow, and the row's thin margin at tt is gone. The row stands in signoff/pending at tt. The model's
+early peak is the older part of the gap, and the replica loop's recovery after each kick is still untested.
