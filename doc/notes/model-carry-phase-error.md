@@ -12,3 +12,11 @@ linearly with the step: 320 ps at 1.25 band steps, 457 ps at 1.75 and 526 ps at 
 below about 1.85 band steps at tt. Building bank_cd from repeated unit cells (the pending bank_cd_unit_cells item),
 which holds the largest carry within 0.25 LSB of the mean, would put it near 320 ps. Until then the row
 tracking_carry_phase fails at tt.
+
+## With the static error on top
+
+The rows now add the 50 ps of static phase error that the specification allows untrimmed. The sign-off run of
+commit baea59f gives 305.4, 353.7 and 251.3 ps for one step and 640.6, 535.1 and 512.7 ps for the carry at tt, ss
+and ff, so the carry misses at every corner. The logic ignores lk and lkfb for the hold-off after each tracking step
+(logic datasheet, section 7), so the carry's transient no longer clears lock; the row stays, since it is the
+margin that the lock samplers would see from a step that the logic did not command.

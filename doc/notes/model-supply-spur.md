@@ -13,3 +13,13 @@ bandwidth, precharged at start-up. The fast part of the response (-288, -91 and 
 1 ns windows, -24 MHz/V by 5 ns) sets most of the 30 MHz sideband, where the loop takes off nothing. With those
 three windows held at the fourth's value the same transform gives 19.0 instead of 69.8 MHz/V at 30 MHz, so that
 path must be found and lowered as well. The rows stay as they are and fail until then.
+
+## With the taps filtered
+
+The varactor's taps now reach their sections through two RC stages near 100 kHz (oscillator datasheet, section 3).
+The sign-off run of commit baea59f reads the static pushing as +45.4, +118.1 and -52.1 MHz/V at tt, ss and ff, and
+the sidebands of a 10 mV tone as -18.6, -11.1 and -18.4 dBc at 1 MHz, -28.1, -21.4 and -22.2 dBc at 10 MHz and
+-36.5, -29.8 and -24.2 dBc at 30 MHz. The ladder had partly cancelled the tank's own positive pushing at tt and ss,
+so those corners read worse than before. The tank's common mode through the coil's centre tap, the banks' midpoints,
+the bias block and the boost carry what is left (budget by path in the oscillator datasheet, section 9), and the rows
+need a regulated oscillator supply (note on the supply tones).
