@@ -482,7 +482,8 @@ notes give the decks.
      - The README gives the CPU budget by bench (267 CPU-minutes) beside each bench's CPU by corner and by deck.
      - The sign-off run of commit 367ab71 took 45 minutes on 8 cores, 233 CPU-minutes for the rows and 31 for the
        faults, 264 against 270 (README, section 1); the loop bench takes 135 of its 95 and the model bench 26 of its
-       20.
+       20. With the rows of band tracking and the supply tones, the sign-off run of commit baea59f took 38 minutes,
+       202 CPU-minutes for the rows and 34 for the faults, 236 in all; the loop bench took 106 of its 95.
    * - DR-23
      - The carrier moves with temperature against a pump window of about 60 MHz, and a lost lock returned to ACQUIRE
        on the same band. Settled decks of the oscillator group at each corner's lock band and vtune give -1.114,
