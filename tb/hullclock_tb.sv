@@ -690,6 +690,16 @@ module hullclock_tb;
         end_case(lock_us);
     endtask
 
+    // carrier 4.5 band codes up in lock, the loss seen, then the relock
+    task automatic jump_and_relock(input string what, output real again_us);
+        plant.offset_hz = 4.5 * plant.band_step;
+        release_time = $realtime;
+        while (lock && since_release_us() < 20.0) @(posedge clk);
+        check(!lock, $sformatf("loss of lock after %s (%.2f us)", what, since_release_us()));
+        release_time = $realtime;
+        wait_lock(LOCK_LIMIT_US, again_us);
+    endtask
+
     // The carrier jumps 4.5 band codes up in lock: the loss is flagged, the
     // band is searched again and the loop relocks with the calibration codes.
     task automatic case_relock(input string corner);
@@ -703,12 +713,7 @@ module hullclock_tb;
         wait_lock(200.0, lock_us);
         check_stays_locked(1, "before the jump");
         {held_bcc, held_icp, held_bct, held_code, held_bcd} = {bcc, icp, bct, code, bcd};
-        plant.offset_hz = 4.5 * plant.band_step;
-        release_time = $realtime;
-        while (lock && since_release_us() < 20.0) @(posedge clk);
-        check(!lock, $sformatf("loss of lock after the jump (%.2f us)", since_release_us()));
-        release_time = $realtime;
-        wait_lock(LOCK_LIMIT_US, again_us);
+        jump_and_relock("the jump", again_us);
         register_read(ADDR_STATUS, status);
         check(lock && again_us <= LOCK_LIMIT_US, $sformatf("relock at %.1f us", again_us));
         check(status[LOST_BIT], "loss of lock still flagged after the relock");
@@ -790,12 +795,7 @@ module hullclock_tb;
                  plant.temp_ref - 40.0, plant.temp_ref, RAMP_K_PER_US, steps, losses, vtune_low, vtune_high);
 
         // relock under hold
-        plant.offset_hz = 4.5 * plant.band_step;
-        release_time = $realtime;
-        while (lock && since_release_us() < 20.0) @(posedge clk);
-        check(!lock, $sformatf("loss of lock after the jump under hold (%.2f us)", since_release_us()));
-        release_time = $realtime;
-        wait_lock(LOCK_LIMIT_US, again_us);
+        jump_and_relock("the jump under hold", again_us);
         register_read(ADDR_CONTROL, control);
         check(lock && again_us <= LOCK_LIMIT_US, $sformatf("relock under hold at %.1f us", again_us));
         check(control[1], "hold bit still set after the relock");
