@@ -30,6 +30,13 @@ set stop       [expr {$disable + 6*$period}]
 
 proc at {time} { return [format %.6e $time] }
 
+# the monitor on its own supply, each output loading a logic gate
+proc monitor {fh} {
+    puts $fh "xdut  vtune  lclk  track_en  tune_high  tune_low  vdut  0  vtune_mon"
+    puts $fh "xlh   high_load  tune_high  vdd  0  sg13g2_inv_1"
+    puts $fh "xll   low_load   tune_low   vdd  0  sg13g2_inv_1"
+}
+
 proc deck {side lag} {
     global dir vdd half period edge ratios below above rate open_from open_to read_from
     global ramp_start ramp_top ramp_end disable stop
@@ -74,9 +81,7 @@ proc deck {side lag} {
     puts $fh ".model tune_switch sw vt={supply/2} vh=0.1 ron=100 roff=1e12"
     puts $fh "xlf   vtune  0  lf"
     puts $fh ""
-    puts $fh "xdut  vtune  lclk  track_en  tune_high  tune_low  vdut  0  vtune_mon"
-    puts $fh "xlh   high_load  tune_high  vdd  0  sg13g2_inv_1"
-    puts $fh "xll   low_load   tune_low   vdd  0  sg13g2_inv_1"
+    monitor $fh
     puts $fh ""
     puts $fh ".control"
     puts $fh "tran 100p [at $stop]"
@@ -126,9 +131,7 @@ puts $fh "xdiv  ref   lclk  lclkb  vdd  0  div_tspc"
 puts $fh "ven   ens   0  {supply}"
 puts $fh "xen   track_en  ens  vdd  0  sg13g2_inv_1"
 puts $fh "vtune vtune 0  {supply/2}"
-puts $fh "xdut  vtune  lclk  track_en  tune_high  tune_low  vdut  0  vtune_mon"
-puts $fh "xlh   high_load  tune_high  vdd  0  sg13g2_inv_1"
-puts $fh "xll   low_load   tune_low   vdd  0  sg13g2_inv_1"
+monitor $fh
 puts $fh ".control"
 puts $fh "op"
 puts $fh "let idd_off = i(vdut)"
@@ -156,9 +159,7 @@ puts $fh "vclk  lclk  0  0"
 puts $fh "ven   ens   0  0"
 puts $fh "xen   track_en  ens  vdd  0  sg13g2_inv_1"
 puts $fh "vtune vtune 0  dc 0.6 ac 1"
-puts $fh "xdut  vtune  lclk  track_en  tune_high  tune_low  vdut  0  vtune_mon"
-puts $fh "xlh   high_load  tune_high  vdd  0  sg13g2_inv_1"
-puts $fh "xll   low_load   tune_low   vdd  0  sg13g2_inv_1"
+monitor $fh
 puts $fh ".control"
 puts $fh "ac lin 1 10k 10k"
 foreach side {low high} {
