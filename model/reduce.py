@@ -27,8 +27,8 @@ PUSH_SETTLED      = 0.1
 FLICKER_SUFFIXES  = ("_flicker", "_1overf", "1/f noise")
 
 
-def show(name, value, form="{:.9e}"):
-    print(f"{name} = {form.format(value)}")
+def show(name, value, form="{:.9e}", run=None):
+    print(f"{name} = {form.format(value)}" + (f"  ({run})" if run else ""))
 
 
 def write(path, data):

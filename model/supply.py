@@ -7,7 +7,7 @@ from measure import crossings
 
 from .inputs import ModelError, load
 from .loop import error_transfer, response
-from .reduce import cycle_mean, wave, write
+from .reduce import cycle_mean, show, wave, write
 
 # frequency read over windows of this length
 WINDOW = 1e-9
@@ -137,10 +137,6 @@ def worst_error(loop, offset):
 
 
 # ---------------------------------------------------------------- verbs
-
-def show(name, value, form, run):
-    print(f"{name} = {form.format(value)}  ({run})")
-
 
 def run_reduce(args):
     data = wave(args.file)

@@ -12,7 +12,7 @@ from measure import MeasureError, settled_frequency
 
 from .inputs import ModelError, load
 from .lock import value
-from .reduce import FREQUENCY_SETTLED, wave, write
+from .reduce import FREQUENCY_SETTLED, show, wave, write
 from .step import sampled_run
 
 # inner window of the vtune monitor, as shares of vdd
@@ -266,10 +266,6 @@ def run_carry(args):
 
 
 # ---------------------------------------------------------------- figures
-
-def show(name, value, form="{:.9e}", run=None):
-    print(f"{name} = {form.format(value)}" + (f"  ({run})" if run else ""))
-
 
 def temp_name(temp):
     return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
