@@ -248,8 +248,11 @@ Fourier transform of the step response's derivative: each change between neighbo
 between their centres, is summed with its delay, and the last value is held beyond the record. A path slower than
 the record would be missed, so the varactor's channels (the taps' side of every section) are read as means over
 whole cycles, and a channel that still moves more than 5 % of its own step (or 10 uV) over the last 8 ns fails the
-deck. The ladder off vdd reaches its taps within about 2 ns today. A tap filter of about 10 us or slower would pass
-this check, and must then be added to K(f) from its measured time constant.
+deck. The varactor's taps now reach their sections through two RC stages near 100 kHz (oscillator datasheet,
+section 3), which pass this check because their channels hardly move within the record. Their path is not yet added
+to K(f): from the varactor bench's tap ripple (-43.9 dB at 1 MHz at tt) and the bare ladder's -90 MHz/V it is
+about 0.6 MHz/V at 1 MHz, about 1 % of K there, and less at 10 and 30 MHz. For the same reason the printed static
+pushing is the pushing 120 ns after the step; at DC the taps follow vdd again and add about -90 MHz/V.
 
 In lock the loop takes off the carrier's response to a supply tone as it does the oscillator's own noise, through
 the error transfer E(f) = 1/(1 + G). A tone of amplitude A at f moves the carrier by K(f) A |E(f)| at its peak,
