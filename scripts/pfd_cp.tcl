@@ -4,19 +4,24 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 source [file join [file dirname [info script]] lib loop_decks.tcl]
 source [file join [file dirname [info script]] lib group.tcl]
+source [file join [file dirname [info script]] lib presets.tcl]
 
 set dir     [bench::dir]
 set vdd     [bench::corner vdd]
+set process [bench::corner process]
 set period  6.4e-9
 set fref    [expr {1.0/$period}]
 set start   0.8e-9
-set code    11
 set seed    [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : ""}]
 set sample  [expr {$seed eq "" ? "nominal" : "sample $seed"}]
 set middle  [expr {$vdd/2}]
 set window_low  0.3
 set window_high [expr {$vdd - 0.3}]
 set cpu_start [bench::cpu_seconds]
+
+# pump code of the band that the whole IP locks in at each corner
+set lock_band [dict get {tt 36 ss 24 ff 43} $process]
+set code      [lindex [presets::pump_table $bench::root] [expr {($lock_band - 8)/7}]]
 
 # logic levels from kit inverters
 proc drivers {fh} {
@@ -33,16 +38,94 @@ proc code_pins {code width} {
     return $pins
 }
 
-# ref and fb through 50 ohm, 100 ps edges
-proc fb_pulse {offset} {
+# ---------------------------------------------------------------- reference and fb
+# The reference's driver is not specified, so every deck builds two: the
+# 50 ohm source with 100 ps edges straight to ref, and the same source through
+# 50 ohm into sg13g2_inv_2 and sg13g2_inv_4. The path not in use is opened to
+# 1 Tohm by alter, so one session reads both drivers on one draw of mismatch,
+# where a second slice would draw a pump of its own.
+set ref_drivers {source inverters}
+set driver_text [dict create \
+    source    "ref from 50 ohm with 100 ps edges" \
+    inverters "ref through sg13g2_inv_2 and sg13g2_inv_4 from 50 ohm"]
+
+proc reference_driver {fh tag} {
     global start period
-    return "pulse(0 {supply} [expr {$start + 0.2e-9 + $offset}] 100p 100p [expr {$period/2 - 100e-12}] $period)"
+    puts $fh "vref$tag       refsource$tag 0 pulse(0 {supply} [expr {$start + 0.2e-9}] 100p 100p [expr {$period/2 - 100e-12}] $period)"
+    puts $fh "rsource$tag    refsource$tag ref$tag 50"
+    puts $fh "rinput$tag     refsource$tag refinput$tag 50"
+    puts $fh "xrefa$tag      refa$tag refinput$tag vdd 0 sg13g2_inv_2"
+    puts $fh "xrefb$tag      refb$tag refa$tag vdd 0 sg13g2_inv_4"
+    puts $fh "rinverters$tag refb$tag ref$tag 1e12"
 }
-proc clocks {fh tag fbsource} {
-    puts $fh "vref$tag refs$tag 0 [fb_pulse 0.0]"
-    puts $fh "rref$tag refs$tag ref$tag 50"
-    puts $fh "vfb$tag  fbs$tag  0 $fbsource"
-    puts $fh "rfb$tag  fbs$tag  fb$tag  50"
+
+proc driver_lines {tag driver} {
+    set inverters [expr {$driver eq "inverters"}]
+    return [list "alter rsource$tag = [expr {$inverters ? "1e12" : "50"}]" \
+                 "alter rinverters$tag = [expr {$inverters ? "1e-3" : "1e12"}]"]
+}
+
+# Edges of the 312.5 MHz clock source, one fb cycle for each shift. The
+# source falls at the reference source's rising edge plus the shift, and the
+# kit inverter turns that into the rising clock edge on which xfb4 toggles.
+proc clock_edges {shifts} {
+    global start period vdd
+    set quarter [expr {$period/4}]
+    set edges [list 0 $vdd]
+    for {set cycle 0} {$cycle < [llength $shifts]} {incr cycle} {
+        set fall [expr {$start + 0.2e-9 + $cycle*$period + [lindex $shifts $cycle]}]
+        foreach step {0 1 2 3} from [list $vdd 0 $vdd 0] to [list 0 $vdd 0 $vdd] {
+            set at [expr {$fall + $step*$quarter}]
+            lappend edges [format %.5e $at] $from [format %.5e [expr {$at + 100e-12}]] $to
+        }
+    }
+    return $edges
+}
+
+# fb from the divider's last stage as in hullclock.sp: xfb4 clocked through a
+# kit inverter, and loaded by the pfd, the count divider and the wire
+# estimate. A high state holds fb low until the clock's first rising edge,
+# which toggles it high.
+proc fb_source {fh tag shifts} {
+    global vdd
+    puts $fh "vclock$tag  clocksource$tag 0 pwl([join [clock_edges $shifts] { }])"
+    puts $fh "rclock$tag  clocksource$tag clockinput$tag 50"
+    puts $fh "xclock$tag  clock$tag clockinput$tag vdd 0 sg13g2_inv_2"
+    puts $fh "xfb4$tag    clock$tag fb$tag fbb$tag vdd 0 div_tspc"
+    puts $fh "xcount$tag  fb$tag count$tag countb$tag vdd 0 div_tspc"
+    puts $fh "cwfb$tag    fb$tag 0 3f"
+    puts $fh ".ic v(xfb4$tag.state)=$vdd v(xcount$tag.state)=$vdd"
+}
+
+proc clock_line {tag shifts} {
+    return "alter @vclock$tag\[pwl\] = \[ [join [clock_edges $shifts] { }] \]"
+}
+
+# ref and fb edge times at the pfd's pins, one pair of lines a cycle
+proc offset_lines {read cycles} {
+    global middle
+    set lines {}
+    foreach cycle $cycles {
+        set rise [expr {$cycle + 1}]
+        lappend lines "meas tran ref_${cycle}_$read when v(refs)=$middle rise=$rise" \
+                      "meas tran fb_${cycle}_$read when v(fbs)=$middle rise=$rise" \
+                      "let offset_${cycle}_$read = fb_${cycle}_$read - ref_${cycle}_$read"
+    }
+    return $lines
+}
+
+# A first offset more than 100 ps from where it was placed means that the
+# divider started in the wrong phase or that fb has an earlier edge.
+proc placed {offset target what} {
+    if {abs($offset - $target) > 100e-12} {
+        error "fb's first rising edge is [format %.1f [expr {$offset*1e12}]] ps from ref, placed at [format %.1f [expr {$target*1e12}]] ps ($what)"
+    }
+}
+
+# one read of a point for each reference driver
+proc point_reads {point} {
+    global ref_drivers
+    return [lmap driver $ref_drivers {string cat ${point}_ $driver}]
 }
 
 # detector, pump and filter; vprobe carries the pump current into the filter
@@ -57,7 +140,7 @@ proc loop_slice {fh tag} {
 
 # Each instance draws its own mismatch, and an unchanged netlist draws the
 # same values again. Every static point and the spur deck therefore repeat one
-# netlist with only vtune's start and fb changed.
+# netlist with only vtune's start and the sources' edges changed.
 # The pump's charge moves by several fC between a 20 ps and a 10 ps step, so
 # the step is held at 50 ps and the truncation error bound tightened tenfold,
 # which agrees with a 5 ps step within 0.1 ps of static error. The bound goes
@@ -71,13 +154,14 @@ proc loop_slice {fh tag} {
 # printed and each point saves about 2 CPU-s. A gmin step that has not
 # converged in 15 iterations is retried with a smaller gmin change (itl2=15
 # in place of 50), which about halves the iterations of the operating point.
-proc slice_deck {deck title fbsource tune} {
+proc slice_deck {deck title shifts tune} {
     set fh [open $deck w]
     bench::preamble $fh $title
     puts $fh ".param supply = {vdd}"
     puts $fh "vdd vdd 0 {supply}"
     drivers $fh
-    clocks $fh s $fbsource
+    reference_driver $fh s
+    fb_source $fh s $shifts
     loop_slice $fh s
     if {$tune eq "held"} {
         puts $fh "vzero xlfs.zero 0 0"
@@ -118,21 +202,26 @@ proc results {path} {
 }
 
 # ---------------------------------------------------------------- static error
+# fb comes from the divider's last stage, not from a source, because the
+# flip-flop's clock-to-output delay follows the slope of its clock edge.
 # Net charge over the first two reference cycles, with fb at the lower offset
-# of a pair in the first and at the upper one in the second. The flip-flops
-# start cleared, as a held dn from the operating point would rail the dump
-# node for tens of ns.
-proc static_edges {low high} {
-    global start period vdd
-    set edges {}
-    foreach offset [list $low $high] cycle {0 1} {
-        set rise [expr {$start + 0.2e-9 + $cycle*$period + $offset}]
-        set fall [expr {$rise + $period/2}]
-        lappend edges $rise 0 [expr {$rise + 100e-12}] $vdd $fall $vdd [expr {$fall + 100e-12}] 0
-    }
-    return $edges
-}
+# of a pair in the first and at the upper one in the second, the clock
+# source's edges moved between the two. Both offsets are measured at the
+# pfd's pins. The flip-flops start cleared, as a held dn from the operating
+# point would rail the dump node for tens of ns.
 set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}]
+
+# clock source edge to fb at the pfd, and the two inverters' added delay of
+# ref, as read on the nominal decks
+set divider_delay  [dict get {tt 188e-12 ss 231e-12 ff 157e-12} $process]
+set inverter_delay [dict get {tt 62e-12 ss 77e-12 ff 51e-12} $process]
+
+# offset at the pfd less the clock source's shift, estimated; ref crosses
+# vdd/2 halfway through its source's 100 ps edge
+proc driver_lag {driver} {
+    global divider_delay inverter_delay
+    return [expr {$divider_delay - 50e-12 - ($driver eq "inverters" ? $inverter_delay : 0.0)}]
+}
 
 # at most four ngspice runs at once, the oldest waited for first; the CPU
 # time of each run is counted as it is waited for
@@ -166,24 +255,29 @@ proc pool::wait {key} {
     return [dict get $logs $key]
 }
 
-# Several points are read in one session, one transient each after vzero
-# moves. C1 barely moves in two cycles (20 fC on 44 pF), and the reads agree
-# with one deck a point started from an initial condition within 0.01 ps,
-# while the netlist is expanded once. Only the pump current is kept, because
-# with every node kept the same session took about 6 % more CPU time for the
-# same steps and charges.
-proc static_deck {name tunes low high} {
+# Several reads go in one session, one transient each after vzero, the
+# reference's driver and the clock source are altered. C1 barely moves in two
+# cycles (20 fC on 44 pF), and the reads agree with one deck a point started
+# from an initial condition within 0.01 ps, while the netlist is expanded
+# once. Only the pump current and the pfd's two inputs are kept. Each read
+# is {name tune driver low high}, with low and high the clock source's shifts
+# in the two cycles.
+proc static_deck {name reads} {
     global dir windows
     set deck [file join $dir $name.cir]
-    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" "pwl(0 0 [join [static_edges $low $high] { }])" held]
+    set fh [slice_deck $deck "net pump charge against ref-to-fb offset" [lrange [lindex $reads 0] 3 4] held]
     puts $fh ".control"
-    puts $fh "save i(vprobes)"
-    dict for {point tune} $tunes {
+    puts $fh "save i(vprobes) v(refs) v(fbs)"
+    foreach read $reads {
+        lassign $read read tune driver low high
         puts $fh "alter vzero dc = [format %.4f $tune]"
+        puts $fh [join [driver_lines s $driver] \n]
+        puts $fh [clock_line s [list $low $high]]
         puts $fh "tran 20p [expr {[lindex $windows 2] + 50e-12}] 0 50p"
-        puts $fh [join [charge_lines [list charge_a_$point {*}[lrange $windows 0 1] \
-                                           charge_b_$point {*}[lrange $windows 1 2]]] \n]
-        puts $fh "print charge_a_$point charge_b_$point >> [file join $dir $name.txt]"
+        puts $fh [join [charge_lines [list charge_a_$read {*}[lrange $windows 0 1] \
+                                           charge_b_$read {*}[lrange $windows 1 2]]] \n]
+        puts $fh [join [offset_lines $read {0 1}] \n]
+        puts $fh "print charge_a_$read charge_b_$read offset_0_$read offset_1_$read >> [file join $dir $name.txt]"
     }
     puts $fh ".endc"
     puts $fh ".end"
@@ -192,116 +286,153 @@ proc static_deck {name tunes low high} {
     pool::start $name $deck
 }
 
-# The first pair of offsets straddles zero. A crossing outside a pair would be
-# an extrapolation, and the pump's memory of the first cycle's charge bends
-# the line, so a further pair of the same span is placed around that crossing,
-# in a session of its own with the same netlist and so the same mismatch,
-# until a pair holds its own crossing. A point whose last pair still misses
-# its crossing is printed with a negative margin, which fails its row.
+# Every point is read with both drivers, a read for each. The first pair of
+# offsets is placed around the corner's expected crossing. A crossing outside
+# a pair would be an extrapolation, and the pump's memory of the first
+# cycle's charge bends the line, so a further pair of the same span is placed
+# around that crossing, in a session of its own with the same netlist and so
+# the same mismatch, until a pair holds its own crossing. A further pair is
+# placed from the clock shifts and offsets of the pair before. A read whose
+# last pair still misses its crossing is printed with a negative margin,
+# which fails its row.
 set half_span  20e-12
 set more_pairs 2
+
+# crossing that the first pair is placed around, from the nominal reads
+set pair_centre [dict get {
+    tt {source  -5e-12 inverters -20e-12}
+    ss {source -15e-12 inverters -30e-12}
+    ff {source   0.0   inverters -15e-12}
+} $process]
+set static_reads [dict create]
 set static_tunes [dict create]
 set static_pairs [dict create]
 set static_done  [dict create]
 
 proc static_start {name tunes} {
-    global static_tunes static_pairs half_span
+    global static_reads static_tunes static_pairs half_span pair_centre ref_drivers
+    set reads {}
     dict for {point tune} $tunes {
         dict set static_tunes $point $tune
-        dict set static_pairs $point [list [list $name -$half_span $half_span]]
+        foreach driver $ref_drivers read [point_reads $point] {
+            set low  [expr {[dict get $pair_centre $driver] - $half_span}]
+            set high [expr {[dict get $pair_centre $driver] + $half_span}]
+            set lag  [driver_lag $driver]
+            dict set static_reads $read [list $point $driver]
+            dict set static_pairs $read [list [list $name [expr {$low - $lag}] [expr {$high - $lag}] $low]]
+            lappend reads [list $read $tune $driver [expr {$low - $lag}] [expr {$high - $lag}]]
+        }
     }
-    static_deck $name $tunes -$half_span $half_span
+    static_deck $name $reads
 }
 
 # offset where the net charge of one pair crosses zero, interpolated between
-# the pair, and the net charge per unit offset
-proc pair_crossing {name point low high} {
+# the pair's measured offsets, the net charge per unit offset and both offsets
+proc pair_crossing {name read placed} {
     global dir
     pool::wait $name
     set text [results [file join $dir $name.txt]]
-    set qa [bench::measure $text charge_a_$point]
-    set qb [bench::measure $text charge_b_$point]
-    if {$qb <= $qa} {
-        error "net charge does not rise with the offset ($name, $point: [format %.3e $qa] C then [format %.3e $qb] C)"
+    set qa [bench::measure $text charge_a_$read]
+    set qb [bench::measure $text charge_b_$read]
+    set low  [bench::measure $text offset_0_$read]
+    set high [bench::measure $text offset_1_$read]
+    placed $low $placed "$name, $read"
+    if {$high <= $low} {
+        error "the second offset is not the larger ($name, $read: [format %.1f [expr {$low*1e12}]] ps then [format %.1f [expr {$high*1e12}]] ps)"
     }
-    return [list [expr {$low - $qa*($high - $low)/($qb - $qa)}] [expr {($qb - $qa)/($high - $low)}]]
+    if {$qb <= $qa} {
+        error "net charge does not rise with the offset ($name, $read: [format %.3e $qa] C then [format %.3e $qb] C)"
+    }
+    return [list [expr {$low - $qa*($high - $low)/($qb - $qa)}] [expr {($qb - $qa)/($high - $low)}] $low $high]
 }
 
-# read the last pair of one point: 1 once its figure is known, 0 where a
+# read the last pair of one read: 1 once its figure is known, 0 where a
 # further pair has been started
-proc static_step {point} {
-    global static_tunes static_pairs static_done half_span more_pairs
-    set pairs [dict get $static_pairs $point]
-    lassign [lindex $pairs end] name low high
-    lassign [pair_crossing $name $point $low $high] error slope
+proc static_step {read} {
+    global static_reads static_tunes static_pairs static_done half_span more_pairs
+    set pairs [dict get $static_pairs $read]
+    lassign [lindex $pairs end] name shift_low shift_high placed
+    lassign [pair_crossing $name $read $placed] error slope low high
+    set lags [list [expr {$low - $shift_low}] [expr {$high - $shift_high}]]
     if {($error >= $low && $error <= $high) || [llength $pairs] > $more_pairs} {
-        dict set static_done $point [list $error $slope $low $high [llength $pairs]]
+        dict set static_done $read [list $error $slope $low $high [llength $pairs] $lags]
         return 1
     }
     set centre [expr {round($error*1e12)*1e-12}]
-    set low  [expr {$centre - $half_span}]
-    set high [expr {$centre + $half_span}]
-    set name static_${point}_[llength $pairs]
-    dict lappend static_pairs $point [list $name $low $high]
-    static_deck $name [dict create $point [dict get $static_tunes $point]] $low $high
+    set shift_low  [expr {$centre - $half_span - [lindex $lags 0]}]
+    set shift_high [expr {$centre + $half_span - [lindex $lags 1]}]
+    set name static_${read}_[llength $pairs]
+    dict lappend static_pairs $read [list $name $shift_low $shift_high [expr {$centre - $half_span}]]
+    lassign [dict get $static_reads $read] point driver
+    static_deck $name [list [list $read [dict get $static_tunes $point] $driver $shift_low $shift_high]]
     return 0
 }
 
-# static error, slope, pair and pair count of each point, the further pairs
-# of several points run side by side
-proc static_results {points} {
+# static error, slope, measured pair, pair count and lags of each read, the
+# further pairs of several reads run side by side
+proc static_results {reads} {
     global static_done
-    set open [lmap point $points {
-        if {[dict exists $static_done $point]} continue
-        set point
+    set open [lmap read $reads {
+        if {[dict exists $static_done $read]} continue
+        set read
     }]
     while {[llength $open]} {
-        set open [lmap point $open {
-            if {[static_step $point]} continue
-            set point
+        set open [lmap read $open {
+            if {[static_step $read]} continue
+            set read
         }]
     }
-    return [lmap point $points {dict get $static_done $point}]
+    return [lmap read $reads {dict get $static_done $read}]
 }
 
 # The window's ends and middle bound the static error at any lock point
-# inside it, so every run reads them.
-static_start static_window [dict create low $window_low mid $middle high $window_high]
+# inside it. The band-tracking monitor trips at 0.32 and 0.68 vdd, where lock
+# sits just before a tracking step.
+static_start static_window [dict create low $window_low trip_low [expr {0.32*$vdd}] mid $middle \
+                                        trip_high [expr {0.68*$vdd}] high $window_high]
 
 proc static_figures {} {
-    global static_tunes static_pairs code sample
-    set run "transistor pfd, pump, filter and varactor, code $code, $sample"
+    global static_reads static_tunes static_pairs code sample driver_text
+    set run "transistor pfd, pump, filter and varactor, fb from div_tspc with its loads, code $code, $sample"
+    set reads  [dict keys $static_reads]
     set worst  0.0
     set where  ""
     set margin ""
-    foreach point [dict keys $static_tunes] result [static_results [dict keys $static_tunes]] {
+    foreach read $reads result [static_results $reads] {
         lassign $result error slope low high count
+        lassign [dict get $static_reads $read] point driver
         set tune [format %.4f [dict get $static_tunes $point]]
-        set pair "fb at [format %+.0f [expr {$low*1e12}]] and [format %+.0f [expr {$high*1e12}]] ps in two cycles, interpolated"
+        set pair "fb measured at [format %+.1f [expr {$low*1e12}]] and [format %+.1f [expr {$high*1e12}]] ps in two cycles, interpolated"
         if {$count > 1} {
             append pair ", pair $count of $count, each further pair placed around the crossing of the one before"
         }
-        bench::figure static_error_${point}_ps [expr {$error*1e12}] %.2f "$run, vtune $tune V, $pair"
-        bench::figure charge_slope_${point}_ua [expr {$slope*1e6}] %.1f "$run, vtune $tune V, $pair, net charge per unit offset"
+        set text "$run, [dict get $driver_text $driver], vtune $tune V, $pair"
+        bench::figure static_error_${read}_ps [expr {$error*1e12}] %.2f $text
+        bench::figure charge_slope_${read}_ua [expr {$slope*1e6}] %.1f "$text, net charge per unit offset"
         set inside [expr {min($error - $low, $high - $error)}]
         if {$margin eq "" || $inside < $margin} {
             set margin $inside
         }
         if {abs($error) >= abs($worst)} {
             set worst $error
-            set where "$point, $tune V, $pair"
+            set where "$point with $driver, $tune V"
         }
     }
-    bench::figure static_error_ps [expr {$worst*1e12}] %.2f "$run, largest magnitude over [join [dict keys $static_tunes] {, }] (at $where)"
-    bench::figure static_margin_ps [expr {$margin*1e12}] %.2f "$run, least distance of a static error inside its pair of offsets, negative where outside"
+    bench::figure static_error_ps [expr {$worst*1e12}] %.2f "$run, largest magnitude over [join [dict keys $static_tunes] {, }] with both reference drivers (at $where)"
+    bench::figure static_margin_ps [expr {$margin*1e12}] %.2f "$run, least distance of a static error inside its pair of measured offsets, negative where outside"
+    set all  0.0
     set more 0.0
     set decks {}
-    dict for {point pairs} $static_pairs {
+    dict for {read pairs} $static_pairs {
         foreach pair [lrange $pairs 1 end] {
             set more [expr {$more + [dict get $pool::cpu [lindex $pair 0]]}]
             lappend decks [lindex $pair 0]
         }
     }
+    foreach name [lsort -unique [lmap {read pairs} $static_pairs {lindex $pairs 0 0}]] {
+        set all [expr {$all + [dict get $pool::cpu $name]}]
+    }
+    bench::figure cpu_static_s [expr {$all + $more}] %.1f "$sample, every static session"
     bench::figure cpu_static_more_s $more %.1f "$sample, further pairs of offsets: [expr {[llength $decks] ? [join $decks {, }] : {none}}]"
 }
 
@@ -309,7 +440,7 @@ proc static_figures {} {
 # judged on the nominal run alone.
 if {$seed ne ""} {
     static_figures
-    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "one ngspice session for the three points, and a session for each further pair, $sample"
+    bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "one ngspice session for the five points with both drivers, and a session for each further pair, $sample"
     exit 0
 }
 
@@ -519,21 +650,32 @@ proc crossing {curve} {
     return ""
 }
 
-# fb at the lock point's static-error offset
+# fb at the lock point's static error of each driver, both drivers in one
+# session, the clock source placed from the offsets of that read's last pair
 set after 0.1e-9
-proc spur_deck {vtune offset} {
-    global dir period windows after
+proc spur_deck {vtune} {
+    global dir period windows after ref_drivers
     set stop [expr {$after + 2*$period + 0.1e-9}]
+    set shifts [dict create]
+    foreach driver $ref_drivers result [static_results [point_reads lock]] {
+        lassign $result error slope low high count lags
+        dict set shifts $driver [lmap lag $lags {expr {$error - $lag}}]
+    }
     set deck [file join $dir spur.cir]
-    set fh [slice_deck $deck "pump ripple at the static-error offset" [fb_pulse $offset] [format %.4f $vtune]]
+    set fh [slice_deck $deck "pump ripple at the static-error offset" [dict get $shifts [lindex $ref_drivers 0]] [format %.4f $vtune]]
     puts $fh ".control"
     puts $fh "set wr_singlescale"
     puts $fh "set wr_vecnames"
-    puts $fh "save v(vtunes) i(vprobes)"
-    puts $fh "tran 20p $stop"
-    puts $fh [join [charge_lines [list charge_s {*}[lrange $windows 1 2]]] \n]
-    puts $fh "print charge_s > [file join $dir spur.txt]"
-    puts $fh "wrdata [file join $dir spur.dat] v(vtunes)"
+    puts $fh "save v(vtunes) i(vprobes) v(refs) v(fbs)"
+    foreach driver $ref_drivers {
+        puts $fh [join [driver_lines s $driver] \n]
+        puts $fh [clock_line s [dict get $shifts $driver]]
+        puts $fh "tran 20p $stop"
+        puts $fh [join [charge_lines [list charge_s_$driver {*}[lrange $windows 1 2]]] \n]
+        puts $fh [join [offset_lines $driver {0 1}] \n]
+        puts $fh "print charge_s_$driver offset_0_$driver offset_1_$driver >> [file join $dir spur.txt]"
+        puts $fh "wrdata [file join $dir spur_$driver.dat] v(vtunes)"
+    }
     puts $fh ".endc"
     puts $fh ".end"
     close $fh
@@ -559,8 +701,7 @@ while {[llength $pending]} {
     set pending [lassign $pending k]
     set inner [expr {$k > 0 && $k < $curve_points - 1}]
     if {!$inner && $lock_early ne "" && !$spur_started} {
-        set static_lock [lindex [static_results lock] 0 0]
-        spur_deck $lock_early $static_lock
+        spur_deck $lock_early
         set spur_started 1
     }
     dict set curve_reads $k [group_read curve_$k $inner]
@@ -611,13 +752,21 @@ if {$lock_early eq ""} {
     error "the lock point of the whole curve ($vtune_lock V) is not the one read early ($lock_early V)"
 }
 if {!$spur_started} {
-    set static_lock [lindex [static_results lock] 0 0]
-    spur_deck $vtune_lock $static_lock
+    spur_deck $vtune_lock
 }
 pool::wait spur
 pool::wait match
-set residual [bench::measure [results [file join $dir spur.txt]] charge_s]
-set spur [bench::parse [bench::python spur [file join $dir spur.dat] v(vtunes) --fref $fref --kvco $kvco_greatest --after $after]]
+set spur_text [results [file join $dir spur.txt]]
+set spur_reads [dict create]
+foreach driver $ref_drivers result [static_results [point_reads lock]] {
+    set error [lindex $result 0]
+    set offset [bench::measure $spur_text offset_1_$driver]
+    placed [bench::measure $spur_text offset_0_$driver] $error "spur, $driver"
+    set spur [bench::parse [bench::python spur [file join $dir spur_$driver.dat] v(vtunes) --fref $fref --kvco $kvco_greatest --after $after]]
+    dict set spur residual [bench::measure $spur_text charge_s_$driver]
+    dict set spur offset $offset
+    dict set spur_reads $driver $spur
+}
 
 # ---------------------------------------------------------------- figures
 set log [results [file join $dir match.txt]]
@@ -649,8 +798,21 @@ bench::figure kvco_greatest_mhz_per_v [expr {$kvco_greatest*1e-6}] %.1f "$run, b
 
 static_figures
 
-set run "transistor pfd, pump, filter and varactor at the lock point and its static-error offset, Kvco the steepest segment of the window, $sample"
-bench::figure residual_charge_fc [expr {$residual*1e15}] %.3f $run
-bench::figure ripple_mv [dict get $spur ripple_mv] %.3f $run
-bench::figure spur_dbc [dict get $spur spur_dbc] %.2f $run
+set run "transistor pfd, pump, filter and varactor at the lock point and its static-error offset, fb from div_tspc with its loads, Kvco the steepest segment of the window, $sample"
+set worst [lindex $ref_drivers 0]
+dict for {driver spur} $spur_reads {
+    set text "$run, [dict get $driver_text $driver]"
+    bench::figure spur_offset_${driver}_ps [expr {[dict get $spur offset]*1e12}] %.2f "$text, fb measured in the second cycle"
+    bench::figure residual_charge_${driver}_fc [expr {[dict get $spur residual]*1e15}] %.3f $text
+    bench::figure ripple_${driver}_mv [dict get $spur ripple_mv] %.3f $text
+    bench::figure spur_${driver}_dbc [dict get $spur spur_dbc] %.2f $text
+    if {[dict get $spur spur_dbc] > [dict get $spur_reads $worst spur_dbc]} {
+        set worst $driver
+    }
+}
+set spur [dict get $spur_reads $worst]
+set text "$run, [dict get $driver_text $worst], the higher spur of the two drivers"
+bench::figure residual_charge_fc [expr {[dict get $spur residual]*1e15}] %.3f $text
+bench::figure ripple_mv [dict get $spur ripple_mv] %.3f $text
+bench::figure spur_dbc [dict get $spur spur_dbc] %.2f $text
 bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "every deck of the bench, at most four side by side, $sample"
