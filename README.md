@@ -3,8 +3,10 @@
 hullclock is a 5 GHz integer-N charge-pump PLL for the fabric of a network switch chip on IHP SG13G2. It
 multiplies a 156.25 MHz reference by 32 and delivers 2.5 GHz to the fabric, or 1.25 GHz in a low-power mode,
 from one 1.2 V supply (±5 %) over −40 to 125 °C. Its NMOS LC oscillator has a common-mode capacitor bank whose
-code places the tank's common-mode resonance at twice the carrier, chosen by a calibration path built on
-transistors (buffer, peak detector, amplifier, DAC threshold and StrongARM comparator).
+code is meant to place the tank's common-mode resonance at twice the carrier, chosen by a calibration path built on
+transistors (buffer, peak detector, amplifier, DAC threshold and StrongARM comparator). That path does not yet
+resolve the resonance. The tank's common-mode Q is below 1, so the second harmonic at the common-mode node moves by
+less than one DAC step over the eight pairs, and the sweep stops on its first pair.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv and sg13_hv devices, rppd resistors and
 cmim capacitors. The coils are pi models outside the blocks.

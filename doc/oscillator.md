@@ -465,7 +465,9 @@ section's capacitance follows vtune less its tap, so cancelling the whole slope 
 
 ### 10.3 Common-mode resonance
 
-Calibration places the common-mode resonance at twice the carrier at the temperature of lock. With temperature
+Calibration is meant to place the common-mode resonance at twice the carrier at the temperature of lock. As built
+it does not: the common-mode Q is below 1, so the second harmonic at cm moves by less than one DAC step over the
+eight pairs and the sweep stops on its first pair. With temperature
 the resonance rises while the carrier falls. The resonance is taken as in section 7, at the group's operating
 point with vboost held at the transient's settled value, so it is the drift at the bias point, without the swing.
 The table below gives the moves from −40 to 125 °C of calibration pair 0, at the lock band and after band tracking
