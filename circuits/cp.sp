@@ -165,14 +165,17 @@ xmnd     dump   gdnd   nsum   vss   sg13_lv_nmos  w=24u    l=0.13u  ng=6
 * top of the window as that switch goes deeper into triode.
 xmpy     vtune  gupd   vtune  vdd   sg13_lv_pmos  w=24u    l=0.13u  ng=3
 
-* replica branch, one unit
-xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=24u    l=0.5u   ng=8    $ one source unit
-xmprw    prw    vss    prs    vdd   sg13_lv_pmos  w=8u     l=0.13u  ng=2
-xmprd    rep    vss    prw    vdd   sg13_lv_pmos  w=6u     l=0.13u  ng=1   $ steering switch over 11
-xmnrs    nrs    nref   vss    vss   sg13_lv_nmos  w=18u    l=1u     ng=4    $ one sink unit
-xmnrc    nrc    ncb    nrs    vss   sg13_lv_nmos  w=18u    l=0.5u   ng=4
-xmnrw    nrw    vdd    nrc    vss   sg13_lv_nmos  w=4u     l=0.13u  ng=1
-xmnrd    rep    vdd    nrw    vss   sg13_lv_nmos  w=2.2u   l=0.13u  ng=1
+* replica branch, four units
+* The amplifier matches the replica's own up and down currents, so the
+* replica's mismatch against the arrays sets the pump's. Four units halve it
+* against one.
+xmprs    prs    pbias  vdd    vdd   sg13_lv_pmos  w=96u    l=0.5u   ng=32   $ four source units
+xmprw    prw    vss    prs    vdd   sg13_lv_pmos  w=32u    l=0.13u  ng=8
+xmprd    rep    vss    prw    vdd   sg13_lv_pmos  w=24u    l=0.13u  ng=4    $ steering switch, 4/11 of code 11's
+xmnrs    nrs    nref   vss    vss   sg13_lv_nmos  w=72u    l=1u     ng=16   $ four sink units
+xmnrc    nrc    ncb    nrs    vss   sg13_lv_nmos  w=72u    l=0.5u   ng=16
+xmnrw    nrw    vdd    nrc    vss   sg13_lv_nmos  w=16u    l=0.13u  ng=4
+xmnrd    rep    vdd    nrw    vss   sg13_lv_nmos  w=8.8u   l=0.13u  ng=2
 
 * up source bias
 * The diode carries two sink units, so pbias is a low-impedance node and the
@@ -212,8 +215,8 @@ xmrpt    rpt    pba    vdd    vdd   sg13_lv_pmos  w=32u    l=1u     ng=8    $ 80
 * Returned to vss, each net charge on vtune left pbias off for tens of ns,
 * and the next cycle's charge carried it. Returned to dump, the main pump's
 * idle current closed a second path around the loop, which then rang.
-xrrep    rep    repc   vss          rppd          w=1u     l=9.7u          $ 2.5 kOhm
-xcrep    repc   vtune  cap_cmim     w=22u   l=22u                        $ 0.73 pF, dominant pole
+xrrep    rep    repc   vss          rppd          w=2u     l=4.85u         $ 625 Ohm, a quarter for four units
+xcrep    repc   vtune  cap_cmim     w=44u   l=44u                        $ 2.9 pF, dominant pole, four times for four units
 
 * dump buffer, rail to rail input
 * Both input pairs sum their currents into dump, so one of them always

@@ -28,8 +28,12 @@ xfbconv   half_p  half_n  feed2g5 vdd     vss                            cml2cmo
 xfb1      feed2g5   feed1g25  feed1g25_b  vdd  vss                       div_tspc
 xfb2      feed1g25  feed625m  feed625m_b  vdd  vss                       div_tspc
 xfb3      feed625m  feed312m  feed312m_b  vdd  vss                       div_tspc
-xfb4      feed312m  fb        fb_b        vdd  vss                       div_tspc
-xcount    fb        cnt       cnt_b       vdd  vss                       div_tspc
+xfb4      feed312m  feed156m  feed156m_b  vdd  vss                       div_tspc
+xcount    feed156m  cnt       cnt_b       vdd  vss                       div_tspc
+
+* The count divider hangs ahead of the buffer, so the detector's fb edge is
+* the buffer's own and does not slow with the count divider's load.
+xfbbuf    fb        feed156m  vdd  vss                                   sg13g2_buf_4
 
 * logic clock
 xlogic    ref       lclk      lclk_b      vdd  vss                       div_tspc
@@ -65,6 +69,7 @@ cwhp      half_p    vss  3f                                              $ wire 
 cwhn      half_n    vss  3f                                              $ wire estimate
 cwf2      feed2g5   vss  2f                                              $ wire estimate
 cwfb      fb        vss  3f                                              $ wire estimate
+cwfq      feed156m  vss  1f                                              $ wire estimate
 cwlc      lclk      vss  4f                                              $ wire estimate
 cwo2      in2g5     vss  2f                                              $ wire estimate
 cwo1      in1g25    vss  2f                                              $ wire estimate

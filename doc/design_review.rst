@@ -73,7 +73,7 @@ in signoff/pending under the key given.
    * - DR-8
      - Frequency-only lock detect accepts a loop that slips a cycle every 14 µs.
      - high
-     - A kit flip-flop samples up OR dn 1 ns after each reference edge (lk). Lock needs 256 clean
+     - A kit flip-flop samples up OR dn three delay cells after each reference edge (lk). Lock needs 256 clean
        cycles and a frequency window within ±1 count.
      - pfd bench (lk and lkfb with leading and lagging feedback). Logic bench case: pending (logic).
    * - DR-9
@@ -117,7 +117,7 @@ shortest bench that shows it. The table gives the outcome and the bench or row t
      - Feedback that leads the reference by 2 ns is reset before the reference-timed lock sample, so
        a slipping loop can be declared locked.
      - fixed
-     - A second kit flip-flop samples up OR dn 1 ns after each feedback edge (lkfb). The pfd bench
+     - A second kit flip-flop samples up OR dn three delay cells after each feedback edge (lkfb). The pfd bench
        shows lk for lagging and lkfb for leading feedback, held by the rows lock_sampler_lag,
        lock_sampler_lead, lock_sampler_clean_ref and lock_sampler_clean_fb.
    * - R2-4
@@ -592,3 +592,8 @@ a step, the range ends, the monitor's start-up, the relock time and the cold sta
        figure, and "never falsely asserted" while the preamplifiers' bias starts).
      - The model reads the hold-off from the RTL, and the blocks datasheet was rewritten with the new input filter.
      - Model row tracking_hunts (each step must settle inside the RTL's hold-off).
+   * - R5-7
+     - high
+     - With the divider's own fb edge, ss samples read to −97 ps.
+     - fb buffer, faster detector, four-unit replica (note on the divider's feedback edge).
+     - pfd_cp row static_phase_error, both reference drivers.

@@ -45,8 +45,9 @@ RESPONSE_CYCLES = 1200
 
 RTL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rtl", "hullclock_ctrl.sv")
 
-# A step's peak phase error is judged against the lock samplers' 489 ps with
-# the static phase error that the specification allows untrimmed on top.
+# A step's peak phase error is judged against 489 ps, below the offset that
+# the lock samplers flag at ss and tt, with the static phase error that the
+# specification allows untrimmed on top.
 STATIC_ALLOWANCE_S = 50e-12
 
 

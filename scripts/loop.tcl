@@ -95,8 +95,8 @@ proc ip_seed_from_group {state vtune rest} {
     foreach {element input output inverse} {
         xfb2 feed1g25 feed625m feed625m_b
         xfb3 feed625m feed312m feed312m_b
-        xfb4 feed312m fb fb_b
-        xcount fb cnt cnt_b
+        xfb4 feed312m feed156m feed156m_b
+        xcount feed156m cnt cnt_b
     } {
         set values [dict merge $values [loop::tspc_state xip.$element $clock 0 $vdd]]
         set net [expr {$element eq "xcount" ? "cnt" : "xip.$output"}]
@@ -104,6 +104,8 @@ proc ip_seed_from_group {state vtune rest} {
         dict set values xip.$inverse 0
         set clock 1
     }
+    dict set values xip.xfbbuf.net1 0
+    dict set values xip.fb $vdd
     global group_couplings
     return [loop::seed $state ip_from_group {{xvco_a tp_a tn_a}} $group_couplings $vdd $values]
 }
@@ -159,7 +161,7 @@ proc rest_deck {state vtune} {
 
 # rest nodes named as in the whole-IP deck
 proc rest_values {log} {
-    global rest_parts
+    global rest_parts vdd
     set values [dict create]
     set nets {up upb dn dnb lk lkfb out amplified threshold dec}
     dict for {node value} [bench::parse $log] {
@@ -176,6 +178,17 @@ proc rest_values {log} {
         if {![dict exists $values xip.$net] && ![dict exists $values $net]} {
             error "the rest deck gives no value for $net"
         }
+    }
+
+    # The detector's edge nodes are held by keepers alone, so the operating
+    # point may leave either side set. The state that the feedback divider
+    # leaves while the reference is still, dn set and up clear, is written in.
+    foreach {node level} {
+        xpfd.xup.n1 1  xpfd.xup.n1x 0  xpfd.xup.n2 1  xpfd.qup 0  xpfd.upa 1  up 0  upb 1
+        xpfd.xdn.n1 1  xpfd.xdn.n1x 0  xpfd.xdn.n2 0  xpfd.qdn 1  xpfd.dna 0  dn 1  dnb 0
+        xpfd.any 1     xpfd.rstb 1     xpfd.rst 0
+    } {
+        dict set values xip.$node [expr {$level * $vdd}]
     }
     return $values
 }

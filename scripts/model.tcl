@@ -417,7 +417,7 @@ lappend lines \
     "vhold   vtune  0  [format %.5f $vtune_curve]" \
     "xd_hi  hi  0    drv  0  sg13g2_inv_1" \
     "xd_lo  lo  drv  drv  0  sg13g2_inv_1" \
-    ".ic v(xpfd.xffup.net5)=0 v(xpfd.xffdn.net5)=0"
+    ".ic v(xpfd.xup.n2)=$vdd v(xpfd.xdn.n2)=$vdd"
 lappend lines {*}$icp_pins
 lappend lines \
     ".control" \

@@ -91,9 +91,11 @@ proc fb_source {fh tag shifts} {
     puts $fh "vclock$tag  clocksource$tag 0 pwl([join [clock_edges $shifts] { }])"
     puts $fh "rclock$tag  clocksource$tag clockinput$tag 50"
     puts $fh "xclock$tag  clock$tag clockinput$tag vdd 0 sg13g2_inv_2"
-    puts $fh "xfb4$tag    clock$tag fb$tag fbb$tag vdd 0 div_tspc"
-    puts $fh "xcount$tag  fb$tag count$tag countb$tag vdd 0 div_tspc"
+    puts $fh "xfb4$tag    clock$tag last$tag lastb$tag vdd 0 div_tspc"
+    puts $fh "xcount$tag  last$tag count$tag countb$tag vdd 0 div_tspc"
+    puts $fh "xfbbuf$tag  fb$tag last$tag vdd 0 sg13g2_buf_4"
     puts $fh "cwfb$tag    fb$tag 0 3f"
+    puts $fh "cwfq$tag    last$tag 0 1f"
     puts $fh ".ic v(xfb4$tag.state)=$vdd v(xcount$tag.state)=$vdd"
 }
 
@@ -155,6 +157,7 @@ proc loop_slice {fh tag} {
 # converged in 15 iterations is retried with a smaller gmin change (itl2=15
 # in place of 50), which about halves the iterations of the operating point.
 proc slice_deck {deck title shifts tune} {
+    global vdd
     set fh [open $deck w]
     bench::preamble $fh $title
     puts $fh ".param supply = {vdd}"
@@ -165,9 +168,9 @@ proc slice_deck {deck title shifts tune} {
     loop_slice $fh s
     if {$tune eq "held"} {
         puts $fh "vzero xlfs.zero 0 0"
-        puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0"
+        puts $fh ".ic v(xpfds.xup.n2)=$vdd v(xpfds.xdn.n2)=$vdd"
     } else {
-        puts $fh ".ic v(xpfds.xffup.net5)=0 v(xpfds.xffdn.net5)=0 v(vtunes)=$tune v(xlfs.zero)=$tune"
+        puts $fh ".ic v(xpfds.xup.n2)=$vdd v(xpfds.xdn.n2)=$vdd v(vtunes)=$tune v(xlfs.zero)=$tune"
     }
     puts $fh ".option method=trap reltol=1e-3 trtol=0.7 noopiter itl2=15"
     return $fh
@@ -213,8 +216,8 @@ set windows [lmap cycle {0 1 2} {expr {$start + 0.2e-9 + $cycle*$period - 1e-9}}
 
 # clock source edge to fb at the pfd, and the two inverters' added delay of
 # ref, as read on the nominal decks
-set divider_delay  [dict get {tt 188e-12 ss 231e-12 ff 157e-12} $process]
-set inverter_delay [dict get {tt 62e-12 ss 77e-12 ff 51e-12} $process]
+set divider_delay  [dict get {tt 278e-12 ss 356e-12 ff 227e-12} $process]
+set inverter_delay [dict get {tt 66e-12 ss 84e-12 ff 55e-12} $process]
 
 # offset at the pfd less the clock source's shift, estimated; ref crosses
 # vdd/2 halfway through its source's 100 ps edge
@@ -300,9 +303,9 @@ set more_pairs 2
 
 # crossing that the first pair is placed around, from the nominal reads
 set pair_centre [dict get {
-    tt {source  -5e-12 inverters -20e-12}
-    ss {source -15e-12 inverters -30e-12}
-    ff {source   0.0   inverters -15e-12}
+    tt {source   5e-12 inverters  -5e-12}
+    ss {source   5e-12 inverters  -5e-12}
+    ff {source   5e-12 inverters  -5e-12}
 } $process]
 set static_reads [dict create]
 set static_tunes [dict create]
@@ -385,15 +388,21 @@ proc static_results {reads} {
     return [lmap read $reads {dict get $static_done $read}]
 }
 
-# The window's ends and middle bound the static error at any lock point
-# inside it. The band-tracking monitor trips at 0.32 and 0.68 vdd, where lock
-# sits just before a tracking step.
-static_start static_window [dict create low $window_low trip_low [expr {0.32*$vdd}] mid $middle \
-                                        trip_high [expr {0.68*$vdd}] high $window_high]
+# The nominal run reads the window's ends and middle, and the band-tracking
+# monitor's trip points at 0.32 and 0.68 vdd, where lock sits just before a
+# tracking step. A sample reads the window's ends alone, which keeps its
+# session to four transients; the nominal run shows how far the other points
+# lie from them.
+if {$seed eq ""} {
+    static_start static_window [dict create low $window_low trip_low [expr {0.32*$vdd}] mid $middle \
+                                            trip_high [expr {0.68*$vdd}] high $window_high]
+} else {
+    static_start static_window [dict create low $window_low high $window_high]
+}
 
 proc static_figures {} {
     global static_reads static_tunes static_pairs code sample driver_text
-    set run "transistor pfd, pump, filter and varactor, fb from div_tspc with its loads, code $code, $sample"
+    set run "transistor pfd, pump, filter and varactor, fb from div_tspc and its buffer as in the IP, code $code, $sample"
     set reads  [dict keys $static_reads]
     set worst  0.0
     set where  ""

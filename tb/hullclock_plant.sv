@@ -26,8 +26,9 @@ module hullclock_plant (
     localparam real MONITOR_HIGH = 0.68;
     localparam real MONITOR_LOW  = 0.32;
 
-    // The late-pulse samplers flag at the lock samplers' 489 ps at every set,
-    // the least window of the three corners.
+    // The plant's samplers flag at 489 ps at every set. The transistor
+    // samplers flag a larger offset at ss and tt, and at ff, where the delay
+    // cells are fastest, one whose bracket on the pfd bench's grid holds it.
     localparam real SAMPLER_S = 489e-12;
 
     // bank_cd's major carry, the step between codes 31 and 32

@@ -10,7 +10,7 @@ module hullclock_tb;
     localparam real COUNT_HZ       = 5.0e9 / 1024; // one count of a 1024-cycle window
     localparam real LOCK_LIMIT_US  = 150.0;        // the specification's cold start
     localparam real RAMP_K_PER_US  = 1.0;          // temperature ramp of the tracking cases
-    localparam real SAMPLER_PS     = 489.0;        // phase error that the lock samplers flag
+    localparam real SAMPLER_PS     = 489.0;        // phase error that the plant's samplers flag
 
     // register addresses and status fields
     localparam logic [2:0] ADDR_CONTROL = 3'd0;

@@ -19,6 +19,15 @@ set cases {
     lead5  -5e-12
 }
 
+# sampler thresholds, read on a 200 ps grid, samplers only
+set grid {300 500 700 900 1100}
+foreach size $grid {
+    lappend cases lagt$size [expr {$size*1e-12}] leadt$size [expr {-$size*1e-12}]
+}
+proc threshold_case {name} {
+    return [regexp {^(lag|lead)t[0-9]+$} $name]
+}
+
 # deck
 set deck [file join $dir pfd.cir]
 set fh [open $deck w]
@@ -35,6 +44,10 @@ foreach {name offset} $cases {
     puts $fh "vfb_$name fbs_$name 0 pulse(0 {supply} $fbdelay 100p 100p [expr {$period/2 - 100e-12}] $period)"
     puts $fh "rfb_$name fbs_$name fb_$name 50"
     puts $fh "x$name vdd 0 ref_$name fb_$name up_$name upb_$name dn_$name dnb_$name lk_$name lkfb_$name pfd"
+    # Both sides start cleared. Each side's edge node is held only by its
+    # keeper between edges, and an operating point with both sides set loses
+    # the first edge to the reset.
+    puts $fh ".ic v(x$name.xup.n2)=$vdd v(x$name.xdn.n2)=$vdd"
     # pump switch-driver gates and wire
     foreach pin {up upb dn dnb} load {10f 7f 10f 16f} {
         puts $fh "c${pin}_$name ${pin}_$name 0 $load"
@@ -48,7 +61,7 @@ puts $fh ".option method=trap"
 puts $fh ".control"
 puts $fh "tran 20p [expr {$sample + 0.1e-9}]"
 foreach {name offset} $cases {
-    foreach pin {up dn} {
+    foreach pin [expr {[threshold_case $name] ? {} : {up dn}}] {
         puts $fh "meas tran w${pin}_$name trig v(${pin}_$name) val=[expr {$vdd/2}] rise=1 td=$window targ v(${pin}_$name) val=[expr {$vdd/2}] fall=1 td=$window"
     }
     puts $fh "meas tran lk_$name find v(lk_$name) at=$sample"
@@ -61,7 +74,7 @@ close $fh
 # run
 set log [bench::ngspice $deck]
 foreach {name offset} $cases {
-    foreach key {wup wdn lk lkfb} {
+    foreach key [expr {[threshold_case $name] ? {lk lkfb} : {wup wdn lk lkfb}}] {
         set value($key,$name) [bench::measure $log ${key}_$name]
     }
 }
@@ -81,6 +94,19 @@ foreach {name label offset} {lag20 lag 20.0 lead20 lead -20.0 lag5 lag 5.0 lead5
 foreach {name label} {lock lock lag lag_2ns lead lead_2ns} {
     bench::figure lk_$label   [expr {$value(lk,$name)   > $vdd/2}] %d "$run, ref-timed sampler"
     bench::figure lkfb_$label [expr {$value(lkfb,$name) > $vdd/2}] %d "$run, fb-timed sampler"
+}
+
+# smallest offset of the grid that a sampler flags, and the largest that it
+# does not; the flags must switch once over the grid
+foreach {label sampler} {lag lk lead lkfb} {
+    set flags [lmap size $grid {expr {$value($sampler,${label}t$size) > $vdd/2}}]
+    set first [lsearch $flags 1]
+    if {$first < 1 || [lsearch -start $first $flags 0] >= 0} {
+        error "the $sampler sampler's flags over fb ${label}s of [join $grid {, }] ps do not switch once from clear to flagged: $flags"
+    }
+    set text "$run, fb [string map {lag lags lead leads} $label] the reference, grid of [join $grid {, }] ps, $sampler sampled in the second cycle"
+    bench::figure ${sampler}_flag_ps  [lindex $grid $first] %d "$text, smallest offset flagged"
+    bench::figure ${sampler}_clear_ps [lindex $grid [expr {$first - 1}]] %d "$text, largest offset not flagged"
 }
 
 bench::cpu_figure

@@ -133,7 +133,8 @@ release against the pair it was taken on.
 
 ## 6. Lock detect and loss of lock
 
-lk and lkfb are updated 1 ns after each reference edge. Both edges of the logic clock follow a reference edge, so
+lk and lkfb are updated three delay cells (sg13g2_dlygate4sd3_1) after each reference or feedback edge, well
+inside a reference period at every corner. Both edges of the logic clock follow a reference edge, so
 they are sampled on both edges, and every reference cycle is seen. A late pulse is either of them high.
 
 Lock is declared at the end of a 512-cycle count window when the count is within ±1 of 512 and no late pulse came
@@ -197,8 +198,10 @@ b44f7ba, c394dfa and 429f2f0 at tt, ss and ff).
 | step_phase_error_ps | 251.6 | 300.0 | 200.4 |
 | carry_phase_error_ps | 581.5 | 479.1 | 459.4 |
 
-The lock samplers flag 489 ps, and up to 50 ps of static phase error adds to a step's excursion, so the carry, 1.55
-to 2.20 band steps wide, can clear lock and cost a 70 us relock through the logic's own step. The phase detector is
+The rows hold a step's excursion to 489 ps. The pfd bench reads the offset that the lock samplers flag on a 200 ps
+grid (blocks datasheet, section 3), and 489 ps lies below it at ss and tt and inside its bracket at ff, where the
+delay cells are fastest. Up to 50 ps of static phase error adds to a step's excursion, so the carry, 1.55 to 2.20
+band steps wide, can clear lock and cost a 70 us relock through the logic's own step. The phase detector is
 linear far beyond that, because a reference period is 6.4 ns, so a commanded step is not a loss of lock. The
 count window moves by far less than a count through a step.
 
@@ -263,8 +266,9 @@ carrier follows bCD, bCC, bCT and vtune, linear in the codes around the band cod
 varactor curve, which is held flat beyond its ends. vtune settles to vdd/2 with the cp bench's preset time under
 hold, and once hold is released it follows a charge-pump loop built from the detector and pump gain (kpd_a), R1,
 C1 and C2 of the inputs, updated at every reference edge. When the carrier cannot be reached, vtune rails and the phase error slips,
-and lk or lkfb are high whenever the feedback edge lags or leads by more than the lock samplers' 489 ps, taken at
-every set. The count clock is the carrier
+and lk or lkfb are high whenever the feedback edge lags or leads by more than 489 ps, at every set. The transistor
+samplers flag a larger offset at ss and tt, and at ff one whose bracket on the pfd bench's grid holds 489 ps
+(blocks datasheet, section 3). The count clock is the carrier
 divided by 64. The amplifier output follows the second harmonic of the calibration pair with a 10 ns time constant
 and is compared with the DAC threshold (10 mV a code) on every logic-clock edge.
 

@@ -186,7 +186,7 @@ that has all eight pairs. Each phase takes the longer of the logic's wait and th
 analog need is longer a figure named after the wait (for example bias_wait_short_us) says by how much. The
 vtune preset counts as settled when it stays within a quarter of one band-search count at the greatest Kvco of
 the window. Loop settling is the longest time, over both signs of a half band step of frequency error, five
-phases and both ends of the Kvco spread, until the phase error stays inside the lock samplers' window (1 ns less
+phases and both ends of the Kvco spread, until the phase error stays inside the lock samplers' window (taken as 1 ns less
 the pump's on-time). The lock-detect windows are taken one after the other. The time from the reset start code
 (DAC_START) is printed beside the worst case.
 
@@ -217,7 +217,8 @@ error and about 4 mV of random offset at 3 sigma: a step fires only at 0.68 vdd 
 a landing below 0.32 vdd + 8 mV (or above 0.68 vdd − 8 mV) counts as hunting, after which the ramp stops, because the code would step back and forth. The headroom is the least distance of vtune to either end of
 the pump window over both ramps and every step's path, as a share of the window. The peak phase error of one
 bank_cd step and of the carry is the largest over the least, lock and greatest Kvco, and with the 50 ps of static
-phase error that the specification allows untrimmed on top it must stay inside the lock samplers' 489 ps.
+phase error that the specification allows untrimmed on top it must stay within 489 ps, below the offset that the lock
+samplers flag at ss and tt and inside its bracket on the pfd bench's grid at ff (blocks datasheet, section 3).
 
 The temperature slope comes from two decks of the oscillator group at the two temperatures of -40, 27 and 125 °C
 other than the corner's (.temp in the deck, which the run's log confirms), at the band and the lock vtune, each
@@ -412,9 +413,9 @@ The table below gives the figures of sections 6 and 7 from the same sign-off run
 | cpu_model_range_decks_s | 248.6 | 232.7 | 247.6 |
 
 The headroom and hunting rows hold at every corner, the least headroom set by the late threshold (0.68 vdd plus the
-monitor's 8 mV), with half a point of margin at ss. One bank_cd step stays inside the lock samplers' window with
-the static error on top, but the carry from 32 to 31 does not at any corner (1.55 to 2.21 band steps, note "the
-carry's step peaks past the lock samplers' window"); the logic blanks the samplers for the hold-off after each of its
+monitor's 8 mV), with half a point of margin at ss. One bank_cd step stays within the rows' 489 ps with the static
+error on top, but the carry from 32 to 31 does not at any corner (1.55 to 2.21 band steps, note "the carry's step
+peaks past the lock samplers' window"); the logic blanks the samplers for the hold-off after each of its
 steps. Every supply spur row is missed at every corner (note "supply tone: spur rows missed at 1, 10 and 30 MHz"):
 with the varactor's taps filtered, the tank's own paths carry the pushing (oscillator datasheet, section 9), and the
 rows need a regulated oscillator supply. The new decks take 729 CPU-seconds over the three corners, about 12
