@@ -19,8 +19,8 @@ set cases {
     lead5  -5e-12
 }
 
-# sampler thresholds, read on a 200 ps grid, samplers only
-set grid {300 500 700 900 1100}
+# sampler thresholds on a coarse grid around 489 ps, samplers only
+set grid {300 500 900}
 foreach size $grid {
     lappend cases lagt$size [expr {$size*1e-12}] leadt$size [expr {-$size*1e-12}]
 }

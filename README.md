@@ -232,16 +232,19 @@ means that everything that failed is listed in signoff/pending, which CI prints 
 specification's limits are locked in signoff/hullclock.limits.toml, an unchanged copy of the locked file, and
 signoff/hullclock.toml adds the benches, the project's own rows and the planted faults.
 
-Three planted faults run in every sign-off, each a patch in tests/faults/ applied to a copy of the project, and
+Four planted faults run in every sign-off, each a patch in tests/faults/ applied to a copy of the project, and
 each must turn a met row into a missed one:
 
 | Fault | Slip | Row that must catch it |
 |---|---|---|
 | cp_replica_pole | the replica loop's compensation hung on pbias instead of the replica node | replica_overshoot (cp bench) |
+| cp_replica_unscaled | the four-unit replica branch left with the compensation of one unit | replica_overshoot (cp bench) |
 | cp_sink_ratio | the pump's sink reference mirror drawn at twice its width, so the pump current doubles | bandwidth (model bench) |
 | sweep_no_restart | the calibration sweep not restarted from the first pair after the DAC steps down | logic_failures (logic bench) |
 
-The fourth, in the layout, comes with the drawn oscillator and stands in signoff/pending.
+With the four-unit replica, cp_replica_pole makes the replica loop oscillate at tt and ff, where the cp bench's
+step measure finds no settled level and stops, which signoff does not count as a catch. It stays in as a listed
+miss in signoff/pending. The fault in the layout comes with the drawn oscillator and stands in signoff/pending.
 
 CI (`.ci/run`) installs what it uses (make, tcl, pip packages numpy, scipy, matplotlib and pytest), runs with an
 empty HOME and calls `make test`. ngspice 45, Icarus Verilog 13, the ihp-sg13g2 kit under $PDK_ROOT and signoff come

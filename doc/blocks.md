@@ -78,7 +78,7 @@ divider, whose own output also clocks the count divider, so the detector's fb ed
 Two lock samplers flag a late pulse: lk samples up OR dn three sg13g2_dlygate4sd3_1 stages after each buffered
 reference edge, lkfb as long after each buffered feedback edge, so both signs of error are seen. The delay cells are
 slower at ss and 125 °C than at tt and ff, so the offset that the samplers flag depends on the corner. The pfd bench
-reads it on a 200 ps grid for both signs (lk_flag_ps, lkfb_flag_ps and the largest offset not flagged).
+reads it on a grid of 300, 500 and 900 ps for both signs (lk_flag_ps, lkfb_flag_ps and the largest offset not flagged).
 
 The pump steers 40 uA units (codes 4 to 15) between vtune and a dump node that a rail-to-rail buffer holds at vtune.
 Its reference forces 0.4·vdd across rppd segments matched to the filter's R1, so Icp·R1 follows vdd alone. The

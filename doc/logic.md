@@ -198,8 +198,8 @@ b44f7ba, c394dfa and 429f2f0 at tt, ss and ff).
 | step_phase_error_ps | 251.6 | 300.0 | 200.4 |
 | carry_phase_error_ps | 581.5 | 479.1 | 459.4 |
 
-The rows hold a step's excursion to 489 ps. The pfd bench reads the offset that the lock samplers flag on a 200 ps
-grid (blocks datasheet, section 3), and 489 ps lies below it at ss and tt and inside its bracket at ff, where the
+The rows hold a step's excursion to 489 ps. The pfd bench reads the offset that the lock samplers flag on a grid of
+300, 500 and 900 ps (blocks datasheet, section 3), and 489 ps lies below it at ss and tt and inside its bracket at ff, where the
 delay cells are fastest. Up to 50 ps of static phase error adds to a step's excursion, so the carry, 1.55 to 2.20
 band steps wide, can clear lock and cost a 70 us relock through the logic's own step. The phase detector is
 linear far beyond that, because a reference period is 6.4 ns, so a commanded step is not a loss of lock. The
