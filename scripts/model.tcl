@@ -18,6 +18,10 @@ if {$mode eq "loop"} {
     set env(HULLCLOCK_SLOT_CLASS) 0
 }
 
+# The model bench and the loop bench run the same decks for the loop's inputs
+# at each corner, each of which runs once in a sign-off run (scripts/lib/bench.tcl).
+set bench::shared 1
+
 set root    $bench::root
 set dir     [bench::dir]
 set vdd     [bench::corner vdd]

@@ -76,9 +76,134 @@ proc bench::ngspice {deck} {
     return [bench::ngspice_finish [bench::ngspice_start $deck]]
 }
 
+# ---------------------------------------------------------------- shared decks
+
+# The model bench and the loop bench read the oscillator group, the detector
+# and the pump from the same decks at the same corner. A bench that sets
+# bench::shared runs each such deck once in a sign-off run: the first bench to
+# reach a deck runs it and leaves its log and output files under deck-cache in
+# the run's folder (two levels above each bench's corner folder), and the other
+# takes them from there, or waits for them while the first one's run goes on.
+# A deck is the same when its text is, with the bench's own folder left out,
+# and the header and cells it includes from that folder are. Every other file
+# a deck includes is the project's or the kit's, alike for every bench of one
+# run. signoff empties the run's folder first, so no deck is taken from an
+# earlier run. A deck that appends to a file, or writes outside its folder, is
+# never shared.
+namespace eval bench {
+    variable shared 0
+}
+
+proc bench::deck_cache {} {
+    set dir [bench::dir]
+    return [file join [file dirname [file dirname [file dirname $dir]]] deck-cache]
+}
+
+proc bench::text_of {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+# key of a deck and the files it writes, or an empty key when it is not shared
+proc bench::deck_key {deck} {
+    set dir [file dirname $deck]
+    set lines {}
+    set outputs {}
+    foreach line [split [bench::text_of $deck] \n] {
+        if {[string first >> $line] >= 0} {
+            return {}
+        }
+        if {[regexp {^\s*\.(?:include|lib)\s+(\S+)} $line -> path] && [string match $dir/* $path]} {
+            # the bench's header and cells, by their lines less comments
+            set kept [lsearch -all -inline -not -regexp [split [bench::text_of $path] \n] {^\s*\*}]
+            set line "[lindex $line 0] [file tail $path] [join $kept \n]"
+        } elseif {[regexp {^\s*(?:wrdata|write)\s+(\S+)} $line -> path] ||
+                  [regexp {^\s*(?:print|echo)\s.*>\s*(\S+)\s*$} $line -> path]} {
+            if {[file pathtype $path] ne "relative"} {
+                if {![string match $dir/* $path]} {
+                    return {}
+                }
+                set path [string range $path [expr {[string length $dir] + 1}] end]
+            }
+            if {[string first / $path] >= 0} {
+                return {}
+            }
+            lappend outputs $path
+        }
+        lappend lines [string map [list $dir <dir>] $line]
+    }
+    set sum [lindex [exec sha256sum << [join $lines \n]] 0]
+    return [list $sum $outputs]
+}
+
+# whether the process that took a shared deck still runs
+proc bench::owner_alive {entry} {
+    if {[catch {bench::text_of $entry/owner} owner]} {
+        return 1
+    }
+    lassign $owner process started
+    if {[catch {bench::text_of /proc/$process/stat} stat]} {
+        return 0
+    }
+    return [expr {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 19] eq $started}]
+}
+
+# copy a shared deck's log and outputs into this bench's folder
+proc bench::deck_take {entry deck outputs} {
+    set dir [file dirname $deck]
+    foreach name [concat [list [file rootname [file tail $deck]].log] $outputs] {
+        file copy -force [file join $entry $name] [file join $dir $name]
+    }
+}
+
+# leave a finished deck's log and outputs for the other bench
+proc bench::deck_give {entry deck outputs} {
+    set dir [file dirname $deck]
+    foreach name $outputs {
+        if {![file exists [file join $dir $name]]} {
+            close [open $entry/failed w]
+            return
+        }
+    }
+    foreach name [concat [list [file rootname [file tail $deck]].log] $outputs] {
+        file copy -force [file join $dir $name] [file join $entry $name]
+    }
+    close [open $entry/done.[pid] w]
+    file rename -force $entry/done.[pid] $entry/done
+}
+
 # start one deck in the background
-# Several single-threaded runs of one bench may go on at once this way.
+# Several single-threaded runs of one bench may go on at once this way. A
+# shared deck that another bench has run, or runs now, starts nothing: its
+# handle names the cache entry instead of a channel.
 proc bench::ngspice_start {deck} {
+    variable shared
+    set log [file rootname $deck].log
+    if {$shared} {
+        set key [bench::deck_key $deck]
+        if {$key ne ""} {
+            lassign $key sum outputs
+            set entry [file join [bench::deck_cache] $sum]
+            file mkdir $entry
+            if {[file exists $entry/done]} {
+                bench::deck_take $entry $deck $outputs
+                return [list taken $deck $log $entry $outputs]
+            }
+            if {![catch {open $entry/owner {WRONLY CREAT EXCL}} fh]} {
+                set stat [bench::text_of /proc/[pid]/stat]
+                puts $fh "[pid] [lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 19]"
+                close $fh
+                return [concat [bench::ngspice_run $deck] [list $entry $outputs]]
+            }
+            return [list waiting $deck $log $entry $outputs]
+        }
+    }
+    return [bench::ngspice_run $deck]
+}
+
+proc bench::ngspice_run {deck} {
     set dir [file dirname $deck]
     set log [file rootname $deck].log
     bench::spiceinit $dir
@@ -94,7 +219,14 @@ proc bench::ngspice_start {deck} {
 # An exited ngspice stays a zombie until its channel is closed, so the deck's
 # CPU time is counted only by bench::ngspice_finish, as before.
 proc bench::ngspice_done {run} {
-    foreach process [pid [lindex $run 0]] {
+    lassign $run channel deck log entry
+    if {$channel eq "taken"} {
+        return 1
+    }
+    if {$channel eq "waiting"} {
+        return [expr {[file exists $entry/done] || [file exists $entry/failed] || ![bench::owner_alive $entry]}]
+    }
+    foreach process [pid $channel] {
         set stat /proc/$process/stat
         if {[catch {open $stat} fh]} continue
         set text [read $fh]
@@ -122,16 +254,47 @@ proc bench::ngspice_first {runs} {
 }
 
 # wait for a deck started in the background
-# ngspice exits 0 on many errors, so the log is searched as well.
+# ngspice exits 0 on many errors, so the log is searched as well. A shared deck
+# whose first bench failed or was stopped is run here as well, so that its
+# fault is this bench's too.
 proc bench::ngspice_finish {run} {
-    lassign $run channel deck log
+    lassign $run channel deck log entry outputs
+    if {$channel eq "waiting"} {
+        while {![bench::ngspice_done $run]} {
+            after 500
+        }
+        if {[file exists $entry/done]} {
+            bench::deck_take $entry $deck $outputs
+            set channel taken
+        } else {
+            set channel [lindex [bench::ngspice_run $deck] 0]
+            set entry {}
+        }
+    }
+    if {$channel eq "taken"} {
+        return [bench::ngspice_check $deck $log]
+    }
     set failed [catch {close $channel} message]
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
     if {$failed} {
+        if {$entry ne ""} {
+            close [open $entry/failed w]
+        }
         error "ngspice failed on $deck: $message (see $log)"
     }
+    if {[catch {bench::ngspice_check $deck $log} text options]} {
+        if {$entry ne ""} {
+            close [open $entry/failed w]
+        }
+        return -options $options $text
+    }
+    if {$entry ne ""} {
+        bench::deck_give $entry $deck $outputs
+    }
+    return $text
+}
+
+proc bench::ngspice_check {deck log} {
+    set text [bench::text_of $log]
     foreach pattern {
         {(?n)^Error[: ].*$}
         {(?n)^.*[Ff]atal.*$}

@@ -239,7 +239,7 @@ each must turn a met row into a missed one:
 |---|---|---|
 | cp_replica_pole | the replica loop's compensation hung on pbias instead of the replica node | replica_overshoot (cp bench) |
 | cp_replica_unscaled | the four-unit replica branch left with the compensation of one unit | replica_overshoot (cp bench) |
-| cp_sink_ratio | the pump's sink reference mirror drawn at twice its width, so the pump current doubles | bandwidth (model bench) |
+| cp_sink_ratio | the pump's sink reference mirror drawn at twice its width, so the pump current doubles | pump_gain_product, Icp*R1 (cp bench) |
 | sweep_no_restart | the calibration sweep not restarted from the first pair after the DAC steps down | logic_failures (logic bench) |
 
 With the four-unit replica, cp_replica_pole makes the replica loop oscillate at tt and ff, where the cp bench's
