@@ -195,7 +195,18 @@ proc bench::ngspice_start {deck} {
                 set stat [bench::text_of /proc/[pid]/stat]
                 puts $fh "[pid] [lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 19]"
                 close $fh
-                return [concat [bench::ngspice_run $deck] [list $entry $outputs]]
+                # A shared deck lies on the loop bench's chain, so it queues for
+                # a core slot as the loop bench's own decks do, whichever bench
+                # runs it.
+                set class [expr {[info exists ::env(HULLCLOCK_SLOT_CLASS)] ? $::env(HULLCLOCK_SLOT_CLASS) : ""}]
+                set ::env(HULLCLOCK_SLOT_CLASS) 0
+                set run [bench::ngspice_run $deck]
+                if {$class eq ""} {
+                    unset ::env(HULLCLOCK_SLOT_CLASS)
+                } else {
+                    set ::env(HULLCLOCK_SLOT_CLASS) $class
+                }
+                return [concat $run [list $entry $outputs]]
             }
             return [list waiting $deck $log $entry $outputs]
         }
