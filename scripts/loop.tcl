@@ -677,7 +677,7 @@ foreach figure $overshoot {
 bench::figure settle_us            [expr {$settle_stop * 1e6}]              %.3f "$run, run $settle_tried, [dict get $predicted settle_cycles] cycles from the model plus 40"
 
 dict for {name seconds} $loop::cpu_used {
-    bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
+    bench::figure cpu_${name}_s $seconds %.1f [bench::deck_run_text $name]
 }
 bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
 

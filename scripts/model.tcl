@@ -607,7 +607,7 @@ if {$mode eq ""} {
     model_figures [concat [list $inputs] $model_jsons] tracking
     model_figures [concat [list $inputs] $model_jsons] supply
     dict for {name seconds} $loop::cpu_used {
-        bench::figure cpu_${name}_s $seconds %.1f "analysis time of the $name deck"
+        bench::figure cpu_${name}_s $seconds %.1f [bench::deck_run_text $name]
     }
     bench::figure cpu_s [expr {[bench::cpu_seconds] - $cpu_start}] %.1f "CPU time of the bench, every deck and measurement"
     exit 0

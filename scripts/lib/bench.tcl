@@ -92,6 +92,16 @@ proc bench::ngspice {deck} {
 # never shared.
 namespace eval bench {
     variable shared 0
+    variable taken  [dict create]
+}
+
+# how a deck's analysis time is counted, for the figures that print it
+proc bench::deck_run_text {name} {
+    variable taken
+    if {[dict exists $taken $name]} {
+        return "analysis time of the $name deck, run by the other bench of the sign-off run and taken from it, so not in this bench's cpu_s"
+    }
+    return "analysis time of the $name deck"
 }
 
 proc bench::deck_cache {} {
@@ -283,6 +293,8 @@ proc bench::ngspice_finish {run} {
         }
     }
     if {$channel eq "taken"} {
+        variable taken
+        dict set taken [file rootname [file tail $deck]] 1
         return [bench::ngspice_check $deck $log]
     }
     set failed [catch {close $channel} message]
