@@ -115,7 +115,8 @@ set trim_text  [presets::trim_text $trim_table]
 # The two sweep decks run about ten minutes each from the start of the sign-off
 # run, so these decks run outside the core slots (scripts/lib/slot), where they
 # would hold six of the eight slots that the mismatch samples, pfd_cp and the
-# model wait for.
+# model wait for. They run at the priority of the slots' other runs, below the
+# loop bench's decks.
 set cpu_used [dict create]
 
 proc deck_start {deck} {
@@ -124,7 +125,7 @@ proc deck_start {deck} {
     bench::spiceinit $dir
     set here [pwd]
     cd $dir
-    set script "TIMEFORMAT='%3U %3S'; { time ngspice -b $name.cir > $name.log 2>&1 ; } 2> $name.cpu"
+    set script "TIMEFORMAT='%3U %3S'; { time nice -n 4 ngspice -b $name.cir > $name.log 2>&1 ; } 2> $name.cpu"
     set channel [open [list | bash -c $script] w]
     cd $here
     return [list $channel $deck [file join $dir $name.log] [file join $dir $name.cpu] $name]
