@@ -25,3 +25,9 @@ In the sign-off run of commit 6ae38a1, with the slots and the vco bench at the n
 took 5.5 to 10 minutes and the loop bench started 12 to 18 minutes into the rows. Every bench, cp, pfd and outmux
 too, whose decks did not change, took 35 to 60 % more CPU time than in the run of 4d40cdc on the same machine
 earlier that day, so that run does not show what the slots alone gained.
+
+In the clean-clone run of commit f4e3776 the loop bench's ff corner ran alone on two cores for its last twelve
+minutes, while the rows took 4277 s against 3780 s for their CPU time over eight cores. Every slot run but the loop
+bench's, and the vco bench's decks, now run at nice 4, the same for all of them, so the vco sweeps are not starved
+as at nice 10 behind every other bench, but give way to the loop bench. The run of commit 20b9cef took 3970 s for
+its rows.

@@ -37,3 +37,9 @@ divider's output drives the count divider and a sg13g2_buf_4, which alone drives
 four units wide. The edge nodes are held by keepers between edges, so benches that start from an operating point
 write the detector's state in (both sides cleared in the pfd and pfd_cp benches, dn set and up clear in the loop
 bench's start decks, where the reference is still).
+
+## Result
+
+In the sign-off run of commit 20b9cef every one of the ten samples at each corner holds the row over both window
+ends and both reference drivers: −21.25 to +33.22 ps at tt, −19.79 to +34.95 ps at ss and −20.44 to +27.78 ps at
+ff. The least distance of a static error inside its simulated pair is 2.76 ps (tt sample 7).
