@@ -104,6 +104,15 @@ proc bench::deck_run_text {name} {
     return "analysis time of the $name deck"
 }
 
+# the fields of a process's stat after its name, from the state on, or an
+# empty list when the process is gone
+proc bench::stat_fields {process} {
+    if {[catch {bench::text_of /proc/$process/stat} text]} {
+        return {}
+    }
+    return [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+}
+
 proc bench::deck_cache {} {
     set dir [bench::dir]
     return [file join [file dirname [file dirname [file dirname $dir]]] deck-cache]
@@ -154,10 +163,12 @@ proc bench::owner_alive {entry} {
         return 1
     }
     lassign $owner process started
-    if {[catch {bench::text_of /proc/$process/stat} stat]} {
-        return 0
+    if {$process eq ""} {
+        # the owner has made the file and not yet written it
+        return 1
     }
-    return [expr {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 19] eq $started}]
+    set fields [bench::stat_fields $process]
+    return [expr {[llength $fields] && [lindex $fields 19] eq $started}]
 }
 
 # copy a shared deck's log and outputs into this bench's folder
@@ -202,8 +213,7 @@ proc bench::ngspice_start {deck} {
                 return [list taken $deck $log $entry $outputs]
             }
             if {![catch {open $entry/owner {WRONLY CREAT EXCL}} fh]} {
-                set stat [bench::text_of /proc/[pid]/stat]
-                puts $fh "[pid] [lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 19]"
+                puts $fh "[pid] [lindex [bench::stat_fields [pid]] 19]"
                 close $fh
                 # A shared deck lies on the loop bench's chain, so it queues for
                 # a core slot as the loop bench's own decks do, whichever bench
@@ -248,11 +258,8 @@ proc bench::ngspice_done {run} {
         return [expr {[file exists $entry/done] || [file exists $entry/failed] || ![bench::owner_alive $entry]}]
     }
     foreach process [pid $channel] {
-        set stat /proc/$process/stat
-        if {[catch {open $stat} fh]} continue
-        set text [read $fh]
-        close $fh
-        if {[lindex [string range $text [expr {[string last ")" $text] + 2}] end] 0] ne "Z"} {
+        set fields [bench::stat_fields $process]
+        if {[llength $fields] && [lindex $fields 0] ne "Z"} {
             return 0
         }
     }
@@ -385,10 +392,7 @@ proc bench::parse {text} {
 # has been waited for, so the difference of this count around one deck's wait is
 # that deck's CPU time, even while another deck still runs.
 proc bench::cpu_seconds {} {
-    set fh [open /proc/self/stat]
-    set text [read $fh]
-    close $fh
-    set fields [split [string range $text [expr {[string last ")" $text] + 2}] end] " "]
+    set fields [bench::stat_fields self]
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
