@@ -147,7 +147,9 @@ The whole CI run of commit 20b9cef (`.ci/run` on a clean clone, 8 cores, empty H
 for the rows and 188 s for the four planted faults, which rerun the cp bench at three corners three times and the
 logic bench once. The rows took 494.6 CPU-minutes by the benches' own cpu_s and the faults 16.4, 511.0 in all. The
 runs of cp_replica_pole at tt and ff stop before they print their CPU time, so their share is not counted. Both
-figures miss the limits of 50 minutes and 270 CPU-minutes, and stand in signoff/pending (ci_time). The machine of
+figures miss the limits of 50 minutes and 270 CPU-minutes, and stand in signoff/pending (ci_time). A clean-clone run
+of commit 85d8b3a, which changes only how the bench library reads /proc, gave the same values in 3921 s (rows 3717 s,
+faults 161 s) and 478.8 CPU-minutes (rows 465.0, faults 13.8). The machine of
 this run is slower than the one of the landed run of commit baea59f (2288 s, 236 CPU-minutes): the outmux bench at
 tt, whose decks did not change, took 30.1 CPU-s run alone against 18, and a deck takes about 1.5 times its CPU time
 alone while eight decks run at once (a band read of the oscillator group: 17.8 s alone, 24.8 to 30.5 s each as one of
