@@ -597,3 +597,9 @@ a step, the range ends, the monitor's start-up, the relock time and the cold sta
      - With the divider's own fb edge, ss samples read to −97 ps.
      - fb buffer, faster detector, four-unit replica (note on the divider's feedback edge).
      - pfd_cp row static_phase_error, both reference drivers.
+   * - R5-8
+     - medium
+     - A reference edge slower than the bench's moves the static phase error positive, as the ref buffer slows with
+       its input edge.
+     - Documents name the edges with which the row holds, and require a buffer for slower ones.
+     - pfd_cp static_phase_error.

@@ -39,10 +39,11 @@ proc code_pins {code width} {
 }
 
 # ---------------------------------------------------------------- reference and fb
-# The reference's driver is not specified, so every deck builds two: the
-# 50 ohm source with 100 ps edges straight to ref, and the same source through
-# 50 ohm into sg13g2_inv_2 and sg13g2_inv_4. The path not in use is opened to
-# 1 Tohm by alter, so one session reads both drivers on one draw of mismatch,
+# The static phase error follows the reference's edge at the pin, so every
+# deck builds the two drivers with which the row is read: the 50 ohm source
+# with 100 ps edges straight to ref, and the same source through 50 ohm into
+# sg13g2_inv_2 and sg13g2_inv_4. The path not in use is opened to 1 Tohm by
+# alter, so one session reads both drivers on one draw of mismatch,
 # where a second slice would draw a pump of its own.
 set ref_drivers {source inverters}
 set driver_text [dict create \

@@ -29,6 +29,11 @@ While locked, the logic tracks temperature: the carrier moves about âˆ’1.0 to âˆ
 about 60 MHz, so whenever vtune leaves the monitor's inner window bank_cd steps by one code. Any loss of lock is
 followed by a new band search with the calibration codes kept.
 
+The static phase error row holds with the two reference drivers that the pfd_cp bench puts on ref, a 50 ohm source
+with 100 ps edges and that source through sg13g2_inv_2 and sg13g2_inv_4. A slower reference edge at the pin moves
+the static phase error positive (fb later), so a slower reference must be buffered before ref (blocks datasheet,
+section 3).
+
 ## 1. Results
 
 The table below is spec/table.md of the sign-off run named in its first line, made by `.ci/run` on a clean clone

@@ -67,18 +67,20 @@ From make bench BLOCK=boost at each corner.
 
 ## 3. Phase detector, pump and filter
 
-The PFD has two equal sides, one clocked by ref and one by fb, each through a buffer of two inverters, so both
-sides see the slope of their own buffer whatever drives the pins. A side is armed while its clock is low. Its rising
-clock pulls the side's edge node low through a wide stack, which sets its output, and a reset while both outputs are
-set disarms both sides and recharges the edge nodes. The edge node is held between edges by a weak keeper. The set
-path from a pin to a pump input is four inverting stages of 4 to 16 um devices, so the two sides' delays match to a
-few picoseconds under mismatch. The reset path alone sets the overlap pulse (about 310 ps at ss, 225 ps at tt and
-170 ps at ff), which leaves no dead zone. In the IP, fb is the output of a sg13g2_buf_4 after the last feedback
-divider, whose own output also clocks the count divider, so the detector's fb edge does not slow with that load.
-Two lock samplers flag a late pulse: lk samples up OR dn three sg13g2_dlygate4sd3_1 stages after each buffered
-reference edge, lkfb as long after each buffered feedback edge, so both signs of error are seen. The delay cells are
-slower at ss and 125 °C than at tt and ff, so the offset that the samplers flag depends on the corner. The pfd bench
-reads it on a grid of 300, 500 and 900 ps for both signs (lk_flag_ps, lkfb_flag_ps and the largest offset not flagged).
+The PFD has two equal sides, one clocked by ref and one by fb, each through a buffer of two inverters of the same
+sizes. A buffer's delay grows with the transition time at its pin. fb always comes from the sg13g2_buf_4, while ref
+carries the edge of whatever drives it, so the static phase error follows the reference's edge at the pin, and a
+slower edge moves it positive (fb later). A side is armed while its clock is low. Its rising clock pulls the side's
+edge node low through a wide stack, which sets its output, and a reset while both outputs are set disarms both sides
+and recharges the edge nodes. The edge node is held between edges by a weak keeper. The set path from a pin to a
+pump input is four inverting stages of 4 to 16 um devices, so the two sides' delays match to a few picoseconds under
+mismatch. The reset path alone sets the overlap pulse (about 310 ps at ss, 225 ps at tt and 170 ps at ff), which
+leaves no dead zone. In the IP, fb is the output of a sg13g2_buf_4 after the last feedback divider, whose own output
+also clocks the count divider, so the detector's fb edge does not slow with that load. Two lock samplers flag a late
+pulse: lk samples up OR dn three sg13g2_dlygate4sd3_1 stages after each buffered reference edge, lkfb as long after
+each buffered feedback edge, so both signs of error are seen. The delay cells are slower at ss and 125 °C than at tt
+and ff, so the offset that the samplers flag depends on the corner. The pfd bench reads it on a grid of 300, 500 and
+900 ps for both signs (lk_flag_ps, lkfb_flag_ps and the largest offset not flagged).
 
 The pump steers 40 uA units (codes 4 to 15) between vtune and a dump node that a rail-to-rail buffer holds at vtune.
 Its reference forces 0.4·vdd across rppd segments matched to the filter's R1, so Icp·R1 follows vdd alone. The
@@ -140,18 +142,18 @@ From the sign-off run.
 The pfd_cp bench holds the static phase error and the reference spur. fb comes from the feedback divider's last
 stage as in the IP: a div_tspc clocked at 312.5 MHz through a kit inverter, with the count divider on its output and
 the sg13g2_buf_4 driving the detector and a 3 fF wire estimate. The reference is read with two drivers in the same
-session, a 50 ohm source with 100 ps edges and the same source through sg13g2_inv_2 and sg13g2_inv_4, because the
-reference's driver is not specified. The pump runs at the code that the logic's pump table gives for the band in
-which the whole IP locks at the corner (9 at tt, 10 at ss, 8 at ff). Each point is the zero crossing of the net pump
-charge over two reference cycles, with fb about 20 ps early in the first and 20 ps late in the second, both offsets
-measured at the detector's pins at vdd/2. Where the crossing falls outside that pair, a further pair is placed
-around it, at most twice, so that every printed static error lies between the two offsets that gave it (row
-static_error_bracketed). The nominal run reads vtune at 0.3 V, 0.32 vdd, vdd/2, 0.68 vdd and vdd − 0.3 V, the two
-middle trip points being where lock sits just before a tracking step, and each mismatch sample reads the window's
-two ends. The nominal run also finds the band code nearest 5.0 GHz with the boost clocked as in the IP, reads the
-tuning curve over the window settled, adds the static phase error at the lock point, and takes the spur at the
-steepest segment of the curve with either driver. The table below gives the rows at each corner, the static phase
-error over the ten mismatch samples included.
+session, a 50 ohm source with 100 ps edges and the same source through sg13g2_inv_2 and sg13g2_inv_4. The static
+phase error row holds with these two reference edges, so a slower reference must be buffered before ref. The pump
+runs at the code that the logic's pump table gives for the band in which the whole IP locks at the corner (9 at tt,
+10 at ss, 8 at ff). Each point is the zero crossing of the net pump charge over two reference cycles, with fb about
+20 ps early in the first and 20 ps late in the second, both offsets measured at the detector's pins at vdd/2. Where
+the crossing falls outside that pair, a further pair is placed around it, at most twice, so that every printed
+static error lies between the two offsets that gave it (row static_error_bracketed). The nominal run reads vtune at
+0.3 V, 0.32 vdd, vdd/2, 0.68 vdd and vdd − 0.3 V, the two middle trip points being where lock sits just before a
+tracking step, and each mismatch sample reads the window's two ends. The nominal run also finds the band code
+nearest 5.0 GHz with the boost clocked as in the IP, reads the tuning curve over the window settled, adds the static
+phase error at the lock point, and takes the spur at the steepest segment of the curve with either driver. The table
+below gives the rows at each corner, the static phase error over the ten mismatch samples included.
 
 <!-- tables: rows static_phase_error reference_spur -->
 <!-- generated by scripts/tables.py from the sign-off run of commit 20b9cef made by .ci/run on a clean clone on 2026-12-23; do not edit -->
