@@ -38,8 +38,8 @@ xmo2    q     n2    vdd   vdd   sg13_lv_pmos  w=8u    l=0.13u  ng=4
 .subckt pfd vdd vss ref fb up upb dn dnb lk lkfb
 
 * input buffers, alike on both inputs
-* A buffer's delay grows with the edge at its pin. fb always comes from the
-* sg13g2_buf_4 and ref from the reference's driver, so a slower reference
+* A buffer's delay grows with the edge at its pin. In the IP fb comes from
+* the sg13g2_buf_4 and ref from the reference's driver, so a slower reference
 * edge moves the lock point to a later fb.
 xmr1n   refb  ref   vss   vss   sg13_lv_nmos  w=3u    l=0.13u  ng=2   $ light load on ref
 xmr1p   refb  ref   vdd   vdd   sg13_lv_pmos  w=6u    l=0.13u  ng=4   $ 2:1 on mobility

@@ -68,8 +68,8 @@ From make bench BLOCK=boost at each corner.
 ## 3. Phase detector, pump and filter
 
 The PFD has two equal sides, one clocked by ref and one by fb, each through a buffer of two inverters of the same
-sizes. A buffer's delay grows with the transition time at its pin. fb always comes from the sg13g2_buf_4, while ref
-carries the edge of whatever drives it, so the static phase error follows the reference's edge at the pin, and a
+sizes. A buffer's delay grows with the transition time at its pin. In the IP fb comes from the sg13g2_buf_4, while
+ref carries the edge of whatever drives it, so the static phase error follows the reference's edge at the pin, and a
 slower edge moves it positive (fb later). A side is armed while its clock is low. Its rising clock pulls the side's
 edge node low through a wide stack, which sets its output, and a reset while both outputs are set disarms both sides
 and recharges the edge nodes. The edge node is held between edges by a weak keeper. The set path from a pin to a
